@@ -1,0 +1,52 @@
+SHELL := /bin/bash
+LIB ?= sky130_fd_sc_hd
+CORNER ?= tt_025C_1v80
+JOBS ?= $(shell nproc)
+LIBRARY := build/lib/yards_$(LIB)__$(CORNER).lib
+CANDIDATES := build/lib/candidates/yards_$(LIB)__$(CORNER).lib
+PARTS := build/lib/$(CORNER)
+
+.PHONY: qa ci test unit lib paths map deps study signoff clean
+
+qa: deps
+	tclsh flows/qa.tcl -jobs $(JOBS)
+	$(MAKE) lib
+	$(MAKE) map paths
+	signoff run signoff/yards.toml
+
+# the library is the header, the cell groups that write_lvf kept, and a closing brace
+lib:
+	@test -f $(PARTS)/header.lib || { echo "no $(PARTS)/header.lib: run yards::write_lvf first"; exit 1; }
+	@mkdir -p build/lib/candidates
+	{ cat $(PARTS)/header.lib; cat $(PARTS)/cells/*.lib; echo "}"; } > $(LIBRARY).part
+	mv $(LIBRARY).part $(LIBRARY)
+	{ cat $(PARTS)/header.lib; cat $(PARTS)/candidates/*.lib; echo "}"; } > $(CANDIDATES).part
+	mv $(CANDIDATES).part $(CANDIDATES)
+
+map:
+	tclsh flows/map.tcl -lib $(LIBRARY) -out build/map
+
+paths:
+	tclsh flows/paths.tcl -lib $(LIBRARY) -netlists build/extract -out build/paths -jobs $(JOBS)
+
+ci: deps
+	tclsh flows/ci.tcl -jobs $(JOBS)
+	$(MAKE) lib
+	$(MAKE) map paths
+
+unit:
+	tclsh tests/all.tcl
+
+test: deps unit ci signoff
+
+signoff:
+	signoff run signoff/yards.toml
+
+study:
+	tclsh flows/study.tcl -jobs $(JOBS)
+
+deps:
+	bash .ci/deps.sh
+
+clean:
+	rm -rf build

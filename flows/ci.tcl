@@ -1,0 +1,17 @@
+lappend auto_path [file join [file dirname [file normalize [info script]]] .. lib]
+package require yards
+
+set jobs 0
+if {[llength $argv] == 2 && [lindex $argv 0] eq "-jobs"} {
+    set jobs [lindex $argv 1]
+} elseif {[llength $argv] != 0} {
+    puts stderr "usage: tclsh flows/ci.tcl ?-jobs N?"
+    exit 2
+}
+
+# fixed CI sample: nominal full grids of the four cells, refined, at tt_025C_1v80
+set cells {inv_1 nand2_1 buf_8 nor4b_1}
+yards::load_kit -pdk sky130A -lib sky130_fd_sc_hd -corner tt_025C_1v80
+yards::extract -cells $cells -jobs $jobs
+yards::characterize -cells $cells -mc 0 -jobs $jobs
+yards::write_lvf -corner tt_025C_1v80

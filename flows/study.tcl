@@ -1,0 +1,48 @@
+lappend auto_path [file join [file dirname [file normalize [info script]]] .. lib]
+package require yards
+package require json
+
+set jobs 0
+set styles {c rc}
+foreach {key value} $argv {
+    switch -- $key {
+        -jobs { set jobs $value }
+        -styles { set styles $value }
+        default {
+            puts stderr "usage: tclsh flows/study.tcl ?-jobs N? ?-styles {c rc}?"
+            exit 2
+        }
+    }
+}
+
+# both extraction styles, nominal, judged by the sign-off's reference group on the unpruned library
+yards::load_kit
+set corner [yards::kit::record corner]
+set library yards_[yards::kit::record lib]__$corner.lib
+yards::extract -jobs $jobs
+set figures {}
+foreach style $styles {
+    set base [yards::build_dir study $style]
+    yards::characterize -style $style -jobs $jobs -records [file join $base char] -out [file join $base lib]
+    yards::write_lvf -records [file join $base char] -out [file join $base lib]
+    set merged [file join $base $library]
+    exec make -s lib PARTS=[file join $base lib $corner] LIBRARY=[file join $base yards_unused.lib] CANDIDATES=$merged >@ stdout
+    catch {exec signoff run signoff/candidates.toml --only reference -D library=$merged 2>@1} output
+    puts $output
+    set report [file join build signoff candidates report.json]
+    set csv [file join build signoff candidates models reference.$corner.csv]
+    if {![file exists $report] || ![file exists $csv]} {
+        yards::fail "the sign-off's reference group left no report for style $style"
+    }
+    file copy -force $csv [file join $base reference.$corner.csv]
+    set data [json::json2dict [yards::read_file $report]]
+    set key kit_median_error_${corner}_extracted_pct
+    if {![dict exists $data figures $key]} {
+        yards::fail "the sign-off's report has no $key for style $style"
+    }
+    dict set figures $style overall [dict get $data figures $key]
+    dict set figures $style verdict [lindex [split [string trim $output] \n] end]
+    dict set figures $style entries [yards::study::medians [file join $base reference.$corner.csv]]
+}
+yards::write_file reports/extraction_style.txt [yards::study::report $figures $styles $corner]
+puts [yards::read_file reports/extraction_style.txt]

@@ -1,0 +1,827 @@
+namespace eval yards::char {
+    variable cells {inv_1 nand2_1 buf_8 nor4b_1}
+    variable out build/lib
+}
+
+proc yards::characterize {args} {
+    set options [yards::options [dict create \
+        -cells "" -mc 0 -seed 11 -out build/lib -jobs 0 -netlists "" \
+        -style $::yards::state(style) -refine 2 -launcher "" -corner "" -records ""] $args]
+    dict with options {}
+    if {![string is integer -strict ${-mc}] || ${-mc} < 0} {
+        yards::fail "-mc takes a sample count, not '${-mc}'"
+    }
+    if {${-mc} > 0} {
+        yards::fail "Monte Carlo (-mc ${-mc}) is not built yet: only nominal tables (-mc 0) can be characterised"
+    }
+    if {${-style} ni {c rc}} {
+        yards::fail "-style must be c or rc, not '${-style}'"
+    }
+    if {${-corner} ne "" && ${-corner} ne [yards::kit::record corner]} {
+        yards::load_kit -pdk [yards::kit::record pdk] -lib [yards::kit::record lib] -corner ${-corner}
+    }
+    set ::yards::state(style) ${-style}
+    if {${-cells} eq ""} {
+        set -cells [yards::char::default_cells]
+    }
+    if {${-netlists} eq ""} {
+        set -netlists [yards::build_dir extract]
+    }
+    set ::yards::char::out ${-out}
+    if {${-records} eq ""} {
+        set -records [yards::build_dir char]
+    }
+    set jobs [yards::jobs ${-jobs}]
+    set corner [yards::kit::record corner]
+
+    set work {}
+    foreach cell ${-cells} {
+        set full [yards::kit::full_name $cell]
+        yards::kit::cell $full
+        set netlist [file join ${-netlists} $full.${-style}.spice]
+        if {![file exists $netlist]} {
+            yards::fail "no ${-style} netlist for [yards::kit::short_name $full] at $netlist: run yards::extract first"
+        }
+        dict set work $full [yards::char::prepare $full $netlist]
+    }
+
+    set work [yards::char::run_tables $work $jobs ${-launcher} ${-refine}]
+    set work [yards::char::run_pins $work $jobs ${-launcher}]
+
+    set written {}
+    dict for {full state} $work {
+        set path [file join ${-records} $corner $full.json]
+        yards::write_file $path [yards::char::record_json $state]
+        lappend written $path
+        set missing [dict get $state missing]
+        set count [llength [dict get $state groups]]
+        yards::log "[yards::kit::short_name $full]: $count timing groups, [llength $missing] missing[expr {[llength $missing] ? ": [join $missing {; }]" : ""}]"
+    }
+    return $written
+}
+
+proc yards::char::default_cells {} {
+    variable cells
+    set extracted [glob -nocomplain -directory [yards::build_dir extract] -tails *.lvs.txt]
+    set result {}
+    foreach path $extracted {
+        lappend result [string range $path 0 end-8]
+    }
+    if {[llength $result] == 0} {
+        set result [lmap cell $cells {yards::kit::full_name $cell}]
+    }
+    return [lsort $result]
+}
+
+# per-cell working state
+proc yards::char::prepare {full netlist} {
+    set record [yards::kit::cell $full]
+    set groups {}
+    foreach group [yards::arcs::groups $full] {
+        set related [dict get $group related_pin]
+        set pin [dict get $group pin]
+        set indexes [dict get $record pins $pin indexes]
+        if {![dict exists $indexes $related combinational cell_rise]} {
+            yards::fail "[dict get $record short]: the kit has no cell_rise index for $related to $pin"
+        }
+        lassign [dict get $indexes $related combinational cell_rise] index1 index2
+        dict set group index_1 $index1
+        dict set group index_2 $index2
+        dict set group missing ""
+        lappend groups $group
+    }
+    return [dict create name $full short [dict get $record short] netlist $netlist \
+        groups $groups measured {} missing {} notes {} pins {} leakage {} \
+        cell_leakage_power ""]
+}
+
+# deck pieces
+proc yards::char::node {pin} {
+    return n_[string tolower $pin]
+}
+
+proc yards::char::deck_frame {full netlist} {
+    set record [yards::kit::cell $full]
+    set connections {}
+    set sources {}
+    set loads {}
+    foreach port [yards::kit::ports $full] {
+        if {[dict exists $record pg_pins $port]} {
+            set type [dict get $record pg_pins $port pg_type]
+            lappend connections [expr {$type in {primary_power nwell} ? "vpwr" : "vgnd"}]
+            continue
+        }
+        if {![dict exists $record pins $port]} {
+            yards::fail "[dict get $record short]: port $port is neither a pin nor a pg_pin of the kit cell"
+        }
+        lappend connections [node $port]
+        set direction [dict get $record pins $port direction]
+        if {$direction eq "input"} {
+            lappend sources "v[node $port] [node $port] 0 pwl(0 0 1 0)"
+        } else {
+            lappend loads "c[node $port] [node $port] 0 1f"
+        }
+    }
+    return [dict create CELL $full CORNER [yards::kit::record corner] \
+        MODELS [yards::decks::models_line [yards::kit::record section]] \
+        NETLIST [file normalize $netlist] TEMP [yards::kit::record temp] \
+        OPTIONS "nopage" VDD [yards::kit::record vdd] \
+        SOURCES [join $sources \n] CONNECTIONS [join $connections " "] \
+        LOADS [join $loads \n] STYLE $::yards::state(style)]
+}
+
+# window of one point: a settle before the first edge, then one half period per edge
+proc yards::char::timing {full group slew load {stretch 1}} {
+    set record [yards::kit::cell $full]
+    set ramp [yards::decks::ramp_time $slew]
+    set pin [dict get $group pin]
+    set maxLoad [dict get $record pins $pin max_capacitance]
+    if {$maxLoad eq "" || $maxLoad <= 0} {
+        set maxLoad [lindex [dict get $group index_2] end]
+    }
+    set settle [expr {$stretch * (0.5 + 10.0 * $load / $maxLoad)}]
+    set start 0.05
+    set half [expr {2.0 * $ramp + $settle}]
+    set second [expr {$start + $half}]
+    set stop [expr {$second + $half}]
+    return [dict create ramp $ramp start $start second $second stop $stop]
+}
+
+proc yards::char::point_block {full group state slew load tmax stretch id} {
+    set record [yards::kit::cell $full]
+    set vdd [yards::kit::record vdd]
+    set related [dict get $group related_pin]
+    set pin [dict get $group pin]
+    set window [timing $full $group $slew $load $stretch]
+    dict with window {}
+    set lines {}
+    foreach {name entry} [dict get $record pins] {
+        if {[dict get $entry direction] ne "input"} {
+            continue
+        }
+        if {$name eq $related} {
+            set points [yards::decks::pulse 0 $vdd [expr {$start * 1e-9}] [expr {$ramp * 1e-9}] \
+                [expr {$second * 1e-9}] [expr {$stop * 1e-9}]]
+        } else {
+            set level 0
+            if {[dict exists $state $name]} {
+                set level [expr {[dict get $state $name] ? $vdd : 0}]
+            }
+            set points [yards::decks::level $level]
+        }
+        lappend lines "alter @v[node $name]\[pwl\] = \[ [join $points { }] \]"
+    }
+    lappend lines "alter c[node $pin] c = [yards::decks::number [expr {$load * 1e-12}]]"
+    set step [yards::decks::number [expr {$tmax * 1e-9}]]
+    lappend lines "tran $step [yards::decks::number [expr {$stop * 1e-9}]] 0 $step"
+
+    set in [node $related]
+    set out [node $pin]
+    set inRise [expr {$vdd * [yards::kit::header input_threshold_pct_rise] / 100.0}]
+    set inFall [expr {$vdd * [yards::kit::header input_threshold_pct_fall] / 100.0}]
+    set outRise [expr {$vdd * [yards::kit::header output_threshold_pct_rise] / 100.0}]
+    set outFall [expr {$vdd * [yards::kit::header output_threshold_pct_fall] / 100.0}]
+    set lowRise [expr {$vdd * [yards::kit::header slew_lower_threshold_pct_rise] / 100.0}]
+    set highRise [expr {$vdd * [yards::kit::header slew_upper_threshold_pct_rise] / 100.0}]
+    set lowFall [expr {$vdd * [yards::kit::header slew_lower_threshold_pct_fall] / 100.0}]
+    set highFall [expr {$vdd * [yards::kit::header slew_upper_threshold_pct_fall] / 100.0}]
+    if {[dict get $group sense] eq "positive"} {
+        set first rise
+        set second_edge fall
+    } else {
+        set first fall
+        set second_edge rise
+    }
+    set secondTime [yards::decks::number [expr {$second * 1e-9}]]
+    set stopTime [yards::decks::number [expr {($stop - 0.001) * 1e-9}]]
+    set startTime [yards::decks::number [expr {($start - 0.01) * 1e-9}]]
+    set outLevel(rise) $outRise
+    set outLevel(fall) $outFall
+    foreach {edge inEdge inLevel outEdge from to} [list \
+            1 rise $inRise $first $startTime $secondTime \
+            2 fall $inFall $second_edge $secondTime $stopTime] {
+        lappend lines "meas tran d$edge trig v($in) val=$inLevel $inEdge=1 targ v($out) val=$outLevel($outEdge) $outEdge=1"
+        if {$outEdge eq "rise"} {
+            lappend lines "meas tran t$edge trig v($out) val=$lowRise rise=1 targ v($out) val=$highRise rise=1"
+        } else {
+            lappend lines "meas tran t$edge trig v($out) val=$highFall fall=1 targ v($out) val=$lowFall fall=1"
+        }
+        lappend lines "meas tran q$edge integ i(vpwr) from=$from to=$to"
+        lappend lines "meas tran i$edge find i(vpwr) at=$to"
+        lappend lines "meas tran v$edge find v($out) at=$to"
+        lappend lines "meas tran g$edge integ i(vgnd) from=$from to=$to"
+    }
+    foreach name {d1 t1 q1 i1 v1 g1 d2 t2 q2 i2 v2 g2} {
+        lappend lines "echo \"yards $id $name \$&$name\""
+    }
+    lappend lines "destroy all"
+    return [join $lines \n]
+}
+
+# the step rule: the smaller of input ramp and output transition over 20
+proc yards::char::step_for {slew transitions} {
+    set ramp [yards::decks::ramp_time $slew]
+    set span [expr {([yards::kit::header slew_upper_threshold_pct_rise] - [yards::kit::header slew_lower_threshold_pct_rise]) / 100.0}]
+    set shortest $ramp
+    foreach transition $transitions {
+        if {$transition ne "" && $transition > 0} {
+            set shortest [expr {min($shortest, $transition / $span)}]
+        }
+    }
+    return [expr {$shortest / 20.0}]
+}
+
+# one simulated point to values in library units, or a reason why not
+proc yards::char::convert {full group slew load stretch raw} {
+    set vdd [yards::kit::record vdd]
+    set derate [yards::kit::header slew_derate_from_library]
+    foreach name {d1 t1 q1 i1 v1 g1 d2 t2 q2 i2 v2 g2} {
+        if {![dict exists $raw $name] || [dict get $raw $name] eq ""} {
+            return [dict create failed "measure $name failed at slew $slew, load $load" retry 1]
+        }
+    }
+    set window [timing $full $group $slew $load $stretch]
+    set positive [expr {[dict get $group sense] eq "positive"}]
+    set result [dict create failed ""]
+    foreach edge {1 2} {
+        set outEdge [expr {($edge == 1) == $positive ? "rise" : "fall"}]
+        set level [dict get $raw v$edge]
+        set target [expr {$outEdge eq "rise" ? $vdd : 0.0}]
+        if {abs($level - $target) > 0.02 * $vdd} {
+            return [dict create failed "output not settled after the $outEdge edge at slew $slew, load $load ([format %.3f $level] V)" retry 1]
+        }
+        set length [expr {$edge == 1 ? [dict get $window second] - [dict get $window start] + 0.01 : [dict get $window stop] - 0.001 - [dict get $window second]}]
+        set charge [expr {-[dict get $raw q$edge] + [dict get $raw i$edge] * $length * 1e-9}]
+        set energy [expr {$vdd * $charge * 1e12}]
+        if {$outEdge eq "rise"} {
+            set energy [expr {$energy - $load * $vdd * $vdd}]
+        }
+        dict set result cell_$outEdge [expr {[dict get $raw d$edge] * 1e9}]
+        dict set result ${outEdge}_transition [expr {[dict get $raw t$edge] * 1e9 / $derate}]
+        dict set result ${outEdge}_power $energy
+        dict set result ${outEdge}_ground_charge [expr {[dict get $raw g$edge] * 1e12}]
+    }
+    return $result
+}
+
+# point bookkeeping: key -> {tmax values}
+proc yards::char::point_key {group stateIndex slew load {variant ""}} {
+    return [join [list [dict get $group name] $stateIndex [yards::grid::key $slew] [yards::grid::key $load] $variant] |]
+}
+
+# simulate a set of points of several cells, reruns where the step rule asks for a smaller step
+proc yards::char::simulate {work requests jobs launcher label} {
+    # requests: dict full -> list of {groupIndex stateIndex slew load variant tmax stretch}
+    set pending $requests
+    for {set attempt 0} {$attempt < 4} {incr attempt} {
+        set decks {}
+        set plan {}
+        dict for {full items} $pending {
+            if {[llength $items] == 0} {
+                continue
+            }
+            set state [dict get $work $full]
+            set frame [deck_frame $full [dict get $state netlist]]
+            set blocks {}
+            set serial 0
+            foreach item $items {
+                lassign $item groupIndex stateIndex slew load variant tmax stretch
+                set group [lindex [dict get $state groups] $groupIndex]
+                set side [lindex [dict get $group states] $stateIndex]
+                set id p[incr serial]
+                lappend blocks [point_block $full $group $side $slew $load $tmax $stretch $id]
+                dict set plan $full $id $item
+            }
+            dict set frame POINTS [join $blocks \n\n]
+            dict set frame PASS "$label, attempt [expr {$attempt + 1}]"
+            set name [dict get $state short].$label.$attempt
+            lappend decks [yards::decks::make $name nominal.sp $frame [list [dict get $state netlist]]]
+            dict set plan $full deck $name
+        }
+        if {[llength $decks] == 0} {
+            break
+        }
+        set results [yards::runner::run $decks -jobs $jobs -launcher $launcher -label "$label decks"]
+        set pending {}
+        dict for {full ids} $plan {
+            set deckName [dict get $ids deck]
+            set deckResults [dict get $results $deckName]
+            set state [dict get $work $full]
+            dict unset ids deck
+            dict for {id item} $ids {
+                lassign $item groupIndex stateIndex slew load variant tmax stretch
+                set group [lindex [dict get $state groups] $groupIndex]
+                set raw {}
+                if {[dict exists $deckResults $id]} {
+                    set raw [dict get $deckResults $id]
+                }
+                set values [convert $full $group $slew $load $stretch $raw]
+                set key [point_key $group $stateIndex $slew $load $variant]
+                if {[dict get $values failed] ne "" && [dict exists $values retry] && $attempt < 3} {
+                    # a window too short for a slow tail: the same point with a longer one
+                    dict lappend pending $full [list $groupIndex $stateIndex $slew $load $variant $tmax [expr {$stretch * 3}]]
+                    continue
+                }
+                if {[dict get $values failed] eq "" && $variant ne "half"} {
+                    set needed [step_for $slew [list [dict get $values rise_transition] [dict get $values fall_transition]]]
+                    if {$tmax > 1.05 * $needed} {
+                        dict lappend pending $full [list $groupIndex $stateIndex $slew $load $variant $needed $stretch]
+                        continue
+                    }
+                }
+                dict set values tmax $tmax
+                dict set values stretch $stretch
+                dict set state measured $key $values
+            }
+            dict set work $full $state
+        }
+    }
+    dict for {full items} $pending {
+        set state [dict get $work $full]
+        foreach item $items {
+            lassign $item groupIndex stateIndex slew load variant tmax stretch
+            set group [lindex [dict get $state groups] $groupIndex]
+            dict set state measured [point_key $group $stateIndex $slew $load $variant] \
+                [dict create failed "no result within four attempts at slew $slew, load $load"]
+        }
+        dict set work $full $state
+    }
+    return $work
+}
+
+proc yards::char::measured {state group stateIndex slew load {variant ""}} {
+    set key [point_key $group $stateIndex $slew $load $variant]
+    if {![dict exists $state measured $key]} {
+        return ""
+    }
+    return [dict get $state measured $key]
+}
+
+# requests for every side state of every group at the given points
+proc yards::char::requests_for {work pointsByGroup variant {scale 1.0}} {
+    set requests {}
+    dict for {full state} $work {
+        set items {}
+        set groupIndex 0
+        foreach group [dict get $state groups] {
+            set name [dict get $group name]
+            if {[dict exists $pointsByGroup $full $name]} {
+                foreach point [dict get $pointsByGroup $full $name] {
+                    lassign $point slew load tmax stretch
+                    if {$stretch eq ""} {
+                        set stretch 1
+                    }
+                    for {set stateIndex 0} {$stateIndex < [llength [dict get $group states]]} {incr stateIndex} {
+                        if {[measured $state $group $stateIndex $slew $load $variant] ne ""} {
+                            continue
+                        }
+                        if {$tmax eq ""} {
+                            set tmax [step_for $slew {}]
+                        }
+                        lappend items [list $groupIndex $stateIndex $slew $load $variant [expr {$tmax * $scale}] $stretch]
+                    }
+                }
+            }
+            incr groupIndex
+        }
+        dict set requests $full $items
+    }
+    return $requests
+}
+
+# slowest side state at one point of one group
+proc yards::char::slowest {state group slew load {variant ""}} {
+    set result [dict create failed ""]
+    foreach edge {rise fall} {
+        set best ""
+        for {set stateIndex 0} {$stateIndex < [llength [dict get $group states]]} {incr stateIndex} {
+            set values [measured $state $group $stateIndex $slew $load $variant]
+            if {$values eq ""} {
+                return [dict create failed "no result at slew $slew, load $load"]
+            }
+            if {[dict get $values failed] ne ""} {
+                return $values
+            }
+            if {$best eq "" || [dict get $values cell_$edge] > [dict get $best cell_$edge]} {
+                set best $values
+                set bestIndex $stateIndex
+            }
+        }
+        foreach name [list cell_$edge ${edge}_transition ${edge}_power tmax stretch] {
+            dict set result $name [dict get $best $name]
+        }
+        dict set result state_$edge $bestIndex
+    }
+    return $result
+}
+
+proc yards::char::pick_slowest {candidates edge} {
+    # candidates: list of value dicts; the one with the largest cell_EDGE
+    set best ""
+    foreach values $candidates {
+        if {$best eq "" || [dict get $values cell_$edge] > [dict get $best cell_$edge]} {
+            set best $values
+        }
+    }
+    return $best
+}
+
+proc yards::char::table {state group name} {
+    set rows {}
+    foreach slew [dict get $group index_1] {
+        set row {}
+        foreach load [dict get $group index_2] {
+            set values [slowest $state $group $slew $load]
+            if {[dict get $values failed] ne ""} {
+                return -code error [dict get $values failed]
+            }
+            lappend row [dict get $values $name]
+        }
+        lappend rows $row
+    }
+    return $rows
+}
+
+# step from measured neighbours at no larger load, so new points rarely need a rerun
+proc yards::char::expected_step {state group slew load} {
+    set transitions {}
+    foreach s [dict get $group index_1] {
+        if {$s > 2.5 * $slew || $s < $slew / 2.5} {
+            continue
+        }
+        foreach l [dict get $group index_2] {
+            if {$l > $load * 1.0000001} {
+                continue
+            }
+            set values [slowest $state $group $s $l]
+            if {[dict get $values failed] eq ""} {
+                lappend transitions [dict get $values rise_transition] [dict get $values fall_transition]
+            }
+        }
+    }
+    if {[llength $transitions] == 0} {
+        return ""
+    }
+    return [step_for $slew $transitions]
+}
+
+# window stretch that neighbours at no smaller load needed
+proc yards::char::expected_stretch {state group slew load} {
+    set stretch 1
+    foreach s [dict get $group index_1] {
+        foreach l [dict get $group index_2] {
+            if {$l < $load / 3.0 || $l > $load * 3.0} {
+                continue
+            }
+            set values [slowest $state $group $s $l]
+            if {[dict get $values failed] eq ""} {
+                set stretch [expr {max($stretch, [dict get $values stretch])}]
+            }
+        }
+    }
+    return $stretch
+}
+
+proc yards::char::group_failure {state group} {
+    foreach slew [dict get $group index_1] {
+        foreach load [dict get $group index_2] {
+            set values [slowest $state $group $slew $load]
+            if {[dict get $values failed] ne ""} {
+                return "[dict get $group related_pin] to [dict get $group pin] ([dict get $group sense]): [dict get $values failed]"
+            }
+        }
+    }
+    return ""
+}
+
+proc yards::char::run_tables {work jobs launcher rounds} {
+    set tables {cell_rise cell_fall rise_transition fall_transition}
+
+    # kit grid
+    set points {}
+    dict for {full state} $work {
+        foreach group [dict get $state groups] {
+            set list {}
+            foreach slew [dict get $group index_1] {
+                foreach load [dict get $group index_2] {
+                    lappend list [list $slew $load ""]
+                }
+            }
+            dict set points $full [dict get $group name] $list
+        }
+    }
+    set work [simulate $work [requests_for $work $points ""] $jobs $launcher grid]
+
+    # refinement: centre of every interval in both axes, split where interpolation misleads
+    for {set round 1} {$round <= $rounds} {incr round} {
+        set points {}
+        dict for {full state} $work {
+            foreach group [dict get $state groups] {
+                if {[group_failure $state $group] ne ""} {
+                    continue
+                }
+                set index1 [dict get $group index_1]
+                set index2 [dict get $group index_2]
+                set list {}
+                foreach slew [yards::grid::midpoints $index1] {
+                    foreach load $index2 {
+                        lappend list [list $slew $load [expected_step $state $group $slew $load] [expected_stretch $state $group $slew $load]]
+                    }
+                }
+                foreach slew $index1 {
+                    foreach load [yards::grid::midpoints $index2] {
+                        lappend list [list $slew $load [expected_step $state $group $slew $load] [expected_stretch $state $group $slew $load]]
+                    }
+                }
+                dict set points $full [dict get $group name] $list
+            }
+        }
+        set work [simulate $work [requests_for $work $points ""] $jobs $launcher refine$round]
+
+        set split 0
+        set fill {}
+        dict for {full state} $work {
+            set groups {}
+            foreach group [dict get $state groups] {
+                if {[group_failure $state $group] ne ""} {
+                    lappend groups $group
+                    continue
+                }
+                set index1 [dict get $group index_1]
+                set index2 [dict get $group index_2]
+                set values {}
+                foreach name $tables {
+                    dict set values $name [table $state $group $name]
+                }
+                set newSlews {}
+                set newLoads {}
+                foreach slew [yards::grid::midpoints $index1] {
+                    foreach load $index2 {
+                        set simulated [slowest $state $group $slew $load]
+                        if {[dict get $simulated failed] ne ""} {
+                            continue
+                        }
+                        foreach name $tables {
+                            set guess [yards::grid::bilinear $index1 $index2 [dict get $values $name] $slew $load]
+                            if {[yards::grid::misleads $guess [dict get $simulated $name]]} {
+                                lappend newSlews $slew
+                                break
+                            }
+                        }
+                    }
+                }
+                foreach slew $index1 {
+                    foreach load [yards::grid::midpoints $index2] {
+                        set simulated [slowest $state $group $slew $load]
+                        if {[dict get $simulated failed] ne ""} {
+                            continue
+                        }
+                        foreach name $tables {
+                            set guess [yards::grid::bilinear $index1 $index2 [dict get $values $name] $slew $load]
+                            if {[yards::grid::misleads $guess [dict get $simulated $name]]} {
+                                lappend newLoads $load
+                                break
+                            }
+                        }
+                    }
+                }
+                set newSlews [lsort -real -unique $newSlews]
+                set newLoads [lsort -real -unique $newLoads]
+                if {[llength $newSlews] || [llength $newLoads]} {
+                    incr split [expr {[llength $newSlews] + [llength $newLoads]}]
+                    dict set group index_1 [yards::grid::insert $index1 $newSlews]
+                    dict set group index_2 [yards::grid::insert $index2 $newLoads]
+                    set list {}
+                    foreach slew [dict get $group index_1] {
+                        foreach load [dict get $group index_2] {
+                            lappend list [list $slew $load [expected_step $state $group $slew $load] [expected_stretch $state $group $slew $load]]
+                        }
+                    }
+                    dict set fill $full [dict get $group name] $list
+                    yards::log "[dict get $state short] [dict get $group name]: round $round adds slews {$newSlews} and loads {$newLoads}"
+                }
+                lappend groups $group
+            }
+            dict set state groups $groups
+            dict set work $full $state
+        }
+        if {$split == 0} {
+            break
+        }
+        set work [simulate $work [requests_for $work $fill ""] $jobs $launcher fill$round]
+    }
+
+    # step halving at the two extreme corners of every arc
+    set points {}
+    dict for {full state} $work {
+        foreach group [dict get $state groups] {
+            if {[group_failure $state $group] ne ""} {
+                continue
+            }
+            set index1 [dict get $group index_1]
+            set index2 [dict get $group index_2]
+            set list {}
+            foreach {slew load} [list [lindex $index1 end] [lindex $index2 0] [lindex $index1 0] [lindex $index2 end]] {
+                set values [slowest $state $group $slew $load]
+                lappend list [list $slew $load [expr {[dict get $values tmax] / 2.0}] [dict get $values stretch]]
+            }
+            dict set points $full [dict get $group name] $list
+        }
+    }
+    set work [simulate $work [requests_for $work $points half] $jobs $launcher halving]
+
+    # verdict per group
+    dict for {full state} $work {
+        set groups {}
+        set missing {}
+        foreach group [dict get $state groups] {
+            set failure [group_failure $state $group]
+            if {$failure eq ""} {
+                set failure [step_failure $state $group]
+            }
+            if {$failure eq ""} {
+                foreach name [concat $tables rise_power fall_power] {
+                    dict set group $name [table $state $group $name]
+                }
+                foreach edge {rise fall} {
+                    set rows {}
+                    foreach slew [dict get $group index_1] {
+                        set row {}
+                        foreach load [dict get $group index_2] {
+                            lappend row [dict get [slowest $state $group $slew $load] state_$edge]
+                        }
+                        lappend rows $row
+                    }
+                    dict set group state_$edge $rows
+                }
+            } else {
+                lappend missing $failure
+            }
+            dict set group missing $failure
+            lappend groups $group
+        }
+        dict set state groups $groups
+        dict set state missing $missing
+        dict set work $full $state
+    }
+    return $work
+}
+
+proc yards::char::step_check {full slew load coarse fine} {
+    # delay may move by 0.2 ps or 0.5 %, whichever is larger, when the step is halved
+    foreach name {cell_rise cell_fall} {
+        set a [dict get $coarse $name]
+        set b [dict get $fine $name]
+        set bound [expr {max(0.0002, 0.005 * abs($b))}]
+        if {abs($a - $b) > $bound} {
+            return "step test: $name moves [format %.4f [expr {($a - $b) * 1000}]] ps at slew $slew, load $load when the step is halved (bound [format %.3f [expr {$bound * 1000}]] ps)"
+        }
+    }
+    return ""
+}
+
+proc yards::char::step_failure {state group} {
+    set index1 [dict get $group index_1]
+    set index2 [dict get $group index_2]
+    foreach {slew load} [list [lindex $index1 end] [lindex $index2 0] [lindex $index1 0] [lindex $index2 end]] {
+        set coarse [slowest $state $group $slew $load]
+        set fine [slowest $state $group $slew $load half]
+        if {[dict get $fine failed] ne ""} {
+            return "[dict get $group related_pin] to [dict get $group pin]: step test run failed: [dict get $fine failed]"
+        }
+        set verdict [step_check [dict get $state name] $slew $load $coarse $fine]
+        if {$verdict ne ""} {
+            return "[dict get $group related_pin] to [dict get $group pin] ([dict get $group sense]): $verdict"
+        }
+    }
+    return ""
+}
+
+# pin capacitance and leakage, when the pins part is present
+proc yards::char::run_pins {work jobs launcher} {
+    if {[info commands ::yards::pins::capacitance_deck] eq ""} {
+        yards::fail "pin capacitance and leakage code (pins.tcl) is not loaded"
+    }
+    set decks {}
+    dict for {full state} $work {
+        set netlist [dict get $state netlist]
+        set short [dict get $state short]
+        lappend decks [dict replace [yards::pins::capacitance_deck $full $netlist] name $short.pincap]
+        lappend decks [dict replace [yards::pins::leakage_deck $full $netlist] name $short.leakage]
+    }
+    set results [yards::runner::run $decks -jobs $jobs -launcher $launcher -label "pin and leakage decks"]
+    dict for {full state} $work {
+        set short [dict get $state short]
+        dict set state pins [yards::pins::capacitance_parse $full [dict get $results $short.pincap]]
+        set leakage [yards::pins::leakage_parse $full [dict get $results $short.leakage]]
+        dict set state leakage [dict get $leakage states]
+        dict set state cell_leakage_power [dict get $leakage cell_leakage_power]
+        dict set work $full $state
+    }
+    return $work
+}
+
+# one point of one arc, for checks against hand calculations
+proc yards::char::measure_point {cell related pin slew load args} {
+    set options [yards::options [dict create -netlists [yards::build_dir extract] -style $::yards::state(style) -jobs 1] $args]
+    set full [yards::kit::full_name $cell]
+    set netlist [file join [dict get $options -netlists] $full.[dict get $options -style].spice]
+    if {![file exists $netlist]} {
+        yards::fail "no netlist at $netlist"
+    }
+    set state [prepare $full $netlist]
+    set groups {}
+    foreach group [dict get $state groups] {
+        if {[dict get $group related_pin] eq $related && [dict get $group pin] eq $pin} {
+            dict set group index_1 [list $slew]
+            dict set group index_2 [list $load]
+            lappend groups $group
+        }
+    }
+    if {[llength $groups] == 0} {
+        yards::fail "[yards::kit::short_name $full] has no arc from $related to $pin"
+    }
+    dict set state groups $groups
+    set work [dict create $full $state]
+    set points {}
+    foreach group $groups {
+        dict set points $full [dict get $group name] [list [list $slew $load ""]]
+    }
+    set work [simulate $work [requests_for $work $points ""] [dict get $options -jobs] "" point]
+    set state [dict get $work $full]
+    set result {}
+    foreach group $groups {
+        set values [slowest $state $group $slew $load]
+        if {[dict get $values failed] ne ""} {
+            yards::fail "[yards::kit::short_name $full] $related to $pin: [dict get $values failed]"
+        }
+        foreach name {cell_rise cell_fall rise_transition fall_transition rise_power fall_power} {
+            dict set result $name [dict get $values $name]
+        }
+    }
+    return $result
+}
+
+# record as JSON
+proc yards::char::json_value {value} {
+    if {[llength $value] > 1 || ([llength $value] == 1 && [llength [lindex $value 0]] > 1)} {
+        return [json::write array {*}[lmap item $value {json_value $item}]]
+    }
+    if {$value ne "" && [string is double -strict $value]} {
+        return $value
+    }
+    return [json::write string $value]
+}
+
+proc yards::char::numbers_json {values} {
+    if {[llength [lindex $values 0]] > 1} {
+        return [json::write array {*}[lmap row $values {numbers_json $row}]]
+    }
+    return [json::write array {*}[lmap value $values {format %.7g $value}]]
+}
+
+proc yards::char::record_json {state} {
+    set groups {}
+    foreach group [dict get $state groups] {
+        set fields [list related_pin [json::write string [dict get $group related_pin]] \
+            pin [json::write string [dict get $group pin]] \
+            sense [json::write string [dict get $group sense]] \
+            timing_sense [json::write string [dict get $group timing_sense]] \
+            timing_type [json::write string [dict get $group timing_type]] \
+            states [json::write array {*}[lmap side [dict get $group states] {json::write string [yards::arcs::when $side]}]] \
+            missing [json::write string [dict get $group missing]] \
+            index_1 [numbers_json [dict get $group index_1]] \
+            index_2 [numbers_json [dict get $group index_2]]]
+        if {[dict get $group missing] eq ""} {
+            foreach name {cell_rise cell_fall rise_transition fall_transition rise_power fall_power state_rise state_fall} {
+                lappend fields $name [numbers_json [dict get $group $name]]
+            }
+        }
+        lappend groups [json::write object {*}$fields]
+    }
+    set pins {}
+    dict for {pin values} [dict get $state pins] {
+        set fields {}
+        dict for {key value} $values {
+            lappend fields $key [format %.7g $value]
+        }
+        lappend pins $pin [json::write object {*}$fields]
+    }
+    set leakage {}
+    foreach entry [dict get $state leakage] {
+        lappend leakage [json::write object when [json::write string [dict get $entry when]] \
+            value [format %.7g [dict get $entry value]]]
+    }
+    return [json::write object \
+        cell [json::write string [dict get $state name]] \
+        corner [json::write string [yards::kit::record corner]] \
+        style [json::write string $::yards::state(style)] \
+        tolerance [json::write string $::yards::state(tolerance)] \
+        netlist [json::write string [dict get $state netlist]] \
+        simulator [json::write string [yards::runner::version_line]] \
+        groups [json::write array {*}$groups] \
+        pins [json::write object {*}$pins] \
+        leakage [json::write array {*}$leakage] \
+        cell_leakage_power [format %.7g [dict get $state cell_leakage_power]] \
+        missing [json::write array {*}[lmap item [dict get $state missing] {json::write string $item}]]]
+}

@@ -1,0 +1,99 @@
+namespace eval yards::study {}
+
+proc yards::study::median {values} {
+    set count [llength $values]
+    if {$count == 0} {
+        yards::fail "median of no values"
+    }
+    set sorted [lsort -real $values]
+    set middle [expr {$count / 2}]
+    if {$count % 2} {
+        return [lindex $sorted $middle]
+    }
+    return [expr {([lindex $sorted [expr {$middle - 1}]] + [lindex $sorted $middle]) / 2.0}]
+}
+
+# relative error of every entry of the sign-off's reference table, by cell and by table
+proc yards::study::medians {path} {
+    set lines [split [string trim [yards::read_file $path]] \n]
+    set header [split [string trim [lindex $lines 0]] ,]
+    set wanted {cell table own_ps kit_ps}
+    foreach name $wanted {
+        set column($name) [lsearch -exact $header $name]
+        if {$column($name) < 0} {
+            yards::fail "$path has no column $name"
+        }
+    }
+    set byCell {}
+    set byClass {}
+    set every {}
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        set fields [split [string trim $line] ,]
+        set own [lindex $fields $column(own_ps)]
+        set kit [lindex $fields $column(kit_ps)]
+        if {![string is double -strict $own] || ![string is double -strict $kit]} {
+            yards::fail "$path line $number cannot be read: '$line'"
+        }
+        set error [expr {100.0 * abs($own - $kit) / max(abs($kit), 1e-3)}]
+        set cell [yards::kit::short_name [lindex $fields $column(cell)]]
+        dict lappend byCell $cell $error
+        dict lappend byClass [lindex $fields $column(table)] $error
+        lappend every $error
+    }
+    if {[llength $every] == 0} {
+        yards::fail "$path holds no entry"
+    }
+    set result [dict create overall [median $every] count [llength $every] cells {} classes {}]
+    foreach cell [lsort [dict keys $byCell]] {
+        dict set result cells $cell [median [dict get $byCell $cell]]
+    }
+    foreach class [lsort [dict keys $byClass]] {
+        dict set result classes $class [median [dict get $byClass $class]]
+    }
+    return $result
+}
+
+proc yards::study::report {figures styles corner} {
+    set commit unknown
+    catch {exec git rev-parse --short HEAD} commit
+    set lines [list "Extraction style study at $corner" "" \
+        "Made by: tclsh flows/study.tcl (make study) at commit $commit, with the sign-off's reference group" \
+        "(signoff run signoff/candidates.toml --only reference) on the unpruned library of each style." \
+        "Figures are median relative errors in percent against the kit's shipped tables, entry by entry." ""]
+    set row [format "%-22s" "figure"]
+    foreach style $styles {
+        append row [format "%12s" "style $style"]
+    }
+    lappend lines $row
+    set row [format "%-22s" "overall (sign-off)"]
+    foreach style $styles {
+        append row [format "%12.2f" [dict get $figures $style overall]]
+    }
+    lappend lines $row
+    set row [format "%-22s" "entries compared"]
+    foreach style $styles {
+        append row [format "%12d" [dict get $figures $style entries count]]
+    }
+    lappend lines $row
+    foreach part {cells classes} {
+        set first [lindex $styles 0]
+        foreach name [dict keys [dict get $figures $first entries $part]] {
+            set row [format "%-22s" $name]
+            foreach style $styles {
+                if {[dict exists $figures $style entries $part $name]} {
+                    append row [format "%12.2f" [dict get $figures $style entries $part $name]]
+                } else {
+                    append row [format "%12s" -]
+                }
+            }
+            lappend lines $row
+        }
+    }
+    lappend lines ""
+    foreach style $styles {
+        lappend lines "style $style sign-off line: [dict get $figures $style verdict]"
+    }
+    return "[join $lines \n]\n"
+}

@@ -1,0 +1,98 @@
+package require Tcl 8.6
+package require sha256
+package require json
+package require json::write
+
+namespace eval yards {
+    variable version 0.1
+    variable home [file normalize [file join [file dirname [info script]] .. ..]]
+    variable state
+    array set state {}
+    set state(build) build
+    set state(jobs) 0
+    set state(style) c
+    set state(tolerance) 10
+
+    namespace export load_kit extract characterize write_lvf
+}
+
+# small helpers shared by every step
+proc yards::fail {message} {
+    return -code error -errorcode {YARDS} "yards: $message"
+}
+
+proc yards::log {message} {
+    puts stdout "yards: $message"
+    flush stdout
+}
+
+proc yards::options {spec arguments} {
+    # spec: dict of option -> default; unknown options and missing values fail
+    set result $spec
+    if {[llength $arguments] % 2} {
+        yards::fail "option without a value in '$arguments'"
+    }
+    foreach {key value} $arguments {
+        if {![dict exists $spec $key]} {
+            yards::fail "unknown option $key (known: [join [dict keys $spec] {, }])"
+        }
+        dict set result $key $value
+    }
+    return $result
+}
+
+proc yards::build_dir {args} {
+    variable state
+    return [file join $state(build) {*}$args]
+}
+
+proc yards::read_file {path} {
+    if {![file readable $path]} {
+        yards::fail "cannot read $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc yards::write_file {path text} {
+    file mkdir [file dirname $path]
+    set temporary $path.part
+    set channel [open $temporary w]
+    puts -nonewline $channel $text
+    close $channel
+    file rename -force $temporary $path
+}
+
+proc yards::core_count {} {
+    if {![catch {exec nproc} count] && [string is integer -strict $count] && $count > 0} {
+        return $count
+    }
+    return 1
+}
+
+proc yards::jobs {requested} {
+    if {$requested eq "" || $requested == 0} {
+        return [yards::core_count]
+    }
+    if {![string is integer -strict $requested] || $requested < 1} {
+        yards::fail "-jobs must be a positive count, not '$requested'"
+    }
+    return $requested
+}
+
+proc yards::home {} {
+    variable home
+    return $home
+}
+
+foreach part {liberty kit netlist extract arcs decks runner grid pins characterize lvf study paths} {
+    set path [file join [file dirname [info script]] $part.tcl]
+    if {[file exists $path]} {
+        source $path
+    }
+}
+unset -nocomplain part path
+
+package provide yards $yards::version

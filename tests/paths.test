@@ -1,0 +1,291 @@
+package require tcltest
+namespace import ::tcltest::*
+
+source [file join [file dirname [file dirname [file normalize [info script]]]] lib yards paths.tcl]
+
+# small library and netlists
+
+set tiny_liberty {
+library (tiny) {
+    time_unit : "1ns";
+    nom_voltage : 1.8;
+    nom_temperature : 25.0;
+    input_threshold_pct_rise : 50.0;
+    input_threshold_pct_fall : 50.0;
+    output_threshold_pct_rise : 50.0;
+    output_threshold_pct_fall : 50.0;
+    slew_derate_from_library : 0.5;
+    slew_lower_threshold_pct_rise : 10.0;
+    slew_upper_threshold_pct_rise : 90.0;
+    slew_lower_threshold_pct_fall : 20.0;
+    slew_upper_threshold_pct_fall : 80.0;
+    cell ("sky130_fd_sc_hd__nand2_1") {
+        pin ("A") { direction : "input"; capacitance : 0.0023; }
+        pin ("B") { direction : "input"; capacitance : 0.0024; }
+        pin ("Y") {
+            direction : "output";
+            function : "(!A) | (!B)";
+            timing () {
+                related_pin : "A";
+                values ("0.1, 0.2", \
+                    "0.3, 0.4");
+            }
+        }
+    }
+    cell ("sky130_fd_sc_hd__ebufn_4") {
+        pin ("A") { direction : "input"; }
+        pin ("TE_B") { direction : "input"; }
+        pin ("Z") { direction : "output"; function : "(A)"; three_state : "(TE_B)"; }
+    }
+}
+}
+
+set two_nands {
+module tiny (a, b, c, y);
+  input a, b, c;
+  output y;
+  wire n;
+  sky130_fd_sc_hd__nand2_1 g1 (.A(a), .B(b), .Y(n));
+  sky130_fd_sc_hd__nand2_1 g2 (.A(n), .B(c), .Y(y));
+endmodule
+}
+
+set reconvergent {
+module loop (a, b, y);
+  input a, b;
+  output y;
+  wire n;
+  sky130_fd_sc_hd__nand2_1 g1 (.A(a), .B(b), .Y(n));
+  sky130_fd_sc_hd__nand2_1 g2 (.A(n), .B(a), .Y(y));
+endmodule
+}
+
+proc tiny_library {} {
+    set path [makeFile $::tiny_liberty paths_tiny.lib]
+    return [yards::paths::read_liberty $path]
+}
+
+proc tiny_path {points} {
+    set launch [lindex $points 0]
+    set end [lindex $points end]
+    return [dict create index 1 launch [lindex $launch 0] launch_edge [lindex $launch 1] \
+        endpoint [lindex $end 0] end_edge [lindex $end 1] delay 1e-10 \
+        points [lmap point $points {concat $point 0}]]
+}
+
+set nand_path {{a rise} {g1/A rise} {g1/Y fall} {g2/A fall} {g2/Y rise} {y rise}}
+
+# liberty and functions
+
+test paths-liberty-1 {cells, pins and header are read} -body {
+    set library [tiny_library]
+    list [dict keys [dict get $library cells]] \
+        [dict get $library cells sky130_fd_sc_hd__nand2_1 Y function] \
+        [dict get $library cells sky130_fd_sc_hd__ebufn_4 Z three_state] \
+        [yards::paths::header_number $library nom_voltage]
+} -result {{sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__ebufn_4} {(!A) | (!B)} (TE_B) 1.8}
+
+test paths-liberty-2 {an unclosed group fails} -body {
+    set path [makeFile "library (broken) \{ cell (x) \{ pin (A) \{ direction : input; \}" paths_broken.lib]
+    yards::paths::read_liberty $path
+} -returnCodes error -match glob -result {*not closed*}
+
+test paths-liberty-3 {a missing library file fails} -body {
+    yards::paths::read_liberty [file join [temporaryDirectory] no_such.lib]
+} -returnCodes error -match glob -result {liberty: cannot read*}
+
+test paths-ramp-1 {full ramp from slew, derate and thresholds of each edge} -body {
+    set library [tiny_library]
+    list [format %.6f [yards::paths::ramp_time $library 0.08 rise]] \
+        [format %.6f [yards::paths::ramp_time $library 0.06 fall]]
+} -result {0.050000 0.050000}
+
+test paths-function-1 {precedence and implicit and} -body {
+    set tree [yards::paths::parse_function "A B | C' ^ D"]
+    set rows {}
+    foreach {a b c d} {1 1 1 1  0 1 1 1  0 1 0 1  0 0 0 0} {
+        lappend rows [yards::paths::evaluate $tree [dict create A $a B $b C $c D $d]]
+    }
+    set rows
+} -result {1 1 0 1}
+
+test paths-function-2 {three-valued evaluation} -body {
+    set tree [yards::paths::parse_function "(!A) | (!B)"]
+    list [yards::paths::evaluate $tree {A x B 0}] [yards::paths::evaluate $tree {A x B 1}] \
+        [yards::paths::evaluate [yards::paths::parse_function "A ^ B"] {A x B 1}]
+} -result {1 x x}
+
+test paths-function-3 {a garbled function fails} -body {
+    yards::paths::parse_function "(A & B"
+} -returnCodes error -match glob -result {*missing ')'*}
+
+# netlist
+
+test paths-netlist-1 {instances, ports and assigns} -body {
+    set netlist [yards::paths::parse_netlist "$two_nands"]
+    list [dict get $netlist inputs] [dict get $netlist outputs] \
+        [dict get $netlist instances g2 pins]
+} -result {{a b c} y {A n B c Y y}}
+
+test paths-netlist-2 {an assign joins the internal net to its port} -body {
+    set text [string map {".Y(y)" ".Y(w)" "wire n;" "wire n, w;\n  assign y = w;"} $two_nands]
+    dict get [yards::paths::parse_netlist $text] instances g2 pins Y
+} -result y
+
+test paths-netlist-3 {a garbled instance fails} -body {
+    yards::paths::parse_netlist [string map {".B(c)," ".B(c) .C"} $two_nands]
+} -returnCodes error -match glob -result {*cannot read connections of g2*}
+
+test paths-netlist-4 {a cell missing from the library fails} -body {
+    yards::paths::bind [tiny_library] [yards::paths::parse_netlist [string map {nand2_1 nand3_1} $two_nands]]
+} -returnCodes error -match glob -result {*does not hold*}
+
+# sensitisation
+
+test paths-sensitise-1 {two nands: both side inputs high} -body {
+    set library [tiny_library]
+    set netlist [yards::paths::bind $library [yards::paths::parse_netlist $two_nands]]
+    dict get [yards::paths::sensitise $library $netlist [tiny_path $nand_path]] vector
+} -result {b 1 c 1}
+
+test paths-sensitise-2 {a path whose edges do not match the logic has no vector} -body {
+    set library [tiny_library]
+    set netlist [yards::paths::bind $library [yards::paths::parse_netlist $two_nands]]
+    yards::paths::sensitise $library $netlist \
+        [tiny_path {{a rise} {g1/A rise} {g1/Y rise} {g2/A rise} {g2/Y fall} {y fall}}]
+} -result {}
+
+test paths-sensitise-3 {a side input in the launch cone leaves the path unsensitised} -body {
+    set library [tiny_library]
+    set netlist [yards::paths::bind $library [yards::paths::parse_netlist $reconvergent]]
+    yards::paths::sensitise $library $netlist \
+        [tiny_path {{a rise} {g1/A rise} {g1/Y fall} {g2/A fall} {g2/Y rise} {y rise}}]
+} -result {}
+
+test paths-sensitise-4 {a path that leaves the netlist fails} -body {
+    set library [tiny_library]
+    set netlist [yards::paths::bind $library [yards::paths::parse_netlist $two_nands]]
+    yards::paths::sensitise $library $netlist \
+        [tiny_path {{a rise} {g1/A rise} {g1/Y fall} {g2/B fall} {g2/Y rise} {y rise}}]
+} -returnCodes error -match glob -result {*g2/B is not on net n*}
+
+test paths-sensitise-5 {an enabled three-state buffer passes, a disabled one does not} -body {
+    set library [tiny_library]
+    set text {
+module bus (a, e, z);
+  input a, e;
+  output z;
+  sky130_fd_sc_hd__ebufn_4 g1 (.A(a), .TE_B(e), .Z(z));
+endmodule
+}
+    set netlist [yards::paths::bind $library [yards::paths::parse_netlist $text]]
+    list [dict get [yards::paths::sensitise $library $netlist \
+        [tiny_path {{a fall} {g1/A fall} {g1/Z fall} {z fall}}]] vector] \
+        [dict get [yards::paths::simulate $library $netlist {a 1 e 1}] z]
+} -result {{e 0} x}
+
+# sta path list
+
+set sta_text "yards_paths 1
+path 1 a rise y rise 1.5e-10 {a rise 0} {g1/A rise 0} {g1/Y fall 7e-11} {g2/A fall 7e-11} {g2/Y rise 1.5e-10} {y rise 1.5e-10}
+count 1"
+
+test paths-sta-1 {a path list is read} -body {
+    set paths [yards::paths::parse_sta_paths $sta_text]
+    list [llength $paths] [dict get [lindex $paths 0] delay] [llength [dict get [lindex $paths 0] points]]
+} -result {1 1.5e-10 6}
+
+test paths-sta-2 {a list without its count line fails} -body {
+    yards::paths::parse_sta_paths [join [lrange [split $sta_text \n] 0 1] \n]
+} -returnCodes error -match glob -result {*cut short*}
+
+test paths-sta-3 {a garbled path line fails} -body {
+    yards::paths::parse_sta_paths [string map {1.5e-10 fast} $sta_text]
+} -returnCodes error -match glob -result {*not a positive number*}
+
+test paths-sta-4 {a missing report fails} -body {
+    yards::paths::read_sta_paths [file join [temporaryDirectory] no_such_paths.txt]
+} -returnCodes error -match glob -result {*cannot read*}
+
+test paths-sta-5 {an empty report fails} -body {
+    yards::paths::parse_sta_paths ""
+} -returnCodes error -match glob -result {*first line*}
+
+# ngspice output
+
+test paths-spice-1 {delays, a failed measure and a missing line} -body {
+    set text "yards_path 1 1.234e-10\nyards_path 2 \nother output\n"
+    yards::paths::parse_spice_delays $text {1 2 3}
+} -result {1 {delay 1.234e-10} 2 {error {measure failed ()}} 3 {error {no result line}}}
+
+test paths-spice-2 {a path reported twice fails} -body {
+    yards::paths::parse_spice_delays "yards_path 1 1e-10\nyards_path 1 2e-10\n" {1}
+} -returnCodes error -match glob -result {*twice*}
+
+test paths-spice-3 {a garbled value fails its path} -body {
+    yards::paths::parse_spice_delays "yards_path 1 1.2e-10s\n" {1}
+} -result {1 {error {measure failed (1.2e-10s)}}}
+
+# comparison
+
+test paths-compare-1 {just inside the limit passes, just past fails} -body {
+    set result [yards::paths::compare {{1 109.9e-12 100e-12} {2 110.1e-12 100e-12} {3 90.1e-12 100e-12} {4 89.9e-12 100e-12}} 10]
+    list [lmap row [dict get $result results] {dict get $row pass}] [dict get $result failures]
+} -result {{1 0 1 0} 2}
+
+test paths-compare-2 {the worst path is found in either order} -body {
+    set rows {{a 104e-12 100e-12} {b 93e-12 100e-12} {c 106e-12 100e-12}}
+    list [dict get [yards::paths::compare $rows 10] worst name] \
+        [dict get [yards::paths::compare [lreverse $rows] 10] worst name]
+} -result {b b}
+
+test paths-compare-3 {a failed measure is a failure, not a pass} -body {
+    set result [yards::paths::compare {{1 100e-12 {error {measure failed ()}}} {2 100e-12 101e-12}} 10]
+    list [dict get $result failures] [dict get [lindex [dict get $result results] 0] pass]
+} -result {1 0}
+
+test paths-compare-4 {no paths at all fails} -body {
+    yards::paths::compare {} 10
+} -returnCodes error -match glob -result {*no path*}
+
+# deck
+
+test paths-deck-1 {gates follow the subcircuit port order, supplies tied, launch ramped} -setup {
+    set folder [makeDirectory paths_netlists]
+    foreach cell {sky130_fd_sc_hd__nand2_1} {
+        makeFile ".subckt $cell A B VGND VNB VPB VPWR Y\n.ends\n" $cell.spice $folder
+    }
+} -body {
+    set library [tiny_library]
+    set netlist [yards::paths::bind $library [yards::paths::parse_netlist $two_nands]]
+    set run [dict merge [tiny_path $nand_path] {vector {b 1 c 1} trigger_pct 50 target_pct 50}]
+    set settings [dict create models /kit/models.spice section tt netlists $folder load 0.005 \
+        vdd 1.8 temperature 25 ramp_rise 1e-10 ramp_fall 1e-10 step 1e-12 start 5e-11]
+    set deck [yards::paths::build_deck "* title\n@INSTANCES@\n@LOADS@\n@CONTROL@\n" $library $netlist [list $run] $settings]
+    set lines [split $deck \n]
+    list [lsearch -inline $lines xg2*] [lsearch -inline $lines c_y*] \
+        [lsearch -inline $lines {alter @v_a*}] [lsearch -inline $lines {alter @v_c*}] \
+        [lsearch -inline $lines meas*]
+} -result {{xg2 n_n n_c vgnd vgnd vpwr vpwr n_y sky130_fd_sc_hd__nand2_1} {c_y n_y 0 5.000000e-15} {alter @v_a[pwl] = [ 0 0.0 5.000000e-11 0.0 1.500000e-10 1.8 1.150000e-09 1.8 ]} {alter @v_c[pwl] = [ 0 1.8 5.000000e-11 1.8 1.500000e-10 1.8 1.150000e-09 1.8 ]} {meas tran yards_1 trig v(n_a) val=0.9 rise=1 targ v(n_y) val=0.9 rise=1}}
+
+test paths-deck-2 {a subcircuit with an unknown port fails} -setup {
+    set folder [makeDirectory paths_netlists_bad]
+    makeFile ".subckt sky130_fd_sc_hd__nand2_1 A B VGND VNB VPB VPWR Y EXTRA\n.ends\n" sky130_fd_sc_hd__nand2_1.spice $folder
+} -body {
+    set library [tiny_library]
+    set netlist [yards::paths::bind $library [yards::paths::parse_netlist $two_nands]]
+    set run [dict merge [tiny_path $nand_path] {vector {b 1 c 1} trigger_pct 50 target_pct 50}]
+    set settings [dict create models /kit/models.spice section tt netlists $folder load 0.005 \
+        vdd 1.8 temperature 25 ramp_rise 1e-10 ramp_fall 1e-10 step 1e-12 start 5e-11]
+    yards::paths::build_deck "@INSTANCES@" $library $netlist [list $run] $settings
+} -returnCodes error -match glob -result {*port EXTRA*}
+
+test paths-deck-3 {a missing subcircuit file fails} -body {
+    set library [tiny_library]
+    set netlist [yards::paths::bind $library [yards::paths::parse_netlist $two_nands]]
+    set settings [dict create models /kit/models.spice section tt netlists [file join [temporaryDirectory] none] \
+        load 0.005 vdd 1.8 temperature 25 ramp_rise 1e-10 ramp_fall 1e-10 step 1e-12 start 5e-11]
+    yards::paths::build_deck "@INSTANCES@" $library $netlist {} $settings
+} -returnCodes error -match glob -result {*cannot read*}
+
+cleanupTests
