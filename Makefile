@@ -6,12 +6,12 @@ LIBRARY := build/lib/yards_$(LIB)__$(CORNER).lib
 CANDIDATES := build/lib/candidates/yards_$(LIB)__$(CORNER).lib
 PARTS := build/lib/$(CORNER)
 
-.PHONY: qa ci test unit lib paths map deps study signoff clean
+.PHONY: qa ci test unit lib readback paths map deps study signoff clean
 
 qa: deps
 	tclsh flows/qa.tcl -jobs $(JOBS)
 	$(MAKE) lib
-	$(MAKE) map paths
+	$(MAKE) readback map paths
 	signoff run signoff/yards.toml
 
 # the library is the header, the cell groups that write_lvf kept, and a closing brace
@@ -23,6 +23,9 @@ lib:
 	{ cat $(PARTS)/header.lib; cat $(PARTS)/candidates/*.lib; echo "}"; } > $(CANDIDATES).part
 	mv $(CANDIDATES).part $(CANDIDATES)
 
+readback:
+	tclsh flows/readback.tcl $(LIBRARY)
+
 map:
 	tclsh flows/map.tcl -lib $(LIBRARY) -out build/map
 
@@ -32,12 +35,16 @@ paths:
 ci: deps
 	tclsh flows/ci.tcl -jobs $(JOBS)
 	$(MAKE) lib
-	$(MAKE) map paths
+	$(MAKE) readback map paths
 
 unit:
 	tclsh tests/all.tcl
 
-test: deps unit ci signoff
+# each part is timed, so that CI's log gives the budget of every part
+test: deps
+	@echo "== part: unit tests"; time $(MAKE) --no-print-directory unit
+	@echo "== part: CI sample, library, read-back, mapping, timed paths"; time $(MAKE) --no-print-directory ci
+	@echo "== part: sign-off"; time $(MAKE) --no-print-directory signoff
 
 signoff:
 	signoff run signoff/yards.toml

@@ -1,5 +1,49 @@
-# Run as: yosys -c flows/map.tcl, with YARDS_MAP_* settings in the
-# environment (see flows/paths.tcl).
+# Run as: tclsh flows/map.tcl -lib LIB [-out DIR] [-design FILE] [-top NAME],
+# which runs yosys -c on this same file with YARDS_MAP_* settings in the
+# environment.
+
+if {[info commands yosys] eq ""} {
+    set root [file dirname [file dirname [file normalize [info script]]]]
+    set options [dict create -lib "" -out build/map \
+        -design [file join $root tests cases paths_design.v] -top paths_design]
+    if {[llength $argv] % 2} {
+        puts stderr "map: options come in pairs: $argv"
+        exit 2
+    }
+    foreach {name value} $argv {
+        if {![dict exists $options $name]} {
+            puts stderr "map: unknown option $name"
+            exit 2
+        }
+        dict set options $name $value
+    }
+    if {[dict get $options -lib] eq ""} {
+        puts stderr "map: -lib is required"
+        exit 2
+    }
+    if {[auto_execok yosys] eq ""} {
+        puts stderr "map: FAIL: yosys is not on PATH"
+        exit 1
+    }
+    set out [file normalize [dict get $options -out]]
+    file mkdir $out
+    set log [file join $out map.log]
+    set env(YARDS_MAP_LIB) [file normalize [dict get $options -lib]]
+    set env(YARDS_MAP_RTL) [file normalize [dict get $options -design]]
+    set env(YARDS_MAP_TOP) [dict get $options -top]
+    set env(YARDS_MAP_NETLIST) [file join $out [dict get $options -top].v]
+    set status [catch {exec yosys -q -c [file normalize [info script]] >& $log}]
+    set channel [open $log]
+    set text [read $channel]
+    close $channel
+    if {$status || ![regexp {yards_map equivalence proved} $text]} {
+        puts stderr "map: FAIL: mapping or its checks failed, see $log"
+        exit 1
+    }
+    regexp {yards_map cells: ([^\n]*)} $text -> cells
+    puts "map: $env(YARDS_MAP_NETLIST) holds only library cells, uses every one ($cells), and is equivalent to [dict get $options -design]"
+    exit 0
+}
 
 yosys -import
 

@@ -11,7 +11,7 @@ set options [dict create \
     -design [file join $root tests cases paths_design.v] -top paths_design \
     -slew 0.0531329 -load 0.005 -limit 10 \
     -models [file join [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}] sky130A libs.tech combined sky130.lib.spice] \
-    -section tt -step 1e-12]
+    -section tt -step 2e-12]
 if {[llength $argv] % 2} {
     puts stderr "paths: options come in pairs: $argv"
     exit 2

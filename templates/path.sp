@@ -1,6 +1,7 @@
 * yards timed path playback
 .lib @MODELS@ @SECTION@
 .temp @TEMPERATURE@
+.options klu
 @INCLUDES@
 
 vpwr vpwr 0 @VDD@

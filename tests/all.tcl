@@ -24,7 +24,7 @@ if {[llength $argv] > 0} {
     set files [lmap name $argv {file join $here $name.test}]
 }
 foreach path $files {
-    catch {exec [info nameofexecutable] $path 2>@1 << ""} output
+    catch {exec [info nameofexecutable] $path << "" 2>@1} output
     puts $output
     foreach line [split $output \n] {
         if {[regexp {^==== (\S+) .*FAILED} $line -> name]} {
@@ -50,6 +50,5 @@ set failed [llength $failures]
 foreach failure $failures {
     puts "FAILED: $failure"
 }
-puts "tests: $passed passed, $failed failed, $listed listed misses"
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

@@ -53,10 +53,11 @@ test core-transition-3 {at derate 1.0 the written transition is the measured one
 
 # slowest side state
 
+# transition and power are labels that name the delay they go with
 proc point {rise fall {tag ""}} {
     dict create failed "" cell_rise $rise cell_fall $fall \
-        rise_transition [expr {$rise * 2}]$tag fall_transition [expr {$fall * 2}]$tag \
-        rise_power [expr {$rise * 3}] fall_power [expr {$fall * 3}] tmax 0.001 stretch 1
+        rise_transition rt$rise$tag fall_transition ft$fall$tag \
+        rise_power rp$rise fall_power fp$fall tmax 0.001 stretch 1
 }
 
 set sideGroup [dict create name A-Y-negative related_pin A pin Y sense negative \
@@ -78,26 +79,26 @@ proc picked {state} {
 
 test core-slowest-1 {state 0 slower on both edges} -body {
     picked [side_state [point 0.30 0.20] [point 0.10 0.05]]
-} -result {{} 0 0.30 0.6 0.8999999999999999 0 0.20 0.4 0.6000000000000001}
+} -result {{} 0 0.30 rt0.30 rp0.30 0 0.20 ft0.20 fp0.20}
 
 test core-slowest-2 {state 1 slower on both edges} -body {
     picked [side_state [point 0.10 0.05] [point 0.30 0.20]]
-} -result {{} 1 0.30 0.6 0.8999999999999999 1 0.20 0.4 0.6000000000000001}
+} -result {{} 1 0.30 rt0.30 rp0.30 1 0.20 ft0.20 fp0.20}
 
 test core-slowest-3 {rise from state 0, fall from state 1, each with its own transition and power} -body {
     picked [side_state [point 0.30 0.05] [point 0.10 0.20]]
-} -result {{} 0 0.30 0.6 0.8999999999999999 1 0.20 0.4 0.6000000000000001}
+} -result {{} 0 0.30 rt0.30 rp0.30 1 0.20 ft0.20 fp0.20}
 
 test core-slowest-4 {rise from state 1, fall from state 0} -body {
     picked [side_state [point 0.10 0.20] [point 0.30 0.05]]
-} -result {{} 1 0.30 0.6 0.8999999999999999 0 0.20 0.4 0.6000000000000001}
+} -result {{} 1 0.30 rt0.30 rp0.30 0 0.20 ft0.20 fp0.20}
 
-test core-slowest-5 {the transition goes with the slower delay, not the longer transition} -body {
-    # state 1 has the shorter delay but a marked transition: it must not be taken
-    set state [side_state [point 0.30 0.20] [point 0.29 0.19 1]]
+test core-slowest-5 {delays 1 ps apart still pick the slower state's transitions} -body {
+    # delays 1 ps apart: the slower state's own transitions, never the other's
+    set state [side_state [point 0.300 0.200] [point 0.299 0.199 x]]
     set values [yards::char::slowest $state $::sideGroup 0.1 0.01]
     list [dict get $values rise_transition] [dict get $values fall_transition]
-} -result {0.6 0.4}
+} -result {rt0.300 ft0.200}
 
 test core-slowest-6 {a missing side state gives failed} -body {
     set state [dict create measured {}]
@@ -114,6 +115,12 @@ test core-slowest-8 {a missing point gives failed} -body {
     set state [side_state [point 0.3 0.2] [point 0.1 0.1]]
     dict get [yards::char::slowest $state $::sideGroup 0.5 0.01] failed
 } -result {no result at slew 0.5, load 0.01}
+
+test core-slowest-10 {a garbled delay in either state fails} -body {
+    lmap state [list [side_state [point abc 0.2] [point 0.3 0.1]] [side_state [point 0.3 0.1] [point abc 0.2]]] {
+        expr {[dict get [yards::char::slowest $state $::sideGroup 0.1 0.01] failed] ne ""}
+    }
+} -result {1 1}
 
 test core-slowest-9 {pick_slowest in both orders} -body {
     set slow [point 0.3 0.1]

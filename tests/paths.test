@@ -266,7 +266,7 @@ test paths-deck-1 {gates follow the subcircuit port order, supplies tied, launch
     list [lsearch -inline $lines xg2*] [lsearch -inline $lines c_y*] \
         [lsearch -inline $lines {alter @v_a*}] [lsearch -inline $lines {alter @v_c*}] \
         [lsearch -inline $lines meas*]
-} -result {{xg2 n_n n_c vgnd vgnd vpwr vpwr n_y sky130_fd_sc_hd__nand2_1} {c_y n_y 0 5.000000e-15} {alter @v_a[pwl] = [ 0 0.0 5.000000e-11 0.0 1.500000e-10 1.8 1.150000e-09 1.8 ]} {alter @v_c[pwl] = [ 0 1.8 5.000000e-11 1.8 1.500000e-10 1.8 1.150000e-09 1.8 ]} {meas tran yards_1 trig v(n_a) val=0.9 rise=1 targ v(n_y) val=0.9 rise=1}}
+} -result {{xg2 n_n n_c vgnd vgnd vpwr vpwr n_y sky130_fd_sc_hd__nand2_1} {c_y n_y 0 5.000000e-15} {alter @v_a[pwl] = [ 0 0.0 5.000000e-11 0.0 1.500000e-10 1.8 9.500000e-10 1.8 ]} {alter @v_c[pwl] = [ 0 1.8 5.000000e-11 1.8 1.500000e-10 1.8 9.500000e-10 1.8 ]} {meas tran yards_1 trig v(n_a) val=0.9 rise=1 targ v(n_y) val=0.9 rise=1}}
 
 test paths-deck-2 {a subcircuit with an unknown port fails} -setup {
     set folder [makeDirectory paths_netlists_bad]

@@ -25,10 +25,10 @@ proc yards::arcs::compile {function} {
 
 proc yards::arcs::parse_or {tokens positionVar function} {
     upvar 1 $positionVar position
-    set left [parse_xor $tokens position $function]
+    set left [parse_and $tokens position $function]
     while {[lindex $tokens $position] in {| +}} {
         incr position
-        set right [parse_xor $tokens position $function]
+        set right [parse_and $tokens position $function]
         set left "($left || $right)"
     }
     return $left
@@ -36,10 +36,10 @@ proc yards::arcs::parse_or {tokens positionVar function} {
 
 proc yards::arcs::parse_xor {tokens positionVar function} {
     upvar 1 $positionVar position
-    set left [parse_and $tokens position $function]
+    set left [parse_unary $tokens position $function]
     while {[lindex $tokens $position] eq "^"} {
         incr position
-        set right [parse_and $tokens position $function]
+        set right [parse_unary $tokens position $function]
         set left "($left ^ $right)"
     }
     return $left
@@ -47,7 +47,7 @@ proc yards::arcs::parse_xor {tokens positionVar function} {
 
 proc yards::arcs::parse_and {tokens positionVar function} {
     upvar 1 $positionVar position
-    set left [parse_unary $tokens position $function]
+    set left [parse_xor $tokens position $function]
     while {1} {
         set token [lindex $tokens $position]
         if {$token in {& *}} {
@@ -56,7 +56,7 @@ proc yards::arcs::parse_and {tokens positionVar function} {
             break
         }
         # juxtaposition is an and, as in "A B"
-        set right [parse_unary $tokens position $function]
+        set right [parse_xor $tokens position $function]
         set left "($left && $right)"
     }
     return $left

@@ -402,6 +402,10 @@ proc yards::char::slowest {state group slew load {variant ""}} {
             if {[dict get $values failed] ne ""} {
                 return $values
             }
+            set delay [dict get $values cell_$edge]
+            if {![string is double -strict $delay] || $delay != $delay} {
+                return [dict create failed "cell_$edge '$delay' is not a number at slew $slew, load $load"]
+            }
             if {$best eq "" || [dict get $values cell_$edge] > [dict get $best cell_$edge]} {
                 set best $values
                 set bestIndex $stateIndex

@@ -167,9 +167,9 @@ proc yards::extract {args} {
                 names [file join $out $cell.names]]
             file mkdir $out
             foreach style {lvs c rc} {
-                file copy -force [dict get $paths $style] [dict get $written $style]
+                yards::write_file [dict get $written $style] [extract::canonical [yards::read_file [dict get $paths $style]]]
             }
-            file copy -force [dict get $paths ${-style}] [dict get $written spice]
+            file copy -force [dict get $written ${-style}] [dict get $written spice]
             file copy -force [file join $work lvs report.txt] [dict get $written report]
             yards::write_file [dict get $written names] $names
         } message]} {
@@ -195,6 +195,35 @@ proc yards::extract {args} {
         yards::fail "extraction failed for [join $failed {, }] (no netlist written):\n[join $lines \n]"
     }
     return $result
+}
+
+# Magic writes coupling capacitors in hash order, which changes from run to run, so they are
+# sorted and renumbered to keep the netlist text, and with it the cache key, repeatable
+proc yards::extract::canonical {text} {
+    set lines [split $text \n]
+    set first -1
+    set capacitors {}
+    set others {}
+    foreach line $lines {
+        if {[regexp {^[Cc]\S*\s+(.*)$} $line -> body]} {
+            if {$first < 0} {
+                set first [llength $others]
+            }
+            lappend capacitors $body
+        } else {
+            lappend others $line
+        }
+    }
+    if {$first < 0} {
+        return $text
+    }
+    set sorted {}
+    set number 0
+    foreach body [lsort $capacitors] {
+        lappend sorted "C$number $body"
+        incr number
+    }
+    return [join [linsert $others $first {*}$sorted] \n]
 }
 
 proc yards::extract::template {name} {

@@ -970,7 +970,7 @@ proc yards::paths::build_deck {template library netlist runs settings} {
         set launch [dict get $run launch]
         set edge [dict get $run launch_edge]
         set ramp [set ramp_$edge]
-        set stop [expr {$start + $ramp + 5e-10 + 5.0 * [dict get $run delay]}]
+        set stop [expr {$start + $ramp + 5e-10 + 3.0 * [dict get $run delay]}]
         foreach net [dict get $netlist inputs] {
             if {$net eq $launch} {
                 set low [expr {$edge eq "rise" ? 0.0 : $vdd}]

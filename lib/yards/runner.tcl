@@ -87,6 +87,10 @@ proc yards::runner::key {deck} {
 }
 
 # output lines of the form "yards ID NAME VALUE"; an empty or non-numeric value is a failed measure
+proc yards::runner::number {value} {
+    return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]
+}
+
 proc yards::runner::parse_output {text} {
     set results [dict create]
     foreach line [split $text \n] {
@@ -94,7 +98,7 @@ proc yards::runner::parse_output {text} {
             continue
         }
         set value [string trim $value]
-        if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
+        if {![number $value]} {
             dict set results $id $name ""
         } else {
             dict set results $id $name [expr {double($value)}]
@@ -113,7 +117,7 @@ proc yards::runner::cache_read {path} {
             yards::fail "cache entry $path is garbled at $id"
         }
         dict for {name value} $measures {
-            if {$value ne "" && ![string is double -strict $value]} {
+            if {$value ne "" && ![number $value]} {
                 yards::fail "cache entry $path is garbled at $id $name"
             }
         }
