@@ -6,7 +6,7 @@ LIBRARY := build/lib/yards_$(LIB)__$(CORNER).lib
 CANDIDATES := build/lib/candidates/yards_$(LIB)__$(CORNER).lib
 PARTS := build/lib/$(CORNER)
 
-.PHONY: qa ci test unit lib readback paths map deps study signoff clean
+.PHONY: qa ci test unit lib readback paths map deps study proof-sigma signoff clean
 
 qa: deps
 	tclsh flows/qa.tcl -jobs $(JOBS)
@@ -51,6 +51,9 @@ signoff:
 
 study:
 	tclsh flows/study.tcl -jobs $(JOBS)
+
+proof-sigma:
+	tclsh flows/proof_sigma.tcl -jobs $(JOBS)
 
 deps:
 	bash .ci/deps.sh

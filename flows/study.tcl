@@ -24,7 +24,7 @@ set figures {}
 foreach style $styles {
     set base [yards::build_dir study $style]
     yards::characterize -style $style -jobs $jobs -records [file join $base char] -out [file join $base lib]
-    yards::write_lvf -records [file join $base char] -out [file join $base lib]
+    yards::write_lvf -records [file join $base char] -out [file join $base lib] -simulated ""
     set merged [file join $base $library]
     exec make -s lib PARTS=[file join $base lib $corner] LIBRARY=[file join $base yards_unused.lib] CANDIDATES=$merged >@ stdout
     catch {exec signoff run signoff/candidates.toml --only reference -D library=$merged 2>@1} output

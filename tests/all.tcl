@@ -27,7 +27,7 @@ foreach path $files {
     catch {exec [info nameofexecutable] $path << "" 2>@1} output
     puts $output
     foreach line [split $output \n] {
-        if {[regexp {^==== (\S+) .*FAILED} $line -> name]} {
+        if {[regexp {^==== (\S+) FAILED$} $line -> name]} {
             if {[dict exists $misses $name]} {
                 incr listed
                 puts "listed miss: $name ([dict get $misses $name])"

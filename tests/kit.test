@@ -57,11 +57,17 @@ test kit-10 {short and full names} -setup {
     list [yards::kit::full_name inv_1] [yards::kit::full_name sky130_fd_sc_hd__inv_1] [yards::kit::short_name sky130_fd_sc_hd__buf_8]
 } -result {sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__inv_1 buf_8}
 
-test kit-11 {characterize refuses Monte Carlo until it is built} -setup {
+test kit-11 {characterize refuses a single Monte Carlo sample} -setup {
     yards::load_kit
 } -body {
-    yards::characterize -mc 50
-} -returnCodes error -match glob -result {yards: Monte Carlo (-mc 50) is not built yet*}
+    yards::characterize -mc 1
+} -returnCodes error -match glob -result {yards: -mc 1 gives no spread*}
+
+test kit-11b {characterize refuses unknown Monte Carlo points} -setup {
+    yards::load_kit
+} -body {
+    yards::characterize -points some
+} -returnCodes error -result {yards: -points must be ci or full, not 'some'}
 
 test kit-12 {characterize refuses an unknown extraction style} -setup {
     yards::load_kit

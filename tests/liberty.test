@@ -15,7 +15,7 @@ yards::load_kit
 # merged library, as the lib rule of the Makefile builds it
 
 set folder [yards::write_lvf -out [file join $tmp lib] -pending [file join $cases pending_empty.txt] \
-    -records [file join $cases records]]
+    -records [file join $cases records] -simulated ""]
 set merged [file join $tmp merged.lib]
 set text [yards::read_file [file join $folder header.lib]]
 foreach path [lsort [glob -directory [file join $folder cells] *.lib]] {
@@ -150,4 +150,14 @@ test liberty-8 {the peer fails on a garbled query} -body {
 } -returnCodes error -match glob -result {*cannot read the query*}
 
 file delete -force $tmp
+test liberty-netlist-1 {write_lvf refuses a record whose netlist is not the one the sign-off simulates} -setup {
+    file mkdir [file join $tmp simulated]
+    foreach cell {sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand2_1} {
+        yards::write_file [file join $tmp simulated $cell.spice] "* another netlist\n"
+    }
+} -body {
+    yards::write_lvf -out [file join $tmp lib2] -pending [file join $cases pending_empty.txt] \
+        -records [file join $cases records] -simulated [file join $tmp simulated]
+} -returnCodes error -match glob -result {*differs from *simulated/sky130_fd_sc_hd__*.spice that the sign-off simulates}
+
 cleanupTests

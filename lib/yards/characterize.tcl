@@ -5,14 +5,17 @@ namespace eval yards::char {
 
 proc yards::characterize {args} {
     set options [yards::options [dict create \
-        -cells "" -mc 0 -seed 11 -out build/lib -jobs 0 -netlists "" \
+        -cells "" -mc 100 -seed 11 -points full -out build/lib -jobs 0 -netlists "" \
         -style $::yards::state(style) -refine 2 -launcher "" -corner "" -records ""] $args]
     dict with options {}
     if {![string is integer -strict ${-mc}] || ${-mc} < 0} {
         yards::fail "-mc takes a sample count, not '${-mc}'"
     }
-    if {${-mc} > 0} {
-        yards::fail "Monte Carlo (-mc ${-mc}) is not built yet: only nominal tables (-mc 0) can be characterised"
+    if {${-mc} == 1} {
+        yards::fail "-mc 1 gives no spread: use 0 for nominal tables only, or two samples or more"
+    }
+    if {${-points} ni {ci full}} {
+        yards::fail "-points must be ci or full, not '${-points}'"
     }
     if {${-style} ni {c rc}} {
         yards::fail "-style must be c or rc, not '${-style}'"
@@ -47,6 +50,14 @@ proc yards::characterize {args} {
 
     set work [yards::char::run_tables $work $jobs ${-launcher} ${-refine}]
     set work [yards::char::run_pins $work $jobs ${-launcher}]
+    if {${-mc} > 0} {
+        set work [yards::mc::run $work ${-mc} ${-seed} ${-points} $jobs ${-launcher}]
+        if {${-mc} >= 50} {
+            set work [yards::mc::offset_check $work $jobs ${-launcher}]
+        } else {
+            yards::log "second method of sigma not judged: it needs 50 samples at least, not ${-mc}"
+        }
+    }
 
     set written {}
     dict for {full state} $work {
@@ -86,6 +97,8 @@ proc yards::char::prepare {full netlist} {
         }
         lassign [dict get $indexes $related combinational cell_rise] index1 index2
         dict set group index_1 $index1
+        dict set group kit_index_1 $index1
+        dict set group kit_index_2 $index2
         dict set group index_2 $index2
         dict set group missing ""
         lappend groups $group
@@ -148,6 +161,21 @@ proc yards::char::timing {full group slew load {stretch 1}} {
 }
 
 proc yards::char::point_block {full group state slew load tmax stretch id} {
+    set parts [point_parts $full $group $state $slew $load $tmax $stretch "" "" all]
+    set step [yards::decks::number [expr {$tmax * 1e-9}]]
+    set lines [dict get $parts alters]
+    lappend lines "tran $step [yards::decks::number [expr {[dict get $parts stop] * 1e-9}]] 0 $step"
+    lappend lines {*}[dict get $parts measures]
+    foreach name [dict get $parts names] {
+        lappend lines "echo \"yards $id $name \$&$name\""
+    }
+    lappend lines "destroy all"
+    return [join $lines \n]
+}
+
+# alters and measures of one point; prefix names the nodes and sources of one cell instance,
+# suffix its measures, so that several cells can switch in one transient
+proc yards::char::point_parts {full group state slew load tmax stretch prefix suffix kind} {
     set record [yards::kit::cell $full]
     set vdd [yards::kit::record vdd]
     set related [dict get $group related_pin]
@@ -169,14 +197,12 @@ proc yards::char::point_block {full group state slew load tmax stretch id} {
             }
             set points [yards::decks::level $level]
         }
-        lappend lines "alter @v[node $name]\[pwl\] = \[ [join $points { }] \]"
+        lappend lines "alter @v$prefix[node $name]\[pwl\] = \[ [join $points { }] \]"
     }
-    lappend lines "alter c[node $pin] c = [yards::decks::number [expr {$load * 1e-12}]]"
-    set step [yards::decks::number [expr {$tmax * 1e-9}]]
-    lappend lines "tran $step [yards::decks::number [expr {$stop * 1e-9}]] 0 $step"
+    lappend lines "alter c$prefix[node $pin] c = [yards::decks::number [expr {$load * 1e-12}]]"
 
-    set in [node $related]
-    set out [node $pin]
+    set in $prefix[node $related]
+    set out $prefix[node $pin]
     set inRise [expr {$vdd * [yards::kit::header input_threshold_pct_rise] / 100.0}]
     set inFall [expr {$vdd * [yards::kit::header input_threshold_pct_fall] / 100.0}]
     set outRise [expr {$vdd * [yards::kit::header output_threshold_pct_rise] / 100.0}]
@@ -197,45 +223,56 @@ proc yards::char::point_block {full group state slew load tmax stretch id} {
     set startTime [yards::decks::number [expr {($start - 0.01) * 1e-9}]]
     set outLevel(rise) $outRise
     set outLevel(fall) $outFall
+    set measures {}
     foreach {edge inEdge inLevel outEdge from to} [list \
             1 rise $inRise $first $startTime $secondTime \
             2 fall $inFall $second_edge $secondTime $stopTime] {
-        lappend lines "meas tran d$edge trig v($in) val=$inLevel $inEdge=1 targ v($out) val=$outLevel($outEdge) $outEdge=1"
+        lappend measures "meas tran d$edge$suffix trig v($in) val=$inLevel $inEdge=1 targ v($out) val=$outLevel($outEdge) $outEdge=1"
         if {$outEdge eq "rise"} {
-            lappend lines "meas tran t$edge trig v($out) val=$lowRise rise=1 targ v($out) val=$highRise rise=1"
+            lappend measures "meas tran t$edge$suffix trig v($out) val=$lowRise rise=1 targ v($out) val=$highRise rise=1"
         } else {
-            lappend lines "meas tran t$edge trig v($out) val=$highFall fall=1 targ v($out) val=$lowFall fall=1"
+            lappend measures "meas tran t$edge$suffix trig v($out) val=$highFall fall=1 targ v($out) val=$lowFall fall=1"
         }
-        lappend lines "meas tran q$edge integ i(vpwr) from=$from to=$to"
-        lappend lines "meas tran i$edge find i(vpwr) at=$to"
-        lappend lines "meas tran v$edge find v($out) at=$to"
-        lappend lines "meas tran g$edge integ i(vgnd) from=$from to=$to"
+        if {$kind eq "all"} {
+            lappend measures "meas tran q$edge$suffix integ i(vpwr) from=$from to=$to"
+            lappend measures "meas tran i$edge$suffix find i(vpwr) at=$to"
+        }
+        lappend measures "meas tran v$edge$suffix find v($out) at=$to"
+        if {$kind eq "all"} {
+            lappend measures "meas tran g$edge$suffix integ i(vgnd) from=$from to=$to"
+        }
     }
-    foreach name {d1 t1 q1 i1 v1 g1 d2 t2 q2 i2 v2 g2} {
-        lappend lines "echo \"yards $id $name \$&$name\""
+    if {$kind eq "all"} {
+        set names {d1 t1 q1 i1 v1 g1 d2 t2 q2 i2 v2 g2}
+    } else {
+        set names {d1 t1 v1 d2 t2 v2}
     }
-    lappend lines "destroy all"
-    return [join $lines \n]
+    return [dict create alters $lines stop $stop measures $measures \
+        names [lmap name $names {string cat $name $suffix}]]
 }
 
 # the step rule: the smaller of input ramp and output transition over 20
 proc yards::char::step_for {slew transitions} {
     set ramp [yards::decks::ramp_time $slew]
     set span [expr {([yards::kit::header slew_upper_threshold_pct_rise] - [yards::kit::header slew_lower_threshold_pct_rise]) / 100.0}]
+    set derate [yards::kit::header slew_derate_from_library]
     set shortest $ramp
     foreach transition $transitions {
-        if {$transition ne "" && $transition > 0} {
-            set shortest [expr {min($shortest, $transition / $span)}]
+        if {![string is double -strict $transition] || $transition <= 0} {
+            yards::fail "step rule: transition '$transition' is not a positive number"
         }
+        # a written transition is the threshold time over the derate, so back to full swing
+        set shortest [expr {min($shortest, $transition * $derate / $span)}]
     }
     return [expr {$shortest / 20.0}]
 }
 
 # one simulated point to values in library units, or a reason why not
-proc yards::char::convert {full group slew load stretch raw} {
+proc yards::char::convert {full group slew load stretch raw {kind all}} {
     set vdd [yards::kit::record vdd]
     set derate [yards::kit::header slew_derate_from_library]
-    foreach name {d1 t1 q1 i1 v1 g1 d2 t2 q2 i2 v2 g2} {
+    set names [expr {$kind eq "all" ? {d1 t1 q1 i1 v1 g1 d2 t2 q2 i2 v2 g2} : {d1 t1 v1 d2 t2 v2}}]
+    foreach name $names {
         if {![dict exists $raw $name] || [dict get $raw $name] eq ""} {
             return [dict create failed "measure $name failed at slew $slew, load $load" retry 1]
         }
@@ -250,14 +287,17 @@ proc yards::char::convert {full group slew load stretch raw} {
         if {abs($level - $target) > 0.02 * $vdd} {
             return [dict create failed "output not settled after the $outEdge edge at slew $slew, load $load ([format %.3f $level] V)" retry 1]
         }
+        dict set result cell_$outEdge [expr {[dict get $raw d$edge] * 1e9}]
+        dict set result ${outEdge}_transition [expr {[dict get $raw t$edge] * 1e9 / $derate}]
+        if {$kind ne "all"} {
+            continue
+        }
         set length [expr {$edge == 1 ? [dict get $window second] - [dict get $window start] + 0.01 : [dict get $window stop] - 0.001 - [dict get $window second]}]
         set charge [expr {-[dict get $raw q$edge] + [dict get $raw i$edge] * $length * 1e-9}]
         set energy [expr {$vdd * $charge * 1e12}]
         if {$outEdge eq "rise"} {
             set energy [expr {$energy - $load * $vdd * $vdd}]
         }
-        dict set result cell_$outEdge [expr {[dict get $raw d$edge] * 1e9}]
-        dict set result ${outEdge}_transition [expr {[dict get $raw t$edge] * 1e9 / $derate}]
         dict set result ${outEdge}_power $energy
         dict set result ${outEdge}_ground_charge [expr {[dict get $raw g$edge] * 1e12}]
     }
@@ -784,6 +824,32 @@ proc yards::char::numbers_json {values} {
     return [json::write array {*}[lmap value $values {format %.7g $value}]]
 }
 
+proc yards::char::sigma_json {sigma} {
+    set fields [list index_1 [numbers_json [dict get $sigma index_1]] \
+        index_2 [numbers_json [dict get $sigma index_2]] \
+        samples [dict get $sigma samples] seed [dict get $sigma seed] \
+        mode [json::write string [dict get $sigma mode]]]
+    dict for {name rows} [dict get $sigma tables] {
+        lappend fields $name [numbers_json $rows]
+    }
+    set check [dict get $sigma check]
+    set checkFields [list slew [format %.7g [dict get $check slew]] load [format %.7g [dict get $check load]]]
+    foreach part {sigma rss ratio} {
+        if {[dict exists $check $part]} {
+            set values {}
+            dict for {name value} [dict get $check $part] {
+                lappend values $name [format %.7g $value]
+            }
+            lappend checkFields $part [json::write object {*}$values]
+        }
+    }
+    if {[dict exists $check devices]} {
+        lappend checkFields devices [dict get $check devices]
+    }
+    lappend fields check [json::write object {*}$checkFields]
+    return [json::write object {*}$fields]
+}
+
 proc yards::char::record_json {state} {
     set groups {}
     foreach group [dict get $state groups] {
@@ -799,6 +865,9 @@ proc yards::char::record_json {state} {
         if {[dict get $group missing] eq ""} {
             foreach name {cell_rise cell_fall rise_transition fall_transition rise_power fall_power state_rise state_fall} {
                 lappend fields $name [numbers_json [dict get $group $name]]
+            }
+            if {[dict exists $group sigma]} {
+                lappend fields sigma [sigma_json [dict get $group sigma]]
             }
         }
         lappend groups [json::write object {*}$fields]

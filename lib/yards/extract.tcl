@@ -21,6 +21,8 @@ proc yards::extract {args} {
     if {![string is double -strict ${-tolerance}] || ${-tolerance} <= 0} {
         yards::fail "-tolerance must be a positive number, not '${-tolerance}'"
     }
+    set state(style) ${-style}
+    set state(tolerance) ${-tolerance}
     set jobs [yards::jobs ${-jobs}]
     foreach tool {magic netgen} {
         if {[auto_execok $tool] eq ""} {

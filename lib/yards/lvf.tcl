@@ -50,7 +50,8 @@ proc yards::lvf::read_record {path} {
 }
 
 proc yards::write_lvf {args} {
-    set options [yards::options [dict create -corner "" -out "" -pending signoff/pending -records ""] $args]
+    set options [yards::options [dict create -corner "" -out "" -pending signoff/pending -records "" \
+        -simulated [yards::build_dir extract]] $args]
     dict with options {}
     if {${-corner} eq ""} {
         set -corner [yards::kit::record corner]
@@ -79,6 +80,14 @@ proc yards::write_lvf {args} {
             yards::fail "$path holds corner [dict get $record corner], not ${-corner}"
         }
         set cell [dict get $record cell]
+        if {${-simulated} ne ""} {
+            # the library must describe the netlist that the sign-off simulates
+            set simulated [file join ${-simulated} $cell.spice]
+            set source [dict get $record netlist]
+            if {![file readable $simulated] || ![file readable $source] || [yards::read_file $simulated] ne [yards::read_file $source]} {
+                yards::fail "$cell was characterised from [dict get $record netlist], which differs from $simulated that the sign-off simulates"
+            }
+        }
         set dropped {}
         foreach group [dict get $record groups] {
             set arc "$cell/[dict get $group related_pin]/[dict get $group pin]"
@@ -118,11 +127,14 @@ proc yards::lvf::row {values} {
     return [quote [join [lmap value $values {format_number $value}] ", "]]
 }
 
-proc yards::lvf::table {name template index1 index2 rows indent} {
+proc yards::lvf::table {name template index1 index2 rows indent {attribute ""}} {
     set pad [string repeat " " $indent]
-    set lines [list "$pad$name ($template) \{" \
-        "$pad    index_1([row $index1]);" \
-        "$pad    index_2([row $index2]);"]
+    set lines [list "$pad$name ($template) \{"]
+    if {$attribute ne ""} {
+        lappend lines "$pad    $attribute"
+    }
+    lappend lines "$pad    index_1([row $index1]);" \
+        "$pad    index_2([row $index2]);"
     set body [lmap values $rows {row $values}]
     lappend lines "$pad    values([join $body ", \\\n$pad        "]);" "$pad\}"
     return [join $lines \n]
@@ -212,6 +224,17 @@ proc yards::lvf::cell_group {record dropped sizesVar} {
                     "                timing_type : [dict get $group timing_type];"
                 foreach name {cell_rise rise_transition cell_fall fall_transition} {
                     lappend lines [table $name yards_delay_$size $index1 $index2 [dict get $group $name] 16]
+                }
+                if {[dict exists $group sigma]} {
+                    set sigma [dict get $group sigma]
+                    set sigma1 [dict get $sigma index_1]
+                    set sigma2 [dict get $sigma index_2]
+                    set sigmaSize "[llength $sigma1]x[llength $sigma2]"
+                    dict set sizes $sigmaSize 1
+                    foreach name {cell_rise cell_fall rise_transition fall_transition} {
+                        lappend lines [table ocv_sigma_$name yards_delay_$sigmaSize $sigma1 $sigma2 \
+                            [dict get $sigma ocv_sigma_$name] 16 "sigma_type : \"early_and_late\";"]
+                    }
                 }
                 lappend lines "            \}"
             }

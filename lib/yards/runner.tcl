@@ -48,12 +48,20 @@ proc yards::runner::model_hash {} {
     foreach section [list [yards::kit::record section] [yards::kit::record mm_section]] {
         lappend files {*}[model_files [yards::kit::record models] $section]
     }
+    set model_hash [content_hash $files]
+    return $model_hash
+}
+
+# one hash over the contents of a set of files, by the system's sha256sum
+proc yards::runner::content_hash {files} {
     set files [lsort -unique $files]
+    if {[llength $files] == 0} {
+        yards::fail "no file to hash"
+    }
     if {[catch {exec sha256sum {*}$files} listing]} {
         yards::fail "cannot hash the kit model files: $listing"
     }
-    set model_hash [sha2::sha256 -hex $listing]
-    return $model_hash
+    return [sha2::sha256 -hex $listing]
 }
 
 proc yards::runner::version_line {} {

@@ -1,0 +1,119 @@
+=============
+Design review
+=============
+
+The design review of the plan found fourteen faults, R1 to R14. The table gives each in the project's words, with its severity, the fix in the code or the reason there is none yet, and what covers it now. Only tests and runs that exist in the repository are named. Where the part that carries the fix is not built yet, the row of ``signoff/pending`` that stands for it is named instead. Figures in the failing cases come from the ngspice and Magic probes recorded with the design review and the plan, not from runs of this repository.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix (or the reason for none)
+     - test or run that covers it
+   * - R1
+     - On a fresh machine, ``make qa`` would reach the shipped comparison before any sign-off run had written the reference CSV, or would read a CSV left by an older library. An arc pruned after a miss would then drop out of the comparison.
+     - high
+     - None yet, because ``compare_shipped`` is not built. The candidate library that it is to read is built already, unpruned by the pending list.
+     - ``statement:compare_shipped``
+   * - R2
+     - ``yards_plain.toml`` would hold the library from extracted netlists against the kit's plain netlists. On mux2i_2 A0 to Y the fall delay was 71 ps from the RC netlist and 51 ps from the plain one.
+     - high
+     - None yet, because the plain-netlist library and its configuration are not built. ``signoff/yards.toml`` names the extracted netlists only.
+     - ``statement:plain_library``
+   * - R3
+     - After resistance extraction no device terminal sits on the bare net name (the drains are on ``Y.t0`` and onwards), so a defect inserted on ``Y`` finds no drive side and a path check refuses every arc.
+     - high
+     - The netlist reader takes a net as its bare name with all its ``.tK`` and ``.nK`` subnodes, and collapses them for topology. CDL net names are mapped through Netgen's node matching in ``CELL.names``. The defect insertion is not built yet.
+     - ``tests/netlist.test``: ``netlist-base-1``, ``netlist-members-1``, ``netlist-collapse-1``. ``tests/extract.test``: ``extract-2``. Insertion: ``statement:defect_screen``, ``statement:fault/defect_outside_arc``
+   * - R4
+     - A library of the mission cells alone cannot be mapped by Yosys, because ABC needs an inverter and a two-input NAND.
+     - medium
+     - ``yards::extract`` always adds inv_1 and nand2_1 (``-support``) and says so in its log. The findings report that is to repeat it is not built yet (``statement:report_findings``).
+     - ``tests/extract.test``: ``extract-1``, ``extract-3``. ``make map`` in ``make ci`` and ``make qa``, which requires every library cell in the mapped netlist and proves it equivalent to the RTL
+   * - R5
+     - Judging the independent sigma run by a root mean square per arc class lets single entries of 3 ps pass under the 1.5 ps figure.
+     - medium
+     - ``make proof-sigma`` judges every entry, reports the worst one of each arc class with its arc and index point, and prints a chi-square of the entry differences against their own sampling error beside it. A class over 1.5 ps stays in ``signoff/pending`` with its measured worst entry, and the bound is not changed.
+     - ``tests/montecarlo.test``: ``montecarlo-proof-1`` to ``montecarlo-proof-4``. ``make proof-sigma`` and ``reports/proof_sigma.txt``
+   * - R6
+     - The ``three_state_disable`` arc of ebufn_4 has no 50 % output crossing, so its measure fails, and under the first plan that one failure voided every Monte Carlo sample deck.
+     - high
+     - A failed measure voids only its own arc group, the other groups and cells keep their values, and the group must have a pending row before ``write_lvf`` writes the library. A deck is rerun only when ngspice ends abnormally. The disable arc and its definition are not built yet.
+     - ``tests/decks.test``: ``decks-3`` to ``decks-9`` on nominal decks. In a sample deck a failed sample voids only its own arc group (``yards::mc::run``). Disable arc: ``statement:three_state``
+   * - R7
+     - With twin data that carry no defect effect, both screens fail every part, and a rule of "at least 90 % of defects failed" then calls a zero open caught.
+     - high
+     - None yet, because the screens are not built.
+     - ``statement:defect_screen``
+   * - R8
+     - The input ramp ignored the slew derate (1.0 for hd, 0.75 for hdll), which put the delay 31 % off at a 1.5 ns index on a proxy cell.
+     - medium
+     - The index slew times the derate is the input's time between the slew thresholds, and a measured transition is divided by the derate before it is written. The path playback uses the same definition.
+     - ``tests/core.test``: ``core-ramp-1``, ``core-ramp-2``, ``core-transition-1`` to ``core-transition-3``. ``tests/paths.test``: ``paths-ramp-1``
+   * - R9
+     - At beta = 1/3 the threshold screen has exact cost ties (two overkills against one escape), settled by floating-point rounding.
+     - medium
+     - None yet, because the screens and their peer are not built.
+     - ``statement:defect_screen``, ``statement:proof/knn_peer``, ``statement:fault/beta_inverted``
+   * - R10
+     - With every cell in every sample deck, each transient also solves the idle cells (362 ms a point against 59 ms), so full-grid Monte Carlo costs hours of core time.
+     - high
+     - Every cell of a sample deck switches its next point in the same transient, and each cell's points are ordered by step count so that the cells of one transient are alike. CI runs 50 samples at the two-by-two corners of every arc and the kit index's middle point, and the full grids are left to ``make qa`` and ``make proof-sigma``.
+     - ``make test`` times each part, ``.ci/run`` prints the CI time, and the manual's section CI time records it
+   * - R11
+     - A step test at one mid-table point passed while the extreme corners were 2 to 7 ps off against a 2 ps bound, and refinement at 1 ps split intervals on step noise.
+     - high
+     - The maximum step is the smaller of input ramp and expected output transition over 20, with a rerun when a measured transition asks for less. Every arc is run again at half the step at its two extreme corners, and the delay may move by 0.2 ps or 0.5 %, whichever is larger, or the arc is missing.
+     - ``tests/core.test``: ``core-step-1`` to ``core-step-9``, ``core-stepfor-1`` to ``core-stepfor-5``. The halving runs for every arc in ``make ci`` and ``make qa``
+   * - R12
+     - The extraction style decides the kit median. On mux2i_2 A0 to Y style rc gave 11.7 % (kit faster) and style c 9.7 % (kit slower).
+     - high
+     - ``make study`` characterises the default cells in both styles and writes the kit medians to ``reports/extraction_style.txt``. The style and the ``extresist`` tolerance are in the cache key and in every record. The four mission cells that are not built are not in the study (``statement:cell/o311a_1`` and the others), and the findings rule for the style is not built (``statement:report_findings``).
+     - ``make study``
+   * - R13
+     - At the chosen operating point opens of 3 kOhm and more are 5 to 8 sigma and caught by any screen, while 1 kOhm sits on the 90 % line by binomial noise, so the finding cannot separate the screens. Unscaled distances are ruled by the low-voltage features, which separate least.
+     - medium
+     - None yet, because the screens are not built.
+     - ``statement:defect_screen``, ``statement:proof/knn_peer``
+   * - R14
+     - The sigma second method with few samples misses its ratio of 0.67 to 1.5 by chance (29 % of the time at 5 samples, 0.03 % at 50).
+     - medium
+     - The second method is judged only with 50 samples or more, and CI runs 50.
+     - ``tests/montecarlo.test``: ``montecarlo-ratio-1``, ``montecarlo-device-1``. The check runs for every arc in ``make ci``
+
+Second review of the plan
+=========================
+
+These cases came from a second reading of the plan and the specification (issue 6).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 35 30
+
+   * - case
+     - failing case
+     - fix (or the reason for none)
+     - test or run that covers it
+   * - 1
+     - A sigma estimated from 100 and from 200 samples cannot agree within 1.5 ps where sigma is 30 to 50 ps, because the sampling error alone is 3 to 4 ps.
+     - Still open. The plain sample standard deviation is built, as the statement of work defines sigma, and ``make proof-sigma`` measures the case (see ``reports/proof_sigma.txt``). A fitted estimator from the recorded threshold draws is not built.
+     - ``statement:review6/sigma_estimator``, ``statement:proof/sigma_independent_run``
+   * - 2
+     - With style rc, Netgen compared a different netlist from the one simulated, so a device terminal left off its net's resistor tree could pass LVS and float in simulation.
+     - Fixed. ``yards::extract`` merges each simulation netlist (c and rc) through its resistors only and runs Netgen on the result, besides the LVS netlist.
+     - ``tests/extract.test``: ``extract-merge-2`` (a nand2_1 rc netlist whose drain subnode floats fails once merged, and passes when merged by name), ``extract-merge-3``. ``tests/netlist.test``: ``netlist-merge-1``, ``netlist-merge-2``
+   * - 3
+     - Input capacitance, leakage and internal energy had no independent check.
+     - Fixed. ``tests/pins.test`` compares charge over swing with the AC admittance within 5 %, and leakage per state with the isolated off device within a factor of 1.1. ``tests/energy.test`` compares internal energy with a deck that measures the load's charge through a 0 V source, within 5 % or 0.1 fJ. ``tests/hand.test`` compares the inv_1 delay with a hand calculation within 35 %.
+     - ``pins-second-inv_1-1``, ``pins-second-nand2_1-1``, ``pins-second-leakage-1`` to ``pins-second-leakage-3``, ``energy-rise-1``, ``energy-fall-1``, ``energy-wrong-1`` to ``energy-wrong-3``, ``hand-delay-1`` to ``hand-delay-4``
+   * - 4
+     - The cache returned old results after an edit of a kit model file that kept its size, because model files were keyed by path and size.
+     - Fixed. The key holds a SHA-256 of the contents of every model file that the deck loads, nested includes too (``yards::runner::model_hash``).
+     - ``tests/runner.test``: ``runner-1`` to ``runner-6``, on a small model tree in ``tests/cases/models`` (an edit that keeps the file size, an edit two includes deep, an edit in another section). No test edits the kit itself.
+   * - 5
+     - With style c an open on an internal node is refused, because the net has no resistor tree to cut.
+     - Not built yet. It is to be built with the defect screen, which must split the node itself.
+     - ``statement:review6/defect_internal_node``

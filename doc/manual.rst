@@ -1,0 +1,409 @@
+======================
+YARDS reference manual
+======================
+
+Design and flow
+===============
+
+YARDS re-characterises sky130_fd_sc_hd cells from their own layout. It extracts each cell with Magic, compares the extraction with the kit's CDL in Netgen, simulates the extracted netlist in ngspice 45 with the kit's device models, and writes Liberty that OpenSTA and Yosys read. The machine's ``signoff`` command then judges the library. Data moves in one direction, and each step reads only the files of the steps before it, so any step can be rerun alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 22 32 32
+
+   * - step
+     - command
+     - reads
+     - writes
+   * - kit
+     - ``yards::load_kit``
+     - ``$PDK_ROOT/sky130A``: the shipped Liberty of the corner (header and cell groups), LEF, CDL, the Magic and Netgen set-up files
+     - the kit record in memory
+   * - extraction
+     - ``yards::extract``
+     - the cell's ``.mag`` layout, the kit CDL
+     - ``build/extract/CELL.lvs.spice``, ``CELL.c.spice``, ``CELL.rc.spice``, ``CELL.spice``, ``CELL.lvs.txt``, ``CELL.names``
+   * - characterisation
+     - ``yards::characterize``
+     - ``build/extract/CELL.STYLE.spice``, ``templates/*.sp``
+     - ``build/cache/``, ``build/char/CORNER/CELL.json``
+   * - Liberty
+     - ``yards::write_lvf``, then ``make lib``
+     - the characterisation records, ``signoff/pending``
+     - ``build/lib/CORNER/``, then ``build/lib/yards_sky130_fd_sc_hd__tt_025C_1v80.lib`` and the candidate library
+   * - sign-off
+     - ``signoff run signoff/yards.toml``
+     - the merged library, ``build/extract/CELL.spice``
+     - ``build/signoff/yards/``
+
+Kit
+---
+
+``load_kit`` resolves the kit, the library and the corner under ``$PDK_ROOT`` and fails with a message that names what is missing and what is there. The corner name gives process, temperature and supply (``tt_025C_1v80`` is tt, 25 C, 1.80 V, and an ``n`` before the temperature makes it negative). The supply in the name must equal ``nom_voltage`` of the shipped library. Only the header of the shipped library is read for conventions: units, thresholds, slew derate, nominal conditions, operating conditions and the voltage map. From its cell groups the kit record takes pin directions, ``function``, ``three_state``, ``max_capacitance``, the ``pg_pin`` groups and the index of every timing table. No table value of the shipped library is read by any step. Cell area is the product of the LEF ``SIZE``. Device models are always ``libs.tech/combined/sky130.lib.spice``, section ``tt`` at this corner (``tt_mm`` for the Monte Carlo samples).
+
+Extraction
+----------
+
+Magic extracts the cell once and writes three netlists from that extraction: devices only (for LVS), devices with coupling capacitance (style ``c``) and devices with coupling capacitance and Magic's resistance extraction (style ``rc``, ``extresist`` at the given tolerance). Magic writes coupling capacitors in an order that changes from run to run, so they are sorted and renumbered before the netlists are written, which keeps the netlist text and the cache key repeatable.
+
+Netgen compares three netlists with the cell's subcircuit in the kit CDL, using the kit's Netgen set-up file: the LVS netlist and each simulation netlist (c and rc) after its nodes are merged through its parasitic resistors only. A device terminal that the resistor network does not reach therefore stays a node of its own and fails the comparison. The CDL names devices without the ``sky130_fd_pr__`` prefix, so the prefix is added before the comparison. A match needs Netgen's final result "Circuits match uniquely" or "correctly" with no property errors. Netgen's node matching of every CDL net is kept in ``CELL.names``, so a net named in the CDL can be found in the layout netlist. A cell that fails gets no output file, and the error names the cell and Netgen's first difference. The other cells are still written.
+
+After resistance extraction a net is split into subnodes (``Y.t3`` on a device terminal, ``Y.n5`` at a branch point). The netlist reader treats a net as its bare name together with all its ``.tK`` and ``.nK`` subnodes when it needs the topology, and the simulation keeps the netlist as extracted.
+
+``CELL.spice`` is a copy of the netlist of the style given to ``extract``. The timed paths and the sign-off read ``CELL.spice``, while ``characterize`` reads ``CELL.STYLE.spice`` for its own ``-style``. Both must name the same style, or the library and its checks describe different netlists.
+
+Characterisation
+----------------
+
+Arcs are derived from each output's ``function``. For every input in the support of the function, the Boolean difference gives the side states that sensitise the input and its sense. A unate arc gets one timing group, and a non-unate arc gets two, one per sense. Every deck is made from a template in ``templates/`` by filling named fields, so it is readable SPICE with a title line. One nominal deck holds every point of one cell: each point is an ``alter`` of the sources and load followed by a transient, in the control block, so the model library is loaded once per deck. One transient carries a rise and a fall of the switching input, so each run yields both output edges. Every point is run for every side state of its group, and the written tables hold the slowest side state (see Measurement definitions). Pin capacitance and leakage come from two more decks per cell.
+
+Monte Carlo and sigma
+---------------------
+
+The statistical half follows the cell-based statistical timing model of Statistical Analysis and Optimization of Parametric Delay Test, Section 3: every timing group carries, beside its nominal tables, a sigma table for each of its delay and transition tables. The nominal tables always come from the run without mismatch, never from the Monte Carlo mean.
+
+The kit's mismatch statistics are the ``tt_mm`` model section, in which every transistor instance draws its own threshold offset at parse time (one ``AGAUSS`` draw scaled by ``sw_mm_vth0`` of its model over the square root of its area). Sample k of a run with seed S is one deck (``templates/sample.sp``) with ``.option seed`` set to 1000 S + k, so the samples of a run differ and runs with different seeds share no sample. A sample deck holds every cell under characterisation, each with its own sources and load. At each step of its control block every cell switches its next point in the same transient, so the transient count of a sample follows the largest cell. The points of each cell are ordered by their step count, which keeps a short time step of one cell out of another cell's long window. At every point the side state is the one that the nominal run chose for that edge.
+
+``ocv_sigma_cell_rise``, ``ocv_sigma_cell_fall``, ``ocv_sigma_rise_transition`` and ``ocv_sigma_fall_transition`` hold the sample standard deviation (n - 1) over the samples, with ``sigma_type : "early_and_late"``. With ``-points full`` their index is the group's whole grid. With ``-points ci`` it is the two-by-two corner index of the grid, so every arc still has the four tables.
+
+Two checks run inside ``characterize``, and an arc that fails either is left out like any missing arc:
+
+.. list-table::
+   :header-rows: 1
+
+   * - check
+     - how
+     - bound
+   * - population
+     - every entry of every sigma table: no two samples equal, none equal to the nominal value
+     - no equal pair
+   * - second method
+     - at the kit index's third slew and fourth load of every arc, a zero-volt source in series with each transistor's gate moves its threshold by plus one sigma of the kit's mismatch expression, one transistor at a time, and the delay and transition changes are added as a root sum of squares
+     - Monte Carlo sigma within 0.67 to 1.5 times the root sum of squares, judged only with 50 samples or more
+
+The threshold sigma of a transistor is the coefficient of the ``AGAUSS`` draw in the ``delvto`` that the model's subcircuit gives its device, read from ``continuous/models_fet.spice`` and ``sw_mm_vth0`` from ``continuous/models_global.spice`` (for nfet_01v8 that includes the geometry factors of its ``swx_vth`` term, for pfet_01v8_hvt it does not). The 1.8 V transistors of these cells carry a threshold offset only, so a gate-source shift of the same size is the whole of their mismatch.
+
+``make proof-sigma`` runs seed 23 with 200 samples against seed 11 with 100 samples on the full grids, compares every sigma entry and reports for each arc class its worst entry (bound 1.5 ps), with the arc and index point, and a chi-square of the entry differences against their own sampling error, the square root of s1^2/(2(n1 - 1)) + s2^2/(2(n2 - 1)). Its report is ``reports/proof_sigma.txt``.
+
+Liberty
+-------
+
+``write_lvf`` writes one cell group per file and the header once, and ``make lib`` concatenates them into the library. Cells and arcs listed in ``signoff/pending`` are left out of the library and kept in the candidate library. The section Liberty written gives the contents.
+
+Sign-off
+--------
+
+``signoff run signoff/yards.toml`` reads the merged library, compares it with the kit's tables and simulates delays and slews on and off the grid against ``build/extract/CELL.spice``. The project writes no check of its own for what the sign-off judges. It checks the rest itself: the Yosys mapping, the timed paths and SDF, and a second method for each kind of figure that the sign-off only compares roughly.
+
+Parts not built yet
+-------------------
+
+The code is built for inv_1, nand2_1, buf_8 and nor4b_1 at tt_025C_1v80. The following parts are not built yet, and each stands in ``signoff/pending`` under the key given.
+
+========================================================  ==========================================
+part                                                      pending row
+========================================================  ==========================================
+mission cells o311a_1, mux2i_2, fa_1, ebufn_4             ``statement:cell/o311a_1`` (and the others)
+three-state pins and their enable and disable arcs        ``statement:three_state``
+ebufn_4 Z capacitance with the enable off                 ``statement:tristate_test``
+independent sigma run                                     ``statement:proof/sigma_independent_run``
+plain-netlist library and ``signoff/yards_plain.toml``    ``statement:plain_library``
+flip-flop arcs of dfxtp_1                                 ``statement:flip_flop_arcs``
+ss_n40C_1v44 and ff_100C_1v95                             ``statement:corner/ss_n40C_1v44``, ``statement:corner/ff_100C_1v95``
+sky130_fd_sc_hdll twins                                   ``statement:hdll_twins``
+planted faults beta and defect resistor                   ``statement:fault/beta_inverted``, ``statement:fault/defect_outside_arc``
+========================================================  ==========================================
+
+Commands
+========
+
+Every option has a default, so each command runs with no argument after ``package require yards``. An unknown option fails with the list of known options, and an option without a value fails too.
+
+yards::load_kit
+---------------
+
+=============  ====================  ============================================================
+option         default               meaning
+=============  ====================  ============================================================
+``-pdk``       ``sky130A``           kit under the kit root
+``-lib``       ``sky130_fd_sc_hd``   standard-cell library of the kit
+``-corner``    ``tt_025C_1v80``      corner, which must be shipped as ``LIB__CORNER.lib``
+``-pdk_root``  empty                 kit root, by default ``$PDK_ROOT`` or else ``/opt/pdk``
+=============  ====================  ============================================================
+
+It returns the kit record. The other commands call it with its defaults when no kit is loaded.
+
+yards::extract
+--------------
+
+===============  ======================================  ============================================================
+option           default                                 meaning
+===============  ======================================  ============================================================
+``-cells``       ``{inv_1 nand2_1 buf_8 nor4b_1}``       cells to extract, short or full names
+``-with``        ``magic``                               extraction tool, only ``magic``
+``-style``       ``c``                                   style copied to ``CELL.spice``: ``c`` or ``rc``
+``-tolerance``   ``10``                                  ``extresist tolerance`` of the rc netlist, a positive number
+``-support``     ``{inv_1 nand2_1}``                     cells always added to the list (``{}`` adds none)
+``-out``         ``build/extract``                       output folder
+``-cdl``         empty (the kit CDL)                     CDL to compare with
+``-jobs``        ``0`` (the core count)                  Magic and Netgen processes at a time
+===============  ======================================  ============================================================
+
+ABC refuses a library without an inverter and a two-input NAND, so ``extract`` adds the support cells to the list and says so in its log. It returns, for every cell, the paths of its six output files. Stale outputs of a cell are deleted before it is run. Magic and Netgen each run in their own folder under ``OUT/work/CELL``.
+
+yards::characterize
+-------------------
+
+=============  ======================  ============================================================
+option         default                 meaning
+=============  ======================  ============================================================
+``-cells``     empty                   cells, by default every cell with a Netgen report in ``build/extract`` or else inv_1, nand2_1, buf_8 and nor4b_1
+``-mc``        ``100``                 Monte Carlo samples (0 for nominal tables only, 1 fails)
+``-seed``      ``11``                  Monte Carlo seed S: sample k runs with ``.option seed`` 1000 S + k
+``-points``    ``full``                ``full`` gives sigma tables on the whole grid, ``ci`` on its two-by-two corners
+``-out``       ``build/lib``           Liberty folder that ``write_lvf`` uses by default
+``-jobs``      ``0`` (the core count)  ngspice processes at a time
+``-netlists``  ``build/extract``       folder of the extracted netlists
+``-style``     ``c``                   netlist style simulated (``c`` or ``rc``), which becomes the session's style
+``-refine``    ``2``                   rounds of grid refinement
+``-launcher``  empty                   command prefix for every ngspice process, for example ``srun -n1 -c1``
+``-corner``    empty (the kit's)       another corner reloads the kit at that corner
+``-records``   ``build/char``          folder of the characterisation records
+=============  ======================  ============================================================
+
+It writes ``RECORDS/CORNER/CELL.json`` for every cell and returns their paths. A record holds the style, the ``extresist`` tolerance, the netlist, the ngspice version line, every timing group with its index, tables and the side state used at each point, the pin capacitances, the leakage per state, the sigma tables with their seed, sample count and second-method figures, and the reason for every missing group.
+
+yards::write_lvf
+----------------
+
+=============  ===========================  ============================================================
+option         default                      meaning
+=============  ===========================  ============================================================
+``-corner``    empty (the kit's)            corner of the records, where another corner reloads the kit
+``-out``       characterize's ``-out``      Liberty folder (``build/lib`` unless changed)
+``-pending``   ``signoff/pending``          list of rows that leave cells and arcs out
+``-records``   ``build/char``               folder of the characterisation records
+=============  ===========================  ============================================================
+
+It writes ``OUT/CORNER/header.lib``, ``OUT/CORNER/cells/CELL.lib`` and ``OUT/CORNER/candidates/CELL.lib``, and returns ``OUT/CORNER``.
+
+Later commands
+--------------
+
+- ``yards::compare_shipped`` is not built yet (``statement:compare_shipped``).
+- ``yards::defect_screen`` is not built yet (``statement:defect_screen``).
+- ``yards::report_findings`` is not built yet (``statement:report_findings``).
+
+Makefile targets
+================
+
+``LIB`` (``sky130_fd_sc_hd``), ``CORNER`` (``tt_025C_1v80``) and ``JOBS`` (the core count from ``nproc``) can be set on the command line.
+
+=============  ==================================================================================
+target         what it runs
+=============  ==================================================================================
+``qa``         ``deps``, then ``flows/qa.tcl`` (``load_kit``, ``extract``, ``characterize`` and ``write_lvf`` on their defaults), ``lib``, ``readback``, ``map``, ``paths`` and ``signoff run signoff/yards.toml``
+``test``       ``deps``, ``unit`` (``tclsh tests/all.tcl``), ``ci`` and ``signoff``
+``ci``         ``deps``, then ``flows/ci.tcl`` (nominal full grids of inv_1, nand2_1, buf_8 and nor4b_1 at tt_025C_1v80, refined), ``lib``, ``readback``, ``map`` and ``paths``
+``lib``        concatenates the header, the kept cell groups and a closing brace into ``build/lib/yards_LIB__CORNER.lib``, and the same with every candidate cell group into ``build/lib/candidates/yards_LIB__CORNER.lib``
+``readback``   ``flows/readback.tcl``: the merged library read by the project's Liberty reader and by liberty-parser, entry by entry
+``map``        ``flows/map.tcl``: Yosys maps ``tests/cases/paths_design.v`` with the merged library into ``build/map``
+``paths``      ``flows/paths.tcl``: timed paths and SDF into ``build/paths``
+``study``      ``flows/study.tcl``: both extraction styles, judged by the sign-off's reference group, into ``reports/extraction_style.txt``
+``deps``       ``.ci/deps.sh``: Debian's tcl, tcllib and tcl-dev where missing, liberty-parser 0.0.29 from PyPI, and a check that ngspice, Magic, Netgen, Yosys, OpenSTA, ``signoff`` and the kit are present
+``signoff``    ``signoff run signoff/yards.toml``
+``clean``      removes ``build/``
+=============  ==================================================================================
+
+``tests/all.tcl`` runs every ``tests/*.test`` file in its own ``tclsh``. A failed test, a skipped test and a file that ends without a tcltest summary all fail the run. A failing case named in ``tests/misses.txt`` is printed as a listed miss and does not fail it. ``.ci/run`` prints ``signoff/pending``, fails when an accuracy gate stands on it, runs ``make test``, prints the sign-off verdict and the CI time, and passes only on ``SIGNOFF PASS`` or ``SIGNOFF OPEN``.
+
+Measurement definitions
+=======================
+
+Thresholds, slew derate and units are read from the kit header of the corner. At tt_025C_1v80 these are 50 % for input and output thresholds, 20 % and 80 % for slews, a slew derate of 1.0, ns, pF, V and nW.
+
+=======================  ================================================================================
+quantity                 definition
+=======================  ================================================================================
+input ramp               A linear ramp between the rails. An index slew s stands for s times the derate between the slew thresholds, so the full ramp lasts s × derate × 100 / (upper − lower threshold in percent). At derate 1.0 and 20/80 thresholds, a 1.5 ns index slew is a 2.5 ns ramp.
+transition               The output's time between the slew thresholds (rising for a rise, falling for a fall) divided by the derate.
+delay                    From the input's crossing of ``input_threshold_pct`` to the output's crossing of ``output_threshold_pct`` (50 % and 50 % at this corner).
+side state               Every point is run in every side state of its group. For each edge, the table holds the delay, transition and energy of the side state with the largest delay, and the record keeps which state that was.
+internal energy, rise    Energy drawn from VPWR over the output-rise window, less C_load × vdd², with leakage subtracted.
+internal energy, fall    Energy drawn from VPWR over the output-fall window, with leakage subtracted.
+pin capacitance          Charge over swing: the charge delivered by the input's source during its own ramp, divided by vdd, once for the rising and once for the falling input. ``capacitance`` is the mean of the two.
+leakage per state        VPWR current times vdd in an operating-point analysis (``op``), once for every input state.
+``cell_leakage_power``   The mean over all input states.
+=======================  ================================================================================
+
+Each half period of a run is one energy window. The first runs from just before the first input edge to the second input edge, and the second from there to the end of the run. The window in which the output rises gives the rise energy, and the other the fall energy. Leakage is taken as the VPWR current at the end of the window, times the window's length. Energy is written in pJ, and the energy of a point comes from the same side state as its delay.
+
+Pin capacitance is measured at the third slew of the kit's index for an arc from the pin, with the other inputs in the first state in which the pin changes an output, every output loaded with the smallest load of the kit's index, and a step of the smaller of ramp / 20 and 5 ps. Only the charge during the ramp is counted, because charge drawn after the input has settled does not load the driver.
+
+The leakage deck lowers ``gmin`` and ``abstol`` to 1e-18, because the default gmin of 1e-12 S passes 1.8 pA at 1.8 V, about 16 times what inv_1 leaks with A low.
+
+Time step
+=========
+
+The maximum time step of a transient is the smaller of the input ramp and the expected output transition, divided by 20. The expected output transition is the written transition scaled to the full swing (divided by the slew span, 0.6 at 20/80 thresholds). A kit-grid point first runs with the ramp alone. A new point from grid refinement starts from the transitions already measured at neighbouring points with a slew within a factor of 2.5 and no larger load. When the step used is more than 5 % above the step that the measured transitions ask for, the point is run again at that step.
+
+For every arc, the two extreme corners of its index (largest slew with smallest load, and smallest slew with largest load) are run again at half the step. The delay (``cell_rise`` and ``cell_fall`` of the slowest side state) may move by at most 0.2 ps or 0.5 %, whichever is larger. An arc that misses at either corner is marked missing with the move and the bound in its reason.
+
+Settling window
+===============
+
+Each point runs the switching input's rise at 0.05 ns and its fall one half period later, and the run ends one half period after that. The half period is twice the input ramp plus a settling time of 0.5 ns + 10 ns × load / ``max_capacitance`` of the output pin (the kit's last load index when the pin has no ``max_capacitance``). The output must lie within 2 % of vdd of its final rail at the end of each half period. A point whose output has not settled, or whose measure failed, is run again with the settling time stretched three times. A point gets at most four runs, reruns for the step included, and after that it fails. A new point from grid refinement starts with the largest stretch that its neighbours needed at loads within a factor of 3.
+
+Grid refinement
+===============
+
+Every table starts from the kit's index for the same arc, so the sign-off's comparison with the kit is point to point. After the kit grid is simulated, the centre of every interval is simulated in both axes: the centre of every slew interval at every load of the index, and the centre of every load interval at every slew. Where bilinear interpolation of any of the four tables (``cell_rise``, ``cell_fall``, ``rise_transition``, ``fall_transition``) misses the simulated value by more than 2 % or 1 ps, whichever is larger, the centre of that interval becomes a new point of its axis. The whole new grid is then simulated. This is repeated for at most two rounds (``-refine``), and stops early when a round splits nothing. The 1 ps floor is five times the step bound of 0.2 ps, so intervals are not split on step noise.
+
+Runner and cache
+================
+
+The runner starts at most N ngspice processes (``-jobs``, by default the core count), reads their output through ``fileevent``, and prints one progress line per tenth of the decks. Each worker has its own run folder, ``build/run/workerK``, holding the deck, its log and a ``.spiceinit`` that sets ``ngbehavior=hsa``, ``ng_nomodcheck`` and ``num_threads=1``. A launcher prefix (``-launcher``, for example ``srun -n1 -c1``) runs every ngspice process through a cluster command. Decks name their models and netlists by absolute path, so they run unchanged on another machine that shares the file system. Limits are counts of processes, never times.
+
+The cache key is the SHA-256 of the following, in this order:
+
+- the deck text
+- the path and the contents of every netlist that the deck includes
+- a hash of the contents of every kit model file that the deck loads, nested includes too, taken over the ``tt`` and ``tt_mm`` sections of ``sky130.lib.spice`` once per session (``yards::runner::model_hash``)
+- the extraction style and the ``extresist`` tolerance
+- the ngspice version line of ``ngspice -v``.
+
+An entry is ``build/cache/KK/KEY.json`` and holds the deck's name and its parsed measures. A cache entry that cannot be parsed, lacks its results or holds a non-numeric value is an error that names the entry, never a miss. The whole folder can be removed to start afresh.
+
+Failure handling
+================
+
+Every measure of a point must come back as a number. A failed or non-numeric measure makes that point fail, and after its reruns (see Settling window) the whole arc group is missing, with a reason that names the slew and the load of the point and, where it is known, the failed measure. The other groups of the same cell and the other cells of the same run keep their values. A missing group is left out of both libraries, and ``write_lvf`` fails unless ``signoff/pending`` holds a row for it, either the arc as ``arc:CELL/RELATED/PIN/CORNER`` or the cell as ``NAME:liberty:CELL/CORNER/present``. No default value ever replaces a measurement.
+
+A deck is run again once, in the same worker folder, only when ngspice ends abnormally: a non-zero exit, a signal, or output without the deck's end marker. A deck that ends abnormally twice stops the whole command with an error that names the deck, and its log is kept in ``build/run/failed/DECK.log``.
+
+Liberty written
+===============
+
+The header is written from the kit's shipped header of the same corner: units, ``capacitive_load_unit``, ``nom_process``, ``nom_temperature``, ``nom_voltage``, the input, output and slew thresholds, ``slew_derate_from_library``, ``voltage_map``, ``operating_conditions`` and ``default_operating_conditions``. The library is named ``yards_sky130_fd_sc_hd__tt_025C_1v80`` and uses ``delay_model : table_lookup``. One ``lu_table_template`` and one ``power_lut_template`` are written for every table size in use, and every table carries its own index.
+
+Each cell group holds the following.
+
+==========================  =========================================================================
+group or attribute          contents
+==========================  =========================================================================
+``area``                    from the LEF ``SIZE``
+``cell_footprint``          from the kit, where it has one
+``cell_leakage_power``      mean leakage over all input states
+``leakage_power``           one per input state, with its ``when``
+``pg_pin``                  ``pg_type`` and ``voltage_name`` from the kit
+input ``pin``               ``direction``, ``related_power_pin``, ``related_ground_pin``, ``capacitance``, ``rise_capacitance``, ``fall_capacitance``, ``max_transition`` (the largest slew of the cell's tables)
+output ``pin``              ``direction``, ``related_power_pin``, ``related_ground_pin``, ``function``, ``max_capacitance`` (the smallest last load of its tables)
+``timing``                  ``related_pin``, ``timing_sense``, ``timing_type : combinational``, ``cell_rise``, ``rise_transition``, ``cell_fall``, ``fall_transition``
+``internal_power``          ``related_pin``, ``rise_power``, ``fall_power`` on the same index as the timing group
+==========================  =========================================================================
+
+Timing groups carry no ``when``, because each table holds the slowest side state at every point. No ``three_state`` or ``ocv_sigma_*`` group is written yet (``statement:three_state``, ``statement:lvf_sigma``).
+
+``write_lvf`` writes one cell group per file. A cell with a ``NAME:liberty:CELL/CORNER/present`` row in ``signoff/pending`` goes into ``candidates/`` only, and an arc with an ``arc:CELL/RELATED/PIN/CORNER`` row is left out of the cell's file in ``cells/``. ``make lib`` merges the header and ``cells/`` into ``build/lib/yards_sky130_fd_sc_hd__tt_025C_1v80.lib``, which OpenSTA, Yosys and the sign-off read. The candidate library, ``build/lib/candidates/yards_sky130_fd_sc_hd__tt_025C_1v80.lib``, is not pruned by the pending list and holds every cell and arc that has tables. ``make readback`` and ``tests/liberty.test`` read the written Liberty with the project's reader and with liberty-parser and require the same values.
+
+Second methods
+==============
+
+Pin capacitance, leakage and internal energy, which the sign-off compares only within a factor of 1.35, are each compared at one point with a second simulation, and the inv_1 delay is compared with a hand calculation. The figures below come from runs on this machine of the uncommitted working tree on top of commit 51357b2. ``tests/energy.test`` prints its figures. For ``tests/pins.test`` and ``tests/hand.test`` the compared values were printed by a copy of each test with print lines added, and they equal the figures that the tests record in their comments.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 38 14 26
+
+   * - test
+     - second method
+     - bound
+     - figures
+   * - ``pins-second-inv_1-1``, ``pins-second-nand2_1-1`` (``tests/pins.test``)
+     - Input capacitance of A by charge over swing at a 1.5 ns slew, against the AC admittance at 1 MHz integrated over 37 bias points from 0 to vdd, divided by vdd
+     - within 5 %
+     - inv_1 2.422 fF against 2.409 fF (ratio 1.0055), nand2_1 2.482 fF against 2.459 fF (1.0094)
+   * - ``pins-second-leakage-1``, ``pins-second-leakage-2``
+     - inv_1 leakage per state against the off device of that state alone in its own deck, with the full supply across it
+     - within a factor of 1.1
+     - !A 0.2050 pW against the nfet 0.2049 pW (1.0004), A 2.708 pW against the pfet 2.708 pW (1.0000)
+   * - ``energy-rise-1``, ``energy-fall-1`` (``tests/energy.test``)
+     - inv_1 internal energy at 0.0531 ns slew and 9.5 fF load, against a check deck whose load hangs on a 0 V source, so the load's charge is measured and the leakage is taken from a quiet window of the same length
+     - within 5 % or 0.1 fJ, whichever is larger
+     - rise 6.9258 fJ against 6.9152 fJ, fall −0.4831 fJ against −0.5141 fJ
+   * - ``hand-delay-1``, ``hand-delay-2`` (``tests/hand.test``)
+     - inv_1 delay at 0.01 ns slew and 9.5 fF load, against C × (vdd / 2) / I_eff, with C the load plus the extracted capacitance on Y and I_eff the mean of the device's currents at Vgs = vdd with Vds = vdd and vdd / 2
+     - within 35 %
+     - fall 31.83 ps against 43.21 ps (0.737), rise 73.26 ps against 93.26 ps (0.786)
+
+Each bound fails on a factor of 2 or a swapped edge, and the tests apply such errors. ``pins-second-inv_1-2`` and ``pins-second-nand2_1-2`` add both edges' charge and fail. ``pins-second-leakage-3`` swaps the states and fails in both orders. ``energy-wrong-1`` to ``energy-wrong-3`` use half the load term, no load term and swapped edges, and all fail. ``hand-delay-3`` and ``hand-delay-4`` swap the edges and take twice and half the hand delay, and all fail. The fall energy is slightly negative, because the input's rise couples charge back into VPWR through the PMOS gate. The hand delay comes out short, because it leaves out the drain junctions, the gate-drain overlap and the input slope.
+
+Timed paths and SDF
+===================
+
+``make map`` runs ``flows/map.tcl``, which has Yosys map ``tests/cases/paths_design.v`` (top ``paths_design``) with the merged library through ``synth -flatten`` and ``abc -liberty``. It requires that the mapped netlist holds only library cells and uses every cell of the library at least once, and it proves the mapped netlist equivalent to the RTL with a miter and ``sat``. The design places cells by hand where ABC would not pick them, and a cell beyond the first four enters the design only when the library holds it. The result is in ``build/map``.
+
+``make paths`` runs ``flows/paths.tcl``, which maps the design again and then runs ``sta/paths.tcl`` in OpenSTA twice.
+
+- In time mode it sets the input slew on every input and the load on every output, refuses any net with wire capacitance, so net loads come from pin capacitance alone, lists every path from every input for both launch edges to every output, and writes the SDF with ``write_sdf``.
+- In SDF mode it reads the SDF back and reports annotated delays. The flow fails when either run prints a warning or an error, or when any arc is left unannotated.
+
+Each path is then sensitised alone. A vector of the other inputs is searched by three-valued simulation with the launch input unknown, so that every side pin along the path is known and every gate passes the edge that the path names. The vector that leaves the fewest nets unknown is taken. A path with no such vector counts as a failure. The paths are played back in ngspice from the extracted subcircuits (``build/extract/CELL.spice``), one deck per job, with the same ramp definition as characterisation and a fixed 2 ps step. The error is (STA − ngspice) / ngspice, and every path must be within the limit. The report is ``build/paths/report.txt``.
+
+=============  =========================================================  ========================
+option         default                                                    meaning
+=============  =========================================================  ========================
+``-lib``       required                                                   merged library
+``-netlists``  required                                                   folder of ``CELL.spice``
+``-out``       ``build/paths``                                            output folder
+``-jobs``      ``1`` (``make paths`` passes ``JOBS``)                     ngspice decks at a time
+``-design``    ``tests/cases/paths_design.v``                             Verilog design
+``-top``       ``paths_design``                                           top module
+``-slew``      ``0.0531329`` ns                                           input slew
+``-load``      ``0.005`` pF                                               load on every output
+``-limit``     ``10`` %                                                   bound per path
+``-models``    ``$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice``  device models
+``-section``   ``tt``                                                     model section
+``-step``      ``2e-12`` s                                                maximum time step
+=============  =========================================================  ========================
+
+Sign-off configuration
+======================
+
+The sign-off is configured in ``signoff/``. The limits files are the specification's part and are compared with the project's lock.
+
+==============================  =======================================================================================
+file                            contents
+==============================  =======================================================================================
+``yards.toml``                  kind ``models``, the merged library at tt_025C_1v80, the cells inv_1, nand2_1, buf_8 and nor4b_1, the netlist ``build/extract/{cell}.spice``, and the committed sample ``liberty/yards_sky130_fd_sc_hd__tt_025C_1v80.lib`` compared with the rebuilt library
+``yards.limits.toml``           kit ``sky130hd``, corner tt (1.8 V, 25 C), and the limits below
+``candidates.toml``             the same cells on the candidate library (``-D library=PATH`` overrides it), of which ``make study`` runs only the reference group
+``candidates.limits.toml``      the same kit, corner and limits
+``yards_plain.limits.toml``     the limits for the plain-netlist library, whose configuration is not built yet (``statement:plain_library``)
+``pending``                     one row for everything not met or not built, a key and a reason
+==============================  =======================================================================================
+
+==============================  ===========  ================================================================
+limit                           value        meaning
+==============================  ===========  ================================================================
+``reference_extracted_pct``     10           median error of delays and slews against the kit's tables, extracted netlists
+``reference_plain_pct``         25           the same for the plain netlists
+``arc_error_pct``               5            a delay or slew against ngspice, on and off the grid
+``arc_error_ps``                2            the same, where this is larger than the percentage
+``rebuilt_percent``             1            the committed sample against the rebuilt library, in percent (0.5 ps for a time)
+==============================  ===========  ================================================================
+
+Rows of ``signoff/pending`` whose key names no configuration are the project's own, and the sign-off prints them and judges none. A row ``NAME:liberty:CELL/CORNER/present`` leaves a cell out of the library, and a row ``arc:CELL/RELATED/PIN/CORNER`` leaves an arc out. An accuracy gate never stands on the list, and ``.ci/run`` fails when one does.
+
+Extraction style
+================
+
+The figures of both styles are in reports/extraction_style.txt. ``make study`` writes that report. It extracts the default cells of ``yards::extract``, characterises them nominally in style c and in style rc, merges an unpruned library of each, and runs the sign-off's reference group on it. For each style the report gives the sign-off's kit median error, the number of entries compared, and the median per cell and per table, with the command and commit that made it. The default style of the code is c.
+
+.. style-choice
+   Placeholder for the chosen default style, its figures and its physical reason.
+
+CI time
+=======
+
+.. ci-times

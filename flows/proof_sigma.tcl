@@ -1,0 +1,43 @@
+lappend auto_path [file join [file dirname [file normalize [info script]]] .. lib]
+package require yards
+
+set jobs 0
+set cells {inv_1 nand2_1 buf_8 nor4b_1}
+set points full
+foreach {key value} $argv {
+    switch -- $key {
+        -jobs { set jobs $value }
+        -cells { set cells $value }
+        -points { set points $value }
+        default {
+            puts stderr "usage: tclsh flows/proof_sigma.tcl ?-jobs N? ?-cells LIST? ?-points full|ci?"
+            exit 2
+        }
+    }
+}
+
+# two independent Monte Carlo runs on the same nominal tables, compared entry by entry
+yards::load_kit
+yards::extract -cells $cells -jobs $jobs
+set runs {11 100 23 200}
+set started [clock seconds]
+foreach {seed samples} $runs {
+    yards::characterize -cells $cells -mc $samples -seed $seed -points $points -jobs $jobs \
+        -records [yards::build_dir proof seed$seed] -out [yards::build_dir proof lib$seed]
+}
+set elapsed [expr {[clock seconds] - $started}]
+
+set corner [yards::kit::record corner]
+set first {}
+set second {}
+foreach cell $cells {
+    set full [yards::kit::full_name $cell]
+    dict set first $full [yards::lvf::read_record [yards::build_dir proof seed11 $corner $full.json]]
+    dict set second $full [yards::lvf::read_record [yards::build_dir proof seed23 $corner $full.json]]
+}
+set comparison [yards::mc::compare_runs $first $second]
+set commit unknown
+catch {exec git rev-parse --short HEAD} commit
+set text [yards::mc::proof_report $comparison $cells $points $commit $jobs $elapsed]
+yards::write_file reports/proof_sigma.txt $text
+puts $text

@@ -1,0 +1,720 @@
+namespace eval yards::mc {}
+
+# points of one group that carry sigma: the corners of its index, or the whole grid,
+# and the kit's middle point, where the second method also looks
+proc yards::mc::points {group mode} {
+    set index1 [dict get $group index_1]
+    set index2 [dict get $group index_2]
+    if {$mode eq "full"} {
+        set slews $index1
+        set loads $index2
+    } elseif {$mode eq "ci"} {
+        set slews [list [lindex $index1 0] [lindex $index1 end]]
+        set loads [list [lindex $index2 0] [lindex $index2 end]]
+    } else {
+        yards::fail "Monte Carlo points must be ci or full, not '$mode'"
+    }
+    return [dict create index_1 $slews index_2 $loads check [check_point $group]]
+}
+
+proc yards::mc::check_point {group} {
+    set kit1 [dict get $group kit_index_1]
+    set kit2 [dict get $group kit_index_2]
+    return [list [lindex $kit1 [expr {min(2, [llength $kit1] - 1)}]] [lindex $kit2 [expr {min(3, [llength $kit2] - 1)}]]]
+}
+
+# the side states that the nominal run chose at one point, one or two
+proc yards::mc::items_of {state groupIndex group slew load} {
+    set values [yards::char::slowest $state $group $slew $load]
+    if {[dict get $values failed] ne ""} {
+        yards::fail "[dict get $state short] [dict get $group name]: no nominal result at slew $slew, load $load"
+    }
+    set items {}
+    foreach index [lsort -unique [list [dict get $values state_rise] [dict get $values state_fall]]] {
+        lappend items [list $groupIndex $index $slew $load [dict get $values tmax] [dict get $values stretch]]
+    }
+    return $items
+}
+
+# every cell of the sample, each with its own sources and load, switching its next item
+proc yards::mc::sample_deck {work plan sample seed} {
+    set instances {}
+    set includes {}
+    set cellIndex 0
+    set names {}
+    dict for {full items} $plan {
+        incr cellIndex
+        set prefix c${cellIndex}_
+        set state [dict get $work $full]
+        lappend includes [dict get $state netlist]
+        lappend names [dict get $state short]
+        set record [yards::kit::cell $full]
+        set connections {}
+        foreach port [yards::kit::ports $full] {
+            if {[dict exists $record pg_pins $port]} {
+                set type [dict get $record pg_pins $port pg_type]
+                lappend connections [expr {$type in {primary_power nwell} ? "vpwr" : "vgnd"}]
+                continue
+            }
+            set node $prefix[yards::char::node $port]
+            lappend connections $node
+            if {[dict get $record pins $port direction] eq "input"} {
+                lappend instances "v$node $node 0 pwl(0 0 1 0)"
+            } else {
+                lappend instances "c$node $node 0 1f"
+            }
+        }
+        lappend instances "x$prefix [join $connections { }] $full"
+    }
+
+    set steps 0
+    dict for {full items} $plan {
+        set steps [expr {max($steps, [llength $items])}]
+    }
+    set blocks {}
+    for {set step 0} {$step < $steps} {incr step} {
+        set alters {}
+        set measures {}
+        set echoes {}
+        set stop 0
+        set tmax ""
+        set cellIndex 0
+        dict for {full items} $plan {
+            incr cellIndex
+            set item [lindex $items $step]
+            if {$item eq ""} {
+                continue
+            }
+            lassign $item groupIndex stateIndex slew load itemStep stretch
+            set state [dict get $work $full]
+            set group [lindex [dict get $state groups] $groupIndex]
+            set side [lindex [dict get $group states] $stateIndex]
+            set parts [yards::char::point_parts $full $group $side $slew $load $itemStep $stretch \
+                c${cellIndex}_ _c$cellIndex timing]
+            lappend alters {*}[dict get $parts alters]
+            lappend measures {*}[dict get $parts measures]
+            foreach name [dict get $parts names] {
+                lappend echoes "echo \"yards c$cellIndex.s$step $name \$&$name\""
+            }
+            set stop [expr {max($stop, [dict get $parts stop])}]
+            set tmax [expr {$tmax eq "" ? $itemStep : min($tmax, $itemStep)}]
+        }
+        set step_text [yards::decks::number [expr {$tmax * 1e-9}]]
+        lappend blocks [join [concat $alters \
+            [list "tran $step_text [yards::decks::number [expr {$stop * 1e-9}]] 0 $step_text"] \
+            $measures $echoes [list "destroy all"]] \n]
+    }
+    set fields [dict create SAMPLE $sample SEED $seed CORNER [yards::kit::record corner] \
+        CELLS [join $names ", "] \
+        MODELS [yards::decks::models_line [yards::kit::record mm_section]] \
+        INCLUDES [join [lmap path $includes {format {.include "%s"} [file normalize $path]}] \n] \
+        OPTION_SEED [expr {$seed * 1000 + $sample}] TEMP [yards::kit::record temp] \
+        VDD [yards::kit::record vdd] INSTANCES [join $instances \n] POINTS [join $blocks \n\n]]
+    return [yards::decks::make sample.$seed.$sample sample.sp $fields $includes]
+}
+
+# items by their step count, longest first, so that the cells of one transient are alike in
+# window and time step and no cell's short step runs through another's long window
+proc yards::mc::order {full state items} {
+    set keyed {}
+    foreach item $items {
+        lassign $item groupIndex stateIndex slew load tmax stretch
+        set group [lindex [dict get $state groups] $groupIndex]
+        set stop [dict get [yards::char::timing $full $group $slew $load $stretch] stop]
+        lappend keyed [list [expr {$stop / $tmax}] $item]
+    }
+    return [lmap pair [lsort -real -decreasing -index 0 $keyed] {lindex $pair 1}]
+}
+
+# sample standard deviation, n - 1
+proc yards::mc::sigma {values} {
+    set count [llength $values]
+    if {$count < 2} {
+        yards::fail "a standard deviation needs two samples, not $count"
+    }
+    set sum 0.0
+    foreach value $values {
+        if {![string is double -strict $value] || $value != $value} {
+            yards::fail "sample value '$value' is not a number"
+        }
+        set sum [expr {$sum + $value}]
+    }
+    set mean [expr {$sum / $count}]
+    set squares 0.0
+    foreach value $values {
+        set squares [expr {$squares + ($value - $mean) ** 2}]
+    }
+    return [expr {sqrt($squares / ($count - 1))}]
+}
+
+# no two samples equal, and none equal to the nominal
+proc yards::mc::population {values nominal what} {
+    if {[llength [lsort -real -unique $values]] != [llength $values]} {
+        return "$what: two samples are equal"
+    }
+    foreach value $values {
+        if {$value == $nominal} {
+            return "$what: a sample equals the nominal value $nominal"
+        }
+    }
+    return ""
+}
+
+# Monte Carlo over every cell of the work, samples 1 to N of one seed
+proc yards::mc::run {work samples seed mode jobs launcher} {
+    if {![string is integer -strict $samples] || $samples < 2} {
+        yards::fail "-mc needs two samples at least, not '$samples'"
+    }
+    if {![string is integer -strict $seed] || $seed < 0} {
+        yards::fail "-seed takes a whole number, not '$seed'"
+    }
+    set plan {}
+    set layout {}
+    dict for {full state} $work {
+        set items {}
+        set groupIndex 0
+        foreach group [dict get $state groups] {
+            if {[dict get $group missing] eq ""} {
+                set chosen [points $group $mode]
+                set pointList {}
+                foreach slew [dict get $chosen index_1] {
+                    foreach load [dict get $chosen index_2] {
+                        lappend pointList [list $slew $load]
+                    }
+                }
+                lassign [dict get $chosen check] checkSlew checkLoad
+                if {[list $checkSlew $checkLoad] ni $pointList} {
+                    lappend pointList [list $checkSlew $checkLoad]
+                }
+                foreach point $pointList {
+                    lassign $point slew load
+                    lappend items {*}[items_of $state $groupIndex $group $slew $load]
+                }
+                dict set layout $full $groupIndex $chosen
+            }
+            incr groupIndex
+        }
+        if {[llength $items] > 0} {
+            dict set plan $full [order $full $state $items]
+        }
+    }
+    if {[dict size $plan] == 0} {
+        return $work
+    }
+
+    set decks {}
+    for {set sample 1} {$sample <= $samples} {incr sample} {
+        lappend decks [sample_deck $work $plan $sample $seed]
+    }
+    set results [yards::runner::run $decks -jobs $jobs -launcher $launcher -label "Monte Carlo sample decks"]
+
+    # values per cell, item and sample
+    set cellIndex 0
+    dict for {full items} $plan {
+        incr cellIndex
+        set state [dict get $work $full]
+        set perItem {}
+        set failures {}
+        for {set sample 1} {$sample <= $samples} {incr sample} {
+            set deckResults [dict get $results sample.$seed.$sample]
+            set step 0
+            foreach item $items {
+                lassign $item groupIndex stateIndex slew load itemStep stretch
+                set group [lindex [dict get $state groups] $groupIndex]
+                set raw {}
+                set id c$cellIndex.s$step
+                if {[dict exists $deckResults $id]} {
+                    dict for {name value} [dict get $deckResults $id] {
+                        dict set raw [string range $name 0 1] $value
+                    }
+                }
+                set values [yards::char::convert $full $group $slew $load $stretch $raw timing]
+                if {[dict get $values failed] ne ""} {
+                    dict set failures $groupIndex "sample $sample: [dict get $values failed]"
+                }
+                dict lappend perItem $step $values
+                incr step
+            }
+        }
+
+        # sigma tables and checks per group
+        set groups {}
+        set groupIndex 0
+        foreach group [dict get $state groups] {
+            if {![dict exists $layout $full $groupIndex]} {
+                lappend groups $group
+                incr groupIndex
+                continue
+            }
+            set arc "[dict get $group related_pin] to [dict get $group pin] ([dict get $group sense])"
+            if {[dict exists $failures $groupIndex]} {
+                set failure "$arc: Monte Carlo [dict get $failures $groupIndex]"
+                dict set group missing $failure
+                dict lappend state missing $failure
+                lappend groups $group
+                incr groupIndex
+                continue
+            }
+            set chosen [dict get $layout $full $groupIndex]
+            set tables {}
+            set failure ""
+            set pointsOfGroup [list {*}[lmap slew [dict get $chosen index_1] {
+                lmap load [dict get $chosen index_2] {list $slew $load}
+            }]]
+            foreach name {cell_rise cell_fall rise_transition fall_transition} {
+                set edge [expr {[string match *rise* $name] ? "rise" : "fall"}]
+                set rows {}
+                foreach slew [dict get $chosen index_1] {
+                    set row {}
+                    foreach load [dict get $chosen index_2] {
+                        set samplesHere [sample_values $items $perItem $state $groupIndex $group $slew $load $edge $name]
+                        set nominal [dict get [yards::char::slowest $state $group $slew $load] $name]
+                        set verdict [population $samplesHere $nominal "$arc $name at slew $slew, load $load"]
+                        if {$verdict ne "" && $failure eq ""} {
+                            set failure "population check: $verdict"
+                        }
+                        lappend row [sigma $samplesHere]
+                    }
+                    lappend rows $row
+                }
+                dict set tables ocv_sigma_$name $rows
+            }
+            if {$failure ne ""} {
+                dict set group missing "$arc: $failure"
+                dict lappend state missing "$arc: $failure"
+            } else {
+                lassign [dict get $chosen check] checkSlew checkLoad
+                set checkSigma {}
+                foreach name {cell_rise cell_fall rise_transition fall_transition} {
+                    set edge [expr {[string match *rise* $name] ? "rise" : "fall"}]
+                    dict set checkSigma $name [sigma [sample_values $items $perItem $state $groupIndex $group $checkSlew $checkLoad $edge $name]]
+                }
+                dict set group sigma [dict create index_1 [dict get $chosen index_1] index_2 [dict get $chosen index_2] \
+                    samples $samples seed $seed mode $mode tables $tables \
+                    check [dict create slew $checkSlew load $checkLoad sigma $checkSigma]]
+            }
+            lappend groups $group
+            incr groupIndex
+        }
+        dict set state groups $groups
+        dict set work $full $state
+    }
+    return $work
+}
+
+# every sample's value of one table entry, from the side state that the nominal chose
+proc yards::mc::sample_values {items perItem state groupIndex group slew load edge name} {
+    set chosenState [dict get [yards::char::slowest $state $group $slew $load] state_$edge]
+    set step 0
+    foreach item $items {
+        lassign $item itemGroup itemState itemSlew itemLoad
+        if {$itemGroup == $groupIndex && $itemState == $chosenState \
+                && [yards::grid::key $itemSlew] eq [yards::grid::key $slew] \
+                && [yards::grid::key $itemLoad] eq [yards::grid::key $load]} {
+            return [lmap values [dict get $perItem $step] {dict get $values $name}]
+        }
+        incr step
+    }
+    yards::fail "[dict get $state short] [dict get $group name]: no sample item at slew $slew, load $load"
+}
+
+# threshold sigma of one device from the kit's mismatch expression: the coefficient of the
+# AGAUSS draw in the delvto that the model's subcircuit gives its transistor
+proc yards::mc::device_sigma {model w l {mult 1}} {
+    variable expressions
+    if {![info exists expressions($model)]} {
+        set expressions($model) [model_expressions $model]
+    }
+    lassign $expressions($model) delvto swx mismatch
+    set values [dict create l $l w $w mult $mult mismatch_factor 1 MC_MM_SWITCH 1 \
+        sw_mm_vth0_$model $mismatch]
+    set at {}
+    foreach draw {0 1} {
+        set local $values
+        if {$swx ne ""} {
+            dict set local swx_vth [evaluate $swx $local $draw]
+        }
+        lappend at [evaluate $delvto $local $draw]
+    }
+    set sigma [expr {abs([lindex $at 1] - [lindex $at 0])}]
+    if {$sigma <= 0} {
+        yards::fail "the mismatch expression of $model gives no threshold spread"
+    }
+    return $sigma
+}
+
+proc yards::mc::model_expressions {model} {
+    set base [file join [file dirname [yards::kit::record models]] continuous]
+    set text [yards::read_file [file join $base models_fet.spice]]
+    if {![regexp -indices "\n\\.subckt\\s+$model\\s" $text where]} {
+        yards::fail "no subcircuit $model in the kit's models"
+    }
+    set stop [string first "\n.ends" $text [lindex $where 1]]
+    set lines {}
+    foreach line [split [string range $text [lindex $where 0] $stop] \n] {
+        if {[string index $line 0] eq "*"} {
+            continue
+        }
+        if {[string index $line 0] eq "+"} {
+            append lines " [string range $line 1 end]"
+        } else {
+            append lines "\n$line"
+        }
+    }
+    set delvto [braced $lines delvto]
+    set swx [braced $lines swx_vth]
+    if {$delvto eq ""} {
+        yards::fail "the subcircuit $model has no delvto expression"
+    }
+    if {![regexp {AGAUSS} "$delvto $swx"]} {
+        yards::fail "the delvto of $model holds no mismatch draw"
+    }
+    set globals [yards::read_file [file join $base models_global.spice]]
+    if {![regexp "sw_mm_vth0_$model\\s*=\\s*(\[-+0-9.eE\]+)" $globals -> mismatch]} {
+        yards::fail "no sw_mm_vth0_$model in the kit's models_global.spice"
+    }
+    return [list $delvto $swx $mismatch]
+}
+
+proc yards::mc::braced {text name} {
+    if {![regexp -indices "\\m$name\\s*=\\s*\\x7b" $text where]} {
+        return ""
+    }
+    set depth 0
+    set start [lindex $where 1]
+    for {set position $start} {$position < [string length $text]} {incr position} {
+        set character [string index $text $position]
+        if {$character eq "\{"} {
+            incr depth
+        } elseif {$character eq "\}"} {
+            incr depth -1
+            if {$depth == 0} {
+                return [string range $text [expr {$start + 1}] [expr {$position - 1}]]
+            }
+        }
+    }
+    yards::fail "expression $name is not closed"
+}
+
+# a SPICE expression in Tcl, every name not given is zero; linear terms in the draw survive a difference
+proc yards::mc::evaluate {expression values draw} {
+    regsub -all -nocase {agauss\s*\([^)]*\)} $expression "($draw)" expression
+    set tcl ""
+    set position 0
+    foreach {whole name} [regexp -all -inline -indices {([A-Za-z_][A-Za-z0-9_]*)} $expression] {
+        lassign $name first last
+        append tcl [string range $expression $position [expr {$first - 1}]]
+        set word [string range $expression $first $last]
+        set next [string trimleft [string range $expression [expr {$last + 1}] end]]
+        if {[string index $next 0] eq "("} {
+            if {[string tolower $word] ni {sqrt abs exp log min max pow}} {
+                yards::fail "function $word in a model expression is not known"
+            }
+            append tcl [string tolower $word]
+        } elseif {[dict exists $values $word]} {
+            append tcl "([dict get $values $word])"
+        } else {
+            append tcl 0
+        }
+        set position [expr {$last + 1}]
+    }
+    append tcl [string range $expression $position end]
+    if {[catch {expr $tcl} result]} {
+        yards::fail "cannot evaluate the model expression '$expression': $result"
+    }
+    return $result
+}
+
+# the netlist with a zero-volt source in series with every transistor's gate, so that one
+# threshold at a time can be moved by an alter of its source
+proc yards::mc::offset_netlist {netlist path} {
+    set lines {}
+    foreach line [split [yards::read_file $netlist] \n] {
+        if {[string index $line 0] eq "+" && [llength $lines] > 0} {
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+        } else {
+            lappend lines $line
+        }
+    }
+    set result {}
+    set devices {}
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} $line]
+        if {[string match -nocase x* [lindex $words 0]] && [string match sky130_fd_pr__* [lindex $words 5]]} {
+            set index [llength $devices]
+            set gate [lindex $words 2]
+            set params {}
+            foreach word [lrange $words 6 end] {
+                if {[regexp {^(\w+)=(\S+)$} $word -> key value]} {
+                    dict set params $key $value
+                }
+            }
+            foreach key {w l} {
+                if {![dict exists $params $key] || ![string is double -strict [dict get $params $key]]} {
+                    yards::fail "device [lindex $words 0] of $netlist has no $key"
+                }
+            }
+            set mult [expr {[dict exists $params mult] ? [dict get $params mult] : 1}]
+            lset words 2 yards_dvt$index
+            lappend result [join $words " "] "Vdvt$index yards_dvt$index $gate 0"
+            lappend devices [dict create name [lindex $words 0] model [lindex $words 5] \
+                w [dict get $params w] l [dict get $params l] mult $mult \
+                sigma [device_sigma [lindex $words 5] [dict get $params w] [dict get $params l] $mult]]
+        } else {
+            lappend result $line
+        }
+    }
+    if {[llength $devices] == 0} {
+        yards::fail "$netlist holds no transistor"
+    }
+    yards::write_file $path [join $result \n]
+    return $devices
+}
+
+# second method at the check point of every group: each threshold moved by plus one sigma in turn,
+# the delay changes added as a root sum of squares
+proc yards::mc::offset_check {work jobs launcher} {
+    set decks {}
+    set plans {}
+    dict for {full state} $work {
+        set path [yards::build_dir mc [dict get $state short].offset.spice]
+        set devices [offset_netlist [dict get $state netlist] $path]
+        set frame [yards::char::deck_frame $full $path]
+        set blocks {}
+        set groupIndex 0
+        foreach group [dict get $state groups] {
+            if {[dict exists $group sigma]} {
+                lassign [check_point $group] slew load
+                foreach item [items_of $state $groupIndex $group $slew $load] {
+                    lassign $item itemGroup stateIndex itemSlew itemLoad tmax stretch
+                    set side [lindex [dict get $group states] $stateIndex]
+                    lappend blocks [yards::char::point_block $full $group $side $slew $load $tmax $stretch b.$groupIndex.$stateIndex]
+                    set index 0
+                    foreach device $devices {
+                        set shift [yards::decks::number [expr {-[dict get $device sigma]}]]
+                        lappend blocks "alter @v.xdut.vdvt$index\[dc\] = $shift\n[yards::char::point_block $full $group $side $slew $load $tmax $stretch k$index.$groupIndex.$stateIndex]\nalter @v.xdut.vdvt$index\[dc\] = 0"
+                        incr index
+                    }
+                }
+            }
+            incr groupIndex
+        }
+        if {[llength $blocks] == 0} {
+            continue
+        }
+        dict set frame POINTS [join $blocks \n\n]
+        dict set frame PASS "threshold offsets of one sigma"
+        lappend decks [yards::decks::make [dict get $state short].offset nominal.sp $frame [list $path]]
+        dict set plans $full $devices
+    }
+    if {[llength $decks] == 0} {
+        return $work
+    }
+    set results [yards::runner::run $decks -jobs $jobs -launcher $launcher -label "threshold offset decks"]
+    dict for {full devices} $plans {
+        set state [dict get $work $full]
+        set deckResults [dict get $results [dict get $state short].offset]
+        set groups {}
+        set groupIndex 0
+        foreach group [dict get $state groups] {
+            if {![dict exists $group sigma]} {
+                lappend groups $group
+                incr groupIndex
+                continue
+            }
+            lassign [check_point $group] slew load
+            set nominal [yards::char::slowest $state $group $slew $load]
+            set rss {}
+            set failure ""
+            foreach name {cell_rise cell_fall rise_transition fall_transition} {
+                set edge [expr {[string match *rise* $name] ? "rise" : "fall"}]
+                set stateIndex [dict get $nominal state_$edge]
+                set base [offset_value $deckResults b.$groupIndex.$stateIndex $full $group $slew $load $nominal $name]
+                set sum 0.0
+                for {set index 0} {$index < [llength $devices]} {incr index} {
+                    set moved [offset_value $deckResults k$index.$groupIndex.$stateIndex $full $group $slew $load $nominal $name]
+                    set sum [expr {$sum + ($moved - $base) ** 2}]
+                }
+                dict set rss $name [expr {sqrt($sum)}]
+            }
+            set arc "[dict get $group related_pin] to [dict get $group pin] ([dict get $group sense])"
+            set ratios {}
+            foreach name {cell_rise cell_fall rise_transition fall_transition} {
+                set monteCarlo [dict get $group sigma check sigma $name]
+                set ratio [ratio $monteCarlo [dict get $rss $name]]
+                dict set ratios $name $ratio
+                set verdict [judge_ratio $ratio]
+                if {$verdict ne "" && $failure eq ""} {
+                    set failure "$arc: second method, $name: Monte Carlo sigma [format %.3f [expr {$monteCarlo * 1000}]] ps against a root sum of squares of [format %.3f [expr {[dict get $rss $name] * 1000}]] ps, $verdict"
+                }
+            }
+            dict set group sigma check rss $rss
+            dict set group sigma check ratio $ratios
+            dict set group sigma check devices [llength $devices]
+            if {$failure ne ""} {
+                dict set group missing $failure
+                dict lappend state missing $failure
+            }
+            lappend groups $group
+            incr groupIndex
+        }
+        dict set state groups $groups
+        dict set work $full $state
+    }
+    return $work
+}
+
+proc yards::mc::offset_value {results id full group slew load nominal name} {
+    if {![dict exists $results $id]} {
+        yards::fail "threshold offset run $id of [yards::kit::short_name $full] gave no result"
+    }
+    set values [yards::char::convert $full $group $slew $load [dict get $nominal stretch] [dict get $results $id]]
+    if {[dict get $values failed] ne ""} {
+        yards::fail "threshold offset run $id of [yards::kit::short_name $full]: [dict get $values failed]"
+    }
+    return [dict get $values $name]
+}
+
+proc yards::mc::ratio {monteCarlo rss} {
+    if {![string is double -strict $rss] || $rss <= 0} {
+        yards::fail "the root sum of squares '$rss' is not a positive number"
+    }
+    return [expr {$monteCarlo / $rss}]
+}
+
+# the Monte Carlo sigma must lie within 0.67 to 1.5 times the root sum of squares
+proc yards::mc::judge_ratio {ratio {low 0.67} {high 1.5}} {
+    if {![string is double -strict $ratio]} {
+        return "ratio '$ratio' is not a number"
+    }
+    if {$ratio < $low} {
+        return "ratio [format %.3f $ratio] below $low"
+    }
+    if {$ratio > $high} {
+        return "ratio [format %.3f $ratio] above $high"
+    }
+    return ""
+}
+
+# smallest and largest entry of a set of sigma tables, with where they are
+proc yards::mc::extremes {tables} {
+    set least ""
+    set most ""
+    dict for {name rows} $tables {
+        set i 0
+        foreach row $rows {
+            set j 0
+            foreach value $row {
+                if {![string is double -strict $value]} {
+                    yards::fail "sigma entry '$value' of $name is not a number"
+                }
+                if {$least eq "" || $value < [lindex $least 0]} {
+                    set least [list $value $name $i $j]
+                }
+                if {$most eq "" || $value > [lindex $most 0]} {
+                    set most [list $value $name $i $j]
+                }
+                incr j
+            }
+            incr i
+        }
+    }
+    if {$least eq ""} {
+        yards::fail "no sigma entry to compare"
+    }
+    return [list $least $most]
+}
+
+# independent runs compared entry by entry, grouped by arc class
+proc yards::mc::compare_runs {first second} {
+    package require math::statistics
+    set classes {}
+    dict for {cell record} $first {
+        if {![dict exists $second $cell]} {
+            yards::fail "[yards::kit::short_name $cell] is in the first run only"
+        }
+        set others [dict get [dict get $second $cell] groups]
+        foreach group [dict get $record groups] {
+            set arc "[yards::kit::short_name $cell] [dict get $group related_pin] to [dict get $group pin] ([dict get $group sense])"
+            set match ""
+            foreach other $others {
+                if {[dict get $other related_pin] eq [dict get $group related_pin] && [dict get $other pin] eq [dict get $group pin] \
+                        && [dict get $other sense] eq [dict get $group sense]} {
+                    set match $other
+                }
+            }
+            foreach candidate [list $group $match] {
+                if {$candidate eq "" || ![dict exists $candidate sigma]} {
+                    yards::fail "$arc has no sigma tables in both runs"
+                }
+            }
+            set a [dict get $group sigma]
+            set b [dict get $match sigma]
+            if {[dict get $a index_1] ne [dict get $b index_1] || [dict get $a index_2] ne [dict get $b index_2]} {
+                yards::fail "$arc: the two runs have different sigma indexes"
+            }
+            set countA [dict get $a samples]
+            set countB [dict get $b samples]
+            foreach name {cell_rise cell_fall rise_transition fall_transition} {
+                set rowsA [dict get $a ocv_sigma_$name]
+                set rowsB [dict get $b ocv_sigma_$name]
+                set i 0
+                foreach slew [dict get $a index_1] {
+                    set j 0
+                    foreach load [dict get $a index_2] {
+                        set valueA [lindex $rowsA $i $j]
+                        set valueB [lindex $rowsB $i $j]
+                        if {![string is double -strict $valueA] || ![string is double -strict $valueB]} {
+                            yards::fail "$arc $name at slew $slew, load $load: an entry is missing"
+                        }
+                        set error [expr {sqrt($valueA ** 2 / (2.0 * ($countA - 1)) + $valueB ** 2 / (2.0 * ($countB - 1)))}]
+                        dict lappend classes $name [dict create arc $arc slew $slew load $load \
+                            first $valueA second $valueB difference [expr {$valueB - $valueA}] error $error]
+                        incr j
+                    }
+                    incr i
+                }
+            }
+        }
+    }
+    set result {}
+    dict for {name entries} $classes {
+        set worst ""
+        set chi 0.0
+        foreach entry $entries {
+            if {$worst eq "" || abs([dict get $entry difference]) > abs([dict get $worst difference])} {
+                set worst $entry
+            }
+            if {[dict get $entry error] > 0} {
+                set chi [expr {$chi + ([dict get $entry difference] / [dict get $entry error]) ** 2}]
+            }
+        }
+        set freedom [llength $entries]
+        set probability [expr {1.0 - [::math::statistics::cdf-chisquare $freedom $chi]}]
+        dict set result $name [dict create worst $worst entries $freedom chi $chi probability $probability]
+    }
+    return $result
+}
+
+# the worst entry of each class against 1.5 ps
+proc yards::mc::proof_verdict {difference {bound 0.0015}} {
+    return [expr {abs($difference) <= $bound ? "within 1.5 ps" : "over 1.5 ps"}]
+}
+
+proc yards::mc::proof_report {comparison cells points commit jobs elapsed} {
+    set lines [list "Independent sigma run" "" \
+        "Made by: make proof-sigma (tclsh flows/proof_sigma.tcl -points $points -jobs $jobs) at commit $commit," \
+        "on [join $cells {, }]: seed 11 with 100 samples against seed 23 with 200 samples, every sigma entry compared." \
+        "Run time of both runs, nominal tables cached: $elapsed s with $jobs workers." \
+        "The chi-square sums each entry's difference over its own sampling error, sqrt(s1^2/(2(n1-1)) + s2^2/(2(n2-1)))." ""]
+    lappend lines [format "%-16s %8s %8s %-34s %10s %10s %9s %7s %9s" class "worst_ps" "entries" "arc" "slew_ns" "load_pf" "verdict" "chi2" "p"]
+    dict for {name figures} $comparison {
+        set worst [dict get $figures worst]
+        lappend lines [format "%-16s %8.3f %8d %-34s %10.5g %10.5g %9s %7.1f %9.3g" $name \
+            [expr {abs([dict get $worst difference]) * 1000}] [dict get $figures entries] [dict get $worst arc] \
+            [dict get $worst slew] [dict get $worst load] \
+            [expr {abs([dict get $worst difference]) <= 0.0015 ? "pass" : "miss"}] \
+            [dict get $figures chi] [dict get $figures probability]]
+    }
+    return "[join $lines \n]\n"
+}

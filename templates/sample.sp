@@ -1,0 +1,17 @@
+* yards Monte Carlo sample @SAMPLE@ of seed @SEED@: @CELLS@ at @CORNER@
+@MODELS@
+@INCLUDES@
+.option seed=@OPTION_SEED@
+.temp @TEMP@
+.option nopage
+
+vpwr vpwr 0 @VDD@
+vgnd vgnd 0 0
+@INSTANCES@
+
+.control
+set noaskquit
+@POINTS@
+echo "yards-deck-end"
+.endc
+.end

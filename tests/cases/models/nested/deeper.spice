@@ -1,0 +1,1 @@
+.param sw_vth0_test = 0.012

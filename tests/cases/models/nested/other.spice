@@ -1,0 +1,1 @@
+.param sw_vth0_other = 0.5
