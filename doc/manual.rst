@@ -341,7 +341,7 @@ Each bound fails on a factor of 2 or a swapped edge, and the tests apply such er
 Timed paths and SDF
 ===================
 
-``make map`` runs ``flows/map.tcl``, which has Yosys map ``tests/cases/paths_design.v`` (top ``paths_design``) with the merged library through ``synth -flatten`` and ``abc -liberty``. It requires that the mapped netlist holds only library cells and uses every cell of the library at least once, and it proves the mapped netlist equivalent to the RTL with a miter and ``sat``. The design places cells by hand where ABC would not pick them, and a cell beyond the first four enters the design only when the library holds it. The result is in ``build/map``.
+``make map`` runs ``flows/map.tcl``, which has Yosys map ``tests/cases/paths_design.v`` (top ``paths_design``) with the merged library through ``synth -flatten`` and ``abc -liberty``. It requires that the mapped netlist holds only library cells and uses every cell of the library at least once, and it proves the mapped netlist equivalent to the RTL with a miter and ``sat``. The design instantiates a cell directly where ABC would not pick it, and a cell beyond the first four enters the design only when the library holds it. The result is in ``build/map``.
 
 ``make paths`` runs ``flows/paths.tcl``, which maps the design again and then runs ``sta/paths.tcl`` in OpenSTA twice.
 

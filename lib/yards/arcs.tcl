@@ -177,13 +177,14 @@ proc yards::arcs::groups {cell} {
             if {[llength $positive] == 0 && [llength $negative] == 0} {
                 continue
             }
-            set both [expr {[llength $positive] > 0 && [llength $negative] > 0}]
+            # a non-unate arc becomes one group per sense, each labelled with its own sense, so that
+            # each table holds the slowest side state of one input edge only
             foreach sense {positive negative} {
                 set sideStates [set $sense]
                 if {[llength $sideStates] == 0} {
                     continue
                 }
-                set timingSense [expr {$both ? "non_unate" : "${sense}_unate"}]
+                set timingSense ${sense}_unate
                 lappend result [dict create related_pin $input pin $pin sense $sense \
                     timing_sense $timingSense timing_type combinational states $sideStates \
                     name "$input-$pin-$sense"]

@@ -113,7 +113,8 @@ proc yards::char::node {pin} {
     return n_[string tolower $pin]
 }
 
-proc yards::char::deck_frame {full netlist} {
+# ports of one instance: supply pins to the rails, a pwl source on every input, a load on every output
+proc yards::char::instance {full prefix} {
     set record [yards::kit::cell $full]
     set connections {}
     set sources {}
@@ -127,14 +128,22 @@ proc yards::char::deck_frame {full netlist} {
         if {![dict exists $record pins $port]} {
             yards::fail "[dict get $record short]: port $port is neither a pin nor a pg_pin of the kit cell"
         }
-        lappend connections [node $port]
-        set direction [dict get $record pins $port direction]
-        if {$direction eq "input"} {
-            lappend sources "v[node $port] [node $port] 0 pwl(0 0 1 0)"
+        set node $prefix[node $port]
+        lappend connections $node
+        if {[dict get $record pins $port direction] eq "input"} {
+            lappend sources "v$node $node 0 pwl(0 0 1 0)"
         } else {
-            lappend loads "c[node $port] [node $port] 0 1f"
+            lappend loads "c$node $node 0 1f"
         }
     }
+    return [dict create connections $connections sources $sources loads $loads]
+}
+
+proc yards::char::deck_frame {full netlist} {
+    set instance [instance $full ""]
+    set connections [dict get $instance connections]
+    set sources [dict get $instance sources]
+    set loads [dict get $instance loads]
     return [dict create CELL $full CORNER [yards::kit::record corner] \
         MODELS [yards::decks::models_line [yards::kit::record section]] \
         NETLIST [file normalize $netlist] TEMP [yards::kit::record temp] \

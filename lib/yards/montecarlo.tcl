@@ -48,23 +48,9 @@ proc yards::mc::sample_deck {work plan sample seed} {
         set state [dict get $work $full]
         lappend includes [dict get $state netlist]
         lappend names [dict get $state short]
-        set record [yards::kit::cell $full]
-        set connections {}
-        foreach port [yards::kit::ports $full] {
-            if {[dict exists $record pg_pins $port]} {
-                set type [dict get $record pg_pins $port pg_type]
-                lappend connections [expr {$type in {primary_power nwell} ? "vpwr" : "vgnd"}]
-                continue
-            }
-            set node $prefix[yards::char::node $port]
-            lappend connections $node
-            if {[dict get $record pins $port direction] eq "input"} {
-                lappend instances "v$node $node 0 pwl(0 0 1 0)"
-            } else {
-                lappend instances "c$node $node 0 1f"
-            }
-        }
-        lappend instances "x$prefix [join $connections { }] $full"
+        set instance [yards::char::instance $full $prefix]
+        lappend instances {*}[dict get $instance sources] {*}[dict get $instance loads] \
+            "x$prefix [join [dict get $instance connections] { }] $full"
     }
 
     set steps 0
