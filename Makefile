@@ -6,12 +6,12 @@ LIBRARY := build/lib/yards_$(LIB)__$(CORNER).lib
 CANDIDATES := build/lib/candidates/yards_$(LIB)__$(CORNER).lib
 PARTS := build/lib/$(CORNER)
 
-.PHONY: qa ci test unit lib readback paths map deps study proof-sigma signoff clean
+.PHONY: qa ci test unit lib readback paths map disable deps study proof-sigma signoff clean
 
 qa: deps
 	tclsh flows/qa.tcl -jobs $(JOBS)
 	$(MAKE) lib
-	$(MAKE) readback map paths
+	$(MAKE) readback disable map paths
 	signoff run signoff/yards.toml
 
 # the library is the header, the cell groups that write_lvf kept, and a closing brace
@@ -26,6 +26,9 @@ lib:
 readback:
 	tclsh flows/readback.tcl $(LIBRARY)
 
+disable:
+	tclsh flows/disable_check.tcl -jobs $(JOBS)
+
 map:
 	tclsh flows/map.tcl -lib $(LIBRARY) -out build/map
 
@@ -35,7 +38,7 @@ paths:
 ci: deps
 	tclsh flows/ci.tcl -jobs $(JOBS)
 	$(MAKE) lib
-	$(MAKE) readback map paths
+	$(MAKE) readback disable map paths
 
 unit:
 	tclsh tests/all.tcl

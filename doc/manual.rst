@@ -104,8 +104,6 @@ The code is built for inv_1, nand2_1, buf_8 and nor4b_1 at tt_025C_1v80. The fol
 part                                                      pending row
 ========================================================  ==========================================
 mission cells o311a_1, mux2i_2, fa_1, ebufn_4             ``statement:cell/o311a_1`` (and the others)
-three-state pins and their enable and disable arcs        ``statement:three_state``
-ebufn_4 Z capacitance with the enable off                 ``statement:tristate_test``
 independent sigma run                                     ``statement:proof/sigma_independent_run``
 plain-netlist library and ``signoff/yards_plain.toml``    ``statement:plain_library``
 flip-flop arcs of dfxtp_1                                 ``statement:flip_flop_arcs``
@@ -234,6 +232,9 @@ internal energy, fall    Energy drawn from VPWR over the output-fall window, wit
 pin capacitance          Charge over swing: the charge delivered by the input's source during its own ramp, divided by vdd, once for the rising and once for the falling input. ``capacitance`` is the mean of the two.
 leakage per state        VPWR current times vdd in an operating-point analysis (``op``), once for every input state.
 ``cell_leakage_power``   The mean over all input states.
+enable delay             A three-state output with its driver off is held at the rail opposite the level it will be driven to (by a 1 GOhm resistor, so that the driver does not fight it). The delay runs from the enable pin's threshold crossing to the output's threshold crossing, and the transition is measured as for a combinational arc.
+disable delay            The output is driven to its level, and a pull resistor of 10 kOhm joins it to the opposite rail, in parallel with the load. The delay runs from the enable pin's threshold crossing to the point where the output has moved a tenth of the supply from the level it was driven to just before the edge. Its transitions are written as zero.
+three-state capacitance  Charge over swing of the output pin with its driver off and no load, counted until the pin has settled, because the output stack's floating node keeps drawing charge after the ramp and a bus driver supplies that charge too.
 =======================  ================================================================================
 
 Each half period of a run is one energy window. The first runs from just before the first input edge to the second input edge, and the second from there to the end of the run. The window in which the output rises gives the rise energy, and the other the fall energy. Leakage is taken as the VPWR current at the end of the window, times the window's length. Energy is written in pJ, and the energy of a point comes from the same side state as its delay.
@@ -245,19 +246,19 @@ The leakage deck lowers ``gmin`` and ``abstol`` to 1e-18, because the default gm
 Time step
 =========
 
-The maximum time step of a transient is the smaller of the input ramp and the expected output transition, divided by 20. The expected output transition is the written transition scaled to the full swing (divided by the slew span, 0.6 at 20/80 thresholds). A kit-grid point first runs with the ramp alone. A new point from grid refinement starts from the transitions already measured at neighbouring points with a slew within a factor of 2.5 and no larger load. When the step used is more than 5 % above the step that the measured transitions ask for, the point is run again at that step.
+The time step must resolve both the input ramp and the output transition. The input ramp is written as twenty equal segments of its PWL source, and ngspice lands on every segment corner, so the step inside the ramp is at most a twentieth of the ramp. The maximum time step of the whole transient is a twentieth of the expected output transition, which is the written transition scaled to the full swing (times the derate, divided by the slew span, 0.6 at 20/80 thresholds). Together these meet the rule that the step is at most the smaller of ramp and output transition over 20 wherever each one moves, and they avoid the cost of a ramp-sized step over a long output transition: at the smallest slew and largest load that cost was about 11,000 steps a point. A kit-grid point first runs with a coarse step, a four-hundredth of its window. A new point from grid refinement starts from the transitions already measured at neighbouring points with a slew within a factor of 2.5 and no larger load. When the step used is more than 5 % above the step that the measured transitions ask for, the point is run again at that step. ngspice runs with its KLU solver.
 
-For every arc, the two extreme corners of its index (largest slew with smallest load, and smallest slew with largest load) are run again at half the step. The delay (``cell_rise`` and ``cell_fall`` of the slowest side state) may move by at most 0.2 ps or 0.5 %, whichever is larger. An arc that misses at either corner is marked missing with the move and the bound in its reason.
+For every arc, the two extreme corners of its index (largest slew with smallest load, and smallest slew with largest load) are run again at half the step, with forty ramp segments instead of twenty. The delay (``cell_rise`` and ``cell_fall`` of the slowest side state) may move by at most 0.2 ps or 0.5 %, whichever is larger. An arc that misses at either corner is marked missing with the move and the bound in its reason.
 
 Settling window
 ===============
 
-Each point runs the switching input's rise at 0.05 ns and its fall one half period later, and the run ends one half period after that. The half period is twice the input ramp plus a settling time of 0.5 ns + 10 ns × load / ``max_capacitance`` of the output pin (the kit's last load index when the pin has no ``max_capacitance``). The output must lie within 2 % of vdd of its final rail at the end of each half period. A point whose output has not settled, or whose measure failed, is run again with the settling time stretched three times. A point gets at most four runs, reruns for the step included, and after that it fails. A new point from grid refinement starts with the largest stretch that its neighbours needed at loads within a factor of 3.
+Each point runs the switching input's rise at 0.05 ns and its fall one half period later, and the run ends one half period after that. The half period is twice the input ramp plus a settling time of 0.3 ns + 4 ns × load / ``max_capacitance`` of the output pin (the kit's last load index when the pin has no ``max_capacitance``). The output must lie within 2 % of vdd of its final rail at the end of each half period. A point whose output has not settled, or whose measure failed, is run again with the settling time stretched three times. A point gets at most four runs, reruns for the step included, and after that it fails. A new point from grid refinement starts with the largest stretch that its neighbours needed at loads within a factor of 3.
 
 Grid refinement
 ===============
 
-Every table starts from the kit's index for the same arc, so the sign-off's comparison with the kit is point to point. After the kit grid is simulated, the centre of every interval is simulated in both axes: the centre of every slew interval at every load of the index, and the centre of every load interval at every slew. Where bilinear interpolation of any of the four tables (``cell_rise``, ``cell_fall``, ``rise_transition``, ``fall_transition``) misses the simulated value by more than 2 % or 1 ps, whichever is larger, the centre of that interval becomes a new point of its axis. The whole new grid is then simulated. This is repeated for at most two rounds (``-refine``), and stops early when a round splits nothing. The 1 ps floor is five times the step bound of 0.2 ps, so intervals are not split on step noise.
+Every table starts from the kit's index for the same arc, so the sign-off's comparison with the kit is point to point. After the kit grid is simulated, the centre of every interval is simulated in both axes: the centre of every slew interval at every load of the index, and the centre of every load interval at every slew. Where bilinear interpolation of any of the four tables (``cell_rise``, ``cell_fall``, ``rise_transition``, ``fall_transition``) misses the simulated value by more than 2 % or 1 ps, whichever is larger, the centre of that interval becomes a new point of its axis. A centre runs only the side states that were the slowest, for either edge, at the two grid points beside it, and the table value it is judged against is the slowest of those. The whole new grid is then simulated in every side state. A disable arc is judged on its two delay tables only. This is repeated for at most two rounds (``-refine``), and stops early when a round splits nothing. The 1 ps floor is five times the step bound of 0.2 ps, so intervals are not split on step noise.
 
 Runner and cache
 ================
@@ -298,11 +299,12 @@ group or attribute          contents
 ``pg_pin``                  ``pg_type`` and ``voltage_name`` from the kit
 input ``pin``               ``direction``, ``related_power_pin``, ``related_ground_pin``, ``capacitance``, ``rise_capacitance``, ``fall_capacitance``, ``max_transition`` (the largest slew of the cell's tables)
 output ``pin``              ``direction``, ``related_power_pin``, ``related_ground_pin``, ``function``, ``max_capacitance`` (the smallest last load of its tables)
-``timing``                  ``related_pin``, ``timing_sense``, ``timing_type : combinational``, ``cell_rise``, ``rise_transition``, ``cell_fall``, ``fall_transition``
+three-state output ``pin``  also ``three_state`` from the kit and ``capacitance``, ``rise_capacitance``, ``fall_capacitance`` with the driver off
+``timing``                  ``related_pin``, ``timing_sense``, ``timing_type`` (``combinational``, ``three_state_enable`` or ``three_state_disable``), ``cell_rise``, ``rise_transition``, ``cell_fall``, ``fall_transition`` (scalar zero for a disable arc), and ``ocv_sigma_*`` tables with ``sigma_type : "early_and_late"``
 ``internal_power``          ``related_pin``, ``rise_power``, ``fall_power`` on the same index as the timing group
 ==========================  =========================================================================
 
-Timing groups carry no ``when``, because each table holds the slowest side state at every point. No ``three_state`` or ``ocv_sigma_*`` group is written yet (``statement:three_state``, ``statement:lvf_sigma``).
+Timing groups carry no ``when``, because each table holds the slowest side state at every point. A non-unate arc is written as two timing groups of the same related pin, one ``positive_unate`` and one ``negative_unate``, and each holds at every point the slowest side state of its own sense. A disable arc has no ``ocv_sigma_*_transition`` tables, because its transitions are zero.
 
 ``write_lvf`` writes one cell group per file. A cell with a ``NAME:liberty:CELL/CORNER/present`` row in ``signoff/pending`` goes into ``candidates/`` only, and an arc with an ``arc:CELL/RELATED/PIN/CORNER`` row is left out of the cell's file in ``cells/``. ``make lib`` merges the header and ``cells/`` into ``build/lib/yards_sky130_fd_sc_hd__tt_025C_1v80.lib``, which OpenSTA, Yosys and the sign-off read. The candidate library, ``build/lib/candidates/yards_sky130_fd_sc_hd__tt_025C_1v80.lib``, is not pruned by the pending list and holds every cell and arc that has tables. ``make readback`` and ``tests/liberty.test`` read the written Liberty with the project's reader and with liberty-parser and require the same values.
 

@@ -2,7 +2,7 @@ lappend auto_path [file join [file dirname [file normalize [info script]]] .. li
 package require yards
 
 set jobs 0
-set cells {inv_1 nand2_1 buf_8 nor4b_1}
+set cells {o311a_1 mux2i_2 fa_1 ebufn_4 nor4b_1 buf_8 inv_1 nand2_1}
 set points full
 foreach {key value} $argv {
     switch -- $key {
@@ -20,6 +20,7 @@ foreach {key value} $argv {
 yards::load_kit
 yards::extract -cells $cells -jobs $jobs
 set runs {11 100 23 200}
+set commit [yards::study::commit]
 set started [clock seconds]
 foreach {seed samples} $runs {
     yards::characterize -cells $cells -mc $samples -seed $seed -points $points -jobs $jobs \
@@ -36,8 +37,6 @@ foreach cell $cells {
     dict set second $full [yards::lvf::read_record [yards::build_dir proof seed23 $corner $full.json]]
 }
 set comparison [yards::mc::compare_runs $first $second]
-set commit unknown
-catch {exec git rev-parse --short HEAD} commit
 set text [yards::mc::proof_report $comparison $cells $points $commit $jobs $elapsed]
 yards::write_file reports/proof_sigma.txt $text
 puts $text

@@ -16,6 +16,7 @@ foreach {key value} $argv {
 }
 
 # both extraction styles, nominal, judged by the sign-off's reference group on the unpruned library
+set commit [yards::study::commit]
 yards::load_kit
 set corner [yards::kit::record corner]
 set library yards_[yards::kit::record lib]__$corner.lib
@@ -41,8 +42,10 @@ foreach style $styles {
         yards::fail "the sign-off's report has no $key for style $style"
     }
     dict set figures $style overall [dict get $data figures $key]
-    dict set figures $style verdict [lindex [split [string trim $output] \n] end]
+    set verdict "no SIGNOFF line"
+    regexp {(?n)^SIGNOFF .*$} $output verdict
+    dict set figures $style verdict $verdict
     dict set figures $style entries [yards::study::medians [file join $base reference.$corner.csv]]
 }
-yards::write_file reports/extraction_style.txt [yards::study::report $figures $styles $corner]
+yards::write_file reports/extraction_style.txt [yards::study::report $figures $styles $corner $commit]
 puts [yards::read_file reports/extraction_style.txt]

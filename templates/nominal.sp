@@ -2,7 +2,7 @@
 @MODELS@
 .include "@NETLIST@"
 .temp @TEMP@
-.option @OPTIONS@
+.option @OPTIONS@ klu
 
 vpwr vpwr 0 @VDD@
 vgnd vgnd 0 0

@@ -3,7 +3,7 @@
 @INCLUDES@
 .option seed=@OPTION_SEED@
 .temp @TEMP@
-.option nopage
+.option nopage klu
 
 vpwr vpwr 0 @VDD@
 vgnd vgnd 0 0

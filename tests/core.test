@@ -177,22 +177,24 @@ test core-step-9 {a missing delay fails} -body {
 
 # step rule: min(ramp, transition / 0.6) / 20
 
-test core-stepfor-1 {output faster than the ramp: the transition sets the step} -body {
-    # slew 0.6 ns is a 1.0 ns ramp; 0.3 ns / 0.6 = 0.5 ns
+test core-stepfor-1 {the shortest expected output transition sets the step, in either order} -body {
+    # a written 0.3 ns transition is 0.5 ns from rail to rail at derate 1.0 and 20/80 thresholds
     list [format %.6f [yards::char::step_for 0.6 {0.3 0.9}]] [format %.6f [yards::char::step_for 0.6 {0.9 0.3}]]
 } -result {0.025000 0.025000}
 
-test core-stepfor-2 {output slower than the ramp: the ramp sets the step} -body {
+test core-stepfor-2 {an output slower than the ramp sets the step too, because the ramp's segments bound the step inside it} -body {
     list [format %.6f [yards::char::step_for 0.6 {1.2 0.9}]] [format %.6f [yards::char::step_for 0.6 {0.9 1.2}]]
-} -result {0.050000 0.050000}
+} -result {0.075000 0.075000}
 
-test core-stepfor-3 {just either side of the ramp} -body {
-    list [format %.7f [yards::char::step_for 0.6 {0.61}]] [format %.7f [yards::char::step_for 0.6 {0.59}]]
-} -result {0.0500000 0.0491667}
+test core-stepfor-3 {the ramp is cut into twenty segments, forty when the step is halved} -body {
+    set points [yards::decks::pulse 0 1.8 1e-10 1e-10 1e-9 2e-9 20]
+    set half [yards::decks::pulse 0 1.8 1e-10 1e-10 1e-9 2e-9 40]
+    list [llength $points] [llength $half] [lrange $points 2 5] [lrange $points end-1 end]
+} -result {88 168 {1e-10 0 1.05e-10 0.09} {2e-09 0}}
 
-test core-stepfor-4 {no transition yet: the ramp alone} -body {
-    format %.6f [yards::char::step_for 0.6 {}]
-} -result 0.050000
+test core-stepfor-4 {no transition yet is an error, never the ramp by default} -body {
+    yards::char::step_for 0.6 {}
+} -returnCodes error -result {yards: step rule: no expected output transition at slew 0.6}
 
 test core-stepfor-5 {a garbled transition fails} -body {
     yards::char::step_for 0.6 {0.3 abc}

@@ -2,6 +2,7 @@ package require tcltest
 namespace import ::tcltest::*
 lappend auto_path [file join [file dirname [info script]] .. lib]
 package require yards
+set cases [file join [file dirname [file normalize [info script]]] cases]
 
 set work [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] yards-pins-[pid]]
 file delete -force $work
@@ -42,6 +43,13 @@ test pins-deck-2 {a slew that is not a positive time fails} -body {
 test pins-deck-3 {a netlist without the cell fails} -body {
     yards::pins::capacitance_deck nand2_1 [netlist inv_1]
 } -returnCodes error -match glob -result {*sky130_fd_sc_hd__nand2_1 not in*}
+
+test pins-deck-5 {a cell without three-state outputs keeps its deck, and so its cache entry} -body {
+    set expected [string map [list @NETLIST@ [file normalize [netlist inv_1]] \
+        @MODELS@ [yards::decks::models_line [yards::kit::record section]]] \
+        [yards::read_file [file join $::cases inv_1.pincap.sp]]]
+    expr {[dict get [yards::pins::capacitance_deck inv_1 [netlist inv_1]] text] eq $expected}
+} -result 1
 
 test pins-deck-4 {leakage deck holds every input state} -body {
     set text [dict get [yards::pins::leakage_deck nand2_1 [netlist nand2_1]] text]

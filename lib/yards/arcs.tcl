@@ -135,12 +135,63 @@ proc yards::arcs::when {state} {
     return [join $terms &]
 }
 
-# Boolean difference of an output function by one input: side states and sense
-proc yards::arcs::difference {function input} {
+# timing groups of one cell: one per unate arc, two for a non-unate one
+proc yards::arcs::groups {cell} {
+    set record [yards::kit::cell $cell]
+    set result {}
+    dict for {pin entry} [dict get $record pins] {
+        if {[dict get $entry direction] ni {output inout}} {
+            continue
+        }
+        set function [dict get $entry function]
+        if {$function eq ""} {
+            continue
+        }
+        set disabled [dict get $entry three_state]
+        set enables {}
+        if {$disabled ne ""} {
+            set enables [support $disabled]
+        }
+        foreach input [support $function] {
+            set difference [difference $function $input $disabled]
+            # a non-unate arc becomes one group per sense, each labelled with its own sense, so that
+            # each table holds the slowest side state of one input edge only
+            foreach sense {positive negative} {
+                set sideStates [dict get $difference $sense]
+                if {[llength $sideStates] == 0} {
+                    continue
+                }
+                lappend result [dict create related_pin $input pin $pin sense $sense \
+                    timing_sense ${sense}_unate timing_type combinational states $sideStates \
+                    name "$input-$pin-$sense"]
+            }
+        }
+        foreach input $enables {
+            lappend result {*}[three_state_groups $function $disabled $input $pin]
+        }
+    }
+    return $result
+}
+
+# Boolean difference with the output enabled: side states over the function's other inputs and the
+# enable pins, kept only where the three_state expression is false
+proc yards::arcs::difference {function input {disabled ""}} {
     set others [lsearch -all -inline -not -exact [support $function] $input]
+    if {$disabled ne ""} {
+        foreach name [support $disabled] {
+            if {$name ni $others && $name ne $input} {
+                lappend others $name
+            }
+        }
+    }
     set positive {}
     set negative {}
     foreach state [states $others] {
+        if {$disabled ne ""} {
+            if {[evaluate $disabled [list {*}$state $input 0]] || [evaluate $disabled [list {*}$state $input 1]]} {
+                continue
+            }
+        }
         set low [evaluate $function [list {*}$state $input 0]]
         set high [evaluate $function [list {*}$state $input 1]]
         if {$low == $high} {
@@ -155,41 +206,85 @@ proc yards::arcs::difference {function input} {
     return [dict create positive $positive negative $negative]
 }
 
-# timing groups of one cell: one per unate arc, two for a non-unate one
-proc yards::arcs::groups {cell} {
-    set record [yards::kit::cell $cell]
-    set result {}
-    dict for {pin entry} [dict get $record pins] {
-        if {[dict get $entry direction] ni {output inout}} {
-            continue
-        }
-        set function [dict get $entry function]
-        if {$function eq ""} {
-            continue
-        }
-        if {[dict get $entry three_state] ne ""} {
-            yards::fail "cell [dict get $record short] pin $pin is three-state, whose arcs are not built yet"
-        }
-        foreach input [support $function] {
-            set difference [difference $function $input]
-            set positive [dict get $difference positive]
-            set negative [dict get $difference negative]
-            if {[llength $positive] == 0 && [llength $negative] == 0} {
-                continue
-            }
-            # a non-unate arc becomes one group per sense, each labelled with its own sense, so that
-            # each table holds the slowest side state of one input edge only
-            foreach sense {positive negative} {
-                set sideStates [set $sense]
-                if {[llength $sideStates] == 0} {
-                    continue
-                }
-                set timingSense ${sense}_unate
-                lappend result [dict create related_pin $input pin $pin sense $sense \
-                    timing_sense $timingSense timing_type combinational states $sideStates \
-                    name "$input-$pin-$sense"]
-            }
+# enable and disable groups of one enable pin: the edge that makes the three_state expression
+# false enables the output, the other edge releases it; each side state drives one level
+proc yards::arcs::three_state_groups {function disabled input pin} {
+    set others [support $function]
+    foreach name [support $disabled] {
+        if {$name ni $others && $name ne $input} {
+            lappend others $name
         }
     }
-    return $result
+    set others [lsearch -all -inline -not -exact $others $input]
+    set byLevel {}
+    set enablingLevel ""
+    foreach state [states $others] {
+        set off0 [evaluate $disabled [list {*}$state $input 0]]
+        set off1 [evaluate $disabled [list {*}$state $input 1]]
+        if {$off0 == $off1} {
+            continue
+        }
+        set level [expr {$off0 ? 1 : 0}]
+        if {$enablingLevel ne "" && $enablingLevel != $level} {
+            yards::fail "$pin: $input enables the output at both levels, which is not built"
+        }
+        set enablingLevel $level
+        lappend byLevel [list $state [evaluate $function [list {*}$state $input $level]]]
+    }
+    if {$enablingLevel eq ""} {
+        return {}
+    }
+    set states [lmap pair $byLevel {lindex $pair 0}]
+    set levels [lmap pair $byLevel {lindex $pair 1}]
+    set enableSense [expr {$enablingLevel ? "positive" : "negative"}]
+    set disableSense [expr {$enablingLevel ? "negative" : "positive"}]
+    return [list \
+        [dict create related_pin $input pin $pin sense $enableSense timing_sense ${enableSense}_unate \
+            timing_type three_state_enable states $states levels $levels name "$input-$pin-enable"] \
+        [dict create related_pin $input pin $pin sense $disableSense timing_sense ${disableSense}_unate \
+            timing_type three_state_disable states $states levels $levels name "$input-$pin-disable"]]
+}
+
+# sense of a group as a simulation shows it: the output at its first side state with the input
+# low and then high, by two operating points
+proc yards::arcs::sense_of_point {full group netlist} {
+    set vdd [yards::kit::record vdd]
+    set record [yards::kit::cell $full]
+    set state [lindex [dict get $group states] 0]
+    set related [dict get $group related_pin]
+    set lines {}
+    foreach level {0 1} {
+        foreach {name entry} [dict get $record pins] {
+            if {[dict get $entry direction] ne "input"} {
+                continue
+            }
+            set value [expr {$name eq $related ? $level : ([dict exists $state $name] ? [dict get $state $name] : 0)}]
+            lappend lines "alter @v[yards::char::node $name]\[pwl\] = \[ [join [yards::decks::level [expr {$value * $vdd}]] { }] \]"
+        }
+        set out [yards::char::node [dict get $group pin]]
+        lappend lines "op" "let level$level = v($out)" "echo \"yards sense level$level \$&level$level\"" "destroy all"
+    }
+    set frame [yards::char::deck_frame $full $netlist]
+    dict set frame POINTS [join $lines \n]
+    dict set frame PASS "sense of [dict get $group name]"
+    set deck [yards::decks::make [dict get $record short].sense.[dict get $group name] nominal.sp $frame [list $netlist]]
+    set results [dict get [yards::runner::run [list $deck] -jobs 1 -label "sense decks"] [dict get $deck name]]
+    foreach level {0 1} {
+        if {![dict exists $results sense level$level] || [dict get $results sense level$level] eq ""} {
+            yards::fail "[dict get $record short] [dict get $group name]: no output level with the input at $level"
+        }
+        set output($level) [expr {[dict get $results sense level$level] > $vdd / 2.0}]
+    }
+    if {$output(0) == $output(1)} {
+        yards::fail "[dict get $record short] [dict get $group name]: the output does not follow the input at side state {$state}"
+    }
+    return [expr {$output(1) ? "positive" : "negative"}]
+}
+
+proc yards::arcs::check_sense {full group netlist} {
+    set simulated [sense_of_point $full $group $netlist]
+    if {$simulated ne [dict get $group sense]} {
+        yards::fail "[yards::kit::short_name $full] [dict get $group related_pin] to [dict get $group pin] is labelled [dict get $group sense], and a simulation of its side state gives $simulated"
+    }
+    return ""
 }

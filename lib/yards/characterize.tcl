@@ -1,5 +1,7 @@
 namespace eval yards::char {
-    variable cells {inv_1 nand2_1 buf_8 nor4b_1}
+    variable cells {o311a_1 mux2i_2 fa_1 ebufn_4 nor4b_1 buf_8 inv_1 nand2_1}
+    # pull resistance of the disable measurement, from the output to the rail opposite its driven level
+    variable pull_resistance 10000
     variable out build/lib
 }
 
@@ -92,10 +94,11 @@ proc yards::char::prepare {full netlist} {
         set related [dict get $group related_pin]
         set pin [dict get $group pin]
         set indexes [dict get $record pins $pin indexes]
-        if {![dict exists $indexes $related combinational cell_rise]} {
-            yards::fail "[dict get $record short]: the kit has no cell_rise index for $related to $pin"
+        set type [dict get $group timing_type]
+        if {![dict exists $indexes $related $type cell_rise]} {
+            yards::fail "[dict get $record short]: the kit has no $type cell_rise index for $related to $pin"
         }
-        lassign [dict get $indexes $related combinational cell_rise] index1 index2
+        lassign [dict get $indexes $related $type cell_rise] index1 index2
         dict set group index_1 $index1
         dict set group kit_index_1 $index1
         dict set group kit_index_2 $index2
@@ -134,6 +137,9 @@ proc yards::char::instance {full prefix} {
             lappend sources "v$node $node 0 pwl(0 0 1 0)"
         } else {
             lappend loads "c$node $node 0 1f"
+            if {[dict get $record pins $port three_state] ne ""} {
+                lappend loads "rpull$node $node pull$node 1e9" "vpull$node pull$node 0 0"
+            }
         }
     }
     return [dict create connections $connections sources $sources loads $loads]
@@ -161,7 +167,7 @@ proc yards::char::timing {full group slew load {stretch 1}} {
     if {$maxLoad eq "" || $maxLoad <= 0} {
         set maxLoad [lindex [dict get $group index_2] end]
     }
-    set settle [expr {$stretch * (0.5 + 10.0 * $load / $maxLoad)}]
+    set settle [expr {$stretch * (0.3 + 4.0 * $load / $maxLoad)}]
     set start 0.05
     set half [expr {2.0 * $ramp + $settle}]
     set second [expr {$start + $half}]
@@ -169,8 +175,8 @@ proc yards::char::timing {full group slew load {stretch 1}} {
     return [dict create ramp $ramp start $start second $second stop $stop]
 }
 
-proc yards::char::point_block {full group state slew load tmax stretch id} {
-    set parts [point_parts $full $group $state $slew $load $tmax $stretch "" "" all]
+proc yards::char::point_block {full group state slew load tmax stretch id {divisions 20}} {
+    set parts [point_parts $full $group $state $slew $load $tmax $stretch "" "" all $divisions]
     set step [yards::decks::number [expr {$tmax * 1e-9}]]
     set lines [dict get $parts alters]
     lappend lines "tran $step [yards::decks::number [expr {[dict get $parts stop] * 1e-9}]] 0 $step"
@@ -184,7 +190,116 @@ proc yards::char::point_block {full group state slew load tmax stretch id} {
 
 # alters and measures of one point; prefix names the nodes and sources of one cell instance,
 # suffix its measures, so that several cells can switch in one transient
-proc yards::char::point_parts {full group state slew load tmax stretch prefix suffix kind} {
+proc yards::char::level_of {group stateIndex} {
+    if {![dict exists $group levels]} {
+        return ""
+    }
+    return [lindex [dict get $group levels] $stateIndex]
+}
+
+# tables that a group holds
+proc yards::char::group_tables {group} {
+    switch -- [dict get $group timing_type] {
+        three_state_disable { return {cell_rise cell_fall} }
+        default { return {cell_rise cell_fall rise_transition fall_transition} }
+    }
+}
+
+# times that bound the time step of a point, as written transitions: the output transitions, or for
+# a disable arc the time in which the pull resistor moves the load a tenth of the supply
+proc yards::char::step_times {group values load} {
+    variable pull_resistance
+    if {[dict get $group timing_type] eq "three_state_disable"} {
+        set span [expr {([yards::kit::header slew_upper_threshold_pct_rise] - [yards::kit::header slew_lower_threshold_pct_rise]) / 100.0}]
+        set move [expr {-log(0.9) * $pull_resistance * $load * 1e-3}]
+        return [list [expr {$move * $span / [yards::kit::header slew_derate_from_library]}]]
+    }
+    set times {}
+    foreach name {rise_transition fall_transition} {
+        if {[dict exists $values $name] && [dict get $values $name] > 0} {
+            lappend times [dict get $values $name]
+        }
+    }
+    return $times
+}
+
+# one edge of an enable pin: the output leaves high impedance (enable) or a driven level (disable)
+proc yards::char::three_state_parts {full group state slew load tmax stretch prefix suffix {divisions 20}} {
+    variable pull_resistance
+    set record [yards::kit::cell $full]
+    set vdd [yards::kit::record vdd]
+    set related [dict get $group related_pin]
+    set pin [dict get $group pin]
+    set level [lindex [dict get $group levels] [lsearch -exact [dict get $group states] $state]]
+    if {$level eq ""} {
+        yards::fail "[dict get $record short] [dict get $group name]: side state {$state} is not one of the group"
+    }
+    set enable [expr {[dict get $group timing_type] eq "three_state_enable"}]
+    set window [timing $full $group $slew $load $stretch]
+    set start [dict get $window start]
+    set ramp [dict get $window ramp]
+    if {$enable} {
+        set stop [dict get $window second]
+    } else {
+        set stop [expr {$start + 2.0 * $ramp + $stretch * (0.5 + 3.0 * $pull_resistance * $load * 1e-3)}]
+    }
+    set rising [expr {[dict get $group sense] eq "positive"}]
+    set from [expr {$rising ? 0 : $vdd}]
+    set to [expr {$rising ? $vdd : 0}]
+    set lines {}
+    foreach {name entry} [dict get $record pins] {
+        if {[dict get $entry direction] ne "input"} {
+            continue
+        }
+        if {$name eq $related} {
+            set points [lmap value [list 0 $from {*}[yards::decks::ramp_points $from $to [expr {$start * 1e-9}] \
+                [expr {$ramp * 1e-9}] $divisions] [expr {$stop * 1e-9}] $to] {yards::decks::number $value}]
+        } else {
+            set points [yards::decks::level [expr {[dict exists $state $name] && [dict get $state $name] ? $vdd : 0}]]
+        }
+        lappend lines "alter @v$prefix[node $name]\[pwl\] = \[ [join $points { }] \]"
+    }
+    set out $prefix[node $pin]
+    lappend lines "alter c$out c = [yards::decks::number [expr {$load * 1e-12}]]" \
+        "alter vpull$out dc = [expr {$level ? 0 : $vdd}]" \
+        "alter rpull$out r = [expr {$enable ? 1e9 : $pull_resistance}]"
+
+    set in $prefix[node $related]
+    set inEdge [expr {$rising ? "rise" : "fall"}]
+    set inLevel [expr {$vdd * [yards::kit::header input_threshold_pct_$inEdge] / 100.0}]
+    set end [yards::decks::number [expr {($stop - 0.001) * 1e-9}]]
+    set measures {}
+    if {$enable} {
+        set outEdge [expr {$level ? "rise" : "fall"}]
+        set outLevel [expr {$vdd * [yards::kit::header output_threshold_pct_$outEdge] / 100.0}]
+        set low [expr {$vdd * [yards::kit::header slew_lower_threshold_pct_$outEdge] / 100.0}]
+        set high [expr {$vdd * [yards::kit::header slew_upper_threshold_pct_$outEdge] / 100.0}]
+        lappend measures "meas tran d1$suffix trig v($in) val=$inLevel $inEdge=1 targ v($out) val=$outLevel $outEdge=1"
+        if {$outEdge eq "rise"} {
+            lappend measures "meas tran t1$suffix trig v($out) val=$low rise=1 targ v($out) val=$high rise=1"
+        } else {
+            lappend measures "meas tran t1$suffix trig v($out) val=$high fall=1 targ v($out) val=$low fall=1"
+        }
+        lappend measures "meas tran v1$suffix find v($out) at=$end"
+        set names {d1 t1 v1}
+    } else {
+        # the output must move a tenth of the supply from the level it was driven to
+        set outEdge [expr {$level ? "fall" : "rise"}]
+        set move [expr {$level ? -0.1 * $vdd : 0.1 * $vdd}]
+        set before [yards::decks::number [expr {($start - 0.001) * 1e-9}]]
+        lappend measures "meas tran v0$suffix find v($out) at=$before" \
+            "let m0$suffix = v0$suffix + $move" \
+            "meas tran d1$suffix trig v($in) val=$inLevel $inEdge=1 targ v($out) val=\$&m0$suffix $outEdge=1"
+        set names {d1 v0}
+    }
+    return [dict create alters $lines stop $stop measures $measures \
+        names [lmap name $names {string cat $name $suffix}]]
+}
+
+proc yards::char::point_parts {full group state slew load tmax stretch prefix suffix kind {divisions 20}} {
+    if {[dict get $group timing_type] ne "combinational"} {
+        return [three_state_parts $full $group $state $slew $load $tmax $stretch $prefix $suffix $divisions]
+    }
     set record [yards::kit::cell $full]
     set vdd [yards::kit::record vdd]
     set related [dict get $group related_pin]
@@ -198,7 +313,7 @@ proc yards::char::point_parts {full group state slew load tmax stretch prefix su
         }
         if {$name eq $related} {
             set points [yards::decks::pulse 0 $vdd [expr {$start * 1e-9}] [expr {$ramp * 1e-9}] \
-                [expr {$second * 1e-9}] [expr {$stop * 1e-9}]]
+                [expr {$second * 1e-9}] [expr {$stop * 1e-9}] $divisions]
         } else {
             set level 0
             if {[dict exists $state $name]} {
@@ -209,6 +324,9 @@ proc yards::char::point_parts {full group state slew load tmax stretch prefix su
         lappend lines "alter @v$prefix[node $name]\[pwl\] = \[ [join $points { }] \]"
     }
     lappend lines "alter c$prefix[node $pin] c = [yards::decks::number [expr {$load * 1e-12}]]"
+    if {[dict get $record pins $pin three_state] ne ""} {
+        lappend lines "alter rpull$prefix[node $pin] r = 1e9"
+    }
 
     set in $prefix[node $related]
     set out $prefix[node $pin]
@@ -260,24 +378,36 @@ proc yards::char::point_parts {full group state slew load tmax stretch prefix su
         names [lmap name $names {string cat $name $suffix}]]
 }
 
-# the step rule: the smaller of input ramp and output transition over 20
+# the step rule: a twentieth of the input ramp inside the ramp, where its segments are breakpoints,
+# and a twentieth of the expected output transition over the whole run
 proc yards::char::step_for {slew transitions} {
-    set ramp [yards::decks::ramp_time $slew]
     set span [expr {([yards::kit::header slew_upper_threshold_pct_rise] - [yards::kit::header slew_lower_threshold_pct_rise]) / 100.0}]
     set derate [yards::kit::header slew_derate_from_library]
-    set shortest $ramp
+    if {[llength $transitions] == 0} {
+        yards::fail "step rule: no expected output transition at slew $slew"
+    }
+    set shortest ""
     foreach transition $transitions {
         if {![string is double -strict $transition] || $transition <= 0} {
             yards::fail "step rule: transition '$transition' is not a positive number"
         }
         # a written transition is the threshold time over the derate, so back to full swing
-        set shortest [expr {min($shortest, $transition * $derate / $span)}]
+        set full [expr {$transition * $derate / $span}]
+        set shortest [expr {$shortest eq "" ? $full : min($shortest, $full)}]
     }
     return [expr {$shortest / 20.0}]
 }
 
+# the first run of a point, before any transition is known: coarse, to be run again at the rule's step
+proc yards::char::first_step {full group slew load stretch} {
+    return [expr {[dict get [timing $full $group $slew $load $stretch] stop] / 400.0}]
+}
+
 # one simulated point to values in library units, or a reason why not
-proc yards::char::convert {full group slew load stretch raw {kind all}} {
+proc yards::char::convert {full group slew load stretch raw {kind all} {level ""}} {
+    if {[dict get $group timing_type] ne "combinational"} {
+        return [convert_three_state $group $slew $load $raw $level]
+    }
     set vdd [yards::kit::record vdd]
     set derate [yards::kit::header slew_derate_from_library]
     set names [expr {$kind eq "all" ? {d1 t1 q1 i1 v1 g1 d2 t2 q2 i2 v2 g2} : {d1 t1 v1 d2 t2 v2}}]
@@ -313,6 +443,37 @@ proc yards::char::convert {full group slew load stretch raw {kind all}} {
     return $result
 }
 
+proc yards::char::convert_three_state {group slew load raw level} {
+    set vdd [yards::kit::record vdd]
+    set derate [yards::kit::header slew_derate_from_library]
+    set arc "[dict get $group related_pin] to [dict get $group pin] ([dict get $group timing_type])"
+    if {$level ni {0 1}} {
+        yards::fail "$arc: no driven level given for the point at slew $slew, load $load"
+    }
+    set enable [expr {[dict get $group timing_type] eq "three_state_enable"}]
+    foreach name [expr {$enable ? {d1 t1 v1} : {v0 d1}}] {
+        if {![dict exists $raw $name] || [dict get $raw $name] eq ""} {
+            set what [expr {$enable ? "" : " (the output did not move a tenth of the supply)"}]
+            return [dict create failed "$arc: measure $name failed at slew $slew, load $load$what" retry 1]
+        }
+    }
+    set rail [expr {$level ? $vdd : 0.0}]
+    if {$enable} {
+        set edge [expr {$level ? "rise" : "fall"}]
+        if {abs([dict get $raw v1] - $rail) > 0.02 * $vdd} {
+            return [dict create failed "$arc: output not settled after the $edge edge at slew $slew, load $load ([format %.3f [dict get $raw v1]] V)" retry 1]
+        }
+        return [dict create failed "" cell_$edge [expr {[dict get $raw d1] * 1e9}] \
+            ${edge}_transition [expr {[dict get $raw t1] * 1e9 / $derate}]]
+    }
+    set edge [expr {$level ? "fall" : "rise"}]
+    # the pull resistor and the driver divide the supply, so a driven output sits a little off its rail
+    if {abs([dict get $raw v0] - $rail) > 0.25 * $vdd} {
+        return [dict create failed "$arc: output not driven to its level before the edge at slew $slew, load $load ([format %.3f [dict get $raw v0]] V)"]
+    }
+    return [dict create failed "" cell_$edge [expr {[dict get $raw d1] * 1e9}]]
+}
+
 # point bookkeeping: key -> {tmax values}
 proc yards::char::point_key {group stateIndex slew load {variant ""}} {
     return [join [list [dict get $group name] $stateIndex [yards::grid::key $slew] [yards::grid::key $load] $variant] |]
@@ -338,7 +499,9 @@ proc yards::char::simulate {work requests jobs launcher label} {
                 set group [lindex [dict get $state groups] $groupIndex]
                 set side [lindex [dict get $group states] $stateIndex]
                 set id p[incr serial]
-                lappend blocks [point_block $full $group $side $slew $load $tmax $stretch $id]
+                # the step halving also halves the segments of the input ramp
+                lappend blocks [point_block $full $group $side $slew $load $tmax $stretch $id \
+                    [expr {$variant eq "half" ? 40 : 20}]]
                 dict set plan $full $id $item
             }
             dict set frame POINTS [join $blocks \n\n]
@@ -364,7 +527,7 @@ proc yards::char::simulate {work requests jobs launcher label} {
                 if {[dict exists $deckResults $id]} {
                     set raw [dict get $deckResults $id]
                 }
-                set values [convert $full $group $slew $load $stretch $raw]
+                set values [convert $full $group $slew $load $stretch $raw all [level_of $group $stateIndex]]
                 set key [point_key $group $stateIndex $slew $load $variant]
                 if {[dict get $values failed] ne "" && [dict exists $values retry] && $attempt < 3} {
                     # a window too short for a slow tail: the same point with a longer one
@@ -372,7 +535,7 @@ proc yards::char::simulate {work requests jobs launcher label} {
                     continue
                 }
                 if {[dict get $values failed] eq "" && $variant ne "half"} {
-                    set needed [step_for $slew [list [dict get $values rise_transition] [dict get $values fall_transition]]]
+                    set needed [step_for $slew [step_times $group $values $load]]
                     if {$tmax > 1.05 * $needed} {
                         dict lappend pending $full [list $groupIndex $stateIndex $slew $load $variant $needed $stretch]
                         continue
@@ -416,7 +579,7 @@ proc yards::char::requests_for {work pointsByGroup variant {scale 1.0}} {
             set name [dict get $group name]
             if {[dict exists $pointsByGroup $full $name]} {
                 foreach point [dict get $pointsByGroup $full $name] {
-                    lassign $point slew load tmax stretch
+                    lassign $point slew load tmax stretch only
                     if {$stretch eq ""} {
                         set stretch 1
                     }
@@ -424,8 +587,11 @@ proc yards::char::requests_for {work pointsByGroup variant {scale 1.0}} {
                         if {[measured $state $group $stateIndex $slew $load $variant] ne ""} {
                             continue
                         }
+                        if {[llength $only] > 0 && $stateIndex ni $only} {
+                            continue
+                        }
                         if {$tmax eq ""} {
-                            set tmax [step_for $slew {}]
+                            set tmax [first_step $full $group $slew $load $stretch]
                         }
                         lappend items [list $groupIndex $stateIndex $slew $load $variant [expr {$tmax * $scale}] $stretch]
                     }
@@ -439,17 +605,24 @@ proc yards::char::requests_for {work pointsByGroup variant {scale 1.0}} {
 }
 
 # slowest side state at one point of one group
-proc yards::char::slowest {state group slew load {variant ""}} {
+proc yards::char::slowest {state group slew load {variant ""} {partial 0}} {
     set result [dict create failed ""]
     foreach edge {rise fall} {
         set best ""
         for {set stateIndex 0} {$stateIndex < [llength [dict get $group states]]} {incr stateIndex} {
             set values [measured $state $group $stateIndex $slew $load $variant]
+            if {$values eq "" && $partial} {
+                continue
+            }
             if {$values eq ""} {
                 return [dict create failed "no result at slew $slew, load $load"]
             }
             if {[dict get $values failed] ne ""} {
                 return $values
+            }
+            # a three-state side state drives one level, so it gives one output edge only
+            if {![dict exists $values cell_$edge]} {
+                continue
             }
             set delay [dict get $values cell_$edge]
             if {![string is double -strict $delay] || $delay != $delay} {
@@ -460,10 +633,24 @@ proc yards::char::slowest {state group slew load {variant ""}} {
                 set bestIndex $stateIndex
             }
         }
+        if {$best eq ""} {
+            return [dict create failed "no side state gives an output $edge at slew $slew, load $load"]
+        }
         foreach name [list cell_$edge ${edge}_transition ${edge}_power tmax stretch] {
-            dict set result $name [dict get $best $name]
+            if {[dict exists $best $name]} {
+                dict set result $name [dict get $best $name]
+            }
         }
         dict set result state_$edge $bestIndex
+    }
+    # the smallest step and longest window of the point's side states serve every rerun of it
+    for {set stateIndex 0} {$stateIndex < [llength [dict get $group states]]} {incr stateIndex} {
+        set values [measured $state $group $stateIndex $slew $load $variant]
+        if {$values eq ""} {
+            continue
+        }
+        dict set result tmax [expr {min([dict get $result tmax], [dict get $values tmax])}]
+        dict set result stretch [expr {max([dict get $result stretch], [dict get $values stretch])}]
     }
     return $result
 }
@@ -508,7 +695,7 @@ proc yards::char::expected_step {state group slew load} {
             }
             set values [slowest $state $group $s $l]
             if {[dict get $values failed] eq ""} {
-                lappend transitions [dict get $values rise_transition] [dict get $values fall_transition]
+                lappend transitions {*}[step_times $group $values $load]
             }
         }
     }
@@ -516,6 +703,23 @@ proc yards::char::expected_step {state group slew load} {
         return ""
     }
     return [step_for $slew $transitions]
+}
+
+# side states that were slowest, for either edge, at any of the given grid points
+proc yards::char::candidates {state group points} {
+    set result {}
+    foreach {slew load} $points {
+        set values [slowest $state $group $slew $load]
+        if {[dict get $values failed] ne ""} {
+            continue
+        }
+        foreach edge {rise fall} {
+            if {[dict exists $values state_$edge] && [dict get $values state_$edge] ni $result} {
+                lappend result [dict get $values state_$edge]
+            }
+        }
+    }
+    return [lsort -integer $result]
 }
 
 # window stretch that neighbours at no smaller load needed
@@ -548,8 +752,6 @@ proc yards::char::group_failure {state group} {
 }
 
 proc yards::char::run_tables {work jobs launcher rounds} {
-    set tables {cell_rise cell_fall rise_transition fall_transition}
-
     # kit grid
     set points {}
     dict for {full state} $work {
@@ -575,15 +777,22 @@ proc yards::char::run_tables {work jobs launcher rounds} {
                 }
                 set index1 [dict get $group index_1]
                 set index2 [dict get $group index_2]
+                # a test point runs only the side states that were slowest at the grid points beside it
                 set list {}
+                set i 0
                 foreach slew [yards::grid::midpoints $index1] {
                     foreach load $index2 {
-                        lappend list [list $slew $load [expected_step $state $group $slew $load] [expected_stretch $state $group $slew $load]]
+                        set only [candidates $state $group [list [lindex $index1 $i] $load [lindex $index1 [expr {$i + 1}]] $load]]
+                        lappend list [list $slew $load [expected_step $state $group $slew $load] [expected_stretch $state $group $slew $load] $only]
                     }
+                    incr i
                 }
                 foreach slew $index1 {
+                    set j 0
                     foreach load [yards::grid::midpoints $index2] {
-                        lappend list [list $slew $load [expected_step $state $group $slew $load] [expected_stretch $state $group $slew $load]]
+                        set only [candidates $state $group [list $slew [lindex $index2 $j] $slew [lindex $index2 [expr {$j + 1}]]]]
+                        lappend list [list $slew $load [expected_step $state $group $slew $load] [expected_stretch $state $group $slew $load] $only]
+                        incr j
                     }
                 }
                 dict set points $full [dict get $group name] $list
@@ -602,6 +811,7 @@ proc yards::char::run_tables {work jobs launcher rounds} {
                 }
                 set index1 [dict get $group index_1]
                 set index2 [dict get $group index_2]
+                set tables [group_tables $group]
                 set values {}
                 foreach name $tables {
                     dict set values $name [table $state $group $name]
@@ -610,7 +820,7 @@ proc yards::char::run_tables {work jobs launcher rounds} {
                 set newLoads {}
                 foreach slew [yards::grid::midpoints $index1] {
                     foreach load $index2 {
-                        set simulated [slowest $state $group $slew $load]
+                        set simulated [slowest $state $group $slew $load "" 1]
                         if {[dict get $simulated failed] ne ""} {
                             continue
                         }
@@ -625,7 +835,7 @@ proc yards::char::run_tables {work jobs launcher rounds} {
                 }
                 foreach slew $index1 {
                     foreach load [yards::grid::midpoints $index2] {
-                        set simulated [slowest $state $group $slew $load]
+                        set simulated [slowest $state $group $slew $load "" 1]
                         if {[dict get $simulated failed] ne ""} {
                             continue
                         }
@@ -693,7 +903,11 @@ proc yards::char::run_tables {work jobs launcher rounds} {
                 set failure [step_failure $state $group]
             }
             if {$failure eq ""} {
-                foreach name [concat $tables rise_power fall_power] {
+                set names [group_tables $group]
+                if {[dict get $group timing_type] eq "combinational"} {
+                    lappend names rise_power fall_power
+                }
+                foreach name $names {
                     dict set group $name [table $state $group $name]
                 }
                 foreach edge {rise fall} {
@@ -809,7 +1023,9 @@ proc yards::char::measure_point {cell related pin slew load args} {
             yards::fail "[yards::kit::short_name $full] $related to $pin: [dict get $values failed]"
         }
         foreach name {cell_rise cell_fall rise_transition fall_transition rise_power fall_power} {
-            dict set result $name [dict get $values $name]
+            if {[dict exists $values $name]} {
+                dict set result $name [dict get $values $name]
+            }
         }
     }
     return $result
@@ -873,7 +1089,9 @@ proc yards::char::record_json {state} {
             index_2 [numbers_json [dict get $group index_2]]]
         if {[dict get $group missing] eq ""} {
             foreach name {cell_rise cell_fall rise_transition fall_transition rise_power fall_power state_rise state_fall} {
-                lappend fields $name [numbers_json [dict get $group $name]]
+                if {[dict exists $group $name]} {
+                    lappend fields $name [numbers_json [dict get $group $name]]
+                }
             }
             if {[dict exists $group sigma]} {
                 lappend fields sigma [sigma_json [dict get $group sigma]]

@@ -30,10 +30,23 @@ proc yards::decks::number {value} {
 }
 
 # one linear ramp from level v0 to v1 and back: start, ramp length, second edge time
-proc yards::decks::pulse {v0 v1 start ramp second stop} {
-    set points [list 0 $v0 $start $v0 [expr {$start + $ramp}] $v1 \
-        $second $v1 [expr {$second + $ramp}] $v0 $stop $v0]
+proc yards::decks::pulse {v0 v1 start ramp second stop {divisions 1}} {
+    set points [list 0 $v0 {*}[ramp_points $v0 $v1 $start $ramp $divisions] \
+        {*}[ramp_points $v1 $v0 $second $ramp $divisions] $stop $v0]
     return [lmap value $points {number $value}]
+}
+
+# one linear ramp as equal segments: each corner is a breakpoint that the simulator must land on,
+# so the time step inside the ramp is at most the ramp over the number of segments
+proc yards::decks::ramp_points {v0 v1 start ramp divisions} {
+    if {![string is integer -strict $divisions] || $divisions < 1} {
+        yards::fail "a ramp needs a whole number of segments, not '$divisions'"
+    }
+    set points {}
+    for {set k 0} {$k <= $divisions} {incr k} {
+        lappend points [expr {$start + $ramp * $k / double($divisions)}] [expr {$v0 + ($v1 - $v0) * $k / double($divisions)}]
+    }
+    return $points
 }
 
 proc yards::decks::level {value} {

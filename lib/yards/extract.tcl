@@ -7,7 +7,7 @@ namespace eval yards::extract {
 proc yards::extract {args} {
     variable state
     set options [yards::options [list \
-        -cells {inv_1 nand2_1 buf_8 nor4b_1} -with magic -style $state(style) \
+        -cells {o311a_1 mux2i_2 fa_1 ebufn_4 nor4b_1 buf_8} -with magic -style $state(style) \
         -tolerance $state(tolerance) -support {inv_1 nand2_1} \
         -out [yards::build_dir extract] -cdl "" -jobs $state(jobs)] $args]
     dict with options {}

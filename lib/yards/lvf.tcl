@@ -201,6 +201,15 @@ proc yards::lvf::cell_group {record dropped sizesVar} {
             if {[dict get $entry function] ne ""} {
                 lappend lines "            function : [quote [dict get $entry function]];"
             }
+            if {[dict get $entry three_state] ne ""} {
+                if {![dict exists $record pins $pin]} {
+                    yards::fail "$cell three-state pin $pin has no capacitance measured with its driver off"
+                }
+                lappend lines "            three_state : [quote [dict get $entry three_state]];"
+                foreach key {capacitance rise_capacitance fall_capacitance} {
+                    lappend lines "            $key : [format_number [dict get $record pins $pin $key]];"
+                }
+            }
             set groups {}
             if {[dict exists $groupsByPin $pin]} {
                 set groups [dict get $groupsByPin $pin]
@@ -223,7 +232,12 @@ proc yards::lvf::cell_group {record dropped sizesVar} {
                     "                timing_sense : [dict get $group timing_sense];" \
                     "                timing_type : [dict get $group timing_type];"
                 foreach name {cell_rise rise_transition cell_fall fall_transition} {
-                    lappend lines [table $name yards_delay_$size $index1 $index2 [dict get $group $name] 16]
+                    if {[dict exists $group $name]} {
+                        lappend lines [table $name yards_delay_$size $index1 $index2 [dict get $group $name] 16]
+                    } else {
+                        # a released output has no transition of its own
+                        lappend lines "                $name (scalar) \{" "                    values (\"0\");" "                \}"
+                    }
                 }
                 if {[dict exists $group sigma]} {
                     set sigma [dict get $group sigma]
@@ -232,13 +246,18 @@ proc yards::lvf::cell_group {record dropped sizesVar} {
                     set sigmaSize "[llength $sigma1]x[llength $sigma2]"
                     dict set sizes $sigmaSize 1
                     foreach name {cell_rise cell_fall rise_transition fall_transition} {
-                        lappend lines [table ocv_sigma_$name yards_delay_$sigmaSize $sigma1 $sigma2 \
-                            [dict get $sigma ocv_sigma_$name] 16 "sigma_type : \"early_and_late\";"]
+                        if {[dict exists $sigma ocv_sigma_$name]} {
+                            lappend lines [table ocv_sigma_$name yards_delay_$sigmaSize $sigma1 $sigma2 \
+                                [dict get $sigma ocv_sigma_$name] 16 "sigma_type : \"early_and_late\";"]
+                        }
                     }
                 }
                 lappend lines "            \}"
             }
             foreach group $groups {
+                if {![dict exists $group rise_power]} {
+                    continue
+                }
                 set index1 [dict get $group index_1]
                 set index2 [dict get $group index_2]
                 set size "[llength $index1]x[llength $index2]"

@@ -214,7 +214,7 @@ proc yards::mc::run {work samples seed mode jobs launcher} {
                         dict set raw [string range $name 0 1] $value
                     }
                 }
-                set values [yards::char::convert $full $group $slew $load $stretch $raw timing]
+                set values [yards::char::convert $full $group $slew $load $stretch $raw timing [yards::char::level_of $group $stateIndex]]
                 if {[dict get $values failed] ne ""} {
                     dict set failures $groupIndex "sample $sample: [dict get $values failed]"
                 }
@@ -247,7 +247,7 @@ proc yards::mc::run {work samples seed mode jobs launcher} {
             set pointsOfGroup [list {*}[lmap slew [dict get $chosen index_1] {
                 lmap load [dict get $chosen index_2] {list $slew $load}
             }]]
-            foreach name {cell_rise cell_fall rise_transition fall_transition} {
+            foreach name [yards::char::group_tables $group] {
                 set edge [expr {[string match *rise* $name] ? "rise" : "fall"}]
                 set rows {}
                 foreach slew [dict get $chosen index_1] {
@@ -271,7 +271,7 @@ proc yards::mc::run {work samples seed mode jobs launcher} {
             } else {
                 lassign [dict get $chosen check] checkSlew checkLoad
                 set checkSigma {}
-                foreach name {cell_rise cell_fall rise_transition fall_transition} {
+                foreach name [yards::char::group_tables $group] {
                     set edge [expr {[string match *rise* $name] ? "rise" : "fall"}]
                     dict set checkSigma $name [sigma [sample_values $items $perItem $state $groupIndex $group $checkSlew $checkLoad $edge $name]]
                 }
@@ -512,7 +512,7 @@ proc yards::mc::offset_check {work jobs launcher} {
             set nominal [yards::char::slowest $state $group $slew $load]
             set rss {}
             set failure ""
-            foreach name {cell_rise cell_fall rise_transition fall_transition} {
+            foreach name [yards::char::group_tables $group] {
                 set edge [expr {[string match *rise* $name] ? "rise" : "fall"}]
                 set stateIndex [dict get $nominal state_$edge]
                 set base [offset_value $deckResults b.$groupIndex.$stateIndex $full $group $slew $load $nominal $name]
@@ -525,7 +525,7 @@ proc yards::mc::offset_check {work jobs launcher} {
             }
             set arc "[dict get $group related_pin] to [dict get $group pin] ([dict get $group sense])"
             set ratios {}
-            foreach name {cell_rise cell_fall rise_transition fall_transition} {
+            foreach name [yards::char::group_tables $group] {
                 set monteCarlo [dict get $group sigma check sigma $name]
                 set ratio [ratio $monteCarlo [dict get $rss $name]]
                 dict set ratios $name $ratio
@@ -554,7 +554,9 @@ proc yards::mc::offset_value {results id full group slew load nominal name} {
     if {![dict exists $results $id]} {
         yards::fail "threshold offset run $id of [yards::kit::short_name $full] gave no result"
     }
-    set values [yards::char::convert $full $group $slew $load [dict get $nominal stretch] [dict get $results $id]]
+    set stateIndex [lindex [split $id .] end]
+    set values [yards::char::convert $full $group $slew $load [dict get $nominal stretch] [dict get $results $id] \
+        all [yards::char::level_of $group $stateIndex]]
     if {[dict get $values failed] ne ""} {
         yards::fail "threshold offset run $id of [yards::kit::short_name $full]: [dict get $values failed]"
     }

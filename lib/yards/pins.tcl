@@ -1,6 +1,8 @@
 namespace eval yards::pins {
     variable frequency 1e6
     variable points 37
+    variable open_resistance 1e12
+    variable short_resistance 1
 }
 
 # bench pieces shared by the cell decks
@@ -110,8 +112,50 @@ proc yards::pins::smallest_load {bench output} {
     return [tcl::mathfunc::min {*}$loads]
 }
 
-# the third slew of the kit's index for an arc from the pin
+# three-state outputs, in the kit's port order
+proc yards::pins::three_state_pins {bench} {
+    set pins {}
+    foreach output [dict get $bench outputs] {
+        if {[dict get $bench record pins $output three_state] ne ""} {
+            lappend pins $output
+        }
+    }
+    return $pins
+}
+
+# the first input state in which the driver of a three-state pin is off, or on
+proc yards::pins::driver_state {bench pin driver} {
+    if {$driver ni {off on}} {
+        yards::fail "-driver is off or on, not '$driver'"
+    }
+    set enable [dict get $bench record pins $pin three_state]
+    if {$enable eq ""} {
+        yards::fail "[dict get $bench short]: pin $pin is not a three-state output"
+    }
+    set wanted [expr {$driver eq "off"}]
+    foreach state [yards::arcs::states [dict get $bench inputs]] {
+        if {[yards::arcs::evaluate $enable $state] == $wanted} {
+            return $state
+        }
+    }
+    yards::fail "[dict get $bench short]: the driver of $pin is $driver in no input state"
+}
+
+# the third slew of the kit's index for an arc from the pin, or into a three-state pin
 proc yards::pins::default_slew {bench pin} {
+    if {$pin in [three_state_pins $bench]} {
+        dict for {related types} [dict get $bench record pins $pin indexes] {
+            dict for {type tables} $types {
+                dict for {table index} $tables {
+                    set slews [lindex $index 0]
+                    if {[llength $slews] >= 3} {
+                        return [lindex $slews 2]
+                    }
+                }
+            }
+        }
+        yards::fail "[dict get $bench short]: pin $pin has no arc with a slew index of three or more points, give -slew"
+    }
     foreach output [dict get $bench outputs] {
         set indexes [dict get $bench record pins $output indexes]
         if {![dict exists $indexes $pin]} {
@@ -129,9 +173,12 @@ proc yards::pins::default_slew {bench pin} {
     yards::fail "[dict get $bench short]: pin $pin has no arc with a slew index of three or more points, give -slew"
 }
 
-proc yards::pins::loads {bench} {
+proc yards::pins::loads {bench {skip {}}} {
     set lines {}
     foreach output [dict get $bench outputs] {
+        if {$output in $skip} {
+            continue
+        }
         set load [smallest_load $bench $output]
         lappend lines "c[node $output] [node $output] 0 [yards::decks::number [expr {$load * 1e-12}]]"
     }
@@ -140,6 +187,8 @@ proc yards::pins::loads {bench} {
 
 # pin capacitance by charge over swing
 proc yards::pins::capacitance_deck {cell netlist args} {
+    variable open_resistance
+    variable short_resistance
     set options [yards::options {-slew ""} $args]
     set bench [bench $cell $netlist]
     set vdd [yards::kit::record vdd]
@@ -147,21 +196,24 @@ proc yards::pins::capacitance_deck {cell netlist args} {
     if {[llength $inputs] == 0} {
         yards::fail "[dict get $bench short] has no input pin"
     }
+    set tristates [three_state_pins $bench]
 
     set sources {}
     foreach pin $inputs {
         lappend sources "[source $pin] [node $pin] 0 pwl([join [constant 0] { }])"
     }
 
+    # A three-state pin is driven through a resistor that alter switches between an
+    # open of 1e12 ohms, near the simulator's gmin, and a short of 1 ohm, so that the
+    # input probes see the pin free with its load.
+    foreach pin $tristates {
+        lappend sources "[source $pin] [node $pin]_drive 0 pwl([join [constant 0] { }])"
+        lappend sources "r[node $pin] [node $pin]_drive [node $pin] $open_resistance"
+    }
+
     set probes {}
     foreach pin $inputs {
-        set slew [dict get $options -slew]
-        if {$slew eq ""} {
-            set slew [default_slew $bench $pin]
-        }
-        if {![finite $slew] || $slew <= 0} {
-            yards::fail "-slew must be a positive time in ns, not '$slew'"
-        }
+        set slew [probe_slew $bench $pin [dict get $options -slew]]
         set window [window $slew]
         dict with window {}
         set state [switching_state $bench $pin]
@@ -175,16 +227,31 @@ proc yards::pins::capacitance_deck {cell netlist args} {
             }
             lappend lines "alter @[source $other]\[pwl\] = \[ [join $points { }] \]"
         }
-        set step [yards::decks::number [expr {$tmax * 1e-9}]]
-        lappend lines "tran $step [yards::decks::number [expr {$stop * 1e-9}]] 0 $step"
-        # the window is the input ramp: charge drawn after the input has settled does not load the driver
-        set current "i([source $pin])"
-        lappend lines "meas tran rise_charge integ $current from=[yards::decks::number [expr {$start * 1e-9}]] to=[yards::decks::number [expr {($start + $ramp) * 1e-9}]]"
-        lappend lines "meas tran fall_charge integ $current from=[yards::decks::number [expr {$second * 1e-9}]] to=[yards::decks::number [expr {($second + $ramp) * 1e-9}]]"
-        foreach name {rise_charge fall_charge} {
-            lappend lines "echo \"yards $pin $name \$&$name\""
+        lappend lines {*}[charge_lines $pin $window]
+        lappend probes [join $lines \n]
+    }
+
+    # three-state pins with the driver off and no load
+    foreach pin $tristates {
+        set slew [probe_slew $bench $pin [dict get $options -slew]]
+        set window [window $slew]
+        dict with window {}
+        set state [driver_state $bench $pin off]
+        set load [yards::decks::number [expr {[smallest_load $bench $pin] * 1e-12}]]
+        set lines [list "* $pin at slew [yards::decks::number $slew] ns, driver off at [yards::arcs::when $state]"]
+        foreach other $inputs {
+            set points [constant [expr {[dict get $state $other] ? $vdd : 0}]]
+            lappend lines "alter @[source $other]\[pwl\] = \[ [join $points { }] \]"
         }
-        lappend lines "destroy all"
+        lappend lines "alter r[node $pin] = $short_resistance"
+        lappend lines "alter c[node $pin] = 0"
+        set points [yards::decks::pulse 0 $vdd [expr {$start * 1e-9}] [expr {$ramp * 1e-9}] \
+            [expr {$second * 1e-9}] [expr {$stop * 1e-9}]]
+        lappend lines "alter @[source $pin]\[pwl\] = \[ [join $points { }] \]"
+        lappend lines {*}[charge_lines $pin $window 1]
+        lappend lines "alter @[source $pin]\[pwl\] = \[ [join [constant 0] { }] \]"
+        lappend lines "alter c[node $pin] = $load"
+        lappend lines "alter r[node $pin] = $open_resistance"
         lappend probes [join $lines \n]
     }
 
@@ -193,6 +260,36 @@ proc yards::pins::capacitance_deck {cell netlist args} {
     dict set fields LOADS [loads $bench]
     dict set fields PROBES [join $probes \n\n]
     return [yards::decks::make [dict get $bench short].pincap pincap.sp $fields [list [dict get $bench netlist]]]
+}
+
+proc yards::pins::probe_slew {bench pin slew} {
+    if {$slew eq ""} {
+        set slew [default_slew $bench $pin]
+    }
+    if {![finite $slew] || $slew <= 0} {
+        yards::fail "-slew must be a positive time in ns, not '$slew'"
+    }
+    return $slew
+}
+
+# one transient and the charge of the pin's source over each ramp
+proc yards::pins::charge_lines {pin window {settled 0}} {
+    dict with window {}
+    set step [yards::decks::number [expr {$tmax * 1e-9}]]
+    set lines [list "tran $step [yards::decks::number [expr {$stop * 1e-9}]] 0 $step"]
+    # an input's window is its ramp: charge drawn after the pin has settled does not load the driver.
+    # a three-state output with its driver off keeps drawing charge after its ramp, into the output
+    # stack's floating node, and a bus driver supplies that too, so its window runs until settled
+    set current "i([source $pin])"
+    set riseEnd [expr {$settled ? $second - 0.001 : $start + $ramp}]
+    set fallEnd [expr {$settled ? $stop - 0.001 : $second + $ramp}]
+    lappend lines "meas tran rise_charge integ $current from=[yards::decks::number [expr {$start * 1e-9}]] to=[yards::decks::number [expr {$riseEnd * 1e-9}]]"
+    lappend lines "meas tran fall_charge integ $current from=[yards::decks::number [expr {$second * 1e-9}]] to=[yards::decks::number [expr {$fallEnd * 1e-9}]]"
+    foreach name {rise_charge fall_charge} {
+        lappend lines "echo \"yards $pin $name \$&$name\""
+    }
+    lappend lines "destroy all"
+    return $lines
 }
 
 # six points, like a pulse, so that alter keeps the length of the pwl vector
@@ -233,14 +330,18 @@ proc yards::pins::capacitance_parse {cell results} {
     set vdd [yards::kit::record vdd]
     set result [dict create]
     foreach pin [yards::kit::ports $cell] {
-        if {![dict exists $record pins $pin] || [dict get $record pins $pin direction] ne "input"} {
+        if {![dict exists $record pins $pin]} {
+            continue
+        }
+        set direction [dict get $record pins $pin direction]
+        if {$direction ne "input" && [dict get $record pins $pin three_state] eq ""} {
             continue
         }
         set rise [measure $short $results $pin rise_charge]
         set fall [measure $short $results $pin fall_charge]
         # the source delivers charge on the rising edge, so its current is negative there
         if {$rise >= 0 || $fall <= 0} {
-            yards::fail "$short $pin: input charge of the wrong sign (rise $rise C, fall $fall C)"
+            yards::fail "$short $pin: $direction charge of the wrong sign (rise $rise C, fall $fall C)"
         }
         set riseCap [expr {-$rise / $vdd * 1e12}]
         set fallCap [expr {$fall / $vdd * 1e12}]
@@ -381,6 +482,87 @@ proc yards::pins::admittance_parse {cell pin results {count ""}} {
     return [expr {$charge / $vdd * 1e12}]
 }
 
+# AC admittance of a three-state pin driven by a source, its driver off or on
+proc yards::pins::tristate_admittance_deck {cell netlist args} {
+    variable frequency
+    variable points
+    set bench [bench $cell $netlist]
+    set tristates [three_state_pins $bench]
+    if {[llength $tristates] == 0} {
+        yards::fail "[dict get $bench short] has no three-state output"
+    }
+    set options [yards::options [dict create -pins $tristates -points $points -driver off] $args]
+    set count [dict get $options -points]
+    if {![string is integer -strict $count] || $count < 3} {
+        yards::fail "-points must be a count of at least 3, not '$count'"
+    }
+    set vdd [yards::kit::record vdd]
+    set sources {}
+    foreach pin [dict get $bench inputs] {
+        lappend sources "[source $pin] [node $pin] 0 dc 0"
+    }
+    foreach pin $tristates {
+        lappend sources "[source $pin] [node $pin] 0 dc 0 ac 0"
+    }
+    set probes {}
+    foreach pin [dict get $options -pins] {
+        if {$pin ni $tristates} {
+            yards::fail "[dict get $bench short] has no three-state output $pin"
+        }
+        set state [driver_state $bench $pin [dict get $options -driver]]
+        set lines [list "* $pin, driver [dict get $options -driver] at [yards::arcs::when $state]"]
+        foreach other [dict get $bench inputs] {
+            lappend lines "alter [source $other] dc = [yards::decks::number [expr {[dict get $state $other] ? $vdd : 0}]]"
+        }
+        lappend lines "alter [source $pin] ac = 1"
+        for {set index 0} {$index < $count} {incr index} {
+            set bias [yards::decks::number [expr {$vdd * $index / ($count - 1.0)}]]
+            lappend lines "alter [source $pin] dc = $bias"
+            lappend lines "ac lin 1 $frequency $frequency"
+            lappend lines "let susceptance = imag(i([source $pin]))"
+            lappend lines "let conductance = real(i([source $pin]))"
+            lappend lines "echo \"yards $pin b$index \$&susceptance\""
+            lappend lines "echo \"yards $pin g$index \$&conductance\""
+            lappend lines "destroy all"
+        }
+        lappend lines "alter [source $pin] ac = 0"
+        lappend lines "alter [source $pin] dc = 0"
+        lappend probes [join $lines \n]
+    }
+    set fields [fields $bench]
+    dict set fields SOURCES [join $sources \n]
+    dict set fields LOADS [loads $bench $tristates]
+    dict set fields FREQUENCY [yards::decks::number $frequency]
+    dict set fields PROBES [join $probes \n\n]
+    return [yards::decks::make [dict get $bench short].tristate_ac pincap_ac.sp $fields [list [dict get $bench netlist]]]
+}
+
+# capacitance from the susceptance as for inputs, and the apparent capacitance
+# |Y| / (2 pi f) over the same bias sweep, in pF; a driven pin's conductance shows in the second
+proc yards::pins::tristate_admittance_parse {cell pin results {count ""}} {
+    variable frequency
+    variable points
+    if {$count eq ""} {
+        set count $points
+    }
+    set capacitance [admittance_parse $cell $pin $results $count]
+    set short [yards::kit::short_name [yards::kit::full_name $cell]]
+    set vdd [yards::kit::record vdd]
+    set step [expr {$vdd / ($count - 1.0)}]
+    set charge 0.0
+    set previous ""
+    for {set index 0} {$index < $count} {incr index} {
+        set susceptance [measure $short $results $pin b$index]
+        set conductance [measure $short $results $pin g$index]
+        set apparent [expr {hypot($susceptance, $conductance) / (2.0 * acos(-1) * $frequency)}]
+        if {$previous ne ""} {
+            set charge [expr {$charge + $step * ($previous + $apparent) / 2.0}]
+        }
+        set previous $apparent
+    }
+    return [dict create capacitance $capacitance apparent [expr {$charge / $vdd * 1e12}]]
+}
+
 # one transistor alone at a list of biases
 proc yards::pins::devices {cell netlist} {
     return [yards::netlist::devices [yards::netlist::read $netlist [yards::kit::full_name $cell]]]
@@ -515,4 +697,18 @@ proc yards::pins::agree {value reference mode bound} {
             yards::fail "agreement check: mode is -within or -factor, not '$mode'"
         }
     }
+}
+
+# A disabled three-state pin against its AC admittance: both the susceptance figure and
+# the apparent |Y| / (2 pi f) must lie within the fraction. The susceptance alone barely
+# moves when the driver is on, the apparent figure grows by orders of magnitude.
+proc yards::pins::three_state_agree {transient admittance fraction} {
+    foreach key {capacitance apparent} {
+        if {[catch {dict exists $admittance $key} present] || !$present} {
+            yards::fail "three-state check: the admittance result has no $key"
+        }
+    }
+    set susceptance [agree $transient [dict get $admittance capacitance] -within $fraction]
+    set apparent [agree $transient [dict get $admittance apparent] -within $fraction]
+    return [expr {$susceptance && $apparent}]
 }

@@ -80,21 +80,27 @@ proc yards::runner::version_line {} {
     return $version_line
 }
 
-# cache key of a deck: its text, the files it includes, the models, style and simulator
+# cache key of a deck: its text, the files it includes, the models, style and simulator.
+# tcllib's SHA-256 runs in Tcl here at about 4 s a megabyte, and decks reach megabytes, so the
+# system's sha256sum takes the text on its standard input
 proc yards::runner::key {deck} {
-    set token [sha2::SHA256Init]
-    sha2::SHA256Update $token "deck\n[dict get $deck text]\n"
+    set material "deck\n[dict get $deck text]\n"
     foreach path [dict get $deck includes] {
-        sha2::SHA256Update $token "file $path\n[yards::read_file $path]\n"
+        append material "file $path\n[yards::read_file $path]\n"
     }
-    sha2::SHA256Update $token "models [model_hash]\n"
-    sha2::SHA256Update $token "style $::yards::state(style) tolerance $::yards::state(tolerance)\n"
-    sha2::SHA256Update $token "simulator [version_line]\n"
-    binary scan [sha2::SHA256Final $token] H* text
-    return $text
+    append material "models [model_hash]\n"
+    append material "style $::yards::state(style) tolerance $::yards::state(tolerance)\n"
+    append material "simulator [version_line]\n"
+    return [digest $material]
 }
 
-# output lines of the form "yards ID NAME VALUE"; an empty or non-numeric value is a failed measure
+proc yards::runner::digest {text} {
+    if {[catch {exec sha256sum << $text} output] || ![regexp {^([0-9a-f]{64})\s} $output -> hash]} {
+        yards::fail "sha256sum could not hash a deck: $output"
+    }
+    return $hash
+}
+
 proc yards::runner::number {value} {
     return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]
 }

@@ -55,9 +55,18 @@ proc yards::study::medians {path} {
     return $result
 }
 
-proc yards::study::report {figures styles corner} {
-    set commit unknown
-    catch {exec git rev-parse --short HEAD} commit
+# the commit a run starts from, marked when the work tree differs from it
+proc yards::study::commit {} {
+    if {[catch {exec git rev-parse --short HEAD} commit]} {
+        return "unknown (no git)"
+    }
+    if {![catch {exec git status --porcelain --untracked-files=no} changes] && [string trim $changes] ne ""} {
+        append commit " with uncommitted changes"
+    }
+    return $commit
+}
+
+proc yards::study::report {figures styles corner commit} {
     set lines [list "Extraction style study at $corner" "" \
         "Made by: tclsh flows/study.tcl (make study) at commit $commit, with the sign-off's reference group" \
         "(signoff run signoff/candidates.toml --only reference) on the unpruned library of each style." \

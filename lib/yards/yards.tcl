@@ -87,7 +87,7 @@ proc yards::home {} {
     return $home
 }
 
-foreach part {liberty kit netlist extract arcs decks runner grid pins characterize montecarlo lvf study paths} {
+foreach part {liberty kit netlist extract arcs decks runner grid pins characterize montecarlo lvf study paths disable} {
     set path [file join [file dirname [info script]] $part.tcl]
     if {[file exists $path]} {
         source $path

@@ -1,12 +1,12 @@
 # YARDS
 
-YARDS is a Tcl 8.6 package for library QA of sky130_fd_sc_hd. It extracts each cell from its layout with Magic, compares the extraction with the kit's CDL in Netgen, characterises the extracted netlist in ngspice 45 with the kit's own models, and writes Liberty that OpenSTA and Yosys read. Every table value comes from the project's own ngspice runs; the kit's shipped Liberty supplies only the header conventions, pin functions and table indexes.
+YARDS is a Tcl 8.6 package for library QA of sky130_fd_sc_hd. It extracts each cell from its layout with Magic, compares the extraction with the kit's CDL in Netgen, characterises the extracted netlist in ngspice 45 with the kit's own models and mismatch statistics, and writes Liberty with LVF sigma tables that OpenSTA and Yosys read. Every table value comes from the project's own ngspice runs. The kit's shipped Liberty supplies only the header conventions, pin functions and table indexes.
 
 ```tcl
 package require yards
 yards::load_kit -pdk sky130A -lib sky130_fd_sc_hd -corner tt_025C_1v80
-yards::extract -cells {buf_8 nor4b_1} -with magic
-yards::characterize -out build/lib
+yards::extract -cells {o311a_1 mux2i_2 fa_1 ebufn_4 nor4b_1 buf_8} -with magic
+yards::characterize -mc 100 -seed 11 -out build/lib
 yards::write_lvf -corner tt_025C_1v80
 ```
 
@@ -16,10 +16,10 @@ Two commands do all set-up on a fresh machine of this kind and run the work:
 
 | command | what it does |
 | --- | --- |
-| `make qa` | the main job on its defaults: load_kit, extract, characterize and write_lvf on inv_1, nand2_1, buf_8 and nor4b_1 at tt_025C_1v80, then the merged library, the Yosys mapping, the timed paths and the whole sign-off run |
-| `make test` | the tests: the tcltest files, the fixed CI sample written afresh, the Yosys mapping, the timed paths against ngspice, SDF, and `signoff run signoff/yards.toml` |
+| `make qa` | the main job on its defaults: load_kit, extract, characterize (nominal full grids, then 100 Monte Carlo samples of seed 11 on the full grids) and write_lvf on o311a_1, mux2i_2, fa_1, ebufn_4, nor4b_1 and buf_8, with inv_1 and nand2_1 added for mapping, at tt_025C_1v80, then the merged library, the Yosys mapping, the timed paths and the whole sign-off run. It takes hours of core time (see doc/manual.rst, CI time) |
+| `make test` | the tests: the tcltest files, the fixed CI sample written afresh (nominal full grids and 50 Monte Carlo samples at the corners of every arc), the Yosys mapping, the timed paths against ngspice, SDF, and `signoff run signoff/yards.toml` |
 
-Both install what they use first (`make deps`: Debian's tcl, tcllib and tcl-dev where missing, and liberty-parser from PyPI for the independent Liberty reader). The EDA tools come with the machine: ngspice, Magic, Netgen, Yosys, OpenSTA and the sky130A kit in `$PDK_ROOT`.
+Both install what they use first (`make deps`: Debian's tcl, tcllib and tcl-dev where missing, and liberty-parser from PyPI for the independent Liberty reader). The EDA tools come with the machine: ngspice, Magic, Netgen, Yosys, OpenSTA and the sky130A kit in `$PDK_ROOT`. Other targets: `make study` (both extraction styles against the kit, reports/extraction_style.txt) and `make proof-sigma` (the independent sigma run, reports/proof_sigma.txt).
 
 ## Sign-off
 
@@ -31,7 +31,7 @@ The project needs the machine's sign-off command, `signoff`. CI runs `signoff ru
 | --- | --- |
 | `lib/yards/` | the package |
 | `templates/` | SPICE deck templates, Magic and Netgen scripts |
-| `flows/` | `qa.tcl`, `ci.tcl`, `map.tcl`, `paths.tcl`, `study.tcl` |
+| `flows/` | `qa.tcl`, `ci.tcl`, `map.tcl`, `paths.tcl`, `readback.tcl`, `study.tcl`, `proof_sigma.tcl`, `disable_check.tcl` |
 | `signoff/` | sign-off configurations, the locked limits and `pending` |
 | `sta/` | OpenSTA scripts for timed paths and SDF |
 | `liberty/` | the committed library sample, rebuilt and compared in CI |
