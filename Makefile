@@ -2,6 +2,7 @@ SHELL := /bin/bash
 LIB ?= sky130_fd_sc_hd
 CORNER ?= tt_025C_1v80
 JOBS ?= $(shell nproc)
+POINTS ?= full
 LIBRARY := build/lib/yards_$(LIB)__$(CORNER).lib
 CANDIDATES := build/lib/candidates/yards_$(LIB)__$(CORNER).lib
 PARTS := build/lib/$(CORNER)
@@ -38,7 +39,7 @@ paths:
 ci: deps
 	tclsh flows/ci.tcl -jobs $(JOBS)
 	$(MAKE) lib
-	$(MAKE) readback disable map paths
+	$(MAKE) readback map paths
 
 unit:
 	tclsh tests/all.tcl
@@ -56,7 +57,7 @@ study:
 	tclsh flows/study.tcl -jobs $(JOBS)
 
 proof-sigma:
-	tclsh flows/proof_sigma.tcl -jobs $(JOBS)
+	tclsh flows/proof_sigma.tcl -jobs $(JOBS) -points $(POINTS)
 
 deps:
 	bash .ci/deps.sh

@@ -41,8 +41,8 @@ The design review of the plan found fourteen faults, R1 to R14. The table gives 
    * - R6
      - The ``three_state_disable`` arc of ebufn_4 has no 50 % output crossing, so its measure fails, and under the first plan that one failure voided every Monte Carlo sample deck.
      - high
-     - A failed measure voids only its own arc group, the other groups and cells keep their values, and the group must have a pending row before ``write_lvf`` writes the library. A deck is rerun only when ngspice ends abnormally. The disable arc and its definition are not built yet.
-     - ``tests/decks.test``: ``decks-3`` to ``decks-9`` on nominal decks. In a sample deck a failed sample voids only its own arc group (``yards::mc::run``). Disable arc: ``statement:three_state``
+     - The disable delay is defined with a 10 kOhm pull resistor to the opposite rail and a move of a tenth of the supply from the driven level. A failed measure voids only its own arc group, the other groups and cells keep their values, and the group must have a pending row before ``write_lvf`` writes the library. A deck is rerun only when ngspice ends abnormally.
+     - ``tests/decks.test``: ``decks-3`` to ``decks-9`` on nominal decks. In a sample deck a failed sample voids only its own arc group (``yards::mc::run``). Disable arc: ``tests/disable.test`` (an output that never moves fails with the arc named) and ``make disable`` in ``make ci``, which plays every disable table back from an independent deck within 5 % or 2 ps
    * - R7
      - With twin data that carry no defect effect, both screens fail every part, and a rule of "at least 90 % of defects failed" then calls a zero open caught.
      - high

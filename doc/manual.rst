@@ -98,12 +98,12 @@ Sign-off
 Parts not built yet
 -------------------
 
-The code is built for inv_1, nand2_1, buf_8 and nor4b_1 at tt_025C_1v80. The following parts are not built yet, and each stands in ``signoff/pending`` under the key given.
+The code is built for the eight cells of the statement of work at tt_025C_1v80. CI characterises four of them (inv_1, nand2_1, buf_8 and nor4b_1), and ``make qa`` all eight. The following parts are not built yet, or not judged in CI, and each stands in ``signoff/pending`` under the key given.
 
 ========================================================  ==========================================
 part                                                      pending row
 ========================================================  ==========================================
-mission cells o311a_1, mux2i_2, fa_1, ebufn_4             ``statement:cell/o311a_1`` (and the others)
+o311a_1, mux2i_2, fa_1, ebufn_4 in the CI sample          ``statement:cell/o311a_1`` (and the others)
 independent sigma run                                     ``statement:proof/sigma_independent_run``
 plain-netlist library and ``signoff/yards_plain.toml``    ``statement:plain_library``
 flip-flop arcs of dfxtp_1                                 ``statement:flip_flop_arcs``
@@ -137,7 +137,7 @@ yards::extract
 ===============  ======================================  ============================================================
 option           default                                 meaning
 ===============  ======================================  ============================================================
-``-cells``       ``{inv_1 nand2_1 buf_8 nor4b_1}``       cells to extract, short or full names
+``-cells``       the six mission cells                   cells to extract, short or full names (o311a_1, mux2i_2, fa_1, ebufn_4, nor4b_1, buf_8)
 ``-with``        ``magic``                               extraction tool, only ``magic``
 ``-style``       ``c``                                   style copied to ``CELL.spice``: ``c`` or ``rc``
 ``-tolerance``   ``10``                                  ``extresist tolerance`` of the rc netlist, a positive number
@@ -155,7 +155,7 @@ yards::characterize
 =============  ======================  ============================================================
 option         default                 meaning
 =============  ======================  ============================================================
-``-cells``     empty                   cells, by default every cell with a Netgen report in ``build/extract`` or else inv_1, nand2_1, buf_8 and nor4b_1
+``-cells``     empty                   cells, by default every cell with a Netgen report in ``build/extract`` or else the eight cells
 ``-mc``        ``100``                 Monte Carlo samples (0 for nominal tables only, 1 fails)
 ``-seed``      ``11``                  Monte Carlo seed S: sample k runs with ``.option seed`` 1000 S + k
 ``-points``    ``full``                ``full`` gives sigma tables on the whole grid, ``ci`` on its two-by-two corners
@@ -200,9 +200,9 @@ Makefile targets
 =============  ==================================================================================
 target         what it runs
 =============  ==================================================================================
-``qa``         ``deps``, then ``flows/qa.tcl`` (``load_kit``, ``extract``, ``characterize`` and ``write_lvf`` on their defaults), ``lib``, ``readback``, ``map``, ``paths`` and ``signoff run signoff/yards.toml``
+``qa``         ``deps``, then ``flows/qa.tcl`` (``load_kit``, ``extract``, ``characterize`` and ``write_lvf`` on their defaults), ``lib``, ``readback``, ``disable``, ``map``, ``paths`` and ``signoff run signoff/yards.toml``
 ``test``       ``deps``, ``unit`` (``tclsh tests/all.tcl``), ``ci`` and ``signoff``
-``ci``         ``deps``, then ``flows/ci.tcl`` (nominal full grids of inv_1, nand2_1, buf_8 and nor4b_1 at tt_025C_1v80, refined), ``lib``, ``readback``, ``map`` and ``paths``
+``ci``         ``deps``, then ``flows/ci.tcl`` (nominal full grids of inv_1, nand2_1, buf_8 and nor4b_1 at tt_025C_1v80, refined, and 50 Monte Carlo samples at the two-by-two corners of every arc and the kit index's middle point), ``lib``, ``readback``, ``map`` and ``paths``
 ``lib``        concatenates the header, the kept cell groups and a closing brace into ``build/lib/yards_LIB__CORNER.lib``, and the same with every candidate cell group into ``build/lib/candidates/yards_LIB__CORNER.lib``
 ``readback``   ``flows/readback.tcl``: the merged library read by the project's Liberty reader and by liberty-parser, entry by entry
 ``map``        ``flows/map.tcl``: Yosys maps ``tests/cases/paths_design.v`` with the merged library into ``build/map``
@@ -377,7 +377,7 @@ The sign-off is configured in ``signoff/``. The limits files are the specificati
 ==============================  =======================================================================================
 file                            contents
 ==============================  =======================================================================================
-``yards.toml``                  kind ``models``, the merged library at tt_025C_1v80, the cells inv_1, nand2_1, buf_8 and nor4b_1, the netlist ``build/extract/{cell}.spice``, and the committed sample ``liberty/yards_sky130_fd_sc_hd__tt_025C_1v80.lib`` compared with the rebuilt library
+``yards.toml``                  kind ``models``, the merged library at tt_025C_1v80, the four cells of the CI sample, the netlist ``build/extract/{cell}.spice``, and the committed sample ``liberty/yards_sky130_fd_sc_hd__tt_025C_1v80.lib`` compared with the rebuilt library
 ``yards.limits.toml``           kit ``sky130hd``, corner tt (1.8 V, 25 C), and the limits below
 ``candidates.toml``             the same cells on the candidate library (``-D library=PATH`` overrides it), of which ``make study`` runs only the reference group
 ``candidates.limits.toml``      the same kit, corner and limits

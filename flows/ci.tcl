@@ -9,9 +9,10 @@ if {[llength $argv] == 2 && [lindex $argv 0] eq "-jobs"} {
     exit 2
 }
 
-# fixed CI sample: nominal full grids of the eight cells, refined, and 50 Monte Carlo samples at the
-# corners of every arc and the kit index middle point, at tt_025C_1v80
-set cells {o311a_1 mux2i_2 fa_1 ebufn_4 nor4b_1 buf_8 inv_1 nand2_1}
+# fixed CI sample: nominal full grids of four cells, refined, and 50 Monte Carlo samples at the
+# corners of every arc and the kit index middle point, at tt_025C_1v80. o311a_1, mux2i_2, fa_1 and
+# ebufn_4 are left to make qa: with their side states their grids and samples exceed CI's budget
+set cells {inv_1 nand2_1 buf_8 nor4b_1}
 yards::load_kit -pdk sky130A -lib sky130_fd_sc_hd -corner tt_025C_1v80
 yards::extract -cells $cells -jobs $jobs
 yards::characterize -cells $cells -mc 50 -seed 11 -points ci -jobs $jobs

@@ -4,12 +4,14 @@ package require json
 
 set jobs 0
 set styles {c rc}
+set cells {}
 foreach {key value} $argv {
     switch -- $key {
         -jobs { set jobs $value }
         -styles { set styles $value }
+        -cells { set cells $value }
         default {
-            puts stderr "usage: tclsh flows/study.tcl ?-jobs N? ?-styles {c rc}?"
+            puts stderr "usage: tclsh flows/study.tcl ?-jobs N? ?-styles {c rc}? ?-cells LIST?"
             exit 2
         }
     }
@@ -20,11 +22,19 @@ set commit [yards::study::commit]
 yards::load_kit
 set corner [yards::kit::record corner]
 set library yards_[yards::kit::record lib]__$corner.lib
-yards::extract -jobs $jobs
+if {[llength $cells] == 0} {
+    yards::extract -jobs $jobs
+} else {
+    yards::extract -cells $cells -jobs $jobs
+}
 set figures {}
 foreach style $styles {
     set base [yards::build_dir study $style]
-    yards::characterize -style $style -jobs $jobs -records [file join $base char] -out [file join $base lib]
+    set options [list -style $style -jobs $jobs -mc 0 -records [file join $base char] -out [file join $base lib]]
+    if {[llength $cells] > 0} {
+        lappend options -cells $cells
+    }
+    yards::characterize {*}$options
     yards::write_lvf -records [file join $base char] -out [file join $base lib] -simulated ""
     set merged [file join $base $library]
     exec make -s lib PARTS=[file join $base lib $corner] LIBRARY=[file join $base yards_unused.lib] CANDIDATES=$merged >@ stdout

@@ -99,17 +99,19 @@ proc yards::mc::sample_deck {work plan sample seed} {
     return [yards::decks::make sample.$seed.$sample sample.sp $fields $includes]
 }
 
-# items by their step count, longest first, so that the cells of one transient are alike in
-# window and time step and no cell's short step runs through another's long window
+# items by window, longest first, so that the cells of one transient have windows alike: the
+# transient runs the longest window at the smallest step of its cells, and long windows come with
+# slow outputs and large steps
 proc yards::mc::order {full state items} {
     set keyed {}
     foreach item $items {
         lassign $item groupIndex stateIndex slew load tmax stretch
         set group [lindex [dict get $state groups] $groupIndex]
         set stop [dict get [yards::char::timing $full $group $slew $load $stretch] stop]
-        lappend keyed [list [expr {$stop / $tmax}] $item]
+        lappend keyed [list $stop $tmax $item]
     }
-    return [lmap pair [lsort -real -decreasing -index 0 $keyed] {lindex $pair 1}]
+    set sorted [lsort -real -decreasing -index 1 $keyed]
+    return [lmap entry [lsort -real -decreasing -index 0 $sorted] {lindex $entry 2}]
 }
 
 # sample standard deviation, n - 1

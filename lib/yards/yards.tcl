@@ -88,10 +88,7 @@ proc yards::home {} {
 }
 
 foreach part {liberty kit netlist extract arcs decks runner grid pins characterize montecarlo lvf study paths disable} {
-    set path [file join [file dirname [info script]] $part.tcl]
-    if {[file exists $path]} {
-        source $path
-    }
+    source [file join [file dirname [info script]] $part.tcl]
 }
 unset -nocomplain part path
 
