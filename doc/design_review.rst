@@ -66,7 +66,7 @@ The design review of the plan found fourteen faults, R1 to R14. The table gives 
    * - R11
      - A step test at one mid-table point passed while the extreme corners were 2 to 7 ps off against a 2 ps bound, and refinement at 1 ps split intervals on step noise.
      - high
-     - The step is at most a twentieth of the input ramp inside the ramp (its PWL is written as twenty segments, whose corners ngspice must land on) and a twentieth of the expected output transition over the whole run, with a rerun when a measured transition asks for less. Every arc is run again at half the step, and forty ramp segments, at its two extreme corners, and the delay may move by 0.2 ps or 0.5 %, whichever is larger, or the arc is missing.
+     - The maximum step is the smaller of input ramp and expected output transition over 20, with a rerun when a measured transition asks for less, and the input ramp is written as twenty PWL segments. Every arc is run again at half the step, and forty ramp segments, at its two extreme corners, and the delay may move by 0.2 ps or 0.5 %, whichever is larger, or the arc is missing. Monte Carlo samples, which measure delays and transitions only, place breakpoints across each output transition instead of the fine step over the whole run.
      - ``tests/core.test``: ``core-step-1`` to ``core-step-9``, ``core-stepfor-1`` to ``core-stepfor-5``. The halving runs for every arc in ``make ci`` and ``make qa``
    * - R12
      - The extraction style decides the kit median. On mux2i_2 A0 to Y style rc gave 11.7 % (kit faster) and style c 9.7 % (kit slower).

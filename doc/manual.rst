@@ -62,7 +62,9 @@ Monte Carlo and sigma
 
 The statistical half follows the cell-based statistical timing model of Statistical Analysis and Optimization of Parametric Delay Test, Section 3: every timing group carries, beside its nominal tables, a sigma table for each of its delay and transition tables. The nominal tables always come from the run without mismatch, never from the Monte Carlo mean.
 
-The kit's mismatch statistics are the ``tt_mm`` model section, in which every transistor instance draws its own threshold offset at parse time (one ``AGAUSS`` draw scaled by ``sw_mm_vth0`` of its model over the square root of its area). Sample k of a run with seed S is one deck (``templates/sample.sp``) with ``.option seed`` set to 1000 S + k, so the samples of a run differ and runs with different seeds share no sample. A sample deck holds every cell under characterisation, each with its own sources and load. At each step of its control block every cell switches its next point in the same transient, so the transient count of a sample follows the largest cell. The points of each cell are ordered by their step count, which keeps a short time step of one cell out of another cell's long window. At every point the side state is the one that the nominal run chose for that edge.
+The kit's mismatch statistics are the ``tt_mm`` model section, in which every transistor instance draws its own threshold offset at parse time (one ``AGAUSS`` draw scaled by ``sw_mm_vth0`` of its model over the square root of its area). Sample k of a run with seed S is one deck (``templates/sample.sp``) with ``.option seed`` set to 1000 S + k, so the samples of a run differ and runs with different seeds share no sample. A sample deck holds every cell under characterisation, each with its own sources and load. At each step of its control block every cell switches its next point in the same transient, so the transient count of a sample follows the largest cell. The points of each cell are ordered by window, longest first, so that the cells of one transient have windows alike. In a sample deck every point also gets breakpoints (a constant PWL source, ``vmark``) every twentieth of each expected output transition across it, from one transition before the nominal crossing to two after, beside the twenty segments of its input ramp. A sample's window is twice the nominal one, because a sample's slow tail may need more. The transient then runs at the coarsest step of its cells, a twentieth of the slowest of input ramp and output transitions, and the breakpoints give every cell the fine step where its input or output moves. Without them a fast output at a slow input slew forced a step of 0.3 ps over a window of 10 ns, and one sample of the six cells took over 3 minutes of one core. At every point the side state is the one that the nominal run chose for that edge.
+
+Every measure is written with ngspice's ``print`` at twelve digits (``set numdgt=12``). ``echo`` gives six digits, and ngspice keeps a measure to seven in any case.
 
 ``ocv_sigma_cell_rise``, ``ocv_sigma_cell_fall``, ``ocv_sigma_rise_transition`` and ``ocv_sigma_fall_transition`` hold the sample standard deviation (n - 1) over the samples, with ``sigma_type : "early_and_late"``. With ``-points full`` their index is the group's whole grid. With ``-points ci`` it is the two-by-two corner index of the grid, so every arc still has the four tables.
 
@@ -75,7 +77,7 @@ Two checks run inside ``characterize``, and an arc that fails either is left out
      - how
      - bound
    * - population
-     - every entry of every sigma table: no two samples equal, none equal to the nominal value
+     - a sample of an arc is the vector of all its sigma-table entries; no two samples equal in every entry, none equal to the nominal values. Single entries tie by chance, because ngspice keeps a measure to seven digits, while a reused seed ties every entry
      - no equal pair
    * - second method
      - at the kit index's third slew and fourth load of every arc, a zero-volt source in series with each transistor's gate moves its threshold by plus one sigma of the kit's mismatch expression, one transistor at a time, and the delay and transition changes are added as a root sum of squares
@@ -246,7 +248,7 @@ The leakage deck lowers ``gmin`` and ``abstol`` to 1e-18, because the default gm
 Time step
 =========
 
-The time step must resolve both the input ramp and the output transition. The input ramp is written as twenty equal segments of its PWL source, and ngspice lands on every segment corner, so the step inside the ramp is at most a twentieth of the ramp. The maximum time step of the whole transient is a twentieth of the expected output transition, which is the written transition scaled to the full swing (times the derate, divided by the slew span, 0.6 at 20/80 thresholds). Together these meet the rule that the step is at most the smaller of ramp and output transition over 20 wherever each one moves, and they avoid the cost of a ramp-sized step over a long output transition: at the smallest slew and largest load that cost was about 11,000 steps a point. A kit-grid point first runs with a coarse step, a four-hundredth of its window. A new point from grid refinement starts from the transitions already measured at neighbouring points with a slew within a factor of 2.5 and no larger load. When the step used is more than 5 % above the step that the measured transitions ask for, the point is run again at that step. ngspice runs with its KLU solver.
+The maximum time step of a nominal transient is the smaller of the input ramp and the expected output transition, divided by 20, over the whole run. The expected output transition is the written transition scaled to the full swing (times the derate, divided by the slew span, 0.6 at 20/80 thresholds). The input ramp is also written as twenty equal PWL segments, whose corners ngspice must land on. A coarser step between the ramp and the output edge was tried and gave delays within the step bound, but it missed current peaks of internal nodes (nor4b_1 rise plus fall energy from A came out at -12.8 fJ against the sign-off's 22.1 fJ), so the nominal runs keep the fine step everywhere. A kit-grid point first runs with a coarse step, a four-hundredth of its window, which gives its transitions. A new point from grid refinement starts from the transitions already measured at neighbouring points with a slew within a factor of 2.5 and no larger load. When the step used is more than 5 % above the step that the measured transitions ask for, the point is run again at that step. ngspice runs with its KLU solver.
 
 For every arc, the two extreme corners of its index (largest slew with smallest load, and smallest slew with largest load) are run again at half the step, with forty ramp segments instead of twenty. The delay (``cell_rise`` and ``cell_fall`` of the slowest side state) may move by at most 0.2 ps or 0.5 %, whichever is larger. An arc that misses at either corner is marked missing with the move and the bound in its reason.
 

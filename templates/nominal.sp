@@ -12,6 +12,7 @@ xdut @CONNECTIONS@ @CELL@
 
 .control
 set noaskquit
+set numdgt=12
 @POINTS@
 echo "yards-deck-end"
 .endc

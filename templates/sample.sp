@@ -11,6 +11,7 @@ vgnd vgnd 0 0
 
 .control
 set noaskquit
+set numdgt=12
 @POINTS@
 echo "yards-deck-end"
 .endc

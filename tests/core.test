@@ -177,14 +177,18 @@ test core-step-9 {a missing delay fails} -body {
 
 # step rule: min(ramp, transition / 0.6) / 20
 
-test core-stepfor-1 {the shortest expected output transition sets the step, in either order} -body {
-    # a written 0.3 ns transition is 0.5 ns from rail to rail at derate 1.0 and 20/80 thresholds
+test core-stepfor-1 {output faster than the ramp: the transition sets the step, in either order} -body {
+    # slew 0.6 ns is a 1.0 ns ramp; a written 0.3 ns transition is 0.5 ns from rail to rail
     list [format %.6f [yards::char::step_for 0.6 {0.3 0.9}]] [format %.6f [yards::char::step_for 0.6 {0.9 0.3}]]
 } -result {0.025000 0.025000}
 
-test core-stepfor-2 {an output slower than the ramp sets the step too, because the ramp's segments bound the step inside it} -body {
+test core-stepfor-2 {output slower than the ramp: the ramp sets the step, in either order} -body {
     list [format %.6f [yards::char::step_for 0.6 {1.2 0.9}]] [format %.6f [yards::char::step_for 0.6 {0.9 1.2}]]
-} -result {0.075000 0.075000}
+} -result {0.050000 0.050000}
+
+test core-stepfor-2b {just either side of the ramp} -body {
+    list [format %.7f [yards::char::step_for 0.6 {0.61}]] [format %.7f [yards::char::step_for 0.6 {0.59}]]
+} -result {0.0500000 0.0491667}
 
 test core-stepfor-3 {the ramp is cut into twenty segments, forty when the step is halved} -body {
     set points [yards::decks::pulse 0 1.8 1e-10 1e-10 1e-9 2e-9 20]

@@ -21,17 +21,21 @@ test montecarlo-sigma-3 {a garbled sample value fails the table, it is never ski
     yards::mc::sigma {0.1 0.2 {} 0.3}
 } -returnCodes error -result {yards: sample value '' is not a number}
 
-test montecarlo-population-1 {two equal samples are caught} -body {
-    yards::mc::population {0.10 0.11 0.10} 0.105 A
-} -result {A: two samples are equal}
+test montecarlo-population-1 {two samples equal in every entry are caught} -body {
+    yards::mc::population {{0.10 0.20} {0.11 0.21} {0.10 0.20}} {0.105 0.205} A
+} -result {A: samples 1 and 3 are equal in every entry, so two samples are equal}
 
-test montecarlo-population-2 {a sample equal to the nominal is caught} -body {
-    yards::mc::population {0.10 0.11 0.12} 0.11 A
-} -result {A: a sample equals the nominal value 0.11}
+test montecarlo-population-2 {a sample equal to the nominal in every entry is caught} -body {
+    yards::mc::population {{0.10 0.20} {0.11 0.21} {0.12 0.22}} {0.11 0.21} A
+} -result {A: sample 2 equals the nominal values}
 
-test montecarlo-population-3 {distinct samples pass} -body {
-    yards::mc::population {0.10 0.11 0.12} 0.105 A
+test montecarlo-population-3 {samples that tie in one entry only pass, since measures keep seven digits} -body {
+    yards::mc::population {{0.10 0.20} {0.10 0.21} {0.12 0.20}} {0.105 0.205} A
 } -result {}
+
+test montecarlo-population-4 {a sample of the wrong length fails} -body {
+    yards::mc::population {{0.10 0.20} {0.10}} {0.105 0.205} A
+} -returnCodes error -match glob -result {*a sample holds 1 entries, the nominal 2}
 
 test montecarlo-ratio-1 {the second-method ratio just inside and just past its bounds} -body {
     list [yards::mc::judge_ratio 0.6701] [yards::mc::judge_ratio 0.6699] \

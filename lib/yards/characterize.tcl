@@ -181,11 +181,20 @@ proc yards::char::point_block {full group state slew load tmax stretch id {divis
     set lines [dict get $parts alters]
     lappend lines "tran $step [yards::decks::number [expr {[dict get $parts stop] * 1e-9}]] 0 $step"
     lappend lines {*}[dict get $parts measures]
-    foreach name [dict get $parts names] {
-        lappend lines "echo \"yards $id $name \$&$name\""
-    }
+    lappend lines {*}[print_lines $id [dict get $parts names]]
     lappend lines "destroy all"
     return [join $lines \n]
+}
+
+# measures printed at full precision, because echo gives six digits and Monte Carlo samples
+# that close would look equal
+proc yards::char::print_lines {id names} {
+    set lines [list "echo \"yards-point $id\""]
+    foreach name $names {
+        lappend lines "print $name"
+    }
+    lappend lines "echo \"yards-point-end\""
+    return $lines
 }
 
 # alters and measures of one point; prefix names the nodes and sources of one cell instance,
@@ -378,22 +387,22 @@ proc yards::char::point_parts {full group state slew load tmax stretch prefix su
         names [lmap name $names {string cat $name $suffix}]]
 }
 
-# the step rule: a twentieth of the input ramp inside the ramp, where its segments are breakpoints,
-# and a twentieth of the expected output transition over the whole run
+# the step rule: the smaller of input ramp and expected output transition, over 20, for the whole
+# run. A coarser step between the ramp and the output edge missed current peaks of internal nodes,
+# which the energy tables integrate, so the nominal runs keep it everywhere
 proc yards::char::step_for {slew transitions} {
     set span [expr {([yards::kit::header slew_upper_threshold_pct_rise] - [yards::kit::header slew_lower_threshold_pct_rise]) / 100.0}]
     set derate [yards::kit::header slew_derate_from_library]
     if {[llength $transitions] == 0} {
         yards::fail "step rule: no expected output transition at slew $slew"
     }
-    set shortest ""
+    set shortest [yards::decks::ramp_time $slew]
     foreach transition $transitions {
         if {![string is double -strict $transition] || $transition <= 0} {
             yards::fail "step rule: transition '$transition' is not a positive number"
         }
         # a written transition is the threshold time over the derate, so back to full swing
-        set full [expr {$transition * $derate / $span}]
-        set shortest [expr {$shortest eq "" ? $full : min($shortest, $full)}]
+        set shortest [expr {min($shortest, $transition * $derate / $span)}]
     }
     return [expr {$shortest / 20.0}]
 }

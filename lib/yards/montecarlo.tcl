@@ -31,10 +31,47 @@ proc yards::mc::items_of {state groupIndex group slew load} {
     }
     set items {}
     foreach index [lsort -unique [list [dict get $values state_rise] [dict get $values state_fall]]] {
-        lappend items [list $groupIndex $index $slew $load [dict get $values tmax] [dict get $values stretch]]
+        set nominal [yards::char::measured $state $group $index $slew $load]
+        # a sample's slow tail may need more than the nominal window: twice it costs little at a coarse step
+        lappend items [list $groupIndex $index $slew $load [dict get $values tmax] [expr {2 * [dict get $values stretch]}] $nominal]
     }
     return $items
 }
+
+# breakpoints and a step for one point of a sample: the step resolves the slowest of input ramp and
+# output transitions, and breakpoints every twentieth of each output transition, across it, give the
+# fine step where the output moves, so a fast output does not force a fine step over a long window
+proc yards::mc::marked_step {full group slew load stretch nominal} {
+    if {[dict get $group timing_type] ne "combinational"} {
+        return {}
+    }
+    set derate [yards::kit::header slew_derate_from_library]
+    set span [expr {([yards::kit::header slew_upper_threshold_pct_rise] - [yards::kit::header slew_lower_threshold_pct_rise]) / 100.0}]
+    set window [yards::char::timing $full $group $slew $load $stretch]
+    set ramp [dict get $window ramp]
+    set positive [expr {[dict get $group sense] eq "positive"}]
+    set times {}
+    set slowest $ramp
+    foreach edge {1 2} edgeStart [list [dict get $window start] [dict get $window second]] {
+        set outEdge [expr {($edge == 1) == $positive ? "rise" : "fall"}]
+        foreach name [list cell_$outEdge ${outEdge}_transition] {
+            if {![dict exists $nominal $name] || ![string is double -strict [dict get $nominal $name]]} {
+                return {}
+            }
+        }
+        set full_swing [expr {[dict get $nominal ${outEdge}_transition] * $derate / $span}]
+        set crossing [expr {$edgeStart + $ramp / 2.0 + [dict get $nominal cell_$outEdge]}]
+        set slowest [expr {max($slowest, $full_swing)}]
+        for {set k -20} {$k <= 40} {incr k} {
+            set time [expr {$crossing + $k * $full_swing / 20.0}]
+            if {$time > 0 && $time < [dict get $window stop]} {
+                lappend times $time
+            }
+        }
+    }
+    return [dict create step [expr {$slowest / 20.0}] times [lsort -real -unique $times]]
+}
+
 
 # every cell of the sample, each with its own sources and load, switching its next item
 proc yards::mc::sample_deck {work plan sample seed} {
@@ -50,7 +87,8 @@ proc yards::mc::sample_deck {work plan sample seed} {
         lappend names [dict get $state short]
         set instance [yards::char::instance $full $prefix]
         lappend instances {*}[dict get $instance sources] {*}[dict get $instance loads] \
-            "x$prefix [join [dict get $instance connections] { }] $full"
+            "x$prefix [join [dict get $instance connections] { }] $full" \
+            "vmark$prefix mark$prefix 0 pwl(0 0 1 0)" "rmark$prefix mark$prefix 0 1e12"
     }
 
     set steps 0
@@ -64,6 +102,7 @@ proc yards::mc::sample_deck {work plan sample seed} {
         set echoes {}
         set stop 0
         set tmax ""
+        set coarse ""
         set cellIndex 0
         dict for {full items} $plan {
             incr cellIndex
@@ -71,19 +110,36 @@ proc yards::mc::sample_deck {work plan sample seed} {
             if {$item eq ""} {
                 continue
             }
-            lassign $item groupIndex stateIndex slew load itemStep stretch
+            lassign $item groupIndex stateIndex slew load itemStep stretch nominal
             set state [dict get $work $full]
             set group [lindex [dict get $state groups] $groupIndex]
             set side [lindex [dict get $group states] $stateIndex]
             set parts [yards::char::point_parts $full $group $side $slew $load $itemStep $stretch \
                 c${cellIndex}_ _c$cellIndex timing]
             lappend alters {*}[dict get $parts alters]
-            lappend measures {*}[dict get $parts measures]
-            foreach name [dict get $parts names] {
-                lappend echoes "echo \"yards c$cellIndex.s$step $name \$&$name\""
+            set marked [marked_step $full $group $slew $load $stretch $nominal]
+            if {[dict size $marked] > 0} {
+                set itemStep [dict get $marked step]
+                set coarse [expr {$coarse eq "" ? $itemStep : max($coarse, $itemStep)}]
+                set points {}
+                foreach time [dict get $marked times] {
+                    lappend points [yards::decks::number [expr {$time * 1e-9}]] 0
+                }
+                lappend alters "alter @vmarkc${cellIndex}_\[pwl\] = \[ 0 0 [join $points { }] \]"
+            } else {
+                lappend alters "alter @vmarkc${cellIndex}_\[pwl\] = \[ 0 0 1 0 \]"
+                set tmax [expr {$tmax eq "" ? $itemStep : min($tmax, $itemStep)}]
             }
+            lappend measures {*}[dict get $parts measures]
+            lappend echoes {*}[yards::char::print_lines c$cellIndex.s$step [dict get $parts names]]
             set stop [expr {max($stop, [dict get $parts stop])}]
-            set tmax [expr {$tmax eq "" ? $itemStep : min($tmax, $itemStep)}]
+        }
+        # every marked point has breakpoints where it moves, so the coarsest of their steps serves
+        # the rest of the transient; a point without breakpoints keeps its own step
+        if {$tmax eq ""} {
+            set tmax $coarse
+        } elseif {$coarse ne ""} {
+            set tmax [expr {min($tmax, $coarse)}]
         }
         set step_text [yards::decks::number [expr {$tmax * 1e-9}]]
         lappend blocks [join [concat $alters \
@@ -135,14 +191,24 @@ proc yards::mc::sigma {values} {
     return [expr {sqrt($squares / ($count - 1))}]
 }
 
-# no two samples equal, and none equal to the nominal
-proc yards::mc::population {values nominal what} {
-    if {[llength [lsort -real -unique $values]] != [llength $values]} {
-        return "$what: two samples are equal"
+# no two samples of an arc equal, and none equal to the nominal: a sample of an arc is the vector
+# of all its entries, because ngspice keeps a measure to seven digits and single entries of two
+# samples then tie by chance; a reused seed makes every entry tie
+proc yards::mc::population {samples nominal what} {
+    set count [llength $samples]
+    foreach sample $samples {
+        if {[llength $sample] != [llength $nominal]} {
+            yards::fail "$what: a sample holds [llength $sample] entries, the nominal [llength $nominal]"
+        }
     }
-    foreach value $values {
-        if {$value == $nominal} {
-            return "$what: a sample equals the nominal value $nominal"
+    for {set i 0} {$i < $count} {incr i} {
+        if {[lindex $samples $i] eq $nominal} {
+            return "$what: sample [expr {$i + 1}] equals the nominal values"
+        }
+        for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
+            if {[lindex $samples $i] eq [lindex $samples $j]} {
+                return "$what: samples [expr {$i + 1}] and [expr {$j + 1}] are equal in every entry, so two samples are equal"
+            }
         }
     }
     return ""
@@ -246,9 +312,8 @@ proc yards::mc::run {work samples seed mode jobs launcher} {
             set chosen [dict get $layout $full $groupIndex]
             set tables {}
             set failure ""
-            set pointsOfGroup [list {*}[lmap slew [dict get $chosen index_1] {
-                lmap load [dict get $chosen index_2] {list $slew $load}
-            }]]
+            set vectors [lrepeat $samples {}]
+            set nominalVector {}
             foreach name [yards::char::group_tables $group] {
                 set edge [expr {[string match *rise* $name] ? "rise" : "fall"}]
                 set rows {}
@@ -256,16 +321,21 @@ proc yards::mc::run {work samples seed mode jobs launcher} {
                     set row {}
                     foreach load [dict get $chosen index_2] {
                         set samplesHere [sample_values $items $perItem $state $groupIndex $group $slew $load $edge $name]
-                        set nominal [dict get [yards::char::slowest $state $group $slew $load] $name]
-                        set verdict [population $samplesHere $nominal "$arc $name at slew $slew, load $load"]
-                        if {$verdict ne "" && $failure eq ""} {
-                            set failure "population check: $verdict"
+                        lappend nominalVector [dict get [yards::char::slowest $state $group $slew $load] $name]
+                        set k 0
+                        foreach value $samplesHere {
+                            lset vectors $k [concat [lindex $vectors $k] [list $value]]
+                            incr k
                         }
                         lappend row [sigma $samplesHere]
                     }
                     lappend rows $row
                 }
                 dict set tables ocv_sigma_$name $rows
+            }
+            set verdict [population $vectors $nominalVector $arc]
+            if {$verdict ne ""} {
+                set failure "population check: $verdict"
             }
             if {$failure ne ""} {
                 dict set group missing "$arc: $failure"

@@ -105,9 +105,29 @@ proc yards::runner::number {value} {
     return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]
 }
 
+# results come as lines "yards ID NAME VALUE", or as blocks that ngspice's print writes at full
+# precision: "yards-point ID", then "NAME = VALUE" lines, then "yards-point-end". An empty or
+# non-numeric value is a failed measure
 proc yards::runner::parse_output {text} {
     set results [dict create]
+    set point ""
     foreach line [split $text \n] {
+        set line [string trimright $line]
+        if {[regexp {^yards-point (\S+)$} $line -> id]} {
+            set point $id
+            dict set results $point {}
+            continue
+        }
+        if {$line eq "yards-point-end"} {
+            set point ""
+            continue
+        }
+        if {$point ne ""} {
+            if {[regexp {^(\S+) = (\S+)$} $line -> name value]} {
+                dict set results $point $name [expr {[number $value] ? double($value) : ""}]
+            }
+            continue
+        }
         if {![regexp {^yards\s+(\S+)\s+(\S+)\s*(.*)$} $line -> id name value]} {
             continue
         }
