@@ -57,5 +57,5 @@ foreach style $styles {
     dict set figures $style verdict $verdict
     dict set figures $style entries [yards::study::medians [file join $base reference.$corner.csv]]
 }
-yards::write_file reports/extraction_style.txt [yards::study::report $figures $styles $corner $commit]
+yards::write_file reports/extraction_style.txt [yards::study::report $figures $styles $corner $commit "tclsh flows/study.tcl $argv"]
 puts [yards::read_file reports/extraction_style.txt]
