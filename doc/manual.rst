@@ -404,10 +404,20 @@ Extraction style
 
 The figures of both styles are in reports/extraction_style.txt. ``make study`` writes that report. It extracts the default cells of ``yards::extract``, characterises them nominally in style c and in style rc, merges an unpruned library of each, and runs the sign-off's reference group on it. For each style the report gives the sign-off's kit median error, the number of entries compared, and the median per cell and per table, with the command and commit that made it. The default style of the code is c.
 
-.. style-choice
-   Placeholder for the chosen default style, its figures and its physical reason.
+The default style is c. In the run of reports/extraction_style.txt (commit 5621b08, inv_1, nand2_1, buf_8 and nor4b_1), the sign-off's kit median error was 6.73 % for style c and 12.99 % for style rc, which misses the 10 % bound. Style rc adds the series resistance of the poly gates and local interconnect to the same capacitance, and it slows the small cells most (nand2_1 18.5 % and inv_1 14.4 % from the kit), where a narrow poly gate drives through its own resistance, while buf_8, whose many parallel fingers divide that resistance, comes closest (4.0 %). Style c keeps every extracted capacitance and no resistance. Its largest class error is on rising delays (cell_rise 12.7 %, rise_transition 10.7 %), where the kit is faster. That error comes from the pull-up devices rather than from parasitics, because a probe of inv_1 with the kit's plain netlist also gave a rise of 86 ps against the kit's 73 ps at the smallest slew and a 9.5 fF load. o311a_1, mux2i_2, fa_1 and ebufn_4 are not in the study, because they are not in the CI sample (``statement:cell/o311a_1`` and the others).
 
 CI time
 =======
 
-.. ci-times
+The figures come from one run of ``bash .ci/run`` on a clean clone of commit 8e781f3, with an empty HOME, CI=true and JOBS=2 (two workers), on a machine of eight cores whose other six cores ran the extraction style study and the independent sigma run at the same time.
+
+============================================================  =========
+part of ``make test``                                         time
+============================================================  =========
+unit tests (``tests/all.tcl``, 335 cases)                     5.9 min
+CI sample, library, read-back, mapping and timed paths        27.7 min
+sign-off (``signoff run signoff/yards.toml``, with faults)    1.5 min
+whole ``.ci/run``                                             35.1 min
+============================================================  =========
+
+Within the CI sample, the nominal grids of the four cells took about 13 minutes and the 50 Monte Carlo samples about 14. A Monte Carlo sample deck of the four cells takes about 40 s of one core at the CI points. ``make qa`` was not run to its end: its 100 samples on the full grids of eight cells are many hours of core time (one full-grid sample of four cells ran for over 6 minutes of one core, under an earlier step scheme, without finishing), and its nominal grids of o311a_1 and fa_1 alone take several refinement passes of 5 to 10 minutes of one core each.
