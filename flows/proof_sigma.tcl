@@ -37,6 +37,6 @@ foreach cell $cells {
     dict set second $full [yards::lvf::read_record [yards::build_dir proof seed23 $corner $full.json]]
 }
 set comparison [yards::mc::compare_runs $first $second]
-set text [yards::mc::proof_report $comparison $cells $points $commit $jobs $elapsed]
+set text [yards::mc::proof_report $comparison $cells $points $commit $jobs $elapsed $argv]
 yards::write_file reports/proof_sigma.txt $text
 puts $text

@@ -761,11 +761,11 @@ proc yards::mc::proof_verdict {difference {bound 0.0015}} {
     return [expr {abs($difference) <= $bound ? "within 1.5 ps" : "over 1.5 ps"}]
 }
 
-proc yards::mc::proof_report {comparison cells points commit jobs elapsed} {
+proc yards::mc::proof_report {comparison cells points commit jobs elapsed {command ""}} {
     set lines [list "Independent sigma run" "" \
-        "Made by: make proof-sigma (tclsh flows/proof_sigma.tcl -points $points -jobs $jobs) at commit $commit," \
+        "Made by: tclsh flows/proof_sigma.tcl $command at commit $commit," \
         "on [join $cells {, }]: seed 11 with 100 samples against seed 23 with 200 samples, every sigma entry compared." \
-        "Run time of both runs, nominal tables cached: $elapsed s with $jobs workers." \
+        "Run time of both runs: $elapsed s with $jobs workers; the second takes the nominal tables from the cache." \
         "The chi-square sums each entry's difference over its own sampling error, sqrt(s1^2/(2(n1-1)) + s2^2/(2(n2-1)))." ""]
     lappend lines [format "%-16s %8s %8s %-34s %10s %10s %9s %7s %9s" class "worst_ps" "entries" "arc" "slew_ns" "load_pf" "verdict" "chi2" "p"]
     dict for {name figures} $comparison {
