@@ -13,7 +13,7 @@ namespace eval yards {
     set state(style) c
     set state(tolerance) 10
 
-    namespace export load_kit extract characterize write_lvf
+    namespace export load_kit extract characterize write_lvf compare_shipped defect_screen report_findings
 }
 
 # small helpers shared by every step
@@ -26,8 +26,18 @@ proc yards::log {message} {
     flush stdout
 }
 
+# a lone -help makes the calling command return its options and defaults
 proc yards::options {spec arguments} {
-    # spec: dict of option -> default; unknown options and missing values fail
+    if {$arguments eq "-help"} {
+        set command [lindex [info level -1] 0]
+        set lines [list "usage: [namespace which -command $command] ?option value ...?"]
+        dict for {key value} $spec {
+            lappend lines [format "  %-12s default: %s" $key [expr {$value eq "" ? "(none)" : $value}]]
+        }
+        set text [join $lines \n]
+        puts stdout $text
+        return -level 2 $text
+    }
     set result $spec
     if {[llength $arguments] % 2} {
         yards::fail "option without a value in '$arguments'"
@@ -80,6 +90,28 @@ proc yards::jobs {requested} {
         yards::fail "-jobs must be a positive count, not '$requested'"
     }
     return $requested
+}
+
+# commands of the statement of work that are not built yet: each names its pending row
+proc yards::not_built {command row arguments} {
+    if {$arguments eq "-help"} {
+        set text "yards::$command is not built yet (signoff/pending row $row)"
+        puts stdout $text
+        return $text
+    }
+    yards::fail "$command is not built yet: see the row $row in signoff/pending"
+}
+
+proc yards::compare_shipped {args} {
+    yards::not_built compare_shipped statement:compare_shipped $args
+}
+
+proc yards::defect_screen {args} {
+    yards::not_built defect_screen statement:defect_screen $args
+}
+
+proc yards::report_findings {args} {
+    yards::not_built report_findings statement:report_findings $args
 }
 
 proc yards::home {} {
