@@ -13,8 +13,10 @@ if [ ${#need_apt[@]} -gt 0 ]; then
     DEBIAN_FRONTEND=noninteractive apt-get install -y "${need_apt[@]}"
 fi
 
-if ! python3 -c "import liberty" >/dev/null 2>&1; then
+# asked from / because the project's own liberty/ folder would pass as a namespace package
+if ! (cd / && python3 -c "import liberty.parser") >/dev/null 2>&1; then
     python3 -m pip install --quiet liberty-parser==0.0.29
+    (cd / && python3 -c "import liberty.parser") || { echo "deps: liberty-parser did not install" >&2; exit 1; }
 fi
 
 # tools of the machine kind, which no registry serves: fail early and by name
