@@ -339,7 +339,8 @@ proc cache_entry {text} {
 }
 
 test core-cache-1 {a good entry is read without running ngspice} -body {
-    cache_entry {{"deck": "cache_probe", "results": {"p1": {"d1": "1.5e-10", "t1": ""}}}}
+    set hash [yards::runner::results_hash {p1 {d1 1.5e-10 t1 {}}}]
+    cache_entry [string map [list @HASH@ $hash] {{"deck": "cache_probe", "results": {"p1": {"d1": "1.5e-10", "t1": ""}}, "hash": "@HASH@"}}]
     yards::runner::run [list $probe] -jobs 1
 } -result {cache_probe {p1 {d1 1.5e-10 t1 {}}}}
 
