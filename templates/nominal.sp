@@ -2,7 +2,9 @@
 @MODELS@
 .include "@NETLIST@"
 .temp @TEMP@
-.option @OPTIONS@ klu
+* noopiter sends every operating point through gmin stepping, because direct Newton
+* iteration settled a floating stack node of nor4b_1 at -1.87 V
+.option @OPTIONS@ klu noopiter
 
 vpwr vpwr 0 @VDD@
 vgnd vgnd 0 0

@@ -3,7 +3,9 @@
 @INCLUDES@
 .option seed=@OPTION_SEED@
 .temp @TEMP@
-.option nopage klu
+* noopiter sends every operating point through gmin stepping, because direct Newton
+* iteration settled a floating stack node of nor4b_1 at -1.87 V
+.option nopage klu noopiter
 
 vpwr vpwr 0 @VDD@
 vgnd vgnd 0 0

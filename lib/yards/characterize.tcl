@@ -1,6 +1,6 @@
 namespace eval yards::char {
     variable cells {o311a_1 mux2i_2 fa_1 ebufn_4 nor4b_1 buf_8 inv_1 nand2_1}
-    # pull resistance of the disable measurement, from the output to the rail opposite its driven level
+    # disable pull to the opposite rail, ohms
     variable pull_resistance 10000
     variable out build/lib
 }
@@ -10,11 +10,16 @@ proc yards::characterize {args} {
         -cells "" -mc 100 -seed 11 -points full -out build/lib -jobs 0 -netlists "" \
         -style $::yards::state(style) -refine 2 -launcher "" -corner "" -records ""] $args]
     dict with options {}
+
+    # options before any simulation
     if {![string is integer -strict ${-mc}] || ${-mc} < 0} {
         yards::fail "-mc takes a sample count, not '${-mc}'"
     }
     if {${-mc} == 1} {
         yards::fail "-mc 1 gives no spread: use 0 for nominal tables only, or two samples or more"
+    }
+    if {![string is integer -strict ${-seed}] || ${-seed} < 0} {
+        yards::fail "-seed takes a whole number, not '${-seed}'"
     }
     if {${-points} ni {ci full}} {
         yards::fail "-points must be ci or full, not '${-points}'"
@@ -22,31 +27,71 @@ proc yards::characterize {args} {
     if {${-style} ni {c rc}} {
         yards::fail "-style must be c or rc, not '${-style}'"
     }
-    if {${-corner} ne "" && ${-corner} ne [yards::kit::record corner]} {
-        yards::load_kit -pdk [yards::kit::record pdk] -lib [yards::kit::record lib] -corner ${-corner}
+    if {![string is integer -strict ${-refine}] || ${-refine} < 0 || ${-refine} > 2} {
+        yards::fail "-refine takes 0, 1 or 2 rounds, not '${-refine}'"
     }
-    set ::yards::state(style) ${-style}
+    set jobs [yards::jobs ${-jobs}]
+    if {${-launcher} ne "" && [auto_execok [lindex ${-launcher} 0]] eq ""} {
+        yards::fail "-launcher: [lindex ${-launcher} 0] is not a command on PATH"
+    }
+    if {${-corner} ne ""} {
+        yards::kit::parse_corner ${-corner}
+    }
+    if {${-records} eq ""} {
+        set -records [yards::build_dir char]
+    }
+    foreach {option path} [list -out ${-out} -records ${-records}] {
+        if {[file exists $path] && ![file isdirectory $path]} {
+            yards::fail "$option $path is a file, not a folder"
+        }
+    }
     if {${-cells} eq ""} {
         set -cells [yards::char::default_cells]
     }
     if {${-netlists} eq ""} {
         set -netlists [yards::build_dir extract]
     }
-    set ::yards::char::out ${-out}
-    if {${-records} eq ""} {
-        set -records [yards::build_dir char]
-    }
-    set jobs [yards::jobs ${-jobs}]
-    set corner [yards::kit::record corner]
-
-    set work {}
+    set netlists {}
     foreach cell ${-cells} {
         set full [yards::kit::full_name $cell]
-        yards::kit::cell $full
+        if {[dict get [yards::kit::cell $full] sequential]} {
+            yards::fail "[yards::kit::short_name $full] is a sequential cell, and sequential cells are not characterised yet (signoff/pending row statement:flip_flop_arcs)"
+        }
         set netlist [file join ${-netlists} $full.${-style}.spice]
         if {![file exists $netlist]} {
             yards::fail "no ${-style} netlist for [yards::kit::short_name $full] at $netlist: run yards::extract first"
         }
+        dict set netlists $full $netlist
+    }
+    set before [yards::kit::record corner]
+    if {${-corner} ne "" && ${-corner} ne $before} {
+        yards::load_kit -pdk [yards::kit::record pdk] -lib [yards::kit::record lib] -corner ${-corner}
+    }
+    set ::yards::state(style) ${-style}
+    set ::yards::char::out ${-out}
+    set corner [yards::kit::record corner]
+
+    # a failed run restores the session's corner
+    foreach key {-records -out -refine -launcher -mc -seed -points} {
+        dict set options $key [set $key]
+    }
+    yards::runner::claim
+    try {
+        return [yards::char::run_cells $netlists $options $jobs $corner]
+    } on error {message options} {
+        if {$corner ne $before} {
+            yards::load_kit -pdk [yards::kit::record pdk] -lib [yards::kit::record lib] -corner $before
+        }
+        return -options $options $message
+    } finally {
+        yards::runner::release
+    }
+}
+
+proc yards::char::run_cells {netlists options jobs corner} {
+    dict with options {}
+    set work {}
+    dict for {full netlist} $netlists {
         dict set work $full [yards::char::prepare $full $netlist]
     }
 
@@ -86,7 +131,7 @@ proc yards::char::default_cells {} {
     return [lsort $result]
 }
 
-# per-cell working state
+# working state of a cell
 proc yards::char::prepare {full netlist} {
     set record [yards::kit::cell $full]
     set groups {}
@@ -116,7 +161,7 @@ proc yards::char::node {pin} {
     return n_[string tolower $pin]
 }
 
-# ports of one instance: supply pins to the rails, a pwl source on every input, a load on every output
+# one cell instance
 proc yards::char::instance {full prefix} {
     set record [yards::kit::cell $full]
     set connections {}
@@ -158,7 +203,8 @@ proc yards::char::deck_frame {full netlist} {
         LOADS [join $loads \n] STYLE $::yards::state(style)]
 }
 
-# window of one point: a settle before the first edge, then one half period per edge
+# Each edge runs as its own transient from the DC solution of the vector before it, because a
+# stacked cell's inner nodes drain for about a microsecond after the opposite edge.
 proc yards::char::timing {full group slew load {stretch 1}} {
     set record [yards::kit::cell $full]
     set ramp [yards::decks::ramp_time $slew]
@@ -169,19 +215,21 @@ proc yards::char::timing {full group slew load {stretch 1}} {
     }
     set settle [expr {$stretch * (0.3 + 4.0 * $load / $maxLoad)}]
     set start 0.05
-    set half [expr {2.0 * $ramp + $settle}]
-    set second [expr {$start + $half}]
-    set stop [expr {$second + $half}]
-    return [dict create ramp $ramp start $start second $second stop $stop]
+    set stop [expr {$start + 2.0 * $ramp + $settle}]
+    return [dict create ramp $ramp start $start second $stop stop $stop \
+        from [expr {$start - 0.01}] to [expr {$stop - 0.001}]]
 }
 
 proc yards::char::point_block {full group state slew load tmax stretch id {divisions 20}} {
     set parts [point_parts $full $group $state $slew $load $tmax $stretch "" "" all $divisions]
     set step [yards::decks::number [expr {$tmax * 1e-9}]]
-    set lines [dict get $parts alters]
-    lappend lines "tran $step [yards::decks::number [expr {[dict get $parts stop] * 1e-9}]] 0 $step"
-    lappend lines {*}[dict get $parts measures]
-    lappend lines {*}[print_lines $id [dict get $parts names]]
+    set lines {}
+    foreach phase [dict get $parts phases] {
+        lappend lines {*}[dict get $phase alters]
+        lappend lines "tran $step [yards::decks::number [expr {[dict get $phase stop] * 1e-9}]] 0 $step"
+        lappend lines {*}[dict get $phase measures]
+        lappend lines {*}[print_lines $id [dict get $phase names]]
+    }
     lappend lines "destroy all"
     return [join $lines \n]
 }
@@ -197,8 +245,7 @@ proc yards::char::print_lines {id names} {
     return $lines
 }
 
-# alters and measures of one point; prefix names the nodes and sources of one cell instance,
-# suffix its measures, so that several cells can switch in one transient
+# driven level of a three-state side state
 proc yards::char::level_of {group stateIndex} {
     if {![dict exists $group levels]} {
         return ""
@@ -206,7 +253,7 @@ proc yards::char::level_of {group stateIndex} {
     return [lindex [dict get $group levels] $stateIndex]
 }
 
-# tables that a group holds
+# tables of a group
 proc yards::char::group_tables {group} {
     switch -- [dict get $group timing_type] {
         three_state_disable { return {cell_rise cell_fall} }
@@ -214,8 +261,7 @@ proc yards::char::group_tables {group} {
     }
 }
 
-# times that bound the time step of a point, as written transitions: the output transitions, or for
-# a disable arc the time in which the pull resistor moves the load a tenth of the supply
+# transitions that bound the step of a point
 proc yards::char::step_times {group values load} {
     variable pull_resistance
     if {[dict get $group timing_type] eq "three_state_disable"} {
@@ -232,7 +278,7 @@ proc yards::char::step_times {group values load} {
     return $times
 }
 
-# one edge of an enable pin: the output leaves high impedance (enable) or a driven level (disable)
+# enable and disable edges
 proc yards::char::three_state_parts {full group state slew load tmax stretch prefix suffix {divisions 20}} {
     variable pull_resistance
     set record [yards::kit::cell $full]
@@ -305,91 +351,82 @@ proc yards::char::three_state_parts {full group state slew load tmax stretch pre
         names [lmap name $names {string cat $name $suffix}]]
 }
 
+# one point, one transient an edge
 proc yards::char::point_parts {full group state slew load tmax stretch prefix suffix kind {divisions 20}} {
     if {[dict get $group timing_type] ne "combinational"} {
-        return [three_state_parts $full $group $state $slew $load $tmax $stretch $prefix $suffix $divisions]
+        return [dict create phases [list [three_state_parts $full $group $state $slew $load $tmax $stretch $prefix $suffix $divisions]]]
     }
     set record [yards::kit::cell $full]
     set vdd [yards::kit::record vdd]
     set related [dict get $group related_pin]
     set pin [dict get $group pin]
     set window [timing $full $group $slew $load $stretch]
-    dict with window {}
-    set lines {}
-    foreach {name entry} [dict get $record pins] {
-        if {[dict get $entry direction] ne "input"} {
-            continue
-        }
-        if {$name eq $related} {
-            set points [yards::decks::pulse 0 $vdd [expr {$start * 1e-9}] [expr {$ramp * 1e-9}] \
-                [expr {$second * 1e-9}] [expr {$stop * 1e-9}] $divisions]
-        } else {
-            set level 0
-            if {[dict exists $state $name]} {
-                set level [expr {[dict get $state $name] ? $vdd : 0}]
-            }
-            set points [yards::decks::level $level]
-        }
-        lappend lines "alter @v$prefix[node $name]\[pwl\] = \[ [join $points { }] \]"
-    }
-    lappend lines "alter c$prefix[node $pin] c = [yards::decks::number [expr {$load * 1e-12}]]"
-    if {[dict get $record pins $pin three_state] ne ""} {
-        lappend lines "alter rpull$prefix[node $pin] r = 1e9"
-    }
-
+    set start [dict get $window start]
+    set ramp [dict get $window ramp]
+    set stop [dict get $window stop]
     set in $prefix[node $related]
     set out $prefix[node $pin]
-    set inRise [expr {$vdd * [yards::kit::header input_threshold_pct_rise] / 100.0}]
-    set inFall [expr {$vdd * [yards::kit::header input_threshold_pct_fall] / 100.0}]
-    set outRise [expr {$vdd * [yards::kit::header output_threshold_pct_rise] / 100.0}]
-    set outFall [expr {$vdd * [yards::kit::header output_threshold_pct_fall] / 100.0}]
-    set lowRise [expr {$vdd * [yards::kit::header slew_lower_threshold_pct_rise] / 100.0}]
-    set highRise [expr {$vdd * [yards::kit::header slew_upper_threshold_pct_rise] / 100.0}]
-    set lowFall [expr {$vdd * [yards::kit::header slew_lower_threshold_pct_fall] / 100.0}]
-    set highFall [expr {$vdd * [yards::kit::header slew_upper_threshold_pct_fall] / 100.0}]
-    if {[dict get $group sense] eq "positive"} {
-        set first rise
-        set second_edge fall
-    } else {
-        set first fall
-        set second_edge rise
+
+    # side inputs and load
+    set fixed {}
+    foreach {name entry} [dict get $record pins] {
+        if {[dict get $entry direction] ne "input" || $name eq $related} {
+            continue
+        }
+        set level 0
+        if {[dict exists $state $name]} {
+            set level [expr {[dict get $state $name] ? $vdd : 0}]
+        }
+        lappend fixed "alter @v$prefix[node $name]\[pwl\] = \[ [join [yards::decks::level $level] { }] \]"
     }
-    set secondTime [yards::decks::number [expr {$second * 1e-9}]]
-    set stopTime [yards::decks::number [expr {($stop - 0.001) * 1e-9}]]
-    set startTime [yards::decks::number [expr {($start - 0.01) * 1e-9}]]
-    set outLevel(rise) $outRise
-    set outLevel(fall) $outFall
-    set measures {}
-    foreach {edge inEdge inLevel outEdge from to} [list \
-            1 rise $inRise $first $startTime $secondTime \
-            2 fall $inFall $second_edge $secondTime $stopTime] {
-        lappend measures "meas tran d$edge$suffix trig v($in) val=$inLevel $inEdge=1 targ v($out) val=$outLevel($outEdge) $outEdge=1"
+    lappend fixed "alter c$out c = [yards::decks::number [expr {$load * 1e-12}]]"
+    if {[dict get $record pins $pin three_state] ne ""} {
+        lappend fixed "alter rpull$out r = 1e9"
+    }
+
+    set outLevel(rise) [expr {$vdd * [yards::kit::header output_threshold_pct_rise] / 100.0}]
+    set outLevel(fall) [expr {$vdd * [yards::kit::header output_threshold_pct_fall] / 100.0}]
+    set low(rise) [expr {$vdd * [yards::kit::header slew_lower_threshold_pct_rise] / 100.0}]
+    set high(rise) [expr {$vdd * [yards::kit::header slew_upper_threshold_pct_rise] / 100.0}]
+    set low(fall) [expr {$vdd * [yards::kit::header slew_lower_threshold_pct_fall] / 100.0}]
+    set high(fall) [expr {$vdd * [yards::kit::header slew_upper_threshold_pct_fall] / 100.0}]
+    set positive [expr {[dict get $group sense] eq "positive"}]
+    set from [yards::decks::number [expr {[dict get $window from] * 1e-9}]]
+    set to [yards::decks::number [expr {[dict get $window to] * 1e-9}]]
+
+    set phases {}
+    foreach edge {1 2} inEdge {rise fall} v0 [list 0 $vdd] v1 [list $vdd 0] {
+        set outEdge [expr {($edge == 1) == $positive ? "rise" : "fall"}]
+        set inLevel [expr {$vdd * [yards::kit::header input_threshold_pct_$inEdge] / 100.0}]
+        set points [lmap value [list 0 $v0 {*}[yards::decks::ramp_points $v0 $v1 [expr {$start * 1e-9}] \
+            [expr {$ramp * 1e-9}] $divisions] [expr {$stop * 1e-9}] $v1] {yards::decks::number $value}]
+        set lines [list "alter @v$in\[pwl\] = \[ [join $points { }] \]" {*}$fixed]
+
+        set measures [list "meas tran d$edge$suffix trig v($in) val=$inLevel $inEdge=1 targ v($out) val=$outLevel($outEdge) $outEdge=1"]
         if {$outEdge eq "rise"} {
-            lappend measures "meas tran t$edge$suffix trig v($out) val=$lowRise rise=1 targ v($out) val=$highRise rise=1"
+            lappend measures "meas tran t$edge$suffix trig v($out) val=$low(rise) rise=1 targ v($out) val=$high(rise) rise=1"
         } else {
-            lappend measures "meas tran t$edge$suffix trig v($out) val=$highFall fall=1 targ v($out) val=$lowFall fall=1"
+            lappend measures "meas tran t$edge$suffix trig v($out) val=$high(fall) fall=1 targ v($out) val=$low(fall) fall=1"
         }
         if {$kind eq "all"} {
-            lappend measures "meas tran q$edge$suffix integ i(vpwr) from=$from to=$to"
-            lappend measures "meas tran i$edge$suffix find i(vpwr) at=$to"
+            lappend measures "meas tran q$edge$suffix integ i(vpwr) from=$from to=$to" \
+                "meas tran i$edge$suffix find i(vpwr) at=$to"
         }
         lappend measures "meas tran v$edge$suffix find v($out) at=$to"
         if {$kind eq "all"} {
             lappend measures "meas tran g$edge$suffix integ i(vgnd) from=$from to=$to"
+            set names [list d$edge t$edge q$edge i$edge v$edge g$edge]
+        } else {
+            set names [list d$edge t$edge v$edge]
         }
+        lappend phases [dict create alters $lines stop $stop measures $measures \
+            names [lmap name $names {string cat $name $suffix}]]
     }
-    if {$kind eq "all"} {
-        set names {d1 t1 q1 i1 v1 g1 d2 t2 q2 i2 v2 g2}
-    } else {
-        set names {d1 t1 v1 d2 t2 v2}
-    }
-    return [dict create alters $lines stop $stop measures $measures \
-        names [lmap name $names {string cat $name $suffix}]]
+    return [dict create phases $phases]
 }
 
-# the step rule: the smaller of input ramp and expected output transition, over 20, for the whole
-# run. A coarser step between the ramp and the output edge missed current peaks of internal nodes,
-# which the energy tables integrate, so the nominal runs keep it everywhere
+# The fine step holds over the whole transient, because a coarser step between the ramp and the
+# output edge missed current peaks of internal nodes that the energy tables integrate.
 proc yards::char::step_for {slew transitions} {
     set span [expr {([yards::kit::header slew_upper_threshold_pct_rise] - [yards::kit::header slew_lower_threshold_pct_rise]) / 100.0}]
     set derate [yards::kit::header slew_derate_from_library]
@@ -407,12 +444,12 @@ proc yards::char::step_for {slew transitions} {
     return [expr {$shortest / 20.0}]
 }
 
-# the first run of a point, before any transition is known: coarse, to be run again at the rule's step
+# coarse first step
 proc yards::char::first_step {full group slew load stretch} {
-    return [expr {[dict get [timing $full $group $slew $load $stretch] stop] / 400.0}]
+    return [expr {[dict get [timing $full $group $slew $load $stretch] stop] / 200.0}]
 }
 
-# one simulated point to values in library units, or a reason why not
+# raw measures to library units
 proc yards::char::convert {full group slew load stretch raw {kind all} {level ""}} {
     if {[dict get $group timing_type] ne "combinational"} {
         return [convert_three_state $group $slew $load $raw $level]
@@ -440,7 +477,7 @@ proc yards::char::convert {full group slew load stretch raw {kind all} {level ""
         if {$kind ne "all"} {
             continue
         }
-        set length [expr {$edge == 1 ? [dict get $window second] - [dict get $window start] + 0.01 : [dict get $window stop] - 0.001 - [dict get $window second]}]
+        set length [expr {[dict get $window to] - [dict get $window from]}]
         set charge [expr {-[dict get $raw q$edge] + [dict get $raw i$edge] * $length * 1e-9}]
         set energy [expr {$vdd * $charge * 1e12}]
         if {$outEdge eq "rise"} {
@@ -483,14 +520,13 @@ proc yards::char::convert_three_state {group slew load raw level} {
     return [dict create failed "" cell_$edge [expr {[dict get $raw d1] * 1e9}]]
 }
 
-# point bookkeeping: key -> {tmax values}
+# point keys
 proc yards::char::point_key {group stateIndex slew load {variant ""}} {
     return [join [list [dict get $group name] $stateIndex [yards::grid::key $slew] [yards::grid::key $load] $variant] |]
 }
 
-# simulate a set of points of several cells, reruns where the step rule asks for a smaller step
+# points of several cells, with reruns
 proc yards::char::simulate {work requests jobs launcher label} {
-    # requests: dict full -> list of {groupIndex stateIndex slew load variant tmax stretch}
     set pending $requests
     for {set attempt 0} {$attempt < 4} {incr attempt} {
         set decks {}
@@ -508,9 +544,13 @@ proc yards::char::simulate {work requests jobs launcher label} {
                 set group [lindex [dict get $state groups] $groupIndex]
                 set side [lindex [dict get $group states] $stateIndex]
                 set id p[incr serial]
-                # the step halving also halves the segments of the input ramp
+                # a halved step also halves the segments of the input ramp
+                set level [expr {$variant eq "" ? 0 : [string range $variant 1 end]}]
+                if {[dict exists $group step_level]} {
+                    incr level [dict get $group step_level]
+                }
                 lappend blocks [point_block $full $group $side $slew $load $tmax $stretch $id \
-                    [expr {$variant eq "half" ? 40 : 20}]]
+                    [expr {20 * 2 ** $level}]]
                 dict set plan $full $id $item
             }
             dict set frame POINTS [join $blocks \n\n]
@@ -543,7 +583,7 @@ proc yards::char::simulate {work requests jobs launcher label} {
                     dict lappend pending $full [list $groupIndex $stateIndex $slew $load $variant $tmax [expr {$stretch * 3}]]
                     continue
                 }
-                if {[dict get $values failed] eq "" && $variant ne "half"} {
+                if {[dict get $values failed] eq "" && $variant eq ""} {
                     set needed [step_for $slew [step_times $group $values $load]]
                     if {$tmax > 1.05 * $needed} {
                         dict lappend pending $full [list $groupIndex $stateIndex $slew $load $variant $needed $stretch]
@@ -578,7 +618,7 @@ proc yards::char::measured {state group stateIndex slew load {variant ""}} {
     return [dict get $state measured $key]
 }
 
-# requests for every side state of every group at the given points
+# requests for every side state
 proc yards::char::requests_for {work pointsByGroup variant {scale 1.0}} {
     set requests {}
     dict for {full state} $work {
@@ -613,7 +653,7 @@ proc yards::char::requests_for {work pointsByGroup variant {scale 1.0}} {
     return $requests
 }
 
-# slowest side state at one point of one group
+# slowest side state at one point
 proc yards::char::slowest {state group slew load {variant ""} {partial 0}} {
     set result [dict create failed ""]
     foreach edge {rise fall} {
@@ -665,7 +705,6 @@ proc yards::char::slowest {state group slew load {variant ""} {partial 0}} {
 }
 
 proc yards::char::pick_slowest {candidates edge} {
-    # candidates: list of value dicts; the one with the largest cell_EDGE
     set best ""
     foreach values $candidates {
         if {$best eq "" || [dict get $values cell_$edge] > [dict get $best cell_$edge]} {
@@ -691,7 +730,7 @@ proc yards::char::table {state group name} {
     return $rows
 }
 
-# step from measured neighbours at no larger load, so new points rarely need a rerun
+# step from measured neighbours
 proc yards::char::expected_step {state group slew load} {
     set transitions {}
     foreach s [dict get $group index_1] {
@@ -714,7 +753,7 @@ proc yards::char::expected_step {state group slew load} {
     return [step_for $slew $transitions]
 }
 
-# side states that were slowest, for either edge, at any of the given grid points
+# side states slowest at given points
 proc yards::char::candidates {state group points} {
     set result {}
     foreach {slew load} $points {
@@ -731,7 +770,7 @@ proc yards::char::candidates {state group points} {
     return [lsort -integer $result]
 }
 
-# window stretch that neighbours at no smaller load needed
+# window stretch from neighbours
 proc yards::char::expected_stretch {state group slew load} {
     set stretch 1
     foreach s [dict get $group index_1] {
@@ -776,7 +815,7 @@ proc yards::char::run_tables {work jobs launcher rounds} {
     }
     set work [simulate $work [requests_for $work $points ""] $jobs $launcher grid]
 
-    # refinement: centre of every interval in both axes, split where interpolation misleads
+    # refinement
     for {set round 1} {$round <= $rounds} {incr round} {
         set points {}
         dict for {full state} $work {
@@ -883,24 +922,85 @@ proc yards::char::run_tables {work jobs launcher rounds} {
         set work [simulate $work [requests_for $work $fill ""] $jobs $launcher fill$round]
     }
 
-    # step halving at the two extreme corners of every arc
-    set points {}
+    # step halving at the extreme corners
+    set open {}
     dict for {full state} $work {
         foreach group [dict get $state groups] {
-            if {[group_failure $state $group] ne ""} {
-                continue
+            if {[group_failure $state $group] eq ""} {
+                dict set open $full [dict get $group name] 1
             }
-            set index1 [dict get $group index_1]
-            set index2 [dict get $group index_2]
-            set list {}
-            foreach {slew load} [list [lindex $index1 end] [lindex $index2 0] [lindex $index1 0] [lindex $index2 end]] {
-                set values [slowest $state $group $slew $load]
-                lappend list [list $slew $load [expr {[dict get $values tmax] / 2.0}] [dict get $values stretch]]
-            }
-            dict set points $full [dict get $group name] $list
         }
     }
-    set work [simulate $work [requests_for $work $points half] $jobs $launcher halving]
+    set steps {}
+    for {set level 1} {$level <= 3 && [dict size $open] > 0} {incr level} {
+        set points {}
+        dict for {full names} $open {
+            set state [dict get $work $full]
+            foreach group [dict get $state groups] {
+                if {![dict exists $names [dict get $group name]]} {
+                    continue
+                }
+                set list {}
+                foreach {slew load} [extreme_corners $group] {
+                    set values [slowest $state $group $slew $load]
+                    lappend list [list $slew $load [expr {[dict get $values tmax] / 2.0 ** $level}] [dict get $values stretch]]
+                }
+                dict set points $full [dict get $group name] $list
+            }
+        }
+        set work [simulate $work [requests_for $work $points h$level] $jobs $launcher halving$level]
+
+        set still {}
+        dict for {full names} $open {
+            set state [dict get $work $full]
+            foreach group [dict get $state groups] {
+                set name [dict get $group name]
+                if {![dict exists $names $name]} {
+                    continue
+                }
+                set outcome [step_outcome $state $group $level]
+                if {[lindex $outcome 0] eq "halve"} {
+                    dict set still $full $name 1
+                    yards::log "[dict get $state short] $name: [lindex $outcome 1], halving again"
+                } else {
+                    dict set steps $full $name $outcome
+                }
+            }
+        }
+        set open $still
+    }
+
+    # grids at the accepted step
+    set points {}
+    dict for {full state} $work {
+        set groups {}
+        foreach group [dict get $state groups] {
+            set name [dict get $group name]
+            if {[dict exists $steps $full $name] && [lindex [dict get $steps $full $name] 0] eq "accept" \
+                    && [lindex [dict get $steps $full $name] 1] > 0} {
+                set level [lindex [dict get $steps $full $name] 1]
+                set list {}
+                foreach slew [dict get $group index_1] {
+                    foreach load [dict get $group index_2] {
+                        set values [slowest $state $group $slew $load]
+                        lappend list [list $slew $load [expr {[dict get $values tmax] / 2.0 ** $level}] [dict get $values stretch]]
+                        for {set stateIndex 0} {$stateIndex < [llength [dict get $group states]]} {incr stateIndex} {
+                            dict unset state measured [point_key $group $stateIndex $slew $load]
+                        }
+                    }
+                }
+                dict set group step_level $level
+                dict set points $full $name $list
+                yards::log "[dict get $state short] $name: step halved $level time(s), grid simulated again"
+            }
+            lappend groups $group
+        }
+        dict set state groups $groups
+        dict set work $full $state
+    }
+    if {[dict size $points] > 0} {
+        set work [simulate $work [requests_for $work $points ""] $jobs $launcher regrid]
+    }
 
     # verdict per group
     dict for {full state} $work {
@@ -908,8 +1008,11 @@ proc yards::char::run_tables {work jobs launcher rounds} {
         set missing {}
         foreach group [dict get $state groups] {
             set failure [group_failure $state $group]
-            if {$failure eq ""} {
-                set failure [step_failure $state $group]
+            if {$failure eq "" && [dict exists $steps $full [dict get $group name]]} {
+                set outcome [dict get $steps $full [dict get $group name]]
+                if {[lindex $outcome 0] eq "fail"} {
+                    set failure "[dict get $group related_pin] to [dict get $group pin] ([dict get $group sense]): [lindex $outcome 1]"
+                }
             }
             if {$failure eq ""} {
                 set names [group_tables $group]
@@ -944,7 +1047,6 @@ proc yards::char::run_tables {work jobs launcher rounds} {
 }
 
 proc yards::char::step_check {full slew load coarse fine} {
-    # delay may move by 0.2 ps or 0.5 %, whichever is larger, when the step is halved
     foreach name {cell_rise cell_fall} {
         set a [dict get $coarse $name]
         set b [dict get $fine $name]
@@ -956,24 +1058,51 @@ proc yards::char::step_check {full slew load coarse fine} {
     return ""
 }
 
-proc yards::char::step_failure {state group} {
+proc yards::char::extreme_corners {group} {
     set index1 [dict get $group index_1]
     set index2 [dict get $group index_2]
-    foreach {slew load} [list [lindex $index1 end] [lindex $index2 0] [lindex $index1 0] [lindex $index2 end]] {
-        set coarse [slowest $state $group $slew $load]
-        set fine [slowest $state $group $slew $load half]
-        if {[dict get $fine failed] ne ""} {
-            return "[dict get $group related_pin] to [dict get $group pin]: step test run failed: [dict get $fine failed]"
-        }
-        set verdict [step_check [dict get $state name] $slew $load $coarse $fine]
-        if {$verdict ne ""} {
-            return "[dict get $group related_pin] to [dict get $group pin] ([dict get $group sense]): $verdict"
-        }
-    }
-    return ""
+    return [list [lindex $index1 end] [lindex $index2 0] [lindex $index1 0] [lindex $index2 end]]
 }
 
-# pin capacitance and leakage, when the pins part is present
+proc yards::char::variant_of {level} {
+    return [expr {$level == 0 ? "" : "h$level"}]
+}
+
+# one halving at both corners
+proc yards::char::step_outcome {state group level} {
+    set verdicts {}
+    foreach {slew load} [extreme_corners $group] {
+        set coarse [slowest $state $group $slew $load [variant_of [expr {$level - 1}]]]
+        set fine [slowest $state $group $slew $load [variant_of $level]]
+        foreach values [list $coarse $fine] {
+            if {[dict get $values failed] ne ""} {
+                return [list fail "step test run failed: [dict get $values failed]"]
+            }
+        }
+        lappend verdicts [step_check [dict get $state name] $slew $load $coarse $fine]
+    }
+    return [step_decision $level $verdicts]
+}
+
+# accept, halve again, or fail
+proc yards::char::step_decision {level verdicts} {
+    if {![string is integer -strict $level] || $level < 1 || $level > 3} {
+        yards::fail "step halving level '$level' is not 1, 2 or 3"
+    }
+    if {[llength $verdicts] == 0} {
+        yards::fail "step halving at level $level judged no corner"
+    }
+    set moved [lsearch -all -inline -not -exact $verdicts ""]
+    if {[llength $moved] == 0} {
+        return [list accept [expr {$level - 1}]]
+    }
+    if {$level < 3} {
+        return [list halve [lindex $moved 0]]
+    }
+    return [list fail "[lindex $moved 0], after three halvings"]
+}
+
+# pin capacitance and leakage
 proc yards::char::run_pins {work jobs launcher} {
     if {[info commands ::yards::pins::capacitance_deck] eq ""} {
         yards::fail "pin capacitance and leakage code (pins.tcl) is not loaded"
@@ -997,7 +1126,7 @@ proc yards::char::run_pins {work jobs launcher} {
     return $work
 }
 
-# one point of one arc, for checks against hand calculations
+# one point of one arc
 proc yards::char::measure_point {cell related pin slew load args} {
     set options [yards::options [dict create -netlists [yards::build_dir extract] -style $::yards::state(style) -jobs 1] $args]
     set full [yards::kit::full_name $cell]

@@ -209,7 +209,13 @@ proc yards::kit::cell {name} {
             pg_type [yards::liberty::attr $pin pg_type] \
             voltage_name [yards::liberty::attr $pin voltage_name]]
     }
-    set record [dict create name $full short [short_name $full] \
+    set sequential 0
+    foreach kind {ff latch ff_bank latch_bank statetable} {
+        if {[llength [yards::liberty::groups $group $kind]] > 0} {
+            set sequential 1
+        }
+    }
+    set record [dict create name $full short [short_name $full] sequential $sequential \
         area [lef_area $full] pins $pins pg_pins $pgPins \
         footprint [yards::liberty::attr $group cell_footprint ""]]
     set cells($full) $record

@@ -1,7 +1,6 @@
 namespace eval yards::mc {}
 
-# points of one group that carry sigma: the corners of its index, or the whole grid,
-# and the kit's middle point, where the second method also looks
+# sigma points of a group
 proc yards::mc::points {group mode} {
     set index1 [dict get $group index_1]
     set index2 [dict get $group index_2]
@@ -23,7 +22,7 @@ proc yards::mc::check_point {group} {
     return [list [lindex $kit1 [expr {min(2, [llength $kit1] - 1)}]] [lindex $kit2 [expr {min(3, [llength $kit2] - 1)}]]]
 }
 
-# the side states that the nominal run chose at one point, one or two
+# nominal side states at one point
 proc yards::mc::items_of {state groupIndex group slew load} {
     set values [yards::char::slowest $state $group $slew $load]
     if {[dict get $values failed] ne ""} {
@@ -38,10 +37,9 @@ proc yards::mc::items_of {state groupIndex group slew load} {
     return $items
 }
 
-# breakpoints and a step for one point of a sample: the step resolves the slowest of input ramp and
-# output transitions, and breakpoints every twentieth of each output transition, across it, give the
-# fine step where the output moves, so a fast output does not force a fine step over a long window
-proc yards::mc::marked_step {full group slew load stretch nominal} {
+# Breakpoints every twentieth of the output transition, across it, give the fine step where the
+# output moves, so a fast output does not force a fine step over a long window.
+proc yards::mc::marked_step {full group slew load stretch nominal edge} {
     if {[dict get $group timing_type] ne "combinational"} {
         return {}
     }
@@ -50,30 +48,25 @@ proc yards::mc::marked_step {full group slew load stretch nominal} {
     set window [yards::char::timing $full $group $slew $load $stretch]
     set ramp [dict get $window ramp]
     set positive [expr {[dict get $group sense] eq "positive"}]
-    set times {}
-    set slowest $ramp
-    foreach edge {1 2} edgeStart [list [dict get $window start] [dict get $window second]] {
-        set outEdge [expr {($edge == 1) == $positive ? "rise" : "fall"}]
-        foreach name [list cell_$outEdge ${outEdge}_transition] {
-            if {![dict exists $nominal $name] || ![string is double -strict [dict get $nominal $name]]} {
-                return {}
-            }
-        }
-        set full_swing [expr {[dict get $nominal ${outEdge}_transition] * $derate / $span}]
-        set crossing [expr {$edgeStart + $ramp / 2.0 + [dict get $nominal cell_$outEdge]}]
-        set slowest [expr {max($slowest, $full_swing)}]
-        for {set k -20} {$k <= 40} {incr k} {
-            set time [expr {$crossing + $k * $full_swing / 20.0}]
-            if {$time > 0 && $time < [dict get $window stop]} {
-                lappend times $time
-            }
+    set outEdge [expr {($edge == 1) == $positive ? "rise" : "fall"}]
+    foreach name [list cell_$outEdge ${outEdge}_transition] {
+        if {![dict exists $nominal $name] || ![string is double -strict [dict get $nominal $name]]} {
+            return {}
         }
     }
-    return [dict create step [expr {$slowest / 20.0}] times [lsort -real -unique $times]]
+    set fullSwing [expr {[dict get $nominal ${outEdge}_transition] * $derate / $span}]
+    set crossing [expr {[dict get $window start] + $ramp / 2.0 + [dict get $nominal cell_$outEdge]}]
+    set times {}
+    for {set k -20} {$k <= 40} {incr k} {
+        set time [expr {$crossing + $k * $fullSwing / 20.0}]
+        if {$time > 0 && $time < [dict get $window stop]} {
+            lappend times $time
+        }
+    }
+    return [dict create step [expr {max($ramp, $fullSwing) / 20.0}] times [lsort -real -unique $times]]
 }
 
-
-# every cell of the sample, each with its own sources and load, switching its next item
+# one sample deck, every cell switching at once
 proc yards::mc::sample_deck {work plan sample seed} {
     set instances {}
     set includes {}
@@ -97,12 +90,7 @@ proc yards::mc::sample_deck {work plan sample seed} {
     }
     set blocks {}
     for {set step 0} {$step < $steps} {incr step} {
-        set alters {}
-        set measures {}
-        set echoes {}
-        set stop 0
-        set tmax ""
-        set coarse ""
+        set parts {}
         set cellIndex 0
         dict for {full items} $plan {
             incr cellIndex
@@ -114,37 +102,60 @@ proc yards::mc::sample_deck {work plan sample seed} {
             set state [dict get $work $full]
             set group [lindex [dict get $state groups] $groupIndex]
             set side [lindex [dict get $group states] $stateIndex]
-            set parts [yards::char::point_parts $full $group $side $slew $load $itemStep $stretch \
-                c${cellIndex}_ _c$cellIndex timing]
-            lappend alters {*}[dict get $parts alters]
-            set marked [marked_step $full $group $slew $load $stretch $nominal]
-            if {[dict size $marked] > 0} {
-                set itemStep [dict get $marked step]
-                set coarse [expr {$coarse eq "" ? $itemStep : max($coarse, $itemStep)}]
-                set points {}
-                foreach time [dict get $marked times] {
-                    lappend points [yards::decks::number [expr {$time * 1e-9}]] 0
+            dict set parts $cellIndex [list $full $group $slew $load $itemStep $stretch $nominal \
+                [dict get [yards::char::point_parts $full $group $side $slew $load $itemStep $stretch \
+                    c${cellIndex}_ _c$cellIndex timing] phases]]
+        }
+
+        set lines {}
+        for {set phaseIndex 0} {$phaseIndex < 2} {incr phaseIndex} {
+            set alters {}
+            set measures {}
+            set echoes {}
+            set stop 0
+            set tmax ""
+            set coarse ""
+            dict for {cellIndex entry} $parts {
+                lassign $entry full group slew load itemStep stretch nominal phases
+                set phase [lindex $phases $phaseIndex]
+                if {$phase eq ""} {
+                    lappend alters "alter @vmarkc${cellIndex}_\[pwl\] = \[ 0 0 1 0 \]"
+                    continue
                 }
-                lappend alters "alter @vmarkc${cellIndex}_\[pwl\] = \[ 0 0 [join $points { }] \]"
-            } else {
-                lappend alters "alter @vmarkc${cellIndex}_\[pwl\] = \[ 0 0 1 0 \]"
-                set tmax [expr {$tmax eq "" ? $itemStep : min($tmax, $itemStep)}]
+                lappend alters {*}[dict get $phase alters]
+                set marked [marked_step $full $group $slew $load $stretch $nominal [expr {$phaseIndex + 1}]]
+                if {[dict size $marked] > 0} {
+                    set coarse [expr {$coarse eq "" ? [dict get $marked step] : max($coarse, [dict get $marked step])}]
+                    set points {}
+                    foreach time [dict get $marked times] {
+                        lappend points [yards::decks::number [expr {$time * 1e-9}]] 0
+                    }
+                    lappend alters "alter @vmarkc${cellIndex}_\[pwl\] = \[ 0 0 [join $points { }] \]"
+                } else {
+                    lappend alters "alter @vmarkc${cellIndex}_\[pwl\] = \[ 0 0 1 0 \]"
+                    set tmax [expr {$tmax eq "" ? $itemStep : min($tmax, $itemStep)}]
+                }
+                lappend measures {*}[dict get $phase measures]
+                lappend echoes {*}[yards::char::print_lines c$cellIndex.s$step [dict get $phase names]]
+                set stop [expr {max($stop, [dict get $phase stop])}]
             }
-            lappend measures {*}[dict get $parts measures]
-            lappend echoes {*}[yards::char::print_lines c$cellIndex.s$step [dict get $parts names]]
-            set stop [expr {max($stop, [dict get $parts stop])}]
+            if {[llength $measures] == 0} {
+                continue
+            }
+            # every marked point has breakpoints where it moves, so the coarsest of their steps serves
+            # the rest of the transient; a point without breakpoints keeps its own step
+            if {$tmax eq ""} {
+                set tmax $coarse
+            } elseif {$coarse ne ""} {
+                set tmax [expr {min($tmax, $coarse)}]
+            }
+            set stepText [yards::decks::number [expr {$tmax * 1e-9}]]
+            lappend lines {*}$alters \
+                "tran $stepText [yards::decks::number [expr {$stop * 1e-9}]] 0 $stepText" \
+                {*}$measures {*}$echoes
         }
-        # every marked point has breakpoints where it moves, so the coarsest of their steps serves
-        # the rest of the transient; a point without breakpoints keeps its own step
-        if {$tmax eq ""} {
-            set tmax $coarse
-        } elseif {$coarse ne ""} {
-            set tmax [expr {min($tmax, $coarse)}]
-        }
-        set step_text [yards::decks::number [expr {$tmax * 1e-9}]]
-        lappend blocks [join [concat $alters \
-            [list "tran $step_text [yards::decks::number [expr {$stop * 1e-9}]] 0 $step_text"] \
-            $measures $echoes [list "destroy all"]] \n]
+        lappend lines "destroy all"
+        lappend blocks [join $lines \n]
     }
     set fields [dict create SAMPLE $sample SEED $seed CORNER [yards::kit::record corner] \
         CELLS [join $names ", "] \
@@ -155,9 +166,8 @@ proc yards::mc::sample_deck {work plan sample seed} {
     return [yards::decks::make sample.$seed.$sample sample.sp $fields $includes]
 }
 
-# items by window, longest first, so that the cells of one transient have windows alike: the
-# transient runs the longest window at the smallest step of its cells, and long windows come with
-# slow outputs and large steps
+# Items run longest window first, so that the cells of one transient have windows alike, because
+# the transient runs the longest window at the smallest step of its cells.
 proc yards::mc::order {full state items} {
     set keyed {}
     foreach item $items {
@@ -214,7 +224,7 @@ proc yards::mc::population {samples nominal what} {
     return ""
 }
 
-# Monte Carlo over every cell of the work, samples 1 to N of one seed
+# samples 1 to N of one seed
 proc yards::mc::run {work samples seed mode jobs launcher} {
     if {![string is integer -strict $samples] || $samples < 2} {
         yards::fail "-mc needs two samples at least, not '$samples'"
@@ -360,7 +370,7 @@ proc yards::mc::run {work samples seed mode jobs launcher} {
     return $work
 }
 
-# every sample's value of one table entry, from the side state that the nominal chose
+# sample values of one entry
 proc yards::mc::sample_values {items perItem state groupIndex group slew load edge name} {
     set chosenState [dict get [yards::char::slowest $state $group $slew $load] state_$edge]
     set step 0

@@ -1,0 +1,110 @@
+package require tcltest
+namespace import ::tcltest::*
+lappend auto_path [file join [file dirname [info script]] .. lib]
+package require yards
+
+set work [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] yards-options-[pid]]
+file delete -force $work
+file mkdir [file join $work extract]
+set ::yards::state(build) [file join $work build]
+yards::load_kit
+
+# a netlist that ngspice would refuse: any simulation started would fail on it
+set full [yards::kit::full_name inv_1]
+yards::write_file [file join $work extract $full.c.spice] ".subckt $full A VGND VNB VPB VPWR Y\n"
+
+proc run {args} {
+    set code [catch {yards::characterize -cells inv_1 -netlists [file join $::work extract] {*}$args} message]
+    list $code $message [file exists [yards::build_dir run]] [file exists [yards::build_dir cache]]
+}
+
+# bad options, refused before any deck runs
+test options-1 {a seed that is no number is refused first} -body {
+    run -seed abc
+} -result {1 {yards: -seed takes a whole number, not 'abc'} 0 0}
+
+test options-2 {a negative seed and a negative or fractional count are refused} -body {
+    list [lindex [run -seed -1] 1] [lindex [run -mc -2] 1] [lindex [run -mc 2.5] 1] [lindex [run -mc 1] 0]
+} -result {{yards: -seed takes a whole number, not '-1'} {yards: -mc takes a sample count, not '-2'} {yards: -mc takes a sample count, not '2.5'} 1}
+
+test options-3 {refinement rounds past two, jobs below one and an unknown launcher are refused} -body {
+    list [lindex [run -refine 3] 1] [lindex [run -jobs -1] 1] [lindex [run -launcher nosuchlauncher] 1] [lindex [run -refine 2 -points half] 1]
+} -result {{yards: -refine takes 0, 1 or 2 rounds, not '3'} {yards: -jobs must be a positive count, not '-1'} {yards: -launcher: nosuchlauncher is not a command on PATH} {yards: -points must be ci or full, not 'half'}}
+
+test options-4 {an output folder that is a file is refused} -body {
+    yards::write_file [file join $work a_file] ""
+    lindex [run -records [file join $work a_file]] 1
+} -match glob -result {yards: -records */a_file is a file, not a folder}
+
+test options-5 {a corner that is not of the form, or not shipped, is refused and the session keeps its corner} -body {
+    list [lindex [run -corner hot] 1] [string match {yards: corner tt_050C_1v80 of sky130_fd_sc_hd not shipped*} [lindex [run -corner tt_050C_1v80] 1]] \
+        [yards::kit::record corner]
+} -result {{yards: corner hot is not of the form tt_025C_1v80} 1 tt_025C_1v80}
+
+test options-5b {a run that fails at another corner leaves the session at its own} -body {
+    list [lindex [run -corner tt_100C_1v80 -mc 0 -refine 0 -jobs 1] 0] [yards::kit::record corner]
+} -result {1 tt_025C_1v80}
+
+test options-6 {a cell that the kit does not hold, or that has no netlist, is refused} -body {
+    list [catch {yards::characterize -cells nosuchcell_1 -netlists [file join $work extract]} message] $message \
+        [lindex [run -style rc] 1]
+} -match glob -result {1 {yards: cell nosuchcell_1 not in sky130_fd_sc_hd at tt_025C_1v80} {yards: no rc netlist for inv_1 at *}}
+
+test options-7 {a sequential cell names its pending row} -body {
+    catch {yards::characterize -cells dfxtp_1 -netlists [file join $work extract]} message
+    set message
+} -result {yards: dfxtp_1 is a sequential cell, and sequential cells are not characterised yet (signoff/pending row statement:flip_flop_arcs)}
+
+test options-8 {the garbled netlist does fail once a deck runs, so the cases above stopped before one} -body {
+    lindex [run -mc 0 -refine 0 -jobs 1] 0
+} -result 1
+
+# records land where -records says, by default under the build folder
+test options-records-1 {a run on its defaults writes its record under build/char} -body {
+    yards::extract -cells inv_1 -support {} -out [file join $work real] -jobs 1
+    set here [pwd]
+    cd $work
+    try {
+        set written [yards::characterize -cells inv_1 -netlists [file join $work real] -mc 0 -refine 0 -jobs 2]
+    } finally {
+        cd $here
+    }
+    list [expr {$written eq [list [file join [yards::build_dir char] tt_025C_1v80 $full.json]]}] \
+        [file exists [lindex $written 0]] [file exists [file join $work tt_025C_1v80]]
+} -output * -match glob -result {1 1 0}
+
+# help and commands not built yet
+test options-help-1 {every command answers -help with its options and defaults} -body {
+    set lines {}
+    foreach command {load_kit extract characterize write_lvf} {
+        set text [yards::$command -help]
+        lappend lines [string match "usage: ::yards::$command *" $text] [regexp {\-jobs|-corner|-pdk} $text]
+    }
+    set lines
+} -output * -match glob -result {1 1 1 1 1 1 1 1}
+
+test options-help-2 {characterize's help gives the default sample count and seed} -body {
+    set text [yards::characterize -help]
+    list [regexp {\-mc\s+default: 100} $text] [regexp {\-seed\s+default: 11} $text]
+} -output * -match glob -result {1 1}
+
+test options-help-3 {an option without a value still fails} -body {
+    yards::characterize -cells
+} -returnCodes error -result {yards: option without a value in '-cells'}
+
+test options-stub-1 {commands not built yet fail by name with their pending row} -body {
+    set messages {}
+    foreach {command row} {compare_shipped statement:compare_shipped defect_screen statement:defect_screen report_findings statement:report_findings} {
+        catch {yards::$command} message
+        lappend messages [expr {$message eq "yards: $command is not built yet: see the row $row in signoff/pending"}]
+    }
+    set messages
+} -result {1 1 1}
+
+test options-stub-2 {every row that a command not built yet names stands in signoff/pending} -body {
+    set rows [lmap row [yards::lvf::pending [file join [yards::home] signoff pending]] {lindex $row 0}]
+    lmap row {statement:compare_shipped statement:defect_screen statement:report_findings statement:flip_flop_arcs} {expr {$row in $rows}}
+} -result {1 1 1 1}
+
+file delete -force $work
+cleanupTests
