@@ -7,11 +7,11 @@ LIBRARY := build/lib/yards_$(LIB)__$(CORNER).lib
 CANDIDATES := build/lib/candidates/yards_$(LIB)__$(CORNER).lib
 PARTS := build/lib/$(CORNER)
 
-.PHONY: qa ci test unit lib readback paths map disable deps study proof-sigma signoff clean
+.PHONY: qa ci test unit lib left-out readback paths map disable deps study proof-sigma signoff clean
 
 qa: deps
 	tclsh flows/qa.tcl -jobs $(JOBS)
-	$(MAKE) lib
+	$(MAKE) lib left-out
 	$(MAKE) readback disable map paths
 	signoff run signoff/yards.toml
 
@@ -23,6 +23,10 @@ lib:
 	mv $(LIBRARY).part $(LIBRARY)
 	{ cat $(PARTS)/header.lib; cat $(PARTS)/candidates/*.lib; echo "}"; } > $(CANDIDATES).part
 	mv $(CANDIDATES).part $(CANDIDATES)
+
+# every group that write_lvf left out needs its row in the pending list
+left-out:
+	tclsh flows/left_out.tcl $(PARTS)/missing.txt signoff/pending
 
 readback:
 	tclsh flows/readback.tcl $(LIBRARY)
@@ -38,7 +42,7 @@ paths:
 
 ci: deps
 	tclsh flows/ci.tcl -jobs $(JOBS)
-	$(MAKE) lib
+	$(MAKE) lib left-out
 	$(MAKE) readback map paths
 
 unit:

@@ -13,4 +13,4 @@ if {[llength $argv] == 2 && [lindex $argv 0] eq "-jobs"} {
 yards::load_kit
 yards::extract -jobs $jobs
 yards::characterize -jobs $jobs
-yards::write_lvf
+yards::write_lvf -maker "make qa: tclsh flows/qa.tcl"

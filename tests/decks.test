@@ -192,9 +192,16 @@ dict set nandState groups $groups
 dict set nandState missing $missing
 yards::write_file [file join $tmp records [yards::kit::record corner] $nand.json] [yards::char::record_json $nandState]
 
-test decks-8 {write_lvf refuses the missing arc when no pending row names it} -body {
-    yards::write_lvf -out [file join $tmp lib] -pending [file join $cases pending_empty.txt] -records [file join $tmp records]
-} -returnCodes error -match glob -result {yards: sky130_fd_sc_hd__nand2_1/A/Y has no tables (A to Y (negative): measure d1 failed at slew 0.01, load 0.01) and no row in *}
+test decks-8 {without a pending row the missing arc is left out, listed, and the left-out check fails} -body {
+    set folder [yards::write_lvf -out [file join $tmp lib] -pending [file join $cases pending_empty.txt] -records [file join $tmp records]]
+    set top [yards::liberty::parse [yards::read_file [file join $folder cells $nand.lib]]]
+    set pin [lindex [yards::liberty::groups [lindex [yards::liberty::groups $top cell] 0] pin Y] 0]
+    set listed [yards::read_file [file join $folder missing.txt]]
+    set check [catch {exec [info nameofexecutable] [file join [yards::home] flows left_out.tcl] \
+        [file join $folder missing.txt] [file join $cases pending_empty.txt]} output]
+    list [lmap group [yards::liberty::groups $pin timing] {yards::liberty::attr $group related_pin}] \
+        [string match "$nand A Y negative combinational\t*\tnone\t*measure d1 failed at slew 0.01, load 0.01*" $listed] $check
+} -result {B 1 1}
 
 test decks-9 {with a pending row the cell keeps B to Y and drops A to Y} -body {
     set pending [file join $tmp pending]

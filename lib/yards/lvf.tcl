@@ -5,6 +5,9 @@ proc yards::lvf::pending {path} {
     if {![file exists $path]} {
         yards::fail "pending list $path not found"
     }
+    if {![file isfile $path]} {
+        yards::fail "pending list $path is not a file"
+    }
     set rows {}
     set number 0
     foreach line [split [yards::read_file $path] \n] {
@@ -21,19 +24,48 @@ proc yards::lvf::pending {path} {
     return $rows
 }
 
+# cell or arc that a pending row names at one corner
+proc yards::lvf::row_target {key} {
+    if {[regexp {^[^:]+:liberty:([^/]+)/([^/]+)/present$} $key -> cell corner]} {
+        return [dict create kind cell cell $cell corner $corner]
+    }
+    if {[regexp {^arc:([^/]+)/([^/]+)/([^/]+)/([^/]+)$} $key -> cell related pin corner]} {
+        return [dict create kind arc cell $cell corner $corner arc $cell/$related/$pin]
+    }
+    return ""
+}
+
 # cells and arcs that the pending list keeps out of the library
 proc yards::lvf::left_out {rows corner} {
     set cells {}
     set arcs {}
     foreach row $rows {
-        set key [lindex $row 0]
-        if {[regexp {^[^:]+:liberty:([^/]+)/([^/]+)/present$} $key -> cell rowCorner] && $rowCorner eq $corner} {
-            lappend cells $cell
-        } elseif {[regexp {^arc:([^/]+)/([^/]+)/([^/]+)/([^/]+)$} $key -> cell related pin rowCorner] && $rowCorner eq $corner} {
-            lappend arcs "$cell/$related/$pin"
+        set target [row_target [lindex $row 0]]
+        if {$target eq "" || [dict get $target corner] ne $corner} {
+            continue
+        }
+        if {[dict get $target kind] eq "cell"} {
+            lappend cells [dict get $target cell]
+        } else {
+            lappend arcs [dict get $target arc]
         }
     }
     return [dict create cells $cells arcs $arcs]
+}
+
+# key of the first pending row that leaves a group out, empty when there is none
+proc yards::lvf::naming_row {rows corner cell related pin} {
+    foreach row $rows {
+        set target [row_target [lindex $row 0]]
+        if {$target eq "" || [dict get $target corner] ne $corner} {
+            continue
+        }
+        if {([dict get $target kind] eq "cell" && [dict get $target cell] eq $cell)
+                || ([dict get $target kind] eq "arc" && [dict get $target arc] eq "$cell/$related/$pin")} {
+            return [lindex $row 0]
+        }
+    }
+    return ""
 }
 
 proc yards::lvf::read_record {path} {
@@ -50,14 +82,13 @@ proc yards::lvf::read_record {path} {
 }
 
 proc yards::write_lvf {args} {
-    set options [yards::options [dict create -corner "" -out "" -pending signoff/pending -records "" \
+    set options [yards::options [dict create -corner "" -maker [yards::lvf::default_maker] -out "" \
+        -pending [file join [yards::home] signoff pending] -records "" \
         -simulated [yards::build_dir extract]] $args]
     dict with options {}
+    set previous [yards::kit::record]
     if {${-corner} eq ""} {
-        set -corner [yards::kit::record corner]
-    }
-    if {${-corner} ne [yards::kit::record corner]} {
-        yards::load_kit -pdk [yards::kit::record pdk] -lib [yards::kit::record lib] -corner ${-corner}
+        set -corner [dict get $previous corner]
     }
     if {${-out} eq ""} {
         set -out $::yards::char::out
@@ -65,54 +96,191 @@ proc yards::write_lvf {args} {
     if {${-records} eq ""} {
         set -records [yards::build_dir char]
     }
-    set paths [lsort [glob -nocomplain -directory [file join ${-records} ${-corner}] *.json]]
+    yards::lvf::check_maker ${-maker}
+
+    # inputs and folders, before the kit moves
+    set source [file join ${-records} ${-corner}]
+    yards::lvf::clear_way $source
+    set paths [lsort [glob -nocomplain -directory $source *.json]]
     if {[llength $paths] == 0} {
-        yards::fail "no characterisation records in [file join ${-records} ${-corner}]: run yards::characterize first"
+        yards::fail "no characterisation records in $source: run yards::characterize first"
     }
-    set leftOut [yards::lvf::left_out [yards::lvf::pending ${-pending}] ${-corner}]
+    set rows [yards::lvf::pending ${-pending}]
     set folder [file join ${-out} ${-corner}]
-    file delete -force [file join $folder cells] [file join $folder candidates]
+    set staging $folder.new
+    foreach path [list $folder $staging $folder.old] {
+        yards::lvf::clear_way $path
+    }
+
+    # the previous library stays until the new one is whole
+    set switched 0
+    try {
+        if {${-corner} ne [dict get $previous corner]} {
+            set switched 1
+            yards::load_kit -pdk [dict get $previous pdk] -lib [dict get $previous lib] -corner ${-corner} \
+                -pdk_root [dict get $previous pdk_root]
+        }
+        file delete -force $staging
+        set summary [yards::lvf::write_folder $paths $rows ${-corner} $staging ${-simulated} ${-pending} ${-maker}]
+        yards::lvf::replace $staging $folder
+    } on error {message details} {
+        file delete -force $staging
+        if {$switched && [catch {
+            yards::load_kit -pdk [dict get $previous pdk] -lib [dict get $previous lib] \
+                -corner [dict get $previous corner] -pdk_root [dict get $previous pdk_root]
+        } reloadMessage]} {
+            append message " (and the kit could not be reloaded at [dict get $previous corner]: $reloadMessage)"
+        }
+        return -options $details $message
+    }
+
+    dict with summary {}
+    yards::log "write_lvf: $kept of [llength $paths] cells in $folder/cells, all in $folder/candidates"
+    if {$leftOut > 0} {
+        yards::log "write_lvf: $leftOut groups left out of the library, $unlisted of them without a row in ${-pending}, listed in $folder/missing.txt"
+    }
+    return $folder
+}
+
+proc yards::lvf::write_folder {paths rows corner folder simulatedDir pendingPath maker} {
+    set leftOut [left_out $rows $corner]
+    file mkdir [file join $folder cells] [file join $folder candidates]
     set sizes {}
     set kept 0
+    set missingLines {}
+    set unlisted 0
     foreach path $paths {
-        set record [yards::lvf::read_record $path]
-        if {[dict get $record corner] ne ${-corner}} {
-            yards::fail "$path holds corner [dict get $record corner], not ${-corner}"
+        set record [read_record $path]
+        if {[dict get $record corner] ne $corner} {
+            yards::fail "$path holds corner [dict get $record corner], not $corner"
         }
         set cell [dict get $record cell]
-        if {${-simulated} ne ""} {
+        if {$simulatedDir ne ""} {
             # the library must describe the netlist that the sign-off simulates
-            set simulated [file join ${-simulated} $cell.spice]
+            set simulated [file join $simulatedDir $cell.spice]
             set source [dict get $record netlist]
             if {![file readable $simulated] || ![file readable $source] || [yards::read_file $simulated] ne [yards::read_file $source]} {
                 yards::fail "$cell was characterised from [dict get $record netlist], which differs from $simulated that the sign-off simulates"
             }
         }
+
+        # groups out of the library, by a pending row or for want of tables
+        set cellOut [expr {$cell in [dict get $leftOut cells]}]
         set dropped {}
         foreach group [dict get $record groups] {
-            set arc "$cell/[dict get $group related_pin]/[dict get $group pin]"
-            if {[dict get $group missing] ne "" && $arc ni [dict get $leftOut arcs] && $cell ni [dict get $leftOut cells]} {
-                yards::fail "$arc has no tables ([dict get $group missing]) and no row in ${-pending}"
-            }
-            if {$arc in [dict get $leftOut arcs]} {
+            set related [dict get $group related_pin]
+            set pin [dict get $group pin]
+            set arc $cell/$related/$pin
+            set arcOut [expr {$arc in [dict get $leftOut arcs]}]
+            if {$arcOut && $arc ni $dropped} {
                 lappend dropped $arc
             }
+            set missing [dict get $group missing]
+            if {$missing eq "" && !$arcOut && !$cellOut} {
+                continue
+            }
+            set key [naming_row $rows $corner $cell $related $pin]
+            set reason [expr {$missing ne "" ? "no tables: $missing" : "kept out by its pending row"}]
+            set name "$cell $related $pin [dict get $group sense] [dict get $group timing_type]"
+            lappend missingLines [join [list $name $corner [expr {$key eq "" ? "none" : $key}] \
+                [regsub -all {[\t\r\n]+} $reason " "]] \t]
+            if {$key eq ""} {
+                yards::log "$name left out of the library: no tables ($missing) and no row in $pendingPath"
+                incr unlisted
+            }
         }
-        set candidate [yards::lvf::cell_group $record {} sizes]
+
+        set candidate [cell_group $record {} sizes]
         yards::write_file [file join $folder candidates $cell.lib] $candidate
-        if {$cell in [dict get $leftOut cells]} {
+        if {$cellOut} {
             yards::log "$cell left out of the library (signoff/pending)"
             continue
         }
         foreach arc $dropped {
             yards::log "$arc left out of the library (signoff/pending)"
         }
-        yards::write_file [file join $folder cells $cell.lib] [yards::lvf::cell_group $record $dropped sizes]
+        yards::write_file [file join $folder cells $cell.lib] [cell_group $record $dropped sizes]
         incr kept
     }
-    yards::write_file [file join $folder header.lib] [yards::lvf::header ${-corner} $sizes]
-    yards::log "write_lvf: $kept of [llength $paths] cells in $folder/cells, all in $folder/candidates"
-    return $folder
+    yards::write_file [file join $folder header.lib] [header $corner $sizes $maker]
+    yards::write_file [file join $folder missing.txt] [join [lmap line $missingLines {string cat $line \n}] ""]
+    return [dict create kept $kept leftOut [llength $missingLines] unlisted $unlisted]
+}
+
+# a file where a folder must be, at the path or above it
+proc yards::lvf::clear_way {path} {
+    set current $path
+    while {1} {
+        if {[file exists $current] && ![file isdirectory $current]} {
+            yards::fail "$current is in the way: write_lvf needs a folder there for $path"
+        }
+        set parent [file dirname $current]
+        if {$parent eq $current} {
+            return
+        }
+        set current $parent
+    }
+}
+
+proc yards::lvf::replace {staging folder} {
+    set old $folder.old
+    file delete -force $old
+    if {[file exists $folder] && [catch {file rename $folder $old} message]} {
+        yards::fail "cannot move the previous library $folder aside: $message"
+    }
+    if {[catch {file rename $staging $folder} message]} {
+        if {[file exists $old]} {
+            file rename $old $folder
+        }
+        yards::fail "cannot move $staging to $folder: $message"
+    }
+    file delete -force $old
+}
+
+proc yards::lvf::default_maker {} {
+    if {![info exists ::argv0] || $::argv0 eq "" || [string match tclsh* [file tail $::argv0]]
+            || [file normalize $::argv0] eq [info nameofexecutable]} {
+        return "an interactive tclsh"
+    }
+    set arguments [expr {[info exists ::argv] ? $::argv : ""}]
+    return [string trim "$::argv0 $arguments"]
+}
+
+proc yards::lvf::check_maker {maker} {
+    if {[string trim $maker] eq ""} {
+        yards::fail "-maker needs the command that made the library"
+    }
+    if {[string first "*/" $maker] >= 0 || [regexp {[\x00-\x1f]} $maker]} {
+        yards::fail "-maker '$maker' cannot stand in a Liberty comment: it holds */ or a control character"
+    }
+}
+
+# left-out groups of a missing.txt, each with the pending row that names it now
+proc yards::lvf::check_left_out {missingPath pendingPath} {
+    if {![file isfile $missingPath]} {
+        yards::fail "left-out list $missingPath not found: run yards::write_lvf first"
+    }
+    set rows [pending $pendingPath]
+    set entries {}
+    set number 0
+    foreach line [split [yards::read_file $missingPath] \n] {
+        incr number
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        set fields [split $line \t]
+        if {[llength $fields] != 4
+                || ![regexp {^(\S+) (\S+) (\S+) (positive|negative) ([a-z_]+)$} [lindex $fields 0] -> cell related pin sense type]
+                || [catch {yards::kit::parse_corner [lindex $fields 1]}]
+                || ![regexp {^(none|[^:\s]+:\S+)$} [lindex $fields 2]]
+                || [string trim [lindex $fields 3]] eq ""} {
+            yards::fail "$missingPath line $number is not a left-out group (group, corner, pending row and reason, tab-separated): '$line'"
+        }
+        set corner [lindex $fields 1]
+        lappend entries [dict create group "$cell $related $pin $sense $type" corner $corner \
+            row [naming_row $rows $corner $cell $related $pin] reason [lindex $fields 3]]
+    }
+    return $entries
 }
 
 proc yards::lvf::quote {text} {
@@ -173,6 +341,16 @@ proc yards::lvf::cell_group {record dropped sizesVar} {
         }
         dict lappend groupsByPin [dict get $group pin] $group
     }
+
+    set senses {}
+    foreach group [dict get $record groups] {
+        if {[dict get $group timing_type] eq "combinational"} {
+            dict incr senses [dict get $group related_pin]/[dict get $group pin]
+        }
+    }
+    set inputs [dict keys [dict filter [dict get $kit pins] script {name value} {
+        expr {[dict get $value direction] eq "input"}
+    }]]
 
     set maxSlew 0
     foreach group [dict get $record groups] {
@@ -261,8 +439,17 @@ proc yards::lvf::cell_group {record dropped sizesVar} {
                 set index1 [dict get $group index_1]
                 set index2 [dict get $group index_2]
                 set size "[llength $index1]x[llength $index2]"
+                set related [dict get $group related_pin]
                 lappend lines "            internal_power () \{" \
-                    "                related_pin : [quote [dict get $group related_pin]];"
+                    "                related_pin : [quote $related];"
+                # readers average or add unconditional groups of one pin pair, so each sense keeps to its side states
+                if {[dict get $senses $related/$pin] > 1} {
+                    if {![dict exists $group states]} {
+                        yards::fail "$cell $related to $pin ([dict get $group sense]) has no side states in its record"
+                    }
+                    set sides [lsearch -all -inline -not -exact $inputs $related]
+                    lappend lines "                when : [quote [when [dict get $group states] $sides]];"
+                }
                 foreach name {rise_power fall_power} {
                     lappend lines [table $name yards_power_$size $index1 $index2 [dict get $group $name] 16]
                 }
@@ -275,10 +462,32 @@ proc yards::lvf::cell_group {record dropped sizesVar} {
     return [join $lines \n]
 }
 
-proc yards::lvf::header {corner sizes} {
+# side states of one power group as a Liberty condition
+proc yards::lvf::when {states inputs} {
+    if {[llength $states] == 0} {
+        yards::fail "a power group of a non-unate pin pair has no side states"
+    }
+    foreach state $states {
+        set known [regexp {^!?[A-Za-z_]\w*(&!?[A-Za-z_]\w*)*$} $state]
+        foreach name [regexp -all -inline {[A-Za-z_]\w*} $state] {
+            if {$name ni $inputs} {
+                set known 0
+            }
+        }
+        if {!$known} {
+            yards::fail "side state '$state' is not a product of the side inputs [join $inputs {, }]"
+        }
+    }
+    if {[llength $states] == 1} {
+        return [lindex $states 0]
+    }
+    return [join [lmap state $states {string cat ( $state )}] |]
+}
+
+proc yards::lvf::header {corner sizes maker} {
     set lib [yards::kit::record lib]
     set name yards_${lib}__$corner
-    set lines [list "/* generated by yards::write_lvf from ngspice runs of the extracted netlists (make ci: tclsh flows/ci.tcl, then make lib) */" \
+    set lines [list "/* generated by yards::write_lvf from ngspice runs of the extracted netlists (run by $maker, merged by make lib) */" \
         "library ([quote $name]) \{" \
         "    technology (cmos);" \
         "    delay_model : table_lookup;"]
