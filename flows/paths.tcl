@@ -1,11 +1,11 @@
 #!/usr/bin/env tclsh
-# Usage: tclsh flows/paths.tcl -lib LIB -netlists DIR -out DIR -jobs N
-#   [-design FILE] [-top NAME] [-slew NS] [-load PF] [-limit PCT]
-#   [-models FILE] [-section NAME] [-step S]
-
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root lib yards paths.tcl]
+lappend auto_path [file join $root lib]
+package require yards
 
+# options
+set usage "usage: tclsh flows/paths.tcl -lib LIB -netlists DIR ?-out DIR? ?-jobs N? ?-design FILE? ?-top NAME?\
+    ?-slew NS? ?-load PF? ?-limit PCT? ?-models FILE? ?-section NAME? ?-step S?"
 set options [dict create \
     -lib "" -netlists "" -out build/paths -jobs 1 \
     -design [file join $root tests cases paths_design.v] -top paths_design \
@@ -13,19 +13,19 @@ set options [dict create \
     -models [file join [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}] sky130A libs.tech combined sky130.lib.spice] \
     -section tt -step 2e-12]
 if {[llength $argv] % 2} {
-    puts stderr "paths: options come in pairs: $argv"
+    puts stderr "paths: options come in pairs: $argv\n$usage"
     exit 2
 }
 foreach {name value} $argv {
     if {![dict exists $options $name]} {
-        puts stderr "paths: unknown option $name"
+        puts stderr "paths: unknown option $name\n$usage"
         exit 2
     }
     dict set options $name $value
 }
 foreach name {-lib -netlists} {
     if {[dict get $options $name] eq ""} {
-        puts stderr "paths: $name is required"
+        puts stderr "paths: $name is required\n$usage"
         exit 2
     }
 }
@@ -81,6 +81,7 @@ proc write_text {path text} {
     close $channel
 }
 
+# tools and inputs
 foreach tool {yosys sta ngspice} {
     if {[auto_execok $tool] eq ""} {
         fail "$tool is not on PATH"
@@ -132,7 +133,7 @@ if {![regexp -line {^-+\n\s+(\d+)\s+(\d+)\s+(\d+)\s*$} $text -> total annotated 
 
 # paths and their vectors
 if {[catch {
-    set library [yards::paths::read_liberty $library_path]
+    set library [yards::liberty::read_library $library_path]
     set netlist [yards::paths::bind $library [yards::paths::read_netlist $mapped]]
     set paths [yards::paths::read_sta_paths [file join $out sta_paths.txt]]
 } message]} {
@@ -145,7 +146,7 @@ set runs {}
 set unsensitised {}
 set cache {}
 foreach path $paths {
-    if {[catch {yards::paths::sensitise $library $netlist $path cache} found]} {
+    if {[catch {yards::paths::sensitise $netlist $path cache} found]} {
         fail $found
     }
     if {$found eq ""} {
@@ -191,7 +192,7 @@ for {set job 0} {$job < $jobs} {incr job} {
     file delete -force $folder
     file mkdir $folder
     write_text [file join $folder .spiceinit] "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
-    if {[catch {yards::paths::build_deck $template $library $netlist [lindex $groups $job] $settings} deck]} {
+    if {[catch {yards::paths::build_deck $template $netlist [lindex $groups $job] $settings} deck]} {
         fail $deck
     }
     write_text [file join $folder path.sp] $deck
@@ -224,6 +225,7 @@ if {[catch {yards::paths::compare $rows [dict get $options -limit]} result]} {
     fail $result
 }
 
+# report
 set lines {}
 lappend lines "library: $library_path"
 lappend lines "netlists: $netlists"

@@ -1,7 +1,8 @@
 package require tcltest
 namespace import ::tcltest::*
 
-source [file join [file dirname [file dirname [file normalize [info script]]]] lib yards paths.tcl]
+lappend auto_path [file join [file dirname [file normalize [info script]]] .. lib]
+package require yards
 
 # small library and netlists
 
@@ -62,7 +63,7 @@ endmodule
 
 proc tiny_library {} {
     set path [makeFile $::tiny_liberty paths_tiny.lib]
-    return [yards::paths::read_liberty $path]
+    return [yards::liberty::read_library $path]
 }
 
 proc tiny_path {points} {
@@ -79,20 +80,42 @@ set nand_path {{a rise} {g1/A rise} {g1/Y fall} {g2/A fall} {g2/Y rise} {y rise}
 
 test paths-liberty-1 {cells, pins and header are read} -body {
     set library [tiny_library]
-    list [dict keys [dict get $library cells]] \
-        [dict get $library cells sky130_fd_sc_hd__nand2_1 Y function] \
-        [dict get $library cells sky130_fd_sc_hd__ebufn_4 Z three_state] \
+    list [lmap cell [yards::liberty::groups $library cell] {lindex [dict get $cell args] 0}] \
+        [yards::paths::cell_pins $library sky130_fd_sc_hd__nand2_1] \
+        [dict get [yards::paths::cell_pins $library sky130_fd_sc_hd__ebufn_4] Z three_state] \
         [yards::paths::header_number $library nom_voltage]
-} -result {{sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__ebufn_4} {(!A) | (!B)} (TE_B) 1.8}
+} -result {{sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__ebufn_4} {A {direction input function {} three_state {}} B {direction input function {} three_state {}} Y {direction output function {(!A) | (!B)} three_state {}}} (TE_B) 1.8}
 
 test paths-liberty-2 {an unclosed group fails} -body {
     set path [makeFile "library (broken) \{ cell (x) \{ pin (A) \{ direction : input; \}" paths_broken.lib]
-    yards::paths::read_liberty $path
+    yards::liberty::read_library $path
 } -returnCodes error -match glob -result {*not closed*}
 
 test paths-liberty-3 {a missing library file fails} -body {
-    yards::paths::read_liberty [file join [temporaryDirectory] no_such.lib]
-} -returnCodes error -match glob -result {liberty: cannot read*}
+    yards::liberty::read_library [file join [temporaryDirectory] no_such.lib]
+} -returnCodes error -match glob -result {*cannot read*}
+
+test paths-liberty-4 {a missing or garbled header number fails} -body {
+    set library [tiny_library]
+    list [catch {yards::paths::header_number $library nom_process} missing] $missing \
+        [catch {yards::paths::header_number $library time_unit} garbled] $garbled
+} -result {1 {liberty: header has no nom_process} 1 {liberty: header time_unit is '1ns', not a number}}
+
+test paths-liberty-5 {a cell without pins, a missing cell and a doubled cell fail} -body {
+    set path [makeFile "library (odd) \{ cell (empty) \{ area : 1; \} cell (twice) \{ pin (A) \{ direction : input; \} \}\
+        cell (twice) \{ pin (A) \{ direction : input; \} \} \}" paths_odd.lib]
+    set library [yards::liberty::read_library $path]
+    lmap cell {empty none twice} {
+        list [catch {yards::paths::cell_pins $library $cell} message] $message
+    }
+} -result {{1 {liberty: cell empty has no pin}} {1 {liberty: the library holds no cell none}} {1 {liberty: cell twice appears 2 times}}}
+
+test paths-liberty-6 {a stray brace and a file without a library group fail} -body {
+    set stray [makeFile "library (x) \{ cell (y) \{ \} \} \}" paths_stray.lib]
+    set bare [makeFile "cell (y) \{ pin (A) \{ direction : input; \} \}" paths_bare.lib]
+    list [catch {yards::liberty::read_library $stray} first] [string match *unbalanced* $first] \
+        [catch {yards::liberty::read_library $bare} second] [string match {*holds no library group} $second]
+} -result {1 1 1 1}
 
 test paths-ramp-1 {full ramp from slew, derate and thresholds of each edge} -body {
     set library [tiny_library]
@@ -101,23 +124,27 @@ test paths-ramp-1 {full ramp from slew, derate and thresholds of each edge} -bod
 } -result {0.050000 0.050000}
 
 test paths-function-1 {precedence and implicit and} -body {
-    set tree [yards::paths::parse_function "A B | C' ^ D"]
     set rows {}
     foreach {a b c d} {1 1 1 1  0 1 1 1  0 1 0 1  0 0 0 0} {
-        lappend rows [yards::paths::evaluate $tree [dict create A $a B $b C $c D $d]]
+        lappend rows [yards::arcs::evaluate_ternary "A B | C' ^ D" [dict create A $a B $b C $c D $d]]
     }
     set rows
 } -result {1 1 0 1}
 
 test paths-function-2 {three-valued evaluation} -body {
-    set tree [yards::paths::parse_function "(!A) | (!B)"]
-    list [yards::paths::evaluate $tree {A x B 0}] [yards::paths::evaluate $tree {A x B 1}] \
-        [yards::paths::evaluate [yards::paths::parse_function "A ^ B"] {A x B 1}]
+    list [yards::arcs::evaluate_ternary "(!A) | (!B)" {A x B 0}] \
+        [yards::arcs::evaluate_ternary "(!A) | (!B)" {A x B 1}] \
+        [yards::arcs::evaluate_ternary "A ^ B" {A x B 1}]
 } -result {1 x x}
 
 test paths-function-3 {a garbled function fails} -body {
-    yards::paths::parse_function "(A & B"
-} -returnCodes error -match glob -result {*missing ')'*}
+    yards::arcs::evaluate_ternary "(A & B" {A 1 B 1}
+} -returnCodes error -match glob -result {*unclosed parenthesis*}
+
+test paths-function-4 {a garbled library function fails when the netlist is bound} -body {
+    set path [makeFile [string map {{"(!A) | (!B)"} {"(!A) | (!B"}} $::tiny_liberty] paths_garbled.lib]
+    yards::paths::bind [yards::liberty::read_library $path] [yards::paths::parse_netlist $two_nands]
+} -returnCodes error -match glob -result {*unclosed parenthesis*}
 
 # netlist
 
@@ -145,27 +172,27 @@ test paths-netlist-4 {a cell missing from the library fails} -body {
 test paths-sensitise-1 {two nands: both side inputs high} -body {
     set library [tiny_library]
     set netlist [yards::paths::bind $library [yards::paths::parse_netlist $two_nands]]
-    dict get [yards::paths::sensitise $library $netlist [tiny_path $nand_path]] vector
+    dict get [yards::paths::sensitise $netlist [tiny_path $nand_path]] vector
 } -result {b 1 c 1}
 
 test paths-sensitise-2 {a path whose edges do not match the logic has no vector} -body {
     set library [tiny_library]
     set netlist [yards::paths::bind $library [yards::paths::parse_netlist $two_nands]]
-    yards::paths::sensitise $library $netlist \
+    yards::paths::sensitise $netlist \
         [tiny_path {{a rise} {g1/A rise} {g1/Y rise} {g2/A rise} {g2/Y fall} {y fall}}]
 } -result {}
 
 test paths-sensitise-3 {a side input in the launch cone leaves the path unsensitised} -body {
     set library [tiny_library]
     set netlist [yards::paths::bind $library [yards::paths::parse_netlist $reconvergent]]
-    yards::paths::sensitise $library $netlist \
+    yards::paths::sensitise $netlist \
         [tiny_path {{a rise} {g1/A rise} {g1/Y fall} {g2/A fall} {g2/Y rise} {y rise}}]
 } -result {}
 
 test paths-sensitise-4 {a path that leaves the netlist fails} -body {
     set library [tiny_library]
     set netlist [yards::paths::bind $library [yards::paths::parse_netlist $two_nands]]
-    yards::paths::sensitise $library $netlist \
+    yards::paths::sensitise $netlist \
         [tiny_path {{a rise} {g1/A rise} {g1/Y fall} {g2/B fall} {g2/Y rise} {y rise}}]
 } -returnCodes error -match glob -result {*g2/B is not on net n*}
 
@@ -179,9 +206,9 @@ module bus (a, e, z);
 endmodule
 }
     set netlist [yards::paths::bind $library [yards::paths::parse_netlist $text]]
-    list [dict get [yards::paths::sensitise $library $netlist \
+    list [dict get [yards::paths::sensitise $netlist \
         [tiny_path {{a fall} {g1/A fall} {g1/Z fall} {z fall}}]] vector] \
-        [dict get [yards::paths::simulate $library $netlist {a 1 e 1}] z]
+        [dict get [yards::paths::simulate $netlist {a 1 e 1}] z]
 } -result {{e 0} x}
 
 # sta path list
@@ -261,7 +288,7 @@ test paths-deck-1 {gates follow the subcircuit port order, supplies tied, launch
     set run [dict merge [tiny_path $nand_path] {vector {b 1 c 1} trigger_pct 50 target_pct 50}]
     set settings [dict create models /kit/models.spice section tt netlists $folder load 0.005 \
         vdd 1.8 temperature 25 ramp_rise 1e-10 ramp_fall 1e-10 step 1e-12 start 5e-11]
-    set deck [yards::paths::build_deck "* title\n@INSTANCES@\n@LOADS@\n@CONTROL@\n" $library $netlist [list $run] $settings]
+    set deck [yards::paths::build_deck "* title\n@INSTANCES@\n@LOADS@\n@CONTROL@\n" $netlist [list $run] $settings]
     set lines [split $deck \n]
     list [lsearch -inline $lines xg2*] [lsearch -inline $lines c_y*] \
         [lsearch -inline $lines {alter @v_a*}] [lsearch -inline $lines {alter @v_c*}] \
@@ -277,7 +304,7 @@ test paths-deck-2 {a subcircuit with an unknown port fails} -setup {
     set run [dict merge [tiny_path $nand_path] {vector {b 1 c 1} trigger_pct 50 target_pct 50}]
     set settings [dict create models /kit/models.spice section tt netlists $folder load 0.005 \
         vdd 1.8 temperature 25 ramp_rise 1e-10 ramp_fall 1e-10 step 1e-12 start 5e-11]
-    yards::paths::build_deck "@INSTANCES@" $library $netlist [list $run] $settings
+    yards::paths::build_deck "@INSTANCES@" $netlist [list $run] $settings
 } -returnCodes error -match glob -result {*port EXTRA*}
 
 test paths-deck-3 {a missing subcircuit file fails} -body {
@@ -285,7 +312,29 @@ test paths-deck-3 {a missing subcircuit file fails} -body {
     set netlist [yards::paths::bind $library [yards::paths::parse_netlist $two_nands]]
     set settings [dict create models /kit/models.spice section tt netlists [file join [temporaryDirectory] none] \
         load 0.005 vdd 1.8 temperature 25 ramp_rise 1e-10 ramp_fall 1e-10 step 1e-12 start 5e-11]
-    yards::paths::build_deck "@INSTANCES@" $library $netlist {} $settings
+    yards::paths::build_deck "@INSTANCES@" $netlist {} $settings
 } -returnCodes error -match glob -result {*cannot read*}
+
+test paths-deck-4 {ports run over a continuation line and stop at the parameters} -setup {
+    set folder [makeDirectory paths_netlists_wrapped]
+    makeFile ".subckt sky130_fd_sc_hd__nand2_1 A B VGND VNB\n+ VPB VPWR Y w=1\n.ends\n" sky130_fd_sc_hd__nand2_1.spice $folder
+} -body {
+    set library [tiny_library]
+    set netlist [yards::paths::bind $library [yards::paths::parse_netlist $two_nands]]
+    set settings [dict create models /kit/models.spice section tt netlists $folder load 0.005 \
+        vdd 1.8 temperature 25 ramp_rise 1e-10 ramp_fall 1e-10 step 1e-12 start 5e-11]
+    lsearch -inline [split [yards::paths::build_deck "@INSTANCES@" $netlist {} $settings] \n] xg1*
+} -result {xg1 n_a n_b vgnd vgnd vpwr vpwr n_n sky130_fd_sc_hd__nand2_1}
+
+test paths-deck-5 {a netlist file without the cell's subcircuit fails} -setup {
+    set folder [makeDirectory paths_netlists_other]
+    makeFile ".subckt sky130_fd_sc_hd__nor2_1 A B VGND VNB VPB VPWR Y\n.ends\n" sky130_fd_sc_hd__nand2_1.spice $folder
+} -body {
+    set library [tiny_library]
+    set netlist [yards::paths::bind $library [yards::paths::parse_netlist $two_nands]]
+    set settings [dict create models /kit/models.spice section tt netlists $folder load 0.005 \
+        vdd 1.8 temperature 25 ramp_rise 1e-10 ramp_fall 1e-10 step 1e-12 start 5e-11]
+    yards::paths::build_deck "@INSTANCES@" $netlist {} $settings
+} -returnCodes error -match glob -result {*sky130_fd_sc_hd__nand2_1 not in*}
 
 cleanupTests

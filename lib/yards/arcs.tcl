@@ -113,6 +113,64 @@ proc yards::arcs::evaluate {function values} {
     return [expr $expression ? 1 : 0]
 }
 
+# three-valued evaluation
+
+# The compiled form is fully parenthesised, so every operator group becomes a call of kleene. An
+# unknown operand gives x wherever it could decide the result, so A | !A reads x at A unknown, as a
+# gate-level hazard check wants, and not the exact 1. Brackets of bus pin names are escaped, or expr
+# would run them as commands.
+proc yards::arcs::ternary_form {function} {
+    variable ternary
+    if {![info exists ternary($function)]} {
+        set expression [string map [list \$value( \$value( (! kleene("not", ( kleene( \
+            " || " ,"or", " && " ,"and", " ^ " ,"xor", \[ \\\[ \] \\\]] [compile $function]]
+        set ternary($function) [list $expression [support $function]]
+    }
+    return $ternary($function)
+}
+
+proc yards::arcs::evaluate_ternary {function values} {
+    lassign [ternary_form $function] expression names
+    array set value $values
+    foreach name $names {
+        if {![info exists value($name)] || $value($name) ni {0 1 x}} {
+            yards::fail "function '$function' needs a 0, 1 or x for $name"
+        }
+    }
+    return [expr $expression]
+}
+
+namespace eval yards::arcs::tcl::mathfunc {}
+
+proc yards::arcs::tcl::mathfunc::kleene {args} {
+    if {[llength $args] == 2} {
+        set operand [lindex $args 1]
+        return [expr {$operand eq "x" ? "x" : !$operand}]
+    }
+    lassign $args left operator right
+    switch -- $operator {
+        and {
+            if {$left eq "0" || $right eq "0"} {
+                return 0
+            }
+            return [expr {$left eq "x" || $right eq "x" ? "x" : 1}]
+        }
+        or {
+            if {$left eq "1" || $right eq "1"} {
+                return 1
+            }
+            return [expr {$left eq "x" || $right eq "x" ? "x" : 0}]
+        }
+        xor {
+            if {$left eq "x" || $right eq "x"} {
+                return x
+            }
+            return [expr {$left != $right}]
+        }
+    }
+    yards::fail "kleene: operator '$operator' is unknown"
+}
+
 # every assignment of a list of pins, first pin most significant
 proc yards::arcs::states {pins} {
     set result {}

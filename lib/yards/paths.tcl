@@ -3,154 +3,22 @@ namespace eval yards::paths {
     variable power_nets {VGND vgnd VNB vgnd VPB vpwr VPWR vpwr}
 }
 
-# liberty reading
-
-proc yards::paths::liberty_tokens {text} {
-    regsub -all {/\*.*?\*/} $text " " text
-    regsub -all {\\\r?\n} $text " " text
-    return [regexp -all -inline {"(?:[^"\\]|\\.)*"|[(){}:;,]|[^\s(){}:;,"]+} $text]
-}
-
-proc yards::paths::unquote {token} {
-    if {[string index $token 0] eq "\""} {
-        return [string range $token 1 end-1]
-    }
-    return $token
-}
-
-# Each statement becomes {group NAME ARGS BODY}, {simple NAME VALUE} or
-# {complex NAME ARGS}.
-proc yards::paths::liberty_statements {tokens indexVar} {
-    upvar 1 $indexVar i
-    set statements {}
-    set count [llength $tokens]
-    while {$i < $count} {
-        set name [lindex $tokens $i]
-        if {$name eq "\}"} {
-            return $statements
-        }
-        if {[string match {[(){}:;,]} $name]} {
-            error "liberty: unexpected '$name' at token $i"
-        }
-        incr i
-        set next [lindex $tokens $i]
-        if {$next eq ":"} {
-            incr i
-            set value {}
-            while {$i < $count && [lindex $tokens $i] ne ";"} {
-                set token [lindex $tokens $i]
-                if {$token in {"\{" "\}"}} {
-                    error "liberty: attribute $name not closed by ';'"
-                }
-                lappend value [unquote $token]
-                incr i
-            }
-            if {$i >= $count} {
-                error "liberty: attribute $name runs past the end"
-            }
-            incr i
-            lappend statements [list simple $name [join $value " "]]
-        } elseif {$next eq "("} {
-            incr i
-            set arguments {}
-            while {$i < $count && [lindex $tokens $i] ne ")"} {
-                set token [lindex $tokens $i]
-                if {$token ni {,}} {
-                    lappend arguments [unquote $token]
-                }
-                incr i
-            }
-            if {$i >= $count} {
-                error "liberty: group or attribute $name has no ')'"
-            }
-            incr i
-            if {[lindex $tokens $i] eq "\{"} {
-                incr i
-                set body [liberty_statements $tokens i]
-                if {[lindex $tokens $i] ne "\}"} {
-                    error "liberty: group $name ([join $arguments ,]) is not closed"
-                }
-                incr i
-                lappend statements [list group $name $arguments $body]
-            } else {
-                if {[lindex $tokens $i] eq ";"} {
-                    incr i
-                }
-                lappend statements [list complex $name $arguments]
-            }
-        } else {
-            error "liberty: cannot read statement '$name' at token $i"
-        }
-    }
-    return $statements
-}
-
-proc yards::paths::read_liberty {path} {
-    if {![file readable $path]} {
-        error "liberty: cannot read $path"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-
-    set tokens [liberty_tokens $text]
-    set i 0
-    set top [liberty_statements $tokens i]
-    if {$i != [llength $tokens]} {
-        error "liberty: unbalanced '\}' in $path"
-    }
-    if {[llength $top] != 1 || [lindex $top 0 0] ne "group" || [lindex $top 0 1] ne "library"} {
-        error "liberty: $path does not hold one library group"
-    }
-
-    set header {}
-    set cells {}
-    foreach statement [lindex $top 0 3] {
-        lassign $statement kind name
-        if {$kind eq "simple"} {
-            dict set header $name [lindex $statement 2]
-        } elseif {$kind eq "group" && $name eq "cell"} {
-            set cell [lindex $statement 2 0]
-            set pins {}
-            foreach item [lindex $statement 3] {
-                if {[lindex $item 0] ne "group" || [lindex $item 1] ne "pin"} {
-                    continue
-                }
-                set pin [lindex $item 2 0]
-                set record {direction "" function "" three_state "" capacitance ""}
-                foreach attribute [lindex $item 3] {
-                    if {[lindex $attribute 0] eq "simple" && [dict exists $record [lindex $attribute 1]]} {
-                        dict set record [lindex $attribute 1] [lindex $attribute 2]
-                    }
-                }
-                dict set pins $pin $record
-            }
-            if {[dict size $pins] == 0} {
-                error "liberty: cell $cell has no pin"
-            }
-            dict set cells $cell $pins
-        }
-    }
-    if {[dict size $cells] == 0} {
-        error "liberty: $path holds no cell"
-    }
-    return [dict create header $header cells $cells]
-}
+# library header and pins
 
 proc yards::paths::header_number {library name} {
-    set header [dict get $library header]
-    if {![dict exists $header $name]} {
+    set found [yards::liberty::attrs $library $name]
+    if {[llength $found] == 0} {
         error "liberty: header has no $name"
     }
-    set value [dict get $header $name]
+    set value [lindex $found end]
     if {![string is double -strict $value]} {
         error "liberty: header $name is '$value', not a number"
     }
     return $value
 }
 
-# Full-swing time of a linear ramp whose threshold-to-threshold time, divided
-# by the slew derate, is the given slew.
+# The threshold-to-threshold time is the slew times the derate, and the ramp
+# spans the whole swing.
 proc yards::paths::ramp_time {library slew edge} {
     set lower [header_number $library slew_lower_threshold_pct_$edge]
     set upper [header_number $library slew_upper_threshold_pct_$edge]
@@ -161,9 +29,31 @@ proc yards::paths::ramp_time {library slew edge} {
     return [expr {$slew * $derate * 100.0 / ($upper - $lower)}]
 }
 
-proc yards::paths::input_pins {library cell} {
+proc yards::paths::cell_pins {library cell} {
+    set found [yards::liberty::groups $library cell $cell]
+    if {[llength $found] == 0} {
+        error "liberty: the library holds no cell $cell"
+    }
+    if {[llength $found] > 1} {
+        error "liberty: cell $cell appears [llength $found] times"
+    }
     set pins {}
-    dict for {pin record} [dict get $library cells $cell] {
+    foreach group [yards::liberty::groups [lindex $found 0] pin] {
+        set record {}
+        foreach key {direction function three_state} {
+            dict set record $key [yards::liberty::attr $group $key ""]
+        }
+        dict set pins [lindex [dict get $group args] 0] $record
+    }
+    if {[dict size $pins] == 0} {
+        error "liberty: cell $cell has no pin"
+    }
+    return $pins
+}
+
+proc yards::paths::input_pins {netlist cell} {
+    set pins {}
+    dict for {pin record} [dict get $netlist cells $cell] {
         if {[dict get $record direction] eq "input"} {
             lappend pins $pin
         }
@@ -171,166 +61,14 @@ proc yards::paths::input_pins {library cell} {
     return $pins
 }
 
-proc yards::paths::output_pins {library cell} {
+proc yards::paths::output_pins {netlist cell} {
     set pins {}
-    dict for {pin record} [dict get $library cells $cell] {
+    dict for {pin record} [dict get $netlist cells $cell] {
         if {[dict get $record direction] eq "output"} {
             lappend pins $pin
         }
     }
     return $pins
-}
-
-# boolean functions
-
-proc yards::paths::function_tokens {text} {
-    set tokens {}
-    set rest $text
-    while {[regexp {^\s*(\S)} $rest -> first]} {
-        set rest [string trimleft $rest]
-        if {[regexp {^([A-Za-z_][A-Za-z0-9_\[\]]*)(.*)$} $rest -> word rest]} {
-            lappend tokens [list name $word]
-        } elseif {[string first $first "01"] >= 0} {
-            lappend tokens [list const $first]
-            set rest [string range $rest 1 end]
-        } elseif {[string first $first "!'&*|+^()"] >= 0} {
-            lappend tokens [list op $first]
-            set rest [string range $rest 1 end]
-        } else {
-            error "function '$text': cannot read '$first'"
-        }
-    }
-    return $tokens
-}
-
-# Liberty precedence, high to low: negation, xor, and (with juxtaposition),
-# or.
-proc yards::paths::parse_function {text} {
-    set tokens [function_tokens $text]
-    if {[llength $tokens] == 0} {
-        error "function is empty"
-    }
-    set i 0
-    set tree [parse_or $tokens i $text]
-    if {$i != [llength $tokens]} {
-        error "function '$text': unexpected [lindex $tokens $i 1]"
-    }
-    return $tree
-}
-
-proc yards::paths::parse_or {tokens indexVar text} {
-    upvar 1 $indexVar i
-    set tree [parse_and $tokens i $text]
-    while {[lindex $tokens $i] in {{op |} {op +}}} {
-        incr i
-        set tree [list or $tree [parse_and $tokens i $text]]
-    }
-    return $tree
-}
-
-proc yards::paths::parse_and {tokens indexVar text} {
-    upvar 1 $indexVar i
-    set tree [parse_xor $tokens i $text]
-    while {1} {
-        set token [lindex $tokens $i]
-        if {$token in {{op &} {op *}}} {
-            incr i
-        } elseif {!([lindex $token 0] in {name const} || $token in {{op !} {op (}})} {
-            break
-        }
-        set tree [list and $tree [parse_xor $tokens i $text]]
-    }
-    return $tree
-}
-
-proc yards::paths::parse_xor {tokens indexVar text} {
-    upvar 1 $indexVar i
-    set tree [parse_not $tokens i $text]
-    while {[lindex $tokens $i] eq {op ^}} {
-        incr i
-        set tree [list xor $tree [parse_not $tokens i $text]]
-    }
-    return $tree
-}
-
-proc yards::paths::parse_not {tokens indexVar text} {
-    upvar 1 $indexVar i
-    set token [lindex $tokens $i]
-    if {$token eq {op !}} {
-        incr i
-        set tree [list not [parse_not $tokens i $text]]
-    } elseif {$token eq {op (}} {
-        incr i
-        set tree [parse_or $tokens i $text]
-        if {[lindex $tokens $i] ne {op )}} {
-            error "function '$text': missing ')'"
-        }
-        incr i
-    } elseif {[lindex $token 0] eq "name"} {
-        incr i
-        set tree [list var [lindex $token 1]]
-    } elseif {[lindex $token 0] eq "const"} {
-        incr i
-        set tree [list const [lindex $token 1]]
-    } else {
-        error "function '$text': operand expected"
-    }
-    while {[lindex $tokens $i] eq {op '}} {
-        incr i
-        set tree [list not $tree]
-    }
-    return $tree
-}
-
-# Three-valued evaluation over 0, 1 and x.
-proc yards::paths::evaluate {tree values} {
-    switch -- [lindex $tree 0] {
-        const {
-            return [lindex $tree 1]
-        }
-        var {
-            set name [lindex $tree 1]
-            if {![dict exists $values $name]} {
-                error "function variable $name has no value"
-            }
-            return [dict get $values $name]
-        }
-        not {
-            set a [evaluate [lindex $tree 1] $values]
-            return [expr {$a eq "x" ? "x" : 1 - $a}]
-        }
-        and {
-            set a [evaluate [lindex $tree 1] $values]
-            if {$a eq "0"} {
-                return 0
-            }
-            set b [evaluate [lindex $tree 2] $values]
-            if {$b eq "0"} {
-                return 0
-            }
-            return [expr {$a eq "1" && $b eq "1" ? 1 : "x"}]
-        }
-        or {
-            set a [evaluate [lindex $tree 1] $values]
-            if {$a eq "1"} {
-                return 1
-            }
-            set b [evaluate [lindex $tree 2] $values]
-            if {$b eq "1"} {
-                return 1
-            }
-            return [expr {$a eq "0" && $b eq "0" ? 0 : "x"}]
-        }
-        xor {
-            set a [evaluate [lindex $tree 1] $values]
-            set b [evaluate [lindex $tree 2] $values]
-            if {$a eq "x" || $b eq "x"} {
-                return x
-            }
-            return [expr {$a ^ $b}]
-        }
-    }
-    error "function tree [lindex $tree 0] is unknown"
 }
 
 # mapped netlist
@@ -439,8 +177,8 @@ proc yards::paths::parse_netlist {text {source netlist}} {
         wires $wires instances $instances assigns $assigns] $source]
 }
 
-# Assigns join nets. Each group is named after its port if it has one, so
-# every pin connection is rewritten to the group's name.
+# nets joined by assigns
+
 proc yards::paths::resolve_nets {netlist source} {
     set parent {}
     set constants {}
@@ -526,9 +264,22 @@ proc yards::paths::resolve_nets {netlist source} {
     return $netlist
 }
 
-# Checks the netlist against the library and orders its instances so each
-# one follows the drivers of its inputs.
+# library check and instance order
+
 proc yards::paths::bind {library netlist} {
+    set cells {}
+    dict for {name instance} [dict get $netlist instances] {
+        set cell [dict get $instance cell]
+        if {[dict exists $cells $cell]} {
+            continue
+        }
+        if {[llength [yards::liberty::groups $library cell $cell]] == 0} {
+            error "netlist: instance $name is a $cell, which the library does not hold"
+        }
+        dict set cells $cell [cell_pins $library $cell]
+    }
+    dict set netlist cells $cells
+
     set drivers {}
     foreach net [dict get $netlist inputs] {
         dict set drivers $net [list port $net]
@@ -541,20 +292,17 @@ proc yards::paths::bind {library netlist} {
     }
     dict for {name instance} [dict get $netlist instances] {
         set cell [dict get $instance cell]
-        if {![dict exists $library cells $cell]} {
-            error "netlist: instance $name is a $cell, which the library does not hold"
-        }
         set pins [dict get $instance pins]
-        foreach pin [concat [input_pins $library $cell] [output_pins $library $cell]] {
+        foreach pin [concat [input_pins $netlist $cell] [output_pins $netlist $cell]] {
             if {![dict exists $pins $pin]} {
                 error "netlist: pin $pin of $name ($cell) is not connected"
             }
         }
         dict for {pin net} $pins {
-            if {![dict exists $library cells $cell $pin]} {
+            if {![dict exists $cells $cell $pin]} {
                 error "netlist: $cell has no pin $pin (instance $name)"
             }
-            set direction [dict get $library cells $cell $pin direction]
+            set direction [dict get $cells $cell $pin direction]
             if {$direction eq "output"} {
                 if {$net in {0 1}} {
                     error "netlist: output $name/$pin is tied to a constant"
@@ -562,7 +310,7 @@ proc yards::paths::bind {library netlist} {
                 if {[dict exists $drivers $net]} {
                     error "netlist: net $net has two drivers"
                 }
-                if {[dict get $library cells $cell $pin function] eq ""} {
+                if {[dict get $cells $cell $pin function] eq ""} {
                     error "liberty: $cell/$pin has no function"
                 }
                 dict set drivers $net [list pin $name $pin]
@@ -577,6 +325,18 @@ proc yards::paths::bind {library netlist} {
         }
     }
 
+    # functions checked early
+    dict for {cell pins} $cells {
+        dict for {pin record} $pins {
+            foreach key {function three_state} {
+                if {[dict get $record $key] ne ""} {
+                    yards::arcs::compile [dict get $record $key]
+                }
+            }
+        }
+    }
+
+    # drivers before loads
     set order {}
     set done {}
     foreach net [dict get $netlist inputs] {
@@ -591,7 +351,7 @@ proc yards::paths::bind {library netlist} {
         foreach name $pending {
             set cell [dict get $netlist instances $name cell]
             set ready 1
-            foreach pin [input_pins $library $cell] {
+            foreach pin [input_pins $netlist $cell] {
                 set net [dict get $netlist instances $name pins $pin]
                 if {$net ni {0 1} && ![dict exists $done $net]} {
                     if {![dict exists $drivers $net]} {
@@ -602,7 +362,7 @@ proc yards::paths::bind {library netlist} {
             }
             if {$ready} {
                 lappend order $name
-                foreach pin [output_pins $library $cell] {
+                foreach pin [output_pins $netlist $cell] {
                     dict set done [dict get $netlist instances $name pins $pin] 1
                 }
             } else {
@@ -615,25 +375,16 @@ proc yards::paths::bind {library netlist} {
         set pending $waiting
     }
 
-    set trees {}
-    dict for {cell pins} [dict get $library cells] {
-        dict for {pin record} $pins {
-            foreach key {function three_state} {
-                if {[dict get $record $key] ne ""} {
-                    dict set trees $cell $pin $key [parse_function [dict get $record $key]]
-                }
-            }
-        }
-    }
     dict set netlist order $order
     dict set netlist drivers $drivers
-    dict set netlist trees $trees
     return $netlist
 }
 
-# Values of every net for one assignment of the primary inputs (0, 1 or x).
-# An output whose three-state enable is not definitely off reads x.
-proc yards::paths::simulate {library netlist inputs} {
+# net values for one vector
+
+# An output reads x unless its three_state is surely 0, since an output that
+# may float has no level to pass on.
+proc yards::paths::simulate {netlist inputs} {
     set values {0 0 1 1}
     foreach net [dict get $netlist inputs] {
         if {![dict exists $inputs $net]} {
@@ -648,13 +399,14 @@ proc yards::paths::simulate {library netlist inputs} {
         set instance [dict get $netlist instances $name]
         set cell [dict get $instance cell]
         set local {}
-        foreach pin [input_pins $library $cell] {
+        foreach pin [input_pins $netlist $cell] {
             dict set local $pin [dict get $values [dict get $instance pins $pin]]
         }
-        foreach pin [output_pins $library $cell] {
-            set trees [dict get $netlist trees $cell $pin]
-            set value [evaluate [dict get $trees function] $local]
-            if {[dict exists $trees three_state] && [evaluate [dict get $trees three_state] $local] ne "0"} {
+        foreach pin [output_pins $netlist $cell] {
+            set record [dict get $netlist cells $cell $pin]
+            set value [yards::arcs::evaluate_ternary [dict get $record function] $local]
+            set enable [dict get $record three_state]
+            if {$enable ne "" && [yards::arcs::evaluate_ternary $enable $local] ne "0"} {
                 set value x
             }
             dict set values [dict get $instance pins $pin] $value
@@ -742,9 +494,9 @@ proc yards::paths::parse_sta_paths {text {source "sta paths"}} {
     return $paths
 }
 
-# Turns a path's pins into hops {instance in-pin out-pin in-edge out-edge}
-# and checks that each hop follows the netlist.
-proc yards::paths::path_hops {library netlist path} {
+# path pins to cell hops
+
+proc yards::paths::path_hops {netlist path} {
     set points [dict get $path points]
     set launch [dict get $path launch]
     set endpoint [dict get $path endpoint]
@@ -772,7 +524,7 @@ proc yards::paths::path_hops {library netlist path} {
             error "path $index: instance $instance is not in the netlist"
         }
         set cell [dict get $netlist instances $instance cell]
-        if {$pin ni [input_pins $library $cell] || $outName ni [output_pins $library $cell]} {
+        if {$pin ni [input_pins $netlist $cell] || $outName ni [output_pins $netlist $cell]} {
             error "path $index: $inPin to $outPin is no input-to-output arc of $cell"
         }
         if {[dict get $netlist instances $instance pins $pin] ne $net} {
@@ -803,18 +555,17 @@ proc yards::paths::vector_inputs {netlist launch bits} {
     return $vector
 }
 
-# Finds a vector of the side inputs that sensitises exactly this path: with
-# the launch input unknown, every side pin along the path must be known, so
-# no hazard can reach it, and each hop must pass the change with the edges
-# that the path names. Among such vectors the one that leaves the fewest nets
-# unknown is taken, the lowest vector first on ties. Returns an empty list
-# when no vector works.
-proc yards::paths::sensitise {library netlist path {cacheVar ""}} {
+# side input search
+
+# With the launch input at x, a vector is refused when a side pin on the path
+# reads x, since a hazard could reach the path there. The vector that leaves
+# the fewest nets at x wins, the lowest one on ties.
+proc yards::paths::sensitise {netlist path {cacheVar ""}} {
     variable limit_inputs
     if {$cacheVar ne ""} {
         upvar 1 $cacheVar cache
     }
-    set hops [path_hops $library $netlist $path]
+    set hops [path_hops $netlist $path]
     set launch [dict get $path launch]
     set sides [expr {[llength [dict get $netlist inputs]] - 1}]
     if {$sides + 1 > $limit_inputs} {
@@ -829,7 +580,7 @@ proc yards::paths::sensitise {library netlist path {cacheVar ""}} {
             set vector [vector_inputs $netlist $launch $bits]
             set states {}
             foreach value {x 0 1} {
-                dict set states $value [simulate $library $netlist [dict replace $vector $launch $value]]
+                dict set states $value [simulate $netlist [dict replace $vector $launch $value]]
             }
             dict set cache $key [list $vector $states]
         }
@@ -842,7 +593,7 @@ proc yards::paths::sensitise {library netlist path {cacheVar ""}} {
         foreach hop $hops {
             lassign $hop instance pin outPin inEdge outEdge
             set pins [dict get $netlist instances $instance pins]
-            foreach side [input_pins $library [dict get $netlist instances $instance cell]] {
+            foreach side [input_pins $netlist [dict get $netlist instances $instance cell]] {
                 if {$side ne $pin && [dict get $unknown [dict get $pins $side]] eq "x"} {
                     set good 0
                     break
@@ -880,25 +631,6 @@ proc yards::paths::sensitise {library netlist path {cacheVar ""}} {
 
 # ngspice deck
 
-proc yards::paths::read_subckt_ports {path cell} {
-    if {![file readable $path]} {
-        error "netlist of $cell: cannot read $path"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    regsub -all {\n\+} $text " " text
-    foreach line [split $text \n] {
-        if {[regexp -nocase "^\\s*\\.subckt\\s+(\\S+)\\s+(.*)$" $line -> name ports]} {
-            if {$name eq $cell} {
-                set ports [regsub {\s+\S+=.*$} [string trim $ports] ""]
-                return [regexp -all -inline {\S+} $ports]
-            }
-        }
-    }
-    error "netlist of $cell: $path has no .subckt $cell"
-}
-
 proc yards::paths::node {net} {
     if {$net eq "0"} {
         return vgnd
@@ -913,9 +645,9 @@ proc yards::paths::seconds {value} {
     return [format %.6e $value]
 }
 
-# Builds the deck text. Every path gets its own transient in the control
-# loop, with all inputs altered to its vector and its launch input ramped.
-proc yards::paths::build_deck {template library netlist runs settings} {
+# one transient per path
+
+proc yards::paths::build_deck {template netlist runs settings} {
     variable power_nets
     foreach key {models section netlists load vdd temperature ramp_rise ramp_fall step start} {
         if {![dict exists $settings $key]} {
@@ -929,7 +661,7 @@ proc yards::paths::build_deck {template library netlist runs settings} {
     set ports {}
     foreach cell $cells {
         set path [file join $netlists $cell.spice]
-        dict set ports $cell [read_subckt_ports $path $cell]
+        dict set ports $cell [dict get [yards::netlist::read $path $cell] ports]
         lappend includes ".include \"[file normalize $path]\""
     }
 
@@ -995,8 +727,8 @@ proc yards::paths::build_deck {template library netlist runs settings} {
         @LOADS@ [join $loads \n] @CONTROL@ [join $control \n]] $template]
 }
 
-# Reads 'yards_path N value' lines. A path whose line is missing or carries
-# no number gets an error text in place of its delay.
+# measured delays by path
+
 proc yards::paths::parse_spice_delays {text indices} {
     set found {}
     foreach line [split $text \n] {
@@ -1028,11 +760,8 @@ proc yards::paths::parse_spice_delays {text indices} {
     return $delays
 }
 
-# comparison
+# error against ngspice
 
-# Each row is {name sta spice}, with spice either a delay or {error text}.
-# Error is (sta - spice) / spice in percent. A row passes when its magnitude
-# is at most the limit.
 proc yards::paths::compare {rows limit} {
     set results {}
     set worst ""
