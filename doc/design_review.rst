@@ -66,8 +66,8 @@ The design review of the plan found fourteen faults, R1 to R14. The table gives 
    * - R11
      - A step test at one mid-table point passed while the extreme corners were 2 to 7 ps off against a 2 ps bound, and refinement at 1 ps split intervals on step noise.
      - high
-     - The maximum step is the smaller of input ramp and expected output transition over 20, with a rerun when a measured transition asks for less, and the input ramp is written as twenty PWL segments. Every arc is run again at half the step, and forty ramp segments, at its two extreme corners, and the delay may move by 0.2 ps or 0.5 %, whichever is larger, or the arc is missing. Monte Carlo samples, which measure delays and transitions only, place breakpoints across each output transition instead of the fine step over the whole run.
-     - ``tests/core.test``: ``core-step-1`` to ``core-step-9``, ``core-stepfor-1`` to ``core-stepfor-5``. The halving runs for every arc in ``make ci`` and ``make qa``
+     - The maximum step is the smaller of input ramp and expected output transition over 20, with a rerun when a measured transition asks for less, and the input ramp is written as twenty PWL segments. Every arc is run again at half the step, and forty ramp segments, at its two extreme corners, and the delay may move by 0.2 ps or 0.5 %, whichever is larger. Where it moves more, the arc's step is halved again, at most three times in all, the grid is simulated again at the first step that holds, and the arc is missing only when the third halving still moves it. Monte Carlo samples, which measure delays and transitions only, place breakpoints across each output transition instead of the fine step over the whole run.
+     - ``tests/core.test``: ``core-step-1`` to ``core-step-9``, ``core-stepfor-1`` to ``core-stepfor-5``. ``tests/step.test``: ``step-decision-1`` to ``step-decision-7``. The halving runs for every arc in ``make ci`` and ``make qa``
    * - R12
      - The extraction style decides the kit median. On mux2i_2 A0 to Y style rc gave 11.7 % (kit faster) and style c 9.7 % (kit slower).
      - high
@@ -117,3 +117,43 @@ These cases came from a second reading of the plan and the specification (issue 
      - With style c an open on an internal node is refused, because the net has no resistor tree to cut.
      - Not built yet. It is to be built with the defect screen, which must split the node itself.
      - ``statement:review6/defect_internal_node``
+
+Review of the changes after the first landing
+=============================================
+
+The plan changed after the first landing (sigma by control variates on recorded draws, side-state screening, settled edges, repeated step halving, and committed release libraries beside the CI sample). A further reading of the changed plan found five cases, R15 to R19.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix (or the reason for none)
+     - test or run that covers it
+   * - R15
+     - A device sigma read from the wrong kit parameter (``sw_mm_vth0_..._pfet_01v8`` lies 6.5 % above ``..._pfet_01v8_hvt``) would bias every pfet-driven sigma by about 6.5 %. The second method moves thresholds by the same wrong sigma, both seeds carry the same bias, and the ratio of estimator to plain sigma stays inside its band, so only the draws themselves show it.
+     - high
+     - None yet. The draws check (per device model, the pooled variance of the recorded draws over the kit's sigma within its three-sigma chi-square band) is part of the estimator on recorded draws, which is not built.
+     - ``statement:review6/sigma_estimator``
+   * - R16
+     - A release library built at one commit keeps passing the sign-off after the estimator or the sample deck changes, because the sign-off simulates no sigma, and the arc classes found only in the release library meet no sigma check.
+     - high
+     - None yet, because no release library is built. Its report is to carry a digest of every input of its values, recomputed in CI, and the second method is to run on every release cell in CI.
+     - ``statement:release_library``
+   * - R17
+     - Side-state screening with a margin of 5 % and 2 ps drops no state of o311a_1 B1 or mux2i_2 A0, because at the largest load the states lie within a few ps, so the screening costs five runs a state and saves nothing.
+     - medium
+     - None yet, because side-state screening is not built. Every side state is simulated on the full grid today.
+     - ``statement:side_state_screening``
+   * - R18
+     - A rule that adds quadratic devices while the residual share is above 0.1 % never stops where the residual is the simulator's own noise, and with 22 devices and 50 samples the fit turns singular at k = 7.
+     - medium
+     - None yet. The estimator is to add a device only while an F test shows the residual falling by more than its sampling error, with fitted terms capped at a third of the samples.
+     - ``statement:review6/sigma_estimator``
+   * - R19
+     - Each nominal point measured its second edge 0.85 ns after the first, when the output had settled but a stacked cell's inner nodes had not. Waiting until they settle does not end in a bounded run, because nor4b_1's inner stack nodes drain by subthreshold conduction for about a microsecond.
+     - medium
+     - Fixed. Each edge of a point is a transient of its own, which starts from the DC solution of the input vector before it, in the nominal decks, the threshold offset decks and the Monte Carlo sample decks.
+     - ``tests/settled.test``: ``settled-1`` (nor4b_1 A to Y rise at 0.01 ns and 1.01 fF against a separate transient from the DC solution, within 0.2 ps) and ``settled-2`` (the same edge 0.85 ns after the opposite one differs by more than 0.2 ps)

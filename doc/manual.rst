@@ -55,7 +55,7 @@ After resistance extraction a net is split into subnodes (``Y.t3`` on a device t
 Characterisation
 ----------------
 
-Arcs are derived from each output's ``function``. For every input in the support of the function, the Boolean difference gives the side states that sensitise the input and its sense. A unate arc gets one timing group, and a non-unate arc gets two, one per sense. Every deck is made from a template in ``templates/`` by filling named fields, so it is readable SPICE with a title line. One nominal deck holds every point of one cell: each point is an ``alter`` of the sources and load followed by a transient, in the control block, so the model library is loaded once per deck. One transient carries a rise and a fall of the switching input, so each run yields both output edges. Every point is run for every side state of its group, and the written tables hold the slowest side state (see Measurement definitions). Pin capacitance and leakage come from two more decks per cell.
+Arcs are derived from each output's ``function``. For every input in the support of the function, the Boolean difference gives the side states that sensitise the input and its sense. A unate arc gets one timing group, and a non-unate arc gets two, one per sense. Every deck is made from a template in ``templates/`` by filling named fields, so it is readable SPICE with a title line. One nominal deck holds every point of one cell: each point is an ``alter`` of the sources and load followed by two transients, in the control block, so the model library is loaded once per deck. The first transient carries the switching input's rise and the second its fall, and each starts from the DC solution of the input vector before its edge (see Settling window). Every point is run for every side state of its group, and the written tables hold the slowest side state (see Measurement definitions). Pin capacitance and leakage come from two more decks per cell.
 
 Monte Carlo and sigma
 ---------------------
@@ -171,7 +171,7 @@ option         default                 meaning
 ``-records``   ``build/char``          folder of the characterisation records
 =============  ======================  ============================================================
 
-It writes ``RECORDS/CORNER/CELL.json`` for every cell and returns their paths. A record holds the style, the ``extresist`` tolerance, the netlist, the ngspice version line, every timing group with its index, tables and the side state used at each point, the pin capacitances, the leakage per state, the sigma tables with their seed, sample count and second-method figures, and the reason for every missing group.
+Every option, cell and netlist is checked before the first deck runs. A sequential cell (one whose kit group holds an ``ff`` or ``latch``) is refused with the pending row ``statement:flip_flop_arcs``, because its arcs are not built yet. A run that fails after a ``-corner`` switch reloads the session's corner. It writes ``RECORDS/CORNER/CELL.json`` for every cell and returns their paths. A record holds the style, the ``extresist`` tolerance, the netlist, the ngspice version line, every timing group with its index, tables and the side state used at each point, the pin capacitances, the leakage per state, the sigma tables with their seed, sample count and second-method figures, and the reason for every missing group.
 
 yards::write_lvf
 ----------------
@@ -181,7 +181,8 @@ option         default                      meaning
 =============  ===========================  ============================================================
 ``-corner``    empty (the kit's)            corner of the records, where another corner reloads the kit
 ``-out``       characterize's ``-out``      Liberty folder (``build/lib`` unless changed)
-``-pending``   ``signoff/pending``          list of rows that leave cells and arcs out
+``-pending``   ``signoff/pending``          list of rows that leave cells and arcs out, found from the project's root
+``-maker``     the running script           command named in the library's header comment
 ``-records``   ``build/char``               folder of the characterisation records
 =============  ===========================  ============================================================
 
@@ -239,7 +240,7 @@ disable delay            The output is driven to its level, and a pull resistor 
 three-state capacitance  Charge over swing of the output pin with its driver off and no load, counted until the pin has settled, because the output stack's floating node keeps drawing charge after the ramp and a bus driver supplies that charge too.
 =======================  ================================================================================
 
-Each half period of a run is one energy window. The first runs from just before the first input edge to the second input edge, and the second from there to the end of the run. The window in which the output rises gives the rise energy, and the other the fall energy. Leakage is taken as the VPWR current at the end of the window, times the window's length. Energy is written in pJ, and the energy of a point comes from the same side state as its delay.
+Each edge's transient is one energy window, from 10 ps before the input ramp to 1 ps before the end of the window. The window in which the output rises gives the rise energy, and the other the fall energy. Leakage is taken as the VPWR current at the end of the window, times the window's length. Energy is written in pJ, and the energy of a point comes from the same side state as its delay.
 
 Pin capacitance is measured at the third slew of the kit's index for an arc from the pin, with the other inputs in the first state in which the pin changes an output, every output loaded with the smallest load of the kit's index, and a step of the smaller of ramp / 20 and 5 ps. Only the charge during the ramp is counted, because charge drawn after the input has settled does not load the driver.
 
@@ -248,14 +249,14 @@ The leakage deck lowers ``gmin`` and ``abstol`` to 1e-18, because the default gm
 Time step
 =========
 
-The maximum time step of a nominal transient is the smaller of the input ramp and the expected output transition, divided by 20, over the whole run. The expected output transition is the written transition scaled to the full swing (times the derate, divided by the slew span, 0.6 at 20/80 thresholds). The input ramp is also written as twenty equal PWL segments, whose corners ngspice must land on. A coarser step between the ramp and the output edge was tried and gave delays within the step bound, but it missed current peaks of internal nodes (nor4b_1 rise plus fall energy from A came out at -12.8 fJ against the sign-off's 22.1 fJ), so the nominal runs keep the fine step everywhere. A kit-grid point first runs with a coarse step, a four-hundredth of its window, which gives its transitions. A new point from grid refinement starts from the transitions already measured at neighbouring points with a slew within a factor of 2.5 and no larger load. When the step used is more than 5 % above the step that the measured transitions ask for, the point is run again at that step. ngspice runs with its KLU solver.
+The maximum time step of a nominal transient is the smaller of the input ramp and the expected output transition, divided by 20, over the whole run. The expected output transition is the written transition scaled to the full swing (times the derate, divided by the slew span, 0.6 at 20/80 thresholds). The input ramp is also written as twenty equal PWL segments, whose corners ngspice must land on. A coarser step between the ramp and the output edge was tried and gave delays within the step bound, but it missed current peaks of internal nodes (nor4b_1 rise plus fall energy from A came out at -12.8 fJ against the sign-off's 22.1 fJ), so the nominal runs keep the fine step everywhere. A kit-grid point first runs with a coarse step, a two-hundredth of the window of one edge, which gives its transitions. A new point from grid refinement starts from the transitions already measured at neighbouring points with a slew within a factor of 2.5 and no larger load. When the step used is more than 5 % above the step that the measured transitions ask for, the point is run again at that step. ngspice runs with its KLU solver.
 
-For every arc, the two extreme corners of its index (largest slew with smallest load, and smallest slew with largest load) are run again at half the step, with forty ramp segments instead of twenty. The delay (``cell_rise`` and ``cell_fall`` of the slowest side state) may move by at most 0.2 ps or 0.5 %, whichever is larger. An arc that misses at either corner is marked missing with the move and the bound in its reason.
+For every arc, the two extreme corners of its index (largest slew with smallest load, and smallest slew with largest load) are run again at half the step, with forty ramp segments instead of twenty. The delay (``cell_rise`` and ``cell_fall`` of the slowest side state) may move by at most 0.2 ps or 0.5 %, whichever is larger. Where it moves more at either corner, the corners are run at half that step again and compared with the step before, at most three halvings in all (a step of an eighth, with 160 ramp segments). The first step whose halving holds is accepted, and the arc's whole grid is simulated again at that step, with the ramp segments doubled to match. An arc that still moves too far at the third halving is marked missing with the move and the bound in its reason. The log names every arc whose step was halved.
 
 Settling window
 ===============
 
-Each point runs the switching input's rise at 0.05 ns and its fall one half period later, and the run ends one half period after that. The half period is twice the input ramp plus a settling time of 0.3 ns + 4 ns × load / ``max_capacitance`` of the output pin (the kit's last load index when the pin has no ``max_capacitance``). The output must lie within 2 % of vdd of its final rail at the end of each half period. A point whose output has not settled, or whose measure failed, is run again with the settling time stretched three times. A point gets at most four runs, reruns for the step included, and after that it fails. A new point from grid refinement starts with the largest stretch that its neighbours needed at loads within a factor of 3.
+Each edge of a point is a transient of its own. The switching input holds its level until 0.05 ns, so the transient's operating point is the DC solution of the input vector before the edge, and then ramps. A stacked cell's inner nodes remember the opposite edge for about a microsecond, because they drain by subthreshold conduction, so an edge measured 0.85 ns after the opposite one reads differently: on nor4b_1 A to Y rise at 0.01 ns and 1.01 fF it gave 205.0 ps against 226.4 ps from the DC solution (``tests/settled.test``, at the working tree on top of commit 3dad77e). The window of an edge is twice the input ramp plus a settling time of 0.3 ns + 4 ns × load / ``max_capacitance`` of the output pin (the kit's last load index when the pin has no ``max_capacitance``). The output must lie within 2 % of vdd of its final rail at the end of the window. A point whose output has not settled, or whose measure failed, is run again with the settling time stretched three times. A point gets at most four runs, reruns for the step included, and after that it fails. A new point from grid refinement starts with the largest stretch that its neighbours needed at loads within a factor of 3.
 
 Grid refinement
 ===============
@@ -265,7 +266,9 @@ Every table starts from the kit's index for the same arc, so the sign-off's comp
 Runner and cache
 ================
 
-The runner starts at most N ngspice processes (``-jobs``, by default the core count), reads their output through ``fileevent``, and prints one progress line per tenth of the decks. Each worker has its own run folder, ``build/run/workerK``, holding the deck, its log and a ``.spiceinit`` that sets ``ngbehavior=hsa``, ``ng_nomodcheck`` and ``num_threads=1``. A launcher prefix (``-launcher``, for example ``srun -n1 -c1``) runs every ngspice process through a cluster command. Decks name their models and netlists by absolute path, so they run unchanged on another machine that shares the file system. Limits are counts of processes, never times.
+The runner starts at most N ngspice processes (``-jobs``, by default the core count) and reads their output through ``fileevent`` as it comes, with ngspice's output line-buffered by ``stdbuf -oL``. It prints one progress line per tenth of the pass's points, with the elapsed time and an estimate of the time left. Each process runs its decks in its own folders, ``build/run/PID/workerK``, each holding the deck, its log and a ``.spiceinit`` that sets ``ngbehavior=hsa``, ``ng_nomodcheck`` and ``num_threads=1``. The folders of earlier runs are removed when the next pass starts.
+
+A build folder is used by one process at a time. Every pass claims it through ``build/run.lock``, which names the process id, its start time, the host and the command line, and ``characterize`` holds the claim over all its passes. A second run that finds a live holder stops with an error that names the folder and the holder. A claim left by a process that has ended is taken over, and the log says so. A claim from another host is never taken over, and must be removed once that run is known to be gone. A launcher prefix (``-launcher``, for example ``srun -n1 -c1``) runs every ngspice process through a cluster command. Decks name their models and netlists by absolute path, so they run unchanged on another machine that shares the file system. Limits are counts of processes, never times.
 
 The cache key is the SHA-256 of the following, in this order:
 
@@ -275,14 +278,16 @@ The cache key is the SHA-256 of the following, in this order:
 - the extraction style and the ``extresist`` tolerance
 - the ngspice version line of ``ngspice -v``.
 
-An entry is ``build/cache/KK/KEY.json`` and holds the deck's name and its parsed measures. A cache entry that cannot be parsed, lacks its results or holds a non-numeric value is an error that names the entry, never a miss. The whole folder can be removed to start afresh.
+An entry is ``build/cache/KK/KEY.json`` and holds the deck's name, its parsed measures and a SHA-256 hash of those measures. A cache entry that cannot be parsed, lacks its results or its hash, holds a non-numeric value, or whose values no longer match its hash, is an error that names the entry, never a miss. Entries written before the hash was added therefore fail, and the cache folder must be removed once.
+
+Each deck's end marker carries the deck's cache key (``yards-deck-end KEY``), which the runner writes into the deck as it starts it, and output without that exact line is refused. The whole folder can be removed to start afresh.
 
 Failure handling
 ================
 
 Every measure of a point must come back as a number. A failed or non-numeric measure makes that point fail, and after its reruns (see Settling window) the whole arc group is missing, with a reason that names the slew and the load of the point and, where it is known, the failed measure. The other groups of the same cell and the other cells of the same run keep their values. A missing group is left out of both libraries, and ``write_lvf`` fails unless ``signoff/pending`` holds a row for it, either the arc as ``arc:CELL/RELATED/PIN/CORNER`` or the cell as ``NAME:liberty:CELL/CORNER/present``. No default value ever replaces a measurement.
 
-A deck is run again once, in the same worker folder, only when ngspice ends abnormally: a non-zero exit, a signal, or output without the deck's end marker. A deck that ends abnormally twice stops the whole command with an error that names the deck, and its log is kept in ``build/run/failed/DECK.log``.
+A deck is run again once, in the same worker folder, only when ngspice was killed by a signal. A non-zero exit, or output without the deck's end marker, fails at once, because the same deck would fail again (a truncated netlist, for example). The error names the deck, the netlists that it includes and ngspice's first error line, the progress line counts the deck as failed, and the deck and its log are kept in ``build/run/failed/``.
 
 Liberty written
 ===============
@@ -303,12 +308,14 @@ input ``pin``               ``direction``, ``related_power_pin``, ``related_grou
 output ``pin``              ``direction``, ``related_power_pin``, ``related_ground_pin``, ``function``, ``max_capacitance`` (the smallest last load of its tables)
 three-state output ``pin``  also ``three_state`` from the kit and ``capacitance``, ``rise_capacitance``, ``fall_capacitance`` with the driver off
 ``timing``                  ``related_pin``, ``timing_sense``, ``timing_type`` (``combinational``, ``three_state_enable`` or ``three_state_disable``), ``cell_rise``, ``rise_transition``, ``cell_fall``, ``fall_transition`` (scalar zero for a disable arc), and ``ocv_sigma_*`` tables with ``sigma_type : "early_and_late"``
-``internal_power``          ``related_pin``, ``rise_power``, ``fall_power`` on the same index as the timing group
+``internal_power``          ``related_pin``, ``rise_power``, ``fall_power`` on the same index as the timing group, and for a non-unate pin pair a ``when`` (see below)
 ==========================  =========================================================================
 
 Timing groups carry no ``when``, because each table holds the slowest side state at every point. A non-unate arc is written as two timing groups of the same related pin, one ``positive_unate`` and one ``negative_unate``, and each holds at every point the slowest side state of its own sense. A disable arc has no ``ocv_sigma_*_transition`` tables, because its transitions are zero.
 
-``write_lvf`` writes one cell group per file. A cell with a ``NAME:liberty:CELL/CORNER/present`` row in ``signoff/pending`` goes into ``candidates/`` only, and an arc with an ``arc:CELL/RELATED/PIN/CORNER`` row is left out of the cell's file in ``cells/``. ``make lib`` merges the header and ``cells/`` into ``build/lib/yards_sky130_fd_sc_hd__tt_025C_1v80.lib``, which OpenSTA, Yosys and the sign-off read. The candidate library, ``build/lib/candidates/yards_sky130_fd_sc_hd__tt_025C_1v80.lib``, is not pruned by the pending list and holds every cell and arc that has tables. ``make readback`` and ``tests/liberty.test`` read the written Liberty with the project's reader and with liberty-parser and require the same values.
+A non-unate pin pair, such as S to Y of mux2i_2, gets one ``internal_power`` group per sense, each with a ``when`` made of the side states of that sense: one state as written (``"A0&!A1"``), several joined as a disjunction (``"(A0&!A1)|(!A0&A1)"``). Two groups without ``when`` would be averaged by OpenSTA and added by the sign-off. A unate pin pair keeps a single ``internal_power`` group without ``when``. The header comment names the command that made the library (``-maker``).
+
+``write_lvf`` writes one cell group per file. A cell with a ``NAME:liberty:CELL/CORNER/present`` row in ``signoff/pending`` goes into ``candidates/`` only, and an arc with an ``arc:CELL/RELATED/PIN/CORNER`` row is left out of the cell's file in ``cells/``. A group without tables is left out of both, with or without a row, and the library is still written. Every group left out is listed in ``OUT/CORNER/missing.txt``, one line each, with the group (``CELL RELATED PIN SENSE TIMING_TYPE``), the corner, the key of the pending row that names it (``none`` where no row does) and the reason, separated by tabs. ``make left-out`` (in ``make ci`` and ``make qa``) runs ``flows/left_out.tcl``, which prints every listed group and fails while one of them has no row in ``signoff/pending``, or when either file is missing or cannot be read. The new library is written into ``OUT/CORNER.new`` and replaces the old one only when it is whole, so a refused write leaves the previous library in place. A failed write that had switched the corner reloads the session's corner. ``make lib`` merges the header and ``cells/`` into ``build/lib/yards_sky130_fd_sc_hd__tt_025C_1v80.lib``, which OpenSTA, Yosys and the sign-off read. The candidate library, ``build/lib/candidates/yards_sky130_fd_sc_hd__tt_025C_1v80.lib``, is not pruned by the pending list and holds every cell and arc that has tables. ``make readback`` and ``tests/liberty.test`` read the written Liberty with the project's reader and with liberty-parser and require the same values.
 
 Second methods
 ==============
@@ -353,6 +360,8 @@ Timed paths and SDF
 - In SDF mode it reads the SDF back and reports annotated delays. The flow fails when either run prints a warning or an error, or when any arc is left unannotated.
 
 Each path is then sensitised alone. A vector of the other inputs is searched by three-valued simulation with the launch input unknown, so that every side pin along the path is known and every gate passes the edge that the path names. The vector that leaves the fewest nets unknown is taken. A path with no such vector counts as a failure. The paths are played back in ngspice from the extracted subcircuits (``build/extract/CELL.spice``), one deck per job, with the same ramp definition as characterisation and a fixed 2 ps step. The error is (STA − ngspice) / ngspice, and every path must be within the limit. The report is ``build/paths/report.txt``.
+
+The check reads the merged library with the project's Liberty reader (``yards::liberty::read_library``), evaluates cell functions with the characteriser's function compiler (``yards::arcs``, three-valued for sensitisation), and takes subcircuit ports from the SPICE netlist reader (``yards::netlist::read``). It needs no second Liberty reader to be independent, because the Liberty writer parses nothing and the check's judgement comes from OpenSTA's path delays against an ngspice run of the same gates. Its one reader of its own is for the mapped netlist, the structural Verilog that Yosys writes, which no other part of the project reads.
 
 =============  =========================================================  ========================
 option         default                                                    meaning

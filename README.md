@@ -3,12 +3,29 @@
 YARDS is a Tcl 8.6 package for library QA of sky130_fd_sc_hd. It extracts each cell from its layout with Magic, compares the extraction with the kit's CDL in Netgen, characterises the extracted netlist in ngspice 45 with the kit's own models and mismatch statistics, and writes Liberty with LVF sigma tables that OpenSTA and Yosys read. Every table value comes from the project's own ngspice runs. The kit's shipped Liberty supplies only the header conventions, pin functions and table indexes.
 
 ```tcl
+lappend auto_path lib
 package require yards
 yards::load_kit -pdk sky130A -lib sky130_fd_sc_hd -corner tt_025C_1v80
 yards::extract -cells {o311a_1 mux2i_2 fa_1 ebufn_4 nor4b_1 buf_8} -with magic
 yards::characterize -mc 100 -seed 11 -out build/lib
 yards::write_lvf -corner tt_025C_1v80
 ```
+
+## First steps
+
+Commands run in `tclsh` from the project's root, because the build folder (`build/`) and the pending list are found from there. tclsh finds the package through `lappend auto_path lib` as above, or with `TCLLIBPATH=$PWD/lib` in the environment. The kit is looked up under `$PDK_ROOT`, the folder that holds `sky130A` (`/opt/pdk` when the variable is unset). Every command answers `-help` with its options and their defaults, for example `yards::characterize -help`.
+
+`write_lvf` writes one file per cell under `build/lib/CORNER/`, and `make lib` merges them with the header into the library that OpenSTA, Yosys and the sign-off read, `build/lib/yards_sky130_fd_sc_hd__tt_025C_1v80.lib`.
+
+| command | state |
+| --- | --- |
+| `yards::load_kit` | built |
+| `yards::extract` | built (Magic and Netgen) |
+| `yards::characterize` | built (nominal tables, Monte Carlo sigma) |
+| `yards::write_lvf` | built |
+| `yards::compare_shipped` | not built yet: fails with its row `statement:compare_shipped` in `signoff/pending` |
+| `yards::defect_screen` | not built yet: fails with its row `statement:defect_screen` |
+| `yards::report_findings` | not built yet: fails with its row `statement:report_findings` |
 
 ## Set-up and use
 
