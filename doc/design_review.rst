@@ -155,5 +155,5 @@ The plan changed after the first landing (sigma by control variates on recorded 
    * - R19
      - Each nominal point measured its second edge 0.85 ns after the first, when the output had settled but a stacked cell's inner nodes had not. Waiting until they settle does not end in a bounded run, because nor4b_1's inner stack nodes drain by subthreshold conduction for about a microsecond.
      - medium
-     - Fixed. Each edge of a point is a transient of its own, which starts from the DC solution of the input vector before it, in the nominal decks, the threshold offset decks and the Monte Carlo sample decks.
-     - ``tests/settled.test``: ``settled-1`` (nor4b_1 A to Y rise at 0.01 ns and 1.01 fF against a separate transient from the DC solution, within 0.2 ps) and ``settled-2`` (the same edge 0.85 ns after the opposite one differs by more than 0.2 ps)
+     - Fixed. Each edge of a point is a transient of its own, which starts from the DC solution of the input vector before it, in the nominal decks, the threshold offset decks and the Monte Carlo sample decks. That solution is found by gmin stepping, because direct Newton iteration left a floating stack node of nor4b_1 at −1.87 V in one offset deck.
+     - ``tests/settled.test``: ``settled-1`` (nor4b_1 A to Y rise at 0.01 ns and 1.01 fF against a separate transient from the DC solution, within 0.2 ps) and ``settled-2`` (the same edge 0.85 ns after the opposite one differs by more than 0.2 ps). ``settled-3`` and ``settled-4``: the deck template's operating point keeps every node of nor4b_1 between the rails, and the same deck without gmin stepping does not
