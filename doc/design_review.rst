@@ -99,8 +99,8 @@ These cases came from a second reading of the plan and the specification (issue 
      - test or run that covers it
    * - 1
      - A sigma estimated from 100 and from 200 samples cannot agree within 1.5 ps where sigma is 30 to 50 ps, because the sampling error alone is 3 to 4 ps.
-     - Still open. The plain sample standard deviation is built, as the statement of work defines sigma, and ``make proof-sigma`` measures the case (see ``reports/proof_sigma.txt``). A fitted estimator from the recorded threshold draws is not built.
-     - ``statement:review6/sigma_estimator``, ``statement:proof/sigma_independent_run``
+     - Sigma is estimated with the recorded threshold draws as control variates, a linear term in every transistor and the quadratic form of the strongest few, and the plain sample standard deviation is kept beside it. ``make proof-sigma`` measures the result against an independent run.
+     - ``tests/sigma.test``: ``sigma-estimate-1`` (2 z1 + z2² + 0.1 z3 against the hand variance 6.01) to ``sigma-estimate-6``. ``statement:proof/sigma_independent_run`` while the proof misses
    * - 2
      - With style rc, Netgen compared a different netlist from the one simulated, so a device terminal left off its net's resistor tree could pass LVS and float in simulation.
      - Fixed. ``yards::extract`` merges each simulation netlist (c and rc) through its resistors only and runs Netgen on the result, besides the LVS netlist.
@@ -135,8 +135,8 @@ The plan changed after the first landing (sigma by control variates on recorded 
    * - R15
      - A device sigma read from the wrong kit parameter (``sw_mm_vth0_..._pfet_01v8`` lies 6.5 % above ``..._pfet_01v8_hvt``) would bias every pfet-driven sigma by about 6.5 %. The second method moves thresholds by the same wrong sigma, both seeds carry the same bias, and the ratio of estimator to plain sigma stays inside its band, so only the draws themselves show it.
      - high
-     - None yet. The draws check (per device model, the pooled variance of the recorded draws over the kit's sigma within its three-sigma chi-square band) is part of the estimator on recorded draws, which is not built.
-     - ``statement:review6/sigma_estimator``
+     - Every sample records every transistor's drawn ``delvto``, and ``characterize`` stops unless, per device model, the pooled variance of draw over the kit's sigma lies within 1 ± 3 √(2 / N). The check needs about 3000 pooled values of a model to catch a 6.5 % error with certainty, so at the CI sample's 50 samples it catches it in about half of all seeds; this is written in the manual.
+     - ``tests/sigma.test``: ``sigma-draws-1`` to ``sigma-draws-6`` (a sigma 6.5 % off in either direction at N = 4400 fails, band edges just inside and just past, two models in both orders). The check runs on every ``characterize`` with samples
    * - R16
      - A release library built at one commit keeps passing the sign-off after the estimator or the sample deck changes, because the sign-off simulates no sigma, and the arc classes found only in the release library meet no sigma check.
      - high
@@ -150,8 +150,8 @@ The plan changed after the first landing (sigma by control variates on recorded 
    * - R18
      - A rule that adds quadratic devices while the residual share is above 0.1 % never stops where the residual is the simulator's own noise, and with 22 devices and 50 samples the fit turns singular at k = 7.
      - medium
-     - None yet. The estimator is to add a device only while an F test shows the residual falling by more than its sampling error, with fitted terms capped at a third of the samples.
-     - ``statement:review6/sigma_estimator``
+     - A transistor joins the quadratic form only while an F test on the drop in residual sum of squares has a p-value below 0.01, and the fitted terms never exceed a third of the samples (k is lowered to fit, and the estimate fails where the linear terms alone exceed it).
+     - ``tests/sigma.test``: ``sigma-estimate-3`` (a quadratic transistor outside the first three raises k), ``sigma-estimate-4`` (a residual of pure noise stops at k = 3), ``sigma-cap-1`` to ``sigma-cap-5``
    * - R19
      - Each nominal point measured its second edge 0.85 ns after the first, when the output had settled but a stacked cell's inner nodes had not. Waiting until they settle does not end in a bounded run, because nor4b_1's inner stack nodes drain by subthreshold conduction for about a microsecond.
      - medium

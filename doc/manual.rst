@@ -60,15 +60,22 @@ Arcs are derived from each output's ``function``. For every input in the support
 Monte Carlo and sigma
 ---------------------
 
-The statistical half follows the cell-based statistical timing model of Statistical Analysis and Optimization of Parametric Delay Test, Section 3: every timing group carries, beside its nominal tables, a sigma table for each of its delay and transition tables. The nominal tables always come from the run without mismatch, never from the Monte Carlo mean.
+The statistical half follows the cell-based statistical timing model of Statistical Analysis and Optimization of Parametric Delay Test, Section 3: every timing group carries, beside its nominal tables, a sigma table for each of its delay and transition tables. The nominal tables always come from the run without mismatch, never from the Monte Carlo mean. ``tests/nominal.test`` holds that at two entries of inv_1 A to Y where the mean of 24 samples lies off the nominal run by more than its own sampling error (cell_rise at 1.5 ns and 1.3 fF: nominal 330.51 ps, mean 333.87 ps, sampling error 2.87 ps; fall_transition at 1.5 ns and 25.4 fF: 374.42 ps against 373.57 ps, error 0.43 ps), and the planted fault ``tests/faults/mean_as_nominal.patch``, which writes the mean in, fails it.
 
-The kit's mismatch statistics are the ``tt_mm`` model section, in which every transistor instance draws its own threshold offset at parse time (one ``AGAUSS`` draw scaled by ``sw_mm_vth0`` of its model over the square root of its area). Sample k of a run with seed S is one deck (``templates/sample.sp``) with ``.option seed`` set to 1000 S + k, so the samples of a run differ and runs with different seeds share no sample. A sample deck holds every cell under characterisation, each with its own sources and load. At each step of its control block every cell switches its next point in the same transient, so the transient count of a sample follows the largest cell. The points of each cell are ordered by window, longest first, so that the cells of one transient have windows alike. In a sample deck every point also gets breakpoints (a constant PWL source, ``vmark``) every twentieth of each expected output transition across it, from one transition before the nominal crossing to two after, beside the twenty segments of its input ramp. A sample's window is twice the nominal one, because a sample's slow tail may need more. The transient then runs at the coarsest step of its cells, a twentieth of the slowest of input ramp and output transitions, and the breakpoints give every cell the fine step where its input or output moves. Without them a fast output at a slow input slew forced a step of 0.3 ps over a window of 10 ns, and one sample of the six cells took over 3 minutes of one core. At every point the side state is the one that the nominal run chose for that edge.
+The kit's mismatch statistics are the ``tt_mm`` model section, in which every transistor instance draws its own threshold offset at parse time (one ``AGAUSS`` draw scaled by ``sw_mm_vth0`` of its model over the square root of its area). Sample k of a run with seed S draws with seed 1000 S + k, so the samples of a run differ and runs with different seeds share no sample. One ngspice session runs a batch of samples (``templates/sample.sp``), about two batches a worker: for each sample its control block sets ``setseed`` and calls ``mc_source``, which draws every instance afresh without loading the model library again, and then runs every measurement of that sample. The session's draws and delays of a sample equal those of a fresh deck with ``.option seed`` at that seed to every printed digit (``montecarlo-session-1``), and a sample deck that carries ``.option seed``, which ``mc_source`` would apply to every sample, is refused. A batch holds every cell under characterisation, each with its own sources and load. At each step every cell switches its next point, one transient an edge, so the transient count of a sample follows the largest cell. The points of each cell are ordered by window, longest first, so that the cells of one transient have windows alike. In a sample every point also gets breakpoints (a constant PWL source, ``vmark``) every twentieth of its expected output transition across it, from one transition before the nominal crossing to two after, beside the twenty segments of its input ramp. A sample's window is twice the nominal one, because a sample's slow tail may need more. The transient then runs at the coarsest step of its cells, a twentieth of the slowest of input ramp and output transitions, and the breakpoints give every cell the fine step where its input or output moves. At every point the side state is the one that the nominal run chose for that edge.
+
+Every sample also prints the ``delvto`` of every transistor of every cell (``@m.xc1_.x0.msky130_fd_pr__nfet_01v8[delvto]``), and a nominal deck per cell prints the same without mismatch (``pfet_01v8_hvt`` carries −14.0 mV at tt). Their difference is the sample's draw. Draws are kept in memory for the estimate and are not written to the repository.
 
 Every measure is written with ngspice's ``print`` at twelve digits (``set numdgt=12``). ``echo`` gives six digits, and ngspice keeps a measure to seven in any case.
 
-``ocv_sigma_cell_rise``, ``ocv_sigma_cell_fall``, ``ocv_sigma_rise_transition`` and ``ocv_sigma_fall_transition`` hold the sample standard deviation (n - 1) over the samples, with ``sigma_type : "early_and_late"``. With ``-points full`` their index is the group's whole grid. With ``-points ci`` it is the two-by-two corner index of the grid, so every arc still has the four tables.
+Sigma estimate
+~~~~~~~~~~~~~~
 
-Two checks run inside ``characterize``, and an arc that fails either is left out like any missing arc:
+The sigma of every table entry is estimated with the threshold draws as control variates (``yards::sigma::estimate``). Each draw is standardised, z = draw / σ, with σ from the kit's expression for that transistor. Transistors of one model that share gate, bulk and the pair of drain and source act as one device, so they enter as one regressor: the sum of their z, each weighted by width times σ (the share of drain current that its offset moves), scaled to stay a standard normal. That keeps buf_8's 22 transistors to four regressors, which fit within a third of CI's 50 samples, where 22 linear terms alone would need 66. The entry is fitted by least squares to an intercept, a linear term in every regressor, and the full quadratic form (squares and cross products) of the k regressors with the largest linear effect in a first, linear-only fit. The fit starts at k = 3. The next regressor joins while an F test on the drop in the residual sum of squares has a p-value below 0.01, and the number of fitted terms p never exceeds a third of the samples: k is lowered to stay within it, and the estimate fails when the linear terms alone exceed it. The variance is that of the fitted form under independent standard normal draws, Σ b² + 2 Σ c_ii² + Σ c_ij², less the sampling variance that each squared coefficient carries (the residual variance times its diagonal entry of (XᵀX)⁻¹, weighted 2 for a square), plus the residual variance RSS / (n − p − 1). Without that correction pure noise of variance 1 read 1.46 at n = 100 with 22 transistors (``sigma-estimate-6``). A design whose columns are dependent, or a fitted variance that is not positive, fails by name. The standard error of the estimate comes from the delta method over the coefficient covariance and the residual variance's own 2 s⁴ / (n − p − 1); over 40 seeds of a synthetic case it lies within a factor of 1.5 of the spread of the estimates (``sigma-error-1``).
+
+``ocv_sigma_cell_rise``, ``ocv_sigma_cell_fall``, ``ocv_sigma_rise_transition`` and ``ocv_sigma_fall_transition`` hold the control-variate sigma, with ``sigma_type : "early_and_late"``. The record keeps beside every entry the plain sample standard deviation (n − 1) and the standard error. With ``-points full`` their index is the kit's own index of the arc, not the refined nominal index, because the sign-off interpolates no sigma and the independent run compares entries. With ``-points ci`` it is the two-by-two corner index of the kit's index.
+
+These checks run inside ``characterize``. An arc that fails the population or second-method check is left out like any missing arc, and a failed draws or estimator check stops the command, because it puts every sigma in doubt.
 
 .. list-table::
    :header-rows: 1
@@ -77,15 +84,23 @@ Two checks run inside ``characterize``, and an arc that fails either is left out
      - how
      - bound
    * - population
-     - a sample of an arc is the vector of all its sigma-table entries; no two samples equal in every entry, none equal to the nominal values. Single entries tie by chance, because ngspice keeps a measure to seven digits, while a reused seed ties every entry
+     - a sample of an arc is the vector of all its sigma-table entries; no two samples equal in every entry, none equal to the nominal values. Single entries tie by chance, because ngspice keeps a measure to seven digits, while a reused seed ties every entry. The rows of threshold draws of the samples are held to the same rule
      - no equal pair
+   * - draws
+     - per device model, the pooled variance of z over every transistor of that model and every sample (the mean is known to be zero)
+     - within 1 ± 3 √(2 / N), N the pooled count
+   * - estimator against plain
+     - per arc class, the mean ratio of the plain standard deviation to the control-variate sigma over every entry
+     - within 1 ± 3 / √(2 (n − 1))
    * - second method
-     - at the kit index's third slew and fourth load of every arc, a zero-volt source in series with each transistor's gate moves its threshold by plus one sigma of the kit's mismatch expression, one transistor at a time, and the delay and transition changes are added as a root sum of squares
+     - at the kit index's third slew and fourth load of every arc, a zero-volt source in series with each transistor's gate moves its threshold by plus and by minus one sigma of the kit's mismatch expression, one transistor at a time, and the half differences are added as a root sum of squares
      - Monte Carlo sigma within 0.67 to 1.5 times the root sum of squares, judged only with 50 samples or more
+
+The draws check catches a sigma read from the wrong kit parameter, which biases the fit and the second method alike. It needs about 3000 pooled values of a model to catch a sigma 6.5 % off with certainty: at 22 transistors and 50 samples (N = 1100) a synthetic sigma 6.5 % too large failed in 130 of 300 seeds, and at N = 4400 in 299 of 300 (``sigma-draws-1``, and a count over seeds made while the test was written).
 
 The threshold sigma of a transistor is the coefficient of the ``AGAUSS`` draw in the ``delvto`` that the model's subcircuit gives its device, read from ``continuous/models_fet.spice`` and ``sw_mm_vth0`` from ``continuous/models_global.spice`` (for nfet_01v8 that includes the geometry factors of its ``swx_vth`` term, for pfet_01v8_hvt it does not). The 1.8 V transistors of these cells carry a threshold offset only, so a gate-source shift of the same size is the whole of their mismatch.
 
-``make proof-sigma`` runs seed 23 with 200 samples against seed 11 with 100 samples on the full grids, compares every sigma entry and reports for each arc class its worst entry (bound 1.5 ps), with the arc and index point, and a chi-square of the entry differences against their own sampling error, the square root of s1^2/(2(n1 - 1)) + s2^2/(2(n2 - 1)). Its report is ``reports/proof_sigma.txt``.
+``make proof-sigma`` runs seed 23 with 200 samples against seed 11 with 100 samples on the kit's full index, compares every sigma entry and reports for each arc class its worst entry (bound 1.5 ps), with the arc and index point, and a chi-square of the entry differences against the two runs' own standard errors. Its report is ``reports/proof_sigma.txt``.
 
 Liberty
 -------

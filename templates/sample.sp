@@ -1,7 +1,6 @@
-* yards Monte Carlo sample @SAMPLE@ of seed @SEED@: @CELLS@ at @CORNER@
+* yards Monte Carlo samples @SAMPLES@ of seed @SEED@: @CELLS@ at @CORNER@
 @MODELS@
 @INCLUDES@
-.option seed=@OPTION_SEED@
 .temp @TEMP@
 * noopiter sends every operating point through gmin stepping, because direct Newton
 * iteration settled a floating stack node of nor4b_1 at -1.87 V

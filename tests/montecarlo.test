@@ -85,6 +85,8 @@ proc fake_record {rise} {
     set tables [dict create index_1 {0.01 1.5} index_2 {0.0005 0.18} samples 100 seed 11 \
         ocv_sigma_cell_rise $rise ocv_sigma_cell_fall {{0.001 0.002} {0.003 0.004}} \
         ocv_sigma_rise_transition {{0.001 0.002} {0.003 0.004}} ocv_sigma_fall_transition {{0.001 0.002} {0.003 0.004}}]
+    set errors {{0.0001 0.0001} {0.0001 0.0001}}
+    dict set tables errors [dict create cell_rise $errors cell_fall $errors rise_transition $errors fall_transition $errors]
     return [dict create groups [list [dict create related_pin A pin Y sense negative sigma $tables]]]
 }
 
@@ -110,6 +112,52 @@ test montecarlo-proof-4 {equal runs give a chi-square of zero} -body {
     dict get [yards::mc::compare_runs $base $base] cell_fall chi
 } -result 0.0
 
+test montecarlo-proof-5 {the chi-square sums differences over the runs' own errors, by hand} -body {
+    # one entry moved by 0.0002 against errors of 0.0001 in each run: (0.0002 / sqrt(2e-8))^2 = 2
+    set base [dict create sky130_fd_sc_hd__inv_1 [fake_record {{0.001 0.002} {0.003 0.004}}]]
+    set moved [dict create sky130_fd_sc_hd__inv_1 [fake_record {{0.0012 0.002} {0.003 0.004}}]]
+    format %.4f [dict get [yards::mc::compare_runs $base $moved] cell_rise chi]
+} -result 2.0000
+
+test montecarlo-proof-6 {a record without sampling errors fails} -body {
+    set base [dict create sky130_fd_sc_hd__inv_1 [fake_record {{0.001 0.002} {0.003 0.004}}]]
+    set bare $base
+    dict set bare sky130_fd_sc_hd__inv_1 groups [list [dict remove [lindex [dict get $base sky130_fd_sc_hd__inv_1 groups] 0] sigma]]
+    set group [lindex [dict get $base sky130_fd_sc_hd__inv_1 groups] 0]
+    dict set group sigma [dict remove [dict get $group sigma] errors]
+    dict set bare sky130_fd_sc_hd__inv_1 groups [list $group]
+    yards::mc::compare_runs $base $bare
+} -returnCodes error -match glob -result {*holds no sampling errors*}
+
+# parallel transistors as one regressor
+proc device {name model drain gate source w {mult 1} {sigma 0.01}} {
+    dict create name $name model $model drain $drain gate $gate source $source bulk B w $w l 0.15 mult $mult sigma $sigma
+}
+
+test montecarlo-parallel-1 {fingers that share gate, bulk and the pair of ends form one group, drain and source in either order} -body {
+    set devices [list [device X0 n Y A G 0.65] [device X1 n G A Y 0.65] [device X2 n Y B G 0.65] [device X3 p Y A P 1.0]]
+    lmap group [yards::mc::parallel_groups $devices] {lmap member $group {lindex $member 0}}
+} -result {{0 1} 2 3}
+
+test montecarlo-parallel-2 {weights follow width times sigma and keep the regressor a standard normal} -body {
+    # widths 1 and 2 with sigmas 0.02 and 0.01 (a quarter of the area each way): weights 0.02 and 0.02
+    set group [lindex [yards::mc::parallel_groups [list [device X0 n Y A G 1.0 1 0.02] [device X1 n Y A G 2.0 1 0.01]]] 0]
+    list [lmap member $group {format %.4f [lindex $member 1]}] \
+        [format %.6f [tcl::mathop::+ {*}[lmap member $group {expr {[lindex $member 1] ** 2}}]]]
+} -result {{0.7071 0.7071} 1.000000}
+
+test montecarlo-parallel-3 {a sample's regressors: draws over sigma, weighted and summed per group} -body {
+    set devices [list [device X0 n Y A G 1.0 1 0.02] [device X1 n Y A G 2.0 1 0.01] [device X2 p Y A P 1.0 1 0.01]]
+    set groups [yards::mc::parallel_groups $devices]
+    # z = 1 and 2 in the first group gives (1 + 2) / sqrt(2), z = -1 alone gives -1
+    lmap value [yards::mc::regressors {0.02 0.02 -0.01} {0.02 0.01 0.01} $groups] {format %.4f $value}
+} -result {2.1213 -1.0000}
+
+test montecarlo-parallel-4 {buf_8's 22 transistors make four regressors} -body {
+    yards::extract -cells buf_8 -support {} -out [file join $tmp buf]
+    llength [yards::mc::parallel_groups [yards::mc::devices [file join $tmp buf sky130_fd_sc_hd__buf_8.c.spice]]]
+} -output * -match glob -result 4
+
 # a small real run: inv_1 on a two by two grid, four samples
 set full sky130_fd_sc_hd__inv_1
 yards::extract -cells inv_1 -support {} -out [file join $tmp build extract]
@@ -125,25 +173,61 @@ foreach group [dict get $state groups] {
 dict set state groups $groups
 set work [yards::char::run_tables [dict create $full $state] 2 "" 0]
 
-test montecarlo-run-1 {the sample decks carry seeds S times 1000 plus k} -body {
-    set plan [dict create $full [yards::mc::items_of [dict get $work $full] 0 [lindex [dict get $work $full groups] 0] 0.0231 0.0013]]
-    set seeds {}
-    foreach sample {1 2 3} {
-        set deck [yards::mc::sample_deck $work $plan $sample 11]
-        regexp {\.option seed=(\d+)} [dict get $deck text] -> seed
-        lappend seeds $seed
-    }
-    set seeds
-} -result {11001 11002 11003}
+set plan [dict create $full [yards::mc::items_of [dict get $work $full] 0 [lindex [dict get $work $full groups] 0] 0.0231 0.0013]]
 
-test montecarlo-run-2 {four samples of inv_1: distinct, none nominal, sigma above zero} -body {
-    set result [yards::mc::run $work 4 11 ci 2 ""]
+test montecarlo-run-1 {a batch deck sets seeds S times 1000 plus k and carries no .option seed} -body {
+    set deck [yards::mc::sample_deck $work $plan {1 2 3} 11]
+    list [regexp -all -inline {setseed \d+} [dict get $deck text]] [regexp -nocase {\.option[^\n]*seed} [dict get $deck text]]
+} -result {{{setseed 11001} {setseed 11002} {setseed 11003}} 0}
+
+test montecarlo-run-2 {a sample deck that carries .option seed is refused} -body {
+    set deck [yards::mc::sample_deck $work $plan {1 2} 11]
+    yards::mc::refuse_seed [dict replace $deck text [string map {".temp " ".option seed=11002\n.temp "} [dict get $deck text]]]
+} -returnCodes error -match glob -result {yards: sample deck sample.11.1-2 carries .option seed*}
+
+test montecarlo-run-3 {batches split the samples in order, about two a worker} -body {
+    list [yards::mc::batches 5 2] [yards::mc::batches 3 4] [llength [yards::mc::batches 100 8]]
+} -result {{{1 2} {3 4} 5} {1 2 3} 15}
+
+# sample 2 run in a session after sample 1, against a fresh deck that carries its seed
+set session [yards::mc::sample_deck $work $plan {1 2} 11]
+set fresh [yards::mc::sample_deck $work $plan {2} 11]
+set text [dict get $fresh text]
+regsub {setseed 11002\nmc_source\n} $text "" text
+set fresh [dict create name fresh.11002 text [string map {".temp " ".option seed=11002\n.temp "} $text] includes [dict get $fresh includes]]
+set compared [yards::runner::run [list $session $fresh] -jobs 2 -label "session against fresh deck"]
+
+proc sample_entries {results deck sample} {
+    set entries {}
+    dict for {id values} [dict get $results $deck] {
+        if {$id eq "d$sample" || [string match $sample.* $id]} {
+            dict set entries $id $values
+        }
+    }
+    return $entries
+}
+
+test montecarlo-session-1 {draws and delays of sample 11002 equal a fresh deck with its seed to every printed digit} -body {
+    set one [sample_entries $compared sample.11.1-2 2]
+    set two [sample_entries $compared fresh.11002 2]
+    list [expr {[dict size $one] > 1}] [expr {$one eq $two}]
+} -result {1 1}
+
+test montecarlo-session-2 {sample 11001 differs from sample 11002 in its draws} -body {
+    expr {[dict get $compared sample.11.1-2 d1] ne [dict get $compared sample.11.1-2 d2]}
+} -result 1
+
+test montecarlo-run-4 {twelve samples of inv_1: distinct, none nominal, sigma above zero, plain deviation kept} -body {
+    set result [yards::mc::run $work 12 11 ci 2 ""]
     set group [lindex [dict get $result $full groups] 0]
     set verdict [dict get $group missing]
     if {$verdict eq ""} {
         set tables [dict get $group sigma tables]
         lassign [yards::mc::extremes $tables] least most
         set verdict [expr {[lindex $least 0] > 0 ? "" : "a sigma of zero"}]
+        if {![dict exists $group sigma plain cell_rise]} {
+            set verdict "no plain deviation"
+        }
     }
     set verdict
 } -result {}

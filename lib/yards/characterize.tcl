@@ -1195,6 +1195,15 @@ proc yards::char::sigma_json {sigma} {
     dict for {name rows} [dict get $sigma tables] {
         lappend fields $name [numbers_json $rows]
     }
+    foreach part {plain errors mean} {
+        if {[dict exists $sigma $part]} {
+            set tables {}
+            dict for {name rows} [dict get $sigma $part] {
+                lappend tables $name [numbers_json $rows]
+            }
+            lappend fields $part [json::write object {*}$tables]
+        }
+    }
     set check [dict get $sigma check]
     set checkFields [list slew [format %.7g [dict get $check slew]] load [format %.7g [dict get $check load]]]
     foreach part {sigma rss ratio} {

@@ -2,8 +2,8 @@ namespace eval yards::mc {}
 
 # sigma points of a group
 proc yards::mc::points {group mode} {
-    set index1 [dict get $group index_1]
-    set index2 [dict get $group index_2]
+    set index1 [dict get $group kit_index_1]
+    set index2 [dict get $group kit_index_2]
     if {$mode eq "full"} {
         set slews $index1
         set loads $index2
@@ -66,18 +66,24 @@ proc yards::mc::marked_step {full group slew load stretch nominal edge} {
     return [dict create step [expr {max($ramp, $fullSwing) / 20.0}] times [lsort -real -unique $times]]
 }
 
-# one sample deck, every cell switching at once
-proc yards::mc::sample_deck {work plan sample seed} {
+# One ngspice session runs several samples: setseed and mc_source draw every instance afresh
+# without loading the models again, exactly as a fresh deck with that seed would. The deck must
+# carry no .option seed, which mc_source would apply to every sample.
+proc yards::mc::sample_deck {work plan samples seed} {
     set instances {}
     set includes {}
     set cellIndex 0
     set names {}
+    set prints {}
     dict for {full items} $plan {
         incr cellIndex
         set prefix c${cellIndex}_
         set state [dict get $work $full]
         lappend includes [dict get $state netlist]
         lappend names [dict get $state short]
+        foreach device [devices [dict get $state netlist]] {
+            lappend prints "print [draw_vector x$prefix $device]"
+        }
         set instance [yards::char::instance $full $prefix]
         lappend instances {*}[dict get $instance sources] {*}[dict get $instance loads] \
             "x$prefix [join [dict get $instance connections] { }] $full" \
@@ -157,13 +163,154 @@ proc yards::mc::sample_deck {work plan sample seed} {
         lappend lines "destroy all"
         lappend blocks [join $lines \n]
     }
-    set fields [dict create SAMPLE $sample SEED $seed CORNER [yards::kit::record corner] \
+    set sections {}
+    foreach sample $samples {
+        set number [sample_seed $seed $sample]
+        set section [list "setseed $number" "mc_source" "echo \"yards-point d$sample\"" {*}$prints "echo \"yards-point-end\""]
+        foreach block $blocks {
+            lappend section [string map [list "yards-point c" "yards-point $sample.c"] $block]
+        }
+        lappend sections [join $section \n]
+    }
+    set first [lindex $samples 0]
+    set last [lindex $samples end]
+    set fields [dict create SAMPLES "$first to $last" SEED $seed CORNER [yards::kit::record corner] \
         CELLS [join $names ", "] \
         MODELS [yards::decks::models_line [yards::kit::record mm_section]] \
         INCLUDES [join [lmap path $includes {format {.include "%s"} [file normalize $path]}] \n] \
-        OPTION_SEED [expr {$seed * 1000 + $sample}] TEMP [yards::kit::record temp] \
-        VDD [yards::kit::record vdd] INSTANCES [join $instances \n] POINTS [join $blocks \n\n]]
-    return [yards::decks::make sample.$seed.$sample sample.sp $fields $includes]
+        TEMP [yards::kit::record temp] \
+        VDD [yards::kit::record vdd] INSTANCES [join $instances \n] POINTS [join $sections \n\n]]
+    return [refuse_seed [yards::decks::make sample.$seed.$first-$last sample.sp $fields $includes]]
+}
+
+proc yards::mc::refuse_seed {deck} {
+    if {[regexp -nocase {(^|\n)\s*\.option[^\n]*\mseed\s*=} [dict get $deck text]]} {
+        yards::fail "sample deck [dict get $deck name] carries .option seed, which mc_source would apply to every sample"
+    }
+    return $deck
+}
+
+proc yards::mc::sample_seed {seed sample} {
+    return [expr {$seed * 1000 + $sample}]
+}
+
+# samples in batches, one ngspice session each, about two batches a worker
+proc yards::mc::batches {samples jobs} {
+    set size [expr {max(1, int(ceil($samples / (2.0 * $jobs))))}]
+    set result {}
+    for {set first 1} {$first <= $samples} {incr first $size} {
+        set batch {}
+        for {set sample $first} {$sample < $first + $size && $sample <= $samples} {incr sample} {
+            lappend batch $sample
+        }
+        lappend result $batch
+    }
+    return $result
+}
+
+# transistors of a netlist with their kit sigma
+proc yards::mc::devices {netlist} {
+    set devices {}
+    foreach line [logical_lines $netlist] {
+        set words [regexp -all -inline {\S+} $line]
+        if {![string match -nocase x* [lindex $words 0]] || ![string match sky130_fd_pr__* [lindex $words 5]]} {
+            continue
+        }
+        set params {}
+        foreach word [lrange $words 6 end] {
+            if {[regexp {^(\w+)=(\S+)$} $word -> key value]} {
+                dict set params $key $value
+            }
+        }
+        foreach key {w l} {
+            if {![dict exists $params $key] || ![string is double -strict [dict get $params $key]]} {
+                yards::fail "device [lindex $words 0] of $netlist has no $key"
+            }
+        }
+        set mult [expr {[dict exists $params mult] ? [dict get $params mult] : 1}]
+        lappend devices [dict create name [lindex $words 0] model [lindex $words 5] \
+            drain [lindex $words 1] gate [lindex $words 2] source [lindex $words 3] bulk [lindex $words 4] \
+            w [dict get $params w] l [dict get $params l] mult $mult \
+            sigma [device_sigma [lindex $words 5] [dict get $params w] [dict get $params l] $mult]]
+    }
+    if {[llength $devices] == 0} {
+        yards::fail "$netlist holds no transistor"
+    }
+    return $devices
+}
+
+# Transistors of one model that share gate, bulk and the pair of drain and source act as one, so
+# their draws enter the fit as one regressor: each draw weighted by its width times its sigma, the
+# share of drain current that it moves, and scaled so the regressor stays a standard normal. This
+# keeps buf_8's 22 transistors to four regressors, within a third of 50 samples.
+proc yards::mc::parallel_groups {devices} {
+    set groups {}
+    set index 0
+    foreach device $devices {
+        set ends [lsort [list [dict get $device drain] [dict get $device source]]]
+        set key [list [dict get $device model] [dict get $device gate] [dict get $device bulk] {*}$ends]
+        set weight [expr {[dict get $device w] * [dict get $device mult] * [dict get $device sigma]}]
+        dict lappend groups $key [list $index $weight]
+        incr index
+    }
+    set result {}
+    dict for {key members} $groups {
+        set norm [expr {sqrt([tcl::mathop::+ {*}[lmap member $members {expr {[lindex $member 1] ** 2}}]])}]
+        lappend result [lmap member $members {list [lindex $member 0] [expr {[lindex $member 1] / $norm}]}]
+    }
+    return $result
+}
+
+# one sample's draws as standard normal regressors, one a group of parallel transistors
+proc yards::mc::regressors {row sigmas groups} {
+    lmap group $groups {
+        set sum 0.0
+        foreach member $group {
+            lassign $member index weight
+            set sum [expr {$sum + $weight * [lindex $row $index] / [lindex $sigmas $index]}]
+        }
+        set sum
+    }
+}
+
+# the instance parameter that holds a device's drawn threshold offset
+proc yards::mc::draw_vector {instance device} {
+    return "@m.[string tolower $instance].[string tolower [dict get $device name]].m[dict get $device model]\[delvto\]"
+}
+
+# every device's delvto without mismatch, from the nominal model section
+proc yards::mc::nominal_draws {work jobs launcher} {
+    set decks {}
+    dict for {full state} $work {
+        set frame [yards::char::deck_frame $full [dict get $state netlist]]
+        set lines [list "op" "echo \"yards-point n\""]
+        foreach device [devices [dict get $state netlist]] {
+            lappend lines "print [draw_vector xdut $device]"
+        }
+        lappend lines "echo \"yards-point-end\""
+        dict set frame POINTS [join $lines \n]
+        dict set frame PASS "threshold offsets without mismatch"
+        lappend decks [yards::decks::make [dict get $state short].nominal_draws nominal.sp $frame [list [dict get $state netlist]]]
+    }
+    set results [yards::runner::run $decks -jobs $jobs -launcher $launcher -label "nominal threshold decks"]
+    set values {}
+    dict for {full state} $work {
+        set printed [dict get $results [dict get $state short].nominal_draws]
+        set list {}
+        foreach device [devices [dict get $state netlist]] {
+            set name [draw_vector xdut $device]
+            set value ""
+            if {[dict exists $printed n $name]} {
+                set value [dict get $printed n $name]
+            }
+            if {![string is double -strict $value]} {
+                yards::fail "[dict get $state short]: no nominal delvto printed for [dict get $device name]"
+            }
+            lappend list $value
+        }
+        dict set values $full $list
+    }
+    return $values
 }
 
 # Items run longest window first, so that the cells of one transient have windows alike, because
@@ -266,27 +413,53 @@ proc yards::mc::run {work samples seed mode jobs launcher} {
         return $work
     }
 
+    set nominalDraws [nominal_draws $work $jobs $launcher]
     set decks {}
-    for {set sample 1} {$sample <= $samples} {incr sample} {
-        lappend decks [sample_deck $work $plan $sample $seed]
+    set deckOf {}
+    foreach batch [batches $samples [yards::jobs $jobs]] {
+        set deck [sample_deck $work $plan $batch $seed]
+        lappend decks $deck
+        foreach sample $batch {
+            dict set deckOf $sample [dict get $deck name]
+        }
     }
     set results [yards::runner::run $decks -jobs $jobs -launcher $launcher -label "Monte Carlo sample decks"]
 
-    # values per cell, item and sample
+    # draws and values per cell, item and sample
+    set allDraws [lrepeat $samples {}]
+    set allSigmas {}
+    set allModels {}
     set cellIndex 0
     dict for {full items} $plan {
         incr cellIndex
         set state [dict get $work $full]
+        set devices [devices [dict get $state netlist]]
+        set sigmas [lmap device $devices {dict get $device sigma}]
+        lappend allSigmas {*}$sigmas
+        lappend allModels {*}[lmap device $devices {dict get $device model}]
+        set parallel [parallel_groups $devices]
+        set unit [lrepeat [llength $parallel] 1.0]
+        set drawRows {}
         set perItem {}
         set failures {}
         for {set sample 1} {$sample <= $samples} {incr sample} {
-            set deckResults [dict get $results sample.$seed.$sample]
+            set deckResults [dict get $results [dict get $deckOf $sample]]
+            set row {}
+            foreach device $devices nominal [dict get $nominalDraws $full] {
+                set name [draw_vector xc${cellIndex}_ $device]
+                if {![dict exists $deckResults d$sample $name] || ![string is double -strict [dict get $deckResults d$sample $name]]} {
+                    yards::fail "sample $sample of seed $seed printed no threshold draw for [dict get $state short] [dict get $device name]"
+                }
+                lappend row [expr {[dict get $deckResults d$sample $name] - $nominal}]
+            }
+            lappend drawRows [regressors $row $sigmas $parallel]
+            lset allDraws [expr {$sample - 1}] [concat [lindex $allDraws [expr {$sample - 1}]] $row]
             set step 0
             foreach item $items {
                 lassign $item groupIndex stateIndex slew load itemStep stretch
                 set group [lindex [dict get $state groups] $groupIndex]
                 set raw {}
-                set id c$cellIndex.s$step
+                set id $sample.c$cellIndex.s$step
                 if {[dict exists $deckResults $id]} {
                     dict for {name value} [dict get $deckResults $id] {
                         dict set raw [string range $name 0 1] $value
@@ -320,15 +493,13 @@ proc yards::mc::run {work samples seed mode jobs launcher} {
                 continue
             }
             set chosen [dict get $layout $full $groupIndex]
-            set tables {}
             set failure ""
             set vectors [lrepeat $samples {}]
             set nominalVector {}
+            set entries {}
             foreach name [yards::char::group_tables $group] {
                 set edge [expr {[string match *rise* $name] ? "rise" : "fall"}]
-                set rows {}
                 foreach slew [dict get $chosen index_1] {
-                    set row {}
                     foreach load [dict get $chosen index_2] {
                         set samplesHere [sample_values $items $perItem $state $groupIndex $group $slew $load $edge $name]
                         lappend nominalVector [dict get [yards::char::slowest $state $group $slew $load] $name]
@@ -337,15 +508,49 @@ proc yards::mc::run {work samples seed mode jobs launcher} {
                             lset vectors $k [concat [lindex $vectors $k] [list $value]]
                             incr k
                         }
-                        lappend row [sigma $samplesHere]
+                        dict lappend entries $name $samplesHere
                     }
-                    lappend rows $row
                 }
-                dict set tables ocv_sigma_$name $rows
             }
             set verdict [population $vectors $nominalVector $arc]
             if {$verdict ne ""} {
                 set failure "population check: $verdict"
+            }
+
+            # control-variate sigma of every entry, the plain deviation beside it
+            set tables {}
+            set plainTables {}
+            set errorTables {}
+            set meanTables {}
+            if {$failure eq ""} {
+                dict for {name list} $entries {
+                    set position 0
+                    foreach part {rows plainRows errorRows meanRows} {
+                        set $part {}
+                    }
+                    foreach slew [dict get $chosen index_1] {
+                        foreach part {row plainRow errorRow meanRow} {
+                            set $part {}
+                        }
+                        foreach load [dict get $chosen index_2] {
+                            set values [lindex $list $position]
+                            set fit [yards::sigma::estimate $values $drawRows $unit]
+                            lappend row [dict get $fit sigma]
+                            lappend plainRow [dict get $fit plain]
+                            lappend errorRow [dict get $fit error]
+                            lappend meanRow [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
+                            incr position
+                        }
+                        lappend rows $row
+                        lappend plainRows $plainRow
+                        lappend errorRows $errorRow
+                        lappend meanRows $meanRow
+                    }
+                    dict set tables ocv_sigma_$name $rows
+                    dict set plainTables $name $plainRows
+                    dict set errorTables $name $errorRows
+                    dict set meanTables $name $meanRows
+                }
             }
             if {$failure ne ""} {
                 dict set group missing "$arc: $failure"
@@ -355,10 +560,12 @@ proc yards::mc::run {work samples seed mode jobs launcher} {
                 set checkSigma {}
                 foreach name [yards::char::group_tables $group] {
                     set edge [expr {[string match *rise* $name] ? "rise" : "fall"}]
-                    dict set checkSigma $name [sigma [sample_values $items $perItem $state $groupIndex $group $checkSlew $checkLoad $edge $name]]
+                    set fit [yards::sigma::estimate [sample_values $items $perItem $state $groupIndex $group $checkSlew $checkLoad $edge $name] $drawRows $unit]
+                    dict set checkSigma $name [dict get $fit sigma]
                 }
                 dict set group sigma [dict create index_1 [dict get $chosen index_1] index_2 [dict get $chosen index_2] \
-                    samples $samples seed $seed mode $mode tables $tables \
+                    samples $samples seed $seed mode $mode tables $tables plain $plainTables errors $errorTables \
+                    mean $meanTables \
                     check [dict create slew $checkSlew load $checkLoad sigma $checkSigma]]
             }
             lappend groups $group
@@ -366,6 +573,40 @@ proc yards::mc::run {work samples seed mode jobs launcher} {
         }
         dict set state groups $groups
         dict set work $full $state
+    }
+
+    # the draws against the kit's sigma, and the estimator against the plain deviation
+    set verdict [population $allDraws [lrepeat [llength [lindex $allDraws 0]] 0.0] "threshold draws"]
+    if {$verdict ne ""} {
+        yards::fail $verdict
+    }
+    set verdict [yards::sigma::draws_check $allDraws $allSigmas $allModels]
+    if {$verdict ne ""} {
+        yards::fail "draws check: $verdict"
+    }
+    set ratios {}
+    dict for {full state} $work {
+        foreach group [dict get $state groups] {
+            if {![dict exists $group sigma]} {
+                continue
+            }
+            dict for {name rows} [dict get $group sigma plain] {
+                foreach plainRow $rows row [dict get $group sigma tables ocv_sigma_$name] {
+                    foreach plain $plainRow value $row {
+                        if {![string is double -strict $value] || $value <= 0} {
+                            yards::fail "[yards::kit::short_name $full] [dict get $group name] $name: sigma '$value' is not positive"
+                        }
+                        dict lappend ratios $name [expr {$plain / $value}]
+                    }
+                }
+            }
+        }
+    }
+    dict for {name list} $ratios {
+        set verdict [yards::sigma::plain_ratio_check $list $samples]
+        if {$verdict ne ""} {
+            yards::fail "estimator against the plain deviation, $name: $verdict"
+        }
     }
     return $work
 }
@@ -496,6 +737,28 @@ proc yards::mc::evaluate {expression values draw} {
 # the netlist with a zero-volt source in series with every transistor's gate, so that one
 # threshold at a time can be moved by an alter of its source
 proc yards::mc::offset_netlist {netlist path} {
+    set devices [devices $netlist]
+    set order {}
+    foreach device $devices {
+        dict set order [dict get $device name] [dict size $order]
+    }
+    set result {}
+    foreach line [logical_lines $netlist] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[dict exists $order [lindex $words 0]] && [string match sky130_fd_pr__* [lindex $words 5]]} {
+            set index [dict get $order [lindex $words 0]]
+            set gate [lindex $words 2]
+            lset words 2 yards_dvt$index
+            lappend result [join $words " "] "Vdvt$index yards_dvt$index $gate 0"
+        } else {
+            lappend result $line
+        }
+    }
+    yards::write_file $path [join $result \n]
+    return $devices
+}
+
+proc yards::mc::logical_lines {netlist} {
     set lines {}
     foreach line [split [yards::read_file $netlist] \n] {
         if {[string index $line 0] eq "+" && [llength $lines] > 0} {
@@ -504,43 +767,10 @@ proc yards::mc::offset_netlist {netlist path} {
             lappend lines $line
         }
     }
-    set result {}
-    set devices {}
-    foreach line $lines {
-        set words [regexp -all -inline {\S+} $line]
-        if {[string match -nocase x* [lindex $words 0]] && [string match sky130_fd_pr__* [lindex $words 5]]} {
-            set index [llength $devices]
-            set gate [lindex $words 2]
-            set params {}
-            foreach word [lrange $words 6 end] {
-                if {[regexp {^(\w+)=(\S+)$} $word -> key value]} {
-                    dict set params $key $value
-                }
-            }
-            foreach key {w l} {
-                if {![dict exists $params $key] || ![string is double -strict [dict get $params $key]]} {
-                    yards::fail "device [lindex $words 0] of $netlist has no $key"
-                }
-            }
-            set mult [expr {[dict exists $params mult] ? [dict get $params mult] : 1}]
-            lset words 2 yards_dvt$index
-            lappend result [join $words " "] "Vdvt$index yards_dvt$index $gate 0"
-            lappend devices [dict create name [lindex $words 0] model [lindex $words 5] \
-                w [dict get $params w] l [dict get $params l] mult $mult \
-                sigma [device_sigma [lindex $words 5] [dict get $params w] [dict get $params l] $mult]]
-        } else {
-            lappend result $line
-        }
-    }
-    if {[llength $devices] == 0} {
-        yards::fail "$netlist holds no transistor"
-    }
-    yards::write_file $path [join $result \n]
-    return $devices
+    return $lines
 }
 
-# second method at the check point of every group: each threshold moved by plus one sigma in turn,
-# the delay changes added as a root sum of squares
+# second method at the check point: central differences of each threshold moved by one sigma
 proc yards::mc::offset_check {work jobs launcher} {
     set decks {}
     set plans {}
@@ -556,11 +786,12 @@ proc yards::mc::offset_check {work jobs launcher} {
                 foreach item [items_of $state $groupIndex $group $slew $load] {
                     lassign $item itemGroup stateIndex itemSlew itemLoad tmax stretch
                     set side [lindex [dict get $group states] $stateIndex]
-                    lappend blocks [yards::char::point_block $full $group $side $slew $load $tmax $stretch b.$groupIndex.$stateIndex]
                     set index 0
                     foreach device $devices {
-                        set shift [yards::decks::number [expr {-[dict get $device sigma]}]]
-                        lappend blocks "alter @v.xdut.vdvt$index\[dc\] = $shift\n[yards::char::point_block $full $group $side $slew $load $tmax $stretch k$index.$groupIndex.$stateIndex]\nalter @v.xdut.vdvt$index\[dc\] = 0"
+                        foreach sign {1 -1} label {p m} {
+                            set shift [yards::decks::number [expr {-$sign * [dict get $device sigma]}]]
+                            lappend blocks "alter @v.xdut.vdvt$index\[dc\] = $shift\n[yards::char::point_block $full $group $side $slew $load $tmax $stretch k$label$index.$groupIndex.$stateIndex]\nalter @v.xdut.vdvt$index\[dc\] = 0"
+                        }
                         incr index
                     }
                 }
@@ -597,13 +828,13 @@ proc yards::mc::offset_check {work jobs launcher} {
             foreach name [yards::char::group_tables $group] {
                 set edge [expr {[string match *rise* $name] ? "rise" : "fall"}]
                 set stateIndex [dict get $nominal state_$edge]
-                set base [offset_value $deckResults b.$groupIndex.$stateIndex $full $group $slew $load $nominal $name]
-                set sum 0.0
+                set plus {}
+                set minus {}
                 for {set index 0} {$index < [llength $devices]} {incr index} {
-                    set moved [offset_value $deckResults k$index.$groupIndex.$stateIndex $full $group $slew $load $nominal $name]
-                    set sum [expr {$sum + ($moved - $base) ** 2}]
+                    lappend plus [offset_value $deckResults kp$index.$groupIndex.$stateIndex $full $group $slew $load $nominal $name]
+                    lappend minus [offset_value $deckResults km$index.$groupIndex.$stateIndex $full $group $slew $load $nominal $name]
                 }
-                dict set rss $name [expr {sqrt($sum)}]
+                dict set rss $name [yards::sigma::central_rss $plus $minus]
             }
             set arc "[dict get $group related_pin] to [dict get $group pin] ([dict get $group sense])"
             set ratios {}
@@ -723,8 +954,12 @@ proc yards::mc::compare_runs {first second} {
             if {[dict get $a index_1] ne [dict get $b index_1] || [dict get $a index_2] ne [dict get $b index_2]} {
                 yards::fail "$arc: the two runs have different sigma indexes"
             }
-            set countA [dict get $a samples]
-            set countB [dict get $b samples]
+            foreach run {a b} label {A B} {
+                if {![dict exists [set $run] errors]} {
+                    yards::fail "$arc: a run's record holds no sampling errors of its sigma"
+                }
+                set errors$label [dict get [set $run] errors]
+            }
             foreach name {cell_rise cell_fall rise_transition fall_transition} {
                 set rowsA [dict get $a ocv_sigma_$name]
                 set rowsB [dict get $b ocv_sigma_$name]
@@ -737,9 +972,15 @@ proc yards::mc::compare_runs {first second} {
                         if {![string is double -strict $valueA] || ![string is double -strict $valueB]} {
                             yards::fail "$arc $name at slew $slew, load $load: an entry is missing"
                         }
-                        set error [expr {sqrt($valueA ** 2 / (2.0 * ($countA - 1)) + $valueB ** 2 / (2.0 * ($countB - 1)))}]
+                        set error [expr {sqrt([lindex [dict get $errorsA $name] $i $j] ** 2 + [lindex [dict get $errorsB $name] $i $j] ** 2)}]
+                        set ratios {}
+                        foreach run [list $a $b] value [list $valueA $valueB] {
+                            if {[dict exists $run plain $name] && $value > 0} {
+                                lappend ratios [expr {[lindex [dict get $run plain $name] $i $j] / $value}]
+                            }
+                        }
                         dict lappend classes $name [dict create arc $arc slew $slew load $load \
-                            first $valueA second $valueB difference [expr {$valueB - $valueA}] error $error]
+                            first $valueA second $valueB difference [expr {$valueB - $valueA}] error $error ratios $ratios]
                         incr j
                     }
                     incr i
@@ -761,7 +1002,18 @@ proc yards::mc::compare_runs {first second} {
         }
         set freedom [llength $entries]
         set probability [expr {1.0 - [::math::statistics::cdf-chisquare $freedom $chi]}]
-        dict set result $name [dict create worst $worst entries $freedom chi $chi probability $probability]
+        set first {}
+        set second {}
+        foreach entry $entries {
+            if {[llength [dict get $entry ratios]] == 2} {
+                lappend first [lindex [dict get $entry ratios] 0]
+                lappend second [lindex [dict get $entry ratios] 1]
+            }
+        }
+        set plain [lmap list [list $first $second] {
+            expr {[llength $list] ? [::math::statistics::mean $list] : ""}
+        }]
+        dict set result $name [dict create worst $worst entries $freedom chi $chi probability $probability plain $plain]
     }
     return $result
 }
@@ -776,15 +1028,18 @@ proc yards::mc::proof_report {comparison cells points commit jobs elapsed {comma
         "Made by: tclsh flows/proof_sigma.tcl $command at commit $commit," \
         "on [join $cells {, }]: seed 11 with 100 samples against seed 23 with 200 samples, every sigma entry compared." \
         "Run time of both runs: $elapsed s with $jobs workers; the second takes the nominal tables from the cache." \
-        "The chi-square sums each entry's difference over its own sampling error, sqrt(s1^2/(2(n1-1)) + s2^2/(2(n2-1)))." ""]
-    lappend lines [format "%-16s %8s %8s %-34s %10s %10s %9s %7s %9s" class "worst_ps" "entries" "arc" "slew_ns" "load_pf" "verdict" "chi2" "p"]
+        "Sigma is the control-variate estimate on the recorded threshold draws. The chi-square sums each entry's" \
+        "difference over the two runs' standard errors; plain/cv is the mean ratio of the plain standard deviation" \
+        "to that estimate, seed 11 then seed 23." ""]
+    lappend lines [format "%-16s %8s %8s %-34s %10s %10s %9s %7s %9s %13s" class "worst_ps" "entries" "arc" "slew_ns" "load_pf" "verdict" "chi2" "p" "plain/cv"]
     dict for {name figures} $comparison {
         set worst [dict get $figures worst]
-        lappend lines [format "%-16s %8.3f %8d %-34s %10.5g %10.5g %9s %7.1f %9.3g" $name \
+        set plain [lmap value [dict get $figures plain] {expr {$value eq "" ? "-" : [format %.3f $value]}}]
+        lappend lines [format "%-16s %8.3f %8d %-34s %10.5g %10.5g %9s %7.1f %9.3g %13s" $name \
             [expr {abs([dict get $worst difference]) * 1000}] [dict get $figures entries] [dict get $worst arc] \
             [dict get $worst slew] [dict get $worst load] \
             [expr {abs([dict get $worst difference]) <= 0.0015 ? "pass" : "miss"}] \
-            [dict get $figures chi] [dict get $figures probability]]
+            [dict get $figures chi] [dict get $figures probability] [join $plain /]]
     }
     return "[join $lines \n]\n"
 }
