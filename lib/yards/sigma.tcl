@@ -7,6 +7,20 @@ proc yards::sigma::number {value what} {
     return [expr {double($value)}]
 }
 
+proc yards::sigma::scales {sigmas} {
+    set scales {}
+    set device 0
+    foreach sigma $sigmas {
+        set sigma [number $sigma "the sigma of device $device"]
+        if {$sigma <= 0} {
+            yards::fail "the sigma of device $device is $sigma, not a positive number"
+        }
+        lappend scales $sigma
+        incr device
+    }
+    return $scales
+}
+
 proc yards::sigma::dot {first second} {
     set sum 0.0
     foreach a $first b $second {
@@ -122,16 +136,7 @@ proc yards::sigma::estimate {samples draws sigmas args} {
     if {[llength $draws] != $n} {
         yards::fail "$n samples but [llength $draws] rows of draws"
     }
-    set scales {}
-    set device 0
-    foreach sigma $sigmas {
-        set sigma [number $sigma "the sigma of device $device"]
-        if {$sigma <= 0} {
-            yards::fail "the sigma of device $device is $sigma, not a positive number"
-        }
-        lappend scales $sigma
-        incr device
-    }
+    set scales [scales $sigmas]
     set values {}
     set rows {}
     set sample 1
@@ -275,16 +280,7 @@ proc yards::sigma::draws_check {draws sigmas models} {
     if {[llength $draws] == 0} {
         yards::fail "no sample draws to check"
     }
-    set scales {}
-    set device 0
-    foreach sigma $sigmas {
-        set sigma [number $sigma "the sigma of device $device"]
-        if {$sigma <= 0} {
-            yards::fail "the sigma of device $device is $sigma, not a positive number"
-        }
-        lappend scales $sigma
-        incr device
-    }
+    set scales [scales $sigmas]
     set squares {}
     set counts {}
     foreach model $models {
