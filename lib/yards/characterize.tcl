@@ -2,6 +2,7 @@ namespace eval yards::char {
     variable cells {o311a_1 mux2i_2 fa_1 ebufn_4 nor4b_1 buf_8 inv_1 nand2_1}
     # disable pull to the opposite rail, ohms
     variable pull_resistance 10000
+    variable deck_points 50
     variable out build/lib
 }
 
@@ -526,11 +527,39 @@ proc yards::char::point_key {group stateIndex slew load {variant ""}} {
 }
 
 # points of several cells, with reruns
+# ranges of a list of COUNT points cut into decks of at most SIZE, as even as can be
+proc yards::char::chunks {count size} {
+    if {![string is integer -strict $count] || $count < 0 || ![string is integer -strict $size] || $size < 1} {
+        yards::fail "cannot cut $count points into decks of $size"
+    }
+    if {$count == 0} {
+        return {}
+    }
+    set decks [expr {($count + $size - 1) / $size}]
+    set ranges {}
+    for {set deck 0} {$deck < $decks} {incr deck} {
+        lappend ranges [list [expr {$count * $deck / $decks}] [expr {$count * ($deck + 1) / $decks - 1}]]
+    }
+    return $ranges
+}
+
+# points of a pass over about two decks a worker, so no worker waits on one cell's deck, with at
+# least deck_points in a deck, so that loading the models stays a small share of its time
+proc yards::char::deck_size {total jobs} {
+    variable deck_points
+    return [expr {max($deck_points, ($total + 2 * $jobs - 1) / (2 * $jobs))}]
+}
+
 proc yards::char::simulate {work requests jobs launcher label} {
     set pending $requests
     for {set attempt 0} {$attempt < 4} {incr attempt} {
         set decks {}
         set plan {}
+        set total 0
+        dict for {full items} $pending {
+            incr total [llength $items]
+        }
+        set size [deck_size $total [yards::jobs $jobs]]
         dict for {full items} $pending {
             if {[llength $items] == 0} {
                 continue
@@ -538,6 +567,7 @@ proc yards::char::simulate {work requests jobs launcher label} {
             set state [dict get $work $full]
             set frame [deck_frame $full [dict get $state netlist]]
             set blocks {}
+            set ids {}
             set serial 0
             foreach item $items {
                 lassign $item groupIndex stateIndex slew load variant tmax stretch
@@ -551,25 +581,30 @@ proc yards::char::simulate {work requests jobs launcher label} {
                 }
                 lappend blocks [point_block $full $group $side $slew $load $tmax $stretch $id \
                     [expr {20 * 2 ** $level}]]
-                dict set plan $full $id $item
+                lappend ids $id $item
             }
-            dict set frame POINTS [join $blocks \n\n]
-            dict set frame PASS "$label, attempt [expr {$attempt + 1}]"
-            set name [dict get $state short].$label.$attempt
-            lappend decks [yards::decks::make $name nominal.sp $frame [list [dict get $state netlist]]]
-            dict set plan $full deck $name
+            set ranges [chunks [llength $blocks] $size]
+            set part 0
+            foreach range $ranges {
+                lassign $range first last
+                dict set frame POINTS [join [lrange $blocks $first $last] \n\n]
+                dict set frame PASS "$label, attempt [expr {$attempt + 1}], part [expr {$part + 1}] of [llength $ranges]"
+                set name [dict get $state short].$label.$attempt.$part
+                lappend decks [yards::decks::make $name nominal.sp $frame [list [dict get $state netlist]]]
+                dict set plan $name [dict create full $full ids [lrange $ids [expr {2 * $first}] [expr {2 * $last + 1}]]]
+                incr part
+            }
         }
         if {[llength $decks] == 0} {
             break
         }
         set results [yards::runner::run $decks -jobs $jobs -launcher $launcher -label "$label decks"]
         set pending {}
-        dict for {full ids} $plan {
-            set deckName [dict get $ids deck]
+        dict for {deckName entry} $plan {
+            set full [dict get $entry full]
             set deckResults [dict get $results $deckName]
             set state [dict get $work $full]
-            dict unset ids deck
-            dict for {id item} $ids {
+            dict for {id item} [dict get $entry ids] {
                 lassign $item groupIndex stateIndex slew load variant tmax stretch
                 set group [lindex [dict get $state groups] $groupIndex]
                 set raw {}
