@@ -145,8 +145,8 @@ The plan changed after the first landing (sigma by control variates on recorded 
    * - R17
      - Side-state screening with a margin of 5 % and 2 ps drops no state of o311a_1 B1 or mux2i_2 A0, because at the largest load the states lie within a few ps, so the screening costs five runs a state and saves nothing.
      - medium
-     - None yet, because side-state screening is not built. Every side state is simulated on the full grid today.
-     - ``statement:side_state_screening``
+     - Every side state of a combinational group runs at the four corners and the middle of the kit's index, and a state leaves the full grid only where, at all five points and for both edges, its delay and its transition lie below the slowest state's by more than 0.2 ps or 0.5 %, whichever is larger. The log and the record name the states kept and dropped.
+     - ``tests/screen.test``: ``screen-1`` to ``screen-8`` (just past and just inside the margin at one point, in both orders, the 0.2 ps floor, crossing states kept, a garbled value failing), ``screen-run-1`` (mux2i_2 A0 to Y screened against every state on the whole grid)
    * - R18
      - A rule that adds quadratic devices while the residual share is above 0.1 % never stops where the residual is the simulator's own noise, and with 22 devices and 50 samples the fit turns singular at k = 7.
      - medium

@@ -834,7 +834,147 @@ proc yards::char::group_failure {state group} {
     return ""
 }
 
+# A side state leaves the full grid only where, at all five screening points and for both edges,
+# its delay and its transition lie below the slowest state's by more than 0.2 ps or 0.5 %,
+# whichever is larger. A sign that holds at the four corners of a bilinear patch holds inside it,
+# and the middle point checks for curvature.
+proc yards::char::screen_states {values} {
+    set count [llength $values]
+    if {$count == 0} {
+        yards::fail "side-state screening needs at least one state"
+    }
+    set points [llength [lindex $values 0]]
+    set state 0
+    foreach list $values {
+        if {[llength $list] != $points || $points == 0} {
+            yards::fail "side-state screening needs every state at the same points"
+        }
+        set point 0
+        foreach entry $list {
+            foreach name {cell_rise rise_transition cell_fall fall_transition} {
+                if {[catch {dict get $entry $name} value] || ![string is double -strict $value]} {
+                    yards::fail "side-state screening: state $state has no $name at point $point"
+                }
+            }
+            incr point
+        }
+        incr state
+    }
+    set kept {}
+    for {set state 0} {$state < $count} {incr state} {
+        set below 1
+        for {set point 0} {$point < $points && $below} {incr point} {
+            foreach edge {rise fall} {
+                set slowest ""
+                for {set other 0} {$other < $count} {incr other} {
+                    set entry [lindex $values $other $point]
+                    if {$slowest eq "" || [dict get $entry cell_$edge] > [dict get $slowest cell_$edge]} {
+                        set slowest $entry
+                    }
+                }
+                set entry [lindex $values $state $point]
+                foreach name [list cell_$edge ${edge}_transition] {
+                    set top [dict get $slowest $name]
+                    if {[dict get $entry $name] >= $top - max(0.0002, 0.005 * abs($top))} {
+                        set below 0
+                    }
+                }
+            }
+        }
+        if {!$below} {
+            lappend kept $state
+        }
+    }
+    return $kept
+}
+
+proc yards::char::screening_points {group} {
+    set index1 [dict get $group kit_index_1]
+    set index2 [dict get $group kit_index_2]
+    set middle [list [lindex $index1 [expr {[llength $index1] / 2}]] [lindex $index2 [expr {[llength $index2] / 2}]]]
+    return [list [lindex $index1 0] [lindex $index2 0] [lindex $index1 0] [lindex $index2 end] \
+        [lindex $index1 end] [lindex $index2 0] [lindex $index1 end] [lindex $index2 end] {*}$middle]
+}
+
+# every side state at five points; the states that the full grid can do without are dropped, and
+# the measured points of the others keep their new state numbers
+proc yards::char::screen {work jobs launcher} {
+    set points {}
+    dict for {full state} $work {
+        foreach group [dict get $state groups] {
+            if {[dict get $group timing_type] ne "combinational" || [llength [dict get $group states]] < 2} {
+                continue
+            }
+            dict set points $full [dict get $group name] [lmap {slew load} [screening_points $group] {list $slew $load ""}]
+        }
+    }
+    if {[dict size $points] == 0} {
+        return $work
+    }
+    set work [simulate $work [requests_for $work $points ""] $jobs $launcher screening]
+    dict for {full state} $work {
+        set groups {}
+        foreach group [dict get $state groups] {
+            if {![dict exists $points $full [dict get $group name]]} {
+                lappend groups $group
+                continue
+            }
+            set states [dict get $group states]
+            set values {}
+            set failed ""
+            for {set index 0} {$index < [llength $states]} {incr index} {
+                set list {}
+                foreach {slew load} [screening_points $group] {
+                    set entry [measured $state $group $index $slew $load]
+                    if {$entry eq "" || [dict get $entry failed] ne ""} {
+                        set failed "state [yards::arcs::when [lindex $states $index]] at slew $slew, load $load"
+                    }
+                    lappend list $entry
+                }
+                lappend values $list
+            }
+            if {$failed ne ""} {
+                # a failed screening point decides nothing, so every state stays for the grid to judge
+                set kept [lsearch -all [lrepeat [llength $states] x] x]
+                yards::log "[dict get $state short] [dict get $group name]: screening kept every state, $failed failed"
+            } else {
+                set kept [screen_states $values]
+            }
+            set dropped [lmap index [lsearch -all [lrepeat [llength $states] x] x] {expr {$index in $kept ? [continue] : $index}}]
+            set keptWhen [lmap index $kept {yards::arcs::when [lindex $states $index]}]
+            set droppedWhen [lmap index $dropped {yards::arcs::when [lindex $states $index]}]
+            dict set group screening [dict create kept $keptWhen dropped $droppedWhen]
+            yards::log "[dict get $state short] [dict get $group name]: screening keeps [llength $kept] of [llength $states] side states ([join $keptWhen {, }])[expr {[llength $dropped] ? ", drops [join $droppedWhen {, }]" : ""}]"
+
+            # renumber the measured points of the kept states
+            set renumber {}
+            set new 0
+            foreach index $kept {
+                dict set renumber $index $new
+                incr new
+            }
+            set measured {}
+            dict for {key entry} [dict get $state measured] {
+                set parts [split $key |]
+                if {[lindex $parts 0] ne [dict get $group name]} {
+                    dict set measured $key $entry
+                } elseif {[dict exists $renumber [lindex $parts 1]]} {
+                    dict set measured [join [lreplace $parts 1 1 [dict get $renumber [lindex $parts 1]]] |] $entry
+                }
+            }
+            dict set state measured $measured
+            dict set group states [lmap index $kept {lindex $states $index}]
+            lappend groups $group
+        }
+        dict set state groups $groups
+        dict set work $full $state
+    }
+    return $work
+}
+
 proc yards::char::run_tables {work jobs launcher rounds} {
+    set work [screen $work $jobs $launcher]
+
     # kit grid
     set points {}
     dict for {full state} $work {
@@ -1267,6 +1407,9 @@ proc yards::char::record_json {state} {
             timing_type [json::write string [dict get $group timing_type]] \
             states [json::write array {*}[lmap side [dict get $group states] {json::write string [yards::arcs::when $side]}]] \
             missing [json::write string [dict get $group missing]] \
+            screening [json::write object {*}[expr {[dict exists $group screening] ? [list \
+                kept [json::write array {*}[lmap when [dict get $group screening kept] {json::write string $when}]] \
+                dropped [json::write array {*}[lmap when [dict get $group screening dropped] {json::write string $when}]]] : {}}]] \
             index_1 [numbers_json [dict get $group index_1]] \
             index_2 [numbers_json [dict get $group index_2]]]
         if {[dict get $group missing] eq ""} {
