@@ -55,7 +55,7 @@ After resistance extraction a net is split into subnodes (``Y.t3`` on a device t
 Characterisation
 ----------------
 
-Arcs are derived from each output's ``function``. For every input in the support of the function, the Boolean difference gives the side states that sensitise the input and its sense. A unate arc gets one timing group, and a non-unate arc gets two, one per sense. Every deck is made from a template in ``templates/`` by filling named fields, so it is readable SPICE with a title line. A nominal deck holds points of one cell: each point is an ``alter`` of the sources and load followed by two transients, in the control block, so the model library is loaded once per deck. The points of a pass are cut into about two decks a worker, with at least 50 points in a deck, so that no worker waits on one cell's deck while loading the models stays a small share of a deck's time. Each point starts from its own DC solution, so a point's result does not depend on the deck it is in (``split-run-1`` compares a run cut into decks of four points with one deck a pass). The first transient carries the switching input's rise and the second its fall, and each starts from the DC solution of the input vector before its edge (see Settling window). Before the grid, every side state of a combinational group with more than one state runs at five screening points, the four corners of the kit's index and its middle point. A state leaves the full grid only where, at all five points and for both edges, its delay and its transition lie below the slowest state's by more than 0.2 ps or 0.5 %, whichever is larger (the step test's bound). A sign that holds at the four corners of a bilinear patch holds inside it, and the middle point checks for curvature. The log and the record give, per group, the states kept and dropped, and a failed screening point keeps every state. Three-state groups are not screened, because each of their side states drives one output level and so gives one edge only. Every kept state is run on the full grid, and the written tables hold the slowest side state at every point (see Measurement definitions). Pin capacitance and leakage come from two more decks per cell.
+Arcs are derived from each output's ``function``. For every input in the support of the function, the Boolean difference gives the side states that sensitise the input and its sense. A unate arc gets one timing group, and a non-unate arc gets two, one per sense. Every deck is made from a template in ``templates/`` by filling named fields, so it is readable SPICE with a title line. A nominal deck holds points of one cell: each point is an ``alter`` of the sources and load followed by two transients, in the control block, so the model library is loaded once per deck. The points of a pass are cut into about two decks a worker, with at least 50 points in a deck, so that no worker waits on one cell's deck while loading the models stays a small share of a deck's time. Each point starts from its own DC solution, so a point's result does not depend on the deck it is in (``split-run-1`` compares a run cut into decks of four points with one deck a pass). The first transient carries the switching input's rise and the second its fall, and each starts from the DC solution of the input vector before its edge (see Settling window). Before the grid, every side state of a combinational group with more than one state runs at five screening points, the four corners of the kit's index and its middle point. A state leaves the full grid only where, at all five points and for both edges, its delay and its transition lie below the slowest state's by more than 0.2 ps or 0.5 %, whichever is larger (the step test's bound). A sign that holds at the four corners of a bilinear patch holds inside it, and the middle point checks for curvature. The log and the record give, per group, the states kept and dropped, and a failed screening point keeps every state. Three-state groups are not screened, because each of their side states drives one output level and so gives one edge only. On o311a_1 and fa_1 the screening kept every side state of every group, B1 and C1 of o311a_1 with seven states each among them (``yards::char::screen`` on the two cells at commit 612b3d1, 98 s with two workers), so on these cells it costs five points a state and saves no grid point. Every kept state is run on the full grid, and the written tables hold the slowest side state at every point (see Measurement definitions). Pin capacitance and leakage come from two more decks per cell.
 
 Monte Carlo and sigma
 ---------------------
