@@ -433,17 +433,17 @@ The default style is c. In the run of reports/extraction_style.txt (commit 5621b
 CI time
 =======
 
-The figures come from one run of ``bash .ci/run`` on a clean clone of commit 3e7d520, with an empty HOME, CI=true and JOBS=2 (two workers), on a machine of eight cores whose other six cores ran the independent sigma run at the same time. liberty-parser, tcllib and tcl-dev had been uninstalled before it, and ``make deps`` installed them again.
+The figures come from one run of ``bash .ci/run`` on a clean clone of commit 612b3d1, with an empty HOME, CI=true and JOBS=2 (two workers), on a machine of eight cores whose other six cores ran the independent sigma run at the same time. liberty-parser, tcllib and tcl-dev had been uninstalled before it, and ``make deps`` installed them again.
 
 ============================================================  =========
 part of ``make test``                                         time
 ============================================================  =========
-unit tests (``tests/all.tcl``, 509 cases)                     6.7 min
-CI sample, library, read-back, mapping and timed paths        20.0 min
-sign-off (``signoff run signoff/yards.toml``, two faults)     1.7 min
-whole ``.ci/run``, with ``make deps``                         28.7 min
+unit tests (``tests/all.tcl``, 523 cases)                     7.3 min
+CI sample, library, read-back, mapping and timed paths        15.5 min
+sign-off (``signoff run signoff/yards.toml``, two faults)     1.4 min
+whole ``.ci/run``, with ``make deps``                         24.4 min
 ============================================================  =========
 
-Within the CI sample the nominal grids of the four cells took about 9 minutes, most of it in the refinement passes, where each cell is one deck, so the two workers wait on nor4b_1's deck. The 50 Monte Carlo samples took 552 s in four sessions of 11 to 13 samples, 22 s of one core a sample. The run before the samples moved into sessions (commit 298c5ef, the same machine and workers) took 566 s for 50 decks of one sample each. The time of a sample at the CI points is spent in its transients, so loading the models once a session saves little there.
+Within the CI sample the nominal grids of the four cells took about 7 minutes, most of it in the refinement passes. The 50 Monte Carlo samples took 434 s in four sessions of 11 to 13 samples, about 17 s of one core a sample. Two earlier runs on the same machine with two workers give the steps: at commit 298c5ef (one deck a cell a pass, one deck a sample) the nominal grids took about 9 minutes and the samples 566 s, and at commit 3e7d520 (samples in sessions, still one deck a cell) the samples took 552 s and the whole run 28.7 minutes. The time of a sample at the CI points is spent in its transients, so loading the models once a session saves little there.
 
 ``make qa`` (eight cells with 100 samples on the full kit index, on eight workers) was not run to its end, so its time is not known (``statement:release_library``). Its Monte Carlo on the four CI cells is the first half of ``make proof-sigma`` (see reports/proof_sigma.txt for its time).
