@@ -268,6 +268,8 @@ The maximum time step of a nominal transient is the smaller of the input ramp an
 
 For every arc, the two extreme corners of its index (largest slew with smallest load, and smallest slew with largest load) are run again at half the step, with forty ramp segments instead of twenty. The delay (``cell_rise`` and ``cell_fall`` of the slowest side state) may move by at most 0.2 ps or 0.5 %, whichever is larger. Where it moves more at either corner, the corners are run at half that step again and compared with the step before, at most three halvings in all (a step of an eighth, with 160 ramp segments). The first step whose halving holds is accepted, and the arc's whole grid is simulated again at that step, with the ramp segments doubled to match. An arc that still moves too far at the third halving is marked missing with the move and the bound in its reason. The log names every arc whose step was halved.
 
+fa_1's three negative SUM groups once failed this test at 1.5 ns and 0.5 fF, where cell_rise moved 25 to 28 ps when the step was halved, with the second edge of a point measured 0.85 ns after the first. With each edge started from its DC solution, every side state of those groups moves by at most 0.2 ps between steps of 4, 2, 1, 0.5 and 0.25 ps (a probe of that point at commit 612b3d1, for example A to SUM cell_rise 1055.98, 1056.00, 1056.01, 1056.02 and 1056.02 ps), and ``fa-1`` holds the step test there for every state.
+
 Settling window
 ===============
 

@@ -479,6 +479,15 @@ test lvf-power-7 {a non-unate pair with one sense left keeps its when} -body {
 } -result [list {{A0 {}} {S A0&!A1} {A1 {}}} "$mux S Y negative combinational\t$corner\tnone\tno tables: step test: made up"] \
     -output {*} -match glob
 
+test lvf-sibling-1 {a missing group of one sense leaves its sibling of the other sense in the library} -body {
+    set text [mark_missing [record_text $mux] S negative "step test: made up"]
+    set folder [write -out [file join $tmp sibling] -records [records sibling [list $mux $text]]]
+    set library [yards::liberty::parse [yards::read_file [file join $folder cells $mux.lib]]]
+    lmap group [pin_groups $library $mux Y timing] {
+        list [yards::liberty::attr $group related_pin] [yards::liberty::attr $group timing_sense]
+    }
+} -output {*} -match glob -result {{A0 negative_unate} {S positive_unate} {A1 negative_unate}}
+
 test lvf-power-8 {the candidate library writes the same whens} -body {
     set library [yards::liberty::parse [yards::read_file [file join $powerFolder candidates $mux.lib]]]
     lmap group [pin_groups $library $mux Y internal_power] {yards::liberty::attr $group when ""}
