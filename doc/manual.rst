@@ -100,7 +100,7 @@ The draws check catches a sigma read from the wrong kit parameter, which biases 
 
 The threshold sigma of a transistor is the coefficient of the ``AGAUSS`` draw in the ``delvto`` that the model's subcircuit gives its device, read from ``continuous/models_fet.spice`` and ``sw_mm_vth0`` from ``continuous/models_global.spice`` (for nfet_01v8 that includes the geometry factors of its ``swx_vth`` term, for pfet_01v8_hvt it does not). The 1.8 V transistors of these cells carry a threshold offset only, so a gate-source shift of the same size is the whole of their mismatch.
 
-``make proof-sigma`` runs seed 23 with 200 samples against seed 11 with 100 samples on the kit's full index, compares every sigma entry and reports for each arc class its worst entry (bound 1.5 ps), with the arc and index point, and a chi-square of the entry differences against the two runs' own standard errors. Its report is ``reports/proof_sigma.txt``.
+``make proof-sigma`` runs seed 23 with 200 samples against seed 11 with 100 samples on the kit's full index, compares every sigma entry and reports for each arc class its worst entry (bound 1.5 ps), with the arc and index point, and a chi-square of the entry differences against the two runs' own standard errors. Its report is ``reports/proof_sigma.txt``. In its run at commit d8d6dde on inv_1, nand2_1, buf_8 and nor4b_1 every class held 1.5 ps over 392 entries each: worst cell_rise 1.113 ps and cell_fall 0.690 ps (both buf_8 A to X at 5 ns and 2.3 fF), rise_transition 0.064 ps, fall_transition 0.054 ps. The mean ratio of plain to control-variate sigma was 0.98 to 1.05 per class and run. The chi-square came out 1.5 to 3.9 times its entry count, so the reported standard errors are about 1.2 to 2 times too small on these cells, and the chi-square figure is not a test of sampling error until they are.
 
 Liberty
 -------
@@ -448,4 +448,4 @@ whole ``.ci/run``, with ``make deps``                         24.4 min
 
 Within the CI sample the nominal grids of the four cells took about 7 minutes, most of it in the refinement passes. The 50 Monte Carlo samples took 434 s in four sessions of 11 to 13 samples, about 17 s of one core a sample. Two earlier runs on the same machine with two workers give the steps: at commit 298c5ef (one deck a cell a pass, one deck a sample) the nominal grids took about 9 minutes and the samples 566 s, and at commit 3e7d520 (samples in sessions, still one deck a cell) the samples took 552 s and the whole run 28.7 minutes. The time of a sample at the CI points is spent in its transients, so loading the models once a session saves little there.
 
-``make qa`` (eight cells with 100 samples on the full kit index, on eight workers) was not run to its end, so its time is not known (``statement:release_library``). Its Monte Carlo on the four CI cells is the first half of ``make proof-sigma`` (see reports/proof_sigma.txt for its time).
+``make qa`` (eight cells with 100 samples on the full kit index, on eight workers) was not run to its end, so its time is not known (``statement:release_library``). Its Monte Carlo on the four CI cells is the first half of ``make proof-sigma``: in the run of reports/proof_sigma.txt (commit d8d6dde, six workers, two more cores busy with CI runs) the 100 samples of seed 11 on the full kit index took 3444 s, about 200 s of one core a sample, and the 200 samples of seed 23 took 5644 s. Both runs with their nominal grids took 9570 s.
