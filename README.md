@@ -50,7 +50,7 @@ The project needs the machine's sign-off command, `signoff`. CI runs `signoff ru
 | --- | --- |
 | `lib/yards/` | the package |
 | `templates/` | SPICE deck templates, Magic and Netgen scripts |
-| `flows/` | `qa.tcl`, `ci.tcl`, `map.tcl`, `paths.tcl`, `readback.tcl`, `study.tcl`, `proof_sigma.tcl`, `disable_check.tcl` |
+| `flows/` | `qa.tcl`, `ci.tcl`, `map.tcl`, `paths.tcl`, `readback.tcl`, `left_out.tcl`, `study.tcl`, `proof_sigma.tcl`, `disable_check.tcl` |
 | `signoff/` | sign-off configurations, the locked limits and `pending` |
 | `sta/` | OpenSTA scripts for timed paths and SDF |
 | `liberty/` | the committed library sample, rebuilt and compared in CI |
