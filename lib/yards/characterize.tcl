@@ -933,14 +933,18 @@ proc yards::char::screen {work jobs launcher} {
                 }
                 lappend values $list
             }
+            set every {}
+            for {set index 0} {$index < [llength $states]} {incr index} {
+                lappend every $index
+            }
             if {$failed ne ""} {
                 # a failed screening point decides nothing, so every state stays for the grid to judge
-                set kept [lsearch -all [lrepeat [llength $states] x] x]
+                set kept $every
                 yards::log "[dict get $state short] [dict get $group name]: screening kept every state, $failed failed"
             } else {
                 set kept [screen_states $values]
             }
-            set dropped [lmap index [lsearch -all [lrepeat [llength $states] x] x] {expr {$index in $kept ? [continue] : $index}}]
+            set dropped [lmap index $every {expr {$index in $kept ? [continue] : $index}}]
             set keptWhen [lmap index $kept {yards::arcs::when [lindex $states $index]}]
             set droppedWhen [lmap index $dropped {yards::arcs::when [lindex $states $index]}]
             dict set group screening [dict create kept $keptWhen dropped $droppedWhen]

@@ -51,24 +51,22 @@ proc yards::paths::cell_pins {library cell} {
     return $pins
 }
 
-proc yards::paths::input_pins {netlist cell} {
+proc yards::paths::pins_of {netlist cell direction} {
     set pins {}
     dict for {pin record} [dict get $netlist cells $cell] {
-        if {[dict get $record direction] eq "input"} {
+        if {[dict get $record direction] eq $direction} {
             lappend pins $pin
         }
     }
     return $pins
 }
 
+proc yards::paths::input_pins {netlist cell} {
+    return [pins_of $netlist $cell input]
+}
+
 proc yards::paths::output_pins {netlist cell} {
-    set pins {}
-    dict for {pin record} [dict get $netlist cells $cell] {
-        if {[dict get $record direction] eq "output"} {
-            lappend pins $pin
-        }
-    }
-    return $pins
+    return [pins_of $netlist $cell output]
 }
 
 # mapped netlist
