@@ -5,13 +5,15 @@ package require json
 set jobs 0
 set styles {c rc}
 set cells {}
+set config signoff/candidates_release.toml
 foreach {key value} $argv {
     switch -- $key {
         -jobs { set jobs $value }
         -styles { set styles $value }
         -cells { set cells $value }
+        -config { set config $value }
         default {
-            puts stderr "usage: tclsh flows/study.tcl ?-jobs N? ?-styles {c rc}? ?-cells LIST?"
+            puts stderr "usage: tclsh flows/study.tcl ?-jobs N? ?-styles {c rc}? ?-cells LIST? ?-config signoff/NAME.toml?"
             exit 2
         }
     }
@@ -38,10 +40,11 @@ foreach style $styles {
     yards::write_lvf -records [file join $base char] -out [file join $base lib] -simulated ""
     set merged [file join $base $library]
     exec make -s lib PARTS=[file join $base lib $corner] LIBRARY=[file join $base yards_unused.lib] CANDIDATES=$merged >@ stdout
-    catch {exec signoff run signoff/candidates.toml --only reference -D library=$merged 2>@1} output
+    catch {exec signoff run $config --only reference -D library=$merged 2>@1} output
     puts $output
-    set report [file join build signoff candidates report.json]
-    set csv [file join build signoff candidates models reference.$corner.csv]
+    set name [file rootname [file tail $config]]
+    set report [file join build signoff $name report.json]
+    set csv [file join build signoff $name models reference.$corner.csv]
     if {![file exists $report] || ![file exists $csv]} {
         yards::fail "the sign-off's reference group left no report for style $style"
     }
@@ -57,5 +60,5 @@ foreach style $styles {
     dict set figures $style verdict $verdict
     dict set figures $style entries [yards::study::medians [file join $base reference.$corner.csv]]
 }
-yards::write_file reports/extraction_style.txt [yards::study::report $figures $styles $corner $commit "tclsh flows/study.tcl $argv"]
+yards::write_file reports/extraction_style.txt [yards::study::report $figures $styles $corner $commit "tclsh flows/study.tcl $argv" $config]
 puts [yards::read_file reports/extraction_style.txt]

@@ -66,10 +66,10 @@ proc yards::study::commit {} {
     return $commit
 }
 
-proc yards::study::report {figures styles corner commit {command "tclsh flows/study.tcl"}} {
+proc yards::study::report {figures styles corner commit {command "tclsh flows/study.tcl"} {config signoff/candidates_release.toml}} {
     set lines [list "Extraction style study at $corner" "" \
         "Made by: $command at commit $commit, with the sign-off's reference group" \
-        "(signoff run signoff/candidates.toml --only reference) on the unpruned library of each style." \
+        "(signoff run $config --only reference) on the unpruned library of each style." \
         "Figures are median relative errors in percent against the kit's shipped tables, entry by entry." ""]
     set row [format "%-22s" "figure"]
     foreach style $styles {
