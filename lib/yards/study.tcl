@@ -15,35 +15,14 @@ proc yards::study::median {values} {
 
 # relative error of every entry of the sign-off's reference table, by cell and by table
 proc yards::study::medians {path} {
-    set lines [split [string trim [yards::read_file $path]] \n]
-    set header [split [string trim [lindex $lines 0]] ,]
-    set wanted {cell table own_ps kit_ps}
-    foreach name $wanted {
-        set column($name) [lsearch -exact $header $name]
-        if {$column($name) < 0} {
-            yards::fail "$path has no column $name"
-        }
-    }
     set byCell {}
     set byClass {}
     set every {}
-    set number 1
-    foreach line [lrange $lines 1 end] {
-        incr number
-        set fields [split [string trim $line] ,]
-        set own [lindex $fields $column(own_ps)]
-        set kit [lindex $fields $column(kit_ps)]
-        if {![string is double -strict $own] || ![string is double -strict $kit]} {
-            yards::fail "$path line $number cannot be read: '$line'"
-        }
-        set error [expr {100.0 * abs($own - $kit) / max(abs($kit), 1e-3)}]
-        set cell [yards::kit::short_name [lindex $fields $column(cell)]]
-        dict lappend byCell $cell $error
-        dict lappend byClass [lindex $fields $column(table)] $error
+    foreach entry [yards::shipped::read_reference $path] {
+        set error [expr {abs([dict get $entry error])}]
+        dict lappend byCell [yards::kit::short_name [dict get $entry cell]] $error
+        dict lappend byClass [dict get $entry table] $error
         lappend every $error
-    }
-    if {[llength $every] == 0} {
-        yards::fail "$path holds no entry"
     }
     set result [dict create overall [median $every] count [llength $every] cells {} classes {}]
     foreach cell [lsort [dict keys $byCell]] {

@@ -102,10 +102,6 @@ proc yards::not_built {command row arguments} {
     yards::fail "$command is not built yet: see the row $row in signoff/pending"
 }
 
-proc yards::compare_shipped {args} {
-    yards::not_built compare_shipped statement:compare_shipped $args
-}
-
 proc yards::defect_screen {args} {
     yards::not_built defect_screen statement:defect_screen $args
 }
@@ -119,7 +115,7 @@ proc yards::home {} {
     return $home
 }
 
-foreach part {liberty kit netlist extract arcs decks runner grid pins characterize montecarlo sigma lvf study paths disable} {
+foreach part {liberty kit netlist extract arcs decks runner grid pins characterize montecarlo sigma lvf study shipped paths disable} {
     source [file join [file dirname [info script]] $part.tcl]
 }
 unset -nocomplain part path
