@@ -734,6 +734,11 @@ proc yards::shipped::report {sides command commit} {
                 lappend lines "  $label: no entry"
             }
         }
+        set row [format "  %16s" "bin, %"]
+        foreach label $labels {
+            append row [format " %6s %-30s" count $label]
+        }
+        lappend lines [string trimright $row]
         for {set bin [lindex $bins 0]} {$bin <= [lindex $bins end]} {incr bin} {
             set row [format "  %16s" [bin_label $bin]]
             foreach histogram $histograms {
