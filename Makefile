@@ -6,8 +6,10 @@ POINTS ?= full
 LIBRARY := build/lib/yards_$(LIB)__$(CORNER).lib
 CANDIDATES := build/lib/candidates/yards_$(LIB)__$(CORNER).lib
 PARTS := build/lib/$(CORNER)
+PLAIN_CELLS ?= inv_1 nand2_1 buf_8 nor4b_1
+PLAIN_PARTS := build/plain/lib/$(CORNER)
 
-.PHONY: qa ci test unit lib left-out readback paths map disable deps study proof-sigma signoff clean
+.PHONY: qa ci test unit lib left-out plain readback paths map disable deps study proof-sigma signoff clean
 
 qa: deps
 	tclsh flows/qa.tcl -jobs $(JOBS)
@@ -28,6 +30,13 @@ lib:
 left-out:
 	tclsh flows/left_out.tcl $(PARTS)/missing.txt signoff/pending
 
+# nominal library from the kit's own SPICE, which only signoff/yards_plain.toml reads
+plain: deps
+	tclsh flows/plain.tcl -jobs $(JOBS) -cells "$(PLAIN_CELLS)"
+	$(MAKE) lib PARTS=$(PLAIN_PARTS) LIBRARY=build/lib/yards_plain_$(LIB)__$(CORNER).lib \
+		CANDIDATES=build/lib/candidates/yards_plain_$(LIB)__$(CORNER).lib
+	tclsh flows/left_out.tcl $(PLAIN_PARTS)/missing.txt signoff/pending plain
+
 readback:
 	tclsh flows/readback.tcl $(LIBRARY)
 
@@ -44,6 +53,7 @@ ci: deps
 	tclsh flows/ci.tcl -jobs $(JOBS)
 	$(MAKE) lib left-out
 	$(MAKE) readback map paths
+	$(MAKE) plain
 
 unit:
 	tclsh tests/all.tcl
@@ -51,11 +61,12 @@ unit:
 # each part is timed, so that CI's log gives the budget of every part
 test: deps
 	@echo "== part: unit tests"; time $(MAKE) --no-print-directory unit
-	@echo "== part: CI sample, library, read-back, mapping, timed paths"; time $(MAKE) --no-print-directory ci
+	@echo "== part: CI sample, library, read-back, mapping, timed paths, plain library"; time $(MAKE) --no-print-directory ci
 	@echo "== part: sign-off"; time $(MAKE) --no-print-directory signoff
 
 signoff:
 	signoff run signoff/yards.toml
+	signoff run signoff/yards_plain.toml
 
 study:
 	tclsh flows/study.tcl -jobs $(JOBS)

@@ -2,12 +2,15 @@ lappend auto_path [file join [file dirname [file normalize [info script]]] .. li
 package require yards
 
 # groups that write_lvf left out of the library, each needing a row in the pending list
-if {[llength $argv] != 2} {
-    puts stderr "usage: tclsh flows/left_out.tcl build/lib/CORNER/missing.txt signoff/pending"
+if {[llength $argv] ni {2 3} || [lindex $argv 2] ni {"" plain extracted}} {
+    puts stderr "usage: tclsh flows/left_out.tcl build/lib/CORNER/missing.txt signoff/pending ?plain|extracted?"
     exit 2
 }
-lassign $argv missingPath pendingPath
-if {[catch {yards::lvf::check_left_out $missingPath $pendingPath} entries]} {
+lassign $argv missingPath pendingPath library
+if {$library eq ""} {
+    set library extracted
+}
+if {[catch {yards::lvf::check_left_out $missingPath $pendingPath $library} entries]} {
     puts stderr $entries
     exit 1
 }

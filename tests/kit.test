@@ -73,7 +73,7 @@ test kit-12 {characterize refuses an unknown extraction style} -setup {
     yards::load_kit
 } -body {
     yards::characterize -style rcc
-} -returnCodes error -result {yards: -style must be c or rc, not 'rcc'}
+} -returnCodes error -result {yards: -style must be c, rc or plain, not 'rcc'}
 
 test kit-13 {an unknown option is refused by name} -body {
     yards::load_kit -process tt

@@ -25,8 +25,11 @@ proc yards::characterize {args} {
     if {${-points} ni {ci full}} {
         yards::fail "-points must be ci or full, not '${-points}'"
     }
-    if {${-style} ni {c rc}} {
-        yards::fail "-style must be c or rc, not '${-style}'"
+    if {${-style} ni {c rc plain}} {
+        yards::fail "-style must be c, rc or plain, not '${-style}'"
+    }
+    if {${-style} eq "plain" && ${-mc} != 0} {
+        yards::fail "-style plain gives nominal tables only: use -mc 0, not ${-mc}"
     }
     if {![string is integer -strict ${-refine}] || ${-refine} < 0 || ${-refine} > 2} {
         yards::fail "-refine takes 0, 1 or 2 rounds, not '${-refine}'"
@@ -50,7 +53,7 @@ proc yards::characterize {args} {
         set -cells [yards::char::default_cells]
     }
     if {${-netlists} eq ""} {
-        set -netlists [yards::build_dir extract]
+        set -netlists [yards::build_dir [expr {${-style} eq "plain" ? "plain" : "extract"}]]
     }
     set netlists {}
     foreach cell ${-cells} {
@@ -60,7 +63,7 @@ proc yards::characterize {args} {
         }
         set netlist [file join ${-netlists} $full.${-style}.spice]
         if {![file exists $netlist]} {
-            yards::fail "no ${-style} netlist for [yards::kit::short_name $full] at $netlist: run yards::extract first"
+            yards::fail "no ${-style} netlist for [yards::kit::short_name $full] at $netlist: run [expr {${-style} eq "plain" ? "yards::plain::netlists" : "yards::extract"}] first"
         }
         dict set netlists $full $netlist
     }

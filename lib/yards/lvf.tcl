@@ -1,4 +1,7 @@
-namespace eval yards::lvf {}
+namespace eval yards::lvf {
+    # the sign-off configuration of the plain library, whose pending rows apply to it alone
+    variable plain_config yards_plain
+}
 
 # pending rows: key and reason, one a line
 proc yards::lvf::pending {path} {
@@ -26,22 +29,34 @@ proc yards::lvf::pending {path} {
 
 # cell or arc that a pending row names at one corner
 proc yards::lvf::row_target {key} {
-    if {[regexp {^[^:]+:liberty:([^/]+)/([^/]+)/present$} $key -> cell corner]} {
-        return [dict create kind cell cell $cell corner $corner]
+    if {[regexp {^([^:]+):liberty:([^/]+)/([^/]+)/present$} $key -> config cell corner]} {
+        return [dict create kind cell cell $cell corner $corner config $config]
     }
     if {[regexp {^arc:([^/]+)/([^/]+)/([^/]+)/([^/]+)$} $key -> cell related pin corner]} {
-        return [dict create kind arc cell $cell corner $corner arc $cell/$related/$pin]
+        return [dict create kind arc cell $cell corner $corner arc $cell/$related/$pin config ""]
     }
     return ""
 }
 
+# a cell row keeps a cell out of the plain library only under the plain configuration's name,
+# and out of the extracted one under any other; arc rows name no configuration
+proc yards::lvf::row_applies {target library} {
+    variable plain_config
+    set config [dict get $target config]
+    switch -- $library {
+        plain { return [expr {$config eq "" || $config eq $plain_config}] }
+        extracted { return [expr {$config ne $plain_config}] }
+        default { yards::fail "library kind '$library' is neither plain nor extracted" }
+    }
+}
+
 # cells and arcs that the pending list keeps out of the library
-proc yards::lvf::left_out {rows corner} {
+proc yards::lvf::left_out {rows corner {library extracted}} {
     set cells {}
     set arcs {}
     foreach row $rows {
         set target [row_target [lindex $row 0]]
-        if {$target eq "" || [dict get $target corner] ne $corner} {
+        if {$target eq "" || [dict get $target corner] ne $corner || ![row_applies $target $library]} {
             continue
         }
         if {[dict get $target kind] eq "cell"} {
@@ -54,10 +69,10 @@ proc yards::lvf::left_out {rows corner} {
 }
 
 # key of the first pending row that leaves a group out, empty when there is none
-proc yards::lvf::naming_row {rows corner cell related pin} {
+proc yards::lvf::naming_row {rows corner cell related pin {library extracted}} {
     foreach row $rows {
         set target [row_target [lindex $row 0]]
-        if {$target eq "" || [dict get $target corner] ne $corner} {
+        if {$target eq "" || [dict get $target corner] ne $corner || ![row_applies $target $library]} {
             continue
         }
         if {([dict get $target kind] eq "cell" && [dict get $target cell] eq $cell)
@@ -79,6 +94,19 @@ proc yards::lvf::read_record {path} {
         }
     }
     return $record
+}
+
+# plain or extracted, from the style of every record; one library never mixes the two
+proc yards::lvf::library_kind {paths records} {
+    set kinds {}
+    foreach path $paths record $records {
+        set style [expr {[dict exists $record style] ? [dict get $record style] : ""}]
+        dict lappend kinds [expr {$style eq "plain" ? "plain" : "extracted"}] [file tail $path]
+    }
+    if {[dict size $kinds] > 1} {
+        yards::fail "records mix plain netlists ([join [dict get $kinds plain] {, }]) with extracted ones ([join [dict get $kinds extracted] {, }])"
+    }
+    return [lindex [dict keys $kinds] 0]
 }
 
 proc yards::write_lvf {args} {
@@ -135,7 +163,7 @@ proc yards::write_lvf {args} {
     }
 
     dict with summary {}
-    yards::log "write_lvf: $kept of [llength $paths] cells in $folder/cells, all in $folder/candidates"
+    yards::log "write_lvf: $kept of [llength $paths] cells in $folder/cells, all in $folder/candidates ($library netlists)"
     if {$leftOut > 0} {
         yards::log "write_lvf: $leftOut groups left out of the library, $unlisted of them without a row in ${-pending}, listed in $folder/missing.txt"
     }
@@ -143,22 +171,28 @@ proc yards::write_lvf {args} {
 }
 
 proc yards::lvf::write_folder {paths rows corner folder simulatedDir pendingPath maker} {
-    set leftOut [left_out $rows $corner]
+    set records [lmap path $paths {read_record $path}]
+    set library [library_kind $paths $records]
+    set leftOut [left_out $rows $corner $library]
     file mkdir [file join $folder cells] [file join $folder candidates]
     set sizes {}
     set kept 0
     set missingLines {}
     set unlisted 0
-    foreach path $paths {
-        set record [read_record $path]
+    foreach path $paths record $records {
         if {[dict get $record corner] ne $corner} {
             yards::fail "$path holds corner [dict get $record corner], not $corner"
         }
         set cell [dict get $record cell]
-        if {$simulatedDir ne ""} {
+        set source [dict get $record netlist]
+        if {$simulatedDir ne "" && $library eq "plain"} {
+            # with no netlist key the sign-off simulates the kit's own subcircuit
+            if {![file readable $source] || [yards::read_file $source] ne [yards::plain::text $cell]} {
+                yards::fail "$cell was characterised from $source, which differs from the subcircuit in [yards::kit::record spice] that the sign-off simulates"
+            }
+        } elseif {$simulatedDir ne ""} {
             # the library must describe the netlist that the sign-off simulates
             set simulated [file join $simulatedDir $cell.spice]
-            set source [dict get $record netlist]
             if {![file readable $simulated] || ![file readable $source] || [yards::read_file $simulated] ne [yards::read_file $source]} {
                 yards::fail "$cell was characterised from [dict get $record netlist], which differs from $simulated that the sign-off simulates"
             }
@@ -179,7 +213,7 @@ proc yards::lvf::write_folder {paths rows corner folder simulatedDir pendingPath
             if {$missing eq "" && !$arcOut && !$cellOut} {
                 continue
             }
-            set key [naming_row $rows $corner $cell $related $pin]
+            set key [naming_row $rows $corner $cell $related $pin $library]
             set reason [expr {$missing ne "" ? "no tables: $missing" : "kept out by its pending row"}]
             set name "$cell $related $pin [dict get $group sense] [dict get $group timing_type]"
             lappend missingLines [join [list $name $corner [expr {$key eq "" ? "none" : $key}] \
@@ -202,9 +236,9 @@ proc yards::lvf::write_folder {paths rows corner folder simulatedDir pendingPath
         yards::write_file [file join $folder cells $cell.lib] [cell_group $record $dropped sizes]
         incr kept
     }
-    yards::write_file [file join $folder header.lib] [header $corner $sizes $maker]
+    yards::write_file [file join $folder header.lib] [header $corner $sizes $maker $library]
     yards::write_file [file join $folder missing.txt] [join [lmap line $missingLines {string cat $line \n}] ""]
-    return [dict create kept $kept leftOut [llength $missingLines] unlisted $unlisted]
+    return [dict create kept $kept leftOut [llength $missingLines] unlisted $unlisted library $library]
 }
 
 # a file where a folder must be, at the path or above it
@@ -256,7 +290,7 @@ proc yards::lvf::check_maker {maker} {
 }
 
 # left-out groups of a missing.txt, each with the pending row that names it now
-proc yards::lvf::check_left_out {missingPath pendingPath} {
+proc yards::lvf::check_left_out {missingPath pendingPath {library extracted}} {
     if {![file isfile $missingPath]} {
         yards::fail "left-out list $missingPath not found: run yards::write_lvf first"
     }
@@ -278,7 +312,7 @@ proc yards::lvf::check_left_out {missingPath pendingPath} {
         }
         set corner [lindex $fields 1]
         lappend entries [dict create group "$cell $related $pin $sense $type" corner $corner \
-            row [naming_row $rows $corner $cell $related $pin] reason [lindex $fields 3]]
+            row [naming_row $rows $corner $cell $related $pin $library] reason [lindex $fields 3]]
     }
     return $entries
 }
@@ -484,10 +518,20 @@ proc yards::lvf::when {states inputs} {
     return [join [lmap state $states {string cat ( $state )}] |]
 }
 
-proc yards::lvf::header {corner sizes maker} {
+proc yards::lvf::header {corner sizes maker {library extracted}} {
     set lib [yards::kit::record lib]
-    set name yards_${lib}__$corner
-    set lines [list "/* generated by yards::write_lvf from ngspice runs of the extracted netlists (run by $maker, merged by make lib) */" \
+    switch -- $library {
+        extracted {
+            set name yards_${lib}__$corner
+            set netlists "the extracted netlists"
+        }
+        plain {
+            set name yards_plain_${lib}__$corner
+            set netlists "the kit's plain netlists"
+        }
+        default { yards::fail "library kind '$library' is neither plain nor extracted" }
+    }
+    set lines [list "/* generated by yards::write_lvf from ngspice runs of $netlists (run by $maker, merged by make lib) */" \
         "library ([quote $name]) \{" \
         "    technology (cmos);" \
         "    delay_model : table_lookup;"]

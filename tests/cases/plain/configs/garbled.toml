@@ -1,0 +1,4 @@
+[[corner]]
+name = "tt_025C_1v80"
+lib = ["build/lib/yards_plain_sky130_fd_sc_hd__tt_025C_1v80.lib"]
+netlist: "build/extract/{cell}.spice"

@@ -1,0 +1,5 @@
+[[corner]]
+name = "tt_025C_1v80"
+
+[library]
+cells = ["sky130_fd_sc_hd__inv_1"]

@@ -1,0 +1,4 @@
+kind = "models"
+
+[library]
+netlist = "build/extract/{cell}.spice"
