@@ -6,14 +6,15 @@ POINTS ?= full
 LIBRARY := build/lib/yards_$(LIB)__$(CORNER).lib
 CANDIDATES := build/lib/candidates/yards_$(LIB)__$(CORNER).lib
 PARTS := build/lib/$(CORNER)
+RELEASE := liberty/release/yards_$(LIB)__$(CORNER).lib
 
-.PHONY: qa ci test unit lib left-out readback paths map disable deps study proof-sigma signoff clean
+.PHONY: qa ci test unit lib left-out readback paths map disable extract release-check release-signoff deps study proof-sigma signoff clean
 
+# flows/qa.tcl merges the library, checks its left-out groups and writes the release with its report
 qa: deps
 	tclsh flows/qa.tcl -jobs $(JOBS)
-	$(MAKE) lib left-out
 	$(MAKE) readback disable map paths
-	signoff run signoff/yards.toml
+	signoff run signoff/release_$(CORNER).toml
 
 # the library is the header, the cell groups that write_lvf kept, and a closing brace
 lib:
@@ -45,6 +46,16 @@ ci: deps
 	$(MAKE) lib left-out
 	$(MAKE) readback map paths
 
+extract:
+	tclsh flows/extract.tcl -jobs $(JOBS)
+
+# the committed release library: digest of its inputs and the second method on its sigma
+release-check:
+	tclsh flows/release_check.tcl -library $(RELEASE) -report reports/release_$(CORNER).txt -jobs $(JOBS)
+
+release-signoff:
+	signoff run signoff/release_$(CORNER).toml
+
 unit:
 	tclsh tests/all.tcl
 
@@ -53,6 +64,7 @@ test: deps
 	@echo "== part: unit tests"; time $(MAKE) --no-print-directory unit
 	@echo "== part: CI sample, library, read-back, mapping, timed paths"; time $(MAKE) --no-print-directory ci
 	@echo "== part: sign-off"; time $(MAKE) --no-print-directory signoff
+	@echo "== part: release library, extraction of its cells, digest, sigma, sign-off"; time $(MAKE) --no-print-directory extract release-check release-signoff
 
 signoff:
 	signoff run signoff/yards.toml

@@ -4,6 +4,8 @@ namespace eval yards::runner {
     variable pool
     array set pool {}
     variable claims [dict create]
+    # decks asked for and decks served from the cache, over the session
+    variable tally [dict create decks 0 cached 0]
 }
 
 # every file a deck loads, nested includes too, hashed once a session
@@ -335,6 +337,7 @@ proc yards::runner::run {decks args} {
 
 proc yards::runner::run_claimed {decks options} {
     variable pool
+    variable tally
     set jobs [yards::jobs [dict get $options -jobs]]
     set cacheDir [yards::build_dir cache]
     set results [dict create]
@@ -352,6 +355,8 @@ proc yards::runner::run_claimed {decks options} {
         lappend queue $item
     }
     set total [llength $queue]
+    dict incr tally decks [llength $decks]
+    dict incr tally cached [expr {[llength $decks] - $total}]
     if {$total == 0} {
         return $results
     }

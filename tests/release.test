@@ -1,0 +1,277 @@
+package require tcltest
+namespace import ::tcltest::*
+lappend auto_path [file join [file dirname [file normalize [info script]]] .. lib]
+package require yards
+
+set here [file dirname [file normalize [info script]]]
+set cases [file join $here cases]
+set tmp [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] yards-release-[pid]]
+file delete -force $tmp
+file mkdir $tmp
+set ::yards::state(build) [file join $tmp build]
+yards::load_kit
+
+set nand sky130_fd_sc_hd__nand2_1
+set library yards_sky130_fd_sc_hd__tt_025C_1v80
+set key statement:release_library/$library/stale
+yards::write_file [yards::build_dir extract $nand.c.spice] [yards::read_file [file join $cases nand2_1.c.spice]]
+
+# a copy of the project's templates and code under tmp
+proc clone {name} {
+    set root [file join $::tmp $name]
+    file delete -force $root
+    file mkdir [file join $root lib]
+    file copy [file join [yards::home] templates] [file join $root templates]
+    file copy [file join [yards::home] lib yards] [file join $root lib yards]
+    return $root
+}
+
+proc digest_of {root} {
+    yards::release::digest [yards::release::listing [yards::release::inputs {nand2_1} $root]]
+}
+
+# a report written by the release step for nand2_1, with its digest
+proc report {name {text ""}} {
+    set path [file join $::tmp reports $name.txt]
+    if {$text eq ""} {
+        set lines [yards::release::listing [yards::release::inputs {nand2_1}]]
+        set text [yards::release::report_text [dict create library liberty/release/$::library.lib \
+            source build/lib/$::library.lib command "make qa: tclsh flows/qa.tcl" commit abc1234 \
+            montecarlo "100 Monte Carlo samples of seed 11 on the full kit index" seconds 60 jobs 2 \
+            decks 10 cached 4 cells {nand2_1} leftOut {} listing $lines digest [yards::release::digest $lines]]]
+    }
+    yards::write_file $path $text
+    return $path
+}
+
+proc pending {name rows} {
+    set path [file join $::tmp pending $name]
+    yards::write_file $path "# rows\n[join $rows \n]\n"
+    return $path
+}
+
+proc check {reportPath pendingPath {root ""}} {
+    yards::release::check_digest -library liberty/release/$::library.lib -report $reportPath \
+        -pending $pendingPath -cells {nand2_1} -root $root
+}
+
+# the committed CI sample cut down to nand2_1
+proc small_library {} {
+    set text [yards::read_file [file join [yards::home] liberty $::library.lib]]
+    set header [string range $text 0 [string first "\n    cell (" $text]]
+    set cell [yards::liberty::cut_group $text "cell (\"$::nand\")"]
+    return "$header    $cell\n\}\n"
+}
+
+# the first group that starts with HEADER at or after FROM, as start and end offsets
+proc locate {text header {from 0}} {
+    set start [string first $header $text $from]
+    set block [yards::liberty::cut_group [string range $text $start end] $header]
+    return [list $start [expr {$start + [string length $block] - 1}]]
+}
+
+# the last entry of the first table NAME of the group related to RELATED, times FACTOR
+proc scale_last {text related name factor} {
+    set from [string first "related_pin : \"$related\";" $text]
+    lassign [locate $text "$name (" $from] start end
+    set block [string range $text $start $end]
+    regexp {([-+0-9.eE]+)"\);} $block -> last
+    set block [regsub {[-+0-9.eE]+("\);)} $block "[format %.7g [expr {$last * $factor}]]\\1"]
+    return [string replace $text $start $end $block]
+}
+
+proc drop_table {text related name} {
+    set from [string first "related_pin : \"$related\";" $text]
+    lassign [locate $text "$name (" $from] start end
+    return [string replace $text $start $end ""]
+}
+
+proc write_library {name text} {
+    set path [file join $::tmp lib $name $::library.lib]
+    yards::write_file $path $text
+    return $path
+}
+
+test release-digest-1 {an edited template changes the digest, and the listing names the template} -body {
+    set root [clone edited]
+    set before [yards::release::listing [yards::release::inputs {nand2_1} $root]]
+    set channel [open [file join $root templates nominal.sp] a]
+    puts $channel "* one more comment line"
+    close $channel
+    set after [yards::release::listing [yards::release::inputs {nand2_1} $root]]
+    list [expr {[yards::release::digest $before] ne [yards::release::digest $after]}] [yards::release::changes $before $after]
+} -result {1 {{templates/nominal.sp changed}}}
+
+test release-digest-2 {a clone elsewhere gives the same digest, because names are relative} -body {
+    set first [clone first]
+    set second [clone elsewhere/second]
+    set listing [yards::release::listing [yards::release::inputs {nand2_1} $first]]
+    set models {}
+    foreach section {tt tt_mm} {
+        lappend models {*}[yards::runner::model_files [yards::kit::record models] $section]
+    }
+    list [expr {[digest_of $first] eq [digest_of $second]}] [expr {[digest_of $first] eq [digest_of ""]}] \
+        [expr {[llength [lsearch -all -glob $listing "model \$PDK_ROOT/sky130A/*"]] == [llength [lsort -unique $models]]}] \
+        [llength [lsearch -all -glob $listing "*/tmp/*"]] [llength [lsearch -all -glob $listing "*/opt/pdk*"]]
+} -result {1 1 1 0 0}
+
+test release-digest-3 {every role is in the listing: templates, the seven code files, the netlist, the models} -body {
+    set listing [yards::release::listing [yards::release::inputs {nand2_1}]]
+    list [llength [lsearch -all $listing "template *"]] [lsearch -all -inline -glob $listing "code *"] \
+        [lsearch -all -inline -glob $listing "netlist *"]
+} -match glob -result {11 {{code lib/yards/arcs.tcl *} {code lib/yards/characterize.tcl *} {code lib/yards/decks.tcl *} {code lib/yards/grid.tcl *} {code lib/yards/montecarlo.tcl *} {code lib/yards/pins.tcl *} {code lib/yards/sigma.tcl *}} {{netlist build/extract/sky130_fd_sc_hd__nand2_1.c.spice *}}}
+
+test release-digest-4 {a netlist that was not extracted fails by name} -body {
+    yards::release::listing [yards::release::inputs {nand2_1 inv_1}]
+} -returnCodes error -match glob -result {*digest input build/extract/sky130_fd_sc_hd__inv_1.c.spice is missing*}
+
+test release-check-1 {the report's own digest passes without a row} -body {
+    check [report current] [pending none {}]
+} -match glob -result {digest * as in the report}
+
+test release-check-2 {an edited template fails without the stale row, naming the template and the row to write} -body {
+    set root [clone changed]
+    set channel [open [file join $root templates sample.sp] a]
+    puts $channel "* one more comment line"
+    close $channel
+    check [report current] [pending none {}] $root
+} -returnCodes error -match glob -result {*inputs of the release library have changed since its report (templates/sample.sp changed)*statement:release_library/yards_sky130_fd_sc_hd__tt_025C_1v80/stale  report * inputs * REASON*}
+
+test release-check-3 {the same passes with the stale row naming both digests} -body {
+    set root [file join $tmp changed]
+    set recorded [dict get [yards::release::read_report [report current]] digest]
+    set current [digest_of $root]
+    check [report current] [pending stale [list "$key  report $recorded inputs $current templates/sample.sp changed"]] $root
+} -match glob -result {stale and listed by statement:release_library/*/stale*}
+
+test release-check-4 {a stale row with the digests swapped, or one of them wrong, fails} -body {
+    set root [file join $tmp changed]
+    set recorded [dict get [yards::release::read_report [report current]] digest]
+    set current [digest_of $root]
+    set other [string repeat 0 64]
+    set results {}
+    foreach pair [list [list $current $recorded] [list $other $current] [list $recorded $other]] {
+        lassign $pair first second
+        lappend results [catch {check [report current] [pending wrong [list "$key  report $first inputs $second edited"]] $root} message]
+        lappend results [string match "*names report $first and inputs $second, but the report holds $recorded and the inputs give $current*" $message]
+    }
+    set results
+} -result {1 1 1 1 1 1}
+
+test release-check-5 {a stale row on a library whose digest agrees fails, so that the row is removed} -body {
+    set recorded [dict get [yards::release::read_report [report current]] digest]
+    check [report current] [pending late [list "$key  report $recorded inputs $recorded left over"]]
+} -returnCodes error -match glob -result {*pending row * stands, but the inputs give the report's digest*remove the row}
+
+test release-check-6 {a stale row without both digests in its form fails} -body {
+    set root [file join $tmp changed]
+    check [report current] [pending form [list "$key  templates/sample.sp changed"]] $root
+} -returnCodes error -match glob -result {*must give both digests as 'report DIGEST inputs DIGEST'*}
+
+test release-check-7 {two stale rows fail} -body {
+    set root [file join $tmp changed]
+    set recorded [dict get [yards::release::read_report [report current]] digest]
+    set current [digest_of $root]
+    set row "$key  report $recorded inputs $current edited"
+    check [report current] [pending twice [list $row $row]] $root
+} -returnCodes error -match glob -result {*2 pending rows statement:release_library/*/stale: one at most}
+
+test release-report-1 {a report with no digest line fails} -body {
+    set text [yards::read_file [report current]]
+    check [report nodigest [regsub -line {^Digest:.*$} $text ""]] [pending none {}]
+} -returnCodes error -match glob -result {*release report * has no digest line}
+
+test release-report-2 {two digest lines, a digest that is not 64 hex digits, and no report at all fail} -body {
+    set text [yards::read_file [report current]]
+    set digest [dict get [yards::release::read_report [report current]] digest]
+    list [catch {check [report twice "${text}Digest: $digest\n"] [pending none {}]} one] $one \
+        [catch {check [report short [string map [list $digest [string range $digest 1 end]] $text]] [pending none {}]} two] $two \
+        [catch {check [file join $tmp reports none.txt] [pending none {}]} three] $three
+} -match glob -result {1 {*has 2 digest lines} 1 {*is not 64 hexadecimal digits} 1 {*release report * not found}}
+
+test release-report-3 {the release step copies the library and writes a report whose digest the check accepts} -body {
+    set small [write_library cut [small_library]]
+    set missing [file join $tmp lib cut missing.txt]
+    yards::write_file $missing "sky130_fd_sc_hd__nand2_1 B Y negative combinational\ttt_025C_1v80\tnone\tno tables: B to Y (negative): measure d1 failed\n"
+    set ::yards::runner::tally [dict create decks 12 cached 5]
+    set text [yards::release::cut -library $small -to [file join $tmp liberty release] \
+        -report [file join $tmp reports cut.txt] -missing $missing -pending [pending none {}] \
+        -command "make qa: tclsh flows/qa.tcl -jobs 2" -commit abc1234 -started [expr {[clock seconds] - 5}] -jobs 2 \
+        -montecarlo "50 Monte Carlo samples" -cells {nand2_1}]
+    list [file exists [file join $tmp liberty release $library.lib]] \
+        [regexp -line {^Run time: \d+ s with 2 workers; 5 of 12 decks came from the cache\.$} $text] \
+        [regexp -line {^  sky130_fd_sc_hd__nand2_1 B Y negative combinational: no tables: .* \(row none\)$} $text] \
+        [regexp -line {^Cells: nand2_1$} $text] \
+        [check [file join $tmp reports cut.txt] [pending none {}]]
+} -match glob -result {1 1 1 1 {digest * as in the report}}
+
+test release-sigma-verdict-1 {committed sigma over the root sum of squares just inside and just past both bounds} -body {
+    lmap committed {1.4999 1.5001 0.6701 0.6699} {lindex [yards::release::sigma_verdict $committed 1.0] 1}
+} -result {{} {ratio 1.500 above 1.5} {} {ratio 0.670 below 0.67}}
+
+test release-sigma-verdict-2 {no spread in the root sum of squares fails} -body {
+    yards::release::sigma_verdict 0.002 0.0
+} -returnCodes error -match glob -result {*is not a positive number}
+
+test release-sigma-entries-1 {one entry per arc class at the check point of a two-by-two table, the last corner} -body {
+    set entries [yards::release::sigma_entries [write_library entries [small_library]]]
+    set first [lindex $entries 0]
+    list [llength $entries] [dict get $first arc] [dict get $first slew] [dict get $first load] [dict get $first sigma cell_fall]
+} -result {2 {nand2_1 A to Y (negative_unate, combinational)} 1.5 0.166636 0.05681511}
+
+# group A's four sigma tables replaced by five-by-five tables, the first of them on INDEX
+proc five_by_five {text {index "0.001, 0.002, 0.004, 0.008, 0.016"}} {
+    foreach name {ocv_sigma_cell_rise ocv_sigma_cell_fall ocv_sigma_rise_transition ocv_sigma_fall_transition} {
+        set from [string first "related_pin : \"A\";" $text]
+        lassign [locate $text "$name (" $from] start end
+        set table [string map [list NAME $name INDEX $index] {NAME (yards_delay_5x5) {
+                    sigma_type : "early_and_late";
+                    index_1("0.01, 0.02, 0.05, 0.1, 0.2");
+                    index_2("INDEX");
+                    values("1, 2, 3, 4, 5", "6, 7, 8, 9, 10", "11, 12, 13, 14, 15", "16, 17, 18, 19, 20", "21, 22, 23, 24, 25");
+                }}]
+        set text [string replace $text $start $end $table]
+        set index "0.001, 0.002, 0.004, 0.008, 0.016"
+    }
+    return $text
+}
+
+test release-sigma-entries-2 {the check point of a larger index is montecarlo's: third slew, fourth load} -body {
+    set first [lindex [yards::release::sigma_entries [write_library full [five_by_five [small_library]]]] 0]
+    list [dict get $first slew] [dict get $first load] [dict get $first sigma]
+} -result {0.05 0.008 {cell_rise 14 cell_fall 14 rise_transition 14 fall_transition 14}}
+
+test release-sigma-entries-5 {sigma tables of one group on different indexes fail} -body {
+    yards::release::sigma_entries [write_library uneven [five_by_five [small_library] "0.001, 0.002, 0.004, 0.009, 0.016"]]
+} -returnCodes error -result {yards: nand2_1 A to Y (negative_unate, combinational): the sigma tables of one group lie on different indexes}
+
+test release-sigma-entries-3 {a missing sigma table fails by name} -body {
+    yards::release::sigma_entries [write_library dropped [drop_table [small_library] B ocv_sigma_rise_transition]]
+} -returnCodes error -result {yards: nand2_1 B to Y (negative_unate, combinational) has no ocv_sigma_rise_transition table}
+
+test release-sigma-entries-4 {a garbled library, a garbled entry and a library without timing fail} -body {
+    set text [small_library]
+    set garbled [write_library garbled [string range $text 0 [expr {[string length $text] / 2}]]]
+    set word [write_library word [string map {0.05681511 0.0568x511} $text]]
+    set bare [write_library bare "library (x) \{\n\}\n"]
+    list [catch {yards::release::sigma_entries $garbled} one] $one \
+        [catch {yards::release::sigma_entries $word} two] $two \
+        [catch {yards::release::sigma_entries $bare} three] $three
+} -match glob -result {1 {*cannot be read as a library*} 1 {*ocv_sigma_cell_fall*'0.0568x511' is not a number*} 1 {*holds no timing group}}
+
+# ngspice: nand2_1 at the check point, four devices each way
+test release-sigma-run-1 {the committed sigma of nand2_1 passes the second method, and an entry made twice too large fails at its class only} -body {
+    set text [small_library]
+    set good [yards::release::sigma_check [write_library good $text] -jobs 2]
+    set bad [yards::release::sigma_check [write_library doubled [scale_last $text A ocv_sigma_cell_fall 2.0]] -jobs 2]
+    set goodMisses [lmap row [dict get $good rows] {expr {[dict get $row verdict] eq "" ? [continue] : [dict get $row arc]}}]
+    set badMisses [lmap row [dict get $bad rows] {expr {[dict get $row verdict] eq "" ? [continue] : "[dict get $row arc] [dict get $row table] [dict get $row verdict]"}}]
+    list [llength [dict get $good rows]] [dict get $good failures] $goodMisses $badMisses
+} -match glob -result {8 {} {} {{nand2_1 A to Y (negative_unate, combinational) cell_fall ratio * above 1.5}}}
+
+test release-sigma-run-2 {a netlist that was not extracted fails} -body {
+    yards::release::sigma_check [write_library good [small_library]] -netlists [file join $tmp nowhere]
+} -returnCodes error -match glob -result {*no c netlist for nand2_1 at *nowhere*}
+
+cleanupTests
+file delete -force $tmp
