@@ -24,4 +24,4 @@ set name yards_[yards::kit::record lib]__$corner.lib
 yards::release::cut -library [yards::build_dir lib $name] -to liberty/release -report reports/release_$corner.txt \
     -missing [yards::build_dir lib $corner missing.txt] \
     -command "make qa ([string trim "tclsh flows/qa.tcl $argv"])" -commit $commit -started $started -jobs $jobs \
-    -montecarlo "100 Monte Carlo samples of seed 11 on the full kit index"
+    -montecarlo "100 samples of seed 11 on the full kit index"

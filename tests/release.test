@@ -37,7 +37,7 @@ proc report {name {text ""}} {
         set lines [yards::release::listing [yards::release::inputs {nand2_1}]]
         set text [yards::release::report_text [dict create library liberty/release/$::library.lib \
             source build/lib/$::library.lib command "make qa: tclsh flows/qa.tcl" commit abc1234 \
-            montecarlo "100 Monte Carlo samples of seed 11 on the full kit index" seconds 60 jobs 2 \
+            montecarlo "100 samples of seed 11 on the full kit index" seconds 60 jobs 2 \
             decks 10 cached 4 cells {nand2_1} leftOut {} listing $lines digest [yards::release::digest $lines]]]
     }
     yards::write_file $path $text
@@ -74,10 +74,11 @@ proc locate {text header {from 0}} {
 proc scale_last {text related name factor} {
     set from [string first "related_pin : \"$related\";" $text]
     lassign [locate $text "$name (" $from] start end
-    set block [string range $text $start $end]
+    set values [string first "values(" $text $start]
+    set block [string range $text $values $end]
     regexp {([-+0-9.eE]+)"\);} $block -> last
     set block [regsub {[-+0-9.eE]+("\);)} $block "[format %.7g [expr {$last * $factor}]]\\1"]
-    return [string replace $text $start $end $block]
+    return [string replace $text $values $end $block]
 }
 
 proc drop_table {text related name} {
@@ -197,9 +198,9 @@ test release-report-3 {the release step copies the library and writes a report w
     set text [yards::release::cut -library $small -to [file join $tmp liberty release] \
         -report [file join $tmp reports cut.txt] -missing $missing -pending [pending none {}] \
         -command "make qa: tclsh flows/qa.tcl -jobs 2" -commit abc1234 -started [expr {[clock seconds] - 5}] -jobs 2 \
-        -montecarlo "50 Monte Carlo samples" -cells {nand2_1}]
+        -montecarlo "50 samples" -cells {nand2_1}]
     list [file exists [file join $tmp liberty release $library.lib]] \
-        [regexp -line {^Run time: \d+ s with 2 workers; 5 of 12 decks came from the cache\.$} $text] \
+        [regexp -line {^Run time: \d+ s with 2 workers, 5 of 12 decks from the cache$} $text] \
         [regexp -line {^  sky130_fd_sc_hd__nand2_1 B Y negative combinational: no tables: .* \(row none\)$} $text] \
         [regexp -line {^Cells: nand2_1$} $text] \
         [check [file join $tmp reports cut.txt] [pending none {}]]

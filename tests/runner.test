@@ -248,6 +248,14 @@ test runner-cache-1 {a written entry is read back and runs no deck} -body {
     list $first $second [calls cached]
 } -result {{cached {p1 {v1 0.5}}} {cached {p1 {v1 0.5}}} 1}
 
+test runner-cache-tally {the session counts every deck asked for and those served from the cache} -body {
+    set before $::yards::runner::tally
+    yards::runner::run [list [divider tallied 3k 1k]] -jobs 1
+    yards::runner::run [list [divider tallied 3k 1k] [divider tallied2 1k 3k]] -jobs 1
+    list [expr {[dict get $::yards::runner::tally decks] - [dict get $before decks]}] \
+        [expr {[dict get $::yards::runner::tally cached] - [dict get $before cached]}]
+} -result {3 1}
+
 proc cached_entry {} {
     set key [yards::runner::key [divider cached 2k 2k]]
     return [yards::build_dir cache [string range $key 0 1] $key.json]

@@ -191,9 +191,11 @@ proc yards::release::check_digest {args} {
 proc yards::release::report_text {fields} {
     dict with fields {}
     set lines [list "Release library [file rootname [file tail $library]]" "" \
-        "Made by: $command at commit $commit, with $montecarlo." \
-        "Run time: $seconds s with $jobs workers; $cached of $decks decks came from the cache." \
-        "Library: $library, copied from $source." \
+        "Command: $command" \
+        "Commit: $commit" \
+        "Monte Carlo: $montecarlo" \
+        "Run time: $seconds s with $jobs workers, $cached of $decks decks from the cache" \
+        "Library: $library, copied from $source" \
         "Cells: [join $cells {, }]"]
     if {[llength $leftOut] == 0} {
         lappend lines "Left out: none"
@@ -317,8 +319,6 @@ proc yards::release::sigma_verdict {committed rss} {
     return [list $ratio [yards::mc::judge_ratio $ratio]]
 }
 
-# Second method on a committed library: at each group's check point, the slowest side state of a
-# nominal run of every state, then each device threshold moved by plus and minus one sigma.
 proc yards::release::sigma_check {library args} {
     set options [yards::options [dict create -netlists [yards::build_dir extract] -jobs 0 -launcher "" \
         -cells ""] $args]
@@ -334,6 +334,12 @@ proc yards::release::sigma_check {library args} {
             }
         }
     }
+    return [second_method $entries ${-netlists} ${-jobs} ${-launcher}]
+}
+
+# At each group's check point, the slowest side state of a nominal run of every state, then each
+# device threshold moved by plus and minus one sigma in that state.
+proc yards::release::second_method {entries netlists jobs launcher} {
 
     # library groups matched to the kit's arcs
     set work {}
@@ -343,7 +349,7 @@ proc yards::release::sigma_check {library args} {
     foreach entry $entries {
         set full [dict get $entry cell]
         if {![dict exists $work $full]} {
-            set netlist [file join ${-netlists} $full.$::yards::state(style).spice]
+            set netlist [file join $netlists $full.$::yards::state(style).spice]
             if {![file exists $netlist]} {
                 yards::fail "no $::yards::state(style) netlist for [dict get $entry short] at $netlist: run yards::extract first"
             }
@@ -375,7 +381,7 @@ proc yards::release::sigma_check {library args} {
     set entries $matchedEntries
 
     # every side state at each check point
-    set work [yards::char::simulate $work [yards::char::requests_for $work $points ""] ${-jobs} ${-launcher} release]
+    set work [yards::char::simulate $work [yards::char::requests_for $work $points ""] $jobs $launcher release]
 
     # one sigma each way for every device, in the slowest states
     set devicesOf {}
@@ -420,7 +426,7 @@ proc yards::release::sigma_check {library args} {
     set decks {}
     set deckCells {}
     if {$total > 0} {
-        set size [yards::char::deck_size $total [yards::jobs ${-jobs}]]
+        set size [yards::char::deck_size $total [yards::jobs $jobs]]
         dict for {full blocks} $blocksOf {
             set short [dict get $work $full short]
             set frame [yards::char::deck_frame $full [dict get $work $full offset]]
@@ -438,7 +444,7 @@ proc yards::release::sigma_check {library args} {
     }
     set results {}
     if {[llength $decks] > 0} {
-        set results [yards::runner::run $decks -jobs ${-jobs} -launcher ${-launcher} -label "release threshold offset decks"]
+        set results [yards::runner::run $decks -jobs $jobs -launcher $launcher -label "release threshold offset decks"]
     }
 
     # committed sigma against the root sum of squares
@@ -475,7 +481,8 @@ proc yards::release::sigma_check {library args} {
             }
             lappend rows [dict create arc [dict get $entry arc] table $name slew $slew load $load \
                 state [yards::arcs::when [lindex [dict get $group states] $stateIndex]] \
-                committed $committed rss $rss ratio $ratio verdict $verdict]
+                committed $committed rss $rss ratio $ratio verdict $verdict \
+                nominal [dict get $nominal $name] plus $plus minus $minus]
         }
     }
     return [dict create rows $rows failures $failures devices [dict map {full devices} $devicesOf {llength $devices}]]
