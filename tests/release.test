@@ -118,9 +118,9 @@ test release-digest-2 {a clone elsewhere gives the same digest, because names ar
 
 test release-digest-3 {every role is in the listing: templates, the seven code files, the netlist, the models} -body {
     set listing [yards::release::listing [yards::release::inputs {nand2_1}]]
-    list [llength [lsearch -all $listing "template *"]] [lsearch -all -inline -glob $listing "code *"] \
-        [lsearch -all -inline -glob $listing "netlist *"]
-} -match glob -result {11 {{code lib/yards/arcs.tcl *} {code lib/yards/characterize.tcl *} {code lib/yards/decks.tcl *} {code lib/yards/grid.tcl *} {code lib/yards/montecarlo.tcl *} {code lib/yards/pins.tcl *} {code lib/yards/sigma.tcl *}} {{netlist build/extract/sky130_fd_sc_hd__nand2_1.c.spice *}}}
+    list [expr {[llength [lsearch -all $listing "template *"]] == [llength [glob -directory [file join [yards::home] templates] *]]}] \
+        [lsearch -all -inline -glob $listing "code *"] [lsearch -all -inline -glob $listing "netlist *"]
+} -match glob -result {1 {{code lib/yards/arcs.tcl *} {code lib/yards/characterize.tcl *} {code lib/yards/decks.tcl *} {code lib/yards/grid.tcl *} {code lib/yards/montecarlo.tcl *} {code lib/yards/pins.tcl *} {code lib/yards/sigma.tcl *}} {{netlist build/extract/sky130_fd_sc_hd__nand2_1.c.spice *}}}
 
 test release-digest-4 {a netlist that was not extracted fails by name} -body {
     yards::release::listing [yards::release::inputs {nand2_1 inv_1}]
