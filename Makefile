@@ -8,14 +8,20 @@ CANDIDATES := build/lib/candidates/yards_$(LIB)__$(CORNER).lib
 PARTS := build/lib/$(CORNER)
 PLAIN_CELLS ?= inv_1 nand2_1 buf_8 nor4b_1
 PLAIN_PARTS := build/plain/lib/$(CORNER)
+RELEASE := liberty/release/yards_$(LIB)__$(CORNER).lib
+RELEASE_CELLS := o311a_1 mux2i_2 fa_1 ebufn_4 nor4b_1 buf_8 inv_1 nand2_1
+SHIPPED ?= -config signoff/candidates.toml -plain signoff/yards_plain.toml -report build/qa/shipped.txt
 
-.PHONY: qa ci test unit lib left-out plain readback paths map disable deps study proof-sigma signoff clean
+.PHONY: qa ci test unit lib left-out plain shipped readback paths map map-release paths-release disable \
+	extract release-check release-signoff deps study proof-sigma signoff clean
 
+# flows/qa.tcl merges the library, checks its left-out groups and writes the release with its report
 qa: deps
 	tclsh flows/qa.tcl -jobs $(JOBS)
-	$(MAKE) lib left-out
-	$(MAKE) readback disable map paths
-	signoff run signoff/yards.toml
+	$(MAKE) plain PLAIN_CELLS="$(RELEASE_CELLS)"
+	$(MAKE) shipped SHIPPED="-config signoff/candidates_release.toml -plain signoff/candidates_plain_release.toml -report reports/shipped_$(CORNER).txt"
+	$(MAKE) readback disable map paths map-release paths-release
+	signoff run signoff/release_$(CORNER).toml
 
 # the library is the header, the cell groups that write_lvf kept, and a closing brace
 lib:
@@ -29,6 +35,10 @@ lib:
 # every group that write_lvf left out needs its row in the pending list
 left-out:
 	tclsh flows/left_out.tcl $(PARTS)/missing.txt signoff/pending
+
+# the sign-off's reference group on the unpruned libraries, with histograms and findings
+shipped:
+	tclsh flows/shipped.tcl $(SHIPPED) -corner $(CORNER)
 
 # nominal library from the kit's own SPICE, which only signoff/yards_plain.toml reads
 plain: deps
@@ -54,6 +64,17 @@ ci: deps
 	$(MAKE) lib left-out
 	$(MAKE) readback map paths
 	$(MAKE) plain
+	$(MAKE) shipped
+
+extract:
+	tclsh flows/extract.tcl -jobs $(JOBS)
+
+# the committed release library: digest of its inputs and the second method on its sigma
+release-check:
+	tclsh flows/release_check.tcl -library $(RELEASE) -report reports/release_$(CORNER).txt -jobs $(JOBS)
+
+release-signoff:
+	signoff run signoff/release_$(CORNER).toml
 
 unit:
 	tclsh tests/all.tcl
@@ -61,8 +82,9 @@ unit:
 # each part is timed, so that CI's log gives the budget of every part
 test: deps
 	@echo "== part: unit tests"; time $(MAKE) --no-print-directory unit
-	@echo "== part: CI sample, library, read-back, mapping, timed paths, plain library"; time $(MAKE) --no-print-directory ci
+	@echo "== part: CI sample, library, read-back, mapping, timed paths, plain library, shipped comparison"; time $(MAKE) --no-print-directory ci
 	@echo "== part: sign-off"; time $(MAKE) --no-print-directory signoff
+	@echo "== part: release library, extraction of its cells, digest, sigma, sign-off, mapping, timed paths"; time $(MAKE) --no-print-directory extract release-check release-signoff map-release paths-release
 
 signoff:
 	signoff run signoff/yards.toml

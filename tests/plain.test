@@ -202,6 +202,10 @@ test plain-config-1 {signoff/yards_plain.toml names no netlist, no parasitics an
     yards::plain::config_problems signoff/yards_plain.toml
 } -result {}
 
+test plain-config-5 {signoff/candidates_plain_release.toml names no netlist, no parasitics and no extracted library} -body {
+    yards::plain::config_problems signoff/candidates_plain_release.toml
+} -result {}
+
 test plain-config-2 {a netlist or parasitics key, anywhere, is found} -body {
     set result {}
     foreach name {library_netlist cell_parasitics inline_netlist included} {

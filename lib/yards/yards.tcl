@@ -115,7 +115,7 @@ proc yards::home {} {
     return $home
 }
 
-foreach part {liberty kit netlist extract plain arcs decks runner grid pins characterize montecarlo sigma lvf study shipped paths disable} {
+foreach part {liberty kit netlist extract plain arcs decks runner grid pins characterize montecarlo sigma lvf study shipped paths disable release} {
     source [file join [file dirname [info script]] $part.tcl]
 }
 unset -nocomplain part path
