@@ -16,13 +16,13 @@ The design review of the plan found fourteen faults, R1 to R14. The table gives 
    * - R1
      - On a fresh machine, ``make qa`` would reach the shipped comparison before any sign-off run had written the reference CSV, or would read a CSV left by an older library. An arc pruned after a miss would then drop out of the comparison.
      - high
-     - None yet, because ``compare_shipped`` is not built. The candidate library that it is to read is built already, unpruned by the pending list.
-     - ``statement:compare_shipped``
+     - ``compare_shipped`` runs the sign-off's reference group itself on the unpruned candidate library before it reads the reference CSV. It refuses a CSV older than the library, and a library that the sign-off's report does not list or that has changed since the sign-off hashed it.
+     - ``tests/shipped.test``: ``shipped-22``, ``shipped-28``, ``shipped-30``
    * - R2
      - ``yards_plain.toml`` would hold the library from extracted netlists against the kit's plain netlists. On mux2i_2 A0 to Y the fall delay was 71 ps from the RC netlist and 51 ps from the plain one.
      - high
-     - None yet, because the plain-netlist library and its configuration are not built. ``signoff/yards.toml`` names the extracted netlists only.
-     - ``statement:plain_library``
+     - ``signoff/yards_plain.toml`` has no netlist key, so the sign-off simulates the kit's own SPICE. The plain library is characterised from copies of the kit's subcircuits (``yards::plain::netlists``, ``characterize -style plain -mc 0``), and ``write_lvf`` refuses a plain record whose netlist differs from the kit's subcircuit.
+     - ``tests/plain.test``: ``plain-config-1`` to ``plain-config-5``, ``plain-lvf-4``. ``make plain``, then ``signoff run signoff/yards_plain.toml``, in CI
    * - R3
      - After resistance extraction no device terminal sits on the bare net name (the drains are on ``Y.t0`` and onwards), so a defect inserted on ``Y`` finds no drive side and a path check refuses every arc.
      - high
@@ -140,8 +140,8 @@ The plan changed after the first landing (sigma by control variates on recorded 
    * - R16
      - A release library built at one commit keeps passing the sign-off after the estimator or the sample deck changes, because the sign-off simulates no sigma, and the arc classes found only in the release library meet no sigma check.
      - high
-     - None yet, because no release library is built. Its report is to carry a digest of every input of its values, recomputed in CI, and the second method is to run on every release cell in CI.
-     - ``statement:release_library``
+     - ``make qa`` writes the release library with a report that carries a digest of every input of its values. ``make release-check`` in CI recomputes the digest, and fails on a difference unless a stale row with both digests stands in ``signoff/pending``. It also runs the second method at one entry per arc class of every timing group of every release cell against the committed sigma.
+     - ``tests/release.test``: ``release-digest-1`` to ``-4``, ``release-check-1`` to ``-7``, ``release-sigma-run-1``. ``make release-check`` in CI
    * - R17
      - Side-state screening with a margin of 5 % and 2 ps drops no state of o311a_1 B1 or mux2i_2 A0, because at the largest load the states lie within a few ps, so the screening costs five runs a state and saves nothing.
      - medium
