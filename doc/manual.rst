@@ -132,160 +132,189 @@ Shipped comparison
 
 The report gives the sign-off's median and the library it judged, the median error per cell and per class (cell_rise, cell_fall, rise_transition, fall_transition, three-state enable and disable), a histogram of the signed error (own less kit, over kit) per class in bins of 2.5 %, open below -25 % and above 25 %, with the worst entry of each class, and the findings. An SVG of the histograms is written beside it and not committed.
 
-A finding is a table with an entry whose error is beyond 10 %. Its likely cause comes from the first rule that the shape of the error over the table fits.
+A finding is a table with an entry whose error is beyond 10 %. Its likely cause comes from the first of these rules that the shape of the error over the table fits.
 
-============================================================================  ==================================================================================
-rule                   likely cause
-=====================  ==================================================================================
-every                  entry of the cell has one sign, and all lie within 5 points          extraction style or model set
-the                    only entry beyond 10 %, at least 5 points from the median of its       suspect table entry in the kit
-neighbours,            which agree within 2.5 points
-the                    worst entry at the smallest slew and load, at least 5 points above     intrinsic delay, internal parasitics
-the                    far corner
-growth                 with load of at least 5 points, more than growth with slew          output drive or output resistance
-growth                 with slew of at least 5 points, more than growth with load          input threshold or slew convention, or side state
-none                   of the above                                                          "no rule fits"
-=====================  ==================================================================================
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
 
-Growth                 along an axis is the median, over the other axis, of the change in error from its first to its last point, counted positive when the error moves away from the kit in the direction of the worst entry.
+   * - shape of the error
+     - likely cause
+   * - every entry of the cell has one sign, and all lie within 5 points
+     - extraction style or model set
+   * - the only entry beyond 10 %, at least 5 points from the median of its neighbours, which agree within 2.5 points
+     - suspect table entry in the kit
+   * - the worst entry at the smallest slew and load, at least 5 points above the far corner
+     - intrinsic delay, internal parasitics
+   * - growth with load of at least 5 points, more than the growth with slew
+     - output drive or output resistance
+   * - growth with slew of at least 5 points, more than the growth with load
+     - input threshold or slew convention, or side state
+   * - none of the above
+     - the report says that no rule fits
 
-Release                library
----------------        
+Growth along an axis is the median, over the other axis, of the change in error from its first to its last point, counted positive when the error moves away from the kit in the direction of the worst entry.
 
-The                    release library ``liberty/release/yards_sky130_fd_sc_hd__CORNER.lib`` holds every mission cell (o311a_1, mux2i_2, fa_1, ebufn_4, nor4b_1, buf_8) and the support cells inv_1 and nand2_1, with 100 Monte Carlo samples of seed 11 on the full kit index. Only ``make qa`` writes it. After ``write_lvf``, ``make lib`` and ``make left-out``, ``flows/qa.tcl`` copies the merged library there and writes ``reports/release_CORNER.txt``: the command, the commit, the Monte Carlo settings, the run time and worker count, the decks served from the cache, the cells, every group left out with its reason and pending row, the listing of inputs and their digest.
+Release library
+---------------
 
-The                    digest is the SHA-256 of a sorted listing of role, name and SHA-256 of each input: every file in ``templates/``, the characterisation and estimator code (``characterize``, ``montecarlo``, ``sigma``, ``decks``, ``grid``, ``pins`` and ``arcs`` in ``lib/yards``), ``build/extract/CELL.c.spice`` of the eight cells, and every model file that the tt and tt_mm sections load. Names are relative to the project and to ``$PDK_ROOT``, so a clone elsewhere gives the same digest.
+The release library ``liberty/release/yards_sky130_fd_sc_hd__CORNER.lib`` holds every mission cell (o311a_1, mux2i_2, fa_1, ebufn_4, nor4b_1, buf_8) and the support cells inv_1 and nand2_1, with 100 Monte Carlo samples of seed 11 on the full kit index. Only ``make qa`` writes it. After ``write_lvf``, ``make lib`` and ``make left-out``, ``flows/qa.tcl`` copies the merged library there and writes ``reports/release_CORNER.txt``: the command, the commit, the Monte Carlo settings, the run time and worker count, the decks served from the cache, the cells, every group left out with its reason and pending row, the listing of inputs and their digest.
 
-CI                     judges the release on every landing. ``signoff run signoff/release_CORNER.toml`` re-simulates its delays and slews against the netlists that CI has just extracted. ``make release-check`` recomputes the digest, and a difference fails unless ``signoff/pending`` holds the row ``statement:release_library/yards_sky130_fd_sc_hd__CORNER/stale`` whose reason starts ``report DIGEST inputs DIGEST`` with the report's digest first. The same target runs the second method at one entry per arc class of every timing group, because the sign-off simulates no sigma. The entry is montecarlo's check point on the index of the group's sigma tables, the side state is the slowest of a nominal run of every state at that point, and the committed sigma over the root sum of squares of the one-sigma central differences must lie within 0.67 to 1.5. ``make map-release`` and ``make paths-release`` map a small design with the release library and time its paths against ngspice.
+The digest is the SHA-256 of a sorted listing of role, name and SHA-256 of each input: every file in ``templates/``, the characterisation and estimator code (``characterize``, ``montecarlo``, ``sigma``, ``decks``, ``grid``, ``pins`` and ``arcs`` in ``lib/yards``), ``build/extract/CELL.c.spice`` of the eight cells, and every model file that the tt and tt_mm sections load. Names are relative to the project and to ``$PDK_ROOT``, so a clone elsewhere gives the same digest.
 
-Parts                  not built yet
--------------------    
+CI judges the release on every landing. ``signoff run signoff/release_CORNER.toml`` re-simulates its delays and slews against the netlists that CI has just extracted. ``make release-check`` recomputes the digest, and a difference fails unless ``signoff/pending`` holds the row ``statement:release_library/yards_sky130_fd_sc_hd__CORNER/stale`` whose reason starts ``report DIGEST inputs DIGEST`` with the report's digest first. The same target runs the second method at one entry per arc class of every timing group, because the sign-off simulates no sigma. The entry is montecarlo's check point on the index of the group's sigma tables, the side state is the slowest of a nominal run of every state at that point, and the committed sigma over the root sum of squares of the one-sigma central differences must lie within 0.67 to 1.5. ``make map-release`` and ``make paths-release`` map a small design with the release library and time its paths against ngspice.
 
-The                    code is built for the eight cells of the statement of work at tt_025C_1v80. CI characterises four of them (inv_1, nand2_1, buf_8 and nor4b_1), and ``make qa`` all eight. The following parts are not built yet, or not judged in CI, and each stands in ``signoff/pending`` under the key given.
+Parts not built yet
+-------------------
 
-=====================  ==================================================================================
-part                   pending row
-=====================  ==================================================================================
-o311a_1,               mux2i_2, fa_1, ebufn_4 in the CI sample          ``statement:cell/o311a_1`` (and the others)
-independent            sigma run                                     ``statement:proof/sigma_independent_run``
-plain-netlist          library and ``signoff/yards_plain.toml``    ``statement:plain_library``
-flip-flop              arcs of dfxtp_1                                 ``statement:flip_flop_arcs``
-ss_n40C_1v44           and ff_100C_1v95                             ``statement:corner/ss_n40C_1v44``, ``statement:corner/ff_100C_1v95``
-sky130_fd_sc_hdll      twins                                   ``statement:hdll_twins``
-planted                faults beta and defect resistor                   ``statement:fault/beta_inverted``, ``statement:fault/defect_outside_arc``
-=====================  ==================================================================================
+The code is built for the eight cells of the statement of work at tt_025C_1v80. CI characterises four of them (inv_1, nand2_1, buf_8 and nor4b_1), and ``make qa`` all eight. The following parts are not built yet, or not judged in CI, and each stands in ``signoff/pending`` under the key given.
 
-Commands               
-========               
+========================================================  ==========================================
+part                                                      pending row
+========================================================  ==========================================
+o311a_1, mux2i_2, fa_1, ebufn_4 in the CI sample          ``statement:cell/o311a_1`` (and the others)
+independent sigma run                                     ``statement:proof/sigma_independent_run``
+plain-netlist library and ``signoff/yards_plain.toml``    ``statement:plain_library``
+flip-flop arcs of dfxtp_1                                 ``statement:flip_flop_arcs``
+ss_n40C_1v44 and ff_100C_1v95                             ``statement:corner/ss_n40C_1v44``, ``statement:corner/ff_100C_1v95``
+sky130_fd_sc_hdll twins                                   ``statement:hdll_twins``
+planted faults beta and defect resistor                   ``statement:fault/beta_inverted``, ``statement:fault/defect_outside_arc``
+========================================================  ==========================================
 
-Every                  option has a default, so each command runs with no argument after ``package require yards``. An unknown option fails with the list of known options, and an option without a value fails too.
+Commands
+========
 
-yards::load_kit        
----------------        
+Every option has a default, so each command runs with no argument after ``package require yards``. An unknown option fails with the list of known options, and an option without a value fails too.
 
-=============          ====================  ============================================================
-option                 default               meaning
-=============          ====================  ============================================================
-``-pdk``               ``sky130A``           kit under the kit root
-``-lib``               ``sky130_fd_sc_hd``   standard-cell library of the kit
-``-corner``            ``tt_025C_1v80``      corner, which must be shipped as ``LIB__CORNER.lib``
-``-pdk_root``          empty                 kit root, by default ``$PDK_ROOT`` or else ``/opt/pdk``
-=============          ====================  ============================================================
+yards::load_kit
+---------------
 
-It                     returns the kit record. The other commands call it with its defaults when no kit is loaded.
+=============  ====================  ============================================================
+option         default               meaning
+=============  ====================  ============================================================
+``-pdk``       ``sky130A``           kit under the kit root
+``-lib``       ``sky130_fd_sc_hd``   standard-cell library of the kit
+``-corner``    ``tt_025C_1v80``      corner, which must be shipped as ``LIB__CORNER.lib``
+``-pdk_root``  empty                 kit root, by default ``$PDK_ROOT`` or else ``/opt/pdk``
+=============  ====================  ============================================================
 
-yards::extract         
---------------         
+It returns the kit record. The other commands call it with its defaults when no kit is loaded.
 
-===============        ======================================  ============================================================
-option                 default                                 meaning
-===============        ======================================  ============================================================
-``-cells``             the six mission cells                   cells to extract, short or full names (o311a_1, mux2i_2, fa_1, ebufn_4, nor4b_1, buf_8)
-``-with``              ``magic``                               extraction tool, only ``magic``
-``-style``             ``c``                                   style copied to ``CELL.spice``: ``c`` or ``rc``
-``-tolerance``         ``10``                                  ``extresist tolerance`` of the rc netlist, a positive number
-``-support``           ``{inv_1 nand2_1}``                     cells always added to the list (``{}`` adds none)
-``-out``               ``build/extract``                       output folder
-``-cdl``               empty (the kit CDL)                     CDL to compare with
-``-jobs``              ``0`` (the core count)                  Magic and Netgen processes at a time
-===============        ======================================  ============================================================
+yards::extract
+--------------
 
-ABC                    refuses a library without an inverter and a two-input NAND, so ``extract`` adds the support cells to the list and says so in its log. It returns, for every cell, the paths of its six output files. Stale outputs of a cell are deleted before it is run. Magic and Netgen each run in their own folder under ``OUT/work/CELL``.
+===============  ======================================  ============================================================
+option           default                                 meaning
+===============  ======================================  ============================================================
+``-cells``       the six mission cells                   cells to extract, short or full names (o311a_1, mux2i_2, fa_1, ebufn_4, nor4b_1, buf_8)
+``-with``        ``magic``                               extraction tool, only ``magic``
+``-style``       ``c``                                   style copied to ``CELL.spice``: ``c`` or ``rc``
+``-tolerance``   ``10``                                  ``extresist tolerance`` of the rc netlist, a positive number
+``-support``     ``{inv_1 nand2_1}``                     cells always added to the list (``{}`` adds none)
+``-out``         ``build/extract``                       output folder
+``-cdl``         empty (the kit CDL)                     CDL to compare with
+``-jobs``        ``0`` (the core count)                  Magic and Netgen processes at a time
+===============  ======================================  ============================================================
 
-yards::characterize    
--------------------    
+ABC refuses a library without an inverter and a two-input NAND, so ``extract`` adds the support cells to the list and says so in its log. It returns, for every cell, the paths of its six output files. Stale outputs of a cell are deleted before it is run. Magic and Netgen each run in their own folder under ``OUT/work/CELL``.
 
-=============          ======================  ============================================================
-option                 default                 meaning
-=============          ======================  ============================================================
-``-cells``             empty                   cells, by default every cell with a Netgen report in ``build/extract`` or else the eight cells
-``-mc``                ``100``                 Monte Carlo samples (0 for nominal tables only, 1 fails)
-``-seed``              ``11``                  Monte Carlo seed S: sample k runs with ``.option seed`` 1000 S + k
-``-points``            ``full``                ``full`` gives sigma tables on the whole grid, ``ci`` on its two-by-two corners
-``-out``               ``build/lib``           Liberty folder that ``write_lvf`` uses by default
-``-jobs``              ``0`` (the core count)  ngspice processes at a time
-``-netlists``          ``build/extract``       folder of the extracted netlists
-``-style``             ``c``                   netlist style simulated (``c`` or ``rc``), which becomes the session's style
-``-refine``            ``2``                   rounds of grid refinement
-``-launcher``          empty                   command prefix for every ngspice process, for example ``srun -n1 -c1``
-``-corner``            empty (the kit's)       another corner reloads the kit at that corner
-``-records``           ``build/char``          folder of the characterisation records
-=============          ======================  ============================================================
+yards::characterize
+-------------------
 
-Every                  option, cell and netlist is checked before the first deck runs. A sequential cell (one whose kit group holds an ``ff`` or ``latch``) is refused with the pending row ``statement:flip_flop_arcs``, because its arcs are not built yet. A run that fails after a ``-corner`` switch reloads the session's corner. It writes ``RECORDS/CORNER/CELL.json`` for every cell and returns their paths. A record holds the style, the ``extresist`` tolerance, the netlist, the ngspice version line, every timing group with its index, tables and the side state used at each point, the pin capacitances, the leakage per state, the sigma tables with their seed, sample count and second-method figures, and the reason for every missing group.
+=============  ======================  ============================================================
+option         default                 meaning
+=============  ======================  ============================================================
+``-cells``     empty                   cells, by default every cell with a Netgen report in ``build/extract`` or else the eight cells
+``-mc``        ``100``                 Monte Carlo samples (0 for nominal tables only, 1 fails)
+``-seed``      ``11``                  Monte Carlo seed S: sample k runs with ``.option seed`` 1000 S + k
+``-points``    ``full``                ``full`` gives sigma tables on the whole grid, ``ci`` on its two-by-two corners
+``-out``       ``build/lib``           Liberty folder that ``write_lvf`` uses by default
+``-jobs``      ``0`` (the core count)  ngspice processes at a time
+``-netlists``  ``build/extract``       folder of the extracted netlists
+``-style``     ``c``                   netlist style simulated (``c`` or ``rc``), which becomes the session's style
+``-refine``    ``2``                   rounds of grid refinement
+``-launcher``  empty                   command prefix for every ngspice process, for example ``srun -n1 -c1``
+``-corner``    empty (the kit's)       another corner reloads the kit at that corner
+``-records``   ``build/char``          folder of the characterisation records
+=============  ======================  ============================================================
 
-yards::write_lvf       
-----------------       
+Every option, cell and netlist is checked before the first deck runs. A sequential cell (one whose kit group holds an ``ff`` or ``latch``) is refused with the pending row ``statement:flip_flop_arcs``, because its arcs are not built yet. A run that fails after a ``-corner`` switch reloads the session's corner. It writes ``RECORDS/CORNER/CELL.json`` for every cell and returns their paths. A record holds the style, the ``extresist`` tolerance, the netlist, the ngspice version line, every timing group with its index, tables and the side state used at each point, the pin capacitances, the leakage per state, the sigma tables with their seed, sample count and second-method figures, and the reason for every missing group.
 
-=============          ===========================  ============================================================
-option                 default                      meaning
-=============          ===========================  ============================================================
-``-corner``            empty (the kit's)            corner of the records, where another corner reloads the kit
-``-out``               characterize's ``-out``      Liberty folder (``build/lib`` unless changed)
-``-pending``           ``signoff/pending``          list of rows that leave cells and arcs out, found from the project's root
-``-maker``             the running script           command named in the library's header comment
-``-records``           ``build/char``               folder of the characterisation records
-=============          ===========================  ============================================================
+yards::write_lvf
+----------------
 
-It                     writes ``OUT/CORNER/header.lib``, ``OUT/CORNER/cells/CELL.lib`` and ``OUT/CORNER/candidates/CELL.lib``, and returns ``OUT/CORNER``.
+=============  ===========================  ============================================================
+option         default                      meaning
+=============  ===========================  ============================================================
+``-corner``    empty (the kit's)            corner of the records, where another corner reloads the kit
+``-out``       characterize's ``-out``      Liberty folder (``build/lib`` unless changed)
+``-pending``   ``signoff/pending``          list of rows that leave cells and arcs out, found from the project's root
+``-maker``     the running script           command named in the library's header comment
+``-records``   ``build/char``               folder of the characterisation records
+=============  ===========================  ============================================================
 
-Later                  commands
---------------         
+It writes ``OUT/CORNER/header.lib``, ``OUT/CORNER/cells/CELL.lib`` and ``OUT/CORNER/candidates/CELL.lib``, and returns ``OUT/CORNER``.
 
--                      ``yards::compare_shipped`` (see Shipped comparison) takes ``-config`` (``signoff/candidates.toml``), ``-plain`` (none), ``-corner`` (the configuration's only corner), ``-define`` (``name=value`` pairs passed to the sign-off as ``-D``), ``-report`` (``build/qa/shipped.txt``), ``-run`` (1, or 0 to read the sign-off's last reference table without running it) and ``-signoff`` (the command, ``signoff``). It returns the report's path.
--                      ``yards::defect_screen`` is not built yet (``statement:defect_screen``).
--                      ``yards::report_findings`` is not built yet (``statement:report_findings``).
+Later commands
+--------------
 
-Makefile               targets
-================       
+- ``yards::compare_shipped`` (see Shipped comparison) takes ``-config`` (``signoff/candidates.toml``), ``-plain`` (none), ``-corner`` (the configuration's only corner), ``-define`` (``name=value`` pairs passed to the sign-off as ``-D``), ``-report`` (``build/qa/shipped.txt``), ``-run`` (1, or 0 to read the sign-off's last reference table without running it) and ``-signoff`` (the command, ``signoff``). It returns the report's path.
+- ``yards::defect_screen`` is not built yet (``statement:defect_screen``).
+- ``yards::report_findings`` is not built yet (``statement:report_findings``).
 
-``LIB``                (``sky130_fd_sc_hd``), ``CORNER`` (``tt_025C_1v80``) and ``JOBS`` (the core count from ``nproc``) can be set on the command line.
+Makefile targets
+================
 
-=====================  ==================================================================================
-target                 what it runs
-=====================  ==================================================================================
-``qa``                 ``deps``, then ``flows/qa.tcl`` (``load_kit``, ``extract``, ``characterize`` with 100 samples of seed 11 on the full kit index, ``write_lvf``, ``lib``, ``left-out`` and the release step), ``plain`` on every mission cell, ``shipped`` on both candidate libraries into ``reports/shipped_CORNER.txt``, ``readback``, ``disable``, ``map``, ``paths``, ``map-release``, ``paths-release`` and ``signoff run signoff/release_CORNER.toml``
-``test``               ``deps``, ``unit`` (``tclsh tests/all.tcl``), ``ci``, ``signoff``, then ``extract``, ``release-check``, ``release-signoff``, ``map-release`` and ``paths-release``
-``ci``                 ``deps``, then ``flows/ci.tcl`` (nominal full grids of inv_1, nand2_1, buf_8 and nor4b_1 at tt_025C_1v80, refined, and 50 Monte Carlo samples at the two-by-two corners of every arc and the kit index's middle point), ``lib``, ``left-out``, ``readback``, ``map``, ``paths``, ``plain`` and ``shipped``
-``lib``                concatenates the header, the kept cell groups and a closing brace into ``build/lib/yards_LIB__CORNER.lib``, and the same with every candidate cell group into ``build/lib/candidates/yards_LIB__CORNER.lib``
-``left-out``           ``flows/left_out.tcl``: fails while a group that ``write_lvf`` left out has no row in ``signoff/pending``
-``plain``              ``flows/plain.tcl``: the plain library of ``PLAIN_CELLS``, merged into ``build/lib/yards_plain_LIB__CORNER.lib`` and its candidate library
-``shipped``            ``flows/shipped.tcl``: ``compare_shipped`` with the options in ``SHIPPED`` (the CI sample's candidate and plain libraries by default)
-``readback``           ``flows/readback.tcl``: the merged library read by the project's Liberty reader and by liberty-parser, entry by entry
-``map``                ``flows/map.tcl``: Yosys maps ``tests/cases/paths_design.v`` with the merged library into ``build/map``
-``paths``              ``flows/paths.tcl``: timed paths and SDF into ``build/paths``
-``extract``            ``flows/extract.tcl``: the eight release cells, in the style that ``make qa`` simulates
-``release-check``      ``flows/release_check.tcl``: the release library's digest and the second method on its sigma
-``release-signoff``    ``signoff run signoff/release_CORNER.toml``
-``map-release``        Yosys maps the release design with the release library
-``paths-release``      timed paths and SDF of the release design against the release library
-``disable``            ``flows/disable_check.tcl``: disable playback from an independent deck
-``study``              ``flows/study.tcl``: both extraction styles, judged by the sign-off's reference group, into ``reports/extraction_style.txt``
-``proof-sigma``        ``flows/proof_sigma.tcl``: the independent sigma run, into ``reports/proof_sigma.txt``
-``deps``               ``.ci/deps.sh``: Debian's tcl, tcllib and tcl-dev where missing, liberty-parser 0.0.29 from PyPI, and a check that ngspice, Magic, Netgen, Yosys, OpenSTA, ``signoff`` and the kit are present
-``signoff``            ``signoff run signoff/yards.toml`` and ``signoff run signoff/yards_plain.toml``
-``clean``              removes ``build/``
-=====================  ==================================================================================
+``LIB`` (``sky130_fd_sc_hd``), ``CORNER`` (``tt_025C_1v80``) and ``JOBS`` (the core count from ``nproc``) can be set on the command line.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 82
+
+   * - target
+     - what it runs
+   * - ``qa``
+     - ``deps``, then ``flows/qa.tcl`` (``load_kit``, ``extract``, ``characterize`` with 100 samples of seed 11 on the full kit index, ``write_lvf``, ``lib``, ``left-out`` and the release step), ``plain`` on every mission cell, ``shipped`` on both candidate libraries into ``reports/shipped_CORNER.txt``, ``readback``, ``disable``, ``map``, ``paths``, ``map-release``, ``paths-release`` and ``signoff run signoff/release_CORNER.toml``
+   * - ``test``
+     - ``deps``, ``unit`` (``tclsh tests/all.tcl``), ``ci``, ``signoff``, then ``extract``, ``release-check``, ``release-signoff``, ``map-release`` and ``paths-release``
+   * - ``ci``
+     - ``deps``, then ``flows/ci.tcl`` (nominal full grids of inv_1, nand2_1, buf_8 and nor4b_1 at tt_025C_1v80, refined, and 50 Monte Carlo samples at the two-by-two corners of every arc and the kit index's middle point), ``lib``, ``left-out``, ``readback``, ``map``, ``paths``, ``plain`` and ``shipped``
+   * - ``lib``
+     - concatenates the header, the kept cell groups and a closing brace into ``build/lib/yards_LIB__CORNER.lib``, and the same with every candidate cell group into ``build/lib/candidates/yards_LIB__CORNER.lib``
+   * - ``left-out``
+     - ``flows/left_out.tcl``: fails while a group that ``write_lvf`` left out has no row in ``signoff/pending``
+   * - ``plain``
+     - ``flows/plain.tcl``: the plain library of ``PLAIN_CELLS``, merged into ``build/lib/yards_plain_LIB__CORNER.lib`` and its candidate library
+   * - ``shipped``
+     - ``flows/shipped.tcl``: ``compare_shipped`` with the options in ``SHIPPED`` (the CI sample's candidate and plain libraries by default)
+   * - ``readback``
+     - ``flows/readback.tcl``: the merged library read by the project's Liberty reader and by liberty-parser, entry by entry
+   * - ``map``
+     - ``flows/map.tcl``: Yosys maps ``tests/cases/paths_design.v`` with the merged library into ``build/map``
+   * - ``paths``
+     - ``flows/paths.tcl``: timed paths and SDF into ``build/paths``
+   * - ``extract``
+     - ``flows/extract.tcl``: the eight release cells, in the style that ``make qa`` simulates
+   * - ``release-check``
+     - ``flows/release_check.tcl``: the release library's digest and the second method on its sigma
+   * - ``release-signoff``
+     - ``signoff run signoff/release_CORNER.toml``
+   * - ``map-release``
+     - Yosys maps the release design with the release library
+   * - ``paths-release``
+     - timed paths and SDF of the release design against the release library
+   * - ``disable``
+     - ``flows/disable_check.tcl``: disable playback from an independent deck
+   * - ``study``
+     - ``flows/study.tcl``: both extraction styles, judged by the sign-off's reference group, into ``reports/extraction_style.txt``
+   * - ``proof-sigma``
+     - ``flows/proof_sigma.tcl``: the independent sigma run, into ``reports/proof_sigma.txt``
+   * - ``deps``
+     - ``.ci/deps.sh``: Debian's tcl, tcllib and tcl-dev where missing, liberty-parser 0.0.29 from PyPI, and a check that ngspice, Magic, Netgen, Yosys, OpenSTA, ``signoff`` and the kit are present
+   * - ``signoff``
+     - ``signoff run signoff/yards.toml`` and ``signoff run signoff/yards_plain.toml``
+   * - ``clean``
+     - removes ``build/``
 
 ``tests/all.tcl`` runs every ``tests/*.test`` file in its own ``tclsh``. A failed test, a skipped test and a file that ends without a tcltest summary all fail the run. A failing case named in ``tests/misses.txt`` is printed as a listed miss and does not fail it. ``.ci/run`` prints ``signoff/pending``, fails when an accuracy gate stands on it, runs ``make test``, prints the last verdict of each of the three configurations it runs whole (``yards``, ``yards_plain`` and ``release_tt_025C_1v80``) and the CI time, and passes only when each of them ends in ``SIGNOFF PASS`` or ``SIGNOFF OPEN``.
 
@@ -458,20 +487,32 @@ Sign-off configuration
 
 The sign-off is configured in ``signoff/``. The limits files are the specification's part and are compared with the project's lock.
 
-==================================  =======================================================================================
-file                                contents
-==================================  =======================================================================================
-``yards.toml``                      kind ``models``, the merged library at tt_025C_1v80, the four cells of the CI sample, the netlist ``build/extract/{cell}.spice``, and the committed sample ``liberty/yards_sky130_fd_sc_hd__tt_025C_1v80.lib`` compared with the rebuilt library
-``yards.limits.toml``               kit ``sky130hd``, corner tt (1.8 V, 25 C), and the limits below
-``candidates.toml``                 the same cells on the candidate library (``-D library=PATH`` overrides it), of which ``compare_shipped`` runs only the reference group
-``candidates.limits.toml``          the same kit, corner and limits
-``candidates_release.toml``         every release cell on the candidate library, for ``compare_shipped`` in ``make qa`` and for ``make study``
-``release_tt_025C_1v80.toml``       the committed release library and every cell in it, with the netlist ``build/extract/{cell}.spice`` that CI has just extracted, under ``yards.limits.toml``
-``yards_plain.toml``                the plain library of the CI sample, with no netlist key, so the sign-off simulates the kit's SPICE
-``candidates_plain_release.toml``   every release cell on the plain candidate library, for ``compare_shipped`` in ``make qa``
-``yards_plain.limits.toml``         the limits for the plain-netlist library
-``pending``                         one row for everything not met or not built, a key and a reason
-==================================  =======================================================================================
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - file
+     - contents
+   * - ``yards.toml``
+     - kind ``models``, the merged library at tt_025C_1v80, the four cells of the CI sample, the netlist ``build/extract/{cell}.spice``, and the committed sample ``liberty/yards_sky130_fd_sc_hd__tt_025C_1v80.lib`` compared with the rebuilt library
+   * - ``yards.limits.toml``
+     - kit ``sky130hd``, corner tt (1.8 V, 25 C), and the limits below
+   * - ``candidates.toml``
+     - the same cells on the candidate library (``-D library=PATH`` overrides it), of which ``compare_shipped`` runs only the reference group
+   * - ``candidates.limits.toml``
+     - the same kit, corner and limits
+   * - ``candidates_release.toml``
+     - every release cell on the candidate library, for ``compare_shipped`` in ``make qa`` and for ``make study``
+   * - ``release_tt_025C_1v80.toml``
+     - the committed release library and every cell in it, with the netlist ``build/extract/{cell}.spice`` that CI has just extracted, under ``yards.limits.toml``
+   * - ``yards_plain.toml``
+     - the plain library of the CI sample, with no netlist key, so the sign-off simulates the kit's SPICE
+   * - ``candidates_plain_release.toml``
+     - every release cell on the plain candidate library, for ``compare_shipped`` in ``make qa``
+   * - ``yards_plain.limits.toml``
+     - the limits for the plain-netlist library
+   * - ``pending``
+     - one row for everything not met or not built, a key and a reason
 
 ==============================  ===========  ================================================================
 limit                           value        meaning
