@@ -175,15 +175,22 @@ set work [yards::char::run_tables [dict create $full $state] 2 "" 0]
 
 set plan [dict create $full [yards::mc::items_of [dict get $work $full] 0 [lindex [dict get $work $full groups] 0] 0.0231 0.0013]]
 
-test montecarlo-run-1 {a batch deck sets seeds S times 1000 plus k and carries no .option seed} -body {
+# inv_1's stream: zlib crc32 of sky130_fd_sc_hd__inv_1 is 2508005649, which ends in 649
+test montecarlo-run-1 {a batch deck sets seeds S times 1000 plus k, offset by the cell's stream, and carries no .option seed} -body {
     set deck [yards::mc::sample_deck $work $plan {1 2 3} 11]
     list [regexp -all -inline {setseed \d+} [dict get $deck text]] [regexp -nocase {\.option[^\n]*seed} [dict get $deck text]]
-} -result {{{setseed 11001} {setseed 11002} {setseed 11003}} 0}
+} -result {{{setseed 649011001} {setseed 649011002} {setseed 649011003}} 0}
+
+test montecarlo-run-5 {a sample deck of two cells is refused, and two cells have different streams} -body {
+    set two [dict create $full [dict get $plan $full] sky130_fd_sc_hd__nand2_1 {}]
+    list [catch {yards::mc::sample_deck $work $two {1} 11} message] $message \
+        [yards::mc::cell_stream sky130_fd_sc_hd__inv_1] [yards::mc::cell_stream sky130_fd_sc_hd__nand2_1]
+} -result {1 {yards: a sample deck holds one cell, not 2} 649000000 588000000}
 
 test montecarlo-run-2 {a sample deck that carries .option seed is refused} -body {
     set deck [yards::mc::sample_deck $work $plan {1 2} 11]
     yards::mc::refuse_seed [dict replace $deck text [string map {".temp " ".option seed=11002\n.temp "} [dict get $deck text]]]
-} -returnCodes error -match glob -result {yards: sample deck sample.11.1-2 carries .option seed*}
+} -returnCodes error -match glob -result {yards: sample deck sample.11.inv_1.1-2 carries .option seed*}
 
 test montecarlo-run-3 {batches split the samples in order, about two a worker} -body {
     list [yards::mc::batches 5 2] [yards::mc::batches 3 4] [llength [yards::mc::batches 100 8]]
@@ -193,8 +200,8 @@ test montecarlo-run-3 {batches split the samples in order, about two a worker} -
 set session [yards::mc::sample_deck $work $plan {1 2} 11]
 set fresh [yards::mc::sample_deck $work $plan {2} 11]
 set text [dict get $fresh text]
-regsub {setseed 11002\nmc_source\n} $text "" text
-set fresh [dict create name fresh.11002 text [string map {".temp " ".option seed=11002\n.temp "} $text] includes [dict get $fresh includes]]
+regsub {setseed 649011002\nmc_source\n} $text "" text
+set fresh [dict create name fresh.11002 text [string map {".temp " ".option seed=649011002\n.temp "} $text] includes [dict get $fresh includes]]
 set compared [yards::runner::run [list $session $fresh] -jobs 2 -label "session against fresh deck"]
 
 proc sample_entries {results deck sample} {
@@ -208,13 +215,13 @@ proc sample_entries {results deck sample} {
 }
 
 test montecarlo-session-1 {draws and delays of sample 11002 equal a fresh deck with its seed to every printed digit} -body {
-    set one [sample_entries $compared sample.11.1-2 2]
+    set one [sample_entries $compared sample.11.inv_1.1-2 2]
     set two [sample_entries $compared fresh.11002 2]
     list [expr {[dict size $one] > 1}] [expr {$one eq $two}]
 } -result {1 1}
 
 test montecarlo-session-2 {sample 11001 differs from sample 11002 in its draws} -body {
-    expr {[dict get $compared sample.11.1-2 d1] ne [dict get $compared sample.11.1-2 d2]}
+    expr {[dict get $compared sample.11.inv_1.1-2 d1] ne [dict get $compared sample.11.inv_1.1-2 d2]}
 } -result 1
 
 test montecarlo-run-4 {twelve samples of inv_1: distinct, none nominal, sigma above zero, plain deviation kept} -body {

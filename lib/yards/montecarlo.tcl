@@ -70,6 +70,9 @@ proc yards::mc::marked_step {full group slew load stretch nominal edge} {
 # without loading the models again, exactly as a fresh deck with that seed would. The deck must
 # carry no .option seed, which mc_source would apply to every sample.
 proc yards::mc::sample_deck {work plan samples seed} {
+    if {[dict size $plan] != 1} {
+        yards::fail "a sample deck holds one cell, not [dict size $plan]"
+    }
     set instances {}
     set includes {}
     set cellIndex 0
@@ -164,8 +167,9 @@ proc yards::mc::sample_deck {work plan samples seed} {
         lappend blocks [join $lines \n]
     }
     set sections {}
+    set stream [cell_stream [lindex [dict keys $plan] 0]]
     foreach sample $samples {
-        set number [sample_seed $seed $sample]
+        set number [expr {[sample_seed $seed $sample] + $stream}]
         set section [list "setseed $number" "mc_source" "echo \"yards-point d$sample\"" {*}$prints "echo \"yards-point-end\""]
         foreach block $blocks {
             lappend section [string map [list "yards-point c" "yards-point $sample.c"] $block]
@@ -180,7 +184,7 @@ proc yards::mc::sample_deck {work plan samples seed} {
         INCLUDES [join [lmap path $includes {format {.include "%s"} [file normalize $path]}] \n] \
         TEMP [yards::kit::record temp] \
         VDD [yards::kit::record vdd] INSTANCES [join $instances \n] POINTS [join $sections \n\n]]
-    return [refuse_seed [yards::decks::make sample.$seed.$first-$last sample.sp $fields $includes]]
+    return [refuse_seed [yards::decks::make sample.$seed.[join $names -].$first-$last sample.sp $fields $includes]]
 }
 
 proc yards::mc::refuse_seed {deck} {
@@ -192,6 +196,12 @@ proc yards::mc::refuse_seed {deck} {
 
 proc yards::mc::sample_seed {seed sample} {
     return [expr {$seed * 1000 + $sample}]
+}
+
+# Each cell has its own deck, and mc_source draws its devices in netlist order, so without an
+# offset per cell the first devices of every cell would share their draws in a sample.
+proc yards::mc::cell_stream {full} {
+    return [expr {1000000 * ([zlib crc32 $full] % 1000)}]
 }
 
 # samples in batches, one ngspice session each, about two batches a worker
@@ -414,24 +424,29 @@ proc yards::mc::run {work samples seed mode jobs launcher} {
     }
 
     set nominalDraws [nominal_draws $work $jobs $launcher]
-    set decks {}
+
+    # One cell a deck, because idle cells in a transient cost several times a lone cell's time.
+    # The costliest decks go first, so that no worker is left with a long deck at the end.
+    set weighted {}
     set deckOf {}
     foreach batch [batches $samples [yards::jobs $jobs]] {
-        set deck [sample_deck $work $plan $batch $seed]
-        lappend decks $deck
-        foreach sample $batch {
-            dict set deckOf $sample [dict get $deck name]
+        dict for {full items} $plan {
+            set deck [sample_deck $work [dict create $full $items] $batch $seed]
+            set devices [llength [devices [dict get $work $full netlist]]]
+            lappend weighted [list [expr {[llength $items] * $devices * [llength $batch]}] $deck]
+            foreach sample $batch {
+                dict set deckOf $full $sample [dict get $deck name]
+            }
         }
     }
+    set decks [lmap entry [lsort -integer -decreasing -index 0 $weighted] {lindex $entry 1}]
     set results [yards::runner::run $decks -jobs $jobs -launcher $launcher -label "Monte Carlo sample decks"]
 
     # draws and values per cell, item and sample
     set allDraws [lrepeat $samples {}]
     set allSigmas {}
     set allModels {}
-    set cellIndex 0
     dict for {full items} $plan {
-        incr cellIndex
         set state [dict get $work $full]
         set devices [devices [dict get $state netlist]]
         set sigmas [lmap device $devices {dict get $device sigma}]
@@ -443,10 +458,10 @@ proc yards::mc::run {work samples seed mode jobs launcher} {
         set perItem {}
         set failures {}
         for {set sample 1} {$sample <= $samples} {incr sample} {
-            set deckResults [dict get $results [dict get $deckOf $sample]]
+            set deckResults [dict get $results [dict get $deckOf $full $sample]]
             set row {}
             foreach device $devices nominal [dict get $nominalDraws $full] {
-                set name [draw_vector xc${cellIndex}_ $device]
+                set name [draw_vector xc1_ $device]
                 if {![dict exists $deckResults d$sample $name] || ![string is double -strict [dict get $deckResults d$sample $name]]} {
                     yards::fail "sample $sample of seed $seed printed no threshold draw for [dict get $state short] [dict get $device name]"
                 }
@@ -459,7 +474,7 @@ proc yards::mc::run {work samples seed mode jobs launcher} {
                 lassign $item groupIndex stateIndex slew load itemStep stretch
                 set group [lindex [dict get $state groups] $groupIndex]
                 set raw {}
-                set id $sample.c$cellIndex.s$step
+                set id $sample.c1.s$step
                 if {[dict exists $deckResults $id]} {
                     dict for {name value} [dict get $deckResults $id] {
                         dict set raw [string range $name 0 1] $value
