@@ -15,7 +15,7 @@ yards::write_lvf -corner tt_025C_1v80
 
 Commands run in `tclsh` from the project's root, because the build folder (`build/`) and the pending list are found from there. tclsh finds the package through `lappend auto_path lib` as above, or with `TCLLIBPATH=$PWD/lib` in the environment. The kit is looked up under `$PDK_ROOT`, the folder that holds `sky130A` (`/opt/pdk` when the variable is unset). Every command answers `-help` with its options and their defaults, for example `yards::characterize -help`.
 
-`write_lvf` writes one file per cell under `build/lib/CORNER/`, and `make lib` merges them with the header into the library that OpenSTA, Yosys and the sign-off read, `build/lib/yards_sky130_fd_sc_hd__tt_025C_1v80.lib`.
+`write_lvf` writes one file per cell under `build/lib/CORNER/`, and `make lib` merges them with the header into the library that OpenSTA, Yosys and the sign-off read, `build/lib/yards_sky130_fd_sc_hd__tt_025C_1v80.lib`. `make qa` copies the library of every mission cell to `liberty/release/` with its report in `reports/release_tt_025C_1v80.txt`.
 
 | command | state |
 | --- | --- |
@@ -23,7 +23,7 @@ Commands run in `tclsh` from the project's root, because the build folder (`buil
 | `yards::extract` | built (Magic and Netgen) |
 | `yards::characterize` | built (nominal tables, Monte Carlo sigma) |
 | `yards::write_lvf` | built |
-| `yards::compare_shipped` | not built yet: fails with its row `statement:compare_shipped` in `signoff/pending` |
+| `yards::compare_shipped` | built (the sign-off's reference group on the unpruned libraries, extracted and plain, with medians, histograms and findings) |
 | `yards::defect_screen` | not built yet: fails with its row `statement:defect_screen` |
 | `yards::report_findings` | not built yet: fails with its row `statement:report_findings` |
 
@@ -33,16 +33,16 @@ Two commands do all set-up on a fresh machine of this kind and run the work:
 
 | command | what it does |
 | --- | --- |
-| `make qa` | the main job on its defaults: load_kit, extract, characterize (nominal full grids, then 100 Monte Carlo samples of seed 11 on the full grids) and write_lvf on o311a_1, mux2i_2, fa_1, ebufn_4, nor4b_1 and buf_8, with inv_1 and nand2_1 added for mapping, at tt_025C_1v80, then the merged library, the Yosys mapping, the timed paths and the whole sign-off run. It takes hours of core time (see doc/manual.rst, CI time) |
-| `make test` | the tests: the tcltest files, the fixed CI sample written afresh (nominal full grids of inv_1, nand2_1, buf_8 and nor4b_1, and 50 Monte Carlo samples at the corners of every arc), the Yosys mapping, the timed paths against ngspice, SDF, and `signoff run signoff/yards.toml`. It took 25 minutes with two workers (doc/manual.rst, CI time) |
+| `make qa` | the main job on its defaults: load_kit, extract, characterize (nominal full grids, then 100 Monte Carlo samples of seed 11 on the full kit index) and write_lvf on o311a_1, mux2i_2, fa_1, ebufn_4, nor4b_1 and buf_8, with inv_1 and nand2_1 added for mapping, at tt_025C_1v80. It writes the release library and its report, builds the plain-netlist library of the same cells, compares both with the kit's tables (`reports/shipped_tt_025C_1v80.txt`), maps and times the small designs, and runs `signoff run signoff/release_tt_025C_1v80.toml`. It takes hours (see doc/manual.rst, CI time) |
+| `make test` | the tests: the tcltest files, the fixed CI sample written afresh (nominal full grids of inv_1, nand2_1, buf_8 and nor4b_1, and 50 Monte Carlo samples at the corners of every arc), its plain-netlist library and shipped comparison, the Yosys mapping, the timed paths against ngspice, SDF, `signoff run` of `signoff/yards.toml` and `signoff/yards_plain.toml`, and the checks of the committed release library (its digest, the second method on its sigma, `signoff run signoff/release_tt_025C_1v80.toml`, mapping and timed paths) |
 
-Both install what they use first (`make deps`: Debian's tcl, tcllib and tcl-dev where missing, and liberty-parser from PyPI for the independent Liberty reader). The EDA tools come with the machine: ngspice, Magic, Netgen, Yosys, OpenSTA and the sky130A kit in `$PDK_ROOT`. Other targets: `make study` (both extraction styles against the kit, reports/extraction_style.txt) and `make proof-sigma` (the independent sigma run, reports/proof_sigma.txt).
+Both install what they use first (`make deps`: Debian's tcl, tcllib and tcl-dev where missing, and liberty-parser from PyPI for the independent Liberty reader). The EDA tools come with the machine: ngspice, Magic, Netgen, Yosys, OpenSTA and the sky130A kit in `$PDK_ROOT`. Other targets: `make study` (both extraction styles against the kit, reports/extraction_style.txt), `make proof-sigma` (the independent sigma run, reports/proof_sigma.txt) and `make plain` (the plain-netlist library). doc/manual.rst lists every target.
 
 o311a_1, mux2i_2, fa_1 and ebufn_4 are characterised by `make qa` but are not in the CI sample, so the sign-off has not judged them; they stand in `signoff/pending`.
 
 ## Sign-off
 
-The project needs the machine's sign-off command, `signoff`. CI runs `signoff run signoff/yards.toml` whole on the library it has just built, and only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, the list of what is not met or not built yet, which CI prints.
+The project needs the machine's sign-off command, `signoff`. CI runs three configurations whole: `signoff/yards.toml` on the CI sample it has just built, `signoff/yards_plain.toml` on its plain-netlist library, and `signoff/release_tt_025C_1v80.toml` on the committed release library against the netlists it has just extracted. Only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, the list of what is not met or not built yet, which CI prints.
 
 ## Layout
 
@@ -50,10 +50,10 @@ The project needs the machine's sign-off command, `signoff`. CI runs `signoff ru
 | --- | --- |
 | `lib/yards/` | the package |
 | `templates/` | SPICE deck templates, Magic and Netgen scripts |
-| `flows/` | `qa.tcl`, `ci.tcl`, `map.tcl`, `paths.tcl`, `readback.tcl`, `left_out.tcl`, `study.tcl`, `proof_sigma.tcl`, `disable_check.tcl` |
+| `flows/` | `qa.tcl`, `ci.tcl`, `extract.tcl`, `plain.tcl`, `shipped.tcl`, `release_check.tcl`, `map.tcl`, `paths.tcl`, `readback.tcl`, `left_out.tcl`, `study.tcl`, `proof_sigma.tcl`, `disable_check.tcl` |
 | `signoff/` | sign-off configurations, the locked limits and `pending` |
 | `sta/` | OpenSTA scripts for timed paths and SDF |
-| `liberty/` | the committed library sample, rebuilt and compared in CI |
+| `liberty/` | the committed CI sample, rebuilt and compared in CI, and `release/`, the release library that `make qa` writes and CI judges |
 | `reports/` | short committed reports, each naming the command and commit that made it |
 | `tests/` | tcltest files, `cases/` (inputs the project writes), `fixtures/` (inputs taken from elsewhere), `faults/` |
 | `doc/` | the reference manual and the design review table |
