@@ -70,7 +70,7 @@ Monte Carlo and sigma
 
 The statistical half follows the cell-based statistical timing model of Statistical Analysis and Optimization of Parametric Delay Test, Section 3: every timing group carries, beside its nominal tables, a sigma table for each of its delay and transition tables. The nominal tables always come from the run without mismatch, never from the Monte Carlo mean. ``tests/nominal.test`` holds that at two entries of inv_1 A to Y where the mean of 24 samples lies off the nominal run by more than its own sampling error (cell_rise at 1.5 ns and 1.3 fF: nominal 330.51 ps, mean 333.87 ps, sampling error 2.87 ps; fall_transition at 1.5 ns and 25.4 fF: 374.42 ps against 373.57 ps, error 0.43 ps), and the planted fault ``tests/faults/mean_as_nominal.patch``, which writes the mean in, fails it.
 
-The kit's mismatch statistics are the ``tt_mm`` model section, in which every transistor instance draws its own threshold offset at parse time (one ``AGAUSS`` draw scaled by ``sw_mm_vth0`` of its model over the square root of its area). Sample k of a run with seed S draws with seed 1000 S + k, so the samples of a run differ and runs with different seeds share no sample. One ngspice session runs a batch of samples (``templates/sample.sp``), about two batches a worker: for each sample its control block sets ``setseed`` and calls ``mc_source``, which draws every instance afresh without loading the model library again, and then runs every measurement of that sample. The session's draws and delays of a sample equal those of a fresh deck with ``.option seed`` at that seed to every printed digit (``montecarlo-session-1``), and a sample deck that carries ``.option seed``, which ``mc_source`` would apply to every sample, is refused. A batch holds every cell under characterisation, each with its own sources and load. At each step every cell switches its next point, one transient an edge, so the transient count of a sample follows the largest cell. The points of each cell are ordered by window, longest first, so that the cells of one transient have windows alike. In a sample every point also gets breakpoints (a constant PWL source, ``vmark``) every twentieth of its expected output transition across it, from one transition before the nominal crossing to two after, beside the twenty segments of its input ramp. A sample's window is twice the nominal one, because a sample's slow tail may need more. The transient then runs at the coarsest step of its cells, a twentieth of the slowest of input ramp and output transitions, and the breakpoints give every cell the fine step where its input or output moves. At every point the side state is the one that the nominal run chose for that edge.
+The kit's mismatch statistics are the ``tt_mm`` model section, in which every transistor instance draws its own threshold offset at parse time (one ``AGAUSS`` draw scaled by ``sw_mm_vth0`` of its model over the square root of its area). Sample k of a run with seed S draws a cell with seed 1000 S + k + 10^6 c, where c is the CRC-32 of the cell's full name modulo 1000 (``yards::mc::cell_stream``), so the samples of a run differ, runs with different seeds share no sample, and two cells of one sample do not share their draws. One ngspice session runs a batch of samples of one cell (``templates/sample.sp``), with about two batches a worker: for each sample its control block sets ``setseed`` and calls ``mc_source``, which draws every instance afresh without loading the model library again, and then runs every measurement of that sample. The session's draws and delays of a sample equal those of a fresh deck with ``.option seed`` at that seed to every printed digit (``montecarlo-session-1``), and a sample deck that carries ``.option seed``, which ``mc_source`` would apply to every sample, is refused. A deck holds one cell, because idle cells in a transient cost several times the time of a lone cell, and the decks run costliest first (points times transistors times samples), so that no worker is left with a long deck at the end. The results of a cell do not depend on the worker count. The points of a cell are ordered by window, longest first. In a sample every point also gets breakpoints (a constant PWL source, ``vmark``) every twentieth of its expected output transition across it, from one transition before the nominal crossing to two after, beside the twenty segments of its input ramp. A sample's window is twice the nominal one, because a sample's slow tail may need more. The transient then runs at a twentieth of the slower of input ramp and output transition, and the breakpoints give the fine step where the input or output moves. At every point the side state is the one that the nominal run chose for that edge.
 
 Every sample also prints the ``delvto`` of every transistor of every cell (``@m.xc1_.x0.msky130_fd_pr__nfet_01v8[delvto]``), and a nominal deck per cell prints the same without mismatch (``pfet_01v8_hvt`` carries −14.0 mV at tt). Their difference is the sample's draw. Draws are kept in memory for the estimate and are not written to the repository.
 
@@ -174,7 +174,6 @@ part                                                      pending row
 ========================================================  ==========================================
 o311a_1, mux2i_2, fa_1, ebufn_4 in the CI sample          ``statement:cell/o311a_1`` (and the others)
 independent sigma run                                     ``statement:proof/sigma_independent_run``
-plain-netlist library and ``signoff/yards_plain.toml``    ``statement:plain_library``
 flip-flop arcs of dfxtp_1                                 ``statement:flip_flop_arcs``
 ss_n40C_1v44 and ff_100C_1v95                             ``statement:corner/ss_n40C_1v44``, ``statement:corner/ff_100C_1v95``
 sky130_fd_sc_hdll twins                                   ``statement:hdll_twins``
