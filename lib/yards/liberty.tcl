@@ -184,6 +184,9 @@ proc yards::liberty::numbers {text} {
 
 proc yards::liberty::table {group} {
     # index_1, index_2 and the value rows of one table group
+    if {[dict get $group args] eq "scalar"} {
+        return [scalar $group]
+    }
     set index1 [numbers [lindex [attr $group index_1] 0]]
     set index2 {}
     if {[llength [attrs $group index_2]] > 0} {
@@ -204,6 +207,21 @@ proc yards::liberty::table {group} {
         }
     }
     return [dict create index_1 $index1 index_2 $index2 values $rows]
+}
+
+# a scalar table: one value and no index
+proc yards::liberty::scalar {group} {
+    if {[llength [attrs $group index_1]] || [llength [attrs $group index_2]]} {
+        yards::fail "liberty: scalar [dict get $group type] has an index"
+    }
+    set rows {}
+    foreach row [attr $group values] {
+        lappend rows [numbers $row]
+    }
+    if {[llength $rows] != 1 || [llength [lindex $rows 0]] != 1} {
+        yards::fail "liberty: scalar [dict get $group type] holds [llength [concat {*}$rows]] values, not one"
+    }
+    return [dict create index_1 {} index_2 {} values $rows]
 }
 
 # cut one group out of a large file by brace matching, so the whole library is never parsed

@@ -119,7 +119,7 @@ proc yards::home {} {
     return $home
 }
 
-foreach part {liberty kit netlist extract arcs decks runner grid pins characterize montecarlo sigma lvf study paths disable} {
+foreach part {liberty kit netlist extract arcs decks runner grid pins characterize montecarlo sigma lvf study paths disable readback} {
     source [file join [file dirname [info script]] $part.tcl]
 }
 unset -nocomplain part path

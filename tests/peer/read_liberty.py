@@ -2,6 +2,8 @@
 """read_liberty.py LIBRARY QUERY...: entries of a Liberty file read with liberty-parser, one line a query.
 
   table CELL PIN RELATED TABLE I J
+  group OWNER CELL PIN RELATED TIMING_TYPE TIMING_SENSE WHEN TABLE I J
+    (OWNER is timing or internal_power, and "-" stands for an absent attribute)
   pin CELL PIN ATTRIBUTE
   cell CELL ATTRIBUTE
   leakage CELL WHEN
@@ -50,10 +52,25 @@ def table_entry(library, cell, pin, related, table, i, j):
     return float(values[int(i)][int(j)])
 
 
+def attribute(group, name):
+    return text(group[name]) if name in group else "-"
+
+
+def group_entry(library, owner, cell, pin, related, timing_type, timing_sense, when, table, i, j):
+    key = (related, timing_type, timing_sense, when)
+    groups = [g for g in pin_group(cell_group(library, cell), pin).get_groups(owner)
+              if tuple(attribute(g, name) for name in ("related_pin", "timing_type", "timing_sense", "when")) == key]
+    what = f"{owner} of {cell} {pin} from {related} ({timing_type}, {timing_sense}, when {when})"
+    values = only(only(groups, what).get_groups(table), f"{table} of {what}").get_array("values")
+    return float(values[int(i)][int(j)])
+
+
 def query(library, words):
     kind, arguments = words[0], words[1:]
     if kind == "table" and len(arguments) == 6:
         return table_entry(library, *arguments)
+    if kind == "group" and len(arguments) == 10:
+        return group_entry(library, *arguments)
     if kind == "pin" and len(arguments) == 3:
         cell, pin, attribute = arguments
         group = pin_group(cell_group(library, cell), pin)
@@ -75,7 +92,7 @@ def query(library, words):
 
 
 def split_queries(words):
-    sizes = {"table": 7, "pin": 4, "cell": 3, "leakage": 3}
+    sizes = {"table": 7, "group": 11, "pin": 4, "cell": 3, "leakage": 3}
     queries = []
     while words:
         size = sizes.get(words[0])
