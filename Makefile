@@ -6,8 +6,9 @@ POINTS ?= full
 LIBRARY := build/lib/yards_$(LIB)__$(CORNER).lib
 CANDIDATES := build/lib/candidates/yards_$(LIB)__$(CORNER).lib
 PARTS := build/lib/$(CORNER)
+RELEASE ?= liberty/release/yards_$(LIB)__$(CORNER).lib
 
-.PHONY: qa ci test unit lib left-out readback paths map disable deps study proof-sigma signoff clean
+.PHONY: qa ci test unit lib left-out readback paths map map-release paths-release disable deps study proof-sigma signoff clean
 
 qa: deps
 	tclsh flows/qa.tcl -jobs $(JOBS)
@@ -39,6 +40,14 @@ map:
 
 paths:
 	tclsh flows/paths.tcl -lib $(LIBRARY) -netlists build/extract -out build/paths -jobs $(JOBS)
+
+# the release library on a design that places every mission cell on a timed path
+map-release:
+	tclsh flows/map.tcl -lib $(RELEASE) -out build/map_release -design tests/cases/paths_release.v -top paths_release
+
+paths-release:
+	tclsh flows/paths.tcl -lib $(RELEASE) -netlists build/extract -out build/paths_release \
+		-design tests/cases/paths_release.v -top paths_release -jobs $(JOBS)
 
 ci: deps
 	tclsh flows/ci.tcl -jobs $(JOBS)

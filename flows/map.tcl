@@ -4,6 +4,8 @@
 
 if {[info commands yosys] eq ""} {
     set root [file dirname [file dirname [file normalize [info script]]]]
+    lappend auto_path [file join $root lib]
+    package require yards
     set options [dict create -lib "" -out build/map \
         -design [file join $root tests cases paths_design.v] -top paths_design]
     if {[llength $argv] % 2} {
@@ -25,6 +27,12 @@ if {[info commands yosys] eq ""} {
         puts stderr "map: FAIL: yosys is not on PATH"
         exit 1
     }
+    foreach name {-lib -design} {
+        if {![file readable [dict get $options $name]]} {
+            puts stderr "map: FAIL: cannot read [dict get $options $name]"
+            exit 1
+        }
+    }
     set out [file normalize [dict get $options -out]]
     file mkdir $out
     set log [file join $out map.log]
@@ -37,7 +45,8 @@ if {[info commands yosys] eq ""} {
     set text [read $channel]
     close $channel
     if {$status || ![regexp {yards_map equivalence proved} $text]} {
-        puts stderr "map: FAIL: mapping or its checks failed, see $log"
+        set reason [yards::paths::map_failure $text $env(YARDS_MAP_LIB)]
+        puts stderr "map: FAIL: [expr {$reason eq "" ? "mapping or its checks failed" : $reason}], see $log"
         exit 1
     }
     regexp {yards_map cells: ([^\n]*)} $text -> cells

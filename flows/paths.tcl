@@ -104,8 +104,10 @@ set status [run_tool [file join $out map.log] [list \
     YARDS_MAP_LIB $library_path YARDS_MAP_RTL [file normalize [dict get $options -design]] \
     YARDS_MAP_TOP $top YARDS_MAP_NETLIST $mapped] \
     yosys -q -c [file join $root flows map.tcl]]
-if {$status != 0 || ![regexp {yards_map equivalence proved} [read_text [file join $out map.log]]]} {
-    fail "yosys mapping or its checks failed (exit $status), see [file join $out map.log]"
+set text [read_text [file join $out map.log]]
+if {$status != 0 || ![regexp {yards_map equivalence proved} $text]} {
+    set reason [yards::paths::map_failure $text $library_path]
+    fail "[expr {$reason eq "" ? "yosys mapping or its checks failed (exit $status)" : $reason}], see [file join $out map.log]"
 }
 
 # timing and sdf

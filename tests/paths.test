@@ -337,4 +337,70 @@ test paths-deck-5 {a netlist file without the cell's subcircuit fails} -setup {
     yards::paths::build_deck "@INSTANCES@" $netlist {} $settings
 } -returnCodes error -match glob -result {*sky130_fd_sc_hd__nand2_1 not in*}
 
+# mapping failures and flows
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+
+proc run_flow {name args} {
+    set code [catch {exec [info nameofexecutable] [file join $::root flows $name.tcl] {*}$args 2>@1} output options]
+    if {$code} {
+        set status [dict get $options -errorcode]
+        if {[lindex $status 0] ne "CHILDSTATUS"} {
+            error "$name.tcl did not run: $output"
+        }
+        set code [lindex $status 2]
+    }
+    list $code [regsub {\nchild process exited abnormally$} $output {}]
+}
+
+set fa_design {
+module one_adder (a, b, c, s);
+  input a, b, c;
+  output s;
+  sky130_fd_sc_hd__fa_1 gate_fa (.A(a), .B(b), .CIN(c), .SUM(s));
+endmodule
+}
+
+test paths-map-1 {a cell the library lacks is named with its instance} -body {
+    yards::paths::map_failure "1. Executing HIERARCHY pass.\nERROR: Module `\\sky130_fd_sc_hd__fa_1' referenced in module `\\paths_release' in cell `\\gate_fa' is not part of the design.\n" small.lib
+} -result {the design places sky130_fd_sc_hd__fa_1 (instance gate_fa), which small.lib does not hold}
+
+test paths-map-2 {another error is passed on, a log without one gives nothing} -body {
+    list [yards::paths::map_failure "ERROR: Assertion failed: selection is not empty.\n" small.lib] \
+        [yards::paths::map_failure "End of script.\n" small.lib]
+} -result {{yosys: Assertion failed: selection is not empty.} {}}
+
+test paths-flow-1 {the mapping fails by name without its library} -body {
+    run_flow map -lib [file join [temporaryDirectory] no_such.lib] -out [file join [temporaryDirectory] map_none]
+} -match glob -result {1 {map: FAIL: cannot read */no_such.lib}}
+
+test paths-flow-2 {the timed paths fail by name without their library} -body {
+    run_flow paths -lib [file join [temporaryDirectory] no_such.lib] -netlists [temporaryDirectory] \
+        -out [file join [temporaryDirectory] paths_none]
+} -cleanup {
+    file delete -force [file join [temporaryDirectory] paths_none]
+} -match glob -result {1 {paths: FAIL: cannot read */no_such.lib}}
+
+test paths-flow-3 {the mapping fails by name on a cell the library lacks} -body {
+    set library [makeFile $::tiny_liberty paths_tiny.lib]
+    set design [makeFile $fa_design one_adder.v]
+    run_flow map -lib $library -design $design -top one_adder -out [file join [temporaryDirectory] map_fa]
+} -cleanup {
+    file delete -force [file join [temporaryDirectory] map_fa]
+} -match glob -result {1 {map: FAIL: the design places sky130_fd_sc_hd__fa_1 (instance gate_fa), which */paths_tiny.lib does not hold, see *}}
+
+test paths-flow-4 {the timed paths fail by name on a cell the library lacks} -body {
+    set library [makeFile $::tiny_liberty paths_tiny.lib]
+    set design [makeFile $fa_design one_adder.v]
+    run_flow paths -lib $library -design $design -top one_adder -netlists [temporaryDirectory] \
+        -out [file join [temporaryDirectory] paths_fa]
+} -cleanup {
+    file delete -force [file join [temporaryDirectory] paths_fa]
+} -match glob -result {1 {paths: FAIL: the design places sky130_fd_sc_hd__fa_1 (instance gate_fa), which */paths_tiny.lib does not hold, see *}}
+
+test paths-flow-5 {the mapping fails by name without its design} -body {
+    set library [makeFile $::tiny_liberty paths_tiny.lib]
+    run_flow map -lib $library -design [file join [temporaryDirectory] no_such.v] -out [file join [temporaryDirectory] map_nodesign]
+} -match glob -result {1 {map: FAIL: cannot read */no_such.v}}
+
 cleanupTests

@@ -69,6 +69,18 @@ proc yards::paths::output_pins {netlist cell} {
     return [pins_of $netlist $cell output]
 }
 
+# reason a Yosys mapping stopped, empty when the log names none
+proc yards::paths::map_failure {text library} {
+    if {[regexp {Module `\\?([^']+)' referenced in module `\\?[^']+' in cell `\\?([^']+)' is not part of the design} \
+            $text -> cell instance]} {
+        return "the design places $cell (instance $instance), which $library does not hold"
+    }
+    if {[regexp -line {^ERROR: (.*)$} $text -> message]} {
+        return "yosys: [string trim $message]"
+    }
+    return ""
+}
+
 # mapped netlist
 
 proc yards::paths::read_netlist {path} {
