@@ -148,21 +148,25 @@ set runs {}
 set unsensitised {}
 set cache {}
 foreach path $paths {
-    if {[catch {yards::paths::sensitise $netlist $path cache} found]} {
+    if {[catch {yards::paths::side_states $netlist $path cache} found]} {
         fail $found
     }
-    if {$found eq ""} {
+    if {[llength $found] == 0} {
         lappend unsensitised $path
         continue
     }
     set launch_edge [dict get $path launch_edge]
     set end_edge [dict get $path end_edge]
     if {[catch {
-        lappend runs [dict merge $path [dict create vector [dict get $found vector] \
+        set thresholds [dict create \
             trigger_pct [yards::paths::header_number $library input_threshold_pct_$launch_edge] \
-            target_pct [yards::paths::header_number $library output_threshold_pct_$end_edge]]]
+            target_pct [yards::paths::header_number $library output_threshold_pct_$end_edge]]
     } message]} {
         fail $message
+    }
+    foreach state $found {
+        lappend runs [dict merge $path $thresholds [dict create \
+            index [expr {[llength $runs] + 1}] path [dict get $path index] vector [dict get $state vector]]]
     }
 }
 
@@ -216,11 +220,13 @@ if {[catch {
 } message]} {
     fail $message
 }
+if {[catch {yards::paths::slowest_runs $runs $delays} slowest]} {
+    fail $slowest
+}
 set rows {}
-foreach run $runs {
-    set index [dict get $run index]
-    set measured [dict get $delays $index]
-    lappend rows [list $index [dict get $run delay] \
+dict for {index entry} $slowest {
+    set measured [dict get $entry measured]
+    lappend rows [list $index [dict get $entry run delay] \
         [expr {[lindex $measured 0] eq "delay" ? [lindex $measured 1] : $measured}]]
 }
 if {[catch {yards::paths::compare $rows [dict get $options -limit]} result]} {
@@ -236,15 +242,12 @@ lappend lines [format "input slew %s ns (full ramp %.4f ns rise, %.4f ns fall), 
     [dict get $options -slew] [expr {[dict get $settings ramp_rise] * 1e9}] [expr {[dict get $settings ramp_fall] * 1e9}] \
     [dict get $options -load] [dict get $settings models] [dict get $settings section] \
     [dict get $settings temperature] $vdd]
-lappend lines "limit: [dict get $options -limit]% per path, error = (sta - ngspice) / ngspice"
+lappend lines "limit: [dict get $options -limit]% per path, error = (sta - ngspice) / ngspice at the slowest side state of the path"
 lappend lines ""
-lappend lines [format "%-5s %9s %9s %8s  %-6s %-24s %s" path sta_ps spice_ps error_% result side_inputs pins]
-set details {}
-foreach run $runs {
-    dict set details [dict get $run index] $run
-}
+lappend lines [format "%-5s %9s %9s %8s  %-6s %6s %-24s %s" path sta_ps spice_ps error_% result states side_inputs pins]
 foreach row [dict get $result results] {
-    set run [dict get $details [dict get $row name]]
+    set entry [dict get $slowest [dict get $row name]]
+    set run [dict get $entry run]
     set vector [join [lmap {net value} [dict get $run vector] {string cat $net = $value}] ,]
     if {[dict get $row spice] eq ""} {
         set spice "-"
@@ -253,9 +256,16 @@ foreach row [dict get $result results] {
         set spice [format %.2f [expr {[dict get $row spice] * 1e12}]]
         set error [format %+.2f [dict get $row error]]
     }
-    lappend lines [format "%-5s %9.2f %9s %8s  %-6s %-24s %s" [dict get $row name] \
+    lappend lines [format "%-5s %9.2f %9s %8s  %-6s %6d %-24s %s" [dict get $row name] \
         [expr {[dict get $row sta] * 1e12}] $spice $error \
-        [expr {[dict get $row pass] ? "pass" : "FAIL"}] $vector [yards::paths::path_name $run]]
+        [expr {[dict get $row pass] ? "pass" : "FAIL"}] [dict get $entry count] $vector [yards::paths::path_name $run]]
+}
+set states [list "" "side states played back (ps, or the reason a run gave none):"]
+foreach run $runs {
+    set measured [dict get $delays [dict get $run index]]
+    lappend states [format "  path %-5s %10s  %s" [dict get $run path] \
+        [expr {[lindex $measured 0] eq "delay" ? [format %.2f [expr {[lindex $measured 1] * 1e12}]] : [lindex $measured 1]}] \
+        [join [lmap {net value} [dict get $run vector] {string cat $net = $value}] ,]]
 }
 lappend lines ""
 set worst [dict get $result worst]
@@ -267,9 +277,9 @@ foreach path $unsensitised {
     lappend lines "not sensitised: path [dict get $path index] [yards::paths::path_name $path]"
 }
 set failed [expr {[dict get $result failures] + [llength $unsensitised]}]
-lappend lines "paths: [llength $paths] timed, [llength $runs] played back, [llength $unsensitised] not sensitised, [dict get $result failures] failed"
+lappend lines "paths: [llength $paths] timed, [dict size $slowest] played back in [llength $runs] side states, [llength $unsensitised] not sensitised, [dict get $result failures] failed"
 lappend lines "result: [expr {$failed ? "FAIL" : "pass"}]"
-write_text [file join $out report.txt] "[join $lines \n]\n"
+write_text [file join $out report.txt] "[join [concat $lines $states] \n]\n"
 puts [join $lines \n]
 
 if {$failed} {

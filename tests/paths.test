@@ -211,6 +211,72 @@ endmodule
         [dict get [yards::paths::simulate $netlist {a 1 e 1}] z]
 } -result {{e 0} x}
 
+set o21a_liberty [string map [list {cell ("sky130_fd_sc_hd__ebufn_4")} {cell ("sky130_fd_sc_hd__o21a_1") {
+        pin ("A1") { direction : "input"; }
+        pin ("A2") { direction : "input"; }
+        pin ("B1") { direction : "input"; }
+        pin ("X") { direction : "output"; function : "(A1|A2)&B1"; }
+    }
+    cell ("sky130_fd_sc_hd__ebufn_4")}] $tiny_liberty]
+
+set or_and {
+module or_and (a, b, c, d, y);
+  input a, b, c, d;
+  output y;
+  wire n;
+  sky130_fd_sc_hd__o21a_1 g1 (.A1(a), .A2(b), .B1(c), .X(n));
+  sky130_fd_sc_hd__nand2_1 g2 (.A(n), .B(d), .Y(y));
+endmodule
+}
+set or_and_path {{c rise} {g1/B1 rise} {g1/X rise} {g2/A rise} {g2/Y fall} {y fall}}
+
+test paths-states-1 {one vector for each set of side pin levels, the first as sensitise picks} -body {
+    set library [yards::liberty::read_library [makeFile $o21a_liberty paths_o21a.lib]]
+    set netlist [yards::paths::bind $library [yards::paths::parse_netlist $or_and]]
+    set states [yards::paths::side_states $netlist [tiny_path $or_and_path]]
+    list [lmap state $states {dict get $state vector}] [lmap state $states {dict get $state levels}] \
+        [dict get [yards::paths::sensitise $netlist [tiny_path $or_and_path]] vector]
+} -result {{{a 1 b 0 d 1} {a 0 b 1 d 1} {a 1 b 1 d 1}} {{g1/A1 1 g1/A2 0 g2/B 1} {g1/A1 0 g1/A2 1 g2/B 1} {g1/A1 1 g1/A2 1 g2/B 1}} {a 1 b 0 d 1}}
+
+test paths-states-2 {an input off the path adds no side state} -body {
+    set library [tiny_library]
+    set text [string map {"(a, b, c, y)" "(a, b, c, e, y)" "input a, b, c;" "input a, b, c, e;"} $two_nands]
+    set netlist [yards::paths::bind $library [yards::paths::parse_netlist $text]]
+    lmap state [yards::paths::side_states $netlist [tiny_path $nand_path]] {dict get $state vector}
+} -result {{b 1 c 1 e 0}}
+
+test paths-states-3 {a path that cannot be sensitised has no side state} -body {
+    set library [tiny_library]
+    set netlist [yards::paths::bind $library [yards::paths::parse_netlist $reconvergent]]
+    yards::paths::side_states $netlist [tiny_path {{a rise} {g1/A rise} {g1/Y fall} {g2/A fall} {g2/Y rise} {y rise}}]
+} -result {}
+
+# slowest side state
+
+proc state_run {index path} {
+    dict create index $index path $path delay 1e-10
+}
+
+test paths-slowest-1 {the slowest side state stands for its path, in either order} -body {
+    set runs [list [state_run 1 7] [state_run 2 7] [state_run 3 8]]
+    set delays {1 {delay 1.2e-10} 2 {delay 1.3e-10} 3 {delay 0.9e-10}}
+    set forward [yards::paths::slowest_runs $runs $delays]
+    set backward [yards::paths::slowest_runs [lreverse $runs] $delays]
+    list [dict get $forward 7 run index] [dict get $forward 7 count] [dict get $backward 7 run index] \
+        [dict get $forward 8 measured]
+} -result {2 2 2 {delay 0.9e-10}}
+
+test paths-slowest-2 {a failed side state fails its path, in either order} -body {
+    set runs [list [state_run 1 7] [state_run 2 7]]
+    set delays {1 {delay 1.2e-10} 2 {error {measure failed ()}}}
+    list [dict get [yards::paths::slowest_runs $runs $delays] 7 measured] \
+        [dict get [yards::paths::slowest_runs [lreverse $runs] $delays] 7 measured]
+} -result {{error {measure failed ()}} {error {measure failed ()}}}
+
+test paths-slowest-3 {a run without a result fails} -body {
+    yards::paths::slowest_runs [list [state_run 1 7] [state_run 2 7]] {1 {delay 1e-10}}
+} -returnCodes error -result {slowest: run 2 of path 7 has no result}
+
 # sta path list
 
 set sta_text "yards_paths 1

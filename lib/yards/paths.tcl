@@ -568,9 +568,10 @@ proc yards::paths::vector_inputs {netlist launch bits} {
 # side input search
 
 # With the launch input at x, a vector is refused when a side pin on the path
-# reads x, since a hazard could reach the path there. The vector that leaves
-# the fewest nets at x wins, the lowest one on ties.
-proc yards::paths::sensitise {netlist path {cacheVar ""}} {
+# reads x, since a hazard could reach the path there. Each vector kept is
+# given with the count of nets it leaves at x and the side pin levels along
+# the path.
+proc yards::paths::candidates {netlist path {cacheVar ""}} {
     variable limit_inputs
     if {$cacheVar ne ""} {
         upvar 1 $cacheVar cache
@@ -583,7 +584,7 @@ proc yards::paths::sensitise {netlist path {cacheVar ""}} {
     }
     set first [expr {[dict get $path launch_edge] eq "rise" ? 0 : 1}]
 
-    set best {}
+    set result {}
     for {set bits 0} {$bits < (1 << $sides)} {incr bits} {
         set key [list $launch $bits]
         if {![info exists cache] || ![dict exists $cache $key]} {
@@ -600,14 +601,20 @@ proc yards::paths::sensitise {netlist path {cacheVar ""}} {
         set after [dict get $states [expr {1 - $first}]]
 
         set good 1
+        set levels {}
         foreach hop $hops {
             lassign $hop instance pin outPin inEdge outEdge
             set pins [dict get $netlist instances $instance pins]
             foreach side [input_pins $netlist [dict get $netlist instances $instance cell]] {
-                if {$side ne $pin && [dict get $unknown [dict get $pins $side]] eq "x"} {
+                if {$side eq $pin} {
+                    continue
+                }
+                set level [dict get $unknown [dict get $pins $side]]
+                if {$level eq "x"} {
                     set good 0
                     break
                 }
+                lappend levels $instance/$side $level
             }
             if {!$good} {
                 break
@@ -632,11 +639,43 @@ proc yards::paths::sensitise {netlist path {cacheVar ""}} {
                 incr activity
             }
         }
-        if {$best eq "" || $activity < [dict get $best activity]} {
-            set best [dict create vector $vector activity $activity]
+        lappend result [dict create vector $vector activity $activity levels $levels]
+    }
+    return $result
+}
+
+# The vector that leaves the fewest nets at x wins, the lowest one on ties.
+proc yards::paths::sensitise {netlist path {cacheVar ""}} {
+    if {$cacheVar ne ""} {
+        upvar 1 $cacheVar cache
+    }
+    set best {}
+    foreach candidate [candidates $netlist $path cache] {
+        if {$best eq "" || [dict get $candidate activity] < [dict get $best activity]} {
+            set best [dict create vector [dict get $candidate vector] activity [dict get $candidate activity]]
         }
     }
     return $best
+}
+
+# A library table holds the slowest side state of its arc, so a path is
+# played back once for each set of side pin levels along it. Each set keeps
+# the vector that sensitise would pick among those giving it.
+proc yards::paths::side_states {netlist path {cacheVar ""}} {
+    if {$cacheVar ne ""} {
+        upvar 1 $cacheVar cache
+    }
+    set chosen {}
+    foreach candidate [candidates $netlist $path cache] {
+        set levels [dict get $candidate levels]
+        if {![dict exists $chosen $levels]
+                || [dict get $candidate activity] < [dict get $chosen $levels activity]} {
+            dict set chosen $levels $candidate
+        }
+    }
+    return [lsort -command {apply {{left right} {
+        expr {[dict get $left activity] - [dict get $right activity]}
+    }}} [dict values $chosen]]
 }
 
 # ngspice deck
@@ -768,6 +807,34 @@ proc yards::paths::parse_spice_delays {text indices} {
         error "ngspice output: unexpected paths [join [dict keys $found] {, }]"
     }
     return $delays
+}
+
+# The slowest side state of a path stands for it, and a failed run fails the
+# path whatever its other side states gave.
+proc yards::paths::slowest_runs {runs delays} {
+    set result {}
+    foreach run $runs {
+        set path [dict get $run path]
+        set index [dict get $run index]
+        if {![dict exists $delays $index]} {
+            error "slowest: run $index of path $path has no result"
+        }
+        set measured [dict get $delays $index]
+        if {![dict exists $result $path]} {
+            dict set result $path [dict create run $run measured $measured count 1]
+            continue
+        }
+        dict set result $path count [expr {[dict get $result $path count] + 1}]
+        set held [dict get $result $path measured]
+        if {[lindex $held 0] eq "error"} {
+            continue
+        }
+        if {[lindex $measured 0] eq "error" || [lindex $measured 1] > [lindex $held 1]} {
+            dict set result $path run $run
+            dict set result $path measured $measured
+        }
+    }
+    return $result
 }
 
 # error against ngspice
