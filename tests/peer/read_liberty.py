@@ -52,14 +52,14 @@ def table_entry(library, cell, pin, related, table, i, j):
     return float(values[int(i)][int(j)])
 
 
-def attribute(group, name):
+def attribute_text(group, name):
     return text(group[name]) if name in group else "-"
 
 
 def group_entry(library, owner, cell, pin, related, timing_type, timing_sense, when, table, i, j):
     key = (related, timing_type, timing_sense, when)
     groups = [g for g in pin_group(cell_group(library, cell), pin).get_groups(owner)
-              if tuple(attribute(g, name) for name in ("related_pin", "timing_type", "timing_sense", "when")) == key]
+              if tuple(attribute_text(g, name) for name in ("related_pin", "timing_type", "timing_sense", "when")) == key]
     what = f"{owner} of {cell} {pin} from {related} ({timing_type}, {timing_sense}, when {when})"
     values = only(only(groups, what).get_groups(table), f"{table} of {what}").get_array("values")
     return float(values[int(i)][int(j)])
