@@ -8,7 +8,7 @@ CANDIDATES := build/lib/candidates/yards_$(LIB)__$(CORNER).lib
 PARTS := build/lib/$(CORNER)
 PLAIN_CELLS ?= inv_1 nand2_1 buf_8 nor4b_1
 PLAIN_PARTS := build/plain/lib/$(CORNER)
-RELEASE := liberty/release/yards_$(LIB)__$(CORNER).lib
+RELEASE ?= liberty/release/yards_$(LIB)__$(CORNER).lib
 RELEASE_CELLS := o311a_1 mux2i_2 fa_1 ebufn_4 nor4b_1 buf_8 inv_1 nand2_1
 SHIPPED ?= -config signoff/candidates.toml -plain signoff/yards_plain.toml -report build/qa/shipped.txt
 
@@ -58,6 +58,14 @@ map:
 
 paths:
 	tclsh flows/paths.tcl -lib $(LIBRARY) -netlists build/extract -out build/paths -jobs $(JOBS)
+
+# the release library on a design that places every mission cell on a timed path
+map-release:
+	tclsh flows/map.tcl -lib $(RELEASE) -out build/map_release -design tests/cases/paths_release.v -top paths_release
+
+paths-release:
+	tclsh flows/paths.tcl -lib $(RELEASE) -netlists build/extract -out build/paths_release \
+		-design tests/cases/paths_release.v -top paths_release -jobs $(JOBS)
 
 ci: deps
 	tclsh flows/ci.tcl -jobs $(JOBS)

@@ -211,6 +211,72 @@ endmodule
         [dict get [yards::paths::simulate $netlist {a 1 e 1}] z]
 } -result {{e 0} x}
 
+set o21a_liberty [string map [list {cell ("sky130_fd_sc_hd__ebufn_4")} {cell ("sky130_fd_sc_hd__o21a_1") {
+        pin ("A1") { direction : "input"; }
+        pin ("A2") { direction : "input"; }
+        pin ("B1") { direction : "input"; }
+        pin ("X") { direction : "output"; function : "(A1|A2)&B1"; }
+    }
+    cell ("sky130_fd_sc_hd__ebufn_4")}] $tiny_liberty]
+
+set or_and {
+module or_and (a, b, c, d, y);
+  input a, b, c, d;
+  output y;
+  wire n;
+  sky130_fd_sc_hd__o21a_1 g1 (.A1(a), .A2(b), .B1(c), .X(n));
+  sky130_fd_sc_hd__nand2_1 g2 (.A(n), .B(d), .Y(y));
+endmodule
+}
+set or_and_path {{c rise} {g1/B1 rise} {g1/X rise} {g2/A rise} {g2/Y fall} {y fall}}
+
+test paths-states-1 {one vector for each set of side pin levels, the first as sensitise picks} -body {
+    set library [yards::liberty::read_library [makeFile $o21a_liberty paths_o21a.lib]]
+    set netlist [yards::paths::bind $library [yards::paths::parse_netlist $or_and]]
+    set states [yards::paths::side_states $netlist [tiny_path $or_and_path]]
+    list [lmap state $states {dict get $state vector}] [lmap state $states {dict get $state levels}] \
+        [dict get [yards::paths::sensitise $netlist [tiny_path $or_and_path]] vector]
+} -result {{{a 1 b 0 d 1} {a 0 b 1 d 1} {a 1 b 1 d 1}} {{g1/A1 1 g1/A2 0 g2/B 1} {g1/A1 0 g1/A2 1 g2/B 1} {g1/A1 1 g1/A2 1 g2/B 1}} {a 1 b 0 d 1}}
+
+test paths-states-2 {an input off the path adds no side state} -body {
+    set library [tiny_library]
+    set text [string map {"(a, b, c, y)" "(a, b, c, e, y)" "input a, b, c;" "input a, b, c, e;"} $two_nands]
+    set netlist [yards::paths::bind $library [yards::paths::parse_netlist $text]]
+    lmap state [yards::paths::side_states $netlist [tiny_path $nand_path]] {dict get $state vector}
+} -result {{b 1 c 1 e 0}}
+
+test paths-states-3 {a path that cannot be sensitised has no side state} -body {
+    set library [tiny_library]
+    set netlist [yards::paths::bind $library [yards::paths::parse_netlist $reconvergent]]
+    yards::paths::side_states $netlist [tiny_path {{a rise} {g1/A rise} {g1/Y fall} {g2/A fall} {g2/Y rise} {y rise}}]
+} -result {}
+
+# slowest side state
+
+proc state_run {index path} {
+    dict create index $index path $path delay 1e-10
+}
+
+test paths-slowest-1 {the slowest side state stands for its path, in either order} -body {
+    set runs [list [state_run 1 7] [state_run 2 7] [state_run 3 8]]
+    set delays {1 {delay 1.2e-10} 2 {delay 1.3e-10} 3 {delay 0.9e-10}}
+    set forward [yards::paths::slowest_runs $runs $delays]
+    set backward [yards::paths::slowest_runs [lreverse $runs] $delays]
+    list [dict get $forward 7 run index] [dict get $forward 7 count] [dict get $backward 7 run index] \
+        [dict get $forward 8 measured]
+} -result {2 2 2 {delay 0.9e-10}}
+
+test paths-slowest-2 {a failed side state fails its path, in either order} -body {
+    set runs [list [state_run 1 7] [state_run 2 7]]
+    set delays {1 {delay 1.2e-10} 2 {error {measure failed ()}}}
+    list [dict get [yards::paths::slowest_runs $runs $delays] 7 measured] \
+        [dict get [yards::paths::slowest_runs [lreverse $runs] $delays] 7 measured]
+} -result {{error {measure failed ()}} {error {measure failed ()}}}
+
+test paths-slowest-3 {a run without a result fails} -body {
+    yards::paths::slowest_runs [list [state_run 1 7] [state_run 2 7]] {1 {delay 1e-10}}
+} -returnCodes error -result {slowest: run 2 of path 7 has no result}
+
 # sta path list
 
 set sta_text "yards_paths 1
@@ -336,5 +402,71 @@ test paths-deck-5 {a netlist file without the cell's subcircuit fails} -setup {
         vdd 1.8 temperature 25 ramp_rise 1e-10 ramp_fall 1e-10 step 1e-12 start 5e-11]
     yards::paths::build_deck "@INSTANCES@" $netlist {} $settings
 } -returnCodes error -match glob -result {*sky130_fd_sc_hd__nand2_1 not in*}
+
+# mapping failures and flows
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+
+proc run_flow {name args} {
+    set code [catch {exec [info nameofexecutable] [file join $::root flows $name.tcl] {*}$args 2>@1} output options]
+    if {$code} {
+        set status [dict get $options -errorcode]
+        if {[lindex $status 0] ne "CHILDSTATUS"} {
+            error "$name.tcl did not run: $output"
+        }
+        set code [lindex $status 2]
+    }
+    list $code [regsub {\nchild process exited abnormally$} $output {}]
+}
+
+set fa_design {
+module one_adder (a, b, c, s);
+  input a, b, c;
+  output s;
+  sky130_fd_sc_hd__fa_1 gate_fa (.A(a), .B(b), .CIN(c), .SUM(s));
+endmodule
+}
+
+test paths-map-1 {a cell the library lacks is named with its instance} -body {
+    yards::paths::map_failure "1. Executing HIERARCHY pass.\nERROR: Module `\\sky130_fd_sc_hd__fa_1' referenced in module `\\paths_release' in cell `\\gate_fa' is not part of the design.\n" small.lib
+} -result {the design places sky130_fd_sc_hd__fa_1 (instance gate_fa), which small.lib does not hold}
+
+test paths-map-2 {another error is passed on, a log without one gives nothing} -body {
+    list [yards::paths::map_failure "ERROR: Assertion failed: selection is not empty.\n" small.lib] \
+        [yards::paths::map_failure "End of script.\n" small.lib]
+} -result {{yosys: Assertion failed: selection is not empty.} {}}
+
+test paths-flow-1 {the mapping fails by name without its library} -body {
+    run_flow map -lib [file join [temporaryDirectory] no_such.lib] -out [file join [temporaryDirectory] map_none]
+} -match glob -result {1 {map: FAIL: cannot read */no_such.lib}}
+
+test paths-flow-2 {the timed paths fail by name without their library} -body {
+    run_flow paths -lib [file join [temporaryDirectory] no_such.lib] -netlists [temporaryDirectory] \
+        -out [file join [temporaryDirectory] paths_none]
+} -cleanup {
+    file delete -force [file join [temporaryDirectory] paths_none]
+} -match glob -result {1 {paths: FAIL: cannot read */no_such.lib}}
+
+test paths-flow-3 {the mapping fails by name on a cell the library lacks} -body {
+    set library [makeFile $::tiny_liberty paths_tiny.lib]
+    set design [makeFile $fa_design one_adder.v]
+    run_flow map -lib $library -design $design -top one_adder -out [file join [temporaryDirectory] map_fa]
+} -cleanup {
+    file delete -force [file join [temporaryDirectory] map_fa]
+} -match glob -result {1 {map: FAIL: the design places sky130_fd_sc_hd__fa_1 (instance gate_fa), which */paths_tiny.lib does not hold, see *}}
+
+test paths-flow-4 {the timed paths fail by name on a cell the library lacks} -body {
+    set library [makeFile $::tiny_liberty paths_tiny.lib]
+    set design [makeFile $fa_design one_adder.v]
+    run_flow paths -lib $library -design $design -top one_adder -netlists [temporaryDirectory] \
+        -out [file join [temporaryDirectory] paths_fa]
+} -cleanup {
+    file delete -force [file join [temporaryDirectory] paths_fa]
+} -match glob -result {1 {paths: FAIL: the design places sky130_fd_sc_hd__fa_1 (instance gate_fa), which */paths_tiny.lib does not hold, see *}}
+
+test paths-flow-5 {the mapping fails by name without its design} -body {
+    set library [makeFile $::tiny_liberty paths_tiny.lib]
+    run_flow map -lib $library -design [file join [temporaryDirectory] no_such.v] -out [file join [temporaryDirectory] map_nodesign]
+} -match glob -result {1 {map: FAIL: cannot read */no_such.v}}
 
 cleanupTests
