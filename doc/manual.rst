@@ -416,7 +416,7 @@ Timing groups carry no ``when``, because each table holds the slowest side state
 
 A non-unate pin pair, such as S to Y of mux2i_2, gets one ``internal_power`` group per sense, each with a ``when`` made of the side states of that sense: one state as written (``"A0&!A1"``), several joined as a disjunction (``"(A0&!A1)|(!A0&A1)"``). Two groups without ``when`` would be averaged by OpenSTA and added by the sign-off. A unate pin pair keeps a single ``internal_power`` group without ``when``. The header comment names the command that made the library (``-maker``).
 
-``write_lvf`` writes one cell group per file. A cell with a ``NAME:liberty:CELL/CORNER/present`` row in ``signoff/pending`` goes into ``candidates/`` only, and an arc with an ``arc:CELL/RELATED/PIN/CORNER`` row is left out of the cell's file in ``cells/``. A group without tables is left out of both, with or without a row, and the library is still written. Every group left out is listed in ``OUT/CORNER/missing.txt``, one line each, with the group (``CELL RELATED PIN SENSE TIMING_TYPE``), the corner, the key of the pending row that names it (``none`` where no row does) and the reason, separated by tabs. ``make left-out`` (in ``make ci`` and ``make qa``) runs ``flows/left_out.tcl``, which prints every listed group and fails while one of them has no row in ``signoff/pending``, or when either file is missing or cannot be read. The new library is written into ``OUT/CORNER.new`` and replaces the old one only when it is whole, so a refused write leaves the previous library in place. A failed write that had switched the corner reloads the session's corner. ``make lib`` merges the header and ``cells/`` into ``build/lib/yards_sky130_fd_sc_hd__tt_025C_1v80.lib``, which OpenSTA, Yosys and the sign-off read. The candidate library, ``build/lib/candidates/yards_sky130_fd_sc_hd__tt_025C_1v80.lib``, is not pruned by the pending list and holds every cell and arc that has tables. ``make readback`` and ``tests/liberty.test`` read the written Liberty with the project's reader and with liberty-parser and require the same values.
+``write_lvf`` writes one cell group per file. A cell with a ``NAME:liberty:CELL/CORNER/present`` row in ``signoff/pending`` goes into ``candidates/`` only, and an arc with an ``arc:CELL/RELATED/PIN/CORNER`` row is left out of the cell's file in ``cells/``. A group without tables is left out of both, with or without a row, and the library is still written. Every group left out is listed in ``OUT/CORNER/missing.txt``, one line each, with the group (``CELL RELATED PIN SENSE TIMING_TYPE``), the corner, the key of the pending row that names it (``none`` where no row does) and the reason, separated by tabs. ``make left-out`` (in ``make ci`` and ``make qa``) runs ``flows/left_out.tcl``, which prints every listed group and fails while one of them has no row in ``signoff/pending``, or when either file is missing or cannot be read. The new library is written into ``OUT/CORNER.new`` and replaces the old one only when it is whole, so a refused write leaves the previous library in place. A failed write that had switched the corner reloads the session's corner. ``make lib`` merges the header and ``cells/`` into ``build/lib/yards_sky130_fd_sc_hd__tt_025C_1v80.lib``, which OpenSTA, Yosys and the sign-off read. The candidate library, ``build/lib/candidates/yards_sky130_fd_sc_hd__tt_025C_1v80.lib``, is not pruned by the pending list and holds every cell and arc that has tables. ``make readback`` and ``tests/liberty.test`` read the written Liberty with the project's reader and with liberty-parser and require the same values. The read-back names each timing and power group by its related pin, ``timing_type``, ``timing_sense`` and ``when``, reads scalar tables, and fails on a library with two groups alike.
 
 Second methods
 ==============
@@ -460,7 +460,11 @@ Timed paths and SDF
 - In time mode it sets the input slew on every input and the load on every output, refuses any net with wire capacitance, so net loads come from pin capacitance alone, lists every path from every input for both launch edges to every output, and writes the SDF with ``write_sdf``.
 - In SDF mode it reads the SDF back and reports annotated delays. The flow fails when either run prints a warning or an error, or when any arc is left unannotated.
 
-Each path is then sensitised alone. A vector of the other inputs is searched by three-valued simulation with the launch input unknown, so that every side pin along the path is known and every gate passes the edge that the path names. The vector that leaves the fewest nets unknown is taken. A path with no such vector counts as a failure. The paths are played back in ngspice from the extracted subcircuits (``build/extract/CELL.spice``), one deck per job, with the same ramp definition as characterisation and a fixed 2 ps step. The error is (STA − ngspice) / ngspice, and every path must be within the limit. The report is ``build/paths/report.txt``.
+Each path is then sensitised alone. Vectors of the other inputs are searched by three-valued simulation with the launch input unknown, so that every side pin along the path is known and every gate passes the edge that the path names. The path is played back once for every set of side-pin levels that sensitises it, and the slowest playback is compared with OpenSTA, because every table holds the slowest side state of its arc. A path with no such vector, or with a failed playback, counts as a failure. The paths are played back in ngspice from the extracted subcircuits (``build/extract/CELL.spice``), one deck per job, with the same ramp definition as characterisation and a fixed 2 ps step. The error is (STA − ngspice) / ngspice, and every path must be within the limit. The report is ``build/paths/report.txt``.
+
+``make map-release`` and ``make paths-release`` do the same with the release library (``RELEASE``, by default ``liberty/release/yards_sky130_fd_sc_hd__tt_025C_1v80.lib``) on ``tests/cases/paths_release.v``, which places every release cell by hand on one of two chains (nand2_1, o311a_1, mux2i_2, fa_1 and ebufn_4, and nor4b_1, inv_1 and buf_8). ebufn_4's TE_B is tied low, because a path through it ends at a released output, which the playback cannot measure as a delay, so no timed path tests its enable and disable arcs.
+
+OpenSTA adds a three-state output's own pin capacitance to the load of its net, while the characterised tables of ebufn_4 already hold the output's own diffusion. A short path through ebufn_4 therefore reads slow in STA. In a probe with a nominal stand-in library of all eight cells, ebufn_4 A to Z on a 5 fF load gave 207.0 ps in OpenSTA against 181.5 ps in ngspice, and the same arc with the Z capacitance set to zero in a copy of the library agreed within 0.1 %. The same probe on a design with ebufn_4 two hops from an input (fa_1 B or CIN to SUM rising, then ebufn_4) put two of 56 paths at +10.36 % and +10.29 %. The paths of ``paths_release.v`` reach ebufn_4 through four or five cells and stayed within 7.84 %. The Z capacitance is kept, because the sign-off requires a capacitance on every three-state output.
 
 The check reads the merged library with the project's Liberty reader (``yards::liberty::read_library``), evaluates cell functions with the characteriser's function compiler (``yards::arcs``, three-valued for sensitisation), and takes subcircuit ports from the SPICE netlist reader (``yards::netlist::read``). It needs no second Liberty reader to be independent, because the Liberty writer parses nothing and the check's judgement comes from OpenSTA's path delays against an ngspice run of the same gates. Its one reader of its own is for the mapped netlist, the structural Verilog that Yosys writes, which no other part of the project reads.
 
