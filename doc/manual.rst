@@ -464,7 +464,7 @@ Each path is then sensitised alone. Vectors of the other inputs are searched by 
 
 ``make map-release`` and ``make paths-release`` do the same with the release library (``RELEASE``, by default ``liberty/release/yards_sky130_fd_sc_hd__tt_025C_1v80.lib``) on ``tests/cases/paths_release.v``, which places every release cell by hand on one of two chains (nand2_1, o311a_1, mux2i_2, fa_1 and ebufn_4, and nor4b_1, inv_1 and buf_8). ebufn_4's TE_B is tied low, because a path through it ends at a released output, which the playback cannot measure as a delay, so no timed path tests its enable and disable arcs.
 
-OpenSTA adds a three-state output's own pin capacitance to the load of its net, while the characterised tables of ebufn_4 already hold the output's own diffusion. A short path through ebufn_4 therefore reads slow in STA. In a probe with a nominal stand-in library of all eight cells, ebufn_4 A to Z on a 5 fF load gave 207.0 ps in OpenSTA against 181.5 ps in ngspice, and the same arc with the Z capacitance set to zero in a copy of the library agreed within 0.1 %. The same probe on a design with ebufn_4 two hops from an input (fa_1 B or CIN to SUM rising, then ebufn_4) put two of 56 paths at +10.36 % and +10.29 %. The paths of ``paths_release.v`` reach ebufn_4 through four or five cells and stayed within 7.84 %. The Z capacitance is kept, because the sign-off requires a capacitance on every three-state output.
+OpenSTA adds a three-state output's own pin capacitance to the load of its net, while the characterised tables of ebufn_4 already hold the output's own diffusion. A short path through ebufn_4 therefore reads slow in STA. In a probe with a nominal stand-in library of all eight cells, path 13 of ``paths_design.v`` (A of nand2_1 falling, then ebufn_4 A to Z rising into 5 fF) read +9.78 %, of which the ebufn_4 hop gave 207.0 ps in OpenSTA against 181.5 ps in ngspice. With the Z capacitance set to zero in a copy of the library the path gave 352.8 ps in OpenSTA against 352.6 ps in ngspice. The same probe on a design with ebufn_4 two hops from an input (fa_1 B or CIN to SUM rising, then ebufn_4) put two of 56 paths at +10.36 % and +10.29 %. The paths of ``paths_release.v`` reach ebufn_4 through four or five cells and stayed within 7.84 %. The Z capacitance is kept, because the sign-off requires a capacitance on every three-state output.
 
 The check reads the merged library with the project's Liberty reader (``yards::liberty::read_library``), evaluates cell functions with the characteriser's function compiler (``yards::arcs``, three-valued for sensitisation), and takes subcircuit ports from the SPICE netlist reader (``yards::netlist::read``). It needs no second Liberty reader to be independent, because the Liberty writer parses nothing and the check's judgement comes from OpenSTA's path delays against an ngspice run of the same gates. Its one reader of its own is for the mapped netlist, the structural Verilog that Yosys writes, which no other part of the project reads.
 
