@@ -218,7 +218,7 @@ test release-sigma-entries-1 {one entry per arc class at the check point of a tw
     set entries [yards::release::sigma_entries [write_library entries [small_library]]]
     set first [lindex $entries 0]
     list [llength $entries] [dict get $first arc] [dict get $first slew] [dict get $first load] [dict get $first sigma cell_fall]
-} -result {2 {nand2_1 A to Y (negative_unate, combinational)} 1.5 0.166636 0.05681511}
+} -result {2 {nand2_1 A to Y (negative_unate, combinational)} 1.5 0.166636 0.05680226}
 
 # group A's four sigma tables replaced by five-by-five tables, the first of them on INDEX
 proc five_by_five {text {index "0.001, 0.002, 0.004, 0.008, 0.016"}} {
@@ -253,7 +253,7 @@ test release-sigma-entries-3 {a missing sigma table fails by name} -body {
 test release-sigma-entries-4 {a garbled library, a garbled entry and a library without timing fail} -body {
     set text [small_library]
     set garbled [write_library garbled [string range $text 0 [expr {[string length $text] / 2}]]]
-    set word [write_library word [string map {0.05681511 0.0568x511} $text]]
+    set word [write_library word [string map {0.05680226 0.0568x511} $text]]
     set bare [write_library bare "library (x) \{\n\}\n"]
     list [catch {yards::release::sigma_entries $garbled} one] $one \
         [catch {yards::release::sigma_entries $word} two] $two \
