@@ -85,7 +85,7 @@ release-signoff:
 	signoff run signoff/release_$(CORNER).toml
 
 unit:
-	tclsh tests/all.tcl
+	JOBS=$(JOBS) tclsh tests/all.tcl
 
 # each part is timed, so that CI's log gives the budget of every part
 test: deps

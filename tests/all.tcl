@@ -23,8 +23,51 @@ set files [lsort [glob -directory $here *.test]]
 if {[llength $argv] > 0} {
     set files [lmap name $argv {file join $here $name.test}]
 }
+# test files run side by side, as many as JOBS (default the core count), each in its own tclsh
+set jobs [expr {[info exists env(JOBS)] && [string is integer -strict $env(JOBS)] && $env(JOBS) > 0 ? $env(JOBS) : 0}]
+if {$jobs == 0 && [catch {exec nproc} jobs]} {
+    set jobs 1
+}
+set waiting $files
+set running 0
+set outputs {}
+
+proc start_next {} {
+    global waiting running
+    while {$running < $::jobs && [llength $waiting] > 0} {
+        set path [lindex $waiting 0]
+        set waiting [lrange $waiting 1 end]
+        set channel [open |[list [info nameofexecutable] $path << "" 2>@1] r]
+        fconfigure $channel -blocking 0
+        set ::text($channel) ""
+        fileevent $channel readable [list collect $channel $path]
+        incr running
+    }
+    if {$running == 0} {
+        set ::finished 1
+    }
+}
+
+proc collect {channel path} {
+    append ::text($channel) [read $channel]
+    if {![eof $channel]} {
+        return
+    }
+    fconfigure $channel -blocking 1
+    catch {close $channel}
+    dict set ::outputs $path $::text($channel)
+    unset ::text($channel)
+    incr ::running -1
+    start_next
+}
+
+start_next
+if {![info exists finished]} {
+    vwait finished
+}
+
 foreach path $files {
-    catch {exec [info nameofexecutable] $path << "" 2>@1} output
+    set output [dict get $outputs $path]
     puts $output
     foreach line [split $output \n] {
         if {[regexp {^==== (\S+) FAILED$} $line -> name]} {
