@@ -315,7 +315,7 @@ Makefile targets
    * - ``clean``
      - removes ``build/``
 
-``tests/all.tcl`` runs every ``tests/*.test`` file in its own ``tclsh``. A failed test, a skipped test and a file that ends without a tcltest summary all fail the run. A failing case named in ``tests/misses.txt`` is printed as a listed miss and does not fail it. ``.ci/run`` prints ``signoff/pending``, fails when an accuracy gate stands on it, runs ``make test``, prints the last verdict of each of the three configurations it runs whole (``yards``, ``yards_plain`` and ``release_tt_025C_1v80``) and the CI time, and passes only when each of them ends in ``SIGNOFF PASS`` or ``SIGNOFF OPEN``.
+``tests/all.tcl`` runs every ``tests/*.test`` file in its own ``tclsh``, as many side by side as ``JOBS`` (the core count when it is unset). A failed test, a skipped test and a file that ends without a tcltest summary all fail the run. A failing case named in ``tests/misses.txt`` is printed as a listed miss and does not fail it. ``.ci/run`` prints ``signoff/pending``, fails when an accuracy gate stands on it, runs ``make test``, prints the last verdict of each of the three configurations it runs whole (``yards``, ``yards_plain`` and ``release_tt_025C_1v80``) and the CI time, and passes only when each of them ends in ``SIGNOFF PASS`` or ``SIGNOFF OPEN``.
 
 Measurement definitions
 =======================
