@@ -167,18 +167,26 @@ CI judges the release on every landing. ``signoff run signoff/release_CORNER.tom
 Parts not built yet
 -------------------
 
-The code is built for the eight cells of the statement of work at tt_025C_1v80. CI characterises four of them (inv_1, nand2_1, buf_8 and nor4b_1), and ``make qa`` all eight. The following parts are not built yet, or not judged in CI, and each stands in ``signoff/pending`` under the key given.
+The code is built for the eight cells of the statement of work at tt_025C_1v80. CI characterises four of them afresh (inv_1, nand2_1, buf_8 and nor4b_1), and ``make qa`` all eight into the release library, which CI judges on every landing. The following parts are not built yet, and each stands in ``signoff/pending`` under the key given.
 
-========================================================  ==========================================
-part                                                      pending row
-========================================================  ==========================================
-o311a_1, mux2i_2, fa_1, ebufn_4 in the CI sample          ``statement:cell/o311a_1`` (and the others)
-independent sigma run                                     ``statement:proof/sigma_independent_run``
-flip-flop arcs of dfxtp_1                                 ``statement:flip_flop_arcs``
-ss_n40C_1v44 and ff_100C_1v95                             ``statement:corner/ss_n40C_1v44``, ``statement:corner/ff_100C_1v95``
-sky130_fd_sc_hdll twins                                   ``statement:hdll_twins``
-planted faults beta and defect resistor                   ``statement:fault/beta_inverted``, ``statement:fault/defect_outside_arc``
-========================================================  ==========================================
+.. list-table::
+   :header-rows: 1
+   :widths: 55 45
+
+   * - part
+     - pending row
+   * - defect screen, its kNN peer and its planted faults
+     - ``statement:defect_screen``, ``statement:proof/knn_peer``, ``statement:fault/beta_inverted``, ``statement:fault/defect_outside_arc``, ``statement:review6/defect_internal_node``
+   * - ``yards::report_findings``
+     - ``statement:report_findings``
+   * - flip-flop arcs of dfxtp_1
+     - ``statement:flip_flop_arcs``
+   * - ss_n40C_1v44 and ff_100C_1v95
+     - ``statement:corner/ss_n40C_1v44``, ``statement:corner/ff_100C_1v95``
+   * - sky130_fd_sc_hdll twins
+     - ``statement:hdll_twins``
+   * - extraction style study of the eight release cells
+     - ``statement:study/eight_cells``
 
 Commands
 ========

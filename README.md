@@ -38,7 +38,7 @@ Two commands do all set-up on a fresh machine of this kind and run the work:
 
 Both install what they use first (`make deps`: Debian's tcl, tcllib and tcl-dev where missing, and liberty-parser from PyPI for the independent Liberty reader). The EDA tools come with the machine: ngspice, Magic, Netgen, Yosys, OpenSTA and the sky130A kit in `$PDK_ROOT`. Other targets: `make study` (both extraction styles against the kit, reports/extraction_style.txt), `make proof-sigma` (the independent sigma run, reports/proof_sigma.txt) and `make plain` (the plain-netlist library). doc/manual.rst lists every target.
 
-o311a_1, mux2i_2, fa_1 and ebufn_4 are characterised by `make qa` but are not in the CI sample, so the sign-off has not judged them; they stand in `signoff/pending`.
+o311a_1, mux2i_2, fa_1 and ebufn_4 are not in the CI sample. `make qa` characterises them into the release library, which CI judges on every landing with `signoff run signoff/release_tt_025C_1v80.toml`, the digest of its inputs and the second method on its sigma.
 
 ## Sign-off
 
