@@ -470,9 +470,9 @@ Timed paths and SDF
 
 Each path is then sensitised alone. Vectors of the other inputs are searched by three-valued simulation with the launch input unknown, so that every side pin along the path is known and every gate passes the edge that the path names. The path is played back once for every set of side-pin levels that sensitises it, and the slowest playback is compared with OpenSTA, because every table holds the slowest side state of its arc. A path with no such vector, or with a failed playback, counts as a failure. The paths are played back in ngspice from the extracted subcircuits (``build/extract/CELL.spice``), one deck per job, with the same ramp definition as characterisation and a fixed 2 ps step. The error is (STA − ngspice) / ngspice, and every path must be within the limit. The report is ``build/paths/report.txt``.
 
-``make map-release`` and ``make paths-release`` do the same with the release library (``RELEASE``, by default ``liberty/release/yards_sky130_fd_sc_hd__tt_025C_1v80.lib``) on ``tests/cases/paths_release.v``, which places every release cell by hand on one of two chains (nand2_1, o311a_1, mux2i_2, fa_1 and ebufn_4, and nor4b_1, inv_1 and buf_8). ebufn_4's TE_B is tied low, because a path through it ends at a released output, which the playback cannot measure as a delay, so no timed path tests its enable and disable arcs.
+``make map-release`` and ``make paths-release`` do the same with the release library (``RELEASE``, by default ``liberty/release/yards_sky130_fd_sc_hd__tt_025C_1v80.lib``) on ``tests/cases/paths_release.v``, which places every release cell by hand on one of three chains (nand2_1 and o311a_1, then mux2i_2, fa_1 and ebufn_4, then nor4b_1, inv_1 and buf_8). o311a_1 ends its own chain, because a path through it, the mux and the adder is played back in the product of their side states (28 for B1 and C1). ebufn_4's TE_B is tied low, because a path through it ends at a released output, which the playback cannot measure as a delay, so no timed path tests its enable and disable arcs.
 
-OpenSTA adds a three-state output's own pin capacitance to the load of its net, while the characterised tables of ebufn_4 already hold the output's own diffusion. A short path through ebufn_4 therefore reads slow in STA. In a probe with a nominal stand-in library of all eight cells, path 13 of ``paths_design.v`` (A of nand2_1 falling, then ebufn_4 A to Z rising into 5 fF) read +9.78 %, of which the ebufn_4 hop gave 207.0 ps in OpenSTA against 181.5 ps in ngspice. With the Z capacitance set to zero in a copy of the library the path gave 352.8 ps in OpenSTA against 352.6 ps in ngspice. The same probe on a design with ebufn_4 two hops from an input (fa_1 B or CIN to SUM rising, then ebufn_4) put two of 56 paths at +10.36 % and +10.29 %. The paths of ``paths_release.v`` reach ebufn_4 through four or five cells and stayed within 7.84 %. The Z capacitance is kept, because the sign-off requires a capacitance on every three-state output.
+OpenSTA adds a three-state output's own pin capacitance to the load of its net, while the characterised tables of ebufn_4 already hold the output's own diffusion. A short path through ebufn_4 therefore reads slow in STA. In a probe with a nominal stand-in library of all eight cells, path 13 of ``paths_design.v`` (A of nand2_1 falling, then ebufn_4 A to Z rising into 5 fF) read +9.78 %, of which the ebufn_4 hop gave 207.0 ps in OpenSTA against 181.5 ps in ngspice. With the Z capacitance set to zero in a copy of the library the path gave 352.8 ps in OpenSTA against 352.6 ps in ngspice. The same probe on a design with ebufn_4 two hops from an input (fa_1 B or CIN to SUM rising, then ebufn_4) put two of 56 paths at +10.36 % and +10.29 %. In ``paths_release.v`` the SUM output of fa_1 also drives an output of the design, and its paths through ebufn_4 stayed within 7.84 % on the release library. The Z capacitance is kept, because the sign-off requires a capacitance on every three-state output.
 
 The check reads the merged library with the project's Liberty reader (``yards::liberty::read_library``), evaluates cell functions with the characteriser's function compiler (``yards::arcs``, three-valued for sensitisation), and takes subcircuit ports from the SPICE netlist reader (``yards::netlist::read``). It needs no second Liberty reader to be independent, because the Liberty writer parses nothing and the check's judgement comes from OpenSTA's path delays against an ngspice run of the same gates. Its one reader of its own is for the mapped netlist, the structural Verilog that Yosys writes, which no other part of the project reads.
 
@@ -547,17 +547,31 @@ The default style is c. In the run of reports/extraction_style.txt (commit 5621b
 CI time
 =======
 
-The figures come from one run of ``bash .ci/run`` on a clean clone of commit 612b3d1, with an empty HOME, CI=true and JOBS=2 (two workers), on a machine of eight cores whose other six cores ran the independent sigma run at the same time. liberty-parser, tcllib and tcl-dev had been uninstalled before it, and ``make deps`` installed them again.
+The figures come from one run of ``bash .ci/run`` on a clean clone of commit e9e2dfd, with an empty HOME, CI=true and JOBS=2 (two workers), on a machine of eight cores whose other six cores ran the rest of ``make qa`` for the first 33 minutes. liberty-parser, tcllib, tcl-dev and tk-dev had been uninstalled before it, and ``make deps`` installed what it needs again. All three sign-off runs ended in ``SIGNOFF PASS``.
 
-============================================================  =========
-part of ``make test``                                         time
-============================================================  =========
-unit tests (``tests/all.tcl``, 523 cases)                     7.3 min
-CI sample, library, read-back, mapping and timed paths        15.5 min
-sign-off (``signoff run signoff/yards.toml``, two faults)     1.4 min
-whole ``.ci/run``, with ``make deps``                         24.4 min
-============================================================  =========
+==================================================================================  =========
+part of ``make test``                                                               time
+==================================================================================  =========
+unit tests (``tests/all.tcl``, 644 cases, two files side by side)                   4.9 min
+CI sample, library, read-back, mapping, timed paths, plain library, shipped report  23.2 min
+sign-off (``yards.toml`` with two faults, ``yards_plain.toml``)                     1.7 min
+release: extraction of eight cells, digest, sigma, sign-off, mapping, timed paths   16.6 min
+whole ``.ci/run``, with ``make deps``                                               46.7 min
+==================================================================================  =========
 
-Within the CI sample the nominal grids of the four cells took about 7 minutes, most of it in the refinement passes. The 50 Monte Carlo samples took 434 s in four sessions of 11 to 13 samples, about 17 s of one core a sample. Two earlier runs on the same machine with two workers give the steps: at commit 298c5ef (one deck a cell a pass, one deck a sample) the nominal grids took about 9 minutes and the samples 566 s, and at commit 3e7d520 (samples in sessions, still one deck a cell) the samples took 552 s and the whole run 28.7 minutes. The time of a sample at the CI points is spent in its transients, so loading the models once a session saves little there.
+Within the release part, ``make release-check`` took 276 s (the second method at 114 entries) and the timed paths of the release design about 12 minutes in 964 side states. After that run the design was cut into three chains, and ``make paths-release`` alone then took 130 s with two workers in 216 side states (88 paths, worst +7.84 %), on the same release library.
 
-``make qa`` (eight cells with 100 samples on the full kit index, on eight workers) was not run to its end, so its time is not known (``statement:release_library``). Its Monte Carlo on the four CI cells is the first half of ``make proof-sigma``: in the run of reports/proof_sigma.txt (commit d8d6dde, six workers, two more cores busy with CI runs) the 100 samples of seed 11 on the full kit index took 3444 s, about 200 s of one core a sample, and the 200 samples of seed 23 took 5644 s. Both runs with their nominal grids took 9570 s.
+One cell a sample deck made the Monte Carlo of the CI sample cheaper: its 50 samples took 247 s with two workers in ``make ci`` at commit 96c8bde, against 434 s at commit 612b3d1, when every sample deck held all four cells.
+
+``make qa`` on eight workers was run in three parts, each taking the earlier parts' decks from the build cache, so its time is their sum. Other work shared the machine in every part.
+
+============================================================================================  ========
+part                                                                                          time
+============================================================================================  ========
+nominal phase, cold (``tclsh flows/qa.tcl -jobs 8`` at f93de6b, stopped in its Monte Carlo)   2147 s
+``make qa JOBS=8`` at afed39c to the release step (Monte Carlo 5250 s, 120 decks)             5837 s
+rest of ``make qa`` on six workers (plain library of eight cells 1895 s, the rest 334 s)      2229 s
+sum                                                                                           10213 s
+============================================================================================  ========
+
+The sum, 2.84 hours, is within the three hours that ``make qa`` may take. The independent sigma run of ``make proof-sigma`` (reports/proof_sigma.txt, commit d8d6dde) took 9570 s on six workers for the four CI cells, before sample decks held one cell each.
