@@ -542,7 +542,7 @@ Extraction style
 
 The figures of both styles are in reports/extraction_style.txt. ``make study`` writes that report. It extracts the default cells of ``yards::extract``, characterises them nominally in style c and in style rc, merges an unpruned library of each, and runs the sign-off's reference group on it. For each style the report gives the sign-off's kit median error, the number of entries compared, and the median per cell and per table, with the command and commit that made it. The default style of the code is c.
 
-The default style is c. In the run of reports/extraction_style.txt (commit 5621b08, inv_1, nand2_1, buf_8 and nor4b_1), the sign-off's kit median error was 6.73 % for style c and 12.99 % for style rc, which misses the 10 % bound. Style rc adds the series resistance of the poly gates and local interconnect to the same capacitance, and it slows the small cells most (nand2_1 18.5 % and inv_1 14.4 % from the kit), where a narrow poly gate drives through its own resistance, while buf_8, whose many parallel fingers divide that resistance, comes closest (4.0 %). Style c keeps every extracted capacitance and no resistance. Its largest class error is on rising delays (cell_rise 12.7 %, rise_transition 10.7 %), where the kit is faster. That error comes from the pull-up devices rather than from parasitics, because a probe of inv_1 with the kit's plain netlist also gave a rise of 86 ps against the kit's 73 ps at the smallest slew and a 9.5 fF load. o311a_1, mux2i_2, fa_1 and ebufn_4 are not in the study yet (``statement:study/eight_cells``). In style c they are in the release library, whose kit median over all eight cells was 8.01 % in ``make qa`` at afed39c (reports/shipped_tt_025C_1v80.txt).
+The default style is c. In the run of reports/extraction_style.txt (commit 5621b08, inv_1, nand2_1, buf_8 and nor4b_1), the sign-off's kit median error was 6.73 % for style c and 12.99 % for style rc, which misses the 10 % bound. Style rc adds the series resistance of the poly gates and local interconnect to the same capacitance, and it slows the small cells most (nand2_1 18.5 % and inv_1 14.4 % from the kit), where a narrow poly gate drives through its own resistance, while buf_8, whose many parallel fingers divide that resistance, comes closest (4.0 %). Style c keeps every extracted capacitance and no resistance. Its largest class error is on rising delays (cell_rise 12.7 %, rise_transition 10.7 %), where the kit is faster. That error comes from the pull-up devices rather than from parasitics, because a probe of inv_1 with the kit's plain netlist also gave a rise of 86 ps against the kit's 73 ps at the smallest slew and a 9.5 fF load. o311a_1, mux2i_2, fa_1 and ebufn_4 are not in the study yet (``statement:study/eight_cells``). In style c they are in the release library, whose kit median over all eight cells was 8.01 % in the sign-off's reference group of reports/shipped_tt_025C_1v80.txt (``make shipped`` in ``make qa``, at commit 97d08f7).
 
 CI time
 =======
