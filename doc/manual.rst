@@ -547,19 +547,19 @@ The default style is c. In the run of reports/extraction_style.txt (commit 5621b
 CI time
 =======
 
-The figures come from one run of ``bash .ci/run`` on a clean clone of commit e9e2dfd, with an empty HOME, CI=true and JOBS=2 (two workers), on a machine of eight cores whose other six cores ran the rest of ``make qa`` for the first 33 minutes. liberty-parser, tcllib, tcl-dev and tk-dev had been uninstalled before it, and ``make deps`` installed what it needs again. All three sign-off runs ended in ``SIGNOFF PASS``.
+The figures come from one run of ``bash .ci/run`` on a clean clone of commit f3da493, with an empty HOME, CI=true and JOBS=2 (two workers), on a machine of eight cores with nothing else running. liberty-parser, tcllib, tcl-dev and tk-dev had been uninstalled before it, and ``make deps`` installed what it needs again. All three sign-off runs ended in ``SIGNOFF PASS``.
 
 ==================================================================================  =========
 part of ``make test``                                                               time
 ==================================================================================  =========
 unit tests (``tests/all.tcl``, 644 cases, two files side by side)                   4.9 min
-CI sample, library, read-back, mapping, timed paths, plain library, shipped report  23.2 min
-sign-off (``yards.toml`` with two faults, ``yards_plain.toml``)                     1.7 min
-release: extraction of eight cells, digest, sigma, sign-off, mapping, timed paths   16.6 min
-whole ``.ci/run``, with ``make deps``                                               46.7 min
+CI sample, library, read-back, mapping, timed paths, plain library, shipped report  20.5 min
+sign-off (``yards.toml`` with two faults, ``yards_plain.toml``)                     1.5 min
+release: extraction of eight cells, digest, sigma, sign-off, mapping, timed paths   4.9 min
+whole ``.ci/run``, with ``make deps``                                               31.9 min
 ==================================================================================  =========
 
-Within the release part, ``make release-check`` took 276 s (the second method at 114 entries) and the timed paths of the release design about 12 minutes in 964 side states. After that run the design was cut into three chains, and ``make paths-release`` alone then took 130 s with two workers in 216 side states (88 paths, worst +7.84 %), on the same release library.
+Within the release part, ``make release-check`` took 189 s (the second method at 114 entries), and the timed paths of the release design played back 88 paths in 216 side states. An earlier run at commit e9e2dfd, with the release design in two chains and six cores busy with ``make qa``, took 46.7 minutes, of which the release timed paths took about 12 minutes in 964 side states.
 
 One cell a sample deck made the Monte Carlo of the CI sample cheaper: its 50 samples took 247 s with two workers in ``make ci`` at commit 96c8bde, against 434 s at commit 612b3d1, when every sample deck held all four cells.
 
