@@ -470,7 +470,7 @@ Timed paths and SDF
 
 Each path is then sensitised alone. Vectors of the other inputs are searched by three-valued simulation with the launch input unknown, so that every side pin along the path is known and every gate passes the edge that the path names. The path is played back once for every set of side-pin levels that sensitises it, and the slowest playback is compared with OpenSTA, because every table holds the slowest side state of its arc. A path with no such vector, or with a failed playback, counts as a failure. The paths are played back in ngspice from the extracted subcircuits (``build/extract/CELL.spice``), one deck per job, with the same ramp definition as characterisation and a fixed 2 ps step. The error is (STA − ngspice) / ngspice, and every path must be within the limit. The report is ``build/paths/report.txt``.
 
-``make map-release`` and ``make paths-release`` do the same with the release library (``RELEASE``, by default ``liberty/release/yards_sky130_fd_sc_hd__tt_025C_1v80.lib``) on ``tests/cases/paths_release.v``, which places every release cell by hand on one of three chains (nand2_1 and o311a_1, then mux2i_2, fa_1 and ebufn_4, then nor4b_1, inv_1 and buf_8). o311a_1 ends its own chain, because a path through it, the mux and the adder is played back in the product of their side states (28 for B1 and C1). ebufn_4's TE_B is tied low, because a path through it ends at a released output, which the playback cannot measure as a delay, so no timed path tests its enable and disable arcs.
+``make map-release`` and ``make paths-release`` do the same with the release library (``RELEASE``, by default ``liberty/release/yards_sky130_fd_sc_hd__tt_025C_1v80.lib``) on ``tests/cases/paths_release.v``, which instantiates every release cell directly on one of three chains (nand2_1 and o311a_1, then mux2i_2, fa_1 and ebufn_4, then nor4b_1, inv_1 and buf_8). o311a_1 ends its own chain, because a path through it, the mux and the adder is played back in the product of their side states (28 for B1 and C1). ebufn_4's TE_B is tied low, because a path through it ends at a released output, which the playback cannot measure as a delay, so no timed path tests its enable and disable arcs.
 
 OpenSTA adds a three-state output's own pin capacitance to the load of its net, while the characterised tables of ebufn_4 already hold the output's own diffusion. A short path through ebufn_4 therefore reads slow in STA. In a probe with a nominal stand-in library of all eight cells, path 13 of ``paths_design.v`` (A of nand2_1 falling, then ebufn_4 A to Z rising into 5 fF) read +9.78 %, of which the ebufn_4 hop gave 207.0 ps in OpenSTA against 181.5 ps in ngspice. With the Z capacitance set to zero in a copy of the library the path gave 352.8 ps in OpenSTA against 352.6 ps in ngspice. The same probe on a design with ebufn_4 two hops from an input (fa_1 B or CIN to SUM rising, then ebufn_4) put two of 56 paths at +10.36 % and +10.29 %. In ``paths_release.v`` the SUM output of fa_1 also drives an output of the design, and its paths through ebufn_4 stayed within 7.84 % on the release library. The Z capacitance is kept, because the sign-off requires a capacitance on every three-state output.
 

@@ -1,4 +1,4 @@
-// Every cell of the release library is placed by hand, so the mapping and
+// Every cell of the release library is instantiated directly, so the mapping and
 // the path list do not depend on ABC. No input reaches an output along two
 // branches, so every timed path can be sensitised alone. o311a_1 ends its own
 // chain, because a path through it and the mux and adder is played back in
