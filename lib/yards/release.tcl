@@ -389,12 +389,7 @@ proc yards::release::second_method {entries netlists jobs launcher} {
     set failures {}
     set kept {}
     foreach entry $entries {
-        set full [dict get $entry cell]
-        set state [dict get $work $full]
-        set groupIndex [dict get $entry group_index]
-        set group [lindex [dict get $state groups] $groupIndex]
-        set slew [dict get $entry slew]
-        set load [dict get $entry load]
+        lassign [entry_point $work $entry] full state groupIndex group slew load
         if {[catch {yards::mc::items_of $state $groupIndex $group $slew $load} items]} {
             lappend failures "[dict get $entry arc]: $items"
             continue
@@ -450,12 +445,7 @@ proc yards::release::second_method {entries netlists jobs launcher} {
     # committed sigma against the root sum of squares
     set rows {}
     foreach entry $kept {
-        set full [dict get $entry cell]
-        set state [dict get $work $full]
-        set groupIndex [dict get $entry group_index]
-        set group [lindex [dict get $state groups] $groupIndex]
-        set slew [dict get $entry slew]
-        set load [dict get $entry load]
+        lassign [entry_point $work $entry] full state groupIndex group slew load
         set cellResults {}
         foreach name [dict get $deckCells $full] {
             set cellResults [dict merge $cellResults [dict get $results $name]]
@@ -486,6 +476,15 @@ proc yards::release::second_method {entries netlists jobs launcher} {
         }
     }
     return [dict create rows $rows failures $failures devices [dict map {full devices} $devicesOf {llength $devices}]]
+}
+
+# cell, characterisation state, group index, group, slew and load of a sigma entry
+proc yards::release::entry_point {work entry} {
+    set full [dict get $entry cell]
+    set state [dict get $work $full]
+    set groupIndex [dict get $entry group_index]
+    return [list $full $state $groupIndex [lindex [dict get $state groups] $groupIndex] \
+        [dict get $entry slew] [dict get $entry load]]
 }
 
 proc yards::release::sigma_text {result} {

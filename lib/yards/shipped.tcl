@@ -703,15 +703,7 @@ proc yards::shipped::report {sides command commit} {
     # histograms of signed error
     lappend lines "" [format "Signed error by class, bins of %.1f %%, open beyond %.1f %%" $bin_pct $edge_pct]
     set histograms [lmap side $sides {histogram [dict get $side entries]}]
-    set classes {}
-    foreach histogram $histograms {
-        foreach class [dict keys $histogram] {
-            if {$class ni $classes} {
-                lappend classes $class
-            }
-        }
-    }
-    foreach class [class_order $classes] {
+    foreach class [classes_of $histograms] {
         set bins {}
         set most 0
         foreach histogram $histograms label $labels {
@@ -784,10 +776,8 @@ proc yards::shipped::report {sides command commit} {
     return "[join $lines \n]\n"
 }
 
-# histograms per class, one column a library
-proc yards::shipped::picture {sides} {
-    variable bin_pct
-    set histograms [lmap side $sides {histogram [dict get $side entries]}]
+# classes of any of the histograms, in report order
+proc yards::shipped::classes_of {histograms} {
     set classes {}
     foreach histogram $histograms {
         foreach class [dict keys $histogram] {
@@ -796,7 +786,14 @@ proc yards::shipped::picture {sides} {
             }
         }
     }
-    set classes [class_order $classes]
+    return [class_order $classes]
+}
+
+# histograms per class, one column a library
+proc yards::shipped::picture {sides} {
+    variable bin_pct
+    set histograms [lmap side $sides {histogram [dict get $side entries]}]
+    set classes [classes_of $histograms]
     set width 420
     set height 170
     set plotWidth 380
