@@ -59,6 +59,7 @@ foreach style $styles {
     regexp {(?n)^SIGNOFF .*$} $output verdict
     dict set figures $style verdict $verdict
     dict set figures $style entries [yards::study::medians [file join $base reference.$corner.csv]]
+    dict set figures $style left_out [yards::lvf::check_left_out [file join $base lib $corner missing.txt] signoff/pending]
 }
 yards::write_file reports/extraction_style.txt [yards::study::report $figures $styles $corner $commit "tclsh flows/study.tcl $argv" $config]
 puts [yards::read_file reports/extraction_style.txt]

@@ -30,4 +30,30 @@ test study-5 {a missing reference table fails} -body {
     yards::study::medians [file join $cases no_such_reference.csv]
 } -returnCodes error -match glob -result {yards: cannot read *}
 
+# two styles, one with a left-out group read from a missing.txt in tests/cases
+proc study_figures {} {
+    set entries [yards::study::medians [file join $::cases reference_small.csv]]
+    set figures {}
+    foreach style {c rc} overall {6.5 13.5} {
+        dict set figures $style overall $overall
+        dict set figures $style verdict "SIGNOFF PARTIAL"
+        dict set figures $style entries $entries
+        dict set figures $style left_out {}
+    }
+    dict set figures rc left_out [yards::lvf::check_left_out [file join $::cases study_missing.txt] \
+        [file join $::cases pending_empty.txt]]
+    return $figures
+}
+
+test study-6 {the report names each style's left-out groups with their reasons, and none where none is} -body {
+    set text [yards::study::report [study_figures] {c rc} tt_025C_1v80 abc1234]
+    list [regexp {(?n)^style c left out: none$} $text] \
+        [regexp {(?n)^style rc left out, so its entries are not compared:\n  sky130_fd_sc_hd__ebufn_4 TE_B Z positive three_state_disable: no tables: output not driven to its level before the edge at slew 0.01, load 0.0057 \(1.294 V\)$} $text] \
+        [regexp {(?n)^overall \(sign-off\)\s+6.50\s+13.50$} $text]
+} -result {1 1 1}
+
+test study-7 {a missing left-out list fails} -body {
+    yards::lvf::check_left_out [file join $cases no_such_missing.txt] [file join $cases no_such_pending]
+} -returnCodes error -match glob -result {yards: left-out list * not found*}
+
 cleanupTests

@@ -83,5 +83,17 @@ proc yards::study::report {figures styles corner commit {command "tclsh flows/st
     foreach style $styles {
         lappend lines "style $style sign-off line: [dict get $figures $style verdict]"
     }
+    lappend lines ""
+    foreach style $styles {
+        set leftOut [dict get $figures $style left_out]
+        if {[llength $leftOut] == 0} {
+            lappend lines "style $style left out: none"
+            continue
+        }
+        lappend lines "style $style left out, so its entries are not compared:"
+        foreach entry $leftOut {
+            lappend lines "  [dict get $entry group]: [dict get $entry reason]"
+        }
+    }
     return "[join $lines \n]\n"
 }
