@@ -71,7 +71,7 @@ The design review of the plan found fourteen faults, R1 to R14. The table gives 
    * - R12
      - The extraction style decides the kit median. On mux2i_2 A0 to Y style rc gave 11.7 % (kit faster) and style c 9.7 % (kit slower).
      - high
-     - ``make study`` characterises the cells in both styles and writes the kit medians to ``reports/extraction_style.txt``: on inv_1, nand2_1, buf_8 and nor4b_1 style c gave 6.73 % and style rc 12.99 %, so style c is the default (the manual gives the reason). The style and the ``extresist`` tolerance are in the cache key and in every record. o311a_1, mux2i_2, fa_1 and ebufn_4 are not in the study yet (``statement:study/eight_cells``), although the release library holds them in style c with a kit median of 8.01 %, and the findings rule for the style is not built (``statement:report_findings``).
+     - ``make study`` characterises the eight release cells in both styles and writes the kit medians to ``reports/extraction_style.txt``: style c gave 8.00 % and style rc 13.52 % (commit b61dfb7; the four CI cells alone had given 6.73 % and 12.99 %), so style c stays the default (the manual gives the reason). The style and the ``extresist`` tolerance are in the cache key and in every record. The findings rule for the style is not built (``statement:report_findings``).
      - ``make study``
    * - R13
      - At the chosen operating point opens of 3 kOhm and more are 5 to 8 sigma and caught by any screen, while 1 kOhm sits on the 90 % line by binomial noise, so the finding cannot separate the screens. Unscaled distances are ruled by the low-voltage features, which separate least.

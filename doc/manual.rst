@@ -185,8 +185,6 @@ The code is built for the eight cells of the statement of work at tt_025C_1v80. 
      - ``statement:corner/ss_n40C_1v44``, ``statement:corner/ff_100C_1v95``
    * - sky130_fd_sc_hdll twins
      - ``statement:hdll_twins``
-   * - extraction style study of the eight release cells
-     - ``statement:study/eight_cells``
 
 Commands
 ========
@@ -540,9 +538,9 @@ Rows of ``signoff/pending`` whose key names no configuration are the project's o
 Extraction style
 ================
 
-The figures of both styles are in reports/extraction_style.txt. ``make study`` writes that report. It extracts the default cells of ``yards::extract``, characterises them nominally in style c and in style rc, merges an unpruned library of each, and runs the sign-off's reference group on it. For each style the report gives the sign-off's kit median error, the number of entries compared, and the median per cell and per table, with the command and commit that made it. The default style of the code is c.
+The figures of both styles are in reports/extraction_style.txt. ``make study`` writes that report. It extracts the default cells of ``yards::extract``, characterises the cells of its ``-config`` (``signoff/candidates_release.toml``, the eight release cells) nominally in style c and in style rc, merges an unpruned library of each, and runs the sign-off's reference group on it. For each style the report gives the sign-off's kit median error, the number of entries compared, the median per cell and per table, and the groups that ``write_lvf`` left out with their reasons, with the command and commit that made it.
 
-The default style is c. In the run of reports/extraction_style.txt (commit 5621b08, inv_1, nand2_1, buf_8 and nor4b_1), the sign-off's kit median error was 6.73 % for style c and 12.99 % for style rc, which misses the 10 % bound. Style rc adds the series resistance of the poly gates and local interconnect to the same capacitance, and it slows the small cells most (nand2_1 18.5 % and inv_1 14.4 % from the kit), where a narrow poly gate drives through its own resistance, while buf_8, whose many parallel fingers divide that resistance, comes closest (4.0 %). Style c keeps every extracted capacitance and no resistance. Its largest class error is on rising delays (cell_rise 12.7 %, rise_transition 10.7 %), where the kit is faster. That error comes from the pull-up devices rather than from parasitics, because a probe of inv_1 with the kit's plain netlist also gave a rise of 86 ps against the kit's 73 ps at the smallest slew and a 9.5 fF load. o311a_1, mux2i_2, fa_1 and ebufn_4 are not in the study yet (``statement:study/eight_cells``). In style c they are in the release library, whose kit median over all eight cells was 8.01 % in the sign-off's reference group of reports/shipped_tt_025C_1v80.txt (``make shipped`` in ``make qa``, at commit 97d08f7).
+The default style is c. In the run of reports/extraction_style.txt (``tclsh flows/study.tcl -jobs 6``, the eight release cells, at commit b61dfb7; its nominal decks were first run at commit 3f8ee68 and came from the build cache), the sign-off's kit median error was 8.00 % for style c and 13.52 % for style rc, which misses the 10 % bound. An earlier run on the four CI cells (commit 5621b08) gave 6.73 % and 12.99 %. Style rc is slower than the kit in every cell (signed median per cell +4.0 to +20.4 %) and in every class, most on rise_transition (23.8 %). It adds the series resistance of the poly gates and local interconnect to the same capacitance, and it slows the small cells most (nand2_1 18.5 %, o311a_1 15.9 %, inv_1 14.4 %), where a narrow poly gate drives through its own resistance, while buf_8, whose many parallel fingers divide that resistance, comes closest (4.0 %). In ebufn_4 (20.4 %) it also puts resistance in series with the output stage: apart from the body network, the largest resistors of its rc netlist are about 600 Ω on VPWR, 600 and 860 Ω on the node between the enable and data pull-ups, and 585 Ω on Z. A DC operating point of each netlist at tt, with A high, TE_B low and 10 kΩ from Z to ground, gave Z at 1.294 V in style rc against 1.417 V in style c and in the kit's plain netlist. The disable measurement needs the driven output within a quarter of the supply of its rail, so it refused TE_B to Z three_state_disable in style rc, and the study compares ebufn_4's other groups only. Style c keeps every extracted capacitance and no resistance. It is slower than the kit in six cells and faster in buf_8 (-7.1 %) and mux2i_2 (-9.7 %), and its largest class errors are on rising edges (cell_rise 10.8 %, rise_transition 10.6 %, signed +9.4 % and +9.0 %), where the kit is faster. That error comes from the pull-up devices rather than from parasitics, because a probe of inv_1 with the kit's plain netlist also gave a rise of 86 ps against the kit's 73 ps at the smallest slew and a 9.5 fF load. The release library, in style c with Monte Carlo means in its tables, had a kit median of 8.01 % over the same eight cells in the sign-off's reference group of reports/shipped_tt_025C_1v80.txt (``make shipped`` in ``make qa``, at commit 97d08f7).
 
 CI time
 =======
