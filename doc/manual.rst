@@ -70,7 +70,7 @@ Monte Carlo and sigma
 
 The statistical half follows the cell-based statistical timing model of Statistical Analysis and Optimization of Parametric Delay Test, Section 3: every timing group carries, beside its nominal tables, a sigma table for each of its delay and transition tables. The nominal tables always come from the run without mismatch, never from the Monte Carlo mean. ``tests/nominal.test`` holds that at two entries of inv_1 A to Y where the mean of 24 samples lies off the nominal run by more than its own sampling error (cell_rise at 1.5 ns and 1.3 fF: nominal 330.51 ps, mean 333.87 ps, sampling error 2.87 ps; fall_transition at 1.5 ns and 25.4 fF: 374.42 ps against 373.57 ps, error 0.43 ps), and the planted fault ``tests/faults/mean_as_nominal.patch``, which writes the mean in, fails it.
 
-The kit's mismatch statistics are the ``tt_mm`` model section, in which every transistor instance draws its own threshold offset at parse time (one ``AGAUSS`` draw scaled by ``sw_mm_vth0`` of its model over the square root of its area). Sample k of a run with seed S draws a cell with seed 1000 S + k + 10^6 c, where c is the CRC-32 of the cell's full name modulo 1000 (``yards::mc::cell_stream``), so the samples of a run differ, runs with different seeds share no sample, and two cells of one sample do not share their draws. One ngspice session runs a batch of samples of one cell (``templates/sample.sp``), with about two batches a worker: for each sample its control block sets ``setseed`` and calls ``mc_source``, which draws every instance afresh without loading the model library again, and then runs every measurement of that sample. The session's draws and delays of a sample equal those of a fresh deck with ``.option seed`` at that seed to every printed digit (``montecarlo-session-1``), and a sample deck that carries ``.option seed``, which ``mc_source`` would apply to every sample, is refused. A deck holds one cell, because idle cells in a transient cost several times the time of a lone cell, and the decks run costliest first (points times transistors times samples), so that no worker is left with a long deck at the end. The results of a cell do not depend on the worker count. The points of a cell are ordered by window, longest first. In a sample every point also gets breakpoints (a constant PWL source, ``vmark``) every twentieth of its expected output transition across it, from one transition before the nominal crossing to two after, beside the twenty segments of its input ramp. A sample's window is twice the nominal one, because a sample's slow tail may need more. The transient then runs at a twentieth of the slower of input ramp and output transition, and the breakpoints give the fine step where the input or output moves. At every point the side state is the one that the nominal run chose for that edge.
+The kit's mismatch statistics are the ``tt_mm`` model section, in which every transistor instance draws its own threshold offset at parse time (one ``AGAUSS`` draw scaled by ``sw_mm_vth0`` of its model over the square root of its area). Sample k of a run with seed S draws a cell with seed 1000 S + k + 10^6 c, where c is the CRC-32 of the cell's full name modulo 1000 (``yards::mc::cell_stream``), so the samples of a run differ, runs with different seeds share no sample, and two cells of one sample do not share their draws. One ngspice session runs a batch of samples of one cell (``templates/sample.sp``), with about two batches a worker: for each sample its control block sets ``setseed`` and calls ``mc_source``, which draws every instance afresh without loading the model library again, and then runs every measurement of that sample. The session's draws and delays of a sample equal those of a fresh deck with ``.option seed`` at that seed to every printed digit (``montecarlo-session-1``), and a sample deck that carries ``.option seed``, which ``mc_source`` would apply to every sample, is refused. A deck holds one cell, because idle cells in a transient cost several times the time of a lone cell, and the decks run costliest first (points times transistors times samples), so that no worker is left with a long deck at the end. The results of a cell do not depend on the worker count. The points of a cell are ordered by window, longest first. In a sample every point also gets breakpoints (a constant PWL source, ``vmark``) every twentieth of its expected output transition across it, from one transition before the nominal crossing to two after, beside the twenty segments of its input ramp. A sample's window is twice the nominal one, because a sample's slow tail may need more. The transient then runs at a twentieth of the slower of input ramp and output transition, and the breakpoints give the fine step where the input or output moves. At every point the side state is the one that the nominal run chose for that edge. Breakpoints are set on combinational points only. A three-state enable or disable point keeps the step rule's step over its whole doubled window, which makes ebufn_4 the costliest cell a sample: in a probe at commit 3f8ee68, one sample of its 31 CI points, run as a deck of its own, took 20.9 s, where its three-state transients ran at steps of 0.3 to 35 ps over windows of 0.9 to 19.5 ns and its combinational ones at up to 125 ps between breakpoints. Its 50 CI samples took 439 s with two workers, against 118 s for mux2i_2's 61 points. Breakpoints around the enable edge and the disable move would need their own check against the step rule before they replace it.
 
 Every sample also prints the ``delvto`` of every transistor of every cell (``@m.xc1_.x0.msky130_fd_pr__nfet_01v8[delvto]``), and a nominal deck per cell prints the same without mismatch (``pfet_01v8_hvt`` carries −14.0 mV at tt). Their difference is the sample's draw. Draws are kept in memory for the estimate and are not written to the repository.
 
@@ -560,6 +560,8 @@ whole ``.ci/run``, with ``make deps``                                           
 Within the release part, ``make release-check`` took 189 s (the second method at 114 entries), and the timed paths of the release design played back 88 paths in 216 side states. An earlier run at commit e9e2dfd, with the release design in two chains and six cores busy with ``make qa``, took 46.7 minutes, of which the release timed paths took about 12 minutes in 964 side states.
 
 One cell a sample deck made the Monte Carlo of the CI sample cheaper: its 50 samples took 247 s with two workers in ``make ci`` at commit 96c8bde, against 434 s at commit 612b3d1, when every sample deck held all four cells.
+
+No cell has joined the CI sample, because each of the first two candidates would take CI past 45 minutes with two workers. Probes at commit 3f8ee68 with two workers gave, for one cell each: mux2i_2, 502 s to extract and characterise with 50 samples and 453 s for its plain library; ebufn_4, 768 s and 243 s. The extracted runs and mux2i_2's plain run shared the machine with a six-worker run of ``make study``, ebufn_4's plain run had it to itself. Either cell would add 16 to 17 minutes to the 31 of the run above, before its two sign-off runs.
 
 ``make qa`` on eight workers was run in three parts, each taking the earlier parts' decks from the build cache, so its time is their sum. Other work shared the machine in every part.
 
