@@ -63,7 +63,7 @@ After resistance extraction a net is split into subnodes (``Y.t3`` on a device t
 Characterisation
 ----------------
 
-Arcs are derived from each output's ``function``. For every input in the support of the function, the Boolean difference gives the side states that sensitise the input and its sense. A unate arc gets one timing group, and a non-unate arc gets two, one per sense. Every deck is made from a template in ``templates/`` by filling named fields, so it is readable SPICE with a title line. A nominal deck holds points of one cell: each point is an ``alter`` of the sources and load followed by two transients, in the control block, so the model library is loaded once per deck. The points of a pass are cut into about two decks a worker, with at least 50 points in a deck, so that no worker waits on one cell's deck while loading the models stays a small share of a deck's time. Each point starts from its own DC solution, so a point's result does not depend on the deck it is in (``split-run-1`` compares a run cut into decks of four points with one deck a pass). The first transient carries the switching input's rise and the second its fall, and each starts from the DC solution of the input vector before its edge (see Settling window). Before the grid, every side state of a combinational group with more than one state runs at five screening points, the four corners of the kit's index and its middle point. A state leaves the full grid only where, at all five points and for both edges, its delay and its transition lie below the slowest state's by more than 0.2 ps or 0.5 %, whichever is larger (the step test's bound). A sign that holds at the four corners of a bilinear patch holds inside it, and the middle point checks for curvature. The log and the record give, per group, the states kept and dropped, and a failed screening point keeps every state. Three-state groups are not screened, because each of their side states drives one output level and so gives one edge only. On o311a_1 and fa_1 the screening kept every side state of every group, B1 and C1 of o311a_1 with seven states each among them (``yards::char::screen`` on the two cells at commit 612b3d1, 98 s with two workers), so on these cells it costs five points a state and saves no grid point. Every kept state is run on the full grid, and the written tables hold the slowest side state at every point (see Measurement definitions). Pin capacitance and leakage come from two more decks per cell.
+Arcs are derived from each output's ``function``. For every input in the support of the function, the Boolean difference gives the side states that sensitise the input and its sense. A unate arc gets one timing group, and a non-unate arc gets two, one per sense. Every deck is made from a template in ``templates/`` by filling named fields, so it is readable SPICE with a title line. A nominal deck holds points of one cell: each point is an ``alter`` of the sources and load followed by two transients, in the control block, so the model library is loaded once per deck. The points of a pass are cut into about two decks a worker, with at least 50 points in a deck, so that no worker waits on one cell's deck while loading the models stays a small share of a deck's time. Each point starts from its own DC solution, so a point's result does not depend on the deck it is in (``split-run-1`` compares a run cut into decks of four points with one deck a pass). Two runs of ``make qa``, on six and on eight workers, still gave plain fa_1 records that differ (see CI time), and the cause was not found. The first transient carries the switching input's rise and the second its fall, and each starts from the DC solution of the input vector before its edge (see Settling window). Before the grid, every side state of a combinational group with more than one state runs at five screening points, the four corners of the kit's index and its middle point. A state leaves the full grid only where, at all five points and for both edges, its delay and its transition lie below the slowest state's by more than 0.2 ps or 0.5 %, whichever is larger (the step test's bound). A sign that holds at the four corners of a bilinear patch holds inside it, and the middle point checks for curvature. The log and the record give, per group, the states kept and dropped, and a failed screening point keeps every state. Three-state groups are not screened, because each of their side states drives one output level and so gives one edge only. On o311a_1 and fa_1 the screening kept every side state of every group, B1 and C1 of o311a_1 with seven states each among them (``yards::char::screen`` on the two cells at commit 612b3d1, 98 s with two workers), so on these cells it costs five points a state and saves no grid point. Every kept state is run on the full grid, and the written tables hold the slowest side state at every point (see Measurement definitions). Pin capacitance and leakage come from two more decks per cell.
 
 Monte Carlo and sigma
 ---------------------
@@ -540,7 +540,7 @@ Extraction style
 
 The figures of both styles are in reports/extraction_style.txt. ``make study`` writes that report. It extracts the default cells of ``yards::extract``, characterises the cells of its ``-config`` (``signoff/candidates_release.toml``, the eight release cells) nominally in style c and in style rc, merges an unpruned library of each, and runs the sign-off's reference group on it. For each style the report gives the sign-off's kit median error, the number of entries compared, the median per cell and per table, and the groups that ``write_lvf`` left out with their reasons, with the command and commit that made it.
 
-The default style is c. In the run of reports/extraction_style.txt (``tclsh flows/study.tcl -jobs 6``, the eight release cells, at commit b61dfb7; its nominal decks were first run at commit 3f8ee68 and came from the build cache), the sign-off's kit median error was 8.00 % for style c and 13.52 % for style rc, which misses the 10 % bound. An earlier run on the four CI cells (commit 5621b08) gave 6.73 % and 12.99 %. Style rc is slower than the kit in every cell (signed median per cell +4.0 to +20.4 %) and in every class, most on rise_transition (23.8 %). It adds the series resistance of the poly gates and local interconnect to the same capacitance, and it slows the small cells most (nand2_1 18.5 %, o311a_1 15.9 %, inv_1 14.4 %), where a narrow poly gate drives through its own resistance, while buf_8, whose many parallel fingers divide that resistance, comes closest (4.0 %). In ebufn_4 (20.4 %) it also puts resistance in series with the output stage: apart from the body network, the largest resistors of its rc netlist are about 600 Ω on VPWR, 600 and 860 Ω on the node between the enable and data pull-ups, and 585 Ω on Z. A DC operating point of each netlist at tt, with A high, TE_B low and 10 kΩ from Z to ground, gave Z at 1.294 V in style rc against 1.417 V in style c and in the kit's plain netlist. The disable measurement needs the driven output within a quarter of the supply of its rail, so it refused TE_B to Z three_state_disable in style rc, and the study compares ebufn_4's other groups only. Style c keeps every extracted capacitance and no resistance. It is slower than the kit in six cells and faster in buf_8 (-7.1 %) and mux2i_2 (-9.7 %), and its largest class errors are on rising edges (cell_rise 10.8 %, rise_transition 10.6 %, signed +9.4 % and +9.0 %), where the kit is faster. That error comes from the pull-up devices rather than from parasitics, because a probe of inv_1 with the kit's plain netlist also gave a rise of 86 ps against the kit's 73 ps at the smallest slew and a 9.5 fF load. The release library, in style c with Monte Carlo means in its tables, had a kit median of 8.01 % over the same eight cells in the sign-off's reference group of reports/shipped_tt_025C_1v80.txt (``make shipped`` in ``make qa``, at commit 97d08f7).
+The default style is c. In the run of reports/extraction_style.txt (``tclsh flows/study.tcl -jobs 6``, the eight release cells, at commit b61dfb7; its nominal decks were first run at commit 3f8ee68 and came from the build cache), the sign-off's kit median error was 8.00 % for style c and 13.52 % for style rc, which misses the 10 % bound. An earlier run on the four CI cells (commit 5621b08) gave 6.73 % and 12.99 %. Style rc is slower than the kit in every cell (signed median per cell +4.0 to +20.4 %) and in every class, most on rise_transition (23.8 %). It adds the series resistance of the poly gates and local interconnect to the same capacitance, and it slows the small cells most (nand2_1 18.5 %, o311a_1 15.9 %, inv_1 14.4 %), where a narrow poly gate drives through its own resistance, while buf_8, whose many parallel fingers divide that resistance, comes closest (4.0 %). In ebufn_4 (20.4 %) it also puts resistance in series with the output stage: apart from the body network, the largest resistors of its rc netlist are about 600 Ω on VPWR, 600 and 860 Ω on the node between the enable and data pull-ups, and 585 Ω on Z. A DC operating point of each netlist at tt, with A high, TE_B low and 10 kΩ from Z to ground, gave Z at 1.294 V in style rc against 1.417 V in style c and in the kit's plain netlist. The disable measurement needs the driven output within a quarter of the supply of its rail, so it refused TE_B to Z three_state_disable in style rc, and the study compares ebufn_4's other groups only. Style c keeps every extracted capacitance and no resistance. It is slower than the kit in six cells and faster in buf_8 (-7.1 %) and mux2i_2 (-9.7 %), and its largest class errors are on rising edges (cell_rise 10.8 %, rise_transition 10.6 %, signed +9.4 % and +9.0 %), where the kit is faster. That error comes from the pull-up devices rather than from parasitics, because a probe of inv_1 with the kit's plain netlist also gave a rise of 86 ps against the kit's 73 ps at the smallest slew and a 9.5 fF load. The release library, in style c with Monte Carlo means in its tables, had a kit median of 8.01 % over the same eight cells in the sign-off's reference group of reports/shipped_tt_025C_1v80.txt (``make shipped`` in the cold run of ``make qa`` at commit 7cd5232).
 
 CI time
 =======
@@ -563,15 +563,19 @@ One cell a sample deck made the Monte Carlo of the CI sample cheaper: its 50 sam
 
 No cell has joined the CI sample, because each of the first two candidates would take CI past 45 minutes with two workers. Probes at commit 3f8ee68 with two workers gave, for one cell each: mux2i_2, 502 s to extract and characterise with 50 samples and 453 s for its plain library; ebufn_4, 768 s and 243 s. The extracted runs and mux2i_2's plain run shared the machine with a six-worker run of ``make study``, ebufn_4's plain run had it to itself. Either cell would add 16 to 17 minutes to the 31 of the run above, before its two sign-off runs.
 
-``make qa`` on eight workers was run in three parts, each taking the earlier parts' decks from the build cache, so its time is their sum. Other work shared the machine in every part.
+``make qa JOBS=8`` was run once, cold, on a fresh clone of commit 7cd5232 (no build folder, no cache), on the machine of eight cores with nothing else running. It took 7521 s (2.09 hours), within the three hours that ``make qa`` may take, and ended in ``SIGNOFF PASS`` for ``release_tt_025C_1v80``.
 
-============================================================================================  ========
-part                                                                                          time
-============================================================================================  ========
-nominal phase, cold (``tclsh flows/qa.tcl -jobs 8`` at f93de6b, stopped in its Monte Carlo)   2147 s
-``make qa JOBS=8`` at afed39c to the release step (Monte Carlo 5250 s, 120 decks)             5837 s
-rest of ``make qa`` on six workers (plain library of eight cells 1895 s, the rest 334 s)      2229 s
-sum                                                                                           10213 s
-============================================================================================  ========
+==================================================================================================  ============
+part                                                                                                time
+==================================================================================================  ============
+``tclsh flows/qa.tcl -jobs 8``: extraction, nominal grids, Monte Carlo, release library and report  5974 s
+of which the Monte Carlo (120 sample decks, 358,000 points)                                         4146 s
+of which the threshold offset decks of the second method (8 decks, one a cell)                      399 s
+plain library of eight cells (``make plain``)                                                       about 1454 s
+shipped report, read-back, disable check, mapping, timed paths, release sign-off                    about 93 s
+whole ``make qa``                                                                                   7521 s
+==================================================================================================  ============
 
-The sum, 2.84 hours, is within the three hours that ``make qa`` may take. The independent sigma run of ``make proof-sigma`` (reports/proof_sigma.txt, commit d8d6dde) took 9570 s on six workers for the four CI cells, before sample decks held one cell each.
+The last two parts are read from the times of the files they wrote. The release library that this run wrote was byte for byte the committed one, and its report gave the same digest (1c453ee2…). The committed library had been made by an earlier ``make qa`` on eight workers at commit afed39c, which took 176 of its 304 decks from the cache of an earlier nominal run; the committed report is this cold run's. The plain library was not the same as that of the earlier ``make qa``, whose plain part ran on six workers: fa_1's records differed in two other groups by one part in 10^5 or less in delay and transition (more in power near zero), and the sign-off's plain kit median moved from 15.11 % to 14.35 %, because its A to SUM negative group, whose step was halved twice in both runs, kept the kit's 7 by 7 grid this time and had been refined to 15 by 17 before. The cause was not found. Refinement is decided before the step test, so for a group whose step is then halved it rests on values at the coarser step, which for these fa_1 groups moved by 21 to 31 ps at the step test's corner; only the grid, not its refinement, is simulated again at the accepted step. A probe of a nominal deck of ebufn_4 (62 points) with its first two points taken out gave all 600 printed values of the rest equal to every digit, so a point's neighbours in a deck did not change its result there.
+
+The independent sigma run of ``make proof-sigma`` (reports/proof_sigma.txt, commit d8d6dde) took 9570 s on six workers for the four CI cells, before sample decks held one cell each.
