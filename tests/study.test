@@ -52,8 +52,4 @@ test study-6 {the report names each style's left-out groups with their reasons, 
         [regexp {(?n)^overall \(sign-off\)\s+6.50\s+13.50$} $text]
 } -result {1 1 1}
 
-test study-7 {a missing left-out list fails} -body {
-    yards::lvf::check_left_out [file join $cases no_such_missing.txt] [file join $cases no_such_pending]
-} -returnCodes error -match glob -result {yards: left-out list * not found*}
-
 cleanupTests

@@ -778,15 +778,7 @@ proc yards::shipped::report {sides command commit} {
 
 # classes of any of the histograms, in report order
 proc yards::shipped::classes_of {histograms} {
-    set classes {}
-    foreach histogram $histograms {
-        foreach class [dict keys $histogram] {
-            if {$class ni $classes} {
-                lappend classes $class
-            }
-        }
-    }
-    return [class_order $classes]
+    return [class_order [lsort -unique [concat {*}[lmap histogram $histograms {dict keys $histogram}]]]]
 }
 
 # histograms per class, one column a library
