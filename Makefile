@@ -20,17 +20,14 @@ qa: deps
 	tclsh flows/qa.tcl -jobs $(JOBS)
 	$(MAKE) plain PLAIN_CELLS="$(RELEASE_CELLS)"
 	$(MAKE) shipped SHIPPED="-config signoff/candidates_release.toml -plain signoff/candidates_plain_release.toml -report reports/shipped_$(CORNER).txt"
-	$(MAKE) readback disable map paths map-release paths-release
-	signoff run signoff/release_$(CORNER).toml
+	$(MAKE) readback disable map paths map-release paths-release release-signoff
 
-# the library is the header, the cell groups that write_lvf kept, and a closing brace
+# the library is the header, the cell groups that write_lvf kept, and a closing brace, under a
+# list of these parts with their SHA-256 that every reader of the library checks
 lib:
 	@test -f $(PARTS)/header.lib || { echo "no $(PARTS)/header.lib: run yards::write_lvf first"; exit 1; }
-	@mkdir -p build/lib/candidates
-	{ cat $(PARTS)/header.lib; cat $(PARTS)/cells/*.lib; echo "}"; } > $(LIBRARY).part
-	mv $(LIBRARY).part $(LIBRARY)
-	{ cat $(PARTS)/header.lib; cat $(PARTS)/candidates/*.lib; echo "}"; } > $(CANDIDATES).part
-	mv $(CANDIDATES).part $(CANDIDATES)
+	tclsh flows/merge.tcl $(PARTS) cells $(LIBRARY)
+	tclsh flows/merge.tcl $(PARTS) candidates $(CANDIDATES)
 
 # every group that write_lvf left out needs its row in the pending list
 left-out:
@@ -82,6 +79,7 @@ release-check:
 	tclsh flows/release_check.tcl -library $(RELEASE) -report reports/release_$(CORNER).txt -jobs $(JOBS)
 
 release-signoff:
+	tclsh flows/parts.tcl $(RELEASE)
 	signoff run signoff/release_$(CORNER).toml
 
 unit:
@@ -95,6 +93,7 @@ test: deps
 	@echo "== part: release library, extraction of its cells, digest, sigma, sign-off, mapping, timed paths"; time $(MAKE) --no-print-directory extract release-check release-signoff map-release paths-release
 
 signoff:
+	tclsh flows/parts.tcl $(LIBRARY) build/lib/yards_plain_$(LIB)__$(CORNER).lib
 	signoff run signoff/yards.toml
 	signoff run signoff/yards_plain.toml
 

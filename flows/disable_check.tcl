@@ -4,15 +4,16 @@ package require yards
 set records ""
 set jobs 0
 if {[llength $argv] % 2} {
-    puts stderr "usage: tclsh flows/disable_check.tcl ?-records DIR? ?-jobs N?"
+    puts stderr "usage: tclsh flows/disable_check.tcl ?-records DIR? ?-build DIR? ?-jobs N?"
     exit 2
 }
 foreach {key value} $argv {
     switch -- $key {
         -records { set records $value }
+        -build { set ::yards::state(build) [file normalize $value] }
         -jobs { set jobs $value }
         default {
-            puts stderr "usage: tclsh flows/disable_check.tcl ?-records DIR? ?-jobs N?"
+            puts stderr "usage: tclsh flows/disable_check.tcl ?-records DIR? ?-build DIR? ?-jobs N?"
             exit 2
         }
     }

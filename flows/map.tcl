@@ -6,7 +6,7 @@ if {[info commands yosys] eq ""} {
     set root [file dirname [file dirname [file normalize [info script]]]]
     lappend auto_path [file join $root lib]
     package require yards
-    set options [dict create -lib "" -out build/map \
+    set options [dict create -lib "" -out [yards::build_dir map] \
         -design [file join $root tests cases paths_design.v] -top paths_design]
     if {[llength $argv] % 2} {
         puts stderr "map: options come in pairs: $argv"
@@ -32,6 +32,10 @@ if {[info commands yosys] eq ""} {
             puts stderr "map: FAIL: cannot read [dict get $options $name]"
             exit 1
         }
+    }
+    if {[catch {yards::merge::check [dict get $options -lib]} message]} {
+        puts stderr "map: FAIL: [regsub {^yards: } $message {}]"
+        exit 1
     }
     set out [file normalize [dict get $options -out]]
     file mkdir $out

@@ -7,7 +7,7 @@ package require yards
 set usage "usage: tclsh flows/paths.tcl -lib LIB -netlists DIR ?-out DIR? ?-jobs N? ?-design FILE? ?-top NAME?\
     ?-slew NS? ?-load PF? ?-limit PCT? ?-models FILE? ?-section NAME? ?-step S?"
 set options [dict create \
-    -lib "" -netlists "" -out build/paths -jobs 1 \
+    -lib "" -netlists "" -out [yards::build_dir paths] -jobs 1 \
     -design [file join $root tests cases paths_design.v] -top paths_design \
     -slew 0.0531329 -load 0.005 -limit 10 \
     -models [file join [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}] sky130A libs.tech combined sky130.lib.spice] \
@@ -56,16 +56,22 @@ proc run_tool {log environment args} {
     foreach {name value} $environment {
         unset env($name)
     }
-    if {$status} {
-        set code [dict get $options -errorcode]
-        if {[lindex $code 0] eq "CHILDSTATUS"} {
-            return [lindex $code 2]
+    if {!$status} {
+        return ""
+    }
+    set code [dict get $options -errorcode]
+    switch -- [lindex $code 0] {
+        CHILDSTATUS {
+            return "exit [lindex $code 2]"
         }
-        if {[lindex $code 0] eq "POSIX"} {
+        CHILDKILLED {
+            return "killed by [lindex $code 2]"
+        }
+        POSIX {
             fail "[lindex $args 0] did not run: $message"
         }
     }
-    return 0
+    return $message
 }
 
 proc read_text {path} {
@@ -98,6 +104,9 @@ foreach path [list $library_path [dict get $options -design] [dict get $options 
         fail "cannot read $path"
     }
 }
+if {[catch {yards::merge::check $library_path} message]} {
+    fail [regsub {^yards: } $message {}]
+}
 
 # mapping
 set status [run_tool [file join $out map.log] [list \
@@ -105,13 +114,13 @@ set status [run_tool [file join $out map.log] [list \
     YARDS_MAP_TOP $top YARDS_MAP_NETLIST $mapped] \
     yosys -q -c [file join $root flows map.tcl]]
 set text [read_text [file join $out map.log]]
-if {$status != 0 || ![regexp {yards_map equivalence proved} $text]} {
+if {$status ne "" || ![regexp {yards_map equivalence proved} $text]} {
     set reason [yards::paths::map_failure $text $library_path]
-    fail "[expr {$reason eq "" ? "yosys mapping or its checks failed (exit $status)" : $reason}], see [file join $out map.log]"
+    fail "[expr {$reason eq "" ? "yosys mapping or its checks failed ([expr {$status eq "" ? "exit 0" : $status}])" : $reason}], see [file join $out map.log]"
 }
 
 # timing and sdf
-foreach mode {time sdf} {
+foreach mode {time sdf pocv} {
     set log [file join $out sta_$mode.log]
     set status [run_tool $log [list \
         YARDS_PATHS_MODE $mode YARDS_PATHS_LIB $library_path YARDS_PATHS_NETLIST $mapped \
@@ -119,8 +128,8 @@ foreach mode {time sdf} {
         YARDS_PATHS_SLEW [dict get $options -slew] YARDS_PATHS_LOAD [dict get $options -load]] \
         sta -no_init -no_splash -exit [file join $root sta paths.tcl]]
     set text [read_text $log]
-    if {$status != 0 || ![regexp "yards_paths_sta $mode done" $text]} {
-        fail "sta ($mode) failed (exit $status), see $log"
+    if {$status ne "" || ![regexp "yards_paths_sta $mode done" $text]} {
+        fail "sta ($mode) failed ([expr {$status eq "" ? "exit 0" : $status}]), see $log"
     }
     foreach line [split $text \n] {
         if {[regexp -nocase {^\s*(warning|error)} $line]} {
@@ -138,6 +147,8 @@ if {[catch {
     set library [yards::liberty::read_library $library_path]
     set netlist [yards::paths::bind $library [yards::paths::read_netlist $mapped]]
     set paths [yards::paths::read_sta_paths [file join $out sta_paths.txt]]
+    set sigmas [yards::paths::compare_sigmas $paths [yards::paths::read_sta_sigmas [file join $out sta_sigma.txt]] \
+        $library $yards::paths::sigma_limit]
 } message]} {
     fail $message
 }
@@ -260,6 +271,15 @@ foreach row [dict get $result results] {
         [expr {[dict get $row sta] * 1e12}] $spice $error \
         [expr {[dict get $row pass] ? "pass" : "FAIL"}] [dict get $entry count] $vector [yards::paths::path_name $run]]
 }
+lappend lines "" [format "path sigma in POCV mode (ps), against the root sum of squares of the stage sigmas in the report and of the library tables, limit %.2f ps:" \
+    [expr {$yards::paths::sigma_limit * 1e12}]]
+lappend lines [format "%-5s %9s %9s %9s %9s %6s  %-6s %s" path mean_ps sigma_ps stages_ps tables_ps stages result pins]
+foreach row [dict get $sigmas rows] {
+    lappend lines [format "%-5s %9.2f %9.4f %9.4f %9.4f %6d  %-6s %s" [dict get $row index] \
+        [expr {[dict get $row mean] * 1e12}] [expr {[dict get $row sigma] * 1e12}] \
+        [expr {[dict get $row stages] * 1e12}] [expr {[dict get $row hand] * 1e12}] [dict get $row count] \
+        [expr {[dict get $row pass] ? "pass" : "FAIL"}] [dict get $row name]]
+}
 set states [list "" "side states played back (ps, or the reason a run gave none):"]
 foreach run $runs {
     set measured [dict get $delays [dict get $run index]]
@@ -276,12 +296,13 @@ if {$worst ne ""} {
 foreach path $unsensitised {
     lappend lines "not sensitised: path [dict get $path index] [yards::paths::path_name $path]"
 }
-set failed [expr {[dict get $result failures] + [llength $unsensitised]}]
+set failed [expr {[dict get $result failures] + [llength $unsensitised] + [dict get $sigmas failures]}]
 lappend lines "paths: [llength $paths] timed, [dict size $slowest] played back in [llength $runs] side states, [llength $unsensitised] not sensitised, [dict get $result failures] failed"
+lappend lines "sigmas: [llength [dict get $sigmas rows]] compared, [dict get $sigmas failures] failed"
 lappend lines "result: [expr {$failed ? "FAIL" : "pass"}]"
 write_text [file join $out report.txt] "[join [concat $lines $states] \n]\n"
 puts [join $lines \n]
 
 if {$failed} {
-    fail "$failed of [llength $paths] paths missed, see [file join $out report.txt]"
+    fail "$failed checks of [llength $paths] paths missed, see [file join $out report.txt]"
 }

@@ -17,6 +17,9 @@ proc fail {message} {
 if {![file readable $path]} {
     fail "cannot read $path"
 }
+if {[catch {yards::merge::check $path} message]} {
+    fail [regsub {^yards: } $message {}]
+}
 if {[catch {yards::readback::entries [yards::liberty::read_library $path]} entries]} {
     fail "$path: [regsub {^yards: } $entries {}]"
 }

@@ -32,6 +32,10 @@ if {$report eq ""} {
     set report reports/release_$corner.txt
 }
 yards::load_kit -lib $lib -corner $corner
+if {[catch {yards::merge::check $library} message]} {
+    puts "release check: FAIL: [regsub {^yards: } $message {}]"
+    exit 1
+}
 set started [clock seconds]
 set failed 0
 

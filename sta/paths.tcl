@@ -9,6 +9,11 @@ foreach name {MODE LIB NETLIST TOP OUT} {
     set setting([string tolower $name]) $env(YARDS_PATHS_$name)
 }
 
+# Set POCV before read_liberty, since OpenSTA 3.1 takes the sigma tables only
+# when the mode comes first. Set after it, report_checks crashed (exit 139).
+if {$setting(mode) eq "pocv"} {
+    sta::set_pocv_mode normal
+}
 read_liberty $setting(lib)
 read_verilog $setting(netlist)
 link_design $setting(top)
@@ -20,8 +25,8 @@ if {$setting(mode) eq "sdf"} {
     exit 0
 }
 
-if {$setting(mode) ne "time"} {
-    puts "Error: mode $setting(mode) is neither time nor sdf"
+if {$setting(mode) ni {time pocv}} {
+    puts "Error: mode $setting(mode) is not time, sdf or pocv"
     exit 1
 }
 foreach name {SLEW LOAD} {
@@ -47,6 +52,34 @@ foreach net [get_nets *] {
 }
 
 # every path, each launch edge
+proc path_ends {input edge limit} {
+    set ends [find_timing_paths -${edge}_from [get_ports $input] -to [all_outputs] \
+        -unconstrained -group_path_count $limit -endpoint_path_count $limit]
+    if {[llength $ends] >= $limit} {
+        puts "Error: $input $edge reaches the limit of $limit paths"
+        exit 1
+    }
+    return $ends
+}
+
+proc path_points {end} {
+    set points {}
+    foreach point [get_property $end points] {
+        set pin [get_full_name [get_property $point pin]]
+        set mark [$point edge]
+        if {$mark eq "^"} {
+            set direction rise
+        } elseif {$mark eq "v"} {
+            set direction fall
+        } else {
+            puts "Error: edge '$mark' at $pin is neither rise nor fall"
+            exit 1
+        }
+        lappend points [list $pin $direction [$point arrival]]
+    }
+    return $points
+}
+
 set limit 10000
 set lines [list "yards_paths 1"]
 set index 0
@@ -54,29 +87,64 @@ set inputs {}
 foreach port [all_inputs] {
     lappend inputs [get_full_name $port]
 }
-foreach input [lsort $inputs] {
-    foreach edge {rise fall} {
-        set ends [find_timing_paths -${edge}_from [get_ports $input] -to [all_outputs] \
-            -unconstrained -group_path_count $limit -endpoint_path_count $limit]
-        if {[llength $ends] >= $limit} {
-            puts "Error: $input $edge reaches the limit of $limit paths"
+set inputs [lsort $inputs]
+
+if {$setting(mode) eq "pocv"} {
+    # The late arrival is the mean plus the quantile times the path sigma, so
+    # the arrivals at quantiles 0, 1 and 3 give the mean and the sigma, and the
+    # third checks that the arrival is linear in the quantile.
+    sta::set_report_path_format full
+    sta::set_report_path_digits 6
+    sta::set_report_path_fields 1 0 0 1 1 0 1 0
+    set arrivals {}
+    foreach quantile {1 3 0} {
+        sta::set_pocv_quantile $quantile
+        foreach input $inputs {
+            foreach edge {rise fall} {
+                foreach end [path_ends $input $edge $limit] {
+                    set points [path_points $end]
+                    set key [lmap point $points {lrange $point 0 1}]
+                    dict set arrivals $key $quantile [lindex $points end 2]
+                    if {$quantile == 0} {
+                        with_output_to_variable text [list sta::report_path_end $end]
+                        dict set arrivals $key report $text
+                    }
+                }
+            }
+        }
+    }
+    set lines [list "yards_sigma 1" [list units [sta::unit_scale time] [sta::unit_scale capacitance]]]
+    dict for {key entry} $arrivals {
+        foreach name {0 1 3 report} {
+            if {![dict exists $entry $name]} {
+                puts "Error: path [join [lmap point $key {join $point {}}]] is missing at quantile $name"
+                exit 1
+            }
+        }
+        set mean [dict get $entry 0]
+        set sigma [expr {[dict get $entry 1] - $mean}]
+        set late [expr {$mean + 3.0 * $sigma}]
+        if {abs([dict get $entry 3] - $late) > 1e-15 + 1e-6 * abs($late)} {
+            puts "Error: arrival at quantile 3 is [dict get $entry 3], not mean $mean plus three sigma $sigma"
             exit 1
         }
-        foreach end $ends {
-            set points {}
-            foreach point [get_property $end points] {
-                set pin [get_full_name [get_property $point pin]]
-                set mark [$point edge]
-                if {$mark eq "^"} {
-                    set direction rise
-                } elseif {$mark eq "v"} {
-                    set direction fall
-                } else {
-                    puts "Error: edge '$mark' at $pin is neither rise nor fall"
-                    exit 1
-                }
-                lappend points [list $pin $direction [format %.6e [$point arrival]]]
-            }
+        lappend lines [list path $key [format %.6e $mean] [format %.6e $sigma]]
+        foreach line [split [string trimright [dict get $entry report] \n] \n] {
+            lappend lines "| $line"
+        }
+    }
+    lappend lines [list count [dict size $arrivals]]
+    set channel [open [file join $setting(out) sta_sigma.txt] w]
+    puts $channel [join $lines \n]
+    close $channel
+    puts "yards_paths_sta pocv done"
+    exit 0
+}
+
+foreach input $inputs {
+    foreach edge {rise fall} {
+        foreach end [path_ends $input $edge $limit] {
+            set points [lmap point [path_points $end] {lreplace $point 2 2 [format %.6e [lindex $point 2]]}]
             incr index
             lappend lines [concat [list path $index [lindex $points 0 0] [lindex $points 0 1] \
                 [lindex $points end 0] [lindex $points end 1] [format %.6e [$end data_arrival_time]]] $points]

@@ -7,6 +7,7 @@
 vpwr vpwr 0 @VDD@
 vgnd vgnd 0 0
 vin n_in 0 pwl(@INPUT@)
+@SIDES@
 xdut @CONNECTIONS@ @CELL@
 vsense n_out n_load 0
 cload n_load 0 @LOAD@

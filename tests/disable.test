@@ -212,7 +212,7 @@ test disable-flow-2 {the flow plays back a one-point record of both tables and p
     set flow [file join $here .. flows disable_check.tcl]
     set back [pwd]
     cd $tmp
-    set status [catch {exec [info nameofexecutable] $flow -records char -jobs 2 2>@1} output]
+    set status [catch {exec [info nameofexecutable] $flow -records char -build build -jobs 2 2>@1} output]
     cd $back
     list $status [regexp -all {(cell_rise|cell_fall)  slew 0.122474 ns \(1st\), load 0.0156857 pF \(1st\)  table [0-9.]+ ns  playback [0-9.]+ ns  error [-+][0-9.]+ ps \([-+][0-9.]+%, bound [0-9.]+ ps\)  pass} $output]
 } -result {0 2}

@@ -40,39 +40,81 @@ test energy-bound-3 {a failed measure or a nan fails} -body {
     list [catch {energy_agrees "" 0.01}] [catch {energy_agrees 0.01 nan}] [catch {energy_agrees abc 0.01}]
 } -result {1 1 1}
 
-yards::extract -cells {inv_1} -out [file join $tmp build extract]
-set netlist [file join $tmp build extract [yards::kit::full_name inv_1].$::yards::state(style).spice]
+yards::extract -cells {inv_1 nand2_1 buf_8 nor4b_1} -out [file join $tmp build extract]
 
 # second method: the load hangs on a 0 V source, so the charge into it is measured, not assumed.
-# The output rises first (input falls at 0.5 ns) and falls at 4 ns. Each 1.55 ns edge window is
-# followed by a quiet window of the same length whose supply charge is the leakage to subtract.
-set ramp [expr {$slew * [yards::kit::header slew_derate_from_library] * 100.0 / ([yards::kit::header slew_upper_threshold_pct_fall] - [yards::kit::header slew_lower_threshold_pct_fall])}]
-set record [yards::kit::cell inv_1]
-set connections {}
-foreach port [yards::kit::ports inv_1] {
-    if {[dict exists $record pg_pins $port]} {
-        lappend connections [expr {[dict get $record pg_pins $port pg_type] in {primary_power nwell} ? "vpwr" : "vgnd"}]
-    } else {
-        lappend connections [dict get {A n_in Y n_out} $port]
+# The output rises first and falls in the second half. Each edge window is long enough for the
+# output to settle, and is followed by a quiet window of the same length whose supply charge is
+# the leakage to subtract.
+proc check_deck {cell related pin slew load} {
+    global tmp vdd
+    set full [yards::kit::full_name $cell]
+    set netlist [file join $tmp build extract $full.$::yards::state(style).spice]
+    set state [yards::char::prepare $full $netlist]
+    set groups [lmap group [dict get $state groups] {
+        if {[dict get $group related_pin] ne $related || [dict get $group pin] ne $pin} continue
+        set group
+    }]
+    if {[llength $groups] != 1 || [llength [dict get [lindex $groups 0] states]] != 1} {
+        error "$cell $related to $pin: the check deck takes one unate arc of one side state"
     }
+    set group [lindex $groups 0]
+    set side [lindex [dict get $group states] 0]
+    set positive [expr {[dict get $group sense] eq "positive"}]
+    set ramp [yards::decks::ramp_time $slew]
+    set window [expr {3.0 * [dict get [yards::char::timing $full $group $slew $load] stop]}]
+    set first 0.5
+    set second [expr {$first + 2.0 * $window}]
+    set stop [expr {$second + 2.0 * $window}]
+    set high [expr {$positive ? 0 : $vdd}]
+    set low [expr {$vdd - $high}]
+    set input [list 0 $high ${first}n $high [format %.6gn [expr {$first + $ramp}]] $low \
+        ${second}n $low [format %.6gn [expr {$second + $ramp}]] $high]
+    set connections {}
+    set sides {}
+    set record [yards::kit::cell $full]
+    foreach port [yards::kit::ports $full] {
+        if {[dict exists $record pg_pins $port]} {
+            lappend connections [expr {[dict get $record pg_pins $port pg_type] in {primary_power nwell} ? "vpwr" : "vgnd"}]
+        } elseif {$port eq $related} {
+            lappend connections n_in
+        } elseif {$port eq $pin} {
+            lappend connections n_out
+        } else {
+            lappend connections n_$port
+            lappend sides "v$port n_$port 0 [expr {[dict get $side $port] ? $vdd : 0}]"
+        }
+    }
+    set step [expr {max(1e-3, min($ramp, 2.0 * $window) / 4000.0)}]
+    set times [dict create RISE_FROM [expr {$first - 0.05}] RISE_TO [expr {$first + $window}] \
+        RISE_QUIET [expr {$first + 2.0 * $window - 0.05}] FALL_FROM [expr {$second - 0.05}] \
+        FALL_TO [expr {$second + $window}] FALL_QUIET [expr {$second + 2.0 * $window - 0.05}]]
+    set fields [dict create CELL $full CORNER [yards::kit::record corner] \
+        MODELS [yards::decks::models_line [yards::kit::record section]] NETLIST $netlist \
+        TEMP [yards::kit::record temp] VDD $vdd INPUT [join $input " "] SIDES [join $sides \n] \
+        CONNECTIONS $connections LOAD ${load}p STEP [format %.6gn $step] STOP [format %.6gn $stop]]
+    dict for {key value} $times {
+        dict set fields $key [format %.6gn $value]
+    }
+    set deck [yards::decks::make $cell.energy energy_check.sp $fields [list $netlist]]
+    set check [dict get [yards::runner::run [list $deck] -jobs 1 -label "energy check deck"] $cell.energy energy]
+    dict with check {}
+    dict set check reference_rise [expr {($vdd * (-$supply_rise + $quiet_rise) - $vdd * $load_rise) * 1e12}]
+    dict set check reference_fall [expr {$vdd * (-$supply_fall + $quiet_fall) * 1e12}]
+    set measured [yards::char::measure_point $cell $related $pin $slew $load -netlists [file join $tmp build extract]]
+    dict set check rise [dict get $measured rise_power]
+    dict set check fall [dict get $measured fall_power]
+    puts "$cell $related to $pin internal energy at slew $slew ns, load $load pF:\
+        rise [format %.4f [expr {[dict get $check rise] * 1e3}]] fJ (check deck [format %.4f [expr {[dict get $check reference_rise] * 1e3}]] fJ),\
+        fall [format %.4f [expr {[dict get $check fall] * 1e3}]] fJ (check deck [format %.4f [expr {[dict get $check reference_fall] * 1e3}]] fJ)"
+    return $check
 }
-set input [list 0 $vdd 0.5n $vdd [format %.6gn [expr {0.5 + $ramp}]] 0 4n 0 [format %.6gn [expr {4.0 + $ramp}]] $vdd]
-set deck [yards::decks::make inv_1.energy energy_check.sp [dict create \
-    CELL [yards::kit::full_name inv_1] CORNER [yards::kit::record corner] \
-    MODELS [yards::decks::models_line [yards::kit::record section]] NETLIST $netlist \
-    TEMP [yards::kit::record temp] VDD $vdd INPUT [join $input " "] CONNECTIONS $connections \
-    LOAD ${load}p STEP 1p STOP 7.1n \
-    RISE_FROM 0.45n RISE_TO 2n RISE_QUIET 3.55n \
-    FALL_FROM 3.95n FALL_TO 5.5n FALL_QUIET 7.05n] [list $netlist]]
-set check [dict get [yards::runner::run [list $deck] -jobs 1 -label "energy check deck"] inv_1.energy energy]
-dict with check {}
-set reference(rise) [expr {($vdd * (-$supply_rise + $quiet_rise) - $vdd * $load_rise) * 1e12}]
-set reference(fall) [expr {$vdd * (-$supply_fall + $quiet_fall) * 1e12}]
 
-set measured [yards::char::measure_point inv_1 A Y $slew $load -netlists [file join $tmp build extract]]
-set rise [dict get $measured rise_power]
-set fall [dict get $measured fall_power]
-puts "internal energy at slew $slew ns, load $load pF: rise [format %.4f [expr {$rise * 1e3}]] fJ (check deck [format %.4f [expr {$reference(rise) * 1e3}]] fJ), fall [format %.4f [expr {$fall * 1e3}]] fJ (check deck [format %.4f [expr {$reference(fall) * 1e3}]] fJ)"
+set check [check_deck inv_1 A Y $slew $load]
+dict with check {}
+set reference(rise) $reference_rise
+set reference(fall) $reference_fall
+set netlist [file join $tmp build extract [yards::kit::full_name inv_1].$::yards::state(style).spice]
 
 test energy-check-1 {the check deck settles, and the load takes C vdd within 1 %} -body {
     list [expr {abs($high - $vdd) < 0.01 * $vdd}] [expr {abs($low) < 0.01 * $vdd}] \
@@ -114,6 +156,18 @@ test energy-hand-1 {rise internal energy is at least the output's own C vdd^2, f
 test energy-hand-2 {the load term taken twice would fall below the hand floor} -body {
     expr {$rise - $load * $vdd * $vdd >= $floor}
 } -result 0
+
+# the largest slew and load of every cell of the CI sample, where an output that has not settled
+# at the end of the window once charged the leakage term with the load's current
+foreach {cell related pin} {inv_1 A Y nand2_1 A Y buf_8 A X nor4b_1 A Y} {
+    set group [lindex [dict get [yards::char::prepare [yards::kit::full_name $cell] \
+        [file join $tmp build extract [yards::kit::full_name $cell].$::yards::state(style).spice]] groups] 0]
+    set large [check_deck $cell $related $pin [lindex [dict get $group kit_index_1] end] [lindex [dict get $group kit_index_2] end]]
+    test energy-large-$cell-1 "$cell $related to $pin rise and fall internal energy at the largest slew and load agree with the check deck" -body {
+        list [energy_agrees [dict get $large rise] [dict get $large reference_rise]] \
+            [energy_agrees [dict get $large fall] [dict get $large reference_fall]]
+    } -result {1 1}
+}
 
 test energy-missing-1 {a missing netlist folder fails} -body {
     yards::char::measure_point inv_1 A Y $slew $load -netlists [file join $tmp nowhere]

@@ -6,6 +6,7 @@ package require yards
 set cases [file normalize [file join [file dirname [info script]] cases]]
 set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] yards-extract-[pid]]
 file mkdir $scratch
+set ::yards::state(build) [file join $scratch build]
 yards::load_kit
 
 proc outputs {folder} {
@@ -208,6 +209,64 @@ test extract-options-5 {a missing tool fails naming it} -setup {
     set env(PATH) $savedPath
     array unset ::auto_execs
 } -returnCodes error -result {yards: magic is not on PATH, so no cell can be extracted}
+
+# build folder claim
+
+# a second tclsh that holds the build folder until a stop file appears
+proc spawn_holder {} {
+    set script [file join $::scratch holder.tcl]
+    yards::write_file $script [string map [list @LIB@ [file join [yards::home] lib] @BUILD@ $::yards::state(build) @TMP@ $::scratch] {
+        lappend auto_path {@LIB@}
+        package require yards
+        set ::yards::state(build) {@BUILD@}
+        yards::runner::claim
+        close [open {@TMP@/holder.ready} w]
+        set limit [expr {[clock seconds] + 30}]
+        while {![file exists {@TMP@/holder.stop}] && [clock seconds] < $limit} {
+            after 50
+        }
+        yards::runner::release
+    }]
+    file delete [file join $::scratch holder.ready] [file join $::scratch holder.stop]
+    set child [exec [info nameofexecutable] $script >& [file join $::scratch holder.log] &]
+    set limit [expr {[clock seconds] + 20}]
+    while {![file exists [file join $::scratch holder.ready]]} {
+        if {[clock seconds] > $limit} {
+            error "the holder process $child did not claim the build folder"
+        }
+        after 50
+    }
+    return $child
+}
+
+proc stop_holder {} {
+    close [open [file join $::scratch holder.stop] w]
+    set limit [expr {[clock seconds] + 20}]
+    while {[file exists [yards::runner::claim_path]] && [clock seconds] < $limit} {
+        after 50
+    }
+}
+
+test extract-claim-1 {a run that holds the build folder makes extraction refuse, and its netlists stay} -setup {
+    set out [file join $scratch claimed]
+    set kept [file join $out sky130_fd_sc_hd__inv_1.c.spice]
+    yards::write_file $kept "* read by the run that holds the folder\n"
+} -body {
+    set child [spawn_holder]
+    try {
+        set code [catch {yards::extract -cells inv_1 -support {} -out $out -jobs 1} message]
+    } finally {
+        stop_holder
+    }
+    set folder [file normalize $::yards::state(build)]
+    list $code [string match "yards: build folder $folder is in use by another run (pid $child: *holder.tcl*)*" $message] \
+        [yards::read_file $kept] [file exists [file join $out work]]
+} -result [list 1 1 "* read by the run that holds the folder\n" 0]
+
+test extract-claim-2 {a failed extraction releases its claim} -body {
+    set code [catch {yards::extract -cells inv_1 -support {} -cdl [file join $cases unended.cdl] -out [file join $scratch released]}]
+    list $code [file exists [yards::runner::claim_path]] $::yards::runner::claims
+} -output * -match glob -result {1 0 {}}
 
 file delete -force $scratch
 cleanupTests

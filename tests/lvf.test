@@ -519,6 +519,117 @@ test lvf-when-6 {a garbled side state in a record fails the write} -body {
     write -out [file join $tmp when6] -records [records when6 [list $mux $text]]
 } -returnCodes error -match glob -result {yards: side state 'A0&!A1&&' is not a product*}
 
+# sigma tables
+
+# sigma JSON over INDEX1 and INDEX2 whose every entry differs from those of another BASE
+proc sigma_json {base index1 index2 {names {cell_rise cell_fall rise_transition fall_transition}}} {
+    set fields [list "\"index_1\":\[[join $index1 ,]\]" "\"index_2\":\[[join $index2 ,]\]"]
+    set k 0
+    foreach name $names {
+        incr k
+        set rows {}
+        for {set i 0} {$i < [llength $index1]} {incr i} {
+            set row {}
+            for {set j 0} {$j < [llength $index2]} {incr j} {
+                lappend row [format %.7g [expr {0.001 * $base + 0.0001 * $k + 0.00001 * $i + 0.000001 * $j}]]
+            }
+            lappend rows "\[[join $row ,]\]"
+        }
+        lappend fields "\"ocv_sigma_$name\":\[[join $rows ,]\]"
+    }
+    return "\{[join $fields ,]\}"
+}
+
+# a record text with SIGMA on the group from RELATED
+proc with_sigma {text related sigma} {
+    set start [string first "\"related_pin\":\"$related\",\"pin\":\"Y\"" $text]
+    set at [string first {"missing":""} $text $start]
+    if {$start < 0 || $at < 0} {
+        error "no $related group in the record"
+    }
+    string replace $text $at [expr {$at + 11}] "\"missing\":\"\",\"sigma\":$sigma"
+}
+
+set sigmaA [sigma_json 1 {0.01 1.5} {0.0005 0.2}]
+set sigmaB [sigma_json 2 {0.02 0.4} {0.001 0.03 0.15}]
+set sigmaInv [sigma_json 3 {0.01 0.1 1.5} {0.005 0.05}]
+set invSigma [with_sigma [record_text $inv] A $sigmaInv]
+set nandSigma [with_sigma [with_sigma [record_text $nand] A $sigmaA] B $sigmaB]
+
+# ocv_sigma tables of every timing group of CELL, by related pin, numbers as %.7g
+proc written_sigma {folder cell} {
+    set top [yards::liberty::parse [yards::read_file [file join $folder cells $cell.lib]]]
+    set result {}
+    foreach group [pin_groups $top $cell Y timing] {
+        set tables {}
+        foreach name {cell_rise cell_fall rise_transition fall_transition} {
+            set table [yards::liberty::table [lindex [yards::liberty::groups $group ocv_sigma_$name] 0]]
+            dict set tables $name [lmap key {index_1 index_2 values} {
+                lmap value [dict get $table $key] {lmap number $value {format %.7g $number}}
+            }]
+        }
+        dict set result [yards::liberty::attr $group related_pin] $tables
+    }
+    return $result
+}
+
+proc record_sigma {sigma} {
+    set sigma [json::json2dict $sigma]
+    set tables {}
+    foreach name {cell_rise cell_fall rise_transition fall_transition} {
+        dict set tables $name [list [dict get $sigma index_1] [dict get $sigma index_2] [dict get $sigma ocv_sigma_$name]]
+    }
+    return $tables
+}
+
+test lvf-sigma-1 {each arc of a two-arc cell is written with its own sigma tables} -body {
+    set folder [write -out [file join $tmp sigma1] -records [records sigma1 [list $inv $invSigma $nand $nandSigma]]]
+    set written [written_sigma $folder $nand]
+    list [lsort [dict keys $written]] \
+        [expr {[dict get $written A] eq [record_sigma $sigmaA]}] [expr {[dict get $written B] eq [record_sigma $sigmaB]}] \
+        [expr {[dict get $written A] ne [dict get $written B]}] \
+        [expr {[dict get [written_sigma $folder $inv] A] eq [record_sigma $sigmaInv]}]
+} -result {{A B} 1 1 1 1}
+
+test lvf-sigma-2 {records with sigma and without fail in either order, naming the cells without} -body {
+    set invNominal [record_text $inv]
+    set nandNominal [record_text $nand]
+    list [catch {write -out [file join $tmp sigma2] -records [records sigma2a [list $inv $invSigma $nand $nandNominal]]} first] \
+        $first \
+        [catch {write -out [file join $tmp sigma2] -records [records sigma2b [list $inv $invNominal $nand $nandSigma]]} second] \
+        $second [file exists [file join $tmp sigma2]]
+} -result [list 1 "yards: records mix cells with sigma tables and cells without: $nand has timing groups without sigma. Characterise every cell with one -mc" \
+    1 "yards: records mix cells with sigma tables and cells without: $inv has timing groups without sigma. Characterise every cell with one -mc" 0]
+
+test lvf-sigma-3 {one arc without sigma fails, the same arc left out passes, and all or none with sigma pass} -body {
+    set oneArc [with_sigma [record_text $nand] A $sigmaA]
+    set leftOut [mark_missing $oneArc B negative "step test: made up"]
+    list [catch {write -out [file join $tmp sigma3] -records [records sigma3a [list $inv $invSigma $nand $oneArc]]} message] \
+        $message \
+        [file tail [write -out [file join $tmp sigma3] -records [records sigma3b [list $inv $invSigma $nand $leftOut]]]] \
+        [file tail [write -out [file join $tmp sigma3] -records [records sigma3c $base]]] \
+        [yards::lvf::sigma_kind [list [yards::lvf::read_record [file join $tmp records sigma1 $corner $nand.json]]]] \
+        [yards::lvf::sigma_kind {}]
+} -result [list 1 "yards: records mix cells with sigma tables and cells without: $nand has timing groups without sigma. Characterise every cell with one -mc" \
+    tt_025C_1v80 tt_025C_1v80 sigma nominal] -output {*} -match glob
+
+test lvf-sigma-4 {garbled sigma fails by arc} -body {
+    set result {}
+    foreach sigma [list {"not a table"} {{"index_1":[0.01,1.5]}} {{"index_1":[],"index_2":[0.001]}} \
+            {{"index_1":[0.01,"x"],"index_2":[0.001]}} \
+            [sigma_json 1 {0.01 1.5} {0.0005 0.2} {cell_rise cell_fall rise_transition}] \
+            [string map {{[0.0011,0.001101]} {[0.0011]}} $sigmaA] \
+            [string map {0.001101 {"0.0011o1"}} $sigmaA]] {
+        set text [with_sigma [record_text $inv] A $sigma]
+        catch {write -out [file join $tmp sigma4] -records [records sigma4 [list $inv $text]]} message
+        lappend result [regsub {^yards: sky130_fd_sc_hd__inv_1 A to Y \(negative, combinational\):? } $message {}]
+    }
+    lappend result [file exists [file join $tmp sigma4]]
+} -result [list "its sigma has no index_1 and index_2" "its sigma has no index_1 and index_2" \
+    "sigma index '' is not a list of numbers" "sigma index '0.01 x' is not a list of numbers" \
+    "has no ocv_sigma_fall_transition table" "ocv_sigma_cell_rise is not a table of 2 by 2 numbers" \
+    "ocv_sigma_cell_rise is not a table of 2 by 2 numbers" 0]
+
 # maker in the header
 
 test lvf-maker-1 {the header names the -maker text} -body {

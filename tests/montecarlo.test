@@ -38,9 +38,9 @@ test montecarlo-population-4 {a sample of the wrong length fails} -body {
 } -returnCodes error -match glob -result {*a sample holds 1 entries, the nominal 2}
 
 test montecarlo-ratio-1 {the second-method ratio just inside and just past its bounds} -body {
-    list [yards::mc::judge_ratio 0.6701] [yards::mc::judge_ratio 0.6699] \
-        [yards::mc::judge_ratio 1.4999] [yards::mc::judge_ratio 1.5001] [yards::mc::judge_ratio 1.0]
-} -result {{} {ratio 0.670 below 0.67} {} {ratio 1.500 above 1.5} {}}
+    list [yards::mc::judge_ratio 0.8001] [yards::mc::judge_ratio 0.7999] \
+        [yards::mc::judge_ratio 1.2499] [yards::mc::judge_ratio 1.2501] [yards::mc::judge_ratio 1.0]
+} -result {{} {ratio 0.800 below 0.8} {} {ratio 1.250 above 1.25} {}}
 
 test montecarlo-ratio-2 {a ratio against no spread fails} -body {
     yards::mc::ratio 0.002 0.0
@@ -195,6 +195,54 @@ test montecarlo-run-2 {a sample deck that carries .option seed is refused} -body
 test montecarlo-run-3 {batches split the samples in order, about two a worker} -body {
     list [yards::mc::batches 5 2] [yards::mc::batches 3 4] [llength [yards::mc::batches 100 8]]
 } -result {{{1 2} {3 4} 5} {1 2 3} 15}
+
+# a group whose step was halved twice: its sample and offset decks keep that step
+proc tran_steps {text} {
+    lmap {line step} [regexp -all -inline -line {^tran (\S+) } $text] {set step}
+}
+proc ramp_segments {text node} {
+    set counts {}
+    foreach {line points} [regexp -all -inline -line "^alter @v$node\\\[pwl\\\] = \\\[ (.*) \\\]$" $text] {
+        lappend counts [expr {[llength $points] / 2 - 3}]
+    }
+    return [lsort -unique $counts]
+}
+set halved $work
+dict set halved $full groups [lreplace [dict get $work $full groups] 0 0 [dict replace [lindex [dict get $work $full groups] 0] step_level 2]]
+
+test montecarlo-level-1 {sample decks of a group halved twice run at a quarter of the step, with four times the ramp segments} -body {
+    set before [dict get [yards::mc::sample_deck $work $plan {1} 11] text]
+    set after [dict get [yards::mc::sample_deck $halved $plan {1} 11] text]
+    list [lmap a [tran_steps $before] b [tran_steps $after] {format %.4f [expr {$a / $b}]}] \
+        [ramp_segments $before c1_n_a] [ramp_segments $after c1_n_a]
+} -result {{4.0000 4.0000} 20 80}
+
+test montecarlo-level-2 {offset decks of a group halved twice run at the item's step with four times the ramp segments} -body {
+    set item [lindex [dict get $plan $full] 0]
+    lassign $item groupIndex stateIndex slew load tmax stretch
+    set devices [yards::mc::devices [dict get $work $full netlist]]
+    set result {}
+    foreach state [list $work $halved] {
+        set group [lindex [dict get $state $full groups] 0]
+        set text [join [yards::mc::offset_blocks $full $group [lindex [dict get $group states] $stateIndex] $slew $load \
+            $tmax $stretch 0.0 $devices {0.0 -0.014}] \n]
+        lappend result [lsort -unique [lmap step [tran_steps $text] {expr {$step == [yards::decks::number [expr {$tmax * 1e-9}]]}}]] \
+            [ramp_segments $text n_a]
+    }
+    set result
+} -result {1 20 1 80}
+
+test montecarlo-level-3 {the offset blocks move delvto from its nominal and set it back to the nominal, not to zero} -body {
+    set group [lindex [dict get $work $full groups] 0]
+    set devices [yards::mc::devices [dict get $work $full netlist]]
+    set text [join [yards::mc::offset_blocks $full $group [lindex [dict get $group states] 0] 0.0231 0.0013 0.001 1 \
+        0.0 $devices {0.0 -0.014}] \n]
+    set pfet [yards::mc::draw_vector xdut [lindex $devices 1]]
+    set sigma [dict get [lindex $devices 1] sigma]
+    set values [lmap {line value} [regexp -all -inline -line "^alter [string map {[ \\[ ] \\] . \\.} $pfet] = (\\S+)$" $text] {set value}]
+    list [llength $values] [expr {abs([lindex $values 0] - (-0.014 + $sigma)) < 1e-12}] [lindex $values 1] \
+        [expr {abs([lindex $values 2] - (-0.014 - $sigma)) < 1e-12}] [lindex $values 3]
+} -result {4 1 -0.014 1 -0.014}
 
 # sample 2 run in a session after sample 1, against a fresh deck that carries its seed
 set session [yards::mc::sample_deck $work $plan {1 2} 11]

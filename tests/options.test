@@ -59,6 +59,70 @@ test options-8 {the garbled netlist does fail once a deck runs, so the cases abo
     lindex [run -mc 0 -refine 0 -jobs 1] 0
 } -result 1
 
+# sample count against each cell's regressors: inv_1 has 2, nand2_1 has 4
+set floor [file join $work floor]
+file mkdir $floor
+foreach cell {inv_1 nand2_1} {
+    file copy [file join [file dirname [file normalize [info script]]] cases $cell.c.spice] \
+        [file join $floor [yards::kit::full_name $cell].c.spice]
+}
+set inv1 "inv_1 needs -mc 6 at least for its 2 regressors"
+set nand2 "nand2_1 needs -mc 12 at least for its 4 regressors"
+set ending "(a regressor is a group of parallel transistors). Use -mc"
+
+proc short_of {cells samples} {
+    set code [catch {yards::characterize -cells $cells -netlists $::floor -mc $samples -jobs 1} message]
+    list $code $message [file exists [yards::build_dir run]] [file exists [yards::build_dir cache]]
+}
+
+test options-samples-1 {one sample below inv_1's floor fails before any deck, naming the cell and the count} -setup {
+    file delete -force [yards::build_dir run] [yards::build_dir cache]
+} -body {
+    short_of inv_1 5
+} -result [list 1 "yards: -mc 5 is too few for the sigma fit: $inv1 $ending 6 or more, or -mc 0 for nominal tables only" 0 0]
+
+test options-samples-2 {two cells in both orders: every cell short of samples is named, the one that needs more first} -body {
+    set messages {}
+    foreach samples {5 6 11} {
+        foreach cells {{inv_1 nand2_1} {nand2_1 inv_1}} {
+            lappend messages [lindex [short_of $cells $samples] 1]
+        }
+    }
+    set messages
+} -result [list \
+    "yards: -mc 5 is too few for the sigma fit: $nand2; $inv1 $ending 12 or more, or -mc 0 for nominal tables only" \
+    "yards: -mc 5 is too few for the sigma fit: $nand2; $inv1 $ending 12 or more, or -mc 0 for nominal tables only" \
+    "yards: -mc 6 is too few for the sigma fit: $nand2 $ending 12 or more, or -mc 0 for nominal tables only" \
+    "yards: -mc 6 is too few for the sigma fit: $nand2 $ending 12 or more, or -mc 0 for nominal tables only" \
+    "yards: -mc 11 is too few for the sigma fit: $nand2 $ending 12 or more, or -mc 0 for nominal tables only" \
+    "yards: -mc 11 is too few for the sigma fit: $nand2 $ending 12 or more, or -mc 0 for nominal tables only"]
+
+test options-samples-3 {each cell's floor passes, and it is the fit's own limit} -body {
+    set netlists {}
+    foreach cell {inv_1 nand2_1} {
+        set name [yards::kit::full_name $cell]
+        dict set netlists $name [file join $floor $name.c.spice]
+    }
+    set fit [catch {yards::sigma::estimate [lrepeat 11 1.0] [lrepeat 11 {0.1 0.2 0.3 0.4}] {1 1 1 1}} message]
+    list [yards::char::sample_floor [dict filter $netlists key *inv_1] 6] [yards::char::sample_floor $netlists 12] \
+        $fit $message
+} -result {{} {} 1 {yards: 11 samples allow p up to 3 (a third of them), but the linear terms alone are p = 4}}
+
+test options-samples-4 {at its floor a run goes on to its decks} -setup {
+    set garbled [file join $work garbled_inv]
+    set text [yards::read_file [file join $floor [yards::kit::full_name inv_1].c.spice]]
+    yards::write_file [file join $garbled [yards::kit::full_name inv_1].c.spice] [string map {.ends ""} $text]
+} -body {
+    set code [catch {yards::characterize -cells inv_1 -netlists $garbled -mc 6 -refine 0 -jobs 1} message]
+    list $code [string match "*deck(s) failed*" $message] [file exists [yards::build_dir run]]
+} -cleanup {
+    file delete -force [yards::build_dir run] [yards::build_dir cache]
+} -output * -match glob -result {1 1 1}
+
+test options-samples-5 {a netlist without a transistor fails before any deck, naming the netlist} -body {
+    run -mc 2
+} -match glob -result {1 {yards: */extract/sky130_fd_sc_hd__inv_1.c.spice holds no transistor} 0 0}
+
 # records land where -records says, by default under the build folder
 test options-records-1 {a run on its defaults writes its record under build/char} -body {
     yards::extract -cells inv_1 -support {} -out [file join $work real] -jobs 1
@@ -72,6 +136,48 @@ test options-records-1 {a run on its defaults writes its record under build/char
     list [expr {$written eq [list [file join [yards::build_dir char] tt_025C_1v80 $full.json]]}] \
         [file exists [lindex $written 0]] [file exists [file join $work tt_025C_1v80]]
 } -output * -match glob -result {1 1 0}
+
+# Run from another folder, a relative build folder and the commit are taken from the project's
+# root. The build folder here is a relative one of this test's own under the root's build.
+proc elsewhere {body} {
+    set saved $::yards::state(build)
+    set ::yards::state(build) [file join build options-[pid]]
+    set folder [file join $::work elsewhere]
+    file mkdir $folder
+    set here [pwd]
+    cd $folder
+    try {
+        return [uplevel 1 $body]
+    } finally {
+        cd $here
+        file delete -force [file join [yards::home] build options-[pid]]
+        set ::yards::state(build) $saved
+    }
+}
+
+test options-root-1 {from another folder the run's build folder lies under the project's root, and the folder gets nothing} -body {
+    elsewhere {
+        set code [catch {yards::characterize -cells inv_1 -netlists [file join $work extract] -mc 0 -refine 0 -jobs 1}]
+        set root [file join [yards::home] build options-[pid]]
+        list $code [file isdirectory [file join $root run failed]] [glob -nocomplain -directory [pwd] *]
+    }
+} -output * -match glob -result {1 1 {}}
+
+test options-root-2 {from another folder the defaults of -out and -records lie under the project's root} -body {
+    elsewhere {
+        set text [yards::characterize -help]
+        set root [file join [yards::home] build options-[pid]]
+        list [regexp "\n  -out +default: [file join $root lib]\n" $text] [yards::build_dir char] \
+            [expr {[yards::build_dir char] eq [file join $root char]}]
+    }
+} -output * -match glob -result [list 1 /* 1]
+
+test options-root-3 {from a folder outside any repository the commit is still the project's} -body {
+    elsewhere {
+        set commit [yards::study::commit]
+        list [string match "[exec git -C [yards::home] rev-parse --short HEAD]*" $commit] [expr {$commit ne "unknown (no git)"}]
+    }
+} -result {1 1}
 
 # help and commands not built yet
 test options-help-1 {every command answers -help with its options and defaults} -body {

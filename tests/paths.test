@@ -469,4 +469,313 @@ test paths-flow-5 {the mapping fails by name without its design} -body {
     run_flow map -lib $library -design [file join [temporaryDirectory] no_such.v] -out [file join [temporaryDirectory] map_nodesign]
 } -match glob -result {1 {map: FAIL: cannot read */no_such.v}}
 
+# pocv sigma by hand
+
+set sigma_liberty {
+library (sigmas) {
+    time_unit : "1ns";
+    capacitive_load_unit (1, pf);
+    lu_table_template (delay_3x3) {
+        variable_1 : input_net_transition;
+        variable_2 : total_output_net_capacitance;
+        index_1("1, 2, 3");
+        index_2("1, 2, 3");
+    }
+    lu_table_template (load_first) {
+        variable_1 : total_output_net_capacitance;
+        variable_2 : input_net_transition;
+        index_1("1, 2, 3");
+        index_2("1, 2, 3");
+    }
+    cell ("inverter") {
+        pin ("A") { direction : "input"; }
+        pin ("Y") {
+            direction : "output";
+            function : "!A";
+            timing () {
+                related_pin : "A";
+                timing_sense : negative_unate;
+                timing_type : combinational;
+                ocv_sigma_cell_rise (delay_3x3) {
+                    sigma_type : "early_and_late";
+                    index_1("0.01, 0.1, 1.0");
+                    index_2("0.001, 0.01, 0.1");
+                    values("0.0010, 0.0020, 0.0045", "0.0030, 0.0075, 0.0050", "0.0080, 0.0065, 0.0110");
+                }
+                ocv_sigma_cell_fall (delay_3x3) {
+                    sigma_type : "early_and_late";
+                    index_1("0.01, 0.1, 1.0");
+                    index_2("0.001, 0.01, 0.1");
+                    values("0.0021, 0.0033, 0.0052", "0.0040, 0.0061, 0.0079", "0.0095, 0.0088, 0.0130");
+                }
+            }
+        }
+    }
+    cell ("adder") {
+        pin ("A") { direction : "input"; }
+        pin ("B") { direction : "input"; }
+        pin ("S") {
+            direction : "output";
+            function : "(A&!B) | (!A&B)";
+            timing () {
+                related_pin : "A";
+                timing_sense : positive_unate;
+                timing_type : combinational;
+                ocv_sigma_cell_rise (delay_3x3) {
+                    index_1("0.01, 0.1, 1.0");
+                    index_2("0.001, 0.01, 0.1");
+                    values("1, 1, 1", "1, 1, 1", "1, 1, 1");
+                }
+            }
+            timing () {
+                related_pin : "A";
+                timing_sense : negative_unate;
+                timing_type : combinational;
+                ocv_sigma_cell_rise (delay_3x3) {
+                    index_1("0.01, 0.1, 1.0");
+                    index_2("0.001, 0.01, 0.1");
+                    values("2, 2, 2", "2, 2, 2", "2, 2, 2");
+                }
+            }
+            timing () {
+                related_pin : "B";
+                timing_type : combinational;
+                ocv_sigma_cell_fall (load_first) {
+                    index_1("0.001, 0.01, 0.1");
+                    index_2("0.01, 0.1, 1.0");
+                    values("1, 1, 1", "1, 1, 1", "1, 1, 1");
+                }
+            }
+        }
+    }
+}
+}
+
+proc sigma_library {} {
+    return [yards::liberty::read_library [makeFile $::sigma_liberty paths_sigma.lib]]
+}
+
+proc sigma_stage {cell in out inEdge outEdge slew load} {
+    dict create instance u1 cell $cell in_pin $in out_pin $out in_edge $inEdge out_edge $outEdge \
+        slew $slew load $load sigma 0
+}
+
+# The point lies in the last interval of both axes at a quarter of the slew
+# step and four fifths of the load step: 0.15 * 0.0075 + 0.6 * 0.0050
+# + 0.05 * 0.0065 + 0.2 * 0.0110 = 0.00665 ns for the rise table, and
+# 0.15 * 0.0061 + 0.6 * 0.0079 + 0.05 * 0.0088 + 0.2 * 0.0130 = 0.008695 ns
+# for the fall table. Swapped axes would give 0.007475 ns.
+test paths-sigma-1 {off the grid in both axes in the last interval, each edge its own table} -body {
+    set library [sigma_library]
+    list [format %.6f [expr {[yards::paths::stage_sigma $library [sigma_stage inverter A Y fall rise 0.325e-9 0.082e-12]] * 1e12}]] \
+        [format %.6f [expr {[yards::paths::stage_sigma $library [sigma_stage inverter A Y rise fall 0.325e-9 0.082e-12]] * 1e12}]]
+} -result {6.650000 8.695000}
+
+test paths-sigma-2 {grid points and the first interval} -body {
+    set library [sigma_library]
+    list [format %.6f [expr {[yards::paths::stage_sigma $library [sigma_stage inverter A Y fall rise 1e-9 0.1e-12]] * 1e12}]] \
+        [format %.6f [expr {[yards::paths::stage_sigma $library [sigma_stage inverter A Y fall rise 0.01e-9 0.001e-12]] * 1e12}]] \
+        [format %.6f [expr {[yards::paths::stage_sigma $library [sigma_stage inverter A Y fall rise 0.055e-9 0.0055e-12]] * 1e12}]]
+} -result {11.000000 1.000000 3.375000}
+
+test paths-sigma-3 {the timing group whose sense fits the edges is taken} -body {
+    set library [sigma_library]
+    list [format %.6f [expr {[yards::paths::stage_sigma $library [sigma_stage adder A S rise rise 0.2e-9 0.02e-12]] * 1e9}]] \
+        [format %.6f [expr {[yards::paths::stage_sigma $library [sigma_stage adder A S fall rise 0.2e-9 0.02e-12]] * 1e9}]]
+} -result {1.000000 2.000000}
+
+test paths-sigma-4 {a missing table, a table indexed by load first and a point off the table fail} -body {
+    set library [sigma_library]
+    set errors {}
+    foreach stage [list [sigma_stage adder A S rise fall 0.2e-9 0.02e-12] [sigma_stage adder B S rise fall 0.2e-9 0.02e-12] \
+            [sigma_stage inverter A Y fall rise 2e-9 0.02e-12] [sigma_stage inverter B Y fall rise 0.2e-9 0.02e-12]] {
+        catch {yards::paths::stage_sigma $library $stage} message
+        lappend errors $message
+    }
+    join $errors \n
+} -match glob -result {liberty: adder A rise to S fall has 0 ocv_sigma_cell_fall tables, not one
+liberty: ocv_sigma_cell_fall of adder B rise to S fall is not indexed by input slew and then output load
+liberty: ocv_sigma_cell_rise of inverter A fall to Y rise at slew 2.0* and load 0.02*: yards: 2.0* lies outside the index 0.01 to 1.0
+liberty: inverter B fall to Y rise has 0 timing groups, not one}
+
+test paths-sigma-5 {the path sigma is the root sum of squares of the stages} -body {
+    set record [dict create stages [list [sigma_stage inverter A Y fall rise 0.325e-9 0.082e-12] \
+        [sigma_stage inverter A Y rise fall 0.325e-9 0.082e-12]]]
+    format %.4f [expr {[yards::paths::hand_sigma [sigma_library] $record] * 1e12}]
+} -result 10.9465
+
+# pocv report
+
+set sigma_text {yards_sigma 1
+units 1e-09 1e-12
+path {{a rise} {u1/A rise} {u1/Y fall} {y fall}} 4.0e-11 2.0e-12
+| Startpoint: a (input port)
+| Endpoint: y (output port)
+| Path Group: unconstrained
+| Path Type: max
+| 
+|         Cap        Slew       Delay   Variation        Time   Description
+| ---------------------------------------------------------------------------
+|                            0.000000                0.000000 ^ input external delay
+|    0.002276    0.053133    0.000000                0.000000 ^ a (in)
+|                0.053133    0.000000                0.000000 ^ u1/A (inverter)
+|                                        0.002000               sigma
+|    0.005000    0.031267    0.040000                0.040000 v u1/Y (inverter)
+|                0.031267    0.000000                0.040000 v y (out)
+|                                                    0.040000   data arrival time
+| ---------------------------------------------------------------------------
+| (Path is unconstrained)
+count 1}
+
+test paths-pocv-1 {a pocv report is read, slew at the input pin and load at the output} -body {
+    set record [lindex [yards::paths::parse_sta_sigmas $sigma_text] 0]
+    set stage [lindex [dict get $record stages] 0]
+    list [dict get $record name] [dict get $record sigma] \
+        [lmap key {instance cell in_pin out_pin in_edge out_edge} {dict get $stage $key}] \
+        [format %.6e [dict get $stage slew]] [format %.6e [dict get $stage load]] [format %.6e [dict get $stage sigma]]
+} -result {{a^ u1/A^ u1/Yv yv} 2.0e-12 {u1 inverter A Y rise fall} 5.313300e-11 5.000000e-15 2.000000e-12}
+
+test paths-pocv-2 {a stage without its sigma line fails} -body {
+    yards::paths::parse_sta_sigmas [regsub -line {^\|\s+0.002000\s+sigma\n} $sigma_text {}]
+} -returnCodes error -match glob -result {*output u1/Y has no sigma line*}
+
+test paths-pocv-3 {a line that is not read fails} -body {
+    yards::paths::parse_sta_sigmas [string map {"data arrival time" "data arrival"} $sigma_text]
+} -returnCodes error -match glob -result {*cannot read report line*data arrival'}
+
+test paths-pocv-4 {a path without its report, a cut list and a wrong first line fail} -body {
+    set errors {}
+    lappend errors [catch {yards::paths::parse_sta_sigmas [regsub -all -line {^\|.*\n} $sigma_text {}]} message] $message
+    lappend errors [catch {yards::paths::parse_sta_sigmas [regsub {\ncount 1$} $sigma_text {}]} message] $message
+    lappend errors [catch {yards::paths::parse_sta_sigmas [string map {yards_sigma yards_paths} $sigma_text]} message] $message
+    lappend errors [catch {yards::paths::parse_sta_sigmas ""} message] $message
+    join $errors \n
+} -result {1
+sta sigmas: path 1: the report has no data arrival time
+1
+sta sigmas: no count line, the list is cut short
+1
+sta sigmas: first line is not 'yards_sigma 1'
+1
+sta sigmas: first line is not 'yards_sigma 1'}
+
+test paths-pocv-5 {a path sigma that is not positive fails} -body {
+    yards::paths::parse_sta_sigmas [string map {"4.0e-11 2.0e-12" "4.0e-11 0"} $sigma_text]
+} -returnCodes error -match glob -result {*sigma '0' is not a positive number}
+
+test paths-pocv-6 {a missing pocv list fails} -body {
+    yards::paths::read_sta_sigmas [file join [temporaryDirectory] no_such_sigma.txt]
+} -returnCodes error -match glob -result {*cannot read*}
+
+proc sigma_records {sigma stage} {
+    list [dict create name {a^ u1/A^ u1/Yv yv} mean 4e-11 sigma $sigma \
+        stages [list [dict merge [sigma_stage inverter A Y rise fall 0.325e-9 0.082e-12] [list sigma $stage]]]]
+}
+
+test paths-pocv-7 {just inside the limit passes, just past it fails, against the tables and the stages} -body {
+    set library [sigma_library]
+    set paths [list [dict create index 1 points {{a rise} {u1/A rise} {u1/Y fall} {y fall}}]]
+    set hand 8.695e-12
+    lmap {sigma stage} [list [expr {$hand + 0.9e-14}] $hand [expr {$hand + 1.1e-14}] $hand \
+            [expr {$hand - 1.1e-14}] $hand $hand [expr {$hand + 1.1e-14}] $hand [expr {$hand - 0.9e-14}]] {
+        dict get [yards::paths::compare_sigmas $paths [sigma_records $sigma $stage] $library 1e-14] failures
+    }
+} -result {0 1 1 1 0}
+
+test paths-pocv-8 {a nominal path without a pocv record and a pocv path without a nominal one fail} -body {
+    set library [sigma_library]
+    set records [sigma_records 8.695e-12 8.695e-12]
+    list [catch {yards::paths::compare_sigmas [list [dict create index 1 points {{b rise} {u1/A rise} {u1/Y fall} {y fall}}]] \
+            $records $library 1e-14} message] $message \
+        [catch {yards::paths::compare_sigmas {} $records $library 1e-14} message] $message
+} -result {1 {sigma: path 1 b^ u1/A^ u1/Yv yv has no pocv record} 1 {sigma: pocv paths not in the nominal list: a^ u1/A^ u1/Yv yv}}
+
+# pocv in OpenSTA on the committed release library
+
+set release_library [file join $root liberty release yards_sky130_fd_sc_hd__tt_025C_1v80.lib]
+
+proc run_pocv {folder} {
+    global env
+    file mkdir $folder
+    array set saved [array get env]
+    foreach {name value} [list MODE pocv LIB $::release_library NETLIST [file join $::root tests cases paths_release.v] \
+            TOP paths_release OUT $folder SLEW 0.0531329 LOAD 0.005] {
+        set env(YARDS_PATHS_$name) $value
+    }
+    set code [catch {exec sta -no_init -no_splash -exit [file join $::root sta paths.tcl] 2>@1} output]
+    foreach name [array names env YARDS_PATHS_*] {
+        unset env($name)
+    }
+    if {$code || ![string match "*yards_paths_sta pocv done*" $output]} {
+        error "sta pocv run failed: $output"
+    }
+    return [yards::paths::read_sta_sigmas [file join $folder sta_sigma.txt]]
+}
+
+# Doubling a stage sigma or reading the other edge's table must put the
+# hand value past the limit, or the comparison would not catch either.
+test paths-pocv-9 {OpenSTA's sigma of the longest release path is the hand value from the tables} -body {
+    set library [yards::liberty::read_library $release_library]
+    set records [run_pocv [file join [temporaryDirectory] pocv_release]]
+    set record ""
+    foreach candidate $records {
+        if {[dict get $candidate name] eq "n^ gate_mux/A0^ gate_mux/Yv gate_fa/Av gate_fa/SUM^ gate_ebufn/A^ gate_ebufn/Z^ bus^"} {
+            set record $candidate
+        }
+    }
+    set sigma [dict get $record sigma]
+    set scales [yards::paths::library_scales $library]
+    set values [lmap stage [dict get $record stages] {yards::paths::stage_sigma $library $stage $scales}]
+    set swapped [lmap stage [dict get $record stages] {
+        set flip [dict create rise fall fall rise]
+        yards::paths::stage_sigma $library [dict replace $stage in_edge [dict get $flip [dict get $stage in_edge]] \
+            out_edge [dict get $flip [dict get $stage out_edge]]] $scales
+    }]
+    set hand [yards::paths::root_sum_square $values]
+    set limit $yards::paths::sigma_limit
+    set misses {}
+    for {set index 0} {$index < [llength $values]} {incr index} {
+        set doubled [yards::paths::root_sum_square [lreplace $values $index $index [expr {2 * [lindex $values $index]}]]]
+        if {abs($doubled - $sigma) <= $limit} {
+            lappend misses "doubled stage $index"
+        }
+        set other [yards::paths::root_sum_square [lreplace $values $index $index [lindex $swapped $index]]]
+        if {abs($other - $sigma) <= $limit} {
+            lappend misses "other edge at stage $index"
+        }
+    }
+    list [llength $values] [expr {abs($hand - $sigma) <= $limit}] \
+        [expr {abs([yards::paths::hand_sigma $library $record] - $hand) < 1e-18}] $misses
+} -cleanup {
+    file delete -force [file join [temporaryDirectory] pocv_release]
+} -result {3 1 1 {}}
+
+test paths-pocv-10 {every release path's sigma is the root sum of squares of its stage sigmas} -body {
+    set records [run_pocv [file join [temporaryDirectory] pocv_stages]]
+    set misses {}
+    foreach record $records {
+        set stages [yards::paths::root_sum_square [lmap stage [dict get $record stages] {dict get $stage sigma}]]
+        if {abs($stages - [dict get $record sigma]) > $yards::paths::sigma_limit} {
+            lappend misses [dict get $record name]
+        }
+    }
+    list [expr {[llength $records] >= 3}] $misses
+} -cleanup {
+    file delete -force [file join [temporaryDirectory] pocv_stages]
+} -result {1 {}}
+
+test paths-flow-6 {a crash of sta in pocv mode fails the timed paths} -setup {
+    set bin [makeDirectory paths_fake_bin]
+    set fake [makeFile "#!/bin/sh\nif \[ \"\$YARDS_PATHS_MODE\" = pocv \]; then kill -SEGV \$\$; fi\nexec [auto_execok sta] \"\$@\"\n" sta $bin]
+    file attributes $fake -permissions 0755
+    set saved $env(PATH)
+    set env(PATH) $bin:$env(PATH)
+} -body {
+    run_flow paths -lib $release_library -design [file join $root tests cases paths_release.v] -top paths_release \
+        -netlists [temporaryDirectory] -out [file join [temporaryDirectory] paths_crash]
+} -cleanup {
+    set env(PATH) $saved
+    file delete -force [file join [temporaryDirectory] paths_crash] $bin
+} -match glob -result {1 {paths: FAIL: sta (pocv) failed (killed by SIGSEGV), see */sta_pocv.log}}
+
 cleanupTests

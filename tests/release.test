@@ -12,7 +12,8 @@ set ::yards::state(build) [file join $tmp build]
 yards::load_kit
 
 set nand sky130_fd_sc_hd__nand2_1
-set library yards_sky130_fd_sc_hd__tt_025C_1v80
+set corner tt_025C_1v80
+set library yards_sky130_fd_sc_hd__$corner
 set key statement:release_library/$library/stale
 yards::write_file [yards::build_dir extract $nand.c.spice] [yards::read_file [file join $cases nand2_1.c.spice]]
 
@@ -206,9 +207,32 @@ test release-report-3 {the release step copies the library and writes a report w
         [check [file join $tmp reports cut.txt] [pending none {}]]
 } -match glob -result {1 1 1 1 {digest * as in the report}}
 
+test release-report-4 {the release step refuses a merged library whose parts changed, and its copy of a current one stands alone} -body {
+    set text [small_library]
+    set at [string first "\n    cell (" $text]
+    set parts [file join $tmp lib merged $corner]
+    yards::write_file [file join $parts header.lib] [string range $text 0 $at]
+    yards::write_file [file join $parts cells $nand.lib] [string range $text [expr {$at + 1}] end-2]
+    set merged [yards::merge::write $parts cells [file join $tmp lib merged $library.lib]]
+    set missing [file join $tmp lib merged missing.txt]
+    yards::write_file $missing ""
+    set ::yards::runner::tally [dict create decks 12 cached 5]
+    set options [list -library $merged -to [file join $tmp merged liberty release] -report [file join $tmp reports merged.txt] \
+        -missing $missing -pending [pending none {}] -command "make qa: tclsh flows/qa.tcl" -commit abc1234 \
+        -started [clock seconds] -jobs 2 -montecarlo "50 samples" -cells {nand2_1}]
+    yards::release::cut {*}$options
+    set copy [file join $tmp merged liberty release $library.lib]
+    set result [list [expr {[yards::read_file $copy] eq [yards::read_file $merged]}] [yards::merge::check $copy] \
+        [check [file join $tmp reports merged.txt] [pending none {}]]]
+    yards::write_file [file join $parts cells $nand.lib] "[string range $text [expr {$at + 1}] end-2] "
+    lappend result [catch {yards::release::cut {*}$options} message] $message
+} -match glob -result [list 1 "its parts folder $corner is not beside it, taken as it stands" {digest * as in the report} \
+    1 "yards: */lib/merged/$library.lib is not the merge of its parts: */lib/merged/$corner/cells/$nand.lib differs from the one merged. Run make lib"] \
+    -output {*}
+
 test release-sigma-verdict-1 {committed sigma over the root sum of squares just inside and just past both bounds} -body {
-    lmap committed {1.4999 1.5001 0.6701 0.6699} {lindex [yards::release::sigma_verdict $committed 1.0] 1}
-} -result {{} {ratio 1.500 above 1.5} {} {ratio 0.670 below 0.67}}
+    lmap committed {1.2499 1.2501 0.8001 0.7999} {lindex [yards::release::sigma_verdict $committed 1.0] 1}
+} -result {{} {ratio 1.250 above 1.25} {} {ratio 0.800 below 0.8}}
 
 test release-sigma-verdict-2 {no spread in the root sum of squares fails} -body {
     yards::release::sigma_verdict 0.002 0.0
@@ -268,7 +292,7 @@ test release-sigma-run-1 {the committed sigma of nand2_1 passes the second metho
     set goodMisses [lmap row [dict get $good rows] {expr {[dict get $row verdict] eq "" ? [continue] : [dict get $row arc]}}]
     set badMisses [lmap row [dict get $bad rows] {expr {[dict get $row verdict] eq "" ? [continue] : "[dict get $row arc] [dict get $row table] [dict get $row verdict]"}}]
     list [llength [dict get $good rows]] [dict get $good failures] $goodMisses $badMisses
-} -match glob -result {8 {} {} {{nand2_1 A to Y (negative_unate, combinational) cell_fall ratio * above 1.5}}}
+} -match glob -result {8 {} {} {{nand2_1 A to Y (negative_unate, combinational) cell_fall ratio * above 1.25}}}
 
 test release-sigma-run-2 {a netlist that was not extracted fails} -body {
     yards::release::sigma_check [write_library good [small_library]] -netlists [file join $tmp nowhere]

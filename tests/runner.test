@@ -429,5 +429,123 @@ test runner-concurrent-1 {two processes running different decks in one build fol
     list $ready $answered [lsort $outcomes]
 } -match regexp -result {^1 1 \{?(own own|own refused)\}?$}
 
+
+# projects in other folders
+
+proc project {name {edit {}}} {
+    set folder [file join $::tmp $name]
+    set text [yards::read_file [file join $::lib .. tests cases nand2_1.c.spice]]
+    yards::write_file [file join $folder extract nand2_1.c.spice] [string map $edit $text]
+    if {![file exists [file join $folder templates]]} {
+        file copy [file join $::lib .. templates] [file join $folder templates]
+    }
+    return $folder
+}
+
+# SCRIPT runs in FOLDER as the project's root, with the build folder relative to it, as in a clone
+proc in_project {folder script} {
+    set here [pwd]
+    set build $::yards::state(build)
+    set home $::yards::home
+    cd $folder
+    set ::yards::state(build) build
+    set ::yards::home $folder
+    try {
+        return [uplevel 1 $script]
+    } finally {
+        set ::yards::state(build) $build
+        set ::yards::home $home
+        cd $here
+    }
+}
+
+proc served {script} {
+    set before $::yards::runner::tally
+    set results [uplevel 1 $script]
+    set decks [expr {[dict get $::yards::runner::tally decks] - [dict get $before decks]}]
+    set cached [expr {[dict get $::yards::runner::tally cached] - [dict get $before cached]}]
+    return [list $results "$cached of $decks"]
+}
+
+test runner-move-1 {a cache made in one project folder serves a copy of the project in another} -body {
+    set first [project clone_a]
+    set second [project clone_b]
+    set made [in_project $first {
+        set deck [yards::pins::leakage_deck nand2_1 extract/nand2_1.c.spice]
+        served {yards::runner::run [list $deck] -jobs 1 -launcher [launcher clone_a ""]}
+    }]
+    file mkdir [file join $second build]
+    file copy [file join $first build cache] [file join $second build cache]
+    set moved [in_project $second {
+        set other [yards::pins::leakage_deck nand2_1 extract/nand2_1.c.spice]
+        served {yards::runner::run [list $other] -jobs 1 -launcher [launcher clone_b ""]}
+    }]
+    list [expr {[dict get $deck text] ne [dict get $other text]}] [lindex $made 1] [lindex $moved 1] \
+        [expr {[lindex $moved 0] eq [lindex $made 0]}] [dict size [dict get [lindex $made 0] nand2_1.leakage]] \
+        [calls clone_a] [calls clone_b]
+} -result {1 {0 of 1} {1 of 1} 1 4 1 0}
+
+test runner-move-2 {a netlist one character off misses the copied cache} -body {
+    set edited [project clone_c {w=0.65 w=0.66}]
+    file mkdir [file join $edited build]
+    file copy [file join $::tmp clone_a build cache] [file join $edited build cache]
+    set moved [in_project $edited {
+        set deck [yards::pins::leakage_deck nand2_1 extract/nand2_1.c.spice]
+        served {yards::runner::run [list $deck] -jobs 1 -launcher [launcher clone_c ""]}
+    }]
+    set sizes [lmap name {clone_a clone_c} {file size [file join $::tmp $name extract nand2_1.c.spice]}]
+    list [expr {[lindex $sizes 0] == [lindex $sizes 1]}] [lindex $moved 1] [calls clone_c]
+} -result {1 {0 of 1} 1}
+
+test runner-move-3 {the deck in the run folder names its netlist from there and the models as before} -body {
+    set folder [file join $::tmp clone_c]
+    set text [yards::read_file [file join $folder build run [pid] worker0 deck.sp]]
+    set models [yards::decks::models_line [yards::kit::record section]]
+    list [string first $folder $text] [string first [file normalize $folder] $text] \
+        [regexp {\n\.include "\.\./\.\./\.\./\.\./extract/nand2_1\.c\.spice"\n} $text] \
+        [expr {[string first "\n$models\n" $text] >= 0}] [string match /opt/pdk/* [yards::kit::record models]]
+} -result {-1 -1 1 1 1}
+
+proc include_deck {name path {named ""}} {
+    if {$named eq ""} {
+        set named $path
+    }
+    set text "* include $name\n.include \"$named\"\nv1 a 0 1\nx1 a b divider\n.control\nop\n"
+    append text "echo \"yards p1 v1 \$&v(b)\"\necho \"yards-deck-end\"\n.endc\n.end\n"
+    return [dict create name $name text $text includes [list $path]]
+}
+
+test runner-move-4 {one netlist at two paths, or named through a link where the deck has its normalized name, has one key} -body {
+    set netlist ".subckt divider a b\nr1 a b 1k\nr2 b 0 1k\n.ends\n"
+    yards::write_file [file join $::tmp real one divider.spice] $netlist
+    yards::write_file [file join $::tmp real two divider.spice] $netlist
+    file link -symbolic [file join $::tmp linked] [file join $::tmp real]
+    set plain [file join $::tmp real one divider.spice]
+    set linked [file join $::tmp linked one divider.spice]
+    set keys [list [yards::runner::key [include_deck d $plain]] \
+        [yards::runner::key [include_deck d [file join $::tmp real two divider.spice]]] \
+        [yards::runner::key [include_deck d $linked [file normalize $linked]]]]
+    llength [lsort -unique $keys]
+} -result 1
+
+test runner-move-5 {a netlist named through a link runs from the run folder} -body {
+    set linked [file join $::tmp linked two divider.spice]
+    yards::runner::run [list [include_deck linked $linked]] -jobs 1 -cache 0
+} -result {linked {p1 {v1 0.5}}}
+
+test runner-move-6 {a name that merely begins or ends with the netlist's path is left alone} -body {
+    yards::runner::swap_paths ".include \"/n/d.spice\"\n* /n/d.spice.old /m/n/d.spice /n/d.spicex\nwrdata=/n/d.spice\n" {/n/d.spice T}
+} -result ".include \"T\"\n* /n/d.spice.old /m/n/d.spice /n/d.spicex\nwrdata=T\n"
+
+test runner-move-7 {a missing netlist fails by name and runs nothing} -body {
+    set deck [include_deck missing [file join $::tmp nowhere divider.spice]]
+    set code [catch {yards::runner::run [list $deck] -jobs 1 -launcher [launcher missing ""]} message]
+    list $code $message [calls missing]
+} -match glob -result {1 {yards: cannot read */nowhere/divider.spice} 0}
+
+test runner-move-8 {a folder given as a netlist fails by name} -body {
+    yards::runner::key [include_deck folder [file join $::tmp real]]
+} -returnCodes error -match glob -result {yards: cannot read */real}
+
 file delete -force $tmp
 cleanupTests

@@ -69,18 +69,18 @@ test settled-2 {the edge after the opposite one differs by more than 0.2 ps, so 
     expr {abs($history - $settled) > 0.0002}
 } -result 1
 
-# operating point of the deck template with the gate of X0, the nfet from Y to ground, moved by
-# -32 mV through the threshold offset netlist: every node must stay between the rails
-set offset [file join $work nor4b_1.offset.spice]
-yards::mc::offset_netlist $netlist $offset
-set frame [yards::char::deck_frame $full $offset]
+# operating point of the deck template with the threshold of X0, the nfet from Y to ground, moved by
+# 32 mV through its delvto: every node must stay between the rails
+set device [lindex [yards::mc::devices $netlist] 0]
+set nominal [lindex [dict get [yards::mc::nominal_draws [dict create $full [dict create netlist $netlist short nor4b_1]] 1 ""] $full] 0]
+set frame [yards::char::deck_frame $full $netlist]
 dict set frame PASS "operating point check"
 dict set frame POINTS [join [list \
-    "alter @v.xdut.vdvt0\[dc\] = -0.0321926" \
+    "alter [yards::mc::draw_vector xdut $device] = [expr {$nominal + 0.0321926}]" \
     "alter @vn_a\[pwl\] = \[ 0 $vdd 1 $vdd \]" "alter @vn_b\[pwl\] = \[ 0 0 1 0 \]" \
     "alter @vn_c\[pwl\] = \[ 0 0 1 0 \]" "alter @vn_d_n\[pwl\] = \[ 0 $vdd 1 $vdd \]" \
     "op" "echo \"yards-point p1\"" "print all" "echo \"yards-point-end\""] \n]
-set template [yards::decks::make op.template nominal.sp $frame [list $offset]]
+set template [yards::decks::make op.template nominal.sp $frame [list $netlist]]
 set direct [dict replace $template name op.direct text [string map {" noopiter" ""} [dict get $template text]]]
 set operating [yards::runner::run [list $template $direct] -jobs 2 -label "operating point decks"]
 
@@ -88,8 +88,8 @@ proc node_range {values} {
     set low ""
     set high ""
     dict for {name value} $values {
-        # branch currents, and the gate nodes that the offset sources move
-        if {[string match *#branch $name] || [string match *yards_dvt* $name] || ![string is double -strict $value]} {
+        # branch currents
+        if {[string match *#branch $name] || ![string is double -strict $value]} {
             continue
         }
         set low [expr {$low eq "" ? $value : min($low, $value)}]

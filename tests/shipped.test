@@ -204,6 +204,25 @@ test shipped-20 {the report: the sign-off's figure and library, medians, histogr
         [string match <svg* [yards::read_file [file join $root build qa shipped.svg]]]
 } -result {1 1 1 1 1 1}
 
+test shipped-root-1 {from another folder the default report lies under the project's build folder, with the project's commit} -setup {
+    set saved $::yards::state(build)
+    set ::yards::state(build) [file join build shipped-[pid]]
+    set folder [file join $scratch elsewhere]
+    file mkdir $folder
+    set here [pwd]
+} -body {
+    set root [project root]
+    cd $folder
+    set report [yards::compare_shipped -root $root -config signoff/t.toml -run 0]
+    set text [yards::read_file $report]
+    list [expr {$report eq [file join [yards::home] build shipped-[pid] qa shipped.txt]}] \
+        [regexp {at commit [0-9a-f]+} $text] [string match "*unknown (no git)*" $text] [glob -nocomplain -directory $folder *]
+} -cleanup {
+    cd $here
+    file delete -force [file join [yards::home] build shipped-[pid]]
+    set ::yards::state(build) $saved
+} -output * -match glob -result {1 1 0 {}}
+
 test shipped-21 {a plain library goes beside, labelled plain} -body {
     set root [project plain]
     project plain limit.csv plain t_plain
@@ -214,6 +233,27 @@ test shipped-21 {a plain library goes beside, labelled plain} -body {
         [regexp {\n\s+inv_1\s+7\s+2.50\s+-1.00\s+16\s+1.00\s+\+0.00\n} $text] \
         [regexp {plain inv_1 A-Y cell_fall: 1 of 4 entries beyond} $text]
 } -result {1 1 1 1 1}
+
+test shipped-parts-1 {a merged library is judged while its parts are the ones merged, and a cell file written since is refused} -body {
+    set root [project parts]
+    set parts [file join $root build lib $::corner]
+    yards::write_file [file join $parts header.lib] "library (t) \{\n"
+    yards::write_file [file join $parts cells a.lib] "    cell (a) \{\n    \}\n"
+    set library [yards::merge::write $parts cells [file join $root build lib t.lib]]
+    file mtime $library [expr {[clock seconds] - 100}]
+    write_report $root t extracted {build/lib/t.lib build/lib/other.lib}
+    compare $root
+    set text [yards::read_file [file join $root build qa shipped.txt]]
+    set result [regexp "library judged\\s+build/lib/t.lib\\n\\s+parts\\s+the merge of header.lib and 1 cell file in $::corner, unchanged\\n" $text]
+    yards::write_file [file join $parts cells b.lib] "    cell (b) \{\n    \}\n"
+    lappend result [catch {compare $root} message] $message
+} -match glob -result {1 1 {yards: */build/lib/t.lib is not the merge of its parts: */build/lib/tt_025C_1v80/cells/b.lib is not in it. Run make lib}}
+
+test shipped-parts-2 {a library without a list of parts is taken as it stands, and the report says so} -body {
+    set root [project bare]
+    compare $root
+    regexp {library judged\s+build/lib/t.lib\n\s+parts\s+no list of parts, taken as it stands\n} [yards::read_file [file join $root build qa shipped.txt]]
+} -result 1
 
 test shipped-22 {a reference table older than its library is refused} -body {
     set root [project older]

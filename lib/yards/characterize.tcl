@@ -3,12 +3,15 @@ namespace eval yards::char {
     # disable pull to the opposite rail, ohms
     variable pull_resistance 10000
     variable deck_points 50
-    variable out build/lib
+    # sample count from which the second method and the estimator check are judged
+    variable judged_samples 50
+    # write_lvf's default input, the last -out of characterize, else the build folder's lib
+    variable out ""
 }
 
 proc yards::characterize {args} {
     set options [yards::options [dict create \
-        -cells "" -mc 100 -seed 11 -points full -out build/lib -jobs 0 -netlists "" \
+        -cells "" -mc 100 -seed 11 -points full -out [yards::build_dir lib] -jobs 0 -netlists "" \
         -style $::yards::state(style) -refine 2 -launcher "" -corner "" -records ""] $args]
     dict with options {}
 
@@ -81,6 +84,9 @@ proc yards::characterize {args} {
     }
     yards::runner::claim
     try {
+        if {${-mc} > 0} {
+            yards::char::sample_floor $netlists ${-mc}
+        }
         return [yards::char::run_cells $netlists $options $jobs $corner]
     } on error {message options} {
         if {$corner ne $before} {
@@ -90,6 +96,29 @@ proc yards::characterize {args} {
     } finally {
         yards::runner::release
     }
+}
+
+# The sigma fit takes one regressor per group of parallel transistors, and too few samples for
+# them would fail only after every sample deck has run.
+proc yards::char::sample_floor {netlists samples} {
+    set short {}
+    dict for {full netlist} $netlists {
+        set regressors [llength [yards::mc::parallel_groups [yards::mc::devices $netlist]]]
+        set least [yards::sigma::least_samples $regressors]
+        if {$samples < $least} {
+            lappend short [list [yards::kit::short_name $full] $least $regressors]
+        }
+    }
+    if {[llength $short] == 0} {
+        return
+    }
+    set short [lsort -integer -decreasing -index 1 [lsort -index 0 $short]]
+    set needs [lmap entry $short {
+        lassign $entry cell least regressors
+        format "%s needs -mc %d at least for its %d regressors" $cell $least $regressors
+    }]
+    yards::fail "-mc $samples is too few for the sigma fit: [join $needs {; }] (a regressor is a group of\
+        parallel transistors). Use -mc [lindex $short 0 1] or more, or -mc 0 for nominal tables only"
 }
 
 proc yards::char::run_cells {netlists options jobs corner} {
@@ -103,11 +132,14 @@ proc yards::char::run_cells {netlists options jobs corner} {
     set work [yards::char::run_pins $work $jobs ${-launcher}]
     if {${-mc} > 0} {
         set work [yards::mc::run $work ${-mc} ${-seed} ${-points} $jobs ${-launcher}]
-        if {${-mc} >= 50} {
+        if {${-mc} >= $::yards::char::judged_samples} {
             set work [yards::mc::offset_check $work $jobs ${-launcher}]
         } else {
-            yards::log "second method of sigma not judged: it needs 50 samples at least, not ${-mc}"
+            yards::log "second method and estimator check of sigma not judged: they need $::yards::char::judged_samples samples at least, not ${-mc}"
         }
+    }
+    dict for {full state} $work {
+        dict set work $full checks [yards::char::sigma_checks $state ${-mc}]
     }
 
     set written {}
@@ -120,6 +152,42 @@ proc yards::char::run_cells {netlists options jobs corner} {
         yards::log "[yards::kit::short_name $full]: $count timing groups, [llength $missing] missing[expr {[llength $missing] ? ": [join $missing {; }]" : ""}]"
     }
     return $written
+}
+
+# what the record says of the sigma checks: judged with their figures, or not judged with the count
+proc yards::char::sigma_checks {state samples} {
+    variable judged_samples
+    if {$samples < $judged_samples} {
+        set reason "not judged: $samples samples, $judged_samples needed"
+        return [dict create second_method [dict create judged 0 samples $samples reason $reason] \
+            estimator [dict create judged 0 samples $samples reason $reason]]
+    }
+    if {![dict exists $state estimator]} {
+        yards::fail "[dict get $state short]: $samples samples but no estimator check was made"
+    }
+    set ratios {}
+    set missed {}
+    foreach group [dict get $state groups] {
+        if {![dict exists $group sigma]} {
+            continue
+        }
+        if {![dict exists $group sigma check ratio]} {
+            yards::fail "[dict get $state short] [dict get $group name]: $samples samples but no second method was made"
+        }
+        dict for {name ratio} [dict get $group sigma check ratio] {
+            dict lappend ratios $name $ratio
+            if {[yards::mc::judge_ratio $ratio] ne ""} {
+                lappend missed "[dict get $group name] $name"
+            }
+        }
+    }
+    set classes {}
+    dict for {name list} $ratios {
+        dict set classes $name [dict create least [tcl::mathfunc::min {*}$list] greatest [tcl::mathfunc::max {*}$list] \
+            median [yards::study::median $list] entries [llength $list]]
+    }
+    return [dict create second_method [dict create judged 1 samples $samples classes $classes missed $missed] \
+        estimator [dict create judged 1 samples $samples classes [dict get $state estimator]]]
 }
 
 proc yards::char::default_cells {} {
@@ -185,7 +253,8 @@ proc yards::char::instance {full prefix} {
         if {[dict get $record pins $port direction] eq "input"} {
             lappend sources "v$node $node 0 pwl(0 0 1 0)"
         } else {
-            lappend loads "c$node $node 0 1f"
+            # the load hangs on a 0 V source, so its charge is integrated on the supply's own time points
+            lappend loads "vload$node $node load$node 0" "c$node load$node 0 1f"
             if {[dict get $record pins $port three_state] ne ""} {
                 lappend loads "rpull$node $node pull$node 1e9" "vpull$node pull$node 0 0"
             }
@@ -319,9 +388,8 @@ proc yards::char::three_state_parts {full group state slew load tmax stretch pre
         lappend lines "alter @v$prefix[node $name]\[pwl\] = \[ [join $points { }] \]"
     }
     set out $prefix[node $pin]
-    lappend lines "alter c$out c = [yards::decks::number [expr {$load * 1e-12}]]" \
-        "alter vpull$out dc = [expr {$level ? 0 : $vdd}]" \
-        "alter rpull$out r = [expr {$enable ? 1e9 : $pull_resistance}]"
+    lappend lines {*}[output_alters $full $prefix $pin $load [expr {$level ? 0 : $vdd}] \
+        [expr {$enable ? 1e9 : $pull_resistance}]]
 
     set in $prefix[node $related]
     set inEdge [expr {$rising ? "rise" : "fall"}]
@@ -355,6 +423,34 @@ proc yards::char::three_state_parts {full group state slew load tmax stretch pre
         names [lmap name $names {string cat $name $suffix}]]
 }
 
+# An alter holds for the rest of the deck, so every output gets its load and pull again at each
+# point. Otherwise a point would keep the load of the previous point's output, and its result would
+# depend on where the pass was cut into decks.
+proc yards::char::output_alters {full prefix pin load {pull 0} {resistance 1e9}} {
+    set record [yards::kit::cell $full]
+    if {![dict exists $record pins $pin] || [dict get $record pins $pin direction] eq "input"} {
+        yards::fail "[dict get $record short]: $pin is not an output of the cell"
+    }
+    set lines {}
+    dict for {name entry} [dict get $record pins] {
+        if {[dict get $entry direction] eq "input"} {
+            continue
+        }
+        set node $prefix[node $name]
+        set value [expr {$name eq $pin ? $load * 1e-12 : 1e-15}]
+        lappend lines "alter c$node c = [yards::decks::number $value]"
+        if {[dict get $entry three_state] eq ""} {
+            continue
+        }
+        if {$name eq $pin} {
+            lappend lines "alter vpull$node dc = $pull" "alter rpull$node r = $resistance"
+        } else {
+            lappend lines "alter vpull$node dc = 0" "alter rpull$node r = 1e9"
+        }
+    }
+    return $lines
+}
+
 # one point, one transient an edge
 proc yards::char::point_parts {full group state slew load tmax stretch prefix suffix kind {divisions 20}} {
     if {[dict get $group timing_type] ne "combinational"} {
@@ -383,10 +479,7 @@ proc yards::char::point_parts {full group state slew load tmax stretch prefix su
         }
         lappend fixed "alter @v$prefix[node $name]\[pwl\] = \[ [join [yards::decks::level $level] { }] \]"
     }
-    lappend fixed "alter c$out c = [yards::decks::number [expr {$load * 1e-12}]]"
-    if {[dict get $record pins $pin three_state] ne ""} {
-        lappend fixed "alter rpull$out r = 1e9"
-    }
+    lappend fixed {*}[output_alters $full $prefix $pin $load]
 
     set outLevel(rise) [expr {$vdd * [yards::kit::header output_threshold_pct_rise] / 100.0}]
     set outLevel(fall) [expr {$vdd * [yards::kit::header output_threshold_pct_fall] / 100.0}]
@@ -413,13 +506,16 @@ proc yards::char::point_parts {full group state slew load tmax stretch prefix su
             lappend measures "meas tran t$edge$suffix trig v($out) val=$high(fall) fall=1 targ v($out) val=$low(fall) fall=1"
         }
         if {$kind eq "all"} {
+            # the settled supply current before the edge is the leakage of the vector that the
+            # other edge ends in; the current at the window's end still charges a slow load
             lappend measures "meas tran q$edge$suffix integ i(vpwr) from=$from to=$to" \
-                "meas tran i$edge$suffix find i(vpwr) at=$to"
+                "meas tran i$edge$suffix find i(vpwr) at=$from" \
+                "meas tran l$edge$suffix integ i(vload$out) from=$from to=$to"
         }
         lappend measures "meas tran v$edge$suffix find v($out) at=$to"
         if {$kind eq "all"} {
             lappend measures "meas tran g$edge$suffix integ i(vgnd) from=$from to=$to"
-            set names [list d$edge t$edge q$edge i$edge v$edge g$edge]
+            set names [list d$edge t$edge q$edge i$edge l$edge v$edge g$edge]
         } else {
             set names [list d$edge t$edge v$edge]
         }
@@ -448,6 +544,22 @@ proc yards::char::step_for {slew transitions} {
     return [expr {$shortest / 20.0}]
 }
 
+# a group's halvings of the step rule, which every later deck of the group keeps
+proc yards::char::step_level {group} {
+    if {[dict exists $group step_level]} {
+        return [dict get $group step_level]
+    }
+    return 0
+}
+
+proc yards::char::group_step {group slew transitions} {
+    return [expr {[step_for $slew $transitions] / 2.0 ** [step_level $group]}]
+}
+
+proc yards::char::divisions {group} {
+    return [expr {20 * 2 ** [step_level $group]}]
+}
+
 # coarse first step
 proc yards::char::first_step {full group slew load stretch} {
     return [expr {[dict get [timing $full $group $slew $load $stretch] stop] / 200.0}]
@@ -460,7 +572,7 @@ proc yards::char::convert {full group slew load stretch raw {kind all} {level ""
     }
     set vdd [yards::kit::record vdd]
     set derate [yards::kit::header slew_derate_from_library]
-    set names [expr {$kind eq "all" ? {d1 t1 q1 i1 v1 g1 d2 t2 q2 i2 v2 g2} : {d1 t1 v1 d2 t2 v2}}]
+    set names [expr {$kind eq "all" ? {d1 t1 q1 i1 l1 v1 g1 d2 t2 q2 i2 l2 v2 g2} : {d1 t1 v1 d2 t2 v2}}]
     foreach name $names {
         if {![dict exists $raw $name] || [dict get $raw $name] eq ""} {
             return [dict create failed "measure $name failed at slew $slew, load $load" retry 1]
@@ -481,12 +593,14 @@ proc yards::char::convert {full group slew load stretch raw {kind all} {level ""
         if {$kind ne "all"} {
             continue
         }
+        # leakage of the vector this edge ends in, and on a rise the charge the load took
+        set other [expr {3 - $edge}]
         set length [expr {[dict get $window to] - [dict get $window from]}]
-        set charge [expr {-[dict get $raw q$edge] + [dict get $raw i$edge] * $length * 1e-9}]
-        set energy [expr {$vdd * $charge * 1e12}]
+        set charge [expr {-[dict get $raw q$edge] + [dict get $raw i$other] * $length * 1e-9}]
         if {$outEdge eq "rise"} {
-            set energy [expr {$energy - $load * $vdd * $vdd}]
+            set charge [expr {$charge - [dict get $raw l$edge]}]
         }
+        set energy [expr {$vdd * $charge * 1e12}]
         dict set result ${outEdge}_power $energy
         dict set result ${outEdge}_ground_charge [expr {[dict get $raw g$edge] * 1e12}]
     }
@@ -579,11 +693,8 @@ proc yards::char::simulate {work requests jobs launcher label} {
                 set id p[incr serial]
                 # a halved step also halves the segments of the input ramp
                 set level [expr {$variant eq "" ? 0 : [string range $variant 1 end]}]
-                if {[dict exists $group step_level]} {
-                    incr level [dict get $group step_level]
-                }
                 lappend blocks [point_block $full $group $side $slew $load $tmax $stretch $id \
-                    [expr {20 * 2 ** $level}]]
+                    [expr {[divisions $group] * 2 ** $level}]]
                 lappend ids $id $item
             }
             set ranges [chunks [llength $blocks] $size]
@@ -622,7 +733,7 @@ proc yards::char::simulate {work requests jobs launcher label} {
                     continue
                 }
                 if {[dict get $values failed] eq "" && $variant eq ""} {
-                    set needed [step_for $slew [step_times $group $values $load]]
+                    set needed [group_step $group $slew [step_times $group $values $load]]
                     if {$tmax > 1.05 * $needed} {
                         dict lappend pending $full [list $groupIndex $stateIndex $slew $load $variant $needed $stretch]
                         continue
@@ -788,7 +899,7 @@ proc yards::char::expected_step {state group slew load} {
     if {[llength $transitions] == 0} {
         return ""
     }
-    return [step_for $slew $transitions]
+    return [group_step $group $slew $transitions]
 }
 
 # side states slowest at given points
@@ -997,12 +1108,23 @@ proc yards::char::run_tables {work jobs launcher rounds} {
     }
     set work [simulate $work [requests_for $work $points ""] $jobs $launcher grid]
 
+    # step halving at the extreme corners, before refinement, so that refinement runs at the accepted step
+    set corners {}
+    dict for {full state} $work {
+        foreach group [dict get $state groups] {
+            if {[group_failure $state $group] eq ""} {
+                dict set corners $full [dict get $group name] [extreme_corners $group]
+            }
+        }
+    }
+    lassign [accept_steps $work $corners $jobs $launcher] work steps
+
     # refinement
     for {set round 1} {$round <= $rounds} {incr round} {
         set points {}
         dict for {full state} $work {
             foreach group [dict get $state groups] {
-                if {[group_failure $state $group] ne ""} {
+                if {[group_failure $state $group] ne "" || [step_failed $steps $full $group]} {
                     continue
                 }
                 set index1 [dict get $group index_1]
@@ -1035,7 +1157,7 @@ proc yards::char::run_tables {work jobs launcher rounds} {
         dict for {full state} $work {
             set groups {}
             foreach group [dict get $state groups] {
-                if {[group_failure $state $group] ne ""} {
+                if {[group_failure $state $group] ne "" || [step_failed $steps $full $group]} {
                     lappend groups $group
                     continue
                 }
@@ -1104,86 +1226,6 @@ proc yards::char::run_tables {work jobs launcher rounds} {
         set work [simulate $work [requests_for $work $fill ""] $jobs $launcher fill$round]
     }
 
-    # step halving at the extreme corners
-    set open {}
-    dict for {full state} $work {
-        foreach group [dict get $state groups] {
-            if {[group_failure $state $group] eq ""} {
-                dict set open $full [dict get $group name] 1
-            }
-        }
-    }
-    set steps {}
-    for {set level 1} {$level <= 3 && [dict size $open] > 0} {incr level} {
-        set points {}
-        dict for {full names} $open {
-            set state [dict get $work $full]
-            foreach group [dict get $state groups] {
-                if {![dict exists $names [dict get $group name]]} {
-                    continue
-                }
-                set list {}
-                foreach {slew load} [extreme_corners $group] {
-                    set values [slowest $state $group $slew $load]
-                    lappend list [list $slew $load [expr {[dict get $values tmax] / 2.0 ** $level}] [dict get $values stretch]]
-                }
-                dict set points $full [dict get $group name] $list
-            }
-        }
-        set work [simulate $work [requests_for $work $points h$level] $jobs $launcher halving$level]
-
-        set still {}
-        dict for {full names} $open {
-            set state [dict get $work $full]
-            foreach group [dict get $state groups] {
-                set name [dict get $group name]
-                if {![dict exists $names $name]} {
-                    continue
-                }
-                set outcome [step_outcome $state $group $level]
-                if {[lindex $outcome 0] eq "halve"} {
-                    dict set still $full $name 1
-                    yards::log "[dict get $state short] $name: [lindex $outcome 1], halving again"
-                } else {
-                    dict set steps $full $name $outcome
-                }
-            }
-        }
-        set open $still
-    }
-
-    # grids at the accepted step
-    set points {}
-    dict for {full state} $work {
-        set groups {}
-        foreach group [dict get $state groups] {
-            set name [dict get $group name]
-            if {[dict exists $steps $full $name] && [lindex [dict get $steps $full $name] 0] eq "accept" \
-                    && [lindex [dict get $steps $full $name] 1] > 0} {
-                set level [lindex [dict get $steps $full $name] 1]
-                set list {}
-                foreach slew [dict get $group index_1] {
-                    foreach load [dict get $group index_2] {
-                        set values [slowest $state $group $slew $load]
-                        lappend list [list $slew $load [expr {[dict get $values tmax] / 2.0 ** $level}] [dict get $values stretch]]
-                        for {set stateIndex 0} {$stateIndex < [llength [dict get $group states]]} {incr stateIndex} {
-                            dict unset state measured [point_key $group $stateIndex $slew $load]
-                        }
-                    }
-                }
-                dict set group step_level $level
-                dict set points $full $name $list
-                yards::log "[dict get $state short] $name: step halved $level time(s), grid simulated again"
-            }
-            lappend groups $group
-        }
-        dict set state groups $groups
-        dict set work $full $state
-    }
-    if {[dict size $points] > 0} {
-        set work [simulate $work [requests_for $work $points ""] $jobs $launcher regrid]
-    }
-
     # verdict per group
     dict for {full state} $work {
         set groups {}
@@ -1228,6 +1270,97 @@ proc yards::char::run_tables {work jobs launcher rounds} {
     return $work
 }
 
+# Halve the step at the given points of each group up to three times, then simulate every measured
+# point of a group again at the step that it accepted. Returns the work and each group's outcome.
+proc yards::char::accept_steps {work corners jobs launcher} {
+    set open {}
+    dict for {full names} $corners {
+        foreach name [dict keys $names] {
+            dict set open $full $name 1
+        }
+    }
+    set steps {}
+    for {set level 1} {$level <= 3 && [dict size $open] > 0} {incr level} {
+        set points {}
+        dict for {full names} $open {
+            set state [dict get $work $full]
+            foreach group [dict get $state groups] {
+                if {![dict exists $names [dict get $group name]]} {
+                    continue
+                }
+                set list {}
+                foreach {slew load} [dict get $corners $full [dict get $group name]] {
+                    set values [slowest $state $group $slew $load]
+                    lappend list [list $slew $load [expr {[dict get $values tmax] / 2.0 ** $level}] [dict get $values stretch]]
+                }
+                dict set points $full [dict get $group name] $list
+            }
+        }
+        set work [simulate $work [requests_for $work $points h$level] $jobs $launcher halving$level]
+
+        set still {}
+        dict for {full names} $open {
+            set state [dict get $work $full]
+            foreach group [dict get $state groups] {
+                set name [dict get $group name]
+                if {![dict exists $names $name]} {
+                    continue
+                }
+                set outcome [step_outcome $state $group $level [dict get $corners $full $name]]
+                if {[lindex $outcome 0] eq "halve"} {
+                    dict set still $full $name 1
+                    yards::log "[dict get $state short] $name: [lindex $outcome 1], halving again"
+                } else {
+                    dict set steps $full $name $outcome
+                }
+            }
+        }
+        set open $still
+    }
+
+    # measured points at the accepted step
+    set points {}
+    dict for {full state} $work {
+        set groups {}
+        foreach group [dict get $state groups] {
+            set name [dict get $group name]
+            if {[dict exists $steps $full $name] && [lindex [dict get $steps $full $name] 0] eq "accept" \
+                    && [lindex [dict get $steps $full $name] 1] > 0} {
+                set level [lindex [dict get $steps $full $name] 1]
+                set list {}
+                foreach slew [dict get $group index_1] {
+                    foreach load [dict get $group index_2] {
+                        if {[dict get [slowest $state $group $slew $load] failed] ne ""} {
+                            continue
+                        }
+                        set values [slowest $state $group $slew $load]
+                        lappend list [list $slew $load [expr {[dict get $values tmax] / 2.0 ** $level}] [dict get $values stretch]]
+                        for {set stateIndex 0} {$stateIndex < [llength [dict get $group states]]} {incr stateIndex} {
+                            dict unset state measured [point_key $group $stateIndex $slew $load]
+                        }
+                    }
+                }
+                dict set group step_level $level
+                dict set points $full $name $list
+                yards::log "[dict get $state short] $name: step halved $level time(s), its points simulated again"
+            }
+            lappend groups $group
+        }
+        dict set state groups $groups
+        dict set work $full $state
+    }
+    if {[dict size $points] > 0} {
+        set work [simulate $work [requests_for $work $points ""] $jobs $launcher regrid]
+    }
+
+    return [list $work $steps]
+}
+
+proc yards::char::step_failed {steps full group} {
+    set name [dict get $group name]
+    return [expr {[dict exists $steps $full $name] && [lindex [dict get $steps $full $name] 0] eq "fail"}]
+}
+
 proc yards::char::step_check {full slew load coarse fine} {
     foreach name {cell_rise cell_fall} {
         set a [dict get $coarse $name]
@@ -1250,10 +1383,10 @@ proc yards::char::variant_of {level} {
     return [expr {$level == 0 ? "" : "h$level"}]
 }
 
-# one halving at both corners
-proc yards::char::step_outcome {state group level} {
+# one halving at every test point
+proc yards::char::step_outcome {state group level corners} {
     set verdicts {}
-    foreach {slew load} [extreme_corners $group] {
+    foreach {slew load} $corners {
         set coarse [slowest $state $group $slew $load [variant_of [expr {$level - 1}]]]
         set fine [slowest $state $group $slew $load [variant_of $level]]
         foreach values [list $coarse $fine] {
@@ -1404,6 +1537,32 @@ proc yards::char::sigma_json {sigma} {
     return [json::write object {*}$fields]
 }
 
+proc yards::char::checks_json {checks} {
+    set parts {}
+    dict for {check fields} $checks {
+        set items [list judged [expr {[dict get $fields judged] ? "true" : "false"}] samples [dict get $fields samples]]
+        if {[dict exists $fields reason]} {
+            lappend items reason [json::write string [dict get $fields reason]]
+        }
+        if {[dict exists $fields classes]} {
+            set classes {}
+            dict for {name figures} [dict get $fields classes] {
+                set values {}
+                dict for {key value} $figures {
+                    lappend values $key [expr {[string is double -strict $value] ? [format %.7g $value] : [json::write string $value]}]
+                }
+                lappend classes $name [json::write object {*}$values]
+            }
+            lappend items classes [json::write object {*}$classes]
+        }
+        if {[dict exists $fields missed]} {
+            lappend items missed [json::write array {*}[lmap item [dict get $fields missed] {json::write string $item}]]
+        }
+        lappend parts $check [json::write object {*}$items]
+    }
+    return [json::write object {*}$parts]
+}
+
 proc yards::char::record_json {state} {
     set groups {}
     foreach group [dict get $state groups] {
@@ -1455,5 +1614,6 @@ proc yards::char::record_json {state} {
         pins [json::write object {*}$pins] \
         leakage [json::write array {*}$leakage] \
         cell_leakage_power [format %.7g [dict get $state cell_leakage_power]] \
+        checks [checks_json [expr {[dict exists $state checks] ? [dict get $state checks] : [sigma_checks $state 0]}]] \
         missing [json::write array {*}[lmap item [dict get $state missing] {json::write string $item}]]]
 }

@@ -69,6 +69,16 @@ proc yards::extract {args} {
         }
     }
 
+    # a characterisation in this build folder reads the netlists that extraction rewrites
+    yards::runner::claim
+    try {
+        return [extract::cells $cells $cdl $out ${-style} ${-tolerance} $jobs]
+    } finally {
+        yards::runner::release
+    }
+}
+
+proc yards::extract::cells {cells cdl out simulated tolerance jobs} {
     set magicrc [yards::kit::record magicrc]
     set setup [yards::kit::record netgen_setup]
     set failures [dict create]
@@ -76,7 +86,7 @@ proc yards::extract {args} {
 
     # stale outputs go before any run
     foreach cell $cells {
-        extract::clear $out $cell
+        clear $out $cell
         set work [file join $out work $cell]
         file delete -force $work
         file mkdir [file join $work magic]
@@ -90,7 +100,7 @@ proc yards::extract {args} {
             @MAG@ [file rootname [file join [yards::kit::record mag_dir] $cell.mag]] \
             @WORK@ [file join $work magic] \
             @LVS@ [dict get $paths lvs] @C@ [dict get $paths c] @RC@ [dict get $paths rc] \
-            @TOLERANCE@ ${-tolerance}] [extract::template extract.tcl]]
+            @TOLERANCE@ $tolerance] [template extract.tcl]]
         dict set cases $cell $paths
     }
 
@@ -101,7 +111,7 @@ proc yards::extract {args} {
         lappend tasks [dict create dir $work log [file join $work magic.log] \
             command [list magic -dnull -noconsole -rcfile [file join $work magicrc] extract.tcl]]
     }
-    set codes [extract::run_all $tasks $jobs]
+    set codes [run_all $tasks $jobs]
 
     # netlists from magic, mapped CDL, reduced simulation netlists
     set tasks {}
@@ -109,10 +119,10 @@ proc yards::extract {args} {
     foreach cell $cells code $codes {
         set paths [dict get $cases $cell]
         if {[catch {
-            extract::check_magic $cell $paths $code
+            check_magic $cell $paths $code
             set reference [yards::netlist::read $cdl $cell]
-            set mapped [extract::map_cdl $reference]
-            set nets [extract::cdl_nets $reference]
+            set mapped [map_cdl $reference]
+            set nets [cdl_nets $reference]
             set work [dict get $paths work]
             set mappedPath [yards::netlist::write $mapped [file join $work reference.spice] \
                 "[file tail $cdl], models named as in the extracted netlist"]
@@ -124,25 +134,25 @@ proc yards::extract {args} {
                     "style $style netlist, nodes joined only through its resistors"]
             }
             dict for {run layout} $layouts {
-                lappend tasks [extract::netgen_task [file join $work $run] $cell $mappedPath $layout $setup $nets]
+                lappend tasks [netgen_task [file join $work $run] $cell $mappedPath $layout $setup $nets]
                 lappend owners $cell $run
             }
             dict set cases $cell nets $nets
             dict set cases $cell devices [llength [yards::netlist::devices \
                 [yards::netlist::read [dict get $paths lvs] $cell]]]
         } message]} {
-            dict set failures $cell [extract::strip_prefix $message]
+            dict set failures $cell [strip_prefix $message]
         }
     }
 
     # netgen
-    set codes [extract::run_all $tasks $jobs]
+    set codes [run_all $tasks $jobs]
     foreach {cell run} $owners task $tasks code $codes {
         if {[dict exists $failures $cell]} {
             continue
         }
-        if {[catch {extract::verdict [dict get $task report] $code} verdict]} {
-            dict set failures $cell [extract::strip_prefix $verdict]
+        if {[catch {verdict [dict get $task report] $code} verdict]} {
+            dict set failures $cell [strip_prefix $verdict]
         } elseif {![dict get $verdict match]} {
             set what [expr {$run eq "lvs" ? "LVS netlist" : "style $run netlist"}]
             dict set failures $cell "$what does not match the CDL: [dict get $verdict difference]"
@@ -153,13 +163,13 @@ proc yards::extract {args} {
     set result [dict create]
     foreach cell $cells {
         if {[dict exists $failures $cell]} {
-            extract::clear $out $cell
+            clear $out $cell
             continue
         }
         set paths [dict get $cases $cell]
         set work [dict get $paths work]
         if {[catch {
-            set names [extract::read_names [file join $work lvs names.txt] [dict get $paths nets] $cell]
+            set names [read_names [file join $work lvs names.txt] [dict get $paths nets] $cell]
             set written [dict create \
                 lvs [file join $out $cell.lvs.spice] \
                 c [file join $out $cell.c.spice] \
@@ -169,19 +179,19 @@ proc yards::extract {args} {
                 names [file join $out $cell.names]]
             file mkdir $out
             foreach style {lvs c rc} {
-                yards::write_file [dict get $written $style] [extract::canonical [yards::read_file [dict get $paths $style]]]
+                yards::write_file [dict get $written $style] [canonical [yards::read_file [dict get $paths $style]]]
             }
-            file copy -force [dict get $written ${-style}] [dict get $written spice]
+            file copy -force [dict get $written $simulated] [dict get $written spice]
             file copy -force [file join $work lvs report.txt] [dict get $written report]
             yards::write_file [dict get $written names] $names
         } message]} {
-            extract::clear $out $cell
-            dict set failures $cell [extract::strip_prefix $message]
+            clear $out $cell
+            dict set failures $cell [strip_prefix $message]
             continue
         }
         dict set result $cell $written
         yards::log "[yards::kit::short_name $cell]: [dict get $paths devices] devices,\
-            Netgen match for the LVS, c and rc netlists, style ${-style} simulated;\
+            Netgen match for the LVS, c and rc netlists, style $simulated simulated;\
             [join [lmap key {spice lvs c rc report names} {dict get $written $key}] {, }]"
     }
 

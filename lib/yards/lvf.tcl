@@ -109,6 +109,74 @@ proc yards::lvf::library_kind {paths records} {
     return [lindex [dict keys $kinds] 0]
 }
 
+# sigma tables on every timing group that has tables, or on none
+proc yards::lvf::sigma_kind {records} {
+    set with {}
+    set without {}
+    foreach record $records {
+        set cell [dict get $record cell]
+        foreach group [dict get $record groups] {
+            if {[dict get $group missing] ne ""} {
+                continue
+            }
+            if {[dict exists $group sigma]} {
+                check_sigma $cell $group
+                if {$cell ni $with} {
+                    lappend with $cell
+                }
+            } elseif {$cell ni $without} {
+                lappend without $cell
+            }
+        }
+    }
+    if {[llength $with] && [llength $without]} {
+        yards::fail "records mix cells with sigma tables and cells without: [join $without {, }] [expr {[llength $without] > 1 ? "have" : "has"}] timing groups without sigma. Characterise every cell with one -mc"
+    }
+    return [expr {[llength $with] ? "sigma" : "nominal"}]
+}
+
+# index and one table over it for every delay and transition of the group
+proc yards::lvf::check_sigma {cell group} {
+    set arc "$cell [dict get $group related_pin] to [dict get $group pin] ([dict get $group sense], [dict get $group timing_type])"
+    set sigma [dict get $group sigma]
+    if {[catch {dict size $sigma}] || ![dict exists $sigma index_1] || ![dict exists $sigma index_2]} {
+        yards::fail "$arc: its sigma has no index_1 and index_2"
+    }
+    set index1 [dict get $sigma index_1]
+    set index2 [dict get $sigma index_2]
+    foreach index [list $index1 $index2] {
+        set numbers [expr {[llength $index] > 0}]
+        foreach value $index {
+            if {![string is double -strict $value]} {
+                set numbers 0
+            }
+        }
+        if {!$numbers} {
+            yards::fail "$arc: sigma index '$index' is not a list of numbers"
+        }
+    }
+    foreach name [yards::char::group_tables $group] {
+        if {![dict exists $sigma ocv_sigma_$name]} {
+            yards::fail "$arc has no ocv_sigma_$name table"
+        }
+        set rows [dict get $sigma ocv_sigma_$name]
+        set fits [expr {[llength $rows] == [llength $index1]}]
+        foreach row $rows {
+            if {[llength $row] != [llength $index2]} {
+                set fits 0
+            }
+            foreach value $row {
+                if {![string is double -strict $value]} {
+                    set fits 0
+                }
+            }
+        }
+        if {!$fits} {
+            yards::fail "$arc: ocv_sigma_$name is not a table of [llength $index1] by [llength $index2] numbers"
+        }
+    }
+}
+
 proc yards::write_lvf {args} {
     set options [yards::options [dict create -corner "" -maker [yards::lvf::default_maker] -out "" \
         -pending [file join [yards::home] signoff pending] -records "" \
@@ -120,6 +188,9 @@ proc yards::write_lvf {args} {
     }
     if {${-out} eq ""} {
         set -out $::yards::char::out
+    }
+    if {${-out} eq ""} {
+        set -out [yards::build_dir lib]
     }
     if {${-records} eq ""} {
         set -records [yards::build_dir char]
@@ -173,6 +244,7 @@ proc yards::write_lvf {args} {
 proc yards::lvf::write_folder {paths rows corner folder simulatedDir pendingPath maker} {
     set records [lmap path $paths {read_record $path}]
     set library [library_kind $paths $records]
+    sigma_kind $records
     set leftOut [left_out $rows $corner $library]
     file mkdir [file join $folder cells] [file join $folder candidates]
     set sizes {}

@@ -38,7 +38,8 @@ proc yards::mc::items_of {state groupIndex group slew load} {
 }
 
 # Breakpoints every twentieth of the output transition, across it, give the fine step where the
-# output moves, so a fast output does not force a fine step over a long window.
+# output moves, so a fast output does not force a fine step over a long window. Each halving of
+# the group's step halves their spacing.
 proc yards::mc::marked_step {full group slew load stretch nominal edge} {
     if {[dict get $group timing_type] ne "combinational"} {
         return {}
@@ -56,14 +57,15 @@ proc yards::mc::marked_step {full group slew load stretch nominal edge} {
     }
     set fullSwing [expr {[dict get $nominal ${outEdge}_transition] * $derate / $span}]
     set crossing [expr {[dict get $window start] + $ramp / 2.0 + [dict get $nominal cell_$outEdge]}]
+    set divisions [yards::char::divisions $group]
     set times {}
-    for {set k -20} {$k <= 40} {incr k} {
-        set time [expr {$crossing + $k * $fullSwing / 20.0}]
+    for {set k [expr {-$divisions}]} {$k <= 2 * $divisions} {incr k} {
+        set time [expr {$crossing + $k * $fullSwing / $divisions}]
         if {$time > 0 && $time < [dict get $window stop]} {
             lappend times $time
         }
     }
-    return [dict create step [expr {max($ramp, $fullSwing) / 20.0}] times [lsort -real -unique $times]]
+    return [dict create step [expr {max($ramp, $fullSwing) / $divisions}] times [lsort -real -unique $times]]
 }
 
 # One ngspice session runs several samples: setseed and mc_source draw every instance afresh
@@ -113,7 +115,7 @@ proc yards::mc::sample_deck {work plan samples seed} {
             set side [lindex [dict get $group states] $stateIndex]
             dict set parts $cellIndex [list $full $group $slew $load $itemStep $stretch $nominal \
                 [dict get [yards::char::point_parts $full $group $side $slew $load $itemStep $stretch \
-                    c${cellIndex}_ _c$cellIndex timing] phases]]
+                    c${cellIndex}_ _c$cellIndex timing [yards::char::divisions $group]] phases]]
         }
 
         set lines {}
@@ -617,11 +619,16 @@ proc yards::mc::run {work samples seed mode jobs launcher} {
             }
         }
     }
+    set summary {}
     dict for {name list} $ratios {
-        set verdict [yards::sigma::plain_ratio_check $list $samples]
+        dict set summary $name [yards::sigma::plain_ratio_summary $list $samples]
+        set verdict [dict get $summary $name verdict]
         if {$verdict ne ""} {
             yards::fail "estimator against the plain deviation, $name: $verdict"
         }
+    }
+    dict for {full state} $work {
+        dict set work $full estimator $summary
     }
     return $work
 }
@@ -749,28 +756,24 @@ proc yards::mc::evaluate {expression values draw} {
     return $result
 }
 
-# the netlist with a zero-volt source in series with every transistor's gate, so that one
-# threshold at a time can be moved by an alter of its source
-proc yards::mc::offset_netlist {netlist path} {
-    set devices [devices $netlist]
-    set order {}
-    foreach device $devices {
-        dict set order [dict get $device name] [dict size $order]
-    }
-    set result {}
-    foreach line [logical_lines $netlist] {
-        set words [regexp -all -inline {\S+} $line]
-        if {[dict exists $order [lindex $words 0]] && [string match sky130_fd_pr__* [lindex $words 5]]} {
-            set index [dict get $order [lindex $words 0]]
-            set gate [lindex $words 2]
-            lset words 2 yards_dvt$index
-            lappend result [join $words " "] "Vdvt$index yards_dvt$index $gate 0"
-        } else {
-            lappend result $line
+# One device's threshold moved by one sigma each way with an alter of its delvto, around the point,
+# and set back to its nominal value after it. A source in series with the gate is not the same
+# move, because delvto also enters the mobility degradation of these models.
+proc yards::mc::offset_blocks {full group side slew load tmax stretch label devices nominals} {
+    set blocks {}
+    set index 0
+    foreach device $devices nominal $nominals {
+        set vector [draw_vector xdut $device]
+        foreach sign {1 -1} name {p m} {
+            set value [format %.12g [expr {$nominal + $sign * [dict get $device sigma]}]]
+            lappend blocks [join [list "alter $vector = $value" \
+                [yards::char::point_block $full $group $side $slew $load $tmax $stretch k$name$index.$label \
+                    [yards::char::divisions $group]] \
+                "alter $vector = [format %.12g $nominal]"] \n]
         }
+        incr index
     }
-    yards::write_file $path [join $result \n]
-    return $devices
+    return $blocks
 }
 
 proc yards::mc::logical_lines {netlist} {
@@ -789,10 +792,11 @@ proc yards::mc::logical_lines {netlist} {
 proc yards::mc::offset_check {work jobs launcher} {
     set decks {}
     set plans {}
+    set nominals [nominal_draws $work $jobs $launcher]
     dict for {full state} $work {
-        set path [yards::build_dir mc [dict get $state short].offset.spice]
-        set devices [offset_netlist [dict get $state netlist] $path]
-        set frame [yards::char::deck_frame $full $path]
+        set netlist [dict get $state netlist]
+        set devices [devices $netlist]
+        set frame [yards::char::deck_frame $full $netlist]
         set blocks {}
         set groupIndex 0
         foreach group [dict get $state groups] {
@@ -801,14 +805,8 @@ proc yards::mc::offset_check {work jobs launcher} {
                 foreach item [items_of $state $groupIndex $group $slew $load] {
                     lassign $item itemGroup stateIndex itemSlew itemLoad tmax stretch
                     set side [lindex [dict get $group states] $stateIndex]
-                    set index 0
-                    foreach device $devices {
-                        foreach sign {1 -1} label {p m} {
-                            set shift [yards::decks::number [expr {-$sign * [dict get $device sigma]}]]
-                            lappend blocks "alter @v.xdut.vdvt$index\[dc\] = $shift\n[yards::char::point_block $full $group $side $slew $load $tmax $stretch k$label$index.$groupIndex.$stateIndex]\nalter @v.xdut.vdvt$index\[dc\] = 0"
-                        }
-                        incr index
-                    }
+                    lappend blocks {*}[offset_blocks $full $group $side $slew $load $tmax $stretch \
+                        $groupIndex.$stateIndex $devices [dict get $nominals $full]]
                 }
             }
             incr groupIndex
@@ -818,7 +816,7 @@ proc yards::mc::offset_check {work jobs launcher} {
         }
         dict set frame POINTS [join $blocks \n\n]
         dict set frame PASS "threshold offsets of one sigma"
-        lappend decks [yards::decks::make [dict get $state short].offset nominal.sp $frame [list $path]]
+        lappend decks [yards::decks::make [dict get $state short].offset nominal.sp $frame [list $netlist]]
         dict set plans $full $devices
     }
     if {[llength $decks] == 0} {
@@ -898,8 +896,8 @@ proc yards::mc::ratio {monteCarlo rss} {
     return [expr {$monteCarlo / $rss}]
 }
 
-# the Monte Carlo sigma must lie within 0.67 to 1.5 times the root sum of squares
-proc yards::mc::judge_ratio {ratio {low 0.67} {high 1.5}} {
+# the Monte Carlo sigma must lie within 0.8 to 1.25 times the root sum of squares
+proc yards::mc::judge_ratio {ratio {low 0.8} {high 1.25}} {
     if {![string is double -strict $ratio]} {
         return "ratio '$ratio' is not a number"
     }

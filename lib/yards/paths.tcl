@@ -1,6 +1,7 @@
 namespace eval yards::paths {
     variable limit_inputs 16
     variable power_nets {VGND vgnd VNB vgnd VPB vpwr VPWR vpwr}
+    variable sigma_limit 1e-14
 }
 
 # library header and pins
@@ -878,4 +879,307 @@ proc yards::paths::path_name {path} {
         format "%s%s" [lindex $point 0] [expr {[lindex $point 1] eq "rise" ? "^" : "v"}]
     }]
     return [join $pins " "]
+}
+
+# pocv path list
+
+proc yards::paths::read_sta_sigmas {path} {
+    if {![file readable $path]} {
+        error "sta sigmas: cannot read $path"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return [parse_sta_sigmas $text $path]
+}
+
+# Every line of the path reports is read, and a stage whose sigma line is
+# missing fails, since OpenSTA leaves the line out when it read no sigma table.
+proc yards::paths::parse_sta_sigmas {text {source "sta sigmas"}} {
+    set lines [split [string trimright $text \n] \n]
+    if {[lindex $lines 0] ne "yards_sigma 1"} {
+        error "$source: first line is not 'yards_sigma 1'"
+    }
+    set units [lindex $lines 1]
+    if {[catch {llength $units}] || [llength $units] != 3 || [lindex $units 0] ne "units"
+            || ![string is double -strict [lindex $units 1]] || ![string is double -strict [lindex $units 2]]} {
+        error "$source: second line is not 'units TIME CAPACITANCE'"
+    }
+    lassign $units - time capacitance
+    set records {}
+    set current ""
+    set closed 0
+    set number 2
+    foreach line [lrange $lines 2 end] {
+        incr number
+        if {$closed} {
+            error "$source: line $number follows the count line"
+        }
+        if {[string match "| *" $line] || $line eq "|"} {
+            if {$current eq ""} {
+                error "$source: line $number is report text before any path line"
+            }
+            lappend current [string range $line 2 end]
+            continue
+        }
+        if {$current ne ""} {
+            lappend records [sigma_record $current $time $capacitance "$source: path [expr {[llength $records] + 1}]"]
+            set current ""
+        }
+        if {[catch {llength $line}]} {
+            error "$source: line $number is not a list"
+        }
+        switch -- [lindex $line 0] {
+            path {
+                if {[llength $line] != 4} {
+                    error "$source: line $number is not 'path POINTS MEAN SIGMA'"
+                }
+                set current [list [lrange $line 1 3]]
+            }
+            count {
+                if {[llength $line] != 2 || [lindex $line 1] != [llength $records]} {
+                    error "$source: count line '$line' does not match [llength $records] paths"
+                }
+                set closed 1
+            }
+            default {
+                error "$source: cannot read line $number: '$line'"
+            }
+        }
+    }
+    if {!$closed} {
+        error "$source: no count line, the list is cut short"
+    }
+    if {[llength $records] == 0} {
+        error "$source: no path"
+    }
+    return $records
+}
+
+proc yards::paths::sigma_record {block time capacitance source} {
+    lassign [lindex $block 0] points mean sigma
+    foreach point $points {
+        if {[llength $point] != 2 || [lindex $point 1] ni {rise fall}} {
+            error "$source: point '$point' is not 'pin edge'"
+        }
+    }
+    if {[llength $points] < 2} {
+        error "$source: fewer than two points"
+    }
+    if {![string is double -strict $mean] || $mean < 0} {
+        error "$source: mean '$mean' is not a number"
+    }
+    if {![string is double -strict $sigma] || $sigma <= 0} {
+        error "$source: sigma '$sigma' is not a positive number"
+    }
+    set name [path_name [dict create points $points]]
+
+    set number {(-?[0-9.]+(?:e[-+]?[0-9]+)?)}
+    set pins {}
+    set stages {}
+    set pending ""
+    set arrival ""
+    foreach line [lrange $block 1 end] {
+        if {[regexp {^\s*$} $line] || [regexp {^-+$} $line] || $line eq "(Path is unconstrained)"
+                || [regexp {^(Startpoint|Endpoint): \S+ \(.*\)$} $line] || [regexp {^Path Group: \S+$} $line]
+                || [regexp {^\s*Cap\s+Slew\s+Delay\s+Variation\s+Time\s+Description$} $line]
+                || [regexp "^\\s*$number\\s+$number (\\^|v) input external delay$" $line]} {
+            continue
+        }
+        if {[regexp {^Path Type: (\S+)$} $line -> type]} {
+            if {$type ne "max"} {
+                error "$source: path type $type is not max"
+            }
+            continue
+        }
+        if {[regexp "^\\s*$number\\s+sigma$" $line -> value]} {
+            if {$pending ne "" || [llength $pins] == 0 || [lindex $pins end 3] ne "input"} {
+                error "$source: sigma line '$line' does not follow a cell input"
+            }
+            set pending [expr {$value * $time}]
+            continue
+        }
+        if {[regexp "^\\s*$number\\s+data arrival time$" $line -> value]} {
+            set arrival [expr {$value * $time}]
+            continue
+        }
+        if {[regexp "^\\s*((?:$number\\s+)+)(\\^|v) (\\S+) \\((\\S+)\\)$" $line -> values - mark pin cell]} {
+            set values [regexp -all -inline {\S+} $values]
+            set edge [expr {$mark eq "^" ? "rise" : "fall"}]
+            if {[llength $values] == 4} {
+                lassign $values load slew
+                set kind output
+            } elseif {[llength $values] == 3} {
+                lassign $values slew
+                set load ""
+                set kind input
+            } else {
+                error "$source: cannot read '$line'"
+            }
+            if {$cell in {in out}} {
+                set kind port
+            }
+            if {$kind eq "output"} {
+                lassign [lindex $pins end] inPin inEdge inSlew inKind inCell
+                if {$pending eq "" || $inKind ne "input"} {
+                    error "$source: output $pin has no sigma line, so OpenSTA read no sigma table for its arc"
+                }
+                if {![regexp {^(.+)/([^/]+)$} $inPin -> instance inName] || ![regexp {^(.+)/([^/]+)$} $pin -> other outName]
+                        || $instance ne $other || $cell ne $inCell} {
+                    error "$source: $inPin and $pin are not pins of one instance"
+                }
+                lappend stages [dict create instance $instance cell $cell in_pin $inName out_pin $outName \
+                    in_edge $inEdge out_edge $edge slew [expr {$inSlew * $time}] \
+                    load [expr {$load * $capacitance}] sigma $pending]
+                set pending ""
+            }
+            lappend pins [list $pin $edge $slew $kind $cell]
+            continue
+        }
+        error "$source: cannot read report line '$line'"
+    }
+    if {$pending ne ""} {
+        error "$source: the last sigma line has no output"
+    }
+    if {$arrival eq ""} {
+        error "$source: the report has no data arrival time"
+    }
+    if {[lmap pin $pins {lrange $pin 0 1}] ne $points} {
+        error "$source: report pins [path_name [dict create points [lmap pin $pins {lrange $pin 0 1}]]] are not those of $name"
+    }
+    if {[llength $stages] == 0} {
+        error "$source: no sigma section in the report of $name"
+    }
+    if {[llength $stages] != ([llength $points] - 2) / 2} {
+        error "$source: $name has [llength $stages] stages with a sigma for [expr {([llength $points] - 2) / 2}] cells"
+    }
+    return [dict create name $name points $points mean $mean sigma $sigma arrival $arrival stages $stages]
+}
+
+# hand sigma from the library tables
+
+proc yards::paths::library_scales {library} {
+    set time [header_text $library time_unit]
+    if {![regexp {^([0-9.]+)(ps|ns|us)$} $time -> value unit]} {
+        error "liberty: time_unit '$time' is not read"
+    }
+    set time [expr {$value * [dict get {ps 1e-12 ns 1e-9 us 1e-6} $unit]}]
+    set load [lindex [yards::liberty::attrs $library capacitive_load_unit] end]
+    if {[llength $load] != 2 || ![string is double -strict [lindex $load 0]]
+            || ![dict exists {ff 1e-15 pf 1e-12} [string tolower [lindex $load 1]]]} {
+        error "liberty: capacitive_load_unit '$load' is not read"
+    }
+    return [list $time [expr {[lindex $load 0] * [dict get {ff 1e-15 pf 1e-12} [string tolower [lindex $load 1]]]}]]
+}
+
+proc yards::paths::header_text {library name} {
+    set found [yards::liberty::attrs $library $name]
+    if {[llength $found] == 0} {
+        error "liberty: header has no $name"
+    }
+    return [lindex $found end]
+}
+
+# The arc is the timing group of the related pin whose sense fits the two
+# edges, and the table is read at the stage's input slew and output load.
+proc yards::paths::stage_sigma {library stage {scales ""}} {
+    if {$scales eq ""} {
+        set scales [library_scales $library]
+    }
+    lassign $scales time capacitance
+    set cell [dict get $stage cell]
+    set found [yards::liberty::groups $library cell $cell]
+    if {[llength $found] != 1} {
+        error "liberty: cell $cell appears [llength $found] times"
+    }
+    set pin [yards::liberty::groups [lindex $found 0] pin [dict get $stage out_pin]]
+    if {[llength $pin] != 1} {
+        error "liberty: $cell has no single pin [dict get $stage out_pin]"
+    }
+    set same [expr {[dict get $stage in_edge] eq [dict get $stage out_edge]}]
+    set arcs {}
+    foreach group [yards::liberty::groups [lindex $pin 0] timing] {
+        if {[yards::liberty::attr $group related_pin ""] ne [dict get $stage in_pin]
+                || [yards::liberty::attr $group timing_type combinational] ne "combinational"} {
+            continue
+        }
+        set sense [yards::liberty::attr $group timing_sense non_unate]
+        if {($sense eq "positive_unate" && !$same) || ($sense eq "negative_unate" && $same)} {
+            continue
+        }
+        lappend arcs $group
+    }
+    set arc "$cell [dict get $stage in_pin] [dict get $stage in_edge] to [dict get $stage out_pin] [dict get $stage out_edge]"
+    if {[llength $arcs] != 1} {
+        error "liberty: $arc has [llength $arcs] timing groups, not one"
+    }
+    set name ocv_sigma_cell_[dict get $stage out_edge]
+    set tables [yards::liberty::groups [lindex $arcs 0] $name]
+    if {[llength $tables] != 1} {
+        error "liberty: $arc has [llength $tables] $name tables, not one"
+    }
+    set table [yards::liberty::table [lindex $tables 0]]
+    set template [yards::liberty::groups $library lu_table_template [lindex [dict get [lindex $tables 0] args] 0]]
+    if {[llength $template] != 1
+            || [yards::liberty::attr [lindex $template 0] variable_1 ""] ne "input_net_transition"
+            || [yards::liberty::attr [lindex $template 0] variable_2 ""] ne "total_output_net_capacitance"} {
+        error "liberty: $name of $arc is not indexed by input slew and then output load"
+    }
+    set slew [expr {[dict get $stage slew] / $time}]
+    set load [expr {[dict get $stage load] / $capacitance}]
+    if {[catch {yards::grid::bilinear [dict get $table index_1] [dict get $table index_2] [dict get $table values] $slew $load} value]} {
+        error "liberty: $name of $arc at slew $slew and load $load: $value"
+    }
+    return [expr {$value * $time}]
+}
+
+proc yards::paths::root_sum_square {values} {
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + $value * $value}]
+    }
+    return [expr {sqrt($sum)}]
+}
+
+proc yards::paths::hand_sigma {library record} {
+    set scales [library_scales $library]
+    return [root_sum_square [lmap stage [dict get $record stages] {stage_sigma $library $stage $scales}]]
+}
+
+# Each path's sigma against the root sum of squares of its stage sigmas from
+# the report and of its hand values from the tables.
+proc yards::paths::compare_sigmas {paths records library limit} {
+    set byName {}
+    foreach record $records {
+        if {[dict exists $byName [dict get $record name]]} {
+            error "sigma: path [dict get $record name] appears twice"
+        }
+        dict set byName [dict get $record name] $record
+    }
+    set rows {}
+    set failures 0
+    foreach path $paths {
+        set name [path_name $path]
+        if {![dict exists $byName $name]} {
+            error "sigma: path [dict get $path index] $name has no pocv record"
+        }
+        set record [dict get $byName $name]
+        dict unset byName $name
+        set sigma [dict get $record sigma]
+        set stages [root_sum_square [lmap stage [dict get $record stages] {dict get $stage sigma}]]
+        set hand [hand_sigma $library $record]
+        set pass [expr {abs($stages - $sigma) <= $limit && abs($hand - $sigma) <= $limit}]
+        if {!$pass} {
+            incr failures
+        }
+        lappend rows [dict create index [dict get $path index] name $name sigma $sigma stages $stages \
+            hand $hand mean [dict get $record mean] count [llength [dict get $record stages]] pass $pass]
+    }
+    if {[dict size $byName]} {
+        error "sigma: pocv paths not in the nominal list: [join [dict keys $byName] {; }]"
+    }
+    if {[llength $rows] == 0} {
+        error "sigma: no path to compare"
+    }
+    return [dict create rows $rows failures $failures]
 }

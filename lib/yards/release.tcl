@@ -224,6 +224,7 @@ proc yards::release::cut {args} {
     if {![string is integer -strict ${-started}]} {
         yards::fail "-started takes clock seconds, not '${-started}'"
     }
+    yards::merge::check ${-library}
     set library [yards::liberty::read_library ${-library}]
     set names [lmap cell [yards::liberty::groups $library cell] {yards::kit::short_name [lindex [dict get $cell args] 0]}]
     if {[llength $names] == 0} {
@@ -380,8 +381,17 @@ proc yards::release::second_method {entries netlists jobs launcher} {
     }
     set entries $matchedEntries
 
-    # every side state at each check point
+    # every side state at each check point, at the step that the point accepts
     set work [yards::char::simulate $work [yards::char::requests_for $work $points ""] $jobs $launcher release]
+    set corners {}
+    foreach entry $entries {
+        lassign [entry_point $work $entry] full state groupIndex group slew load
+        if {[dict get [yards::char::slowest $state $group $slew $load] failed] eq ""} {
+            dict set corners $full [dict get $group name] [list $slew $load]
+        }
+    }
+    lassign [yards::char::accept_steps $work $corners $jobs $launcher] work steps
+    set nominals [yards::mc::nominal_draws $work $jobs $launcher]
 
     # one sigma each way for every device, in the slowest states
     set devicesOf {}
@@ -394,23 +404,20 @@ proc yards::release::second_method {entries netlists jobs launcher} {
             lappend failures "[dict get $entry arc]: $items"
             continue
         }
+        set outcome [dict get $steps $full [dict get $group name]]
+        if {[lindex $outcome 0] ne "accept"} {
+            lappend failures "[dict get $entry arc]: [lindex $outcome 1]"
+            continue
+        }
         if {![dict exists $devicesOf $full]} {
-            set path [yards::build_dir release [dict get $state short].offset.spice]
-            dict set devicesOf $full [yards::mc::offset_netlist [dict get $state netlist] $path]
-            dict set work $full offset $path
+            dict set devicesOf $full [yards::mc::devices [dict get $state netlist]]
             dict set blocksOf $full {}
         }
         foreach item $items {
             lassign $item itemGroup stateIndex itemSlew itemLoad tmax stretch
             set side [lindex [dict get $group states] $stateIndex]
-            set index 0
-            foreach device [dict get $devicesOf $full] {
-                foreach sign {1 -1} label {p m} {
-                    set shift [yards::decks::number [expr {-$sign * [dict get $device sigma]}]]
-                    dict lappend blocksOf $full "alter @v.xdut.vdvt$index\[dc\] = $shift\n[yards::char::point_block $full $group $side $slew $load $tmax $stretch k$label$index.$groupIndex.$stateIndex]\nalter @v.xdut.vdvt$index\[dc\] = 0"
-                }
-                incr index
-            }
+            dict lappend blocksOf $full {*}[yards::mc::offset_blocks $full $group $side $slew $load $tmax $stretch \
+                $groupIndex.$stateIndex [dict get $devicesOf $full] [dict get $nominals $full]]
         }
         lappend kept $entry
     }
@@ -424,14 +431,14 @@ proc yards::release::second_method {entries netlists jobs launcher} {
         set size [yards::char::deck_size $total [yards::jobs $jobs]]
         dict for {full blocks} $blocksOf {
             set short [dict get $work $full short]
-            set frame [yards::char::deck_frame $full [dict get $work $full offset]]
+            set frame [yards::char::deck_frame $full [dict get $work $full netlist]]
             set ranges [yards::char::chunks [llength $blocks] $size]
             set part 0
             foreach range $ranges {
                 dict set frame POINTS [join [lrange $blocks {*}$range] \n\n]
                 dict set frame PASS "threshold offsets of one sigma, part [expr {$part + 1}] of [llength $ranges]"
                 set name $short.release_offset.$part
-                lappend decks [yards::decks::make $name nominal.sp $frame [list [dict get $work $full offset]]]
+                lappend decks [yards::decks::make $name nominal.sp $frame [list [dict get $work $full netlist]]]
                 dict lappend deckCells $full $name
                 incr part
             }
@@ -503,6 +510,6 @@ proc yards::release::sigma_text {result} {
     foreach failure [dict get $result failures] {
         lappend lines "failed: $failure"
     }
-    lappend lines "sigma second method: [llength [dict get $result rows]] entries, $missed outside 0.67 to 1.5, [llength [dict get $result failures]] failed to run"
+    lappend lines "sigma second method: [llength [dict get $result rows]] entries, $missed outside 0.8 to 1.25, [llength [dict get $result failures]] failed to run"
     return [join $lines \n]
 }

@@ -85,16 +85,79 @@ proc yards::runner::version_line {} {
 
 # cache key of a deck: its text, the files it includes, the models, style and simulator.
 # tcllib's SHA-256 runs in Tcl here at about 4 s a megabyte, and decks reach megabytes, so the
-# system's sha256sum takes the text on its standard input
+# system's sha256sum takes the text on its standard input.
+# An included netlist enters the key by its contents, and its path in the text is replaced by
+# that digest, so that a project in another folder finds its cache entries
 proc yards::runner::key {deck} {
-    set material "deck\n[dict get $deck text]\n"
+    set tokens {}
+    set material ""
     foreach path [dict get $deck includes] {
-        append material "file $path\n[yards::read_file $path]\n"
+        set hash [file_digest $path]
+        lappend tokens $path include:$hash
+        append material "include $hash\n"
     }
+    set material "deck\n[swap_paths [dict get $deck text] $tokens]\n$material"
     append material "models [model_hash]\n"
     append material "style $::yards::state(style) tolerance $::yards::state(tolerance)\n"
     append material "simulator [version_line]\n"
     return [digest $material]
+}
+
+# the file goes in as bytes, since read_file would turn CR LF into LF
+proc yards::runner::file_digest {path} {
+    if {![file readable $path] || ![file isfile $path]} {
+        yards::fail "cannot read $path"
+    }
+    if {[catch {exec sha256sum < $path} output] || ![regexp {^([0-9a-f]{64})\s} $output -> hash]} {
+        yards::fail "sha256sum could not hash $path: $output"
+    }
+    return $hash
+}
+
+# each path of PAIRS (path, then what replaces it) where the text names it whole, as given when
+# absolute and as file normalize gives it, the longer names first
+proc yards::runner::swap_paths {text pairs} {
+    set names {}
+    foreach {path replacement} $pairs {
+        set forms [list [file normalize $path]]
+        if {[file pathtype $path] eq "absolute"} {
+            lappend forms $path
+        }
+        foreach form [lsort -unique $forms] {
+            lappend names [list [string length $form] $form $replacement]
+        }
+    }
+    foreach name [lsort -integer -decreasing -index 0 $names] {
+        lassign $name length form replacement
+        if {[string first $form $text] < 0} {
+            continue
+        }
+        regsub -all {[][{}()*+?.\\^$|]} $form {\\&} pattern
+        set replacement [string map {\\ \\\\ & \\&} $replacement]
+        regsub -all "(^|\[\\s\"'=\])$pattern\(?=\$|\[\\s\"'\])" $text "\\1$replacement" text
+    }
+    return $text
+}
+
+# a path as seen from a folder, by names that file normalize has resolved on both sides
+proc yards::runner::relative_path {path folder} {
+    set to [file split [file normalize $path]]
+    set from [file split [file normalize $folder]]
+    set common 0
+    while {$common < min([llength $to], [llength $from]) && [lindex $to $common] eq [lindex $from $common]} {
+        incr common
+    }
+    return [file join {*}[lrepeat [expr {[llength $from] - $common}] ..] {*}[lrange $to $common end]]
+}
+
+# the deck as ngspice runs it in a run folder: its netlists named from that folder, so that
+# nothing in the folder names the project's own path
+proc yards::runner::run_text {item folder} {
+    set pairs {}
+    foreach path [dict get $item deck includes] {
+        lappend pairs $path [relative_path $path $folder]
+    }
+    return [swap_paths [dict get $item text] $pairs]
 }
 
 proc yards::runner::digest {text} {
@@ -468,7 +531,7 @@ proc yards::runner::launch {item worker attempt} {
         file mkdir $folder
         yards::write_file [file join $folder .spiceinit] \
             "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
-        yards::write_file [file join $folder deck.sp] [dict get $item text]
+        yards::write_file [file join $folder deck.sp] [run_text $item $folder]
         cd $folder
         open |[list {*}$pool(command) 2>@1] r
     } channel]
@@ -582,6 +645,7 @@ proc yards::runner::settle {item worker reason detail output {results {}}} {
     } else {
         set keep [yards::build_dir run failed $name.log]
         yards::write_file $keep $output
+        # the kept deck names its netlists by absolute path, so that it runs from any folder
         yards::write_file [yards::build_dir run failed $name.sp] [dict get $item text]
         set includes [dict get $deck includes]
         set netlists ""

@@ -46,6 +46,7 @@ proc yards::shipped::judge {label config corner defines root run command} {
     set settings [configuration $root $config $defines]
     set corner [pick_corner $settings $corner $config]
     set libraries [libraries $root $settings $corner $config]
+    set parts [lmap library $libraries {yards::merge::check $library}]
     set folder [file join $root build signoff [dict get $settings name]]
     set verdict "not run here (-run 0)"
     if {$run} {
@@ -61,7 +62,7 @@ proc yards::shipped::judge {label config corner defines root run command} {
     judged $root [file join $folder report.json] [dict get $summary inputs] $libraries
 
     return [dict merge $summary [dict create label $label config $config corner $corner verdict $verdict \
-        libraries [lmap path $libraries {relative $root $path}] csv [relative $root $csv] \
+        libraries [lmap path $libraries {relative $root $path}] parts $parts csv [relative $root $csv] \
         entries [read_reference $csv]]]
 }
 
@@ -648,8 +649,8 @@ proc yards::shipped::report {sides command commit} {
     foreach side $sides {
         set label [dict get $side label]
         lappend lines "" "[string totitle $label] library"
-        foreach library [dict get $side libraries] {
-            lappend lines [format "  %-20s %s" "library judged" $library]
+        foreach library [dict get $side libraries] note [dict get $side parts] {
+            lappend lines [format "  %-20s %s" "library judged" $library] [format "  %-20s %s" parts $note]
         }
         lappend lines [format "  %-20s %s" configuration [dict get $side config]] \
             [format "  %-20s %.2f %% (%s)" "sign-off median" [dict get $side figure] [dict get $side key]] \

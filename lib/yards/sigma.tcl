@@ -99,6 +99,11 @@ proc yards::sigma::inverse_columns {basis} {
     return $inverse
 }
 
+# a fit holds at most a third of its samples in terms, intercept aside
+proc yards::sigma::least_samples {terms} {
+    return [expr {3 * $terms}]
+}
+
 proc yards::sigma::terms {devices k} {
     return [expr {$devices + $k * ($k + 1) / 2}]
 }
@@ -153,7 +158,7 @@ proc yards::sigma::estimate {samples draws sigmas args} {
         }]
         incr sample
     }
-    if {$m > $n / 3.0} {
+    if {$n < [least_samples $m]} {
         yards::fail "$n samples allow p up to [expr {$n / 3}] (a third of them), but the linear terms alone are p = $m"
     }
 
@@ -188,7 +193,7 @@ proc yards::sigma::estimate {samples draws sigmas args} {
 
     # quadratic devices, then more while the F test finds them
     set k [expr {min($start, $m)}]
-    while {$k > 0 && [terms $m $k] > $n / 3.0} {
+    while {$k > 0 && [least_samples [terms $m $k]] > $n} {
         incr k -1
     }
     for {set t 0} {$t < $k} {incr t} {
@@ -199,7 +204,7 @@ proc yards::sigma::estimate {samples draws sigmas args} {
     # A residual at rounding level is an exact fit, and its F ratio is noise over noise, so the
     # search stops there. The p-value comes from cdf-F; a device stays when it falls below -level.
     set floor [expr {1e-20 * $total}]
-    while {$k < $m && [terms $m [expr {$k + 1}]] <= $n / 3.0} {
+    while {$k < $m && [least_samples [terms $m [expr {$k + 1}]]] <= $n} {
         set before [rss $basis]
         if {$before <= $floor} {
             break
@@ -338,6 +343,14 @@ proc yards::sigma::plain_ratio_check {ratios n} {
             $mean [llength $ratios] $n $half [expr {1.0 - $half}] [expr {1.0 + $half}]]
     }
     return ""
+}
+
+# the figures of the check above, for the record
+proc yards::sigma::plain_ratio_summary {ratios n} {
+    set verdict [plain_ratio_check $ratios $n]
+    set mean [expr {[tcl::mathop::+ {*}$ratios] / double([llength $ratios])}]
+    return [dict create mean $mean entries [llength $ratios] samples $n \
+        half [expr {3.0 / sqrt(2.0 * ($n - 1))}] verdict $verdict]
 }
 
 # second method from central differences of one sigma each way

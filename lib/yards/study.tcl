@@ -36,10 +36,11 @@ proc yards::study::medians {path} {
 
 # the commit a run starts from, marked when the work tree differs from it
 proc yards::study::commit {} {
-    if {[catch {exec git rev-parse --short HEAD} commit]} {
+    set root [yards::home]
+    if {[catch {exec git -C $root rev-parse --short HEAD} commit]} {
         return "unknown (no git)"
     }
-    if {![catch {exec git status --porcelain --untracked-files=no} changes] && [string trim $changes] ne ""} {
+    if {![catch {exec git -C $root status --porcelain --untracked-files=no} changes] && [string trim $changes] ne ""} {
         append commit " with uncommitted changes"
     }
     return $commit

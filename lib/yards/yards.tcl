@@ -51,9 +51,10 @@ proc yards::options {spec arguments} {
     return $result
 }
 
+# a relative build folder lies under the project's root, wherever the session runs
 proc yards::build_dir {args} {
     variable state
-    return [file join $state(build) {*}$args]
+    return [file join [yards::home] $state(build) {*}$args]
 }
 
 proc yards::read_file {path} {
@@ -115,7 +116,7 @@ proc yards::home {} {
     return $home
 }
 
-foreach part {liberty kit netlist extract plain arcs decks runner grid pins characterize montecarlo sigma lvf study shipped paths disable release readback} {
+foreach part {liberty kit netlist extract plain arcs decks runner grid pins characterize montecarlo sigma lvf merge study shipped paths disable release readback} {
     source [file join [file dirname [info script]] $part.tcl]
 }
 unset -nocomplain part path
