@@ -66,8 +66,8 @@ The design review of the plan found fourteen faults, R1 to R14. The table gives 
    * - R11
      - A step test at one mid-table point passed while the extreme corners were 2 to 7 ps off against a 2 ps bound, and refinement at 1 ps split intervals on step noise.
      - high
-     - The maximum step is the smaller of input ramp and expected output transition over 20, with a rerun when a measured transition asks for less, and the input ramp is written as twenty PWL segments. Every arc is run again at half the step, and forty ramp segments, at its two extreme corners, and the delay may move by 0.2 ps or 0.5 %, whichever is larger. Where it moves more, the arc's step is halved again, at most three times in all, the grid is simulated again at the first step that holds, and the arc is missing only when the third halving still moves it. Monte Carlo samples, which measure delays and transitions only, place breakpoints across each output transition instead of the fine step over the whole run.
-     - ``tests/core.test``: ``core-step-1`` to ``core-step-9``, ``core-stepfor-1`` to ``core-stepfor-5``. ``tests/step.test``: ``step-decision-1`` to ``step-decision-7``. The halving runs for every arc in ``make ci`` and ``make qa``
+     - The maximum step is the smaller of input ramp and expected output transition over 20, with a rerun when a measured transition asks for less, and the input ramp is written as twenty PWL segments. Every arc is run again at half the step, and forty ramp segments, at its two extreme corners, and the delay may move by 0.2 ps or 0.5 %, whichever is larger. Where it moves more, the arc's step is halved again, at most three times in all, the arc's measured points are simulated again at the first step that holds, and the arc is missing only when the third halving still moves it. The step test runs before grid refinement, and every later deck of the arc (refinement, samples, threshold offsets) keeps the accepted step. Monte Carlo samples, which measure delays and transitions only, place breakpoints across each output transition instead of the fine step over the whole run, spaced closer with each halving.
+     - ``tests/core.test``: ``core-step-1`` to ``core-step-9``, ``core-stepfor-1`` to ``core-stepfor-5``. ``tests/step.test``: ``step-decision-1`` to ``step-decision-7``. ``tests/montecarlo.test``: ``montecarlo-level-1`` and ``montecarlo-level-2`` (sample and offset decks of an arc halved twice). ``tests/samplestep.test``: ``samplestep-fa-1`` and ``samplestep-fa-2``. The halving runs for every arc in ``make ci`` and ``make qa``
    * - R12
      - The extraction style decides the kit median. On mux2i_2 A0 to Y style rc gave 11.7 % (kit faster) and style c 9.7 % (kit slower).
      - high
@@ -81,7 +81,7 @@ The design review of the plan found fourteen faults, R1 to R14. The table gives 
    * - R14
      - The sigma second method with few samples misses its ratio of 0.67 to 1.5 by chance (29 % of the time at 5 samples, 0.03 % at 50).
      - medium
-     - The second method is judged only with 50 samples or more, and CI runs 50.
+     - The second method is judged only with 50 samples or more, and CI runs 50. Since the threshold is moved through ``delvto`` (see the manual's Sigma estimate) its bound is 0.8 to 1.25.
      - ``tests/montecarlo.test``: ``montecarlo-ratio-1``, ``montecarlo-device-1``. The check runs for every arc in ``make ci``
 
 Second review of the plan
@@ -155,5 +155,45 @@ The plan changed after the first landing (sigma by control variates on recorded 
    * - R19
      - Each nominal point measured its second edge 0.85 ns after the first, when the output had settled but a stacked cell's inner nodes had not. Waiting until they settle does not end in a bounded run, because nor4b_1's inner stack nodes drain by subthreshold conduction for about a microsecond.
      - medium
-     - Fixed. Each edge of a point is a transient of its own, which starts from the DC solution of the input vector before it, in the nominal decks, the threshold offset decks and the Monte Carlo sample decks. That solution is found by gmin stepping, because direct Newton iteration left a floating stack node of nor4b_1 at −1.87 V in one offset deck.
-     - ``tests/settled.test``: ``settled-1`` (nor4b_1 A to Y rise at 0.01 ns and 1.01 fF against a separate transient from the DC solution, within 0.2 ps) and ``settled-2`` (the same edge 0.85 ns after the opposite one differs by more than 0.2 ps). ``settled-3`` and ``settled-4``: the deck template's operating point keeps every node of nor4b_1 between the rails, and the same deck without gmin stepping does not
+     - Fixed. Each edge of a point is a transient of its own, which starts from the DC solution of the input vector before it, in the nominal decks, the threshold offset decks and the Monte Carlo sample decks. That solution is found by gmin stepping, because direct Newton iteration left a floating stack node of nor4b_1 at −1.87 V in one offset deck of the earlier gate-source offsets.
+     - ``tests/settled.test``: ``settled-1`` (nor4b_1 A to Y rise at 0.01 ns and 1.01 fF against a separate transient from the DC solution, within 0.2 ps) and ``settled-2`` (the same edge 0.85 ns after the opposite one differs by more than 0.2 ps). ``settled-3``: the deck template's operating point keeps every node of nor4b_1 between the rails with a threshold moved by 32 mV. ``settled-4``, that the same deck without gmin stepping does not, is a listed miss since the threshold is moved through ``delvto`` rather than a source at the gate
+
+Review of the defect screen and findings
+========================================
+
+A third reading of the plan, with its changes to the decks, the Monte Carlo and sigma, the defect screen, the findings and the budgets, found five cases, R20 to R24. Their operating point is mux2i_2 A0 to Y at 53.1 ps and 7.35 fF (cell_rise 152.7 ps, sigma 1.91 ps), where 1 kOhm on Y adds about 7 ps. Only R20 concerns a part that is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix (or the reason for none)
+     - test or run that covers it
+   * - R20
+     - ``report_findings`` reads the second method and the estimator check from the records, but the plan ran those checks only in CI, so ``make qa`` on a fresh machine would stop at the statement's last command.
+     - high
+     - Every ``characterize`` of at least 50 samples runs the second method and the estimator check and writes both into each record under ``checks``, with the ratios per arc class and the entries that missed. A record of fewer samples says that neither was judged, with its sample count. ``report_findings`` itself is not built.
+     - ``tests/checks.test``: ``checks-1`` (49 samples, not judged), ``checks-2`` (least and greatest ratio in both orders), ``checks-3`` (just past and just inside both bounds), ``checks-4`` (50 samples without either check fails), ``checks-5``. ``make ci`` (50 samples) and ``make qa`` (100) write the checks. Findings: ``statement:report_findings``
+   * - R21
+     - The 1 mOhm control twin equals its instance, so every training row has an identical copy with the other label. kNN then labels every row defective, and the defect-free precision is 0/0 in every fold.
+     - high
+     - None yet, because the screens are not built.
+     - ``statement:defect_screen``, ``statement:proof/knn_peer``
+   * - R22
+     - At 20 instances the Wilson interval of 20 of 20 recall is 0.839 to 1 and of 0 of 20 overkill 0 to 0.161, so every verdict in CI is undecided, even at 30 kOhm.
+     - medium
+     - None yet, because the screens are not built.
+     - ``statement:defect_screen``
+   * - R23
+     - A path rule of channel-connected chains cannot place Sb on S to Y, because Sb reaches Y only through gates, and where chains cross the rails every net lies on every arc.
+     - medium
+     - None yet, because the defect insertion is not built.
+     - ``statement:defect_screen``, ``statement:fault/defect_outside_arc``
+   * - R24
+     - With only the supply altered, at 1.28 V the inputs still swing to 1.8 V and the 0.90 V measure levels sit 12.8 ps of ramp from the cell's own 50 % point, twice the 1 kOhm signal.
+     - medium
+     - None yet, because the supply sweep is not built.
+     - ``statement:defect_screen``

@@ -63,14 +63,14 @@ After resistance extraction a net is split into subnodes (``Y.t3`` on a device t
 Characterisation
 ----------------
 
-Arcs are derived from each output's ``function``. For every input in the support of the function, the Boolean difference gives the side states that sensitise the input and its sense. A unate arc gets one timing group, and a non-unate arc gets two, one per sense. Every deck is made from a template in ``templates/`` by filling named fields, so it is readable SPICE with a title line. A nominal deck holds points of one cell: each point is an ``alter`` of the sources and load followed by two transients, in the control block, so the model library is loaded once per deck. The points of a pass are cut into about two decks a worker, with at least 50 points in a deck, so that no worker waits on one cell's deck while loading the models stays a small share of a deck's time. Each point starts from its own DC solution, so a point's result does not depend on the deck it is in (``split-run-1`` compares a run cut into decks of four points with one deck a pass). Two runs of ``make qa``, on six and on eight workers, still gave plain fa_1 records that differ (see CI time), and the cause was not found. The first transient carries the switching input's rise and the second its fall, and each starts from the DC solution of the input vector before its edge (see Settling window). Before the grid, every side state of a combinational group with more than one state runs at five screening points, the four corners of the kit's index and its middle point. A state leaves the full grid only where, at all five points and for both edges, its delay and its transition lie below the slowest state's by more than 0.2 ps or 0.5 %, whichever is larger (the step test's bound). A sign that holds at the four corners of a bilinear patch holds inside it, and the middle point checks for curvature. The log and the record give, per group, the states kept and dropped, and a failed screening point keeps every state. Three-state groups are not screened, because each of their side states drives one output level and so gives one edge only. On o311a_1 and fa_1 the screening kept every side state of every group, B1 and C1 of o311a_1 with seven states each among them (``yards::char::screen`` on the two cells at commit 612b3d1, 98 s with two workers), so on these cells it costs five points a state and saves no grid point. Every kept state is run on the full grid, and the written tables hold the slowest side state at every point (see Measurement definitions). Pin capacitance and leakage come from two more decks per cell.
+Arcs are derived from each output's ``function``. For every input in the support of the function, the Boolean difference gives the side states that sensitise the input and its sense. A unate arc gets one timing group, and a non-unate arc gets two, one per sense. Every deck is made from a template in ``templates/`` by filling named fields, so it is readable SPICE with a title line. A nominal deck holds points of one cell: each point is an ``alter`` of the sources and load followed by two transients, in the control block, so the model library is loaded once per deck. The points of a pass are cut into about two decks a worker, with at least 50 points in a deck, so that no worker waits on one cell's deck while loading the models stays a small share of a deck's time. Each point starts from its own DC solution, and it sets the load and, on a three-state pin, the pull of every output again, the measured output to the point's load and every other output to 1 fF as at the start of a deck, because an ``alter`` holds for the rest of the deck. A point's result therefore does not depend on the deck it is in. Before the loads were set at every point, a point of fa_1's SUM kept the COUT load of the point before it, so two runs of ``make qa`` on six and on eight workers cut the passes differently and gave different fa_1 records (see CI time). ``split-run-1`` compares inv_1 cut into decks of four points with one deck a pass, and ``tests/determinism.test`` does the same for fa_1's CIN to COUT and A to SUM groups in one pass, where the second deck starts with the SUM points. The first transient carries the switching input's rise and the second its fall, and each starts from the DC solution of the input vector before its edge (see Settling window). Before the grid, every side state of a combinational group with more than one state runs at five screening points, the four corners of the kit's index and its middle point. A state leaves the full grid only where, at all five points and for both edges, its delay and its transition lie below the slowest state's by more than 0.2 ps or 0.5 %, whichever is larger (the step test's bound). A sign that holds at the four corners of a bilinear patch holds inside it, and the middle point checks for curvature. The log and the record give, per group, the states kept and dropped, and a failed screening point keeps every state. Three-state groups are not screened, because each of their side states drives one output level and so gives one edge only. On o311a_1 and fa_1 the screening kept every side state of every group, B1 and C1 of o311a_1 with seven states each among them (``yards::char::screen`` on the two cells at commit 612b3d1, 98 s with two workers), so on these cells it costs five points a state and saves no grid point. Every kept state is run on the full grid, and the written tables hold the slowest side state at every point (see Measurement definitions). Pin capacitance and leakage come from two more decks per cell.
 
 Monte Carlo and sigma
 ---------------------
 
 The statistical half follows the cell-based statistical timing model of Statistical Analysis and Optimization of Parametric Delay Test, Section 3: every timing group carries, beside its nominal tables, a sigma table for each of its delay and transition tables. The nominal tables always come from the run without mismatch, never from the Monte Carlo mean. ``tests/nominal.test`` holds that at two entries of inv_1 A to Y where the mean of 24 samples lies off the nominal run by more than its own sampling error (cell_rise at 1.5 ns and 1.3 fF: nominal 330.51 ps, mean 333.87 ps, sampling error 2.87 ps; fall_transition at 1.5 ns and 25.4 fF: 374.42 ps against 373.57 ps, error 0.43 ps), and the planted fault ``tests/faults/mean_as_nominal.patch``, which writes the mean in, fails it.
 
-The kit's mismatch statistics are the ``tt_mm`` model section, in which every transistor instance draws its own threshold offset at parse time (one ``AGAUSS`` draw scaled by ``sw_mm_vth0`` of its model over the square root of its area). Sample k of a run with seed S draws a cell with seed 1000 S + k + 10^6 c, where c is the CRC-32 of the cell's full name modulo 1000 (``yards::mc::cell_stream``), so the samples of a run differ, runs with different seeds share no sample, and two cells of one sample do not share their draws. One ngspice session runs a batch of samples of one cell (``templates/sample.sp``), with about two batches a worker: for each sample its control block sets ``setseed`` and calls ``mc_source``, which draws every instance afresh without loading the model library again, and then runs every measurement of that sample. The session's draws and delays of a sample equal those of a fresh deck with ``.option seed`` at that seed to every printed digit (``montecarlo-session-1``), and a sample deck that carries ``.option seed``, which ``mc_source`` would apply to every sample, is refused. A deck holds one cell, because idle cells in a transient cost several times the time of a lone cell, and the decks run costliest first (points times transistors times samples), so that no worker is left with a long deck at the end. The results of a cell do not depend on the worker count. The points of a cell are ordered by window, longest first. In a sample every point also gets breakpoints (a constant PWL source, ``vmark``) every twentieth of its expected output transition across it, from one transition before the nominal crossing to two after, beside the twenty segments of its input ramp. A sample's window is twice the nominal one, because a sample's slow tail may need more. The transient then runs at a twentieth of the slower of input ramp and output transition, and the breakpoints give the fine step where the input or output moves. At every point the side state is the one that the nominal run chose for that edge. Breakpoints are set on combinational points only. A three-state enable or disable point keeps the step rule's step over its whole doubled window, which makes ebufn_4 the costliest cell a sample: in a probe at commit 3f8ee68, one sample of its 31 CI points, run as a deck of its own, took 20.9 s, where its three-state transients ran at steps of 0.3 to 35 ps over windows of 0.9 to 19.5 ns and its combinational ones at up to 125 ps between breakpoints. Its 50 CI samples took 439 s with two workers, against 118 s for mux2i_2's 61 points. Breakpoints around the enable edge and the disable move would need their own check against the step rule before they replace it.
+The kit's mismatch statistics are the ``tt_mm`` model section, in which every transistor instance draws its own threshold offset at parse time (one ``AGAUSS`` draw scaled by ``sw_mm_vth0`` of its model over the square root of its area). Sample k of a run with seed S draws a cell with seed 1000 S + k + 10^6 c, where c is the CRC-32 of the cell's full name modulo 1000 (``yards::mc::cell_stream``), so the samples of a run differ, runs with different seeds share no sample, and two cells of one sample do not share their draws. One ngspice session runs a batch of samples of one cell (``templates/sample.sp``), with about two batches a worker: for each sample its control block sets ``setseed`` and calls ``mc_source``, which draws every instance afresh without loading the model library again, and then runs every measurement of that sample. The session's draws and delays of a sample equal those of a fresh deck with ``.option seed`` at that seed to every printed digit (``montecarlo-session-1``), and a sample deck that carries ``.option seed``, which ``mc_source`` would apply to every sample, is refused. A deck holds one cell, because idle cells in a transient cost several times the time of a lone cell, and the decks run costliest first (points times transistors times samples), so that no worker is left with a long deck at the end. The results of a cell do not depend on the worker count. The points of a cell are ordered by window, longest first. In a sample every point also gets breakpoints (a constant PWL source, ``vmark``) every twentieth of its expected output transition across it, from one transition before the nominal crossing to two after, beside the twenty segments of its input ramp. For an arc whose step was halved (see Time step), the breakpoints and the ramp segments are twice as dense for each halving, so every deck of an arc runs at its accepted step (``montecarlo-level-1`` and ``montecarlo-level-2``). A sample's window is twice the nominal one, because a sample's slow tail may need more. The transient then runs at a twentieth of the slower of input ramp and output transition, and the breakpoints give the fine step where the input or output moves. At every point the side state is the one that the nominal run chose for that edge. Breakpoints are set on combinational points only. A three-state enable or disable point keeps the step rule's step over its whole doubled window, which makes ebufn_4 the costliest cell a sample: in a probe at commit 3f8ee68, one sample of its 31 CI points, run as a deck of its own, took 20.9 s, where its three-state transients ran at steps of 0.3 to 35 ps over windows of 0.9 to 19.5 ns and its combinational ones at up to 125 ps between breakpoints. Its 50 CI samples took 439 s with two workers, against 118 s for mux2i_2's 61 points. Breakpoints around the enable edge and the disable move would need their own check against the step rule before they replace it.
 
 Every sample also prints the ``delvto`` of every transistor of every cell (``@m.xc1_.x0.msky130_fd_pr__nfet_01v8[delvto]``), and a nominal deck per cell prints the same without mismatch (``pfet_01v8_hvt`` carries −14.0 mV at tt). Their difference is the sample's draw. Draws are kept in memory for the estimate and are not written to the repository.
 
@@ -83,7 +83,7 @@ The sigma of every table entry is estimated with the threshold draws as control 
 
 ``ocv_sigma_cell_rise``, ``ocv_sigma_cell_fall``, ``ocv_sigma_rise_transition`` and ``ocv_sigma_fall_transition`` hold the control-variate sigma, with ``sigma_type : "early_and_late"``. The record keeps beside every entry the plain sample standard deviation (n − 1) and the standard error. With ``-points full`` their index is the kit's own index of the arc, not the refined nominal index, because the sign-off interpolates no sigma and the independent run compares entries. With ``-points ci`` it is the two-by-two corner index of the kit's index.
 
-These checks run inside ``characterize``. An arc that fails the population or second-method check is left out like any missing arc, and a failed draws or estimator check stops the command, because it puts every sigma in doubt.
+These checks run inside ``characterize``. An arc that fails the population or second-method check is left out like any missing arc, and a failed draws or estimator check stops the command, because it puts every sigma in doubt. Every record carries both the second method and the estimator check under ``checks``: with 50 samples or more, each with its ratios per arc class (least, greatest and median of the second method, the mean ratio and its band for the estimator) and the entries that missed, and with fewer, a note that neither was judged and the sample count.
 
 .. list-table::
    :header-rows: 1
@@ -101,12 +101,12 @@ These checks run inside ``characterize``. An arc that fails the population or se
      - per arc class, the mean ratio of the plain standard deviation to the control-variate sigma over every entry
      - within 1 ± 3 / √(2 (n − 1))
    * - second method
-     - at the kit index's third slew and fourth load of every arc, a zero-volt source in series with each transistor's gate moves its threshold by plus and by minus one sigma of the kit's mismatch expression, one transistor at a time, and the half differences are added as a root sum of squares
-     - Monte Carlo sigma within 0.67 to 1.5 times the root sum of squares, judged only with 50 samples or more
+     - at the kit index's third slew and fourth load of every arc, at the arc's accepted step, an ``alter`` of each transistor's ``delvto`` moves it from its nominal value by plus and by minus one sigma of the kit's mismatch expression and sets it back to the nominal value, one transistor at a time, and the half differences are added as a root sum of squares
+     - Monte Carlo sigma within 0.8 to 1.25 times the root sum of squares, judged only with 50 samples or more
 
 The draws check catches a sigma read from the wrong kit parameter, which biases the fit and the second method alike. It needs about 3000 pooled values of a model to catch a sigma 6.5 % off with certainty: at 22 transistors and 50 samples (N = 1100) a synthetic sigma 6.5 % too large failed in 130 of 300 seeds, and at N = 4400 in 299 of 300 (``sigma-draws-1``, and a count over seeds made while the test was written).
 
-The threshold sigma of a transistor is the coefficient of the ``AGAUSS`` draw in the ``delvto`` that the model's subcircuit gives its device, read from ``continuous/models_fet.spice`` and ``sw_mm_vth0`` from ``continuous/models_global.spice`` (for nfet_01v8 that includes the geometry factors of its ``swx_vth`` term, for pfet_01v8_hvt it does not). The 1.8 V transistors of these cells carry a threshold offset only, so a gate-source shift of the same size is the whole of their mismatch.
+The threshold sigma of a transistor is the coefficient of the ``AGAUSS`` draw in the ``delvto`` that the model's subcircuit gives its device, read from ``continuous/models_fet.spice`` and ``sw_mm_vth0`` from ``continuous/models_global.spice`` (for nfet_01v8 that includes the geometry factors of its ``swx_vth`` term, for pfet_01v8_hvt it does not). The 1.8 V transistors of these cells carry a threshold offset only, and it is drawn into ``delvto``. A source of the same size in series with the gate is not the same move, because in these models (BSIM4, ``mobMod = 0``) ``delvto`` also enters the mobility degradation term. In a probe deck at commit 79d0226 (one transistor at |Vgs| = 1.8 V, moved by 10 mV), a ``delvto`` step moved the current 1.24 times as much as the equal gate shift for nfet_01v8 (W 0.65, L 0.15) at Vds = 1.8 V and 1.59 times at 0.3 V, and 1.22 and 1.43 times for pfet_01v8_hvt (W 1, L 0.15). The factor depends on bias, so no fixed factor corrects a gate shift, and the second method moves ``delvto`` itself. With the gate shift the Monte Carlo sigma read 1.12 to 1.29 times the root sum of squares per class in the release check of issue 17's review. In CI at commit 79d0226 (``make ci``, 50 samples) the ratios of the four CI cells lay between 0.935 and 1.017, so the bound is 0.8 to 1.25.
 
 ``make proof-sigma`` runs seed 23 with 200 samples against seed 11 with 100 samples on the kit's full index, compares every sigma entry and reports for each arc class its worst entry (bound 1.5 ps), with the arc and index point, and a chi-square of the entry differences against the two runs' own standard errors. Its report is ``reports/proof_sigma.txt``. In its run at commit d8d6dde on inv_1, nand2_1, buf_8 and nor4b_1 every class held 1.5 ps over 392 entries each: worst cell_rise 1.113 ps and cell_fall 0.690 ps (both buf_8 A to X at 5 ns and 2.3 fF), rise_transition 0.064 ps, fall_transition 0.054 ps. The mean ratio of plain to control-variate sigma was 0.98 to 1.05 per class and run. The chi-square came out 1.5 to 3.9 times its entry count, so the reported standard errors are about 1.2 to 2 times too small on these cells, and the chi-square figure is not a test of sampling error until they are.
 
@@ -114,6 +114,8 @@ Liberty
 -------
 
 ``write_lvf`` writes one cell group per file and the header once, and ``make lib`` concatenates them into the library. Cells and arcs listed in ``signoff/pending`` are left out of the library and kept in the candidate library. The section Liberty written gives the contents.
+
+The merged library begins with a Liberty comment written by ``make lib`` (``flows/merge.tcl``), which names the folder of parts it was made from, relative to the library, and the SHA-256 of ``header.lib`` and of every cell file. Every command that reads a merged library checks it against that folder first: ``make readback``, ``make map``, ``make paths``, ``make signoff``, ``compare_shipped`` and the release step. A library is refused when the folder exists and a file has changed, is missing or has been added, or when the library has been edited since the merge, and the message names the library and each file (``merge-stale-1`` is a library of one cell judged after two were written). A library with no such comment, or whose folder is not where the comment says, is taken as it stands, as is the committed release library, which its digest check judges instead. ``write_lvf`` refuses records in which some timing groups carry sigma tables and others do not, for example cells characterised with ``-mc 0`` beside cells characterised with ``-mc 12``, and names the cells without sigma (``lvf-sigma-2``).
 
 Sign-off
 --------
@@ -162,7 +164,7 @@ The release library ``liberty/release/yards_sky130_fd_sc_hd__CORNER.lib`` holds 
 
 The digest is the SHA-256 of a sorted listing of role, name and SHA-256 of each input: every file in ``templates/``, the characterisation and estimator code (``characterize``, ``montecarlo``, ``sigma``, ``decks``, ``grid``, ``pins`` and ``arcs`` in ``lib/yards``), ``build/extract/CELL.c.spice`` of the eight cells, and every model file that the tt and tt_mm sections load. Names are relative to the project and to ``$PDK_ROOT``, so a clone elsewhere gives the same digest.
 
-CI judges the release on every landing. ``signoff run signoff/release_CORNER.toml`` re-simulates its delays and slews against the netlists that CI has just extracted. ``make release-check`` recomputes the digest, and a difference fails unless ``signoff/pending`` holds the row ``statement:release_library/yards_sky130_fd_sc_hd__CORNER/stale`` whose reason starts ``report DIGEST inputs DIGEST`` with the report's digest first. The same target runs the second method at one entry per arc class of every timing group, because the sign-off simulates no sigma. The entry is montecarlo's check point on the index of the group's sigma tables, the side state is the slowest of a nominal run of every state at that point, and the committed sigma over the root sum of squares of the one-sigma central differences must lie within 0.67 to 1.5. ``make map-release`` and ``make paths-release`` map a small design with the release library and time its paths against ngspice.
+CI judges the release on every landing. ``signoff run signoff/release_CORNER.toml`` re-simulates its delays and slews against the netlists that CI has just extracted. ``make release-check`` recomputes the digest, and a difference fails unless ``signoff/pending`` holds the row ``statement:release_library/yards_sky130_fd_sc_hd__CORNER/stale`` whose reason starts ``report DIGEST inputs DIGEST`` with the report's digest first. The same target runs the second method at one entry per arc class of every timing group, because the sign-off simulates no sigma. The entry is montecarlo's check point on the index of the group's sigma tables, the side state is the slowest of a nominal run of every state at that point, and the committed sigma over the root sum of squares of the one-sigma central differences of ``delvto`` must lie within 0.8 to 1.25. Because the library does not record an arc's accepted step, the check point runs its own step test first, halving the step up to three times as at the extreme corners, and its offset decks run at the step that the point accepts. ``make map-release`` and ``make paths-release`` map a small design with the release library and time its paths against ngspice.
 
 Parts not built yet
 -------------------
@@ -221,7 +223,7 @@ option           default                                 meaning
 ``-jobs``        ``0`` (the core count)                  Magic and Netgen processes at a time
 ===============  ======================================  ============================================================
 
-ABC refuses a library without an inverter and a two-input NAND, so ``extract`` adds the support cells to the list and says so in its log. It returns, for every cell, the paths of its six output files. Stale outputs of a cell are deleted before it is run. Magic and Netgen each run in their own folder under ``OUT/work/CELL``.
+ABC refuses a library without an inverter and a two-input NAND, so ``extract`` adds the support cells to the list and says so in its log. It claims the build folder as ``characterize`` does (see Runner and cache). It returns, for every cell, the paths of its six output files. Stale outputs of a cell are deleted before it is run. Magic and Netgen each run in their own folder under ``OUT/work/CELL``.
 
 yards::characterize
 -------------------
@@ -243,7 +245,7 @@ option         default                 meaning
 ``-records``   ``build/char``          folder of the characterisation records
 =============  ======================  ============================================================
 
-Every option, cell and netlist is checked before the first deck runs. A sequential cell (one whose kit group holds an ``ff`` or ``latch``) is refused with the pending row ``statement:flip_flop_arcs``, because its arcs are not built yet. A run that fails after a ``-corner`` switch reloads the session's corner. It writes ``RECORDS/CORNER/CELL.json`` for every cell and returns their paths. A record holds the style, the ``extresist`` tolerance, the netlist, the ngspice version line, every timing group with its index, tables and the side state used at each point, the pin capacitances, the leakage per state, the sigma tables with their seed, sample count and second-method figures, and the reason for every missing group.
+Every option, cell and netlist is checked before the first deck runs. With samples, each cell's sigma fit must have three samples per regressor (one regressor per group of parallel transistors), so inv_1 needs ``-mc 6`` and nand2_1 ``-mc 12``, and a shorter run fails at once and names every cell that falls short with the count it needs. A sequential cell (one whose kit group holds an ``ff`` or ``latch``) is refused with the pending row ``statement:flip_flop_arcs``, because its arcs are not built yet. A run that fails after a ``-corner`` switch reloads the session's corner. It writes ``RECORDS/CORNER/CELL.json`` for every cell and returns their paths. A record holds the style, the ``extresist`` tolerance, the netlist, the ngspice version line, every timing group with its index, tables and the side state used at each point, the pin capacitances, the leakage per state, the sigma tables with their seed, sample count and second-method figures, the second method and estimator check of the run under ``checks`` (see Sigma estimate), and the reason for every missing group.
 
 yards::write_lvf
 ----------------
@@ -335,7 +337,7 @@ input ramp               A linear ramp between the rails. An index slew s stands
 transition               The output's time between the slew thresholds (rising for a rise, falling for a fall) divided by the derate.
 delay                    From the input's crossing of ``input_threshold_pct`` to the output's crossing of ``output_threshold_pct`` (50 % and 50 % at this corner).
 side state               Every point is run in every side state of its group. For each edge, the table holds the delay, transition and energy of the side state with the largest delay, and the record keeps which state that was.
-internal energy, rise    Energy drawn from VPWR over the output-rise window, less C_load × vdd², with leakage subtracted.
+internal energy, rise    Energy drawn from VPWR over the output-rise window, less vdd times the charge that the load took in that window, with leakage subtracted.
 internal energy, fall    Energy drawn from VPWR over the output-fall window, with leakage subtracted.
 pin capacitance          Charge over swing: the charge delivered by the input's source during its own ramp, divided by vdd, once for the rising and once for the falling input. ``capacitance`` is the mean of the two.
 leakage per state        VPWR current times vdd in an operating-point analysis (``op``), once for every input state.
@@ -345,7 +347,7 @@ disable delay            The output is driven to its level, and a pull resistor 
 three-state capacitance  Charge over swing of the output pin with its driver off and no load, counted until the pin has settled, because the output stack's floating node keeps drawing charge after the ramp and a bus driver supplies that charge too.
 =======================  ================================================================================
 
-Each edge's transient is one energy window, from 10 ps before the input ramp to 1 ps before the end of the window. The window in which the output rises gives the rise energy, and the other the fall energy. Leakage is taken as the VPWR current at the end of the window, times the window's length. Energy is written in pJ, and the energy of a point comes from the same side state as its delay.
+Each edge's transient is one energy window, from 10 ps before the input ramp to 1 ps before the end of the window. The window in which the output rises gives the rise energy, and the other the fall energy. The load hangs on a 0 V source (``vloadN``), and its current is integrated over the window on the same time points as the supply's, so the load's charge is measured and not taken as C_load × vdd. Leakage is the settled VPWR current 10 ps before the other edge's ramp, which is the DC solution of the vector that this edge ends in, times the window's length. The VPWR current at the end of the window, used before, still carries the load's charging current where the output has not quite settled: buf_8 A to X rise energy at 5 ns and 5 pF read −1411 fJ that way (the release library of commit 10dc17a), against 73.28 fJ from the check deck, and reads 73.24 fJ now (``energy-large-buf_8-1``, at commit 79d0226). Energy is written in pJ, and the energy of a point comes from the same side state as its delay.
 
 Pin capacitance is measured at the third slew of the kit's index for an arc from the pin, with the other inputs in the first state in which the pin changes an output, every output loaded with the smallest load of the kit's index, and a step of the smaller of ramp / 20 and 5 ps. Only the charge during the ramp is counted, because charge drawn after the input has settled does not load the driver.
 
@@ -356,7 +358,7 @@ Time step
 
 The maximum time step of a nominal transient is the smaller of the input ramp and the expected output transition, divided by 20, over the whole run. The expected output transition is the written transition scaled to the full swing (times the derate, divided by the slew span, 0.6 at 20/80 thresholds). The input ramp is also written as twenty equal PWL segments, whose corners ngspice must land on. A coarser step between the ramp and the output edge was tried and gave delays within the step bound, but it missed current peaks of internal nodes (nor4b_1 rise plus fall energy from A came out at -12.8 fJ against the sign-off's 22.1 fJ), so the nominal runs keep the fine step everywhere. A kit-grid point first runs with a coarse step, a two-hundredth of the window of one edge, which gives its transitions. A new point from grid refinement starts from the transitions already measured at neighbouring points with a slew within a factor of 2.5 and no larger load. When the step used is more than 5 % above the step that the measured transitions ask for, the point is run again at that step. ngspice runs with its KLU solver.
 
-For every arc, the two extreme corners of its index (largest slew with smallest load, and smallest slew with largest load) are run again at half the step, with forty ramp segments instead of twenty. The delay (``cell_rise`` and ``cell_fall`` of the slowest side state) may move by at most 0.2 ps or 0.5 %, whichever is larger. Where it moves more at either corner, the corners are run at half that step again and compared with the step before, at most three halvings in all (a step of an eighth, with 160 ramp segments). The first step whose halving holds is accepted, and the arc's whole grid is simulated again at that step, with the ramp segments doubled to match. An arc that still moves too far at the third halving is marked missing with the move and the bound in its reason. The log names every arc whose step was halved.
+For every arc, the two extreme corners of its index (largest slew with smallest load, and smallest slew with largest load) are run again at half the step, with forty ramp segments instead of twenty. The delay (``cell_rise`` and ``cell_fall`` of the slowest side state) may move by at most 0.2 ps or 0.5 %, whichever is larger. Where it moves more at either corner, the corners are run at half that step again and compared with the step before, at most three halvings in all (a step of an eighth, with 160 ramp segments). The first step whose halving holds is accepted, and the arc's kit grid is simulated again at that step, with the ramp segments doubled to match. The step test runs on the kit grid, before grid refinement, so that every later deck of the arc runs at the accepted step: the refinement points, the Monte Carlo samples and the threshold offset decks (a refinement point takes its neighbours' transitions over 20 and halves that as many times as the arc's step was halved). An arc that still moves too far at the third halving is marked missing with the move and the bound in its reason, and is not refined. The log names every arc whose step was halved.
 
 fa_1's three negative SUM groups once failed this test at 1.5 ns and 0.5 fF, where cell_rise moved 25 to 28 ps when the step was halved, with the second edge of a point measured 0.85 ns after the first. With each edge started from its DC solution, every side state of those groups moves by at most 0.2 ps between steps of 4, 2, 1, 0.5 and 0.25 ps (a probe of that point at commit 612b3d1, for example A to SUM cell_rise 1055.98, 1056.00, 1056.01, 1056.02 and 1056.02 ps), and ``fa-1`` holds the step test there for every state.
 
@@ -368,24 +370,26 @@ Each edge of a point is a transient of its own. The switching input holds its le
 Grid refinement
 ===============
 
-Every table starts from the kit's index for the same arc, so the sign-off's comparison with the kit is point to point. After the kit grid is simulated, the centre of every interval is simulated in both axes: the centre of every slew interval at every load of the index, and the centre of every load interval at every slew. Where bilinear interpolation of any of the four tables (``cell_rise``, ``cell_fall``, ``rise_transition``, ``fall_transition``) misses the simulated value by more than 2 % or 1 ps, whichever is larger, the centre of that interval becomes a new point of its axis. A centre runs only the side states that were the slowest, for either edge, at the two grid points beside it, and the table value it is judged against is the slowest of those. The whole new grid is then simulated in every side state. A disable arc is judged on its two delay tables only. This is repeated for at most two rounds (``-refine``), and stops early when a round splits nothing. The 1 ps floor is five times the step bound of 0.2 ps, so intervals are not split on step noise.
+Every table starts from the kit's index for the same arc, so the sign-off's comparison with the kit is point to point. After the kit grid is simulated and its step test has been passed, the centre of every interval is simulated in both axes: the centre of every slew interval at every load of the index, and the centre of every load interval at every slew. Where bilinear interpolation of any of the four tables (``cell_rise``, ``cell_fall``, ``rise_transition``, ``fall_transition``) misses the simulated value by more than 2 % or 1 ps, whichever is larger, the centre of that interval becomes a new point of its axis. A centre runs only the side states that were the slowest, for either edge, at the two grid points beside it, and the table value it is judged against is the slowest of those. The whole new grid is then simulated in every side state. A disable arc is judged on its two delay tables only. This is repeated for at most two rounds (``-refine``), and stops early when a round splits nothing. The 1 ps floor is five times the step bound of 0.2 ps, so intervals are not split on step noise.
 
 Runner and cache
 ================
 
 The runner starts at most N ngspice processes (``-jobs``, by default the core count) and reads their output through ``fileevent`` as it comes, with ngspice's output line-buffered by ``stdbuf -oL``. It prints one progress line per tenth of the pass's points, with the elapsed time and an estimate of the time left. Each process runs its decks in its own folders, ``build/run/PID/workerK``, each holding the deck, its log and a ``.spiceinit`` that sets ``ngbehavior=hsa``, ``ng_nomodcheck`` and ``num_threads=1``. The folders of earlier runs are removed when the next pass starts.
 
-A build folder is used by one process at a time. Every pass claims it through ``build/run.lock``, which names the process id, its start time, the host and the command line, and ``characterize`` holds the claim over all its passes. A second run that finds a live holder stops with an error that names the folder and the holder. A claim left by a process that has ended is taken over, and the log says so. A claim from another host is never taken over, and must be removed once that run is known to be gone. A launcher prefix (``-launcher``, for example ``srun -n1 -c1``) runs every ngspice process through a cluster command. Decks name their models and netlists by absolute path, so they run unchanged on another machine that shares the file system. Limits are counts of processes, never times.
+A build folder is used by one process at a time. Every pass claims it through ``build/run.lock``, which names the process id, its start time, the host and the command line, and ``characterize`` and ``extract`` each hold the claim over all their passes, so an extraction cannot rewrite the netlists under a running characterisation. A second run that finds a live holder stops with an error that names the folder and the holder. A claim left by a process that has ended is taken over, and the log says so. A claim from another host is never taken over, and must be removed once that run is known to be gone. A launcher prefix (``-launcher``, for example ``srun -n1 -c1``) runs every ngspice process through a cluster command. Decks name their models by absolute path. The deck written into a worker folder names each netlist relative to that folder, so a moved project runs unchanged on another machine that shares the file system. Limits are counts of processes, never times.
 
 The cache key is the SHA-256 of the following, in this order:
 
-- the deck text
-- the path and the contents of every netlist that the deck includes
+- the deck text, with the path of every netlist that it includes replaced by the SHA-256 of the netlist's contents
+- the contents of every netlist that the deck includes, by their SHA-256
 - a hash of the contents of every kit model file that the deck loads, nested includes too, taken over the ``tt`` and ``tt_mm`` sections of ``sky130.lib.spice`` once per session (``yards::runner::model_hash``)
 - the extraction style and the ``extresist`` tolerance
 - the ngspice version line of ``ngspice -v``.
 
 An entry is ``build/cache/KK/KEY.json`` and holds the deck's name, its parsed measures and a SHA-256 hash of those measures. A cache entry that cannot be parsed, lacks its results or its hash, holds a non-numeric value, or whose values no longer match its hash, is an error that names the entry, never a miss. Entries written before the hash was added therefore fail, and the cache folder must be removed once.
+
+A netlist thus enters the key by its contents and not by its path, so a cache copied into another clone of the same commit serves every deck, and two netlists with the same contents share their entries (``runner-move-1`` to ``runner-move-8``). A failed deck is kept in ``build/run/failed/`` with absolute paths, so it can be run again by hand from any folder.
 
 Each deck's end marker carries the deck's cache key (``yards-deck-end KEY``), which the runner writes into the deck as it starts it, and output without that exact line is refused. The whole folder can be removed to start afresh.
 
@@ -427,7 +431,7 @@ A non-unate pin pair, such as S to Y of mux2i_2, gets one ``internal_power`` gro
 Second methods
 ==============
 
-Pin capacitance, leakage and internal energy, which the sign-off compares only within a factor of 1.35, are each compared at one point with a second simulation, and the inv_1 delay is compared with a hand calculation. The figures below come from runs on this machine of the uncommitted working tree on top of commit 51357b2. ``tests/energy.test`` prints its figures. For ``tests/pins.test`` and ``tests/hand.test`` the compared values were printed by a copy of each test with print lines added, and they equal the figures that the tests record in their comments.
+Pin capacitance, leakage and internal energy, which the sign-off compares only within a factor of 1.35, are each compared at one point with a second simulation, and the inv_1 delay is compared with a hand calculation. The figures below come from runs on this machine of the uncommitted working tree on top of commit 51357b2, except the energies, which come from commit 79d0226. ``tests/energy.test`` prints its figures. For ``tests/pins.test`` and ``tests/hand.test`` the compared values were printed by a copy of each test with print lines added, and they equal the figures that the tests record in their comments.
 
 .. list-table::
    :header-rows: 1
@@ -446,9 +450,13 @@ Pin capacitance, leakage and internal energy, which the sign-off compares only w
      - within a factor of 1.1
      - !A 0.2050 pW against the nfet 0.2049 pW (1.0004), A 2.708 pW against the pfet 2.708 pW (1.0000)
    * - ``energy-rise-1``, ``energy-fall-1`` (``tests/energy.test``)
-     - inv_1 internal energy at 0.0531 ns slew and 9.5 fF load, against a check deck whose load hangs on a 0 V source, so the load's charge is measured and the leakage is taken from a quiet window of the same length
+     - inv_1 internal energy at 0.0531 ns slew and 9.5 fF load, against a check deck whose load hangs on a 0 V source, with edge windows three times the characterisation window, each followed by a quiet window of the same length whose supply charge is the leakage
      - within 5 % or 0.1 fJ, whichever is larger
-     - rise 6.9258 fJ against 6.9152 fJ, fall −0.4831 fJ against −0.5141 fJ
+     - rise 6.9161 fJ against 6.9152 fJ, fall −0.5149 fJ against −0.5144 fJ (at commit 79d0226)
+   * - ``energy-large-inv_1-1`` to ``energy-large-nor4b_1-1``
+     - the same check deck at the largest slew and load of the kit's index, for A to the output of each cell of the CI sample
+     - within 5 % or 0.1 fJ, whichever is larger
+     - rise and fall in fJ: inv_1 7.0470 against 7.0379, −0.4113 against −0.4070; nand2_1 7.8726 against 7.8605, 0.1396 against 0.1441; buf_8 73.2374 against 73.2751, 96.7150 against 96.7672; nor4b_1 16.7383 against 16.7394, 4.8988 against 5.0071 (at commit 79d0226)
    * - ``hand-delay-1``, ``hand-delay-2`` (``tests/hand.test``)
      - inv_1 delay at 0.01 ns slew and 9.5 fF load, against C × (vdd / 2) / I_eff, with C the load plus the extracted capacitance on Y and I_eff the mean of the device's currents at Vgs = vdd with Vds = vdd and vdd / 2
      - within 35 %
@@ -461,12 +469,14 @@ Timed paths and SDF
 
 ``make map`` runs ``flows/map.tcl``, which has Yosys map ``tests/cases/paths_design.v`` (top ``paths_design``) with the merged library through ``synth -flatten`` and ``abc -liberty``. It requires that the mapped netlist holds only library cells and uses every cell of the library at least once, and it proves the mapped netlist equivalent to the RTL with a miter and ``sat``. The design instantiates a cell directly where ABC would not pick it, and a cell beyond the first four enters the design only when the library holds it. The result is in ``build/map``.
 
-``make paths`` runs ``flows/paths.tcl``, which maps the design again and then runs ``sta/paths.tcl`` in OpenSTA twice.
+``make paths`` runs ``flows/paths.tcl``, which maps the design again and then runs ``sta/paths.tcl`` in OpenSTA three times.
 
 - In time mode it sets the input slew on every input and the load on every output, refuses any net with wire capacitance, so net loads come from pin capacitance alone, lists every path from every input for both launch edges to every output, and writes the SDF with ``write_sdf``.
 - In SDF mode it reads the SDF back and reports annotated delays. The flow fails when either run prints a warning or an error, or when any arc is left unannotated.
 
 Each path is then sensitised alone. Vectors of the other inputs are searched by three-valued simulation with the launch input unknown, so that every side pin along the path is known and every gate passes the edge that the path names. The path is played back once for every set of side-pin levels that sensitises it, and the slowest playback is compared with OpenSTA, because every table holds the slowest side state of its arc. A path with no such vector, or with a failed playback, counts as a failure. The paths are played back in ngspice from the extracted subcircuits (``build/extract/CELL.spice``), one deck per job, with the same ramp definition as characterisation and a fixed 2 ps step. The error is (STA − ngspice) / ngspice, and every path must be within the limit. The report is ``build/paths/report.txt``.
+
+A third OpenSTA run times the same paths statistically: ``sta::set_pocv_mode normal`` comes before ``read_liberty``, because OpenSTA reads the ``ocv_sigma_*`` tables only then (given after it, ``report_checks`` crashed OpenSTA 3.1 with exit 139, with the kit's own library as well). OpenSTA prints no path sigma, so every path is reported at quantiles 0, 1 and 3: the mean is the arrival at 0, the sigma the arrival at 1 less the mean, and the run fails unless the arrival at 3 is the mean plus three sigma. The report's sigma section gives for every path OpenSTA's sigma beside the root sum of squares of the stage sigmas that OpenSTA prints and beside a hand value from the library (``yards::paths::hand_sigma``): for each stage the ``ocv_sigma_cell_rise`` or ``ocv_sigma_cell_fall`` table of the output edge, of the timing group whose sense fits the stage's edges, interpolated bilinearly at the stage's input slew and output load from the report at quantile 0 (at other quantiles a driver pin's slew is printed as mean plus quantile times sigma, while the lookup uses the mean), and the stages added as a root sum of squares. A path fails when either differs from OpenSTA's sigma by more than 0.01 ps, and a point outside a table fails the hand value rather than being extrapolated. In ``make paths-release`` at commit 79d0226's parent working tree the 88 release paths agreed within 0.0006 ps (stages) and 0.0001 ps (tables); path 77 (n rising, mux2i_2 A0 to Y, fa_1 A to SUM, ebufn_4 A to Z) had a sigma of 23.2475 ps in OpenSTA against a hand value of 23.2474 ps, with stage sigmas of 2.220, 22.780 and 4.074 ps. ``paths-pocv-9`` repeats that hand calculation on the committed release library, and fails when a stage is doubled or its other edge's table is read.
 
 ``make map-release`` and ``make paths-release`` do the same with the release library (``RELEASE``, by default ``liberty/release/yards_sky130_fd_sc_hd__tt_025C_1v80.lib``) on ``tests/cases/paths_release.v``, which instantiates every release cell directly on one of three chains (nand2_1 and o311a_1, then mux2i_2, fa_1 and ebufn_4, then nor4b_1, inv_1 and buf_8). o311a_1 ends its own chain, because a path through it, the mux and the adder is played back in the product of their side states (28 for B1 and C1). ebufn_4's TE_B is tied low, because a path through it ends at a released output, which the playback cannot measure as a delay, so no timed path tests its enable and disable arcs.
 
@@ -576,6 +586,6 @@ shipped report, read-back, disable check, mapping, timed paths, release sign-off
 whole ``make qa``                                                                                   7521 s
 ==================================================================================================  ============
 
-The last two parts are read from the times of the files they wrote. The release library that this run wrote was byte for byte the committed one, and its report gave the same digest (1c453ee2…). The committed library had been made by an earlier ``make qa`` on eight workers at commit afed39c, which took 176 of its 304 decks from the cache of an earlier nominal run; the committed report is this cold run's. The plain library was not the same as that of the earlier ``make qa``, whose plain part ran on six workers: fa_1's records differed in two other groups by one part in 10^5 or less in delay and transition (more in power near zero), and the sign-off's plain kit median moved from 15.11 % to 14.35 %, because its A to SUM negative group, whose step was halved twice in both runs, kept the kit's 7 by 7 grid this time and had been refined to 15 by 17 before. The cause was not found. Refinement is decided before the step test, so for a group whose step is then halved it rests on values at the coarser step, which for these fa_1 groups moved by 21 to 31 ps at the step test's corner; only the grid, not its refinement, is simulated again at the accepted step. A probe of a nominal deck of ebufn_4 (62 points) with its first two points taken out gave all 600 printed values of the rest equal to every digit, so a point's neighbours in a deck did not change its result there.
+The last two parts are read from the times of the files they wrote. The release library that this run wrote was byte for byte the committed one, and its report gave the same digest (1c453ee2…). The committed library had been made by an earlier ``make qa`` on eight workers at commit afed39c, which took 176 of its 304 decks from the cache of an earlier nominal run; the committed report is this cold run's. The plain library was not the same as that of the earlier ``make qa``, whose plain part ran on six workers: fa_1's records differed in two other groups by one part in 10^5 or less in delay and transition (more in power near zero), and the sign-off's plain kit median moved from 15.11 % to 14.35 %, because its A to SUM negative group, whose step was halved twice in both runs, kept the kit's 7 by 7 grid this time and had been refined to 15 by 17 before. The cause was a load carried over from one point to the next: a point set only the load of the output it measured, so a SUM point of fa_1 kept the COUT load of the point before it, and where the workers' decks were cut decided which load that was (see Characterisation). A probe of a nominal deck of ebufn_4 (62 points) with its first two points taken out had given all 600 printed values of the rest equal to every digit, because those points left no other output's load behind. Refinement was then decided before the step test, so for a group whose step was halved it rested on values at the coarser step; the step test now comes first.
 
 The independent sigma run of ``make proof-sigma`` (reports/proof_sigma.txt, commit d8d6dde) took 9570 s on six workers for the four CI cells, before sample decks held one cell each.

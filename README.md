@@ -13,7 +13,7 @@ yards::write_lvf -corner tt_025C_1v80
 
 ## First steps
 
-Commands run in `tclsh` from the project's root, because the build folder (`build/`) and the pending list are found from there. tclsh finds the package through `lappend auto_path lib` as above, or with `TCLLIBPATH=$PWD/lib` in the environment. The kit is looked up under `$PDK_ROOT`, the folder that holds `sky130A` (`/opt/pdk` when the variable is unset). Every command answers `-help` with its options and their defaults, for example `yards::characterize -help`.
+Every default path, such as the build folder (`build/`) with its netlists, records, libraries and reports, and the pending list, is taken from the project's root whatever the current folder, and so is the commit that reports name. A path given as an option is used as given, so a relative one counts from the current folder. `flows/study.tcl` calls `make` and `signoff` and runs from the root only. tclsh finds the package through `lappend auto_path lib` as above, or with `TCLLIBPATH=$PWD/lib` in the environment. The kit is looked up under `$PDK_ROOT`, the folder that holds `sky130A` (`/opt/pdk` when the variable is unset). Every command answers `-help` with its options and their defaults, for example `yards::characterize -help`.
 
 `write_lvf` writes one file per cell under `build/lib/CORNER/`, and `make lib` merges them with the header into the library that OpenSTA, Yosys and the sign-off read, `build/lib/yards_sky130_fd_sc_hd__tt_025C_1v80.lib`. `make qa` copies the library of every mission cell to `liberty/release/` with its report in `reports/release_tt_025C_1v80.txt`.
 
@@ -44,6 +44,10 @@ o311a_1, mux2i_2, fa_1 and ebufn_4 are not in the CI sample. `make qa` character
 
 The project needs the machine's sign-off command, `signoff`. CI runs three configurations whole: `signoff/yards.toml` on the CI sample it has just built, `signoff/yards_plain.toml` on its plain-netlist library, and `signoff/release_tt_025C_1v80.toml` on the committed release library against the netlists it has just extracted. Only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, the list of what is not met or not built yet, which CI prints.
 
+## Timing with the library
+
+OpenSTA reads the `ocv_sigma_*` tables only when `sta::set_pocv_mode normal` comes before `read_liberty`; given after it, `report_checks` crashed OpenSTA 3.1 (exit 139), with the kit's own library too. `report_checks -fields {slew cap input_pins variation}` then lists each stage's sigma. The Delay and Time columns, and a driver pin's slew, show the mean plus the quantile (`sta::set_pocv_quantile`, 3 by default) times sigma. The path sigma is not printed: it is the root sum of squares of the stage sigmas, or the arrival at quantile 1 less the arrival at quantile 0. doc/manual.rst (Timed paths and SDF) gives the checks that `make paths` makes on it.
+
 ## Layout
 
 | path | contents |
@@ -52,7 +56,7 @@ The project needs the machine's sign-off command, `signoff`. CI runs three confi
 | `templates/` | SPICE deck templates, Magic and Netgen scripts |
 | `flows/` | `qa.tcl`, `ci.tcl`, `extract.tcl`, `plain.tcl`, `shipped.tcl`, `release_check.tcl`, `map.tcl`, `paths.tcl`, `readback.tcl`, `left_out.tcl`, `study.tcl`, `proof_sigma.tcl`, `disable_check.tcl` |
 | `signoff/` | sign-off configurations, the locked limits and `pending` |
-| `sta/` | OpenSTA scripts for timed paths and SDF |
+| `sta/` | OpenSTA scripts for timed paths, SDF and statistical (POCV) timing |
 | `liberty/` | the committed CI sample, rebuilt and compared in CI, and `release/`, the release library that `make qa` writes and CI judges |
 | `reports/` | short committed reports, each naming the command and commit that made it |
 | `tests/` | tcltest files, `cases/` (inputs the project writes), `fixtures/` (inputs taken from elsewhere), `faults/` |
