@@ -281,13 +281,13 @@ Makefile targets
    * - target
      - what it runs
    * - ``qa``
-     - ``deps``, then ``flows/qa.tcl`` (``load_kit``, ``extract``, ``characterize`` with 100 samples of seed 11 on the full kit index, ``write_lvf``, ``lib``, ``left-out`` and the release step), ``plain`` on every mission cell, ``shipped`` on both candidate libraries into ``reports/shipped_CORNER.txt``, ``readback``, ``disable``, ``map``, ``paths``, ``map-release``, ``paths-release`` and ``signoff run signoff/release_CORNER.toml``
+     - ``deps``, then ``flows/qa.tcl`` (``load_kit``, ``extract``, ``characterize`` with 100 samples of seed 11 on the full kit index, ``write_lvf``, ``lib``, ``left-out`` and the release step), ``plain`` on every mission cell, ``shipped`` on both candidate libraries into ``reports/shipped_CORNER.txt``, ``readback``, ``disable``, ``map``, ``paths``, ``map-release``, ``paths-release`` and ``release-signoff``
    * - ``test``
      - ``deps``, ``unit`` (``tclsh tests/all.tcl``), ``ci``, ``signoff``, then ``extract``, ``release-check``, ``release-signoff``, ``map-release`` and ``paths-release``
    * - ``ci``
      - ``deps``, then ``flows/ci.tcl`` (nominal full grids of inv_1, nand2_1, buf_8 and nor4b_1 at tt_025C_1v80, refined, and 50 Monte Carlo samples at the two-by-two corners of every arc and the kit index's middle point), ``lib``, ``left-out``, ``readback``, ``map``, ``paths``, ``plain`` and ``shipped``
    * - ``lib``
-     - concatenates the header, the kept cell groups and a closing brace into ``build/lib/yards_LIB__CORNER.lib``, and the same with every candidate cell group into ``build/lib/candidates/yards_LIB__CORNER.lib``
+     - ``flows/merge.tcl``: the list of parts with their SHA-256, the header, the kept cell groups and a closing brace into ``build/lib/yards_LIB__CORNER.lib``, and the same with every candidate cell group into ``build/lib/candidates/yards_LIB__CORNER.lib``
    * - ``left-out``
      - ``flows/left_out.tcl``: fails while a group that ``write_lvf`` left out has no row in ``signoff/pending``
    * - ``plain``
@@ -305,13 +305,13 @@ Makefile targets
    * - ``release-check``
      - ``flows/release_check.tcl``: the release library's digest and the second method on its sigma
    * - ``release-signoff``
-     - ``signoff run signoff/release_CORNER.toml``
+     - ``flows/parts.tcl`` on the release library, then ``signoff run signoff/release_CORNER.toml``
    * - ``map-release``
      - Yosys maps the release design with the release library
    * - ``paths-release``
      - timed paths and SDF of the release design against the release library
    * - ``disable``
-     - ``flows/disable_check.tcl``: disable playback from an independent deck
+     - ``flows/disable_check.tcl``: disable playback from an independent deck (``-build DIR`` sets the build folder, a relative one counted from the current folder)
    * - ``study``
      - ``flows/study.tcl``: both extraction styles, judged by the sign-off's reference group, into ``reports/extraction_style.txt``
    * - ``proof-sigma``
@@ -319,7 +319,7 @@ Makefile targets
    * - ``deps``
      - ``.ci/deps.sh``: Debian's tcl, tcllib and tcl-dev where missing, liberty-parser 0.0.29 from PyPI, and a check that ngspice, Magic, Netgen, Yosys, OpenSTA, ``signoff`` and the kit are present
    * - ``signoff``
-     - ``signoff run signoff/yards.toml`` and ``signoff run signoff/yards_plain.toml``
+     - ``flows/parts.tcl`` on both merged libraries, then ``signoff run signoff/yards.toml`` and ``signoff run signoff/yards_plain.toml``
    * - ``clean``
      - removes ``build/``
 

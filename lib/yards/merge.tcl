@@ -3,24 +3,7 @@ namespace eval yards::merge {
 }
 
 proc yards::merge::hash {path} {
-    return [sha2::sha256 -hex -filename $path]
-}
-
-# path of TARGET as seen from the folder FROM
-proc yards::merge::relative {target from} {
-    set target [file split [file normalize $target]]
-    set from [file split [file normalize $from]]
-    set common 0
-    while {$common < [llength $target] && $common < [llength $from]
-            && [lindex $target $common] eq [lindex $from $common]} {
-        incr common
-    }
-    set parts [lrepeat [expr {[llength $from] - $common}] ..]
-    lappend parts {*}[lrange $target $common end]
-    if {[llength $parts] == 0} {
-        return .
-    }
-    return [file join {*}$parts]
+    return [yards::runner::file_digest $path]
 }
 
 # header.lib and the cell files of one folder, by name under the parts folder
@@ -49,7 +32,7 @@ proc yards::merge::write {folder cells library} {
     if {[dict size $parts] < 2} {
         yards::fail "no cell file in [file join $folder $cells]"
     }
-    set where [relative $folder [file dirname [file normalize $library]]]
+    set where [yards::relative_path $folder [file dirname [file normalize $library]]]
     if {[string first */ $where] >= 0 || [regexp {[\x00-\x1f]} $where]} {
         yards::fail "the parts folder $where cannot stand in a Liberty comment"
     }

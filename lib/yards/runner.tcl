@@ -139,23 +139,12 @@ proc yards::runner::swap_paths {text pairs} {
     return $text
 }
 
-# a path as seen from a folder, by names that file normalize has resolved on both sides
-proc yards::runner::relative_path {path folder} {
-    set to [file split [file normalize $path]]
-    set from [file split [file normalize $folder]]
-    set common 0
-    while {$common < min([llength $to], [llength $from]) && [lindex $to $common] eq [lindex $from $common]} {
-        incr common
-    }
-    return [file join {*}[lrepeat [expr {[llength $from] - $common}] ..] {*}[lrange $to $common end]]
-}
-
 # the deck as ngspice runs it in a run folder: its netlists named from that folder, so that
 # nothing in the folder names the project's own path
 proc yards::runner::run_text {item folder} {
     set pairs {}
     foreach path [dict get $item deck includes] {
-        lappend pairs $path [relative_path $path $folder]
+        lappend pairs $path [yards::relative_path $path $folder]
     }
     return [swap_paths [dict get $item text] $pairs]
 }

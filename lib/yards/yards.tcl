@@ -111,6 +111,21 @@ proc yards::report_findings {args} {
     yards::not_built report_findings statement:report_findings $args
 }
 
+# PATH as seen from FOLDER
+proc yards::relative_path {path folder} {
+    set to [file split [file normalize $path]]
+    set from [file split [file normalize $folder]]
+    set common 0
+    while {$common < min([llength $to], [llength $from]) && [lindex $to $common] eq [lindex $from $common]} {
+        incr common
+    }
+    set parts [concat [lrepeat [expr {[llength $from] - $common}] ..] [lrange $to $common end]]
+    if {[llength $parts] == 0} {
+        return .
+    }
+    return [file join {*}$parts]
+}
+
 proc yards::home {} {
     variable home
     return $home
