@@ -244,6 +244,69 @@ test montecarlo-level-3 {the offset blocks move delvto from its nominal and set 
         [expr {abs([lindex $values 2] - (-0.014 - $sigma)) < 1e-12}] [lindex $values 3]
 } -result {4 1 -0.014 1 -0.014}
 
+# inv_1's nfet X0 moved by one sigma each way: by the second method's blocks, by a deck of its own
+# that alters delvto, and by a source in series with its gate, which these models do not treat alike
+set item [lindex [dict get $plan $full] 0]
+lassign $item groupIndex stateIndex slew load tmax stretch
+set group [lindex [dict get $work $full groups] 0]
+set side [lindex [dict get $group states] $stateIndex]
+set netlist [dict get $work $full netlist]
+set devices [yards::mc::devices $netlist]
+set nfet [lindex $devices 0]
+set nominal [lindex [dict get [yards::mc::nominal_draws $work 1 ""] $full] 0]
+set sigma [dict get $nfet sigma]
+set vector "@m.xdut.x0.msky130_fd_pr__nfet_01v8\[delvto\]"
+set gated [file join $tmp gated.spice]
+set text {}
+foreach line [split [yards::read_file $netlist] \n] {
+    if {[lindex $line 0] eq "X0"} {
+        set gate [lindex $line 2]
+        set line [lreplace $line 2 2 x0_gate]
+        lappend text [join $line " "] "Vgate x0_gate $gate 0"
+    } else {
+        lappend text $line
+    }
+}
+yards::write_file $gated [join $text \n]
+set own {}
+set shifted {}
+foreach sign {1 -1} name {p m} {
+    lappend own [join [list "alter $vector = [expr {$nominal + $sign * $sigma}]" \
+        [yards::char::point_block $full $group $side $slew $load $tmax $stretch own$name] "alter $vector = $nominal"] \n]
+    lappend shifted [join [list "alter @v.xdut.vgate\[dc\] = [expr {-$sign * $sigma}]" \
+        [yards::char::point_block $full $group $side $slew $load $tmax $stretch gate$name] "alter @v.xdut.vgate\[dc\] = 0"] \n]
+}
+set decks {}
+foreach {deckName path blocks} [list offsets $netlist [lrange [yards::mc::offset_blocks $full $group $side $slew $load $tmax $stretch \
+        0.0 $devices [list $nominal 0.0]] 0 1] own $netlist $own gate $gated $shifted] {
+    set frame [yards::char::deck_frame $full $path]
+    dict set frame POINTS [join $blocks \n\n]
+    dict set frame PASS "X0 moved by one sigma"
+    lappend decks [yards::decks::make x0.$deckName nominal.sp $frame [list $path]]
+}
+set moved [yards::runner::run $decks -jobs 2 -label "X0 offset decks"]
+set reference [yards::char::slowest [dict get $work $full] $group $slew $load]
+proc half_difference {results deck plus minus} {
+    global full group slew load reference
+    set values {}
+    foreach id [list $plus $minus] {
+        lappend values [yards::mc::offset_value [dict get $results $deck] $id $full $group $slew $load $reference cell_fall]
+    }
+    expr {([lindex $values 0] - [lindex $values 1]) / 2.0}
+}
+set byBlocks [half_difference $moved x0.offsets kp0.0.0 km0.0.0]
+set byDelvto [half_difference $moved x0.own ownp ownm]
+set byGate [half_difference $moved x0.gate gatep gatem]
+puts "inv_1 X0 one sigma ([format %.2f [expr {$sigma * 1e3}]] mV), cell_fall at $slew ns and $load pF: second method [format %.4f [expr {$byBlocks * 1e3}]] ps, delvto [format %.4f [expr {$byDelvto * 1e3}]] ps, gate source [format %.4f [expr {$byGate * 1e3}]] ps"
+
+test montecarlo-delvto-1 {moving X0's delvto and shifting its gate by one sigma differ by more than 10 %} -body {
+    expr {abs($byDelvto / $byGate - 1.0) > 0.10}
+} -result 1
+
+test montecarlo-delvto-2 {the second method's blocks move X0 as its delvto does, within 0.1 %} -body {
+    expr {abs($byBlocks / $byDelvto - 1.0) < 0.001}
+} -result 1
+
 # sample 2 run in a session after sample 1, against a fresh deck that carries its seed
 set session [yards::mc::sample_deck $work $plan {1 2} 11]
 set fresh [yards::mc::sample_deck $work $plan {2} 11]
