@@ -389,7 +389,7 @@ The cache key is the SHA-256 of the following, in this order:
 
 An entry is ``build/cache/KK/KEY.json`` and holds the deck's name, its parsed measures and a SHA-256 hash of those measures. A cache entry that cannot be parsed, lacks its results or its hash, holds a non-numeric value, or whose values no longer match its hash, is an error that names the entry, never a miss. Entries written before the hash was added therefore fail, and the cache folder must be removed once.
 
-A netlist thus enters the key by its contents and not by its path, so a cache copied into another clone of the same commit serves every deck, and two netlists with the same contents share their entries (``runner-move-1`` to ``runner-move-8``). A failed deck is kept in ``build/run/failed/`` with absolute paths, so it can be run again by hand from any folder.
+A netlist thus enters the key by its contents and not by its path, so a cache copied into another clone of the same commit serves every deck, and two netlists with the same contents share their entries (``runner-move-1`` to ``runner-move-8``). A failed deck is kept in ``build/run/failed/`` with absolute paths, so it can be run again from any folder.
 
 Each deck's end marker carries the deck's cache key (``yards-deck-end KEY``), which the runner writes into the deck as it starts it, and output without that exact line is refused. The whole folder can be removed to start afresh.
 

@@ -469,7 +469,7 @@ test paths-flow-5 {the mapping fails by name without its design} -body {
     run_flow map -lib $library -design [file join [temporaryDirectory] no_such.v] -out [file join [temporaryDirectory] map_nodesign]
 } -match glob -result {1 {map: FAIL: cannot read */no_such.v}}
 
-# pocv sigma by hand
+# pocv path sigma against a hand calculation from the tables
 
 set sigma_liberty {
 library (sigmas) {
