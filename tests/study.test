@@ -52,4 +52,14 @@ test study-6 {the report names each style's left-out groups with their reasons, 
         [regexp {(?n)^overall \(sign-off\)\s+6.50\s+13.50$} $text]
 } -result {1 1 1}
 
+test study-commit-1 {changes to the libraries and reports that make qa writes do not mark the commit, a source change does} -body {
+    list [yards::study::source_changes " M liberty/release/yards_sky130_fd_sc_hd__tt_025C_1v80.lib\n M reports/release_tt_025C_1v80.txt\n"] \
+        [yards::study::source_changes " M reports/shipped_tt_025C_1v80.txt\n M lib/yards/characterize.tcl"] \
+        [yards::study::source_changes "R  doc/old.rst -> doc/manual.rst"] [yards::study::source_changes ""]
+} -result {{} lib/yards/characterize.tcl doc/manual.rst {}}
+
+test study-commit-2 {a garbled status line fails} -body {
+    yards::study::source_changes "garbled"
+} -returnCodes error -result {yards: cannot read the git status line 'garbled'}
+
 cleanupTests

@@ -40,10 +40,28 @@ proc yards::study::commit {} {
     if {[catch {exec git -C $root rev-parse --short HEAD} commit]} {
         return "unknown (no git)"
     }
-    if {![catch {exec git -C $root status --porcelain --untracked-files=no} changes] && [string trim $changes] ne ""} {
+    if {![catch {exec git -C $root status --porcelain --untracked-files=no} changes] && [source_changes $changes] ne ""} {
         append commit " with uncommitted changes"
     }
     return $commit
+}
+
+# Changed files of a git status listing, less the committed libraries and reports that make qa
+# itself writes before its later reports name the commit.
+proc yards::study::source_changes {listing} {
+    set changed {}
+    foreach line [split $listing \n] {
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        if {![regexp {^.. (?:.* -> )?(\S+)$} $line -> path]} {
+            yards::fail "cannot read the git status line '$line'"
+        }
+        if {![string match liberty/* $path] && ![string match reports/* $path]} {
+            lappend changed $path
+        }
+    }
+    return $changed
 }
 
 proc yards::study::report {figures styles corner commit {command "tclsh flows/study.tcl"} {config signoff/candidates_release.toml}} {
