@@ -106,7 +106,7 @@ These checks run inside ``characterize``. An arc that fails the population or se
 
 The draws check catches a sigma read from the wrong kit parameter, which biases the fit and the second method alike. It needs about 3000 pooled values of a model to catch a sigma 6.5 % off with certainty: at 22 transistors and 50 samples (N = 1100) a synthetic sigma 6.5 % too large failed in 130 of 300 seeds, and at N = 4400 in 299 of 300 (``sigma-draws-1``, and a count over seeds made while the test was written).
 
-The threshold sigma of a transistor is the coefficient of the ``AGAUSS`` draw in the ``delvto`` that the model's subcircuit gives its device, read from ``continuous/models_fet.spice`` and ``sw_mm_vth0`` from ``continuous/models_global.spice`` (for nfet_01v8 that includes the geometry factors of its ``swx_vth`` term, for pfet_01v8_hvt it does not). The 1.8 V transistors of these cells carry a threshold offset only, and it is drawn into ``delvto``. A source of the same size in series with the gate is not the same move, because in these models (BSIM4, ``mobMod = 0``) ``delvto`` also enters the mobility degradation term. In a probe deck at commit 79d0226 (one transistor at |Vgs| = 1.8 V, moved by 10 mV), a ``delvto`` step moved the current 1.24 times as much as the equal gate shift for nfet_01v8 (W 0.65, L 0.15) at Vds = 1.8 V and 1.59 times at 0.3 V, and 1.22 and 1.43 times for pfet_01v8_hvt (W 1, L 0.15). The factor depends on bias, so no fixed factor corrects a gate shift, and the second method moves ``delvto`` itself. With the gate shift the Monte Carlo sigma read 1.12 to 1.29 times the root sum of squares per class in the release check of issue 17's review. In CI at commit 79d0226 (``make ci``, 50 samples) the ratios of the four CI cells lay between 0.935 and 1.017, so the bound is 0.8 to 1.25.
+The threshold sigma of a transistor is the coefficient of the ``AGAUSS`` draw in the ``delvto`` that the model's subcircuit gives its device, read from ``continuous/models_fet.spice`` and ``sw_mm_vth0`` from ``continuous/models_global.spice`` (for nfet_01v8 that includes the geometry factors of its ``swx_vth`` term, for pfet_01v8_hvt it does not). The 1.8 V transistors of these cells carry a threshold offset only, and it is drawn into ``delvto``. A source of the same size in series with the gate is not the same move, because in these models (BSIM4, ``mobMod = 0``) ``delvto`` also enters the mobility degradation term. In a probe deck at commit 79d0226 (one transistor at |Vgs| = 1.8 V, moved by 10 mV), a ``delvto`` step moved the current 1.24 times as much as the equal gate shift for nfet_01v8 (W 0.65, L 0.15) at Vds = 1.8 V and 1.59 times at 0.3 V, and 1.22 and 1.43 times for pfet_01v8_hvt (W 1, L 0.15). The factor depends on bias, so no fixed factor corrects a gate shift, and the second method moves ``delvto`` itself. With the gate shift, the median ratio of Monte Carlo sigma to root sum of squares per class was 1.12 to 1.29 in the release check of the review of commit 10dc17a (issue 17). With ``delvto`` moved, the records of ``make qa`` at commit 5643ee8 (100 samples, 29 arcs) gave per class a median of 1.000 to 1.008 and a range of 0.938 to 1.101 (cell_rise 0.996 to 1.020, cell_fall 0.994 to 1.006, rise_transition 0.985 to 1.024, fall_transition 0.938 to 1.101), and ``make ci`` at commit 79d0226 (50 samples) gave 0.935 to 1.017 on the four CI cells. The bound is 0.8 to 1.25, about twice the widest of these spreads.
 
 ``make proof-sigma`` runs seed 23 with 200 samples against seed 11 with 100 samples on the kit's full index, compares every sigma entry and reports for each arc class its worst entry (bound 1.5 ps), with the arc and index point, and a chi-square of the entry differences against the two runs' own standard errors. Its report is ``reports/proof_sigma.txt``. In its run at commit d8d6dde on inv_1, nand2_1, buf_8 and nor4b_1 every class held 1.5 ps over 392 entries each: worst cell_rise 1.113 ps and cell_fall 0.690 ps (both buf_8 A to X at 5 ns and 2.3 fF), rise_transition 0.064 ps, fall_transition 0.054 ps. The mean ratio of plain to control-variate sigma was 0.98 to 1.05 per class and run. The chi-square came out 1.5 to 3.9 times its entry count, so the reported standard errors are about 1.2 to 2 times too small on these cells, and the chi-square figure is not a test of sampling error until they are.
 
@@ -360,7 +360,7 @@ The maximum time step of a nominal transient is the smaller of the input ramp an
 
 For every arc, the two extreme corners of its index (largest slew with smallest load, and smallest slew with largest load) are run again at half the step, with forty ramp segments instead of twenty. The delay (``cell_rise`` and ``cell_fall`` of the slowest side state) may move by at most 0.2 ps or 0.5 %, whichever is larger. Where it moves more at either corner, the corners are run at half that step again and compared with the step before, at most three halvings in all (a step of an eighth, with 160 ramp segments). The first step whose halving holds is accepted, and the arc's kit grid is simulated again at that step, with the ramp segments doubled to match. The step test runs on the kit grid, before grid refinement, so that every later deck of the arc runs at the accepted step: the refinement points, the Monte Carlo samples and the threshold offset decks (a refinement point takes its neighbours' transitions over 20 and halves that as many times as the arc's step was halved). An arc that still moves too far at the third halving is marked missing with the move and the bound in its reason, and is not refined. The log names every arc whose step was halved.
 
-fa_1's three negative SUM groups once failed this test at 1.5 ns and 0.5 fF, where cell_rise moved 25 to 28 ps when the step was halved, with the second edge of a point measured 0.85 ns after the first. With each edge started from its DC solution, every side state of those groups moves by at most 0.2 ps between steps of 4, 2, 1, 0.5 and 0.25 ps (a probe of that point at commit 612b3d1, for example A to SUM cell_rise 1055.98, 1056.00, 1056.01, 1056.02 and 1056.02 ps), and ``fa-1`` holds the step test there for every state.
+fa_1's three negative SUM groups once failed this test at 1.5 ns and 0.5 fF, where cell_rise moved 25 to 28 ps when the step was halved, with the second edge of a point measured 0.85 ns after the first. With each edge started from its DC solution, every side state of those groups moves by at most 0.2 ps between steps of 4, 2, 1, 0.5 and 0.25 ps (a probe of that point at commit 612b3d1, for example A to SUM cell_rise 1055.98, 1056.00, 1056.01, 1056.02 and 1056.02 ps), and ``fa-1`` holds the step test there for every state. In ``make qa`` at commit 10dc17a and before, the steps of fa_1's A, B and CIN to SUM (negative) were still halved twice. A SUM point's value then depended on the COUT load that the point before it left (see Characterisation), and the step test compares runs made in different decks. In ``make qa`` at commit 5643ee8, with every output's load set at every point, every arc of the eight cells accepted the rule's own step at the first halving, and the log names no halved arc.
 
 Settling window
 ===============

@@ -176,9 +176,9 @@ test merge-alone-2 {a library beside another's parts folder is judged by the fol
     1 "yards: */alone2/lib/yards_plain.lib is not the merge of its parts: */alone2/plain/lib/$corner/cells/$nand.lib is not in it. Run make lib"] \
     -output {*}
 
-test merge-alone-3 {the committed release library stands alone} -body {
+test merge-alone-3 {the committed release library stands alone, its parts folder not beside it} -body {
     yards::merge::check [file join $root liberty release yards_sky130_fd_sc_hd__$corner.lib]
-} -result {no list of parts, taken as it stands}
+} -result {its parts folder tt_025C_1v80 is not beside it, taken as it stands}
 
 # garbled lists
 
