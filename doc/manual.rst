@@ -476,7 +476,7 @@ Timed paths and SDF
 
 Each path is then sensitised alone. Vectors of the other inputs are searched by three-valued simulation with the launch input unknown, so that every side pin along the path is known and every gate passes the edge that the path names. The path is played back once for every set of side-pin levels that sensitises it, and the slowest playback is compared with OpenSTA, because every table holds the slowest side state of its arc. A path with no such vector, or with a failed playback, counts as a failure. The paths are played back in ngspice from the extracted subcircuits (``build/extract/CELL.spice``), one deck per job, with the same ramp definition as characterisation and a fixed 2 ps step. The error is (STA − ngspice) / ngspice, and every path must be within the limit. The report is ``build/paths/report.txt``.
 
-A third OpenSTA run times the same paths statistically: ``sta::set_pocv_mode normal`` comes before ``read_liberty``, because OpenSTA reads the ``ocv_sigma_*`` tables only then (given after it, ``report_checks`` crashed OpenSTA 3.1 with exit 139, with the kit's own library as well). OpenSTA prints no path sigma, so every path is reported at quantiles 0, 1 and 3: the mean is the arrival at 0, the sigma the arrival at 1 less the mean, and the run fails unless the arrival at 3 is the mean plus three sigma. The report's sigma section gives for every path OpenSTA's sigma beside the root sum of squares of the stage sigmas that OpenSTA prints and beside a hand value from the library (``yards::paths::hand_sigma``): for each stage the ``ocv_sigma_cell_rise`` or ``ocv_sigma_cell_fall`` table of the output edge, of the timing group whose sense fits the stage's edges, interpolated bilinearly at the stage's input slew and output load from the report at quantile 0 (at other quantiles a driver pin's slew is printed as mean plus quantile times sigma, while the lookup uses the mean), and the stages added as a root sum of squares. A path fails when either differs from OpenSTA's sigma by more than 0.01 ps, and a point outside a table fails the hand value rather than being extrapolated. In ``make paths-release`` at commit 79d0226's parent working tree the 88 release paths agreed within 0.0006 ps (stages) and 0.0001 ps (tables); path 77 (n rising, mux2i_2 A0 to Y, fa_1 A to SUM, ebufn_4 A to Z) had a sigma of 23.2475 ps in OpenSTA against a hand value of 23.2474 ps, with stage sigmas of 2.220, 22.780 and 4.074 ps. ``paths-pocv-9`` repeats that hand calculation on the committed release library, and fails when a stage is doubled or its other edge's table is read.
+A third OpenSTA run times the same paths statistically: ``sta::set_pocv_mode normal`` comes before ``read_liberty``, because OpenSTA reads the ``ocv_sigma_*`` tables only then (given after it, ``report_checks`` crashed OpenSTA 3.1 with exit 139, with the kit's own library as well). OpenSTA prints no path sigma, so every path is reported at quantiles 0, 1 and 3: the mean is the arrival at 0, the sigma the arrival at 1 less the mean, and the run fails unless the arrival at 3 is the mean plus three sigma. The report's sigma section gives for every path OpenSTA's sigma beside the root sum of squares of the stage sigmas that OpenSTA prints and beside a hand value from the library (``yards::paths::hand_sigma``): for each stage the ``ocv_sigma_cell_rise`` or ``ocv_sigma_cell_fall`` table of the output edge, of the timing group whose sense fits the stage's edges, interpolated bilinearly at the stage's input slew and output load from the report at quantile 0 (at other quantiles a driver pin's slew is printed as mean plus quantile times sigma, while the lookup uses the mean), and the stages added as a root sum of squares. A path fails when either differs from OpenSTA's sigma by more than 0.01 ps, and a point outside a table fails the hand value rather than being extrapolated. In ``make qa`` at commit 5643ee8, ``make paths-release`` on the rebuilt release library agreed within 0.0005 ps (stages) and 0.0001 ps (tables) on its 88 paths, and ``make paths`` within 0.0008 and 0.0001 ps on its 88; path 77 of the release design (n rising, mux2i_2 A0 to Y, fa_1 A to SUM, ebufn_4 A to Z) had a sigma of 25.2606 ps in OpenSTA, 25.2607 ps from its stages and 25.2606 ps from the tables. On the release library of commit 10dc17a the same path had given 23.2475 ps in OpenSTA against a hand value of 23.2474 ps, with stage sigmas of 2.220, 22.780 and 4.074 ps. ``paths-pocv-9`` repeats that hand calculation on the committed release library, and fails when a stage is doubled or its other edge's table is read.
 
 ``make map-release`` and ``make paths-release`` do the same with the release library (``RELEASE``, by default ``liberty/release/yards_sky130_fd_sc_hd__tt_025C_1v80.lib``) on ``tests/cases/paths_release.v``, which instantiates every release cell directly on one of three chains (nand2_1 and o311a_1, then mux2i_2, fa_1 and ebufn_4, then nor4b_1, inv_1 and buf_8). o311a_1 ends its own chain, because a path through it, the mux and the adder is played back in the product of their side states (28 for B1 and C1). ebufn_4's TE_B is tied low, because a path through it ends at a released output, which the playback cannot measure as a delay, so no timed path tests its enable and disable arcs.
 
@@ -550,42 +550,44 @@ Extraction style
 
 The figures of both styles are in reports/extraction_style.txt. ``make study`` writes that report. It extracts the default cells of ``yards::extract``, characterises the cells of its ``-config`` (``signoff/candidates_release.toml``, the eight release cells) nominally in style c and in style rc, merges an unpruned library of each, and runs the sign-off's reference group on it. For each style the report gives the sign-off's kit median error, the number of entries compared, the median per cell and per table, and the groups that ``write_lvf`` left out with their reasons, with the command and commit that made it.
 
-The default style is c. In the run of reports/extraction_style.txt (``tclsh flows/study.tcl -jobs 6``, the eight release cells, at commit b61dfb7; its nominal decks were first run at commit 3f8ee68 and came from the build cache), the sign-off's kit median error was 8.00 % for style c and 13.52 % for style rc, which misses the 10 % bound. An earlier run on the four CI cells (commit 5621b08) gave 6.73 % and 12.99 %. Style rc is slower than the kit in every cell (signed median per cell +4.0 to +20.4 %) and in every class, most on rise_transition (23.8 %). It adds the series resistance of the poly gates and local interconnect to the same capacitance, and it slows the small cells most (nand2_1 18.5 %, o311a_1 15.9 %, inv_1 14.4 %), where a narrow poly gate drives through its own resistance, while buf_8, whose many parallel fingers divide that resistance, comes closest (4.0 %). In ebufn_4 (20.4 %) it also puts resistance in series with the output stage: apart from the body network, the largest resistors of its rc netlist are about 600 Ω on VPWR, 600 and 860 Ω on the node between the enable and data pull-ups, and 585 Ω on Z. A DC operating point of each netlist at tt, with A high, TE_B low and 10 kΩ from Z to ground, gave Z at 1.294 V in style rc against 1.417 V in style c and in the kit's plain netlist. The disable measurement needs the driven output within a quarter of the supply of its rail, so it refused TE_B to Z three_state_disable in style rc, and the study compares ebufn_4's other groups only. Style c keeps every extracted capacitance and no resistance. It is slower than the kit in six cells and faster in buf_8 (-7.1 %) and mux2i_2 (-9.7 %), and its largest class errors are on rising edges (cell_rise 10.8 %, rise_transition 10.6 %, signed +9.4 % and +9.0 %), where the kit is faster. That error comes from the pull-up devices rather than from parasitics, because a probe of inv_1 with the kit's plain netlist also gave a rise of 86 ps against the kit's 73 ps at the smallest slew and a 9.5 fF load. The release library, in style c with Monte Carlo means in its tables, had a kit median of 8.01 % over the same eight cells in the sign-off's reference group of reports/shipped_tt_025C_1v80.txt (``make shipped`` in the cold run of ``make qa`` at commit 7cd5232).
+The default style is c. In the run of reports/extraction_style.txt (``tclsh flows/study.tcl -jobs 6``, the eight release cells, at commit b61dfb7; its nominal decks were first run at commit 3f8ee68 and came from the build cache), the sign-off's kit median error was 8.00 % for style c and 13.52 % for style rc, which misses the 10 % bound. An earlier run on the four CI cells (commit 5621b08) gave 6.73 % and 12.99 %. Style rc is slower than the kit in every cell (signed median per cell +4.0 to +20.4 %) and in every class, most on rise_transition (23.8 %). It adds the series resistance of the poly gates and local interconnect to the same capacitance, and it slows the small cells most (nand2_1 18.5 %, o311a_1 15.9 %, inv_1 14.4 %), where a narrow poly gate drives through its own resistance, while buf_8, whose many parallel fingers divide that resistance, comes closest (4.0 %). In ebufn_4 (20.4 %) it also puts resistance in series with the output stage: apart from the body network, the largest resistors of its rc netlist are about 600 Ω on VPWR, 600 and 860 Ω on the node between the enable and data pull-ups, and 585 Ω on Z. A DC operating point of each netlist at tt, with A high, TE_B low and 10 kΩ from Z to ground, gave Z at 1.294 V in style rc against 1.417 V in style c and in the kit's plain netlist. The disable measurement needs the driven output within a quarter of the supply of its rail, so it refused TE_B to Z three_state_disable in style rc, and the study compares ebufn_4's other groups only. Style c keeps every extracted capacitance and no resistance. It is slower than the kit in six cells and faster in buf_8 (-7.1 %) and mux2i_2 (-9.7 %), and its largest class errors are on rising edges (cell_rise 10.8 %, rise_transition 10.6 %, signed +9.4 % and +9.0 %), where the kit is faster. That error comes from the pull-up devices rather than from parasitics, because a probe of inv_1 with the kit's plain netlist also gave a rise of 86 ps against the kit's 73 ps at the smallest slew and a 9.5 fF load. The release library, in style c, had a kit median of 7.99 % over the same eight cells in the sign-off's reference group of reports/shipped_tt_025C_1v80.txt (``make shipped`` in the cold run of ``make qa`` at commit 5643ee8).
 
 CI time
 =======
 
-The figures come from one run of ``bash .ci/run`` on a clean clone of commit f3da493, with an empty HOME, CI=true and JOBS=2 (two workers), on a machine of eight cores with nothing else running. liberty-parser, tcllib, tcl-dev and tk-dev had been uninstalled before it, and ``make deps`` installed what it needs again. All three sign-off runs ended in ``SIGNOFF PASS``.
+The figures come from one run of ``bash .ci/run`` on a clean clone of commit 77e1e36, with an empty HOME, CI=true and JOBS=2 (two workers), on a machine of eight cores. liberty-parser, tcllib, tcl-dev and tk-dev had been uninstalled before it, and ``make deps`` installed what it needs again. ``make qa`` was still running its plain library with eight workers for the first 6 minutes of the run, so the unit tests shared the machine. All three sign-off runs ended in ``SIGNOFF PASS``.
 
 ==================================================================================  =========
 part of ``make test``                                                               time
 ==================================================================================  =========
-unit tests (``tests/all.tcl``, 644 cases, two files side by side)                   4.9 min
-CI sample, library, read-back, mapping, timed paths, plain library, shipped report  20.5 min
-sign-off (``yards.toml`` with two faults, ``yards_plain.toml``)                     1.5 min
-release: extraction of eight cells, digest, sigma, sign-off, mapping, timed paths   4.9 min
-whole ``.ci/run``, with ``make deps``                                               31.9 min
+unit tests (``tests/all.tcl``, 722 cases, two files side by side)                   9.1 min
+CI sample, library, read-back, mapping, timed paths, plain library, shipped report  24.5 min
+sign-off (``yards.toml`` with two faults, ``yards_plain.toml``)                     2.2 min
+release: extraction of eight cells, digest, sigma, sign-off, mapping, timed paths   7.6 min
+whole ``.ci/run``, with ``make deps``                                               43.7 min
 ==================================================================================  =========
 
-Within the release part, ``make release-check`` took 189 s (the second method at 114 entries), and the timed paths of the release design played back 88 paths in 216 side states. An earlier run at commit e9e2dfd, with the release design in two chains and six cores busy with ``make qa``, took 46.7 minutes, of which the release timed paths took about 12 minutes in 964 side states.
+The release check's second method ran at 114 entries, and none lay outside 0.8 to 1.25 (medians per class 1.000 to 1.007, range 0.938 to 1.101). The earlier run at commit f3da493, on the machine alone, took 31.9 minutes: 4.9 for the unit tests (644 cases), 20.5 for the CI sample, 1.5 for the sign-off and 4.9 for the release. Since then the unit tests gained the energy check at the largest point of every CI cell, the samples of fa_1 at two steps and the cut test of fa_1, and the release check runs a step test at each check point.
+
+In the run at f3da493, ``make release-check`` took 189 s (the second method at 114 entries), and the timed paths of the release design played back 88 paths in 216 side states. An earlier run at commit e9e2dfd, with the release design in two chains and six cores busy with ``make qa``, took 46.7 minutes, of which the release timed paths took about 12 minutes in 964 side states.
 
 One cell a sample deck made the Monte Carlo of the CI sample cheaper: its 50 samples took 247 s with two workers in ``make ci`` at commit 96c8bde, against 434 s at commit 612b3d1, when every sample deck held all four cells.
 
-No cell has joined the CI sample, because each of the first two candidates would take CI past 45 minutes with two workers. Probes at commit 3f8ee68 with two workers gave, for one cell each: mux2i_2, 502 s to extract and characterise with 50 samples and 453 s for its plain library; ebufn_4, 768 s and 243 s. The extracted runs and mux2i_2's plain run shared the machine with a six-worker run of ``make study``, ebufn_4's plain run had it to itself. Either cell would add 16 to 17 minutes to the 31 of the run above, before its two sign-off runs.
+No cell has joined the CI sample, because each of the first two candidates would take CI past 45 minutes with two workers. Probes at commit 3f8ee68 with two workers gave, for one cell each: mux2i_2, 502 s to extract and characterise with 50 samples and 453 s for its plain library; ebufn_4, 768 s and 243 s. The extracted runs and mux2i_2's plain run shared the machine with a six-worker run of ``make study``, ebufn_4's plain run had it to itself. Either cell would add 16 to 17 minutes to the 32 of the run at f3da493, before its two sign-off runs.
 
-``make qa JOBS=8`` was run once, cold, on a fresh clone of commit 7cd5232 (no build folder, no cache), on the machine of eight cores with nothing else running. It took 7521 s (2.09 hours), within the three hours that ``make qa`` may take, and ended in ``SIGNOFF PASS`` for ``release_tt_025C_1v80``.
+``make qa JOBS=8`` was run once, cold, on a fresh clone of commit 5643ee8 (no build folder, no cache), on the machine of eight cores. It took 8295 s (2.30 hours), within the three hours that ``make qa`` may take, and ended in ``SIGNOFF PASS`` for ``release_tt_025C_1v80``. Its first 6813 s had the machine to itself. The plain library and the parts after it shared the machine with ``.ci/run`` on two workers, whose unit tests started 4 minutes into the plain library.
 
 ==================================================================================================  ============
 part                                                                                                time
 ==================================================================================================  ============
-``tclsh flows/qa.tcl -jobs 8``: extraction, nominal grids, Monte Carlo, release library and report  5974 s
-of which the Monte Carlo (120 sample decks, 358,000 points)                                         4146 s
-of which the threshold offset decks of the second method (8 decks, one a cell)                      399 s
-plain library of eight cells (``make plain``)                                                       about 1454 s
-shipped report, read-back, disable check, mapping, timed paths, release sign-off                    about 93 s
-whole ``make qa``                                                                                   7521 s
+``tclsh flows/qa.tcl -jobs 8``: extraction, nominal grids, Monte Carlo, release library and report  6813 s
+of which the Monte Carlo (120 sample decks, 358,000 points)                                         5382 s
+of which the threshold offset decks of the second method (8 decks, one a cell)                      232 s
+plain library of eight cells (``make plain``), beside ``.ci/run``                                   about 1347 s
+shipped report, read-back, disable check, mapping, timed paths, release sign-off                    about 136 s
+whole ``make qa``                                                                                   8295 s
 ==================================================================================================  ============
 
-The last two parts are read from the times of the files they wrote. The release library that this run wrote was byte for byte the committed one, and its report gave the same digest (1c453ee2…). The committed library had been made by an earlier ``make qa`` on eight workers at commit afed39c, which took 176 of its 304 decks from the cache of an earlier nominal run; the committed report is this cold run's. The plain library was not the same as that of the earlier ``make qa``, whose plain part ran on six workers: fa_1's records differed in two other groups by one part in 10^5 or less in delay and transition (more in power near zero), and the sign-off's plain kit median moved from 15.11 % to 14.35 %, because its A to SUM negative group, whose step was halved twice in both runs, kept the kit's 7 by 7 grid this time and had been refined to 15 by 17 before. The cause was a load carried over from one point to the next: a point set only the load of the output it measured, so a SUM point of fa_1 kept the COUT load of the point before it, and where the workers' decks were cut decided which load that was (see Characterisation). A probe of a nominal deck of ebufn_4 (62 points) with its first two points taken out had given all 600 printed values of the rest equal to every digit, because those points left no other output's load behind. Refinement was then decided before the step test, so for a group whose step was halved it rested on values at the coarser step; the step test now comes first.
+The last two parts are read from the times of the files they wrote. The Monte Carlo took 5382 s against 4146 s in the cold run at commit 7cd5232 (the same 358,000 points); the run at 5643ee8 carries the load of every point on a 0 V source and sets every output's load at every point, and the two runs were not compared deck by deck, so the share of each change in the difference is not known. No arc's step was halved in this run, and no group was left out. Its shipped report gives a kit median of 7.99 % for the extracted release library and 14.35 % for the plain one. That report names its commit "with uncommitted changes", because ``make qa`` had just rewritten the release library and its report; reports now leave out those files when they name the commit.
 
 The independent sigma run of ``make proof-sigma`` (reports/proof_sigma.txt, commit d8d6dde) took 9570 s on six workers for the four CI cells, before sample decks held one cell each.
