@@ -365,7 +365,7 @@ fa_1's three negative SUM groups once failed this test at 1.5 ns and 0.5 fF, whe
 Settling window
 ===============
 
-Each edge of a point is a transient of its own. The switching input holds its level until 0.05 ns, so the transient's operating point is the DC solution of the input vector before the edge, and then ramps. A stacked cell's inner nodes remember the opposite edge for about a microsecond, because they drain by subthreshold conduction, so an edge measured 0.85 ns after the opposite one reads differently: on nor4b_1 A to Y rise at 0.01 ns and 1.01 fF it gave 205.0 ps against 226.4 ps from the DC solution (``tests/settled.test``, at the working tree on top of commit 3dad77e). Every operating point of the nominal and sample decks goes through gmin stepping (``.option noopiter``). Direct Newton iteration accepted a floating stack node of nor4b_1 at −1.87 V once the gate of X0 was moved by −32 mV in a threshold offset deck, which moved the A to Y rise by 23.5 ps, while gmin stepping keeps every node between the rails (``settled-3`` and ``settled-4``). The window of an edge is twice the input ramp plus a settling time of 0.3 ns + 4 ns × load / ``max_capacitance`` of the output pin (the kit's last load index when the pin has no ``max_capacitance``). The output must lie within 2 % of vdd of its final rail at the end of the window. A point whose output has not settled, or whose measure failed, is run again with the settling time stretched three times. A point gets at most four runs, reruns for the step included, and after that it fails. A new point from grid refinement starts with the largest stretch that its neighbours needed at loads within a factor of 3.
+Each edge of a point is a transient of its own. The switching input holds its level until 0.05 ns, so the transient's operating point is the DC solution of the input vector before the edge, and then ramps. A stacked cell's inner nodes remember the opposite edge for about a microsecond, because they drain by subthreshold conduction, so an edge measured 0.85 ns after the opposite one reads differently: on nor4b_1 A to Y rise at 0.01 ns and 1.01 fF it gave 205.0 ps against 226.4 ps from the DC solution (``tests/settled.test``, at the working tree on top of commit 3dad77e). Every operating point of the nominal and sample decks goes through gmin stepping (``.option noopiter``). Direct Newton iteration accepted a floating stack node of nor4b_1 at −1.87 V once the gate of X0 was moved by −32 mV through a source at its gate, as the threshold offset decks did before they moved ``delvto``, which moved the A to Y rise by 23.5 ps, while gmin stepping kept every node between the rails. With X0's ``delvto`` moved by 32 mV, the operating point stays between the rails with gmin stepping (``settled-3``) and also without it, so ``settled-4``, which expects the node outside, is a listed miss. gmin stepping is kept for every operating point. The window of an edge is twice the input ramp plus a settling time of 0.3 ns + 4 ns × load / ``max_capacitance`` of the output pin (the kit's last load index when the pin has no ``max_capacitance``). The output must lie within 2 % of vdd of its final rail at the end of the window. A point whose output has not settled, or whose measure failed, is run again with the settling time stretched three times. A point gets at most four runs, reruns for the step included, and after that it fails. A new point from grid refinement starts with the largest stretch that its neighbours needed at loads within a factor of 3.
 
 Grid refinement
 ===============
