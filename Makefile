@@ -11,9 +11,12 @@ PLAIN_PARTS := build/plain/lib/$(CORNER)
 RELEASE ?= liberty/release/yards_$(LIB)__$(CORNER).lib
 RELEASE_CELLS := o311a_1 mux2i_2 fa_1 ebufn_4 nor4b_1 buf_8 inv_1 nand2_1
 SHIPPED ?= -config signoff/candidates.toml -plain signoff/yards_plain.toml -report build/qa/shipped.txt
+DEFECT ?= -cell mux2i_2 -open Y -ohms '1k 3k 10k 30k' -vdd sweep -mc 100 -seed 11
+# CI's part of the defect screen: A0 to Y, both edges, 40 instances
+DEFECT_CI := -cell mux2i_2 -open Y -ohms '1k 3k 10k 30k' -vdd sweep -mc 40 -seed 11 -arcs A0-Y-negative
 
 .PHONY: qa ci test unit lib left-out plain shipped readback paths map map-release paths-release disable \
-	extract release-check release-signoff deps study proof-sigma signoff clean
+	extract release-check release-signoff deps study proof-sigma signoff defect clean
 
 # flows/qa.tcl merges the library, checks its left-out groups and writes the release with its report
 qa: deps
@@ -21,6 +24,7 @@ qa: deps
 	$(MAKE) plain PLAIN_CELLS="$(RELEASE_CELLS)"
 	$(MAKE) shipped SHIPPED="-config signoff/candidates_release.toml -plain signoff/candidates_plain_release.toml -report reports/shipped_$(CORNER).txt"
 	$(MAKE) readback disable map paths map-release paths-release release-signoff
+	$(MAKE) defect
 
 # the library is the header, the cell groups that write_lvf kept, and a closing brace, under a
 # list of these parts with their SHA-256 that every reader of the library checks
@@ -74,6 +78,10 @@ ci: deps
 extract:
 	tclsh flows/extract.tcl -jobs $(JOBS)
 
+# series opens screened against the Monte Carlo population; the options are defect_screen's
+defect:
+	tclsh flows/defect.tcl $(DEFECT) -jobs $(JOBS)
+
 # the committed release library: digest of its inputs and the second method on its sigma
 release-check:
 	tclsh flows/release_check.tcl -library $(RELEASE) -report reports/release_$(CORNER).txt -jobs $(JOBS)
@@ -89,6 +97,7 @@ unit:
 test: deps
 	@echo "== part: unit tests"; time $(MAKE) --no-print-directory unit
 	@echo "== part: CI sample, library, read-back, mapping, timed paths, plain library, shipped comparison"; time $(MAKE) --no-print-directory ci
+	@echo "== part: defect screen of mux2i_2, open on Y, A0 to Y"; time $(MAKE) --no-print-directory defect DEFECT="$(DEFECT_CI)"
 	@echo "== part: sign-off"; time $(MAKE) --no-print-directory signoff
 	@echo "== part: release library, extraction of its cells, digest, sigma, sign-off, mapping, timed paths"; time $(MAKE) --no-print-directory extract release-check release-signoff map-release paths-release
 

@@ -26,8 +26,8 @@ The design review of the plan found fourteen faults, R1 to R14. The table gives 
    * - R3
      - After resistance extraction no device terminal sits on the bare net name (the drains are on ``Y.t0`` and onwards), so a defect inserted on ``Y`` finds no drive side and a path check refuses every arc.
      - high
-     - The netlist reader takes a net as its bare name with all its ``.tK`` and ``.nK`` subnodes, and collapses them for topology. CDL net names are mapped through Netgen's node matching in ``CELL.names``. The defect insertion is not built yet.
-     - ``tests/netlist.test``: ``netlist-base-1``, ``netlist-members-1``, ``netlist-collapse-1``. ``tests/extract.test``: ``extract-2``. Insertion: ``statement:defect_screen``, ``statement:fault/defect_outside_arc``
+     - The netlist reader takes a net as its bare name with all its ``.tK`` and ``.nK`` subnodes, and collapses them for topology. CDL net names are mapped through Netgen's node matching in ``CELL.names``. ``yards::netlist::open_net`` renames an open port inside the subcircuit and joins it to the net through the open, so every branch of the net lies behind it. An internal net is cut at the bridge of its resistor tree that separates every drain and source from every gate (style rc), or split at its terminals (style c). A net with no such cut is refused by name.
+     - ``tests/netlist.test``: ``netlist-base-1``, ``netlist-members-1``, ``netlist-collapse-1``. ``tests/extract.test``: ``extract-2``. ``tests/open.test``: ``open-port-1`` to ``open-port-3``, ``open-split-1``, ``open-tree-1`` to ``open-tree-3``, ``open-refuse-1`` to ``open-refuse-6``. ``tests/defect_open.test``: ``defect-run-1`` (30 kOhm on Y adds 131.9 ps to A0 to Y rise and 142.7 ps to fall against 0.69 R C = 152.1 ps), ``defect-run-2``. The planted fault ``defect_outside_arc`` in ``signoff/yards.toml``
    * - R4
      - A library of the mission cells alone cannot be mapped by Yosys, because ABC needs an inverter and a two-input NAND.
      - medium
@@ -47,7 +47,7 @@ The design review of the plan found fourteen faults, R1 to R14. The table gives 
      - With twin data that carry no defect effect, both screens fail every part, and a rule of "at least 90 % of defects failed" then calls a zero open caught.
      - high
      - None yet, because the screens are not built.
-     - ``statement:defect_screen``
+     - ``statement:defect_screen/threshold``, ``statement:defect_screen/knn``
    * - R8
      - The input ramp ignored the slew derate (1.0 for hd, 0.75 for hdll), which put the delay 31 % off at a 1.5 ns index on a proxy cell.
      - medium
@@ -57,7 +57,7 @@ The design review of the plan found fourteen faults, R1 to R14. The table gives 
      - At beta = 1/3 the threshold screen has exact cost ties (two overkills against one escape), settled by floating-point rounding.
      - medium
      - None yet, because the screens and their peer are not built.
-     - ``statement:defect_screen``, ``statement:proof/knn_peer``, ``statement:fault/beta_inverted``
+     - ``statement:defect_screen/threshold``, ``statement:proof/knn_peer``, ``statement:fault/beta_inverted``
    * - R10
      - With every cell in every sample deck, each transient also solves the idle cells (362 ms a point against 59 ms), so full-grid Monte Carlo costs hours of core time.
      - high
@@ -76,8 +76,8 @@ The design review of the plan found fourteen faults, R1 to R14. The table gives 
    * - R13
      - At the chosen operating point opens of 3 kOhm and more are 5 to 8 sigma and caught by any screen, while 1 kOhm sits on the 90 % line by binomial noise, so the finding cannot separate the screens. Unscaled distances are ruled by the low-voltage features, which separate least.
      - medium
-     - None yet, because the screens are not built.
-     - ``statement:defect_screen``, ``statement:proof/knn_peer``
+     - None yet, because the screens are not built. The supply sweep and the data are built (``yards::defect_screen``), and its summary shows the effect: in the CI run of A0 to Y, 1 kOhm moves the defect-free mean by 2.3 standard deviations at 1.80 V and by 0.3 at 1.28 V.
+     - ``statement:defect_screen/knn``, ``statement:defect_screen/comparison``, ``statement:proof/knn_peer``
    * - R14
      - The sigma second method with few samples misses its ratio of 0.67 to 1.5 by chance (29 % of the time at 5 samples, 0.03 % at 50).
      - medium
@@ -115,8 +115,8 @@ These cases came from a second reading of the plan and the specification (issue 
      - ``tests/runner.test``: ``runner-1`` to ``runner-6``, on a small model tree in ``tests/cases/models`` (an edit that keeps the file size, an edit two includes deep, an edit in another section). No test edits the kit itself.
    * - 5
      - With style c an open on an internal node is refused, because the net has no resistor tree to cut.
-     - Not built yet. It is to be built with the defect screen, which must split the node itself.
-     - ``statement:review6/defect_internal_node``
+     - Fixed. A style c net is split at its terminals: every drain and source terminal moves to a new node, and the open joins it to the gates and capacitors that stay on the net. A net with no gate on it (a stack node) is refused by name.
+     - ``tests/open.test``: ``open-split-1`` (Sb of mux2i_2), ``open-refuse-1`` (the four stack nodes). ``tests/defect.test``: ``defect-path-1`` (the screen on Sb, style c), ``defect-path-3``
 
 Review of the changes after the first landing
 =============================================
@@ -181,19 +181,19 @@ A third reading of the plan, with its changes to the decks, the Monte Carlo and 
      - The 1 mOhm control twin equals its instance, so every training row has an identical copy with the other label. kNN then labels every row defective, and the defect-free precision is 0/0 in every fold.
      - high
      - None yet, because the screens are not built.
-     - ``statement:defect_screen``, ``statement:proof/knn_peer``
+     - ``statement:defect_screen/threshold``, ``statement:defect_screen/knn``, ``statement:proof/knn_peer``
    * - R22
      - At 20 instances the Wilson interval of 20 of 20 recall is 0.839 to 1 and of 0 of 20 overkill 0 to 0.161, so every verdict in CI is undecided, even at 30 kOhm.
      - medium
-     - None yet, because the screens are not built.
-     - ``statement:defect_screen``
+     - CI's part of the defect screen runs 40 instances (``make test``, ``DEFECT_CI`` in the Makefile). The verdicts are not built.
+     - ``statement:defect_screen/threshold``
    * - R23
      - A path rule of channel-connected chains cannot place Sb on S to Y, because Sb reaches Y only through gates, and where chains cross the rails every net lies on every arc.
      - medium
-     - None yet, because the defect insertion is not built.
-     - ``statement:defect_screen``, ``statement:fault/defect_outside_arc``
+     - ``yards::netlist::stages`` groups channel-connected transistors, bounded by the rails, and ``yards::netlist::on_chain`` follows them through the gates they drive. An arc's sense is screened when the net lies on a chain from its input to its output and moves by at least half the supply in each edge's nominal run at the slowest side state. Every other arc is refused by name.
+     - ``tests/open.test``: ``open-stages-1`` to ``open-stages-3``, ``open-chain-1`` to ``open-chain-5``. ``tests/defect.test``: ``defect-path-1`` (Sb on both senses of S to Y, A0 and A1 refused), ``defect-path-2`` (a net on no chain fails). The planted fault ``defect_outside_arc``
    * - R24
      - With only the supply altered, at 1.28 V the inputs still swing to 1.8 V and the 0.90 V measure levels sit 12.8 ps of ramp from the cell's own 50 % point, twice the 1 kOhm signal.
      - medium
-     - None yet, because the supply sweep is not built.
-     - ``statement:defect_screen``
+     - At every voltage of the sweep the supply, every input source (the switching pin and the side pins) and every measure level follow that voltage.
+     - ``tests/defect.test``: ``defect-level-1`` (at 1.28 V the input's high level is 1.28 V and the measure levels 0.64 V), ``defect-level-2``, ``defect-sweep-1``

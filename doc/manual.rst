@@ -166,6 +166,51 @@ The digest is the SHA-256 of a sorted listing of role, name and SHA-256 of each 
 
 CI judges the release on every landing. ``signoff run signoff/release_CORNER.toml`` re-simulates its delays and slews against the netlists that CI has just extracted. ``make release-check`` recomputes the digest, and a difference fails unless ``signoff/pending`` holds the row ``statement:release_library/yards_sky130_fd_sc_hd__CORNER/stale`` whose reason starts ``report DIGEST inputs DIGEST`` with the report's digest first. The same target runs the second method at one entry per arc class of every timing group, because the sign-off simulates no sigma. The entry is montecarlo's check point on the index of the group's sigma tables, the side state is the slowest of a nominal run of every state at that point, and the committed sigma over the root sum of squares of the one-sigma central differences of ``delvto`` must lie within 0.8 to 1.25. Because the library does not record an arc's accepted step, the check point runs its own step test first, halving the step up to three times as at the extreme corners, and its offset decks run at the step that the point accepts. ``make map-release`` and ``make paths-release`` map a small design with the release library and time its paths against ngspice.
 
+Defect screen
+-------------
+
+``yards::defect_screen`` inserts a series open on one net of an extracted cell and simulates it against the Monte Carlo population of defect-free instances across a supply sweep. It writes the data of the screens. The screens themselves (the single threshold at nominal supply and the kNN classifier of the multi-voltage signature), their verdicts and their comparison are not built yet.
+
+The open is a resistor ``Ropen``, appended as the last element of the netlist so that every device keeps its place in the Monte Carlo draw order. It is placed as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - net
+     - open
+   * - port
+     - The port is renamed ``NET.open`` in the subcircuit's port list, and ``Ropen`` joins it to the net inside, so every branch of the net lies behind it.
+   * - internal, style rc
+     - The net's resistor tree is cut at the bridge that separates every drain and source subnode from every gate subnode, the one nearest the drains where several qualify. Parallel resistors between one pair of subnodes form one branch. ``Ropen`` is put in series with the branch, so the defect-free instance is the extracted circuit with 1 mOhm more.
+   * - internal, style c
+     - The net has no resistor tree, so every drain and source terminal on it moves to a new node ``NET.open``, and ``Ropen`` joins that node to the gates and capacitors that stay on the net.
+
+A rail, a net that the kit's CDL does not name, a net with no gate on it (a stack node) and a tree without a separating bridge are refused by name. The net is named as in the kit's CDL and mapped to the layout through Netgen's node matching in ``build/extract/CELL.names`` (Sb of mux2i_2 is ``a_27_47#``).
+
+An arc's sense is screened only when the net lies on its path. ``yards::netlist::stages`` groups the transistors of the collapsed netlist into channel-connected stages bounded by the rails, and a chain runs from a net through a stage that it gates to a net of that stage, and on. The net must lie on a chain from the arc's input to its output, and it must move by at least half the supply in each edge's nominal run at the slowest side state of the operating point. Every other arc is refused by name in the log and in ``screen.txt``, and a net that lies on no arc fails the command. On mux2i_2, Sb lies on both senses of S to Y and on neither A0 to Y nor A1 to Y.
+
+Each arc, sense and edge is a dataset. Its operating point is the kit index's third slew and fourth load of the arc unless ``-slew`` and ``-load`` are given, its side state is the slowest of a nominal run of every state there, and its step is the one that the group accepts in the step test at that point (see Time step). The supply sweep is the union of the kit's corner voltages, read from the names of the shipped corner files, with the 0.05 V grid between the least and the greatest: 18 voltages from 1.28 V to 1.95 V for sky130_fd_sc_hd. At every voltage the supply, the switching input, every side input and every measure level follow that voltage. Every edge is its own transient from the DC solution of the vector before it.
+
+Instance k is drawn with ``setseed`` 1000 S + k plus the cell's stream offset and ``mc_source``, exactly as sample k of ``characterize``, so the population is the characterisation's own samples. Within the instance's section of ``templates/defect.sp``, the open's value (1 mOhm for the defect-free twin, then each resistance) and the supply change by ``alter`` only, so every twin carries the instance's draws. Each section prints every device's ``delvto`` before its first edge and after its last, and a run in which they differ, or in which one is missing, fails. The instances are cut into about two decks a worker, as the sample decks are, because loading the models takes about 8 s a session here against about 0.05 s a transient. An instance's result does not depend on the deck it runs in, because its section draws it afresh.
+
+The instances need only the delay, so an edge's window ends 2.5 times the nominal delay at that open after the input ramp, scaled by the square of the supply's drop below the kit's supply. An edge whose delay measure fails, or whose output has not passed its far slew threshold by the window's end, runs again in its instance's section with a window three times longer, up to three attempts, and then the command fails naming it. Results are cached like every deck.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 38 62
+
+   * - file
+     - contents
+   * - ``build/defect/CELL/NET/ARC.cell_EDGE.csv``
+     - one row per instance and resistance: instance, fold, resistance in ohms, label (1 for the open, 0 for the defect-free twin), then the delay in ps at every voltage, with the voltages in the header (``delay_1.28`` and on)
+   * - ``build/defect/CELL/NET/screen.txt``
+     - the open's placement, the refused arcs, and per dataset the nominal delay shift at every resistance against 0.69 R C of the load, and the mean and standard deviation of the delay at the sweep's ends and at the kit's supply, with the mean's shift in standard deviations of the defect-free instances
+   * - ``build/defect/CELL/NET/open.STYLE.spice``
+     - the netlist with its open
+
+The fold is one of ten, dealt to the instances by a Fisher-Yates shuffle on the minimal standard generator seeded with ``-seed``, so the twins of an instance share a fold. ``yards::defect::read_csv`` reads a dataset back and fails on a truncated file, a garbled field, a missing row or twins in different folds.
+
 Parts not built yet
 -------------------
 
@@ -177,8 +222,8 @@ The code is built for the eight cells of the statement of work at tt_025C_1v80. 
 
    * - part
      - pending row
-   * - defect screen, its kNN peer and its planted faults
-     - ``statement:defect_screen``, ``statement:proof/knn_peer``, ``statement:fault/beta_inverted``, ``statement:fault/defect_outside_arc``, ``statement:review6/defect_internal_node``
+   * - the defect screen's threshold and kNN screens, their comparison and resistance refinement, the kNN peer and the planted fault of beta
+     - ``statement:defect_screen/threshold``, ``statement:defect_screen/knn``, ``statement:defect_screen/comparison``, ``statement:proof/knn_peer``, ``statement:fault/beta_inverted``
    * - ``yards::report_findings``
      - ``statement:report_findings``
    * - flip-flop arcs of dfxtp_1
@@ -262,11 +307,33 @@ option         default                      meaning
 
 It writes ``OUT/CORNER/header.lib``, ``OUT/CORNER/cells/CELL.lib`` and ``OUT/CORNER/candidates/CELL.lib``, and returns ``OUT/CORNER``.
 
+yards::defect_screen
+--------------------
+
+=============  ============================  ============================================================
+option         default                       meaning
+=============  ============================  ============================================================
+``-cell``      none, required                cell, short or full name
+``-open``      none, required                net of the open, named as in the kit's CDL
+``-ohms``      ``{1k 3k 10k 30k}``           resistances of the open, each above the defect-free 1 mOhm
+``-vdd``       ``sweep``                     ``sweep`` (the kit's corner voltages and the 0.05 V grid between them) or a list of volts
+``-mc``        ``100``                       instances, at least 10 (one a fold)
+``-seed``      ``11``                        Monte Carlo seed S, as in ``characterize``
+``-slew``      empty                         input slew in ns, by default the kit index's third of each arc
+``-load``      empty                         load in pF, by default the kit index's fourth of each arc
+``-arcs``      empty (every arc)             timing groups to screen, named as in the log (``A0-Y-negative``)
+``-jobs``      ``0`` (the core count)        ngspice processes at a time
+``-launcher``  empty                         command prefix for every ngspice process
+``-out``       ``build/defect``              output folder
+``-netlists``  ``build/extract``             folder of the extracted netlists and their ``CELL.names``
+=============  ============================  ============================================================
+
+Every option, the cell, the netlist, the names file and the net are checked before the first deck, and a sequential cell is refused with ``statement:flip_flop_arcs``. The netlist is the session's style (``c`` unless ``characterize -style`` changed it). It claims the build folder as ``characterize`` does, and returns a dict of the output folder, the dataset files, ``screen.txt``, the refused arcs with their reasons, and the nominal delays at every resistance.
+
 Later commands
 --------------
 
 - ``yards::compare_shipped`` (see Shipped comparison) takes ``-config`` (``signoff/candidates.toml``), ``-plain`` (none), ``-corner`` (the configuration's only corner), ``-define`` (``name=value`` pairs passed to the sign-off as ``-D``), ``-report`` (``build/qa/shipped.txt``), ``-run`` (1, or 0 to read the sign-off's last reference table without running it) and ``-signoff`` (the command, ``signoff``). It returns the report's path.
-- ``yards::defect_screen`` is not built yet (``statement:defect_screen``).
 - ``yards::report_findings`` is not built yet (``statement:report_findings``).
 
 Makefile targets
@@ -281,9 +348,9 @@ Makefile targets
    * - target
      - what it runs
    * - ``qa``
-     - ``deps``, then ``flows/qa.tcl`` (``load_kit``, ``extract``, ``characterize`` with 100 samples of seed 11 on the full kit index, ``write_lvf``, ``lib``, ``left-out`` and the release step), ``plain`` on every mission cell, ``shipped`` on both candidate libraries into ``reports/shipped_CORNER.txt``, ``readback``, ``disable``, ``map``, ``paths``, ``map-release``, ``paths-release`` and ``release-signoff``
+     - ``deps``, then ``flows/qa.tcl`` (``load_kit``, ``extract``, ``characterize`` with 100 samples of seed 11 on the full kit index, ``write_lvf``, ``lib``, ``left-out`` and the release step), ``plain`` on every mission cell, ``shipped`` on both candidate libraries into ``reports/shipped_CORNER.txt``, ``readback``, ``disable``, ``map``, ``paths``, ``map-release``, ``paths-release``, ``release-signoff`` and ``defect`` (``DEFECT``: mux2i_2, open on Y, 100 instances, every arc)
    * - ``test``
-     - ``deps``, ``unit`` (``tclsh tests/all.tcl``), ``ci``, ``signoff``, then ``extract``, ``release-check``, ``release-signoff``, ``map-release`` and ``paths-release``
+     - ``deps``, ``unit`` (``tclsh tests/all.tcl``), ``ci``, ``defect`` with ``DEFECT_CI`` (mux2i_2, open on Y, A0 to Y, both edges, 40 instances, the statement's four resistances), ``signoff``, then ``extract``, ``release-check``, ``release-signoff``, ``map-release`` and ``paths-release``
    * - ``ci``
      - ``deps``, then ``flows/ci.tcl`` (nominal full grids of inv_1, nand2_1, buf_8 and nor4b_1 at tt_025C_1v80, refined, and 50 Monte Carlo samples at the two-by-two corners of every arc and the kit index's middle point), ``lib``, ``left-out``, ``readback``, ``map``, ``paths``, ``plain`` and ``shipped``
    * - ``lib``
@@ -310,6 +377,8 @@ Makefile targets
      - Yosys maps the release design with the release library
    * - ``paths-release``
      - timed paths and SDF of the release design against the release library
+   * - ``defect``
+     - ``flows/defect.tcl``: extracts the cell, then ``defect_screen`` with the options in ``DEFECT`` and prints its summary
    * - ``disable``
      - ``flows/disable_check.tcl``: disable playback from an independent deck (``-build DIR`` sets the build folder, a relative one counted from the current folder)
    * - ``study``

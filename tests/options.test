@@ -200,17 +200,22 @@ test options-help-3 {an option without a value still fails} -body {
 
 test options-stub-1 {commands not built yet fail by name with their pending row} -body {
     set messages {}
-    foreach {command row} {defect_screen statement:defect_screen report_findings statement:report_findings} {
+    foreach {command row} {report_findings statement:report_findings} {
         catch {yards::$command} message
         lappend messages [expr {$message eq "yards: $command is not built yet: see the row $row in signoff/pending"}]
     }
     set messages
-} -result {1 1}
+} -result {1}
+
+test options-stub-3 {defect_screen without a cell fails before any deck, and -help lists its options} -body {
+    catch {yards::defect_screen -open Y} message
+    list $message [regexp {usage: ::yards::defect_screen.*-ohms +default: 1k 3k 10k 30k} [yards::defect_screen -help]]
+} -output * -match glob -result {{yards: defect_screen needs -cell} 1}
 
 test options-stub-2 {every row that a command not built yet names stands in signoff/pending} -body {
     set rows [lmap row [yards::lvf::pending [file join [yards::home] signoff pending]] {lindex $row 0}]
-    lmap row {statement:defect_screen statement:report_findings statement:flip_flop_arcs} {expr {$row in $rows}}
-} -result {1 1 1}
+    lmap row {statement:report_findings statement:flip_flop_arcs} {expr {$row in $rows}}
+} -result {1 1}
 
 file delete -force $work
 cleanupTests

@@ -376,6 +376,367 @@ proc yards::netlist::rename_nodes {netlist map} {
     return $netlist
 }
 
+# opens
+
+# a netlist handed in from outside must have the shape parse gives it
+proc yards::netlist::check {netlist what} {
+    if {[catch {dict size $netlist}] || ![dict exists $netlist name]
+        || ![dict exists $netlist ports] || ![dict exists $netlist elements]} {
+        yards::fail "$what: not a netlist (no name, ports and elements)"
+    }
+    set cell [dict get $netlist name]
+    if {![llength [dict get $netlist elements]]} {
+        yards::fail "$what: cell $cell has no elements"
+    }
+    foreach element [dict get $netlist elements] {
+        if {[catch {dict size $element}] || ![dict exists $element name]
+            || ![dict exists $element kind] || ![dict exists $element nodes]} {
+            yards::fail "$what: cell $cell holds a garbled element '$element'"
+        }
+    }
+}
+
+# a series resistor of 1 mOhm on one net, appended after every other
+# element so that the Monte Carlo draws of the twin match the intact cell
+proc yards::netlist::open_net {netlist net rails} {
+    check $netlist "cannot open net $net"
+    set cell [dict get $netlist name]
+    set where "cell $cell, net $net"
+    if {[string trimright $net #] in [lmap rail $rails {string trimright $rail #}]} {
+        yards::fail "$where: a supply rail is never opened"
+    }
+    foreach element [dict get $netlist elements] {
+        if {[string equal -nocase [dict get $element name] Ropen]} {
+            yards::fail "$where: the cell already holds an element named Ropen"
+        }
+    }
+
+    if {$net in [dict get $netlist ports]} {
+        set receive $net.open
+        fresh_node $netlist $receive $where
+        set ports [lmap port [dict get $netlist ports] {expr {$port eq $net ? $receive : $port}}]
+        dict set netlist ports $ports
+        return [opened $netlist port $net $net $receive [list $receive $net]]
+    }
+
+    set members [members $netlist $net]
+    if {![llength $members]} {
+        yards::fail "$where: no such net in the netlist"
+    }
+
+    # terminals on the net
+    set sources {}
+    set gates {}
+    foreach element [dict get $netlist elements] {
+        set kind [dict get $element kind]
+        if {$kind eq "instance"} {
+            foreach node [dict get $element nodes] {
+                if {$node in $members} {
+                    yards::fail "$where: instance [dict get $element name] is on it, and its pins have no known roles"
+                }
+            }
+        }
+        if {$kind ne "device"} {
+            continue
+        }
+        lassign [dict get $element nodes] drain gate source
+        foreach node [list $drain $source] {
+            if {$node in $members && $node ni $sources} {
+                lappend sources $node
+            }
+        }
+        if {$gate in $members && $gate ni $gates} {
+            lappend gates $gate
+        }
+    }
+    if {![llength $gates]} {
+        yards::fail "$where: no gate on it, so no cut separates drive from receive"
+    }
+    if {![llength $sources]} {
+        yards::fail "$where: no drain or source on it, so nothing drives it"
+    }
+
+    set tree 0
+    foreach element [dict get $netlist elements] {
+        if {[dict get $element kind] eq "resistor"} {
+            lassign [dict get $element nodes] a b
+            if {$a in $members && $b in $members} {
+                set tree 1
+                break
+            }
+        }
+    }
+    if {$tree} {
+        return [open_tree $netlist $net $where $members $sources $gates]
+    }
+
+    # split: drains and sources leave the node, gates and capacitors stay
+    if {[llength $members] > 1} {
+        yards::fail "$where: its nodes [join $members {, }] are joined by no resistor"
+    }
+    set node [lindex $members 0]
+    set drive $node.open
+    fresh_node $netlist $drive $where
+    set elements {}
+    foreach element [dict get $netlist elements] {
+        if {[dict get $element kind] eq "device"} {
+            set nodes [dict get $element nodes]
+            foreach position {0 2} {
+                if {[lindex $nodes $position] eq $node} {
+                    lset nodes $position $drive
+                }
+            }
+            dict set element nodes $nodes
+        }
+        lappend elements $element
+    }
+    dict set netlist elements $elements
+    return [opened $netlist split $net $drive $node [list $drive $node]]
+}
+
+proc yards::netlist::open_tree {netlist net where members sources gates} {
+    foreach node $sources {
+        if {$node in $gates} {
+            yards::fail "$where: node $node carries a gate and a drain or source, so no resistor lies between them"
+        }
+    }
+
+    # branches: parallel resistors between one pair of nodes are one
+    set branches [dict create]
+    set neighbours [dict create]
+    set index 0
+    foreach element [dict get $netlist elements] {
+        if {[dict get $element kind] eq "resistor"} {
+            lassign [dict get $element nodes] a b
+            if {$a ne $b && $a in $members && $b in $members} {
+                set pair [lsort [list $a $b]]
+                if {![dict exists $branches $pair]} {
+                    dict lappend neighbours $a $b
+                    dict lappend neighbours $b $a
+                }
+                dict lappend branches $pair $index
+            }
+        }
+        incr index
+    }
+
+    # bridges with every drain and source on one side, every gate on the other
+    set chosen ""
+    dict for {pair indices} $branches {
+        lassign $pair a b
+        set sideA [side $neighbours $a $pair]
+        if {$b in $sideA} {
+            continue
+        }
+        set sideB [side $neighbours $b $pair]
+        foreach {drive near far} [list $a $sideA $sideB $b $sideB $sideA] {
+            if {[subset $sources $near] && [subset $gates $far]} {
+                if {$chosen eq "" || [llength $near] < [dict get $chosen size]} {
+                    set chosen [dict create drive $drive size [llength $near] indices $indices]
+                }
+            }
+        }
+    }
+    if {$chosen eq ""} {
+        yards::fail "$where: no resistor branch of its tree has every drain and source on one side and every gate on the other"
+    }
+
+    # the branch keeps its resistors, with the drive end moved to the new node
+    set drive [dict get $chosen drive]
+    set receive [string trimright [base $net] #].open
+    fresh_node $netlist $receive $where
+    set elements [dict get $netlist elements]
+    foreach index [dict get $chosen indices] {
+        set element [lindex $elements $index]
+        dict set element nodes [lmap node [dict get $element nodes] {
+            expr {$node eq $drive ? $receive : $node}
+        }]
+        lset elements $index $element
+    }
+    dict set netlist elements $elements
+    return [opened $netlist tree $net $drive $receive [list $receive $drive]]
+}
+
+# the nodes reached from start without crossing the branch between pair
+proc yards::netlist::side {neighbours start pair} {
+    set reached [list $start]
+    set waiting [list $start]
+    while {[llength $waiting]} {
+        set node [lindex $waiting 0]
+        set waiting [lrange $waiting 1 end]
+        if {![dict exists $neighbours $node]} {
+            continue
+        }
+        foreach next [dict get $neighbours $node] {
+            if {[lsort [list $node $next]] eq $pair || $next in $reached} {
+                continue
+            }
+            lappend reached $next
+            lappend waiting $next
+        }
+    }
+    return $reached
+}
+
+proc yards::netlist::subset {items set} {
+    foreach item $items {
+        if {$item ni $set} {
+            return 0
+        }
+    }
+    return 1
+}
+
+proc yards::netlist::fresh_node {netlist node where} {
+    if {$node in [nodes $netlist]} {
+        yards::fail "$where: node $node is already in the netlist"
+    }
+}
+
+proc yards::netlist::opened {netlist style net drive receive nodes} {
+    set resistor [dict create name Ropen kind resistor nodes $nodes model "" value 1m params {}]
+    dict lappend netlist elements $resistor
+    return [dict create netlist $netlist style $style resistor Ropen \
+        drive $drive receive $receive net $net]
+}
+
+# stages
+
+# channel-connected transistors on the collapsed topology, joined through
+# drains and sources that are not rails
+proc yards::netlist::stages {netlist rails} {
+    variable parent
+    check $netlist "no stages"
+    set devices [elements [collapse $netlist] device]
+    if {![llength $devices]} {
+        yards::fail "no stages: cell [dict get $netlist name] has no transistors"
+    }
+    array unset parent
+    foreach device $devices {
+        set key [list device [dict get $device name]]
+        set parent($key) $key
+        lassign [dict get $device nodes] drain gate source
+        foreach node [list $drain $source] {
+            if {$node in $rails} {
+                continue
+            }
+            if {![info exists parent([list net $node])]} {
+                set parent([list net $node]) [list net $node]
+            }
+            union $key [list net $node]
+        }
+    }
+
+    set groups [dict create]
+    foreach device $devices {
+        dict lappend groups [find [list device [dict get $device name]]] $device
+    }
+    array unset parent
+    set result {}
+    dict for {root members} $groups {
+        set names {}
+        set channel {}
+        set gates {}
+        foreach device $members {
+            lappend names [dict get $device name]
+            lassign [dict get $device nodes] drain gate source
+            foreach node [list $drain $source] {
+                if {$node ni $rails} {
+                    lappend channel $node
+                }
+            }
+            lappend gates $gate
+        }
+        lappend result [dict create devices $names \
+            channel [lsort -dictionary -unique $channel] gates [lsort -dictionary -unique $gates]]
+    }
+    return $result
+}
+
+# nets from which a chain of stages leads from net 'from' to net 'to'
+proc yards::netlist::chain_nets {stages from to} {
+    set from [stage_net $stages $from]
+    set to [stage_net $stages $to]
+
+    # forward from 'from', through the stages each net gates
+    set forward [list $from]
+    set grown 1
+    while {$grown} {
+        set grown 0
+        foreach stage $stages {
+            if {![touches [dict get $stage gates] $forward]} {
+                continue
+            }
+            foreach node [dict get $stage channel] {
+                if {$node ni $forward} {
+                    lappend forward $node
+                    set grown 1
+                }
+            }
+        }
+    }
+
+    # backward from 'to', through the gates of the stages that drive it
+    set backward [list $to]
+    set grown 1
+    while {$grown} {
+        set grown 0
+        foreach stage $stages {
+            if {![touches [dict get $stage channel] $backward]} {
+                continue
+            }
+            foreach node [dict get $stage gates] {
+                if {$node ni $backward} {
+                    lappend backward $node
+                    set grown 1
+                }
+            }
+        }
+    }
+
+    set result {}
+    foreach node $forward {
+        if {$node in $backward} {
+            lappend result $node
+        }
+    }
+    return [lsort -dictionary $result]
+}
+
+proc yards::netlist::on_chain {stages from to net} {
+    set net [stage_net $stages $net]
+    return [expr {$net in [chain_nets $stages $from $to]}]
+}
+
+proc yards::netlist::touches {nodes set} {
+    foreach node $nodes {
+        if {$node in $set} {
+            return 1
+        }
+    }
+    return 0
+}
+
+# the stages' own spelling of a net, with or without the trailing '#'
+proc yards::netlist::stage_net {stages net} {
+    set known {}
+    foreach stage $stages {
+        if {[catch {dict get $stage channel} channel] || [catch {dict get $stage gates} gates]} {
+            yards::fail "net $net: garbled stage '$stage' (no channel or gates)"
+        }
+        lappend known {*}$channel {*}$gates
+    }
+    if {![llength $stages]} {
+        yards::fail "net $net: no stages to trace"
+    }
+    foreach name [list $net [string trimright $net #] $net#] {
+        if {$name in $known} {
+            return $name
+        }
+    }
+    yards::fail "net $net is in no stage"
+}
+
 # writing
 
 proc yards::netlist::text {netlist {title ""}} {

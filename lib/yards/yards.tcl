@@ -103,10 +103,6 @@ proc yards::not_built {command row arguments} {
     yards::fail "$command is not built yet: see the row $row in signoff/pending"
 }
 
-proc yards::defect_screen {args} {
-    yards::not_built defect_screen statement:defect_screen $args
-}
-
 proc yards::report_findings {args} {
     yards::not_built report_findings statement:report_findings $args
 }
@@ -131,7 +127,7 @@ proc yards::home {} {
     return $home
 }
 
-foreach part {liberty kit netlist extract plain arcs decks runner grid pins characterize montecarlo sigma lvf merge study shipped paths disable release readback} {
+foreach part {liberty kit netlist extract plain arcs decks runner grid pins characterize montecarlo sigma lvf merge study shipped paths disable release readback defect} {
     source [file join [file dirname [info script]] $part.tcl]
 }
 unset -nocomplain part path

@@ -9,6 +9,7 @@ yards::load_kit -pdk sky130A -lib sky130_fd_sc_hd -corner tt_025C_1v80
 yards::extract -cells {o311a_1 mux2i_2 fa_1 ebufn_4 nor4b_1 buf_8} -with magic
 yards::characterize -mc 100 -seed 11 -out build/lib
 yards::write_lvf -corner tt_025C_1v80
+yards::defect_screen -cell mux2i_2 -open Y -ohms {1k 3k 10k 30k} -vdd sweep
 ```
 
 ## First steps
@@ -24,7 +25,7 @@ Every default path, such as the build folder (`build/`) with its netlists, recor
 | `yards::characterize` | built (nominal tables, Monte Carlo sigma) |
 | `yards::write_lvf` | built |
 | `yards::compare_shipped` | built (the sign-off's reference group on the unpruned libraries, extracted and plain, with medians, histograms and findings) |
-| `yards::defect_screen` | not built yet: fails with its row `statement:defect_screen` |
+| `yards::defect_screen` | the open, the supply sweep and the Monte Carlo population are built, with their data in `build/defect/`; the threshold and kNN screens and their comparison are not built yet (rows `statement:defect_screen/threshold`, `/knn` and `/comparison`) |
 | `yards::report_findings` | not built yet: fails with its row `statement:report_findings` |
 
 ## Set-up and use
@@ -33,8 +34,8 @@ Two commands do all set-up on a fresh machine of this kind and run the work:
 
 | command | what it does |
 | --- | --- |
-| `make qa` | the main job on its defaults: load_kit, extract, characterize (nominal full grids, then 100 Monte Carlo samples of seed 11 on the full kit index) and write_lvf on o311a_1, mux2i_2, fa_1, ebufn_4, nor4b_1 and buf_8, with inv_1 and nand2_1 added for mapping, at tt_025C_1v80. It writes the release library and its report, builds the plain-netlist library of the same cells, compares both with the kit's tables (`reports/shipped_tt_025C_1v80.txt`), maps and times the small designs, and runs `signoff run signoff/release_tt_025C_1v80.toml`. It took 2.3 hours on eight workers, cold, at commit 5643ee8 (doc/manual.rst, CI time) |
-| `make test` | the tests: the tcltest files, the fixed CI sample written afresh (nominal full grids of inv_1, nand2_1, buf_8 and nor4b_1, and 50 Monte Carlo samples at the corners of every arc), its plain-netlist library and shipped comparison, the Yosys mapping, the timed paths against ngspice, SDF, `signoff run` of `signoff/yards.toml` and `signoff/yards_plain.toml`, and the checks of the committed release library (its digest, the second method on its sigma, `signoff run signoff/release_tt_025C_1v80.toml`, mapping and timed paths). It took 44 minutes with two workers at commit 77e1e36, beside the end of a `make qa` run (doc/manual.rst, CI time) |
+| `make qa` | the main job on its defaults: load_kit, extract, characterize (nominal full grids, then 100 Monte Carlo samples of seed 11 on the full kit index) and write_lvf on o311a_1, mux2i_2, fa_1, ebufn_4, nor4b_1 and buf_8, with inv_1 and nand2_1 added for mapping, at tt_025C_1v80. It writes the release library and its report, builds the plain-netlist library of the same cells, compares both with the kit's tables (`reports/shipped_tt_025C_1v80.txt`), maps and times the small designs, runs `signoff run signoff/release_tt_025C_1v80.toml`, and runs the defect screen of mux2i_2 with an open on Y over 100 instances. It took 2.3 hours on eight workers, cold, at commit 5643ee8 (doc/manual.rst, CI time) |
+| `make test` | the tests: the tcltest files, the fixed CI sample written afresh (nominal full grids of inv_1, nand2_1, buf_8 and nor4b_1, and 50 Monte Carlo samples at the corners of every arc), its plain-netlist library and shipped comparison, the Yosys mapping, the timed paths against ngspice, SDF, the defect screen of mux2i_2 with an open on Y on A0 to Y over 40 instances, `signoff run` of `signoff/yards.toml` and `signoff/yards_plain.toml`, and the checks of the committed release library (its digest, the second method on its sigma, `signoff run signoff/release_tt_025C_1v80.toml`, mapping and timed paths). It took 44 minutes with two workers at commit 77e1e36, beside the end of a `make qa` run (doc/manual.rst, CI time) |
 
 Both install what they use first (`make deps`: Debian's tcl, tcllib and tcl-dev where missing, and liberty-parser from PyPI for the independent Liberty reader). The EDA tools come with the machine: ngspice, Magic, Netgen, Yosys, OpenSTA and the sky130A kit in `$PDK_ROOT`. Other targets: `make study` (both extraction styles against the kit, reports/extraction_style.txt), `make proof-sigma` (the independent sigma run, reports/proof_sigma.txt) and `make plain` (the plain-netlist library). doc/manual.rst lists every target.
 
@@ -54,7 +55,7 @@ OpenSTA reads the `ocv_sigma_*` tables only when `sta::set_pocv_mode normal` com
 | --- | --- |
 | `lib/yards/` | the package |
 | `templates/` | SPICE deck templates, Magic and Netgen scripts |
-| `flows/` | `qa.tcl`, `ci.tcl`, `extract.tcl`, `plain.tcl`, `shipped.tcl`, `release_check.tcl`, `map.tcl`, `paths.tcl`, `readback.tcl`, `left_out.tcl`, `study.tcl`, `proof_sigma.tcl`, `disable_check.tcl` |
+| `flows/` | `qa.tcl`, `ci.tcl`, `extract.tcl`, `plain.tcl`, `shipped.tcl`, `release_check.tcl`, `map.tcl`, `paths.tcl`, `readback.tcl`, `left_out.tcl`, `study.tcl`, `proof_sigma.tcl`, `disable_check.tcl`, `defect.tcl` |
 | `signoff/` | sign-off configurations, the locked limits and `pending` |
 | `sta/` | OpenSTA scripts for timed paths, SDF and statistical (POCV) timing |
 | `liberty/` | the committed CI sample, rebuilt and compared in CI, and `release/`, the release library that `make qa` writes and CI judges |
