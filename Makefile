@@ -11,9 +11,12 @@ PLAIN_PARTS := build/plain/lib/$(CORNER)
 RELEASE ?= liberty/release/yards_$(LIB)__$(CORNER).lib
 RELEASE_CELLS := o311a_1 mux2i_2 fa_1 ebufn_4 nor4b_1 buf_8 inv_1 nand2_1
 SHIPPED ?= -config signoff/candidates.toml -plain signoff/yards_plain.toml -report build/qa/shipped.txt
-DEFECT ?= -cell mux2i_2 -open Y -ohms '1k 3k 10k 30k' -vdd sweep -mc 100 -seed 11
-# CI's part of the defect screen: A0 to Y, both edges, 40 instances
-DEFECT_CI := -cell mux2i_2 -open Y -ohms '1k 3k 10k 30k' -vdd sweep -mc 40 -seed 11 -arcs A0-Y-negative
+DEFECT ?= -cell mux2i_2 -open Y -ohms '1k 3k 10k 30k' -vdd sweep -mc 100 -seed 11 \
+	-report reports/defect_mux2i_2_Y_$(CORNER).txt
+# CI's part of the defect screen: A0 to Y, both edges, 40 instances, no refinement; 30 kOhm must
+# be decided caught and the control decided not caught
+DEFECT_CI := -cell mux2i_2 -open Y -ohms '1k 3k 10k 30k' -vdd sweep -mc 40 -seed 11 -arcs A0-Y-negative \
+	-refine 0 -require '30k caught control {not caught}'
 
 .PHONY: qa ci test unit lib left-out plain shipped readback paths map map-release paths-release disable \
 	extract release-check release-signoff deps study proof-sigma signoff defect clean

@@ -46,8 +46,8 @@ The design review of the plan found fourteen faults, R1 to R14. The table gives 
    * - R7
      - With twin data that carry no defect effect, both screens fail every part, and a rule of "at least 90 % of defects failed" then calls a zero open caught.
      - high
-     - None yet, because the screens are not built.
-     - ``statement:defect_screen/threshold``, ``statement:defect_screen/knn``
+     - The threshold screen calls an open caught only when the pooled recall of the opens is at least 90 % and the pooled overkill at most 10 %, each with its 95 % Wilson interval wholly on its side of the line, and lists every undecided verdict. The control labels the 1 mOhm twins as opens and must be decided not caught. The kNN screen is not built.
+     - ``tests/threshold.test``: ``threshold-verdict-1`` to ``threshold-verdict-3``, ``threshold-control-1``. ``tests/defect_open.test``: ``defect-run-3``. CI's defect part requires the control decided not caught. kNN: ``statement:defect_screen/knn``
    * - R8
      - The input ramp ignored the slew derate (1.0 for hd, 0.75 for hdll), which put the delay 31 % off at a 1.5 ns index on a proxy cell.
      - medium
@@ -56,8 +56,8 @@ The design review of the plan found fourteen faults, R1 to R14. The table gives 
    * - R9
      - At beta = 1/3 the threshold screen has exact cost ties (two overkills against one escape), settled by floating-point rounding.
      - medium
-     - None yet, because the screens and their peer are not built.
-     - ``statement:defect_screen/threshold``, ``statement:proof/knn_peer``, ``statement:fault/beta_inverted``
+     - The costs stay the integers 1 and 2, every cost is an integer, and thresholds sit midway between distinct training delays, so no rounding decides a tie. Equal costs go to fewer overkills, then to the lower threshold. The peer is not built.
+     - ``tests/threshold.test``: ``threshold-fit-1`` (a tie in both row orders), ``threshold-fit-2`` (repeated delays), ``threshold-fit-4`` (two overkills against one escape). The planted fault ``beta_inverted`` in ``signoff/yards.toml``. Peer: ``statement:proof/knn_peer``
    * - R10
      - With every cell in every sample deck, each transient also solves the idle cells (362 ms a point against 59 ms), so full-grid Monte Carlo costs hours of core time.
      - high
@@ -76,8 +76,8 @@ The design review of the plan found fourteen faults, R1 to R14. The table gives 
    * - R13
      - At the chosen operating point opens of 3 kOhm and more are 5 to 8 sigma and caught by any screen, while 1 kOhm sits on the 90 % line by binomial noise, so the finding cannot separate the screens. Unscaled distances are ruled by the low-voltage features, which separate least.
      - medium
-     - None yet, because the screens are not built. The supply sweep and the data are built (``yards::defect_screen``), and its summary shows the effect: in the CI run of A0 to Y, 1 kOhm moves the defect-free mean by 2.3 standard deviations at 1.80 V and by 0.3 at 1.28 V.
-     - ``statement:defect_screen/knn``, ``statement:defect_screen/comparison``, ``statement:proof/knn_peer``
+     - Every rate is printed with its interval, and each round of ``-refine`` (two by default) adds the geometric midpoint between a dataset's smallest open caught and the open below it. The kNN screen, with its features scaled per voltage, is not built. In the CI run of A0 to Y, 1 kOhm moves the defect-free mean by 2.3 standard deviations at 1.80 V and by 0.3 at 1.28 V.
+     - ``tests/threshold.test``: ``threshold-refine-1``. ``tests/defect.test``: ``defect-refine-1`` (30 kOhm caught, 1 kOhm not: rounds add 5.48 kOhm and 2.34 kOhm). kNN and the comparison: ``statement:defect_screen/knn``, ``statement:defect_screen/comparison``, ``statement:proof/knn_peer``
    * - R14
      - The sigma second method with few samples misses its ratio of 0.67 to 1.5 by chance (29 % of the time at 5 samples, 0.03 % at 50).
      - medium
@@ -180,13 +180,13 @@ A third reading of the plan, with its changes to the decks, the Monte Carlo and 
    * - R21
      - The 1 mOhm control twin equals its instance, so every training row has an identical copy with the other label. kNN then labels every row defective, and the defect-free precision is 0/0 in every fold.
      - high
-     - None yet, because the screens are not built.
-     - ``statement:defect_screen/threshold``, ``statement:defect_screen/knn``, ``statement:proof/knn_peer``
+     - A fold whose denominator is zero leaves that figure's average, the figure says over how many folds it was averaged, and the verdicts rest on pooled counts. The threshold screen is built, the kNN screen is not.
+     - ``tests/threshold.test``: ``threshold-figures-1``, ``threshold-figures-2``, ``threshold-control-1`` (the defect-free precision averaged over 0 folds). CI's defect part runs the control end to end. kNN: ``statement:defect_screen/knn``, ``statement:proof/knn_peer``
    * - R22
      - At 20 instances the Wilson interval of 20 of 20 recall is 0.839 to 1 and of 0 of 20 overkill 0 to 0.161, so every verdict in CI is undecided, even at 30 kOhm.
      - medium
-     - CI's part of the defect screen runs 40 instances (``make test``, ``DEFECT_CI`` in the Makefile). The verdicts are not built.
-     - ``statement:defect_screen/threshold``
+     - CI's part of the defect screen runs 40 instances and requires 30 kOhm decided caught and the control decided not caught in both datasets (``DEFECT_CI`` in the Makefile, ``-require``).
+     - ``tests/threshold.test``: ``threshold-wilson-1`` (20 of 20 from 0.8389, 35 of 35 from 0.9011), ``threshold-verdict-1``, ``threshold-require-1``. CI's defect part
    * - R23
      - A path rule of channel-connected chains cannot place Sb on S to Y, because Sb reaches Y only through gates, and where chains cross the rails every net lies on every arc.
      - medium

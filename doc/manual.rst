@@ -169,7 +169,7 @@ CI judges the release on every landing. ``signoff run signoff/release_CORNER.tom
 Defect screen
 -------------
 
-``yards::defect_screen`` inserts a series open on one net of an extracted cell and simulates it against the Monte Carlo population of defect-free instances across a supply sweep. It writes the data of the screens. The screens themselves (the single threshold at nominal supply and the kNN classifier of the multi-voltage signature), their verdicts and their comparison are not built yet.
+``yards::defect_screen`` inserts a series open on one net of an extracted cell, simulates it against the Monte Carlo population of defect-free instances across a supply sweep, and asks whether a single delay threshold at the nominal supply, as in traditional test, tells the opens from the population. The kNN classifier of the multi-voltage signature and the comparison of the two screens are not built yet.
 
 The open is a resistor ``Ropen``, appended as the last element of the netlist so that every device keeps its place in the Monte Carlo draw order. It is placed as follows.
 
@@ -204,12 +204,38 @@ The instances need only the delay, so an edge's window ends 2.5 times the nomina
      - contents
    * - ``build/defect/CELL/NET/ARC.cell_EDGE.csv``
      - one row per instance and resistance: instance, fold, resistance in ohms, label (1 for the open, 0 for the defect-free twin), then the delay in ps at every voltage, with the voltages in the header (``delay_1.28`` and on)
+   * - ``build/defect/CELL/NET/ARC.cell_EDGE.labels.csv``
+     - the threshold screen's label for every row of every open's screen and of the control, as tested in its fold: open (or ``control``), instance, fold, resistance, label, and the screen's label
    * - ``build/defect/CELL/NET/screen.txt``
-     - the open's placement, the refused arcs, and per dataset the nominal delay shift at every resistance against 0.69 R C of the load, and the mean and standard deviation of the delay at the sweep's ends and at the kit's supply, with the mean's shift in standard deviations of the defect-free instances
+     - the open's placement, the refused arcs, and per dataset the nominal delay shift at every resistance against 0.69 R C of the load, the mean and standard deviation of the delay at the sweep's ends and at the kit's supply, with the mean's shift in standard deviations of the defect-free instances, and the threshold screen: at every resistance and for the control the overkills and escapes, the pooled rates with their intervals, the fold averages, the verdict, then the smallest open caught and the undecided verdicts
+   * - ``reports/defect_CELL_NET_CORNER.txt``
+     - ``screen.txt`` of ``make qa`` under the command, the commit, the run time and the worker count, committed
    * - ``build/defect/CELL/NET/open.STYLE.spice``
      - the netlist with its open
 
-The fold is one of ten, dealt to the instances by a Fisher-Yates shuffle on the minimal standard generator seeded with ``-seed``, so the twins of an instance share a fold. ``yards::defect::read_csv`` reads a dataset back and fails on a truncated file, a garbled field, a missing row or twins in different folds.
+The fold is one of ten, dealt to the instances by a Fisher-Yates shuffle on the minimal standard generator seeded with ``-seed``, so the twins of an instance share a fold and no fold trains on the instance it tests. ``yards::defect::read_csv`` reads a dataset back and fails on a truncated file, a garbled field, a missing row or twins in different folds. The screens read the dataset from its file, as the peer will.
+
+Threshold screen
+~~~~~~~~~~~~~~~~
+
+Each open of a dataset is screened on its own: the defect-free rows against the rows of that open. The feature is the delay at the kit's supply (1.80 V), and a row fails when its delay lies above the threshold. For each of the ten folds, the threshold is chosen on the other nine among the values midway between adjacent distinct training delays, below the least (every row fails) and above the greatest (every row passes). It minimises C_overkill times the overkills plus C_escape times the escapes on the training rows, with the integer costs of 1 and 2 of Statistical Analysis and Optimization of Parametric Delay Test, Section 6.4.5, so the boundary is beta = 1/3 of its Section 6.1.1 and two overkills tie with one escape. Equal costs go to fewer overkills, then to the lower threshold. The rows of the fold are then labelled by that threshold.
+
+The counts of every fold are kept. Recall, precision and F1 of both classes (the opens, and the defect-free instances) are computed per fold and averaged over the folds, as Variation-Aware Defect Characterization at Cell Level, Section IV.B, defines them. A fold whose denominator is zero is left out of that figure's average, and the report gives in parentheses the number of folds averaged. The verdict rests on the counts pooled over all folds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - verdict
+     - rule (95 % Wilson intervals of the pooled recall of the opens and of the pooled overkill)
+   * - caught
+     - recall at least 90 % and overkill at most 10 %, each interval wholly on its side of the line
+   * - not caught
+     - the recall interval wholly below 90 %, or the overkill interval wholly above 10 %
+   * - undecided
+     - any other case, where an interval straddles its line; listed under the dataset
+
+The control screens the defect-free rows against their own twins labelled as opens, which gives every training row an identical copy with the other label, so the screen fails every row and the defect-free precision has no fold to average. It must be decided not caught. The smallest open caught is the least resistance whose verdict is caught. With ``-refine`` rounds (two by default), the resistance list of a dataset gains, each round, the geometric midpoint between its smallest open caught and the open below it, rounded to three digits, and the new edges are simulated in the instances' own sections. At 20 instances no verdict can be decided, because the Wilson interval of 20 of 20 reaches down to 83.9 %. From 35 instances, 35 of 35 and 0 of 35 are decided.
 
 Parts not built yet
 -------------------
@@ -222,8 +248,8 @@ The code is built for the eight cells of the statement of work at tt_025C_1v80. 
 
    * - part
      - pending row
-   * - the defect screen's threshold and kNN screens, their comparison and resistance refinement, the kNN peer and the planted fault of beta
-     - ``statement:defect_screen/threshold``, ``statement:defect_screen/knn``, ``statement:defect_screen/comparison``, ``statement:proof/knn_peer``, ``statement:fault/beta_inverted``
+   * - the defect screen's kNN screen, the comparison of the two screens, the kNN peer and the planted fault of beta
+     - ``statement:defect_screen/knn``, ``statement:defect_screen/comparison``, ``statement:proof/knn_peer``, ``statement:fault/beta_inverted``
    * - ``yards::report_findings``
      - ``statement:report_findings``
    * - flip-flop arcs of dfxtp_1
@@ -322,13 +348,14 @@ option         default                       meaning
 ``-slew``      empty                         input slew in ns, by default the kit index's third of each arc
 ``-load``      empty                         load in pF, by default the kit index's fourth of each arc
 ``-arcs``      empty (every arc)             timing groups to screen, named as in the log (``A0-Y-negative``)
+``-refine``    ``2``                         rounds of resistance refinement (0, 1 or 2)
 ``-jobs``      ``0`` (the core count)        ngspice processes at a time
 ``-launcher``  empty                         command prefix for every ngspice process
 ``-out``       ``build/defect``              output folder
 ``-netlists``  ``build/extract``             folder of the extracted netlists and their ``CELL.names``
 =============  ============================  ============================================================
 
-Every option, the cell, the netlist, the names file and the net are checked before the first deck, and a sequential cell is refused with ``statement:flip_flop_arcs``. The netlist is the session's style (``c`` unless ``characterize -style`` changed it). It claims the build folder as ``characterize`` does, and returns a dict of the output folder, the dataset files, ``screen.txt``, the refused arcs with their reasons, and the nominal delays at every resistance.
+Every option, the cell, the netlist, the names file and the net are checked before the first deck, and a sequential cell is refused with ``statement:flip_flop_arcs``. The netlist is the session's style (``c`` unless ``characterize -style`` changed it). It claims the build folder as ``characterize`` does, and returns a dict of the output folder, the dataset files, ``screen.txt``, the refused arcs with their reasons, the threshold screen of every dataset, and the nominal delays at every resistance.
 
 Later commands
 --------------
@@ -348,9 +375,9 @@ Makefile targets
    * - target
      - what it runs
    * - ``qa``
-     - ``deps``, then ``flows/qa.tcl`` (``load_kit``, ``extract``, ``characterize`` with 100 samples of seed 11 on the full kit index, ``write_lvf``, ``lib``, ``left-out`` and the release step), ``plain`` on every mission cell, ``shipped`` on both candidate libraries into ``reports/shipped_CORNER.txt``, ``readback``, ``disable``, ``map``, ``paths``, ``map-release``, ``paths-release``, ``release-signoff`` and ``defect`` (``DEFECT``: mux2i_2, open on Y, 100 instances, every arc)
+     - ``deps``, then ``flows/qa.tcl`` (``load_kit``, ``extract``, ``characterize`` with 100 samples of seed 11 on the full kit index, ``write_lvf``, ``lib``, ``left-out`` and the release step), ``plain`` on every mission cell, ``shipped`` on both candidate libraries into ``reports/shipped_CORNER.txt``, ``readback``, ``disable``, ``map``, ``paths``, ``map-release``, ``paths-release``, ``release-signoff`` and ``defect`` (``DEFECT``: mux2i_2, open on Y, 100 instances, every arc, two rounds of refinement, into ``reports/defect_mux2i_2_Y_CORNER.txt``)
    * - ``test``
-     - ``deps``, ``unit`` (``tclsh tests/all.tcl``), ``ci``, ``defect`` with ``DEFECT_CI`` (mux2i_2, open on Y, A0 to Y, both edges, 40 instances, the statement's four resistances), ``signoff``, then ``extract``, ``release-check``, ``release-signoff``, ``map-release`` and ``paths-release``
+     - ``deps``, ``unit`` (``tclsh tests/all.tcl``), ``ci``, ``defect`` with ``DEFECT_CI`` (mux2i_2, open on Y, A0 to Y, both edges, 40 instances, the statement's four resistances, no refinement, 30 kOhm required caught and the control not caught), ``signoff``, then ``extract``, ``release-check``, ``release-signoff``, ``map-release`` and ``paths-release``
    * - ``ci``
      - ``deps``, then ``flows/ci.tcl`` (nominal full grids of inv_1, nand2_1, buf_8 and nor4b_1 at tt_025C_1v80, refined, and 50 Monte Carlo samples at the two-by-two corners of every arc and the kit index's middle point), ``lib``, ``left-out``, ``readback``, ``map``, ``paths``, ``plain`` and ``shipped``
    * - ``lib``
@@ -378,7 +405,7 @@ Makefile targets
    * - ``paths-release``
      - timed paths and SDF of the release design against the release library
    * - ``defect``
-     - ``flows/defect.tcl``: extracts the cell, then ``defect_screen`` with the options in ``DEFECT`` and prints its summary
+     - ``flows/defect.tcl``: extracts the cell, then ``defect_screen`` with the options in ``DEFECT`` and prints its summary. Besides ``defect_screen``'s options it takes ``-report PATH`` (the summary with its command, commit and run time) and ``-require PAIRS`` (a resistance or ``control`` and the verdict that every dataset's threshold screen must reach there, failing the target otherwise). ``DEFECT_CI`` requires ``30k caught control {not caught}``
    * - ``disable``
      - ``flows/disable_check.tcl``: disable playback from an independent deck (``-build DIR`` sets the build folder, a relative one counted from the current folder)
    * - ``study``

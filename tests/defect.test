@@ -31,9 +31,9 @@ proc dataset {edge side} {
 
 test defect-options-1 {-mc of 9 is one instance short of ten folds, 10 is taken} -body {
     set code [catch {yards::defect::check_options [dict create -cell mux2i_2 -open Y -ohms 30k -vdd 1.8 \
-        -mc 9 -seed 11 -slew "" -load "" -arcs "" -jobs 1 -launcher "" -out [file join $tmp out] -netlists ""]} message]
+        -mc 9 -seed 11 -slew "" -load "" -arcs "" -refine 0 -jobs 1 -launcher "" -out [file join $tmp out] -netlists ""]} message]
     set plan [yards::defect::check_options [dict create -cell mux2i_2 -open Y -ohms 30k -vdd 1.8 \
-        -mc 10 -seed 11 -slew "" -load "" -arcs "" -jobs 1 -launcher "" -out [file join $tmp out] -netlists ""]]
+        -mc 10 -seed 11 -slew "" -load "" -arcs "" -refine 0 -jobs 1 -launcher "" -out [file join $tmp out] -netlists ""]]
     list $code $message [dict get $plan samples] [dict get $plan net] [dict get $plan ohms]
 } -result {1 {yards: -mc takes at least 10 instances, one a fold of the cross-validation, not '9'} 10 Y 30000.0}
 
@@ -248,6 +248,22 @@ test defect-draws-1 {an instance of the screen carries the draws of the characte
 } -result {18 18 0 1}
 
 # runs
+
+test defect-refine-1 {with 30 kOhm caught and 1 kOhm not, two rounds add the geometric midpoints below the smallest open caught} -body {
+    set result [yards::defect_screen -cell mux2i_2 -open Y -arcs A0-Y-negative -mc 40 -vdd 1.8 -ohms {1k 30k} \
+        -jobs $jobs -out [file join $tmp refine]]
+    set found {}
+    dict for {name entries} [dict get $result screens] {
+        lappend found $name [lmap entry $entries {list [dict get $entry ohms] [dict get $entry verdict verdict]}]
+    }
+    set data [yards::defect::read_csv [file join $tmp refine mux2i_2 Y A0-Y-negative.cell_fall.csv]]
+    list $found [dict get $data resistances] [llength [dict get $data rows]]
+} -result {{A0-Y-negative.cell_rise {{control {not caught}} {1000 undecided} {2340 undecided} {5480 caught} {30000 caught}} A0-Y-negative.cell_fall {{control {not caught}} {1000 undecided} {2340 caught} {5480 caught} {30000 caught}}} {0.001 1000 2340 5480 30000} 200}
+
+test defect-refine-2 {-refine takes 0, 1 or 2 rounds} -body {
+    catch {yards::defect_screen -cell mux2i_2 -open Y -refine 3} message
+    set message
+} -result {yards: -refine takes 0, 1 or 2 rounds, not '3'}
 
 test defect-path-1 {Sb lies on S to Y, through the inverter, and not on A0 or A1 to Y, which are refused by name} -body {
     set result [yards::defect_screen -cell mux2i_2 -open Sb -mc 10 -vdd 1.8 -ohms 30k -jobs $jobs -out [file join $tmp out]]

@@ -9,7 +9,7 @@ namespace eval yards::defect {
 proc yards::defect_screen {args} {
     set options [yards::options [dict create \
         -cell "" -open "" -ohms {1k 3k 10k 30k} -vdd sweep -mc 100 -seed 11 -slew "" -load "" \
-        -arcs "" -jobs 0 -launcher "" -out [yards::build_dir defect] -netlists ""] $args]
+        -arcs "" -refine 2 -jobs 0 -launcher "" -out [yards::build_dir defect] -netlists ""] $args]
     set plan [yards::defect::check_options $options]
     yards::runner::claim
     try {
@@ -47,6 +47,9 @@ proc yards::defect::check_options {options} {
             yards::fail "$key takes a positive number in library units, not '$value'"
         }
     }
+    if {![string is integer -strict ${-refine}] || ${-refine} < 0 || ${-refine} > 2} {
+        yards::fail "-refine takes 0, 1 or 2 rounds, not '${-refine}'"
+    }
     set jobs [yards::jobs ${-jobs}]
     if {${-launcher} ne "" && [auto_execok [lindex ${-launcher} 0]] eq ""} {
         yards::fail "-launcher: [lindex ${-launcher} 0] is not a command on PATH"
@@ -82,7 +85,7 @@ proc yards::defect::check_options {options} {
     }
     return [dict create full $full short [dict get $record short] cdl_net ${-open} net $net \
         netlist $netlist ohms $ohms volts $volts samples ${-mc} seed ${-seed} slew ${-slew} load ${-load} \
-        arcs ${-arcs} jobs $jobs launcher ${-launcher} out ${-out} style $style]
+        arcs ${-arcs} refine ${-refine} jobs $jobs launcher ${-launcher} out ${-out} style $style]
 }
 
 # resistances in ohms, ascending, each above the defect-free twin's
@@ -291,19 +294,61 @@ proc yards::defect::run {plan} {
         yards::fail "$short: $cdl_net lies on no arc that the screen times: [join [lmap entry $refused {join $entry {: }}] {; }]"
     }
 
-    # the population and its twins
-    set results [population $full $openPath $opened $kept $volts $ohms $samples $seed $jobs $launcher]
+    # the population and its twins, then the screens, with opens added between the smallest open
+    # caught and the one below it
     set foldList [folds $samples $seed]
+    set master $ohms
+    set kept [lmap dataset $kept {dict set dataset ohms $ohms}]
+    set delays [population $full $openPath $opened $kept $volts $master $samples $seed $jobs $launcher]
+    for {set round 0} {1} {incr round} {
+        set screens {}
+        set index 0
+        foreach dataset $kept {
+            set path [file join $folder [dataset_name $dataset].csv]
+            yards::write_file $path [csv_text $dataset $delays $volts $master $samples $foldList]
+            dict set screens [dataset_name $dataset] [yards::screen::dataset [read_csv $path] [yards::kit::record vdd]]
+            incr index
+        }
+        if {$round >= $refine} {
+            break
+        }
+        set wanted {}
+        set added {}
+        set index 0
+        foreach dataset $kept {
+            set value [yards::screen::refinement [dict get $screens [dataset_name $dataset]]]
+            if {$value ne "" && $value ni [dict get $dataset ohms]} {
+                if {$value ni $master} {
+                    lappend master $value
+                }
+                set ohmIndex [expr {[lsearch -exact $master $value] + 1}]
+                for {set instance 1} {$instance <= $samples} {incr instance} {
+                    for {set voltIndex 0} {$voltIndex < [llength $volts]} {incr voltIndex} {
+                        dict set wanted $instance.$index.$voltIndex.$ohmIndex 1
+                    }
+                }
+                dict lappend added [dataset_name $dataset] [ohms_text $value]
+                lset kept $index [dict set dataset ohms [lsort -real [list {*}[dict get $dataset ohms] $value]]]
+            }
+            incr index
+        }
+        if {[dict size $added] == 0} {
+            break
+        }
+        yards::log "$short: refinement round [expr {$round + 1}] adds [join [lmap {name values} $added {string cat $name " " [join $values {, }]}] {; }]"
+        set delays [dict merge $delays [population $full $openPath $opened $kept $volts $master $samples $seed $jobs $launcher $wanted]]
+    }
+
     set written {}
     foreach dataset $kept {
-        set path [file join $folder [dataset_name $dataset].csv]
-        yards::write_file $path [csv_text $dataset $results $volts $ohms $samples $foldList]
-        lappend written $path
+        set name [dataset_name $dataset]
+        lappend written [file join $folder $name.csv]
+        yards::write_file [file join $folder $name.labels.csv] [yards::screen::labels_text [dict get $screens $name]]
     }
     set report [file join $folder screen.txt]
-    yards::write_file $report [summary_text $plan $opened $kept $refused $results $volts $ohms]
-    yards::log "$short: [llength $kept] arc datasets of $samples instances at [llength $volts] voltages and [llength $ohms] opens in $folder"
-    return [dict create folder $folder datasets $written summary $report refused $refused \
+    yards::write_file $report [summary_text $plan $opened $kept $refused $delays $volts $master $screens]
+    yards::log "$short: [llength $kept] arc datasets of $samples instances at [llength $volts] voltages in $folder"
+    return [dict create folder $folder datasets $written summary $report refused $refused screens $screens \
         nominal [lmap dataset $kept {dict create name [dataset_name $dataset] load [dict get $dataset load] \
             ohms $ohms delays [dict get $dataset nominal_delays]}]]
 }
@@ -497,7 +542,7 @@ proc yards::defect::instance_section {full devices opened datasets volts ohms in
 
 # Monte Carlo instances with their twins. An edge whose window was too short for a slow tail runs
 # again, longer, in its instance's section, which draws the instance afresh from its seed.
-proc yards::defect::population {full openPath opened datasets volts ohms samples seed jobs launcher} {
+proc yards::defect::population {full openPath opened datasets volts ohms samples seed jobs launcher {wanted ""}} {
     set short [yards::kit::short_name $full]
     set devices [yards::mc::devices $openPath]
     set stretches {}
@@ -507,7 +552,7 @@ proc yards::defect::population {full openPath opened datasets volts ohms samples
     }
     set delays {}
     set failures {}
-    set only {}
+    set only $wanted
     for {set attempt 0} {$attempt < 3 && [llength $todo]} {incr attempt} {
         # Loading the models takes about 8 s a session and a transient about 0.05 s, so a deck runs
         # several instances, about two decks a worker, each instance drawn afresh by setseed and mc_source
@@ -632,18 +677,31 @@ proc yards::defect::csv_text {dataset delays volts ohms samples foldList} {
     variable control_ohms
     set datasetIndex [dict get $dataset index]
     set lines [list [join [list instance fold resistance label {*}[lmap value $volts {string cat delay_ $value}]] ,]]
+    set own [expr {[dict exists $dataset ohms] ? [dict get $dataset ohms] : $ohms}]
     for {set instance 1} {$instance <= $samples} {incr instance} {
-        set ohmIndex 0
-        foreach value [list $control_ohms {*}$ohms] {
+        foreach value [list $control_ohms {*}$own] {
+            set ohmIndex [ohm_index $ohms $value]
             set row [list $instance [lindex $foldList [expr {$instance - 1}]] [format %g $value] [expr {$ohmIndex > 0}]]
             for {set voltIndex 0} {$voltIndex < [llength $volts]} {incr voltIndex} {
                 lappend row [format %.4f [dict get $delays $instance.$datasetIndex.$voltIndex.$ohmIndex]]
             }
             lappend lines [join $row ,]
-            incr ohmIndex
         }
     }
     return "[join $lines \n]\n"
+}
+
+# place of a resistance in the edges' ids: 0 for the defect-free twin, then the run's own order
+proc yards::defect::ohm_index {ohms value} {
+    variable control_ohms
+    if {$value eq $control_ohms} {
+        return 0
+    }
+    set index [lsearch -exact $ohms $value]
+    if {$index < 0} {
+        yards::fail "resistance $value is not one of the run's {$ohms}"
+    }
+    return [expr {$index + 1}]
 }
 
 proc yards::defect::mean_and_sigma {values} {
@@ -672,7 +730,7 @@ proc yards::defect::summary_volts {volts} {
     return [lsort -integer $result]
 }
 
-proc yards::defect::summary_text {plan opened datasets refused delays volts ohms} {
+proc yards::defect::summary_text {plan opened datasets refused delays volts master {screens {}}} {
     variable control_ohms
     dict with plan {}
     set lines [list "Defect screen of $short, open on $cdl_net (layout net $net, [dict get $opened style] open, [dict get $opened drive] to [dict get $opened receive])" \
@@ -704,8 +762,9 @@ proc yards::defect::summary_text {plan opened datasets refused delays volts ohms
         }
         lappend lines $header
         set reference {}
-        set ohmIndex 0
-        foreach value [list $control_ohms {*}$ohms] {
+        set own [expr {[dict exists $dataset ohms] ? [dict get $dataset ohms] : $master}]
+        foreach value [list $control_ohms {*}$own] {
+            set ohmIndex [ohm_index $master $value]
             set line [format "  %-12s" [ohms_text $value]]
             foreach column $columns {
                 set list {}
@@ -721,7 +780,9 @@ proc yards::defect::summary_text {plan opened datasets refused delays volts ohms
                 append line [format " | %8.2f %7.3f %9.2f  " $mean $sigma $shift]
             }
             lappend lines $line
-            incr ohmIndex
+        }
+        if {[dict exists $screens [dataset_name $dataset]]} {
+            lappend lines "" {*}[yards::screen::report_lines [dataset_name $dataset] [dict get $screens [dataset_name $dataset]]]
         }
     }
     return "[join $lines \n]\n"

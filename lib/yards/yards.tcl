@@ -127,7 +127,7 @@ proc yards::home {} {
     return $home
 }
 
-foreach part {liberty kit netlist extract plain arcs decks runner grid pins characterize montecarlo sigma lvf merge study shipped paths disable release readback defect} {
+foreach part {liberty kit netlist extract plain arcs decks runner grid pins characterize montecarlo sigma lvf merge study shipped paths disable release readback defect screen} {
     source [file join [file dirname [info script]] $part.tcl]
 }
 unset -nocomplain part path
