@@ -169,7 +169,7 @@ CI judges the release on every landing. ``signoff run signoff/release_CORNER.tom
 Defect screen
 -------------
 
-``yards::defect_screen`` inserts a series open on one net of an extracted cell, simulates it against the Monte Carlo population of defect-free instances across a supply sweep, and asks whether a single delay threshold at the nominal supply, as in traditional test, tells the opens from the population. The kNN classifier of the multi-voltage signature and the comparison of the two screens are not built yet.
+``yards::defect_screen`` inserts a series open on one net of an extracted cell, simulates it against the Monte Carlo population of defect-free instances across a supply sweep, and asks whether the opens stand out from the population by two screens: a single delay threshold at the nominal supply, as in traditional test, and a kNN classifier of the delays at every voltage of the sweep. It reports both side by side, with the smallest open that each catches on every arc, sense and edge.
 
 The open is a resistor ``Ropen``, appended as the last element of the netlist so that every device keeps its place in the Monte Carlo draw order. It is placed as follows.
 
@@ -205,9 +205,9 @@ The instances need only the delay, so an edge's window ends 2.5 times the nomina
    * - ``build/defect/CELL/NET/ARC.cell_EDGE.csv``
      - one row per instance and resistance: instance, fold, resistance in ohms, label (1 for the open, 0 for the defect-free twin), then the delay in ps at every voltage, with the voltages in the header (``delay_1.28`` and on)
    * - ``build/defect/CELL/NET/ARC.cell_EDGE.labels.csv``
-     - the threshold screen's label for every row of every open's screen and of the control, as tested in its fold: open (or ``control``), instance, fold, resistance, label, and the screen's label
+     - both screens' label for every row of every open's screen and of the control, as tested in its fold: open (or ``control``), instance, fold, resistance, label, the threshold screen's label and the kNN screen's
    * - ``build/defect/CELL/NET/screen.txt``
-     - the open's placement, the refused arcs, and per dataset the nominal delay shift at every resistance against 0.69 R C of the load, the mean and standard deviation of the delay at the sweep's ends and at the kit's supply, with the mean's shift in standard deviations of the defect-free instances, and the threshold screen: at every resistance and for the control the overkills and escapes, the pooled rates with their intervals, the fold averages, the verdict, then the smallest open caught and the undecided verdicts
+     - the open's placement, the refused arcs, and per dataset the nominal delay shift at every resistance against 0.69 R C of the load, the mean and standard deviation of the delay at the sweep's ends and at the kit's supply, with the mean's shift in standard deviations of the defect-free instances, and each screen: at every resistance and for the control the overkills and escapes, the pooled rates with their intervals, the fold averages, the verdict and the undecided verdicts, then the two screens side by side with the smallest open that each catches
    * - ``reports/defect_CELL_NET_CORNER.txt``
      - ``screen.txt`` of ``make qa`` under the command, the commit, the run time and the worker count, committed
    * - ``build/defect/CELL/NET/open.STYLE.spice``
@@ -235,7 +235,15 @@ The counts of every fold are kept. Recall, precision and F1 of both classes (the
    * - undecided
      - any other case, where an interval straddles its line; listed under the dataset
 
-The control screens the defect-free rows against their own twins labelled as opens, which gives every training row an identical copy with the other label, so the screen fails every row and the defect-free precision has no fold to average. It must be decided not caught. The smallest open caught is the least resistance whose verdict is caught. With ``-refine`` rounds (two by default), the resistance list of a dataset gains, each round, the geometric midpoint between its smallest open caught and the open below it, rounded to three digits, and the new edges are simulated in the instances' own sections. At 20 instances no verdict can be decided, because the Wilson interval of 20 of 20 reaches down to 83.9 %. From 35 instances, 35 of 35 and 0 of 35 are decided.
+kNN screen
+~~~~~~~~~~
+
+The kNN screen runs on the same rows and folds. Its features are the delays at every voltage of the sweep, each scaled by the mean and the population standard deviation of the fold's defect-free training rows at that voltage (as scikit-learn's ``StandardScaler`` takes them), so the opens of the training rows do not set the scale. A test row's five nearest training rows in Euclidean distance vote, and the row fails when C_overkill + C_escape times its defective votes exceeds C_overkill times 5, that is when two votes or more are defective, which is the boundary beta = 1/3 in integer arithmetic. Training rows at equal distance are taken in their order, and only the control's identical twins are ever at equal distance, where every order gives the same label. The counts, figures, intervals, verdicts and control are those of the threshold screen.
+
+Verdicts, control and refinement
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The control screens the defect-free rows against their own twins labelled as opens, which gives every training row an identical copy with the other label, so the screen fails every row and the defect-free precision has no fold to average. It must be decided not caught in both screens, and the kNN screen fails every control row for the same reason: two of its five nearest rows at least are twins labelled as opens. The smallest open caught is the least resistance whose verdict is caught. With ``-refine`` rounds (two by default), the resistance list of a dataset gains, each round, the geometric midpoint between its smallest open caught and the open below it in each screen, rounded to three digits, and the new edges are simulated in the instances' own sections, so the finding separates the two screens where they differ. At 20 instances no verdict can be decided, because the Wilson interval of 20 of 20 reaches down to 83.9 %. From 35 instances, 35 of 35 and 0 of 35 are decided.
 
 Parts not built yet
 -------------------
@@ -248,8 +256,6 @@ The code is built for the eight cells of the statement of work at tt_025C_1v80. 
 
    * - part
      - pending row
-   * - the defect screen's kNN screen, the comparison of the two screens, the kNN peer and the planted fault of beta
-     - ``statement:defect_screen/knn``, ``statement:defect_screen/comparison``, ``statement:proof/knn_peer``, ``statement:fault/beta_inverted``
    * - ``yards::report_findings``
      - ``statement:report_findings``
    * - flip-flop arcs of dfxtp_1
@@ -355,7 +361,7 @@ option         default                       meaning
 ``-netlists``  ``build/extract``             folder of the extracted netlists and their ``CELL.names``
 =============  ============================  ============================================================
 
-Every option, the cell, the netlist, the names file and the net are checked before the first deck, and a sequential cell is refused with ``statement:flip_flop_arcs``. The netlist is the session's style (``c`` unless ``characterize -style`` changed it). It claims the build folder as ``characterize`` does, and returns a dict of the output folder, the dataset files, ``screen.txt``, the refused arcs with their reasons, the threshold screen of every dataset, and the nominal delays at every resistance.
+Every option, the cell, the netlist, the names file and the net are checked before the first deck, and a sequential cell is refused with ``statement:flip_flop_arcs``. The netlist is the session's style (``c`` unless ``characterize -style`` changed it). It claims the build folder as ``characterize`` does, and returns a dict of the output folder, the dataset files, ``screen.txt``, the refused arcs with their reasons, both screens of every dataset, and the nominal delays at every resistance.
 
 Later commands
 --------------
@@ -405,7 +411,7 @@ Makefile targets
    * - ``paths-release``
      - timed paths and SDF of the release design against the release library
    * - ``defect``
-     - ``flows/defect.tcl``: extracts the cell, then ``defect_screen`` with the options in ``DEFECT`` and prints its summary. Besides ``defect_screen``'s options it takes ``-report PATH`` (the summary with its command, commit and run time) and ``-require PAIRS`` (a resistance or ``control`` and the verdict that every dataset's threshold screen must reach there, failing the target otherwise). ``DEFECT_CI`` requires ``30k caught control {not caught}``
+     - ``flows/defect.tcl``: extracts the cell, then ``defect_screen`` with the options in ``DEFECT`` and prints its summary. Besides ``defect_screen``'s options it takes ``-report PATH`` (the summary with its command, commit and run time) and ``-require PAIRS`` (a resistance or ``control`` and the verdict that both screens of every dataset must reach there, failing the target otherwise). ``DEFECT_CI`` requires ``30k caught control {not caught}``
    * - ``disable``
      - ``flows/disable_check.tcl``: disable playback from an independent deck (``-build DIR`` sets the build folder, a relative one counted from the current folder)
    * - ``study``

@@ -253,12 +253,14 @@ test defect-refine-1 {with 30 kOhm caught and 1 kOhm not, two rounds add the geo
     set result [yards::defect_screen -cell mux2i_2 -open Y -arcs A0-Y-negative -mc 40 -vdd 1.8 -ohms {1k 30k} \
         -jobs $jobs -out [file join $tmp refine]]
     set found {}
-    dict for {name entries} [dict get $result screens] {
-        lappend found $name [lmap entry $entries {list [dict get $entry ohms] [dict get $entry verdict verdict]}]
+    dict for {name kinds} [dict get $result screens] {
+        dict for {kind entries} $kinds {
+            lappend found "$name $kind" [lmap entry $entries {list [dict get $entry ohms] [dict get $entry verdict verdict]}]
+        }
     }
     set data [yards::defect::read_csv [file join $tmp refine mux2i_2 Y A0-Y-negative.cell_fall.csv]]
     list $found [dict get $data resistances] [llength [dict get $data rows]]
-} -result {{A0-Y-negative.cell_rise {{control {not caught}} {1000 undecided} {2340 undecided} {5480 caught} {30000 caught}} A0-Y-negative.cell_fall {{control {not caught}} {1000 undecided} {2340 caught} {5480 caught} {30000 caught}}} {0.001 1000 2340 5480 30000} 200}
+} -result {{{A0-Y-negative.cell_rise threshold} {{control {not caught}} {1000 undecided} {2340 undecided} {5480 caught} {30000 caught}} {A0-Y-negative.cell_rise knn} {{control {not caught}} {1000 {not caught}} {2340 undecided} {5480 caught} {30000 caught}} {A0-Y-negative.cell_fall threshold} {{control {not caught}} {1000 undecided} {2340 caught} {5480 caught} {30000 caught}} {A0-Y-negative.cell_fall knn} {{control {not caught}} {1000 {not caught}} {2340 caught} {5480 caught} {30000 caught}}} {0.001 1000 2340 5480 30000} 200}
 
 test defect-refine-2 {-refine takes 0, 1 or 2 rounds} -body {
     catch {yards::defect_screen -cell mux2i_2 -open Y -refine 3} message

@@ -26,14 +26,16 @@ test defect-run-1 {30 kOhm on Y adds at least half of 0.69 R C = 152.1 ps to A0 
     list $lines [lmap path [dict get $result datasets] {file tail $path}] [dict get $result refused]
 } -result {{{A0-Y-negative.cell_rise 1} {A0-Y-negative.cell_fall 1}} {A0-Y-negative.cell_rise.csv A0-Y-negative.cell_fall.csv} {}}
 
-test defect-run-3 {the threshold screen of the run: the control is decided not caught, and every row has its label} -body {
+test defect-run-3 {both screens of the run: the control is decided not caught, and every row has both labels} -body {
     set verdicts {}
-    dict for {name entries} [dict get $result screens] {
-        lappend verdicts $name [lmap entry $entries {list [dict get $entry ohms] [dict get $entry verdict verdict]}]
+    dict for {name kinds} [dict get $result screens] {
+        dict for {kind entries} $kinds {
+            lappend verdicts "$name $kind" [lmap entry $entries {list [dict get $entry ohms] [dict get $entry verdict verdict]}]
+        }
     }
     set labels [split [string trim [yards::read_file [file join $tmp out mux2i_2 Y A0-Y-negative.cell_rise.labels.csv]]] \n]
     list $verdicts [llength $labels] [lindex $labels 0]
-} -result {{A0-Y-negative.cell_rise {{control {not caught}} {30000 undecided}} A0-Y-negative.cell_fall {{control {not caught}} {30000 undecided}}} 41 open,instance,fold,resistance,label,threshold}
+} -result {{{A0-Y-negative.cell_rise threshold} {{control {not caught}} {30000 undecided}} {A0-Y-negative.cell_rise knn} {{control {not caught}} {30000 undecided}} {A0-Y-negative.cell_fall threshold} {{control {not caught}} {30000 undecided}} {A0-Y-negative.cell_fall knn} {{control {not caught}} {30000 undecided}}} 41 open,instance,fold,resistance,label,threshold,knn}
 
 test defect-run-2 {the screen's data: every instance's twins, defect-free first, in one fold, at both voltages} -body {
     set data [yards::defect::read_csv [file join $tmp out mux2i_2 Y A0-Y-negative.cell_fall.csv]]

@@ -143,17 +143,18 @@ test threshold-refine-1 {the geometric midpoint below the smallest open caught, 
 } -result {1730.0 1730.0 {} {}}
 
 test threshold-require-1 {a required verdict that a dataset misses, or a screen that is missing, fails} -body {
-    set screens [dict create rise [entries {control {not caught} 30000.0 caught}] fall [entries {control {not caught} 30000.0 undecided}]]
+    set screens [dict create rise [dict create threshold [entries {control {not caught} 30000.0 caught}] knn [entries {control {not caught} 30000.0 caught}]] \
+        fall [dict create threshold [entries {control {not caught} 30000.0 undecided}] knn [entries {control {not caught} 30000.0 caught}]]]
     list [yards::screen::require $screens {30k caught control {not caught}}] \
         [yards::screen::require $screens {10k caught}] [catch {yards::screen::require $screens {30k}} message] $message \
         [catch {yards::screen::require $screens {30k found}} message] $message
-} -result {{{fall: 30k is undecided, not caught}} {{rise: no screen at 10k} {fall: no screen at 10k}} 1 {yards: requirements come as pairs of a resistance and a verdict, not '30k'} 1 {yards: a required verdict is caught or not caught, not 'found'}}
+} -result {{{fall threshold: 30k is undecided, not caught}} {{rise threshold: no screen at 10k} {rise knn: no screen at 10k} {fall threshold: no screen at 10k} {fall knn: no screen at 10k}} 1 {yards: requirements come as pairs of a resistance and a verdict, not '30k'} 1 {yards: a required verdict is caught or not caught, not 'found'}}
 
 test threshold-labels-1 {the labels file gives every row of every screen as tested in its fold} -body {
     set data [yards::defect::read_csv [file join $cases defect_small.csv]]
-    set lines [split [yards::screen::labels_text [yards::screen::dataset $data 1.80]] \n]
+    set lines [split [yards::screen::labels_text [yards::screen::screens $data 1.80]] \n]
     list [llength $lines] [lindex $lines 0] [lindex $lines 1] [lindex $lines 13] [lindex $lines 14] [lindex $lines end-1]
-} -result {26 open,instance,fold,resistance,label,threshold control,1,1,0.001,0,1 30000,1,1,0.001,0,0 30000,2,1,0.001,0,0 30000,6,3,30000,1,1}
+} -result {26 open,instance,fold,resistance,label,threshold,knn control,1,1,0.001,0,1,1 30000,1,1,0.001,0,0,0 30000,2,1,0.001,0,0,0 30000,6,3,30000,1,1,1}
 
 cleanupTests
 file delete -force $tmp

@@ -306,7 +306,7 @@ proc yards::defect::run {plan} {
         foreach dataset $kept {
             set path [file join $folder [dataset_name $dataset].csv]
             yards::write_file $path [csv_text $dataset $delays $volts $master $samples $foldList]
-            dict set screens [dataset_name $dataset] [yards::screen::dataset [read_csv $path] [yards::kit::record vdd]]
+            dict set screens [dataset_name $dataset] [yards::screen::screens [read_csv $path] [yards::kit::record vdd]]
             incr index
         }
         if {$round >= $refine} {
@@ -316,8 +316,15 @@ proc yards::defect::run {plan} {
         set added {}
         set index 0
         foreach dataset $kept {
-            set value [yards::screen::refinement [dict get $screens [dataset_name $dataset]]]
-            if {$value ne "" && $value ni [dict get $dataset ohms]} {
+            # the refinement serves both screens, so that the finding separates them
+            set values {}
+            dict for {kind entries} [dict get $screens [dataset_name $dataset]] {
+                set value [yards::screen::refinement $entries]
+                if {$value ne "" && $value ni [dict get $dataset ohms] && $value ni $values} {
+                    lappend values $value
+                }
+            }
+            foreach value $values {
                 if {$value ni $master} {
                     lappend master $value
                 }
@@ -328,8 +335,9 @@ proc yards::defect::run {plan} {
                     }
                 }
                 dict lappend added [dataset_name $dataset] [ohms_text $value]
-                lset kept $index [dict set dataset ohms [lsort -real [list {*}[dict get $dataset ohms] $value]]]
+                set dataset [dict set dataset ohms [lsort -real [list {*}[dict get $dataset ohms] $value]]]
             }
+            lset kept $index $dataset
             incr index
         }
         if {[dict size $added] == 0} {

@@ -8,6 +8,7 @@ namespace eval yards::screen {
     variable overkill_line {1 10}
     # 95 % two-sided normal quantile of the Wilson interval
     variable z 1.959963984540054
+    variable neighbours 5
 }
 
 # threshold search
@@ -93,6 +94,116 @@ proc yards::screen::threshold_screen {rows feature} {
         threshold_label [dict get $thresholds [dict get $row fold]] [lindex [dict get $row delays] $feature]
     }]
     return [dict create labels $predicted thresholds $thresholds]
+}
+
+# kNN screen
+
+# A row is an open when C_overkill + C_escape times its defective votes exceeds C_overkill times k,
+# that is when the share of defective votes exceeds beta
+proc yards::screen::vote {votes} {
+    variable overkill_cost
+    variable escape_cost
+    variable neighbours
+    return [expr {($overkill_cost + $escape_cost) * $votes > $overkill_cost * $neighbours}]
+}
+
+# mean and population standard deviation of every feature over the rows, as StandardScaler takes them
+proc yards::screen::scaling {vectors} {
+    set count [llength $vectors]
+    if {$count == 0} {
+        yards::fail "scaling needs one defect-free training row at least"
+    }
+    set means {}
+    set deviations {}
+    for {set index 0} {$index < [llength [lindex $vectors 0]]} {incr index} {
+        set sum 0.0
+        foreach vector $vectors {
+            set sum [expr {$sum + [lindex $vector $index]}]
+        }
+        set mean [expr {$sum / $count}]
+        set squares 0.0
+        foreach vector $vectors {
+            set squares [expr {$squares + ([lindex $vector $index] - $mean) ** 2}]
+        }
+        set deviation [expr {sqrt($squares / $count)}]
+        if {$deviation == 0} {
+            yards::fail "feature $index has no spread over the defect-free training rows"
+        }
+        lappend means $mean
+        lappend deviations $deviation
+    }
+    return [list $means $deviations]
+}
+
+proc yards::screen::scaled {vector means deviations} {
+    lmap value $vector mean $means deviation $deviations {expr {($value - $mean) / $deviation}}
+}
+
+# The labels of the test vectors by the k nearest training vectors in Euclidean distance. Training
+# rows at equal distance are taken in their order, which only the control's identical twins give.
+proc yards::screen::nearest {training labels tests} {
+    variable neighbours
+    if {[llength $training] < $neighbours} {
+        yards::fail "kNN needs $neighbours training rows at least, not [llength $training]"
+    }
+    set result {}
+    foreach test $tests {
+        set distances {}
+        set index 0
+        foreach vector $training {
+            set sum 0.0
+            foreach a $vector b $test {
+                set sum [expr {$sum + ($a - $b) * ($a - $b)}]
+            }
+            lappend distances [list $sum $index]
+            incr index
+        }
+        set votes 0
+        foreach entry [lrange [lsort -real -index 0 $distances] 0 [expr {$neighbours - 1}]] {
+            incr votes [lindex $labels [lindex $entry 1]]
+        }
+        lappend result [vote $votes]
+    }
+    return $result
+}
+
+# Each row as tested in its fold: the delays at every voltage, scaled by the mean and standard
+# deviation of the fold's defect-free training rows, against the five nearest training rows
+proc yards::screen::knn_screen {rows} {
+    set folds [lsort -integer -unique [lmap row $rows {dict get $row fold}]]
+    if {[llength $folds] < 2} {
+        yards::fail "cross-validation needs two folds at least, not [llength $folds]"
+    }
+    set labels [lrepeat [llength $rows] ""]
+    foreach fold $folds {
+        set good {}
+        foreach row $rows {
+            if {[dict get $row fold] != $fold && ![dict get $row label]} {
+                lappend good [dict get $row delays]
+            }
+        }
+        lassign [scaling $good] means deviations
+        set training {}
+        set trainingLabels {}
+        set tests {}
+        set places {}
+        set index 0
+        foreach row $rows {
+            set vector [scaled [dict get $row delays] $means $deviations]
+            if {[dict get $row fold] != $fold} {
+                lappend training $vector
+                lappend trainingLabels [dict get $row label]
+            } else {
+                lappend tests $vector
+                lappend places $index
+            }
+            incr index
+        }
+        foreach place $places label [nearest $training $trainingLabels $tests] {
+            lset labels $place $label
+        }
+    }
+    return $labels
 }
 
 # counts and figures
@@ -241,6 +352,26 @@ proc yards::screen::dataset {data nominal} {
     return $entries
 }
 
+# every open of a dataset and the control, screened by kNN in the same folds
+proc yards::screen::knn_dataset {data} {
+    set entries {}
+    set controls [control_values $data]
+    set opens [lmap value [dict get $data resistances] {expr {$value in $controls ? [continue] : $value}}]
+    foreach ohms [list control {*}$opens] {
+        set rows [open_rows $data $ohms]
+        set labels [knn_screen $rows]
+        set figures [figures [fold_counts $rows $labels]]
+        lappend entries [dict create ohms $ohms rows $rows labels $labels figures $figures \
+            verdict [verdict [dict get $figures pooled]]]
+    }
+    return $entries
+}
+
+# both screens of a dataset
+proc yards::screen::screens {data nominal} {
+    return [dict create threshold [dataset $data $nominal] knn [knn_dataset $data]]
+}
+
 # resistances of the defect-free rows
 proc yards::screen::control_values {data} {
     set values {}
@@ -292,12 +423,17 @@ proc yards::screen::refinement {entries} {
 
 # labels file
 
-proc yards::screen::labels_text {entries} {
-    set lines [list open,instance,fold,resistance,label,threshold]
-    foreach entry $entries {
-        foreach row [dict get $entry rows] label [dict get $entry labels] {
-            lappend lines [join [list [dict get $entry ohms] [dict get $row instance] [dict get $row fold] \
-                [dict get $row resistance] [dict get $row label] $label] ,]
+# Both screens' label for every row of every open's screen, as tested in its fold. The two screens
+# run on the same rows in the same order.
+proc yards::screen::labels_text {screens} {
+    set lines [list open,instance,fold,resistance,label,threshold,knn]
+    foreach threshold [dict get $screens threshold] knn [dict get $screens knn] {
+        if {[dict get $threshold ohms] ne [dict get $knn ohms] || [llength [dict get $threshold labels]] != [llength [dict get $knn labels]]} {
+            yards::fail "the two screens did not run on the same rows"
+        }
+        foreach row [dict get $threshold rows] label [dict get $threshold labels] other [dict get $knn labels] {
+            lappend lines [join [list [dict get $threshold ohms] [dict get $row instance] [dict get $row fold] \
+                [dict get $row resistance] [dict get $row label] $label $other] ,]
         }
     }
     return "[join $lines \n]\n"
@@ -317,59 +453,89 @@ proc yards::screen::average_text {averages key} {
     return "[format %.3f [dict get $entry mean]] ([dict get $entry folds])"
 }
 
-proc yards::screen::report_lines {name entries} {
-    set lines [list "$name, threshold screen at the nominal supply:" \
-        [format "  %-12s %-9s %-9s %-26s %-26s %-15s %-15s %-15s %-15s %-15s %-15s %s" open overkills escapes \
-            "open recall (95 %)" "overkill (95 %)" "open recall" "open prec." "open F1" "free recall" "free prec." "free F1" verdict]]
-    foreach entry $entries {
-        set ohms [dict get $entry ohms]
-        set pooled [dict get $entry figures pooled]
-        set averages [dict get $entry figures averages]
-        set verdict [dict get $entry verdict]
-        lassign [dict get $verdict recall] caught opens recallLow recallHigh
-        lassign [dict get $verdict overkill] overkills goods overkillLow overkillHigh
-        lappend lines [format "  %-12s %-9s %-9s %-26s %-26s %-15s %-15s %-15s %-15s %-15s %-15s %s" \
-            [expr {$ohms eq "control" ? "control" : [yards::defect::ohms_text $ohms]}] \
-            "$overkills/$goods" "[dict get $pooled fn]/$opens" \
-            "[percent [expr {double($caught) / $opens}]] ([percent $recallLow]-[percent $recallHigh])" \
-            "[percent [expr {double($overkills) / $goods}]] ([percent $overkillLow]-[percent $overkillHigh])" \
-            [average_text $averages defect.recall] [average_text $averages defect.precision] [average_text $averages defect.f1] \
-            [average_text $averages free.recall] [average_text $averages free.precision] [average_text $averages free.f1] \
-            [dict get $verdict verdict]]
+proc yards::screen::ohms_name {ohms} {
+    return [expr {$ohms eq "control" ? "control" : [yards::defect::ohms_text $ohms]}]
+}
+
+proc yards::screen::report_lines {name screens} {
+    set lines {}
+    foreach {kind title} {threshold "threshold screen at the nominal supply" knn "kNN screen of the delays at every voltage"} {
+        set entries [dict get $screens $kind]
+        lappend lines "$name, $title:" \
+            [format "  %-12s %-9s %-9s %-26s %-26s %-15s %-15s %-15s %-15s %-15s %-15s %s" open overkills escapes \
+                "open recall (95 %)" "overkill (95 %)" "open recall" "open prec." "open F1" "free recall" "free prec." "free F1" verdict]
+        foreach entry $entries {
+            set pooled [dict get $entry figures pooled]
+            set averages [dict get $entry figures averages]
+            set verdict [dict get $entry verdict]
+            lassign [dict get $verdict recall] caught opens recallLow recallHigh
+            lassign [dict get $verdict overkill] overkills goods overkillLow overkillHigh
+            lappend lines [format "  %-12s %-9s %-9s %-26s %-26s %-15s %-15s %-15s %-15s %-15s %-15s %s" \
+                [ohms_name [dict get $entry ohms]] "$overkills/$goods" "[dict get $pooled fn]/$opens" \
+                "[percent [expr {double($caught) / $opens}]] ([percent $recallLow]-[percent $recallHigh])" \
+                "[percent [expr {double($overkills) / $goods}]] ([percent $overkillLow]-[percent $overkillHigh])" \
+                [average_text $averages defect.recall] [average_text $averages defect.precision] [average_text $averages defect.f1] \
+                [average_text $averages free.recall] [average_text $averages free.precision] [average_text $averages free.f1] \
+                [dict get $verdict verdict]]
+        }
+        set undecided [lmap entry $entries {expr {[dict get $entry verdict verdict] eq "undecided" ? [ohms_name [dict get $entry ohms]] : [continue]}}]
+        if {[llength $undecided]} {
+            lappend lines "  undecided: [join $undecided {, }]"
+        }
+        lappend lines ""
     }
-    set least [smallest_caught $entries]
-    lappend lines "  smallest open caught: [expr {$least eq "" ? "none" : [yards::defect::ohms_text $least]}]"
-    set undecided [lmap entry $entries {expr {[dict get $entry verdict verdict] eq "undecided" ? [dict get $entry ohms] : [continue]}}]
-    if {[llength $undecided]} {
-        lappend lines "  undecided: [join [lmap ohms $undecided {expr {$ohms eq "control" ? "control" : [yards::defect::ohms_text $ohms]}}] {, }]"
+
+    # the two side by side
+    lappend lines "$name, the screens compared (overkills and escapes, verdict):" \
+        [format "  %-12s %-32s %s" open threshold kNN]
+    foreach threshold [dict get $screens threshold] knn [dict get $screens knn] {
+        set cells {}
+        foreach entry [list $threshold $knn] {
+            lappend cells "[dict get $entry figures pooled fp] + [dict get $entry figures pooled fn], [dict get $entry verdict verdict]"
+        }
+        lappend lines [format "  %-12s %-32s %s" [ohms_name [dict get $threshold ohms]] {*}$cells]
     }
+    set least {}
+    foreach kind {threshold knn} {
+        set value [smallest_caught [dict get $screens $kind]]
+        lappend least [expr {$value eq "" ? "none" : [yards::defect::ohms_text $value]}]
+    }
+    lappend lines "  smallest open caught: threshold [lindex $least 0], kNN [lindex $least 1]"
     return $lines
 }
 
-# Every dataset's verdict at each required open: pairs of a resistance (or control) and the
-# verdict it must have. Returns the misses, one line each.
+# Every dataset's verdict, in both screens, at each required open: pairs of a resistance (or
+# control) and the verdict it must have. Returns the misses, one line each.
 proc yards::screen::require {screens pairs} {
     if {[llength $pairs] == 0 || [llength $pairs] % 2} {
         yards::fail "requirements come as pairs of a resistance and a verdict, not '$pairs'"
     }
+    foreach {ohms wanted} $pairs {
+        if {$wanted ni {caught {not caught}}} {
+            yards::fail "a required verdict is caught or not caught, not '$wanted'"
+        }
+    }
     set misses {}
-    dict for {name entries} $screens {
-        foreach {ohms wanted} $pairs {
-            if {$wanted ni {caught {not caught}}} {
-                yards::fail "a required verdict is caught or not caught, not '$wanted'"
+    dict for {name kinds} $screens {
+        foreach kind {threshold knn} {
+            if {![dict exists $kinds $kind]} {
+                lappend misses "$name: no $kind screen"
+                continue
             }
-            set value [expr {$ohms eq "control" ? "control" : [yards::netlist::value $ohms]}]
-            set found ""
-            foreach entry $entries {
-                if {[dict get $entry ohms] eq $value || ($value ne "control" && [dict get $entry ohms] ne "control"
-                        && [dict get $entry ohms] == $value)} {
-                    set found [dict get $entry verdict verdict]
+            foreach {ohms wanted} $pairs {
+                set value [expr {$ohms eq "control" ? "control" : [yards::netlist::value $ohms]}]
+                set found ""
+                foreach entry [dict get $kinds $kind] {
+                    set own [dict get $entry ohms]
+                    if {$own eq $value || ($value ne "control" && $own ne "control" && $own == $value)} {
+                        set found [dict get $entry verdict verdict]
+                    }
                 }
-            }
-            if {$found eq ""} {
-                lappend misses "$name: no screen at $ohms"
-            } elseif {$found ne $wanted} {
-                lappend misses "$name: $ohms is $found, not $wanted"
+                if {$found eq ""} {
+                    lappend misses "$name $kind: no screen at $ohms"
+                } elseif {$found ne $wanted} {
+                    lappend misses "$name $kind: $ohms is $found, not $wanted"
+                }
             }
         }
     }

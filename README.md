@@ -25,7 +25,7 @@ Every default path, such as the build folder (`build/`) with its netlists, recor
 | `yards::characterize` | built (nominal tables, Monte Carlo sigma) |
 | `yards::write_lvf` | built |
 | `yards::compare_shipped` | built (the sign-off's reference group on the unpruned libraries, extracted and plain, with medians, histograms and findings) |
-| `yards::defect_screen` | the open, the supply sweep, the Monte Carlo population and the threshold screen with its verdicts are built, with their data in `build/defect/` and the screen of `make qa` in `reports/defect_mux2i_2_Y_tt_025C_1v80.txt`; the kNN screen and the comparison of the two are not built yet (rows `statement:defect_screen/knn` and `/comparison`) |
+| `yards::defect_screen` | built (series open, supply sweep, Monte Carlo population, threshold and kNN screens compared, with a scikit-learn peer), with the data in `build/defect/` and the screen of `make qa` in `reports/defect_mux2i_2_Y_tt_025C_1v80.txt` |
 | `yards::report_findings` | not built yet: fails with its row `statement:report_findings` |
 
 ## Set-up and use
