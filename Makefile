@@ -19,7 +19,7 @@ DEFECT_CI := -cell mux2i_2 -open Y -ohms '1k 3k 10k 30k' -vdd sweep -mc 40 -seed
 	-refine 0 -require '30k caught control {not caught}'
 
 .PHONY: qa ci test unit lib left-out plain shipped readback paths map map-release paths-release disable \
-	extract release-check release-signoff deps study proof-sigma signoff defect clean
+	extract release-check release-signoff deps study proof-sigma signoff defect peer clean
 
 # flows/qa.tcl merges the library, checks its left-out groups and writes the release with its report
 qa: deps
@@ -27,7 +27,7 @@ qa: deps
 	$(MAKE) plain PLAIN_CELLS="$(RELEASE_CELLS)"
 	$(MAKE) shipped SHIPPED="-config signoff/candidates_release.toml -plain signoff/candidates_plain_release.toml -report reports/shipped_$(CORNER).txt"
 	$(MAKE) readback disable map paths map-release paths-release release-signoff
-	$(MAKE) defect
+	$(MAKE) defect peer
 
 # the library is the header, the cell groups that write_lvf kept, and a closing brace, under a
 # list of these parts with their SHA-256 that every reader of the library checks
@@ -85,6 +85,10 @@ extract:
 defect:
 	tclsh flows/defect.tcl $(DEFECT) -jobs $(JOBS)
 
+# the scikit-learn peer on the datasets that the defect screen has just written
+peer:
+	YARDS_DEFECT_DIR=build/defect/mux2i_2/Y python3 -m pytest -q -p no:cacheprovider tests/peer
+
 # the committed release library: digest of its inputs and the second method on its sigma
 release-check:
 	tclsh flows/release_check.tcl -library $(RELEASE) -report reports/release_$(CORNER).txt -jobs $(JOBS)
@@ -100,7 +104,7 @@ unit:
 test: deps
 	@echo "== part: unit tests"; time $(MAKE) --no-print-directory unit
 	@echo "== part: CI sample, library, read-back, mapping, timed paths, plain library, shipped comparison"; time $(MAKE) --no-print-directory ci
-	@echo "== part: defect screen of mux2i_2, open on Y, A0 to Y"; time $(MAKE) --no-print-directory defect DEFECT="$(DEFECT_CI)"
+	@echo "== part: defect screen of mux2i_2, open on Y, A0 to Y, and its peer"; time $(MAKE) --no-print-directory defect peer DEFECT="$(DEFECT_CI)"
 	@echo "== part: sign-off"; time $(MAKE) --no-print-directory signoff
 	@echo "== part: release library, extraction of its cells, digest, sigma, sign-off, mapping, timed paths"; time $(MAKE) --no-print-directory extract release-check release-signoff map-release paths-release
 

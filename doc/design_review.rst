@@ -46,8 +46,8 @@ The design review of the plan found fourteen faults, R1 to R14. The table gives 
    * - R7
      - With twin data that carry no defect effect, both screens fail every part, and a rule of "at least 90 % of defects failed" then calls a zero open caught.
      - high
-     - The threshold screen calls an open caught only when the pooled recall of the opens is at least 90 % and the pooled overkill at most 10 %, each with its 95 % Wilson interval wholly on its side of the line, and lists every undecided verdict. The control labels the 1 mOhm twins as opens and must be decided not caught. The kNN screen is not built.
-     - ``tests/threshold.test``: ``threshold-verdict-1`` to ``threshold-verdict-3``, ``threshold-control-1``. ``tests/defect_open.test``: ``defect-run-3``. CI's defect part requires the control decided not caught. kNN: ``statement:defect_screen/knn``
+     - The threshold screen calls an open caught only when the pooled recall of the opens is at least 90 % and the pooled overkill at most 10 %, each with its 95 % Wilson interval wholly on its side of the line, and lists every undecided verdict. The kNN screen keeps the same rules. The control labels the 1 mOhm twins as opens and must be decided not caught in both screens.
+     - ``tests/threshold.test``: ``threshold-verdict-1`` to ``threshold-verdict-3``, ``threshold-control-1``. ``tests/knn.test``: ``knn-case-1``, ``knn-control-1``. ``tests/defect_open.test``: ``defect-run-3``. CI's defect part requires the control decided not caught in both screens
    * - R8
      - The input ramp ignored the slew derate (1.0 for hd, 0.75 for hdll), which put the delay 31 % off at a 1.5 ns index on a proxy cell.
      - medium
@@ -76,8 +76,8 @@ The design review of the plan found fourteen faults, R1 to R14. The table gives 
    * - R13
      - At the chosen operating point opens of 3 kOhm and more are 5 to 8 sigma and caught by any screen, while 1 kOhm sits on the 90 % line by binomial noise, so the finding cannot separate the screens. Unscaled distances are ruled by the low-voltage features, which separate least.
      - medium
-     - Every rate is printed with its interval, and each round of ``-refine`` (two by default) adds the geometric midpoint between a dataset's smallest open caught and the open below it. The kNN screen, with its features scaled per voltage, is not built. In the CI run of A0 to Y, 1 kOhm moves the defect-free mean by 2.3 standard deviations at 1.80 V and by 0.3 at 1.28 V.
-     - ``tests/threshold.test``: ``threshold-refine-1``. ``tests/defect.test``: ``defect-refine-1`` (30 kOhm caught, 1 kOhm not: rounds add 5.48 kOhm and 2.34 kOhm). kNN and the comparison: ``statement:defect_screen/knn``, ``statement:defect_screen/comparison``, ``statement:proof/knn_peer``
+     - Every rate is printed with its interval, and each round of ``-refine`` (two by default) adds, for each screen, the geometric midpoint between a dataset's smallest open caught and the open below it. The kNN features are scaled per voltage by the mean and standard deviation of the fold's defect-free training rows. In the CI run of A0 to Y, 1 kOhm moves the defect-free mean by 2.3 standard deviations at 1.80 V and by 0.3 at 1.28 V.
+     - ``tests/threshold.test``: ``threshold-refine-1``. ``tests/defect.test``: ``defect-refine-1`` (rounds add 5.48 kOhm and 2.34 kOhm). ``tests/knn.test``: ``knn-scale-1``, ``knn-scale-2`` (scaling by every row gives another label)
    * - R14
      - The sigma second method with few samples misses its ratio of 0.67 to 1.5 by chance (29 % of the time at 5 samples, 0.03 % at 50).
      - medium
@@ -180,8 +180,8 @@ A third reading of the plan, with its changes to the decks, the Monte Carlo and 
    * - R21
      - The 1 mOhm control twin equals its instance, so every training row has an identical copy with the other label. kNN then labels every row defective, and the defect-free precision is 0/0 in every fold.
      - high
-     - A fold whose denominator is zero leaves that figure's average, the figure says over how many folds it was averaged, and the verdicts rest on pooled counts. The threshold screen is built, the kNN screen is not.
-     - ``tests/threshold.test``: ``threshold-figures-1``, ``threshold-figures-2``, ``threshold-control-1`` (the defect-free precision averaged over 0 folds). CI's defect part runs the control end to end. kNN: ``statement:defect_screen/knn``, ``statement:proof/knn_peer``
+     - A fold whose denominator is zero leaves that figure's average, the figure says over how many folds it was averaged, and the verdicts rest on pooled counts. Both screens share the figures.
+     - ``tests/threshold.test``: ``threshold-figures-1``, ``threshold-figures-2``, ``threshold-control-1`` (the defect-free precision averaged over 0 folds). ``tests/knn.test``: ``knn-control-1`` (every row fails, in both orders of equal distances), ``knn-case-1``. CI's defect part runs the control end to end
    * - R22
      - At 20 instances the Wilson interval of 20 of 20 recall is 0.839 to 1 and of 0 of 20 overkill 0 to 0.161, so every verdict in CI is undecided, even at 30 kOhm.
      - medium

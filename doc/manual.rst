@@ -381,9 +381,9 @@ Makefile targets
    * - target
      - what it runs
    * - ``qa``
-     - ``deps``, then ``flows/qa.tcl`` (``load_kit``, ``extract``, ``characterize`` with 100 samples of seed 11 on the full kit index, ``write_lvf``, ``lib``, ``left-out`` and the release step), ``plain`` on every mission cell, ``shipped`` on both candidate libraries into ``reports/shipped_CORNER.txt``, ``readback``, ``disable``, ``map``, ``paths``, ``map-release``, ``paths-release``, ``release-signoff`` and ``defect`` (``DEFECT``: mux2i_2, open on Y, 100 instances, every arc, two rounds of refinement, into ``reports/defect_mux2i_2_Y_CORNER.txt``)
+     - ``deps``, then ``flows/qa.tcl`` (``load_kit``, ``extract``, ``characterize`` with 100 samples of seed 11 on the full kit index, ``write_lvf``, ``lib``, ``left-out`` and the release step), ``plain`` on every mission cell, ``shipped`` on both candidate libraries into ``reports/shipped_CORNER.txt``, ``readback``, ``disable``, ``map``, ``paths``, ``map-release``, ``paths-release``, ``release-signoff``, ``defect`` (``DEFECT``: mux2i_2, open on Y, 100 instances, every arc, two rounds of refinement, into ``reports/defect_mux2i_2_Y_CORNER.txt``) and ``peer``
    * - ``test``
-     - ``deps``, ``unit`` (``tclsh tests/all.tcl``), ``ci``, ``defect`` with ``DEFECT_CI`` (mux2i_2, open on Y, A0 to Y, both edges, 40 instances, the statement's four resistances, no refinement, 30 kOhm required caught and the control not caught), ``signoff``, then ``extract``, ``release-check``, ``release-signoff``, ``map-release`` and ``paths-release``
+     - ``deps``, ``unit`` (``tclsh tests/all.tcl``), ``ci``, ``defect`` with ``DEFECT_CI`` (mux2i_2, open on Y, A0 to Y, both edges, 40 instances, the statement's four resistances, no refinement, 30 kOhm required caught and the control not caught) and ``peer``, ``signoff``, then ``extract``, ``release-check``, ``release-signoff``, ``map-release`` and ``paths-release``
    * - ``ci``
      - ``deps``, then ``flows/ci.tcl`` (nominal full grids of inv_1, nand2_1, buf_8 and nor4b_1 at tt_025C_1v80, refined, and 50 Monte Carlo samples at the two-by-two corners of every arc and the kit index's middle point), ``lib``, ``left-out``, ``readback``, ``map``, ``paths``, ``plain`` and ``shipped``
    * - ``lib``
@@ -412,6 +412,8 @@ Makefile targets
      - timed paths and SDF of the release design against the release library
    * - ``defect``
      - ``flows/defect.tcl``: extracts the cell, then ``defect_screen`` with the options in ``DEFECT`` and prints its summary. Besides ``defect_screen``'s options it takes ``-report PATH`` (the summary with its command, commit and run time) and ``-require PAIRS`` (a resistance or ``control`` and the verdict that both screens of every dataset must reach there, failing the target otherwise). ``DEFECT_CI`` requires ``30k caught control {not caught}``
+   * - ``peer``
+     - the pytest peer of both screens (``tests/peer``) on every dataset in ``build/defect/mux2i_2/Y``: the same label on every row and the same overkill and escape counts, with scikit-learn's ``KNeighborsClassifier`` and a threshold search of its own
    * - ``disable``
      - ``flows/disable_check.tcl``: disable playback from an independent deck (``-build DIR`` sets the build folder, a relative one counted from the current folder)
    * - ``study``
@@ -419,7 +421,7 @@ Makefile targets
    * - ``proof-sigma``
      - ``flows/proof_sigma.tcl``: the independent sigma run, into ``reports/proof_sigma.txt``
    * - ``deps``
-     - ``.ci/deps.sh``: Debian's tcl, tcllib and tcl-dev where missing, liberty-parser 0.0.29 from PyPI, and a check that ngspice, Magic, Netgen, Yosys, OpenSTA, ``signoff`` and the kit are present
+     - ``.ci/deps.sh``: Debian's tcl, tcllib and tcl-dev where missing, liberty-parser 0.0.29, numpy, scikit-learn and pytest from PyPI, and a check that ngspice, Magic, Netgen, Yosys, OpenSTA, ``signoff`` and the kit are present
    * - ``signoff``
      - ``flows/parts.tcl`` on both merged libraries, then ``signoff run signoff/yards.toml`` and ``signoff run signoff/yards_plain.toml``
    * - ``clean``
