@@ -19,6 +19,14 @@ if ! (cd / && python3 -c "import liberty.parser") >/dev/null 2>&1; then
     (cd / && python3 -c "import liberty.parser") || { echo "deps: liberty-parser did not install" >&2; exit 1; }
 fi
 
+# the defect screens' peer, asked from / for the same reason
+if ! (cd / && python3 -c "import sklearn, pytest") >/dev/null 2>&1; then
+    python3 -m pip install --quiet numpy==2.4.6 scikit-learn==1.9.1 pytest==9.2.0
+fi
+for module in numpy sklearn pytest; do
+    (cd / && python3 -c "import $module") >/dev/null 2>&1 || { echo "deps: python module $module did not install" >&2; exit 1; }
+done
+
 # tools of the machine kind, which no registry serves: fail early and by name
 missing=()
 for tool in ngspice magic netgen yosys sta signoff; do
