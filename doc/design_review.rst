@@ -56,8 +56,8 @@ The design review of the plan found fourteen faults, R1 to R14. The table gives 
    * - R9
      - At beta = 1/3 the threshold screen has exact cost ties (two overkills against one escape), settled by floating-point rounding.
      - medium
-     - The costs stay the integers 1 and 2, every cost is an integer, and thresholds sit midway between distinct training delays, so no rounding decides a tie. Equal costs go to fewer overkills, then to the lower threshold. The peer is not built.
-     - ``tests/threshold.test``: ``threshold-fit-1`` (a tie in both row orders), ``threshold-fit-2`` (repeated delays), ``threshold-fit-4`` (two overkills against one escape). The planted fault ``beta_inverted`` in ``signoff/yards.toml``. Peer: ``statement:proof/knn_peer``
+     - The costs stay the integers 1 and 2, every cost is an integer, and thresholds sit midway between distinct training delays, so no rounding decides a tie. Equal costs go to fewer overkills, then to the lower threshold. The kNN vote is the integer rule 3 votes > 5. The pytest peer searches its own threshold and runs scikit-learn's kNN on the same datasets, and must give the same label on every row.
+     - ``tests/threshold.test``: ``threshold-fit-1`` (a tie in both row orders), ``threshold-fit-2`` (repeated delays), ``threshold-fit-4`` (two overkills against one escape). ``tests/knn.test``: ``knn-vote-1``, ``knn-vote-2``. ``tests/peer/test_screens.py`` on every dataset of CI's defect run (``make peer``) and on hand cases. The planted fault ``beta_inverted`` in ``signoff/yards.toml``
    * - R10
      - With every cell in every sample deck, each transient also solves the idle cells (362 ms a point against 59 ms), so full-grid Monte Carlo costs hours of core time.
      - high
@@ -77,7 +77,7 @@ The design review of the plan found fourteen faults, R1 to R14. The table gives 
      - At the chosen operating point opens of 3 kOhm and more are 5 to 8 sigma and caught by any screen, while 1 kOhm sits on the 90 % line by binomial noise, so the finding cannot separate the screens. Unscaled distances are ruled by the low-voltage features, which separate least.
      - medium
      - Every rate is printed with its interval, and each round of ``-refine`` (two by default) adds, for each screen, the geometric midpoint between a dataset's smallest open caught and the open below it. The kNN features are scaled per voltage by the mean and standard deviation of the fold's defect-free training rows. In the CI run of A0 to Y, 1 kOhm moves the defect-free mean by 2.3 standard deviations at 1.80 V and by 0.3 at 1.28 V.
-     - ``tests/threshold.test``: ``threshold-refine-1``. ``tests/defect.test``: ``defect-refine-1`` (rounds add 5.48 kOhm and 2.34 kOhm). ``tests/knn.test``: ``knn-scale-1``, ``knn-scale-2`` (scaling by every row gives another label)
+     - ``tests/threshold.test``: ``threshold-refine-1``. ``tests/defect.test``: ``defect-refine-1`` (rounds add 5.48 kOhm and 2.34 kOhm). ``tests/knn.test``: ``knn-scale-1``, ``knn-scale-2`` (scaling by every row gives another label). The peer scales with ``StandardScaler`` fitted on the same rows
    * - R14
      - The sigma second method with few samples misses its ratio of 0.67 to 1.5 by chance (29 % of the time at 5 samples, 0.03 % at 50).
      - medium
@@ -181,7 +181,7 @@ A third reading of the plan, with its changes to the decks, the Monte Carlo and 
      - The 1 mOhm control twin equals its instance, so every training row has an identical copy with the other label. kNN then labels every row defective, and the defect-free precision is 0/0 in every fold.
      - high
      - A fold whose denominator is zero leaves that figure's average, the figure says over how many folds it was averaged, and the verdicts rest on pooled counts. Both screens share the figures.
-     - ``tests/threshold.test``: ``threshold-figures-1``, ``threshold-figures-2``, ``threshold-control-1`` (the defect-free precision averaged over 0 folds). ``tests/knn.test``: ``knn-control-1`` (every row fails, in both orders of equal distances), ``knn-case-1``. CI's defect part runs the control end to end
+     - ``tests/threshold.test``: ``threshold-figures-1``, ``threshold-figures-2``, ``threshold-control-1`` (the defect-free precision averaged over 0 folds). ``tests/knn.test``: ``knn-control-1`` (every row fails, in both orders of equal distances), ``knn-case-1``. CI's defect part runs the control end to end, and the peer compares its labels
    * - R22
      - At 20 instances the Wilson interval of 20 of 20 recall is 0.839 to 1 and of 0 of 20 overkill 0 to 0.161, so every verdict in CI is undecided, even at 30 kOhm.
      - medium

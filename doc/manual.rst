@@ -200,6 +200,10 @@ The instances need only the delay, so an edge's window ends 2.5 times the nomina
    :header-rows: 1
    :widths: 38 62
 
+.. list-table::
+   :header-rows: 1
+   :widths: 38 62
+
    * - file
      - contents
    * - ``build/defect/CELL/NET/ARC.cell_EDGE.csv``
@@ -245,10 +249,72 @@ Verdicts, control and refinement
 
 The control screens the defect-free rows against their own twins labelled as opens, which gives every training row an identical copy with the other label, so the screen fails every row and the defect-free precision has no fold to average. It must be decided not caught in both screens, and the kNN screen fails every control row for the same reason: two of its five nearest rows at least are twins labelled as opens. The smallest open caught is the least resistance whose verdict is caught. With ``-refine`` rounds (two by default), the resistance list of a dataset gains, each round, the geometric midpoint between its smallest open caught and the open below it in each screen, rounded to three digits, and the new edges are simulated in the instances' own sections, so the finding separates the two screens where they differ. At 20 instances no verdict can be decided, because the Wilson interval of 20 of 20 reaches down to 83.9 %. From 35 instances, 35 of 35 and 0 of 35 are decided.
 
+Peer
+~~~~
+
+``tests/peer/screens.py`` recomputes both screens from each dataset file with numpy and scikit-learn and compares them row by row with its labels file: the threshold by a search of its own on the delay at 1.8 V with the costs of 1 and 2, and the kNN screen with ``StandardScaler`` fitted on the defect-free training rows and ``KNeighborsClassifier`` (five neighbours, brute force, Euclidean), a row failing on two defective votes or more. It reads both files by column name and fails on a truncated file, a garbled field, a wrong header, a row count that does not match the screens, and a labels file without both screens. ``make peer`` runs ``python3 -m pytest tests/peer`` with ``YARDS_DEFECT_DIR`` set to ``build/defect/mux2i_2/Y``, so CI compares the datasets that its own defect part has just written, and a folder without datasets fails. Without the variable only the hand cases in ``tests/cases/peer`` run.
+
+Findings on mux2i_2
+~~~~~~~~~~~~~~~~~~~
+
+``make defect JOBS=8`` at commit a229258 (the defect part of ``make qa``, reports/defect_mux2i_2_Y_tt_025C_1v80.txt) screened an open on Y over 100 instances on every arc of mux2i_2, at 18 voltages, with two rounds of refinement. The kNN screen of the multi-voltage signature caught a smaller open than the single threshold on every one of the eight datasets, and the threshold caught a smaller one on none. 1 kOhm is the least resistance of the list, so where kNN catches it, its smallest open may lie lower still. The peer gave the same labels on every row of every screen (39 tests passed).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 14 14 23 23
+
+   * - dataset
+     - threshold, smallest caught
+     - kNN, smallest caught
+     - threshold at 1 kOhm: overkills + escapes, F1
+     - kNN at 1 kOhm: overkills + escapes, F1
+   * - A0-Y-negative.cell_rise
+     - 1.73 kOhm
+     - 1 kOhm
+     - 23 + 9, 0.852
+     - 0 + 1, 0.995
+   * - A0-Y-negative.cell_fall
+     - 2.28 kOhm
+     - 1 kOhm
+     - 17 + 11, 0.865
+     - 0 + 2, 0.989
+   * - S-Y-positive.cell_rise
+     - 4.05 kOhm
+     - 1.73 kOhm
+     - 34 + 20, 0.745
+     - 11 + 2, 0.940
+   * - S-Y-positive.cell_fall
+     - 3 kOhm
+     - 1 kOhm
+     - 45 + 16, 0.732
+     - 4 + 2, 0.970
+   * - S-Y-negative.cell_rise
+     - 1.73 kOhm
+     - 1 kOhm
+     - 15 + 8, 0.889
+     - 0 + 0, 1.000
+   * - S-Y-negative.cell_fall
+     - 1.73 kOhm
+     - 1 kOhm
+     - 36 + 4, 0.831
+     - 3 + 2, 0.975
+   * - A1-Y-negative.cell_rise
+     - 2.28 kOhm
+     - 1 kOhm
+     - 35 + 9, 0.805
+     - 0 + 0, 1.000
+   * - A1-Y-negative.cell_fall
+     - 1.73 kOhm
+     - 1 kOhm
+     - 35 + 5, 0.830
+     - 1 + 0, 0.995
+
+Counts are over the 100 defect-free instances and the 100 opens, and F1 is the opens' F1 averaged over the ten folds. At 3 kOhm the threshold's F1 lies between 0.972 and 1.000 and kNN's between 0.995 and 1.000, and at 10 kOhm and 30 kOhm both screens catch every open with no overkill. In CI's run of A0 to Y (40 instances, commit 1f76c72), 1 kOhm moved the mean rise delay by 2.9 ps at 1.28 V and by 3.9 ps at 1.95 V, while the defect-free standard deviation fell from 9.0 ps to 1.3 ps, so the open's shift and the population's spread follow the supply differently. How much of kNN's gain comes from that, and how much from the delays of one instance moving together across the sweep, was not measured.
+
 Parts not built yet
 -------------------
 
-The code is built for the eight cells of the statement of work at tt_025C_1v80. CI characterises four of them afresh (inv_1, nand2_1, buf_8 and nor4b_1), and ``make qa`` all eight into the release library, which CI judges on every landing. The following parts are not built yet, and each stands in ``signoff/pending`` under the key given.
+The code is built for the eight cells of the statement of work at tt_025C_1v80, and the defect screen for combinational arcs. CI characterises four of them afresh (inv_1, nand2_1, buf_8 and nor4b_1), and ``make qa`` all eight into the release library, which CI judges on every landing. The following parts are not built yet, and each stands in ``signoff/pending`` under the key given.
 
 .. list-table::
    :header-rows: 1
@@ -671,6 +737,8 @@ release: extraction of eight cells, digest, sigma, sign-off, mapping, timed path
 whole ``.ci/run``, with ``make deps``                                               43.7 min
 ==================================================================================  =========
 
+A later run at commit 1f76c72, which added the defect screen's open, sweep and population with its CI part, passed the same way in 3534 s (58.9 min). Most of it shared the machine with other runs of up to eight ngspice workers, so each part took longer than on the machine alone: unit tests 10.4 min (769 cases), CI sample 32.8 min, defect screen of mux2i_2 (A0 to Y, 40 instances, 7280 transients) 3.1 min, sign-off with three faults 2.2 min, release 10.1 min. The peer of the defect screens joined CI after that run.
+
 The release check's second method ran at 114 entries, and none lay outside 0.8 to 1.25 (medians per class 1.000 to 1.007, range 0.938 to 1.101). The earlier run at commit f3da493, on the machine alone, took 31.9 minutes: 4.9 for the unit tests (644 cases), 20.5 for the CI sample, 1.5 for the sign-off and 4.9 for the release. Since then the unit tests gained the energy check at the largest point of every CI cell, the samples of fa_1 at two steps and the cut test of fa_1, and the release check runs a step test at each check point.
 
 In the run at f3da493, ``make release-check`` took 189 s (the second method at 114 entries), and the timed paths of the release design played back 88 paths in 216 side states. An earlier run at commit e9e2dfd, with the release design in two chains and six cores busy with ``make qa``, took 46.7 minutes, of which the release timed paths took about 12 minutes in 964 side states.
@@ -693,5 +761,7 @@ whole ``make qa``                                                               
 ==================================================================================================  ============
 
 The last two parts are read from the times of the files they wrote. The Monte Carlo took 5382 s against 4146 s in the cold run at commit 7cd5232 (the same 358,000 points); the run at 5643ee8 carries the load of every point on a 0 V source and sets every output's load at every point, and the two runs were not compared deck by deck, so the share of each change in the difference is not known. No arc's step was halved in this run, and no group was left out. Its shipped report gives a kit median of 7.99 % for the extracted release library and 14.35 % for the plain one. That report names its commit "with uncommitted changes", because ``make qa`` had just rewritten the release library and its report; reports now leave out those files when they name the commit.
+
+The defect part of ``make qa`` (``make defect peer JOBS=8`` at commit a229258, mux2i_2 with an open on Y, 100 instances, eight arc datasets, 18 voltages, two rounds of refinement) took 1145 s: 609 s for the first 72,000 transients, then 189 s and 251 s for the two refinement rounds of 16,200 transients each, whose new resistances run in the longer window of an open without a nominal delay. Its first 11 minutes shared the machine with the release part of a two-worker CI run. The first part alone (no screens, no refinement) took 645 s at commit 1f76c72 with the machine to itself. Both lie within the 30 minutes that the defect screen may take in ``make qa``.
 
 The independent sigma run of ``make proof-sigma`` (reports/proof_sigma.txt, commit d8d6dde) took 9570 s on six workers for the four CI cells, before sample decks held one cell each.
