@@ -13,21 +13,27 @@ RELEASE_CELLS := o311a_1 mux2i_2 fa_1 ebufn_4 nor4b_1 buf_8 inv_1 nand2_1
 SHIPPED ?= -config signoff/candidates.toml -plain signoff/yards_plain.toml -report build/qa/shipped.txt
 DEFECT ?= -cell mux2i_2 -open Y -ohms '1k 3k 10k 30k' -vdd sweep -mc 100 -seed 11 \
 	-report reports/defect_mux2i_2_Y_$(CORNER).txt
+FINDINGS ?= build/qa/findings.txt
 # CI's part of the defect screen: A0 to Y, both edges, 40 instances, no refinement; 30 kOhm must
 # be decided caught and the control decided not caught
 DEFECT_CI := -cell mux2i_2 -open Y -ohms '1k 3k 10k 30k' -vdd sweep -mc 40 -seed 11 -arcs A0-Y-negative \
 	-refine 0 -require '30k caught control {not caught}'
 
 .PHONY: qa ci test unit lib left-out plain shipped readback paths map map-release paths-release disable \
-	extract release-check release-signoff deps study proof-sigma signoff defect peer clean
+	extract release-check release-signoff deps study proof-sigma signoff defect peer findings clean
 
-# flows/qa.tcl merges the library, checks its left-out groups and writes the release with its report
+# flows/qa.tcl merges the library, checks its left-out groups and writes the release with its report;
+# every report names the commit, so the tree must hold no change outside the files that make qa writes
 qa: deps
+	@test -z "$$(git status --porcelain --untracked-files=no -- . ':!reports' ':!liberty')" || \
+		{ echo "make qa: commit or stash the changes first, so that every report names a clean commit"; exit 1; }
 	tclsh flows/qa.tcl -jobs $(JOBS)
 	$(MAKE) plain PLAIN_CELLS="$(RELEASE_CELLS)"
 	$(MAKE) shipped SHIPPED="-config signoff/candidates_release.toml -plain signoff/candidates_plain_release.toml -report reports/shipped_$(CORNER).txt"
 	$(MAKE) readback disable map paths map-release paths-release release-signoff
 	$(MAKE) defect peer
+	$(MAKE) findings FINDINGS="reports/findings_$(CORNER).txt -shipped reports/shipped_$(CORNER).txt \
+		-defect reports/defect_mux2i_2_Y_$(CORNER).txt"
 
 # the library is the header, the cell groups that write_lvf kept, and a closing brace, under a
 # list of these parts with their SHA-256 that every reader of the library checks
@@ -85,6 +91,10 @@ extract:
 defect:
 	tclsh flows/defect.tcl $(DEFECT) -jobs $(JOBS)
 
+# what a library engineer must act on, read from the records and reports above; simulates nothing
+findings:
+	tclsh flows/findings.tcl $(FINDINGS) -corner $(CORNER)
+
 # the scikit-learn peer on the datasets that the defect screen has just written
 peer:
 	YARDS_DEFECT_DIR=build/defect/mux2i_2/Y python3 -m pytest -q -p no:cacheprovider tests/peer
@@ -104,7 +114,7 @@ unit:
 test: deps
 	@echo "== part: unit tests"; time $(MAKE) --no-print-directory unit
 	@echo "== part: CI sample, library, read-back, mapping, timed paths, plain library, shipped comparison"; time $(MAKE) --no-print-directory ci
-	@echo "== part: defect screen of mux2i_2, open on Y, A0 to Y, and its peer"; time $(MAKE) --no-print-directory defect peer DEFECT="$(DEFECT_CI)"
+	@echo "== part: defect screen of mux2i_2, open on Y, A0 to Y, its peer, and the findings"; time $(MAKE) --no-print-directory defect peer findings DEFECT="$(DEFECT_CI)"
 	@echo "== part: sign-off"; time $(MAKE) --no-print-directory signoff
 	@echo "== part: release library, extraction of its cells, digest, sigma, sign-off, mapping, timed paths"; time $(MAKE) --no-print-directory extract release-check release-signoff map-release paths-release
 

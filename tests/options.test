@@ -198,24 +198,19 @@ test options-help-3 {an option without a value still fails} -body {
     yards::characterize -cells
 } -returnCodes error -result {yards: option without a value in '-cells'}
 
-test options-stub-1 {commands not built yet fail by name with their pending row} -body {
-    set messages {}
-    foreach {command row} {report_findings statement:report_findings} {
-        catch {yards::$command} message
-        lappend messages [expr {$message eq "yards: $command is not built yet: see the row $row in signoff/pending"}]
-    }
-    set messages
-} -result {1}
+test options-findings-1 {report_findings needs its report path before its options} -body {
+    list [catch {yards::report_findings} one] $one [catch {yards::report_findings -corner tt_025C_1v80} two] $two
+} -result {1 {yards: report_findings needs the report's path first, then its options} 1 {yards: report_findings needs the report's path first, then its options}}
 
 test options-stub-3 {defect_screen without a cell fails before any deck, and -help lists its options} -body {
     catch {yards::defect_screen -open Y} message
     list $message [regexp {usage: ::yards::defect_screen.*-ohms +default: 1k 3k 10k 30k} [yards::defect_screen -help]]
 } -output * -match glob -result {{yards: defect_screen needs -cell} 1}
 
-test options-stub-2 {every row that a command not built yet names stands in signoff/pending} -body {
+test options-stub-2 {the row that characterize names for sequential cells stands in signoff/pending} -body {
     set rows [lmap row [yards::lvf::pending [file join [yards::home] signoff pending]] {lindex $row 0}]
-    lmap row {statement:report_findings statement:flip_flop_arcs} {expr {$row in $rows}}
-} -result {1 1}
+    lmap row {statement:flip_flop_arcs} {expr {$row in $rows}}
+} -result {1}
 
 file delete -force $work
 cleanupTests

@@ -157,10 +157,15 @@ proc yards::char::run_cells {netlists options jobs corner} {
 # what the record says of the sigma checks: judged with their figures, or not judged with the count
 proc yards::char::sigma_checks {state samples} {
     variable judged_samples
+    if {[dict exists $state draws]} {
+        set draws [dict create judged 1 samples $samples classes [dict get $state draws]]
+    } else {
+        set draws [dict create judged 0 samples $samples reason "no Monte Carlo draws: $samples samples"]
+    }
     if {$samples < $judged_samples} {
         set reason "not judged: $samples samples, $judged_samples needed"
         return [dict create second_method [dict create judged 0 samples $samples reason $reason] \
-            estimator [dict create judged 0 samples $samples reason $reason]]
+            estimator [dict create judged 0 samples $samples reason $reason] draws $draws]
     }
     if {![dict exists $state estimator]} {
         yards::fail "[dict get $state short]: $samples samples but no estimator check was made"
@@ -187,7 +192,7 @@ proc yards::char::sigma_checks {state samples} {
             median [yards::study::median $list] entries [llength $list]]
     }
     return [dict create second_method [dict create judged 1 samples $samples classes $classes missed $missed] \
-        estimator [dict create judged 1 samples $samples classes [dict get $state estimator]]]
+        estimator [dict create judged 1 samples $samples classes [dict get $state estimator]] draws $draws]
 }
 
 proc yards::char::default_cells {} {
@@ -1573,6 +1578,7 @@ proc yards::char::record_json {state} {
             timing_type [json::write string [dict get $group timing_type]] \
             states [json::write array {*}[lmap side [dict get $group states] {json::write string [yards::arcs::when $side]}]] \
             missing [json::write string [dict get $group missing]] \
+            step_level [step_level $group] \
             screening [json::write object {*}[expr {[dict exists $group screening] ? [list \
                 kept [json::write array {*}[lmap when [dict get $group screening kept] {json::write string $when}]] \
                 dropped [json::write array {*}[lmap when [dict get $group screening dropped] {json::write string $when}]]] : {}}]] \

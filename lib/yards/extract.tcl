@@ -72,10 +72,24 @@ proc yards::extract {args} {
     # a characterisation in this build folder reads the netlists that extraction rewrites
     yards::runner::claim
     try {
-        return [extract::cells $cells $cdl $out ${-style} ${-tolerance} $jobs]
+        file delete -force [file join $out extract.json]
+        set result [extract::cells $cells $cdl $out ${-style} ${-tolerance} $jobs]
+        extract::write_record $out $cells ${-support} $added ${-style} ${-tolerance}
+        return $result
     } finally {
         yards::runner::release
     }
+}
+
+# what report_findings says of the extraction: cells, support cells added, style
+proc yards::extract::write_record {out cells support added style tolerance} {
+    set names [lmap cell $cells {json::write string [yards::kit::short_name $cell]}]
+    yards::write_file [file join $out extract.json] [json::write object \
+        cells [json::write array {*}$names] \
+        support [json::write array {*}[lmap cell $support {json::write string $cell}]] \
+        added [json::write array {*}[lmap cell $added {json::write string $cell}]] \
+        style [json::write string $style] \
+        tolerance [json::write string $tolerance]]
 }
 
 proc yards::extract::cells {cells cdl out simulated tolerance jobs} {

@@ -601,6 +601,7 @@ proc yards::mc::run {work samples seed mode jobs launcher} {
     if {$verdict ne ""} {
         yards::fail "draws check: $verdict"
     }
+    set draws [yards::sigma::draws_summary $allDraws $allSigmas $allModels]
     set ratios {}
     dict for {full state} $work {
         foreach group [dict get $state groups] {
@@ -629,6 +630,7 @@ proc yards::mc::run {work samples seed mode jobs launcher} {
     }
     dict for {full state} $work {
         dict set work $full estimator $summary
+        dict set work $full draws $draws
     }
     return $work
 }

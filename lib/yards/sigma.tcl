@@ -274,7 +274,7 @@ proc yards::sigma::estimate {samples draws sigmas args} {
 }
 
 # z = draw / sigma pooled per model over its devices and samples; the mean is known to be zero
-proc yards::sigma::draws_check {draws sigmas models} {
+proc yards::sigma::draws_summary {draws sigmas models} {
     set m [llength $sigmas]
     if {$m == 0} {
         yards::fail "no device sigma given"
@@ -306,13 +306,21 @@ proc yards::sigma::draws_check {draws sigmas models} {
         }
         incr sample
     }
-    set messages {}
+    set summary {}
     dict for {model count} $counts {
-        set variance [expr {[dict get $squares $model] / $count}]
-        set half [expr {3.0 * sqrt(2.0 / $count)}]
+        dict set summary $model [dict create variance [expr {[dict get $squares $model] / $count}] \
+            values $count half [expr {3.0 * sqrt(2.0 / $count)}]]
+    }
+    return $summary
+}
+
+proc yards::sigma::draws_check {draws sigmas models} {
+    set messages {}
+    dict for {model figures} [draws_summary $draws $sigmas $models] {
+        dict with figures {}
         if {$variance < 1.0 - $half || $variance > 1.0 + $half} {
             lappend messages [format "%s: pooled variance of draw/sigma %.4f from N = %d values, outside 1 +- %.4f (%.4f to %.4f)" \
-                $model $variance $count $half [expr {1.0 - $half}] [expr {1.0 + $half}]]
+                $model $variance $values $half [expr {1.0 - $half}] [expr {1.0 + $half}]]
         }
     }
     return [join $messages "; "]

@@ -93,20 +93,6 @@ proc yards::jobs {requested} {
     return $requested
 }
 
-# commands of the statement of work that are not built yet: each names its pending row
-proc yards::not_built {command row arguments} {
-    if {$arguments eq "-help"} {
-        set text "yards::$command is not built yet (signoff/pending row $row)"
-        puts stdout $text
-        return $text
-    }
-    yards::fail "$command is not built yet: see the row $row in signoff/pending"
-}
-
-proc yards::report_findings {args} {
-    yards::not_built report_findings statement:report_findings $args
-}
-
 # PATH as seen from FOLDER
 proc yards::relative_path {path folder} {
     set to [file split [file normalize $path]]
@@ -127,7 +113,7 @@ proc yards::home {} {
     return $home
 }
 
-foreach part {liberty kit netlist extract plain arcs decks runner grid pins characterize montecarlo sigma lvf merge study shipped paths disable release readback defect screen} {
+foreach part {liberty kit netlist extract plain arcs decks runner grid pins characterize montecarlo sigma lvf merge study shipped paths disable release readback defect screen findings} {
     source [file join [file dirname [info script]] $part.tcl]
 }
 unset -nocomplain part path
