@@ -16,4 +16,7 @@ set cells {inv_1 nand2_1 buf_8 nor4b_1}
 yards::load_kit -pdk sky130A -lib sky130_fd_sc_hd -corner tt_025C_1v80
 yards::extract -cells $cells -jobs $jobs
 yards::characterize -cells $cells -mc 50 -seed 11 -points ci -jobs $jobs
-yards::write_lvf -corner tt_025C_1v80 -maker "make ci: tclsh flows/ci.tcl"
+
+# named apart from the release library, so that one session can read both
+yards::write_lvf -corner tt_025C_1v80 -maker "make ci: tclsh flows/ci.tcl" \
+    -name yards_ci_[yards::kit::record lib]__[yards::kit::record corner]

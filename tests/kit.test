@@ -79,4 +79,36 @@ test kit-13 {an unknown option is refused by name} -body {
     yards::load_kit -process tt
 } -returnCodes error -match glob -result {yards: unknown option -process*}
 
+# header of the kit's library with MAP applied to its text
+proc kit_header {map} {
+    if {![info exists ::kitText]} {
+        set ::kitText [yards::read_file [yards::kit::record liberty]]
+    }
+    yards::kit::read_header [string map $map $::kitText]
+}
+
+test kit-14 {the header keeps bus_naming_style and the defaults where the kit has them} -setup {
+    yards::load_kit
+} -body {
+    set header [kit_header {}]
+    list [dict get $header bus_naming_style] [dict get $header default_max_transition] \
+        [dict get $header default_fanout_load] [dict get $header default_leakage_power_density]
+} -result {{%s[%d]} 1.5000000000 1.0000000000 0.0000000000}
+
+test kit-15 {a default or a bus style that the kit's header lacks is left out, and the rest stay} -setup {
+    yards::load_kit
+} -body {
+    set header [kit_header [list "    default_fanout_load : 1.0000000000;\n" "" "    bus_naming_style : \"%s\[%d\]\";\n" ""]]
+    list [dict exists $header default_fanout_load] [dict exists $header bus_naming_style] \
+        [dict exists $header default_max_transition] [dict exists $header default_inout_pin_cap]
+} -result {0 0 1 1}
+
+test kit-16 {a default that is not a number or a bus style that cannot be quoted fails by name} -setup {
+    yards::load_kit
+} -body {
+    list [catch {kit_header {"default_max_transition : 1.5000000000" "default_max_transition : 1.5ns"}} first] $first \
+        [catch {kit_header {"default_fanout_load : 1.0000000000" "default_fanout_load : \"\""}} second] $second \
+        [catch {kit_header {{"%s[%d]"} {"%s\"[%d]"}}} third] $third
+} -result {1 {yards: kit header: default_max_transition '1.5ns' is not a number} 1 {yards: kit header: default_fanout_load '' is not a number} 1 {yards: kit header: bus_naming_style '%s\"[%d]' cannot stand in a Liberty string}}
+
 cleanupTests

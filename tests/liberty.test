@@ -149,6 +149,93 @@ test liberty-8 {the peer fails on a garbled query} -body {
     peer $merged table $inv Y A cell_rise 0
 } -returnCodes error -match glob -result {*cannot read the query*}
 
+# limits on the pins
+
+proc pin_attribute {library cell pin name} {
+    set pinGroup [lindex [yards::liberty::groups [cell_of $library $cell] pin $pin] 0]
+    yards::liberty::attrs $pinGroup $name
+}
+
+# a library of the hand records with the nand2_1 record passed through SCRIPT (text in $text)
+proc written {name script} {
+    set records [file join $::tmp records_$name tt_025C_1v80]
+    file mkdir $records
+    foreach cell [list $::inv $::nand] {
+        set text [yards::read_file [file join $::cases records tt_025C_1v80 $cell.json]]
+        if {$cell eq $::nand} {
+            set text [apply [list text $script] $text]
+        }
+        yards::write_file [file join $records $cell.json] $text
+    }
+    set folder [yards::write_lvf -out [file join $::tmp lib_$name] -pending [file join $::cases pending_empty.txt] \
+        -records [file dirname $records] -simulated ""]
+    yards::liberty::parse "[yards::read_file [file join $folder header.lib]][yards::read_file [file join $folder cells $::nand.lib]]\}\n"
+}
+
+test liberty-9 {an output pin takes the least last slew of its timing groups as max_transition, inputs keep the greatest} -body {
+    set library [yards::liberty::read_library $merged]
+    list [pin_attribute $library $inv Y max_transition] [pin_attribute $library $nand Y max_transition] \
+        [pin_attribute $library $nand Y max_capacitance] [pin_attribute $library $nand A max_transition] \
+        [pin_attribute $library $nand B max_transition] [pin_attribute $library $inv A max_transition]
+} -result {1.5 0.4 0.15 1.5 1.5 1.5}
+
+test liberty-10 {the least last slew is taken with the smaller one first as well} -body {
+    set library [lindex [yards::liberty::groups [written order {
+        string map {{"index_1":[0.01,0.1,1.5]} {"index_1":[0.01,0.1,0.3]}} $text
+    }] library] 0]
+    list [pin_attribute $library $nand Y max_transition] [pin_attribute $library $nand A max_transition]
+} -result {0.3 0.4}
+
+test liberty-11 {a group left out does not set max_transition, and with none left the pin has neither limit} -body {
+    set one [lindex [yards::liberty::groups [written one {
+        set at [string first {"missing":""} $text [string first {"related_pin":"B"} $text]]
+        string replace $text $at [expr {$at + 11}] {"missing":"step test: made up"}
+    }] library] 0]
+    set none [lindex [yards::liberty::groups [written none {
+        string map {{"missing":""} {"missing":"step test: made up"}} $text
+    }] library] 0]
+    list [pin_attribute $one $nand Y max_transition] [pin_attribute $one $nand Y max_capacitance] \
+        [pin_attribute $none $nand Y max_transition] [pin_attribute $none $nand Y max_capacitance]
+} -result {1.5 0.2 {} {}} -output {*} -match glob
+
+# header defaults from the kit
+
+set defaults {bus_naming_style default_cell_leakage_power default_fanout_load default_inout_pin_cap default_input_pin_cap
+    default_max_transition default_output_pin_cap default_leakage_power_density}
+
+proc kit_library {} {
+    set text [yards::liberty::header_text [yards::read_file [yards::kit::record liberty]]]
+    lindex [yards::liberty::groups [yards::liberty::parse $text] library] 0
+}
+
+test liberty-12 {every default of the kit's header is written with the kit's value, and no table comes with them} -body {
+    set library [yards::liberty::read_library $merged]
+    set kit [kit_library]
+    set result {}
+    foreach key $defaults {
+        lappend result $key [yards::liberty::attr $library $key ""] \
+            [expr {[yards::liberty::attrs $library $key] eq [yards::liberty::attrs $kit $key]}]
+    }
+    lappend result [regexp -line {^\s*bus_naming_style : "%s\[%d\]";$} $text] \
+        [llength [yards::liberty::groups $library wire_load]] [llength [yards::liberty::attrs $library default_wire_load]]
+} -result {bus_naming_style {%s[%d]} 1 default_cell_leakage_power 0.0000000000 1 default_fanout_load 1.0000000000 1\
+    default_inout_pin_cap 0.0000000000 1 default_input_pin_cap 0.0000000000 1 default_max_transition 1.5000000000 1\
+    default_output_pin_cap 0.0000000000 1 default_leakage_power_density 0.0000000000 1 1 0 0}
+
+test liberty-13 {a default that the kit's header lacks is left out and the rest stay} -setup {
+    set saved $::yards::kit::record
+    dict unset ::yards::kit::record header default_fanout_load
+    dict unset ::yards::kit::record header bus_naming_style
+} -body {
+    set folder [yards::write_lvf -out [file join $tmp lib13] -pending [file join $cases pending_empty.txt] \
+        -records [file join $cases records] -simulated ""]
+    set header [yards::read_file [file join $folder header.lib]]
+    set library [lindex [yards::liberty::groups [yards::liberty::parse "$header\}\n"] library] 0]
+    lmap key $defaults {llength [yards::liberty::attrs $library $key]}
+} -cleanup {
+    set ::yards::kit::record $saved
+} -result {0 1 0 1 1 1 1 1} -output {*} -match glob
+
 file delete -force $tmp
 test liberty-netlist-1 {write_lvf refuses a record whose netlist is not the one the sign-off simulates} -setup {
     file mkdir [file join $tmp simulated]

@@ -521,9 +521,10 @@ test lvf-when-6 {a garbled side state in a record fails the write} -body {
 
 # sigma tables
 
-# sigma JSON over INDEX1 and INDEX2 whose every entry differs from those of another BASE
+# sigma JSON of 50 samples of seed 11 over INDEX1 and INDEX2, whose every entry differs from those
+# of another BASE
 proc sigma_json {base index1 index2 {names {cell_rise cell_fall rise_transition fall_transition}}} {
-    set fields [list "\"index_1\":\[[join $index1 ,]\]" "\"index_2\":\[[join $index2 ,]\]"]
+    set fields [list "\"index_1\":\[[join $index1 ,]\]" "\"index_2\":\[[join $index2 ,]\]" \"samples\":50 \"seed\":11]
     set k 0
     foreach name $names {
         incr k
@@ -630,6 +631,25 @@ test lvf-sigma-4 {garbled sigma fails by arc} -body {
     "has no ocv_sigma_fall_transition table" "ocv_sigma_cell_rise is not a table of 2 by 2 numbers" \
     "ocv_sigma_cell_rise is not a table of 2 by 2 numbers" 0]
 
+test lvf-sigma-5 {a sigma without a whole sample count of two or more, or a whole seed, fails by arc} -body {
+    set result {}
+    foreach {from to} {{"samples":50,} {} {"seed":11} {"seed":""} {"samples":50} {"samples":1} {"samples":50} {"samples":"5o"}
+            {"seed":11} {"seed":-1} {"seed":11} {"seed":1.5}} {
+        set text [with_sigma [record_text $inv] A [string map [list $from $to] $sigmaInv]]
+        catch {write -out [file join $tmp sigma5] -records [records sigma5 [list $inv $text]]} message
+        lappend result [regsub {^yards: sky130_fd_sc_hd__inv_1 A to Y \(negative, combinational\):? } $message {}]
+    }
+    lappend result [file exists [file join $tmp sigma5]]
+} -result [list "its sigma has no samples" "sigma seed '' is not a whole number of 0 or more" \
+    "sigma samples '1' is not a whole number of 2 or more" "sigma samples '5o' is not a whole number of 2 or more" \
+    "sigma seed '-1' is not a whole number of 0 or more" "sigma seed '1.5' is not a whole number of 0 or more" 0]
+
+test lvf-sigma-6 {two samples and seed 0 are taken} -body {
+    set text [with_sigma [record_text $inv] A [string map {{"samples":50} {"samples":2} {"seed":11} {"seed":0}} $sigmaInv]]
+    set folder [write -out [file join $tmp sigma6] -records [records sigma6 [list $inv $text]]]
+    lindex [split [yards::read_file [file join $folder header.lib]] \n] 2
+} -result "    /* commit [yards::study::commit], Monte Carlo with 2 samples of seed 0 */"
+
 # maker in the header
 
 test lvf-maker-1 {the header names the -maker text} -body {
@@ -668,6 +688,95 @@ test lvf-maker-5 {a -maker that would end the comment or break the line fails} -
         [catch {write -out [file join $tmp maker5] -records [records maker5 $base] -maker "make\nci"}] \
         [file exists [file join $tmp maker5 $corner]] $first
 } -result {1 1 0 {yards: -maker 'make ci */' cannot stand in a Liberty comment: it holds */ or a control character}}
+
+# commit and Monte Carlo in the header
+
+proc run_line {folder} {
+    lindex [split [yards::read_file [file join $folder header.lib]] \n] 2
+}
+
+test lvf-run-1 {the header names the commit and the sample count and seed that every record shares} -body {
+    set folder [write -out [file join $tmp run1] -records [records run1 [list $inv $invSigma $nand $nandSigma]]]
+    run_line $folder
+} -result "    /* commit [yards::study::commit], Monte Carlo with 50 samples of seed 11 */"
+
+test lvf-run-2 {records without sigma are named nominal} -body {
+    run_line [write -out [file join $tmp run2] -records [records run2 $base]]
+} -result "    /* commit [yards::study::commit], nominal only, no Monte Carlo */"
+
+test lvf-run-3 {records that differ in seed are listed with their cells, in either order} -body {
+    set result {}
+    foreach {invSeed nandSeed} {12 11 11 12} {
+        set invText [string map [list {"seed":11} "\"seed\":$invSeed"] $invSigma]
+        set nandText [string map [list {"seed":11} "\"seed\":$nandSeed"] $nandSigma]
+        lappend result [run_line [write -out [file join $tmp run3] -records [records run3 [list $inv $invText $nand $nandText]]]]
+    }
+    set result
+} -result [list "    /* commit [yards::study::commit], Monte Carlo records differ: 50 samples of seed 12 (inv_1), 50 samples of seed 11 (nand2_1) */" \
+    "    /* commit [yards::study::commit], Monte Carlo records differ: 50 samples of seed 11 (inv_1), 50 samples of seed 12 (nand2_1) */"]
+
+test lvf-run-4 {groups of one cell that differ in sample count are listed as they are} -body {
+    set nandText [with_sigma [with_sigma [record_text $nand] A $sigmaA] B [string map {{"samples":50} {"samples":100}} $sigmaB]]
+    run_line [write -out [file join $tmp run4] -records [records run4 [list $inv $invSigma $nand $nandText]]]
+} -result "    /* commit [yards::study::commit], Monte Carlo records differ: 50 samples of seed 11 (inv_1, nand2_1), 100 samples of seed 11 (nand2_1) */"
+
+test lvf-run-5 {a left-out group does not count} -body {
+    set nandText [with_sigma [with_sigma [record_text $nand] A $sigmaA] B [string map {{"seed":11} {"seed":99}} $sigmaB]]
+    set nandText [mark_missing $nandText B negative "step test: made up"]
+    run_line [write -out [file join $tmp run5] -records [records run5 [list $inv $invSigma $nand $nandText]]]
+} -result "    /* commit [yards::study::commit], Monte Carlo with 50 samples of seed 11 */" -output {*} -match glob
+
+test lvf-run-6 {the comment closes on its own line and the header still parses} -body {
+    set folder [write -out [file join $tmp run6] -records [records run6 [list $inv $invSigma $nand $nandSigma]]]
+    set text [yards::read_file [file join $folder header.lib]]
+    set line [run_line $folder]
+    list [regexp {^    /\* [^*]*\*/$} $line] [llength [regexp -all -inline {\*/} $text]] \
+        [lindex [dict get [lindex [yards::liberty::groups [yards::liberty::parse "$text\}\n"] library] 0] args] 0]
+} -result {1 2 yards_sky130_fd_sc_hd__tt_025C_1v80}
+
+# library name
+
+test lvf-name-1 {-name sets the library name and the default stays the kind's} -body {
+    set named [write -out [file join $tmp name1a] -records [records name1 $base] -name yards_ci_sky130_fd_sc_hd__tt_025C_1v80]
+    set plain [write -out [file join $tmp name1b] -records [records name1 $base]]
+    list [lindex [split [yards::read_file [file join $named header.lib]] \n] 1] \
+        [lindex [split [yards::read_file [file join $plain header.lib]] \n] 1] \
+        [string match "*-name *default: (none)*" [yards::write_lvf -help]]
+} -result [list "library (\"yards_ci_sky130_fd_sc_hd__tt_025C_1v80\") \{" "library (\"yards_sky130_fd_sc_hd__tt_025C_1v80\") \{" 1]
+
+test lvf-name-2 {a -name that is not a Liberty identifier fails before anything is written} -body {
+    set result {}
+    foreach name [list "yards ci" "yards\"ci" 1yards yards-ci "yards*/" yards.ci "yards\nci"] {
+        lappend result [catch {write -out [file join $tmp name2] -records [records name2 $base] -name $name} message]
+    }
+    list $result $message [file exists [file join $tmp name2]] [catch {yards::lvf::header $corner {} maker extracted "a b"}]
+} -result [list {1 1 1 1 1 1 1} "yards: -name 'yards\nci' is not a Liberty library name: it takes letters, digits and underscores, and begins with a letter or an underscore" 0 1]
+
+test lvf-name-3 {OpenSTA reads two libraries of different names without a warning, and warns on one name twice} -body {
+    if {[auto_execok sta] eq ""} {
+        error "sta is not on PATH"
+    }
+    set paths {}
+    foreach {label name} {release "" ci yards_ci_sky130_fd_sc_hd__tt_025C_1v80 again ""} {
+        set folder [write -out [file join $tmp name3 $label] -records [records name3 $base] -name $name]
+        lappend paths [merge $folder [file join $tmp name3 $label.lib]]
+    }
+    set result {}
+    foreach pair [list [lrange $paths 0 1] [list [lindex $paths 0] [lindex $paths 2]]] {
+        set script [file join $tmp name3 read.tcl]
+        yards::write_file $script "[join [lmap path $pair {string cat "read_liberty " $path}] \n]\nputs \"yards lvf read done\"\n"
+        set output [exec sta -no_init -no_splash -exit $script 2>@1]
+        lappend result [regexp {yards lvf read done} $output] [regexp -nocase -line {^\s*(warning|error)} $output] \
+            [regexp {already exists} $output]
+    }
+    set result
+} -result {1 0 0 1 1 1} -output {*} -match glob
+
+test lvf-name-4 {the CI flow names its library from the kit record, apart from the release} -body {
+    set text [yards::read_file [file join $here .. flows ci.tcl]]
+    list [regexp -- {-name yards_ci_\[yards::kit::record lib\]__\[yards::kit::record corner\]} $text] \
+        [regexp -- {-name} [yards::read_file [file join $here .. flows qa.tcl]]]
+} -result {1 0}
 
 file delete -force $tmp
 cleanupTests

@@ -1,5 +1,10 @@
 namespace eval yards::kit {
     variable record {}
+    # header defaults that the kit may leave out
+    variable defaults {
+        default_cell_leakage_power default_fanout_load default_inout_pin_cap default_input_pin_cap
+        default_max_transition default_output_pin_cap default_leakage_power_density
+    }
     variable cells
     array set cells {}
 }
@@ -116,6 +121,27 @@ proc yards::kit::read_header {text} {
         lappend conditions $entry
     }
     dict set header operating_conditions $conditions
+
+    # optional keys, kept only where the kit has them
+    set found [yards::liberty::attrs $library bus_naming_style]
+    if {[llength $found]} {
+        set style [lindex $found end]
+        if {![regexp {^[^"\\\x00-\x1f]+$} $style]} {
+            yards::fail "kit header: bus_naming_style '$style' cannot stand in a Liberty string"
+        }
+        dict set header bus_naming_style $style
+    }
+    foreach key $::yards::kit::defaults {
+        set found [yards::liberty::attrs $library $key]
+        if {[llength $found] == 0} {
+            continue
+        }
+        set value [lindex $found end]
+        if {![string is double -strict $value]} {
+            yards::fail "kit header: $key '$value' is not a number"
+        }
+        dict set header $key $value
+    }
     return $header
 }
 

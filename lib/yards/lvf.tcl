@@ -175,10 +175,19 @@ proc yards::lvf::check_sigma {cell group} {
             yards::fail "$arc: ocv_sigma_$name is not a table of [llength $index1] by [llength $index2] numbers"
         }
     }
+    foreach {key least} {samples 2 seed 0} {
+        if {![dict exists $sigma $key]} {
+            yards::fail "$arc: its sigma has no $key"
+        }
+        set value [dict get $sigma $key]
+        if {![string is integer -strict $value] || $value < $least} {
+            yards::fail "$arc: sigma $key '$value' is not a whole number of $least or more"
+        }
+    }
 }
 
 proc yards::write_lvf {args} {
-    set options [yards::options [dict create -corner "" -maker [yards::lvf::default_maker] -out "" \
+    set options [yards::options [dict create -corner "" -maker [yards::lvf::default_maker] -name "" -out "" \
         -pending [file join [yards::home] signoff pending] -records "" \
         -simulated [yards::build_dir extract]] $args]
     dict with options {}
@@ -196,6 +205,7 @@ proc yards::write_lvf {args} {
         set -records [yards::build_dir char]
     }
     yards::lvf::check_maker ${-maker}
+    yards::lvf::check_name ${-name}
 
     # inputs and folders, before the kit moves
     set source [file join ${-records} ${-corner}]
@@ -220,7 +230,7 @@ proc yards::write_lvf {args} {
                 -pdk_root [dict get $previous pdk_root]
         }
         file delete -force $staging
-        set summary [yards::lvf::write_folder $paths $rows ${-corner} $staging ${-simulated} ${-pending} ${-maker}]
+        set summary [yards::lvf::write_folder $paths $rows ${-corner} $staging ${-simulated} ${-pending} ${-maker} ${-name}]
         yards::lvf::replace $staging $folder
     } on error {message details} {
         file delete -force $staging
@@ -241,7 +251,7 @@ proc yards::write_lvf {args} {
     return $folder
 }
 
-proc yards::lvf::write_folder {paths rows corner folder simulatedDir pendingPath maker} {
+proc yards::lvf::write_folder {paths rows corner folder simulatedDir pendingPath maker libraryName} {
     set records [lmap path $paths {read_record $path}]
     set library [library_kind $paths $records]
     sigma_kind $records
@@ -308,7 +318,7 @@ proc yards::lvf::write_folder {paths rows corner folder simulatedDir pendingPath
         yards::write_file [file join $folder cells $cell.lib] [cell_group $record $dropped sizes]
         incr kept
     }
-    yards::write_file [file join $folder header.lib] [header $corner $sizes $maker $library]
+    yards::write_file [file join $folder header.lib] [header $corner $sizes $maker $library $libraryName [montecarlo $records]]
     yards::write_file [file join $folder missing.txt] [join [lmap line $missingLines {string cat $line \n}] ""]
     return [dict create kept $kept leftOut [llength $missingLines] unlisted $unlisted library $library]
 }
@@ -359,6 +369,39 @@ proc yards::lvf::check_maker {maker} {
     if {[string first "*/" $maker] >= 0 || [regexp {[\x00-\x1f]} $maker]} {
         yards::fail "-maker '$maker' cannot stand in a Liberty comment: it holds */ or a control character"
     }
+}
+
+# empty keeps the name of the library kind
+proc yards::lvf::check_name {name} {
+    if {$name ne "" && ![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $name]} {
+        yards::fail "-name '$name' is not a Liberty library name: it takes letters, digits and underscores, and begins with a letter or an underscore"
+    }
+}
+
+# sample count and seed of the sigma tables, each pair with its cells when the records differ
+proc yards::lvf::montecarlo {records} {
+    set runs {}
+    foreach record $records {
+        set cell [yards::kit::short_name [dict get $record cell]]
+        foreach group [dict get $record groups] {
+            if {[dict get $group missing] ne "" || ![dict exists $group sigma]} {
+                continue
+            }
+            set run "[dict get $group sigma samples] samples of seed [dict get $group sigma seed]"
+            if {![dict exists $runs $run] || $cell ni [dict get $runs $run]} {
+                dict lappend runs $run $cell
+            }
+        }
+    }
+    switch -- [dict size $runs] {
+        0 { return "nominal only, no Monte Carlo" }
+        1 { return "Monte Carlo with [lindex [dict keys $runs] 0]" }
+    }
+    set parts {}
+    dict for {run cells} $runs {
+        lappend parts "$run ([join $cells {, }])"
+    }
+    return "Monte Carlo records differ: [join $parts {, }]"
 }
 
 # left-out groups of a missing.txt, each with the pending row that names it now
@@ -499,12 +542,17 @@ proc yards::lvf::cell_group {record dropped sizesVar} {
                 set groups [dict get $groupsByPin $pin]
             }
             set maxLoad ""
+            set outputSlew ""
             foreach group $groups {
                 set last [lindex [dict get $group index_2] end]
                 set maxLoad [expr {$maxLoad eq "" ? $last : min($maxLoad, $last)}]
+                set last [lindex [dict get $group index_1] end]
+                set outputSlew [expr {$outputSlew eq "" ? $last : min($outputSlew, $last)}]
             }
             if {$maxLoad ne ""} {
-                lappend lines "            max_capacitance : [format_number $maxLoad];"
+                # receivers share the kit's slew index, so the output slew is held to the least last index_1 here
+                lappend lines "            max_capacitance : [format_number $maxLoad];" \
+                    "            max_transition : [format_number $outputSlew];"
             }
             foreach group $groups {
                 set index1 [dict get $group index_1]
@@ -590,23 +638,36 @@ proc yards::lvf::when {states inputs} {
     return [join [lmap state $states {string cat ( $state )}] |]
 }
 
-proc yards::lvf::header {corner sizes maker {library extracted}} {
+proc yards::lvf::header {corner sizes maker {library extracted} {name ""} {montecarlo "nominal only, no Monte Carlo"}} {
     set lib [yards::kit::record lib]
     switch -- $library {
         extracted {
-            set name yards_${lib}__$corner
+            set kindName yards_${lib}__$corner
             set netlists "the extracted netlists"
         }
         plain {
-            set name yards_plain_${lib}__$corner
+            set kindName yards_plain_${lib}__$corner
             set netlists "the kit's plain netlists"
         }
         default { yards::fail "library kind '$library' is neither plain nor extracted" }
     }
+    check_name $name
+    if {$name eq ""} {
+        set name $kindName
+    }
+    set run "commit [yards::study::commit], $montecarlo"
+    if {[string first */ $run] >= 0 || [regexp {[\x00-\x1f]} $run]} {
+        yards::fail "'$run' cannot stand in a Liberty comment: it holds */ or a control character"
+    }
+    set kitHeader [yards::kit::record header]
     set lines [list "/* generated by yards::write_lvf from ngspice runs of $netlists (run by $maker, merged by make lib) */" \
         "library ([quote $name]) \{" \
+        "    /* $run */" \
         "    technology (cmos);" \
         "    delay_model : table_lookup;"]
+    if {[dict exists $kitHeader bus_naming_style]} {
+        lappend lines "    bus_naming_style : [quote [dict get $kitHeader bus_naming_style]];"
+    }
     foreach key {time_unit voltage_unit leakage_power_unit current_unit pulling_resistance_unit} {
         lappend lines "    $key : [quote [yards::kit::header $key]];"
     }
@@ -634,6 +695,11 @@ proc yards::lvf::header {corner sizes maker {library extracted}} {
             lappend lines "        tree_type : [dict get $entry tree_type];"
         }
         lappend lines "    \}"
+    }
+    foreach key $::yards::kit::defaults {
+        if {[dict exists $kitHeader $key]} {
+            lappend lines "    $key : [dict get $kitHeader $key];"
+        }
     }
     lappend lines "    default_operating_conditions : [quote [yards::kit::header default_operating_conditions]];"
     foreach size [lsort [dict keys $sizes]] {
