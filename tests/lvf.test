@@ -189,11 +189,11 @@ test lvf-pending-1 {the default pending list is the project's, from any current 
     cd [file join $tmp elsewhere]
 } -body {
     set folder [yards::write_lvf -simulated "" -out [file join $tmp pending1] -records [records pending1 $base]]
-    list [file isdirectory [file join $folder cells]] \
-        [string match "*-pending*default: [file join [yards::home] signoff pending]*" [yards::write_lvf -help]]
+    yards::write_lvf -help
+    file isdirectory [file join $folder cells]
 } -cleanup {
     cd $previous
-} -result {1 1} -output {*} -match glob
+} -result {1} -output "*-pending*default: [file join [yards::home] signoff pending]*" -match glob
 
 test lvf-pending-2 {from another folder the relative path of the old default is not found} -setup {
     set previous [pwd]
@@ -741,7 +741,7 @@ test lvf-name-1 {-name sets the library name and the default stays the kind's} -
     set plain [write -out [file join $tmp name1b] -records [records name1 $base]]
     list [lindex [split [yards::read_file [file join $named header.lib]] \n] 1] \
         [lindex [split [yards::read_file [file join $plain header.lib]] \n] 1] \
-        [string match "*-name *default: (none)*" [yards::write_lvf -help]]
+        [string match "*-name NAME *default: yards_LIB__CORNER*" [yards::help::text ::yards::write_lvf [dict create -name ""]]]
 } -result [list "library (\"yards_ci_sky130_fd_sc_hd__tt_025C_1v80\") \{" "library (\"yards_sky130_fd_sc_hd__tt_025C_1v80\") \{" 1]
 
 test lvf-name-2 {a -name that is not a Liberty identifier fails before anything is written} -body {

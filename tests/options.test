@@ -18,6 +18,38 @@ proc run {args} {
     list $code $message [file exists [yards::build_dir run]] [file exists [yards::build_dir cache]]
 }
 
+# stdout of a script, for the help tests
+namespace eval capture {
+    variable text ""
+}
+
+proc capture::transform {command channel args} {
+    variable text
+    switch -- $command {
+        initialize {
+            return {initialize finalize write}
+        }
+        write {
+            append text [lindex $args 0]
+            return ""
+        }
+    }
+}
+
+# the result of SCRIPT and what it printed on stdout
+proc printed {script} {
+    set capture::text ""
+    flush stdout
+    chan push stdout capture::transform
+    try {
+        set result [uplevel 1 $script]
+    } finally {
+        flush stdout
+        chan pop stdout
+    }
+    list $result $capture::text
+}
+
 # bad options, refused before any deck runs
 test options-1 {a seed that is no number is refused first} -body {
     run -seed abc
@@ -165,12 +197,12 @@ test options-root-1 {from another folder the run's build folder lies under the p
 
 test options-root-2 {from another folder the defaults of -out and -records lie under the project's root} -body {
     elsewhere {
-        set text [yards::characterize -help]
+        set text [lindex [printed {yards::characterize -help}] 1]
         set root [file join [yards::home] build options-[pid]]
-        list [regexp "\n  -out +default: [file join $root lib]\n" $text] [yards::build_dir char] \
+        list [string match "*\n  -out FOLDER  *(default: [file join $root lib])\n*" $text] [yards::build_dir char] \
             [expr {[yards::build_dir char] eq [file join $root char]}]
     }
-} -output * -match glob -result [list 1 /* 1]
+} -match glob -result [list 1 /* 1]
 
 test options-root-3 {from a folder outside any repository the commit is still the project's} -body {
     elsewhere {
@@ -179,22 +211,148 @@ test options-root-3 {from a folder outside any repository the commit is still th
     }
 } -result {1 1}
 
-# help and commands not built yet
-test options-help-1 {every command answers -help with its options and defaults} -body {
-    set lines {}
-    foreach command {load_kit extract characterize write_lvf} {
-        set text [yards::$command -help]
-        lappend lines [string match "usage: ::yards::$command *" $text] [regexp {\-jobs|-corner|-pdk} $text]
+# help: printed once, with the meaning and the allowed values of every option
+# every proc under ::yards that parses its options with yards::options
+proc callers {} {
+    set found {}
+    set queue ::yards
+    while {[llength $queue] > 0} {
+        set namespace [lindex $queue 0]
+        set queue [lrange $queue 1 end]
+        lappend queue {*}[namespace children $namespace]
+        foreach name [info procs ${namespace}::*] {
+            if {$name ne "::yards::options" && [regexp {yards::options\s} [info body $name]]} {
+                lappend found $name
+            }
+        }
     }
-    set lines
-} -output * -match glob -result {1 1 1 1 1 1 1 1}
+    return [lsort $found]
+}
 
-test options-help-2 {characterize's help gives the default sample count and seed} -body {
-    set text [yards::characterize -help]
-    list [regexp {\-mc\s+default: 100} $text] [regexp {\-seed\s+default: 11} $text]
-} -output * -match glob -result {1 1}
+# words ahead of -help for callers that take more than args
+set plainDir [file join $work plain]
+yards::plain::netlists -cells {inv_1 ebufn_4} -out $plainDir
+set leading [dict create \
+    ::yards::pins::capacitance_deck [list inv_1 [file join $plainDir [yards::kit::full_name inv_1].plain.spice]] \
+    ::yards::pins::admittance_deck [list inv_1 [file join $plainDir [yards::kit::full_name inv_1].plain.spice]] \
+    ::yards::pins::tristate_admittance_deck [list ebufn_4 [file join $plainDir [yards::kit::full_name ebufn_4].plain.spice]] \
+    ::yards::char::measure_point {inv_1 A Y 0.1 0.01} \
+    ::yards::release::sigma_check {library.lib} \
+    ::yards::sigma::estimate {{} {} {}} \
+    ::yards::runner::run {{}}]
 
-test options-help-3 {an option without a value still fails} -body {
+# the option list that COMMAND hands to yards::options on -help
+proc spec_of {command} {
+    set arguments {}
+    if {[info args $command] ne "args"} {
+        if {![dict exists $::leading $command]} {
+            return -code error "no leading words for $command ([info args $command])"
+        }
+        set arguments [dict get $::leading $command]
+    }
+    unset -nocomplain ::seen
+    trace add execution ::yards::options enter record_spec
+    try {
+        printed [list $command {*}$arguments -help]
+    } finally {
+        trace remove execution ::yards::options enter record_spec
+    }
+    if {![info exists ::seen]} {
+        return -code error "$command did not reach yards::options"
+    }
+    return $::seen
+}
+
+proc record_spec {call operation} {
+    if {[lindex $call 2] eq "-help"} {
+        set ::seen [lindex $call 1]
+    }
+}
+
+test options-help-1 {every option of every command that calls yards::options has a help line} -body {
+    set lacking {}
+    foreach command [callers] {
+        if {[catch {spec_of $command} spec]} {
+            lappend lacking $spec
+        } elseif {[llength [yards::help::missing $command $spec]] > 0} {
+            lappend lacking "$command [yards::help::missing $command $spec]"
+        }
+    }
+    set lacking
+} -result {}
+
+test options-help-2 {the table holds no line for an option or a command that is gone} -body {
+    set stale {}
+    set commands [callers]
+    dict for {command options} $::yards::help::table {
+        if {[namespace which -command $command] eq ""} {
+            lappend stale "$command is no command"
+        } elseif {$command in $commands} {
+            set spec [spec_of $command]
+            foreach option [dict keys $options] {
+                if {![dict exists $spec $option]} {
+                    lappend stale "$command $option"
+                }
+            }
+        } elseif {![string match *yards::not_built* [info body $command]]} {
+            lappend stale "$command takes no options"
+        }
+    }
+    list $stale [expr {[llength $commands] >= 17}]
+} -result {{} 1}
+
+test options-help-3 {-help prints once and returns an empty result} -body {
+    printed {yards::load_kit -help}
+} -result [list {} "usage: ::yards::load_kit ?option value ...?
+  -pdk NAME         kit, a folder under the kit root that holds libs.ref (default: sky130A)
+  -lib NAME         standard-cell library, a folder of the kit's libs.ref (default: sky130_fd_sc_hd)
+  -corner CORNER    corner of the form tt_025C_1v80 (process tt, ss, ff, sf or fs, n before a negative temperature), shipped as LIB__CORNER.lib (default: tt_025C_1v80)
+  -pdk_root FOLDER  kit root, the folder that holds the kit (default: \$PDK_ROOT, else /opt/pdk)
+"]
+
+test options-help-4 {characterize's lines give the allowed values and the defaults} -body {
+    lassign [printed {yards::characterize -help}] result text
+    set lines [split $text \n]
+    list $result [lindex $lines 0] {*}[lsearch -all -inline -regexp $lines {^  -(mc|seed|points|style|jobs|refine) }]
+} -result [list {} {usage: ::yards::characterize ?option value ...?} \
+    {  -mc COUNT          Monte Carlo samples, a whole number, 0 for nominal tables only (the only count with -style plain), else at least 2 and three per regressor of every cell (default: 100)} \
+    {  -seed NUMBER       Monte Carlo seed, a whole number from 0 (default: 11)} \
+    {  -points ci|full    sigma tables on the kit's whole index (full) or on its two-by-two corners (ci) (default: full)} \
+    {  -jobs COUNT        ngspice processes at a time, a positive whole number or 0 for every core (default: 0)} \
+    {  -style c|rc|plain  netlist style simulated, kept as the session's style (plain is the kit's own subcircuit) (default: c)} \
+    {  -refine 0|1|2      rounds of grid refinement (default: 2)}]
+
+test options-help-5 {defect_screen's lines give required options, lists and counts} -body {
+    lassign [printed {yards::defect_screen -help}] result text
+    list $result {*}[lsearch -all -inline -regexp [split $text \n] {^  -(cell|ohms|vdd|mc|slew) }]
+} -result [list {} \
+    {  -cell CELL         cell, short or full name, not sequential (default: none, required)} \
+    {  -ohms LIST         resistances of the open with SPICE suffixes, at least one, each above the defect-free 1 mOhm and none twice (default: 1k 3k 10k 30k)} \
+    {  -vdd sweep|LIST    sweep (the kit's corner voltages and the 0.05 V grid between them) or a list of positive volts, none twice (default: sweep)} \
+    {  -mc COUNT          instances, a whole number of at least 10 (one a fold) (default: 100)} \
+    {  -slew NS           input slew in ns, a positive number (default: the kit index's third of each arc)}]
+
+test options-help-6 {the usage line names the proc however it was called} -body {
+    namespace eval ::helptest {
+        namespace import ::yards::characterize
+    }
+    set names {}
+    foreach script {
+        {namespace eval ::helptest {characterize -help}}
+        {namespace eval ::yards {char::measure_point inv_1 A Y 0.1 0.01 -help}}
+        {namespace eval ::yards::char {measure_point inv_1 A Y 0.1 0.01 -help}}
+    } {
+        lappend names [lindex [split [lindex [printed $script] 1] \n] 0]
+    }
+    namespace delete ::helptest
+    set names
+} -result {{usage: ::yards::characterize ?option value ...?} {usage: ::yards::char::measure_point ?option value ...?} {usage: ::yards::char::measure_point ?option value ...?}}
+
+test options-help-7 {an unknown option fails and lists the known ones} -body {
+    list [catch {yards::characterize -sample 10} message] $message [catch {yards::defect_screen -help x} message] $message
+} -result {1 {yards: unknown option -sample (known: -cells, -mc, -seed, -points, -out, -jobs, -netlists, -style, -refine, -launcher, -corner, -records)} 1 {yards: unknown option -help (known: -cell, -open, -ohms, -vdd, -mc, -seed, -slew, -load, -arcs, -refine, -jobs, -launcher, -out, -netlists)}}
+
+test options-help-8 {an option without a value still fails} -body {
     yards::characterize -cells
 } -returnCodes error -result {yards: option without a value in '-cells'}
 
@@ -202,10 +360,90 @@ test options-findings-1 {report_findings needs its report path before its option
     list [catch {yards::report_findings} one] $one [catch {yards::report_findings -corner tt_025C_1v80} two] $two
 } -result {1 {yards: report_findings needs the report's path first, then its options} 1 {yards: report_findings needs the report's path first, then its options}}
 
+# help text of a made-up command
+proc with_table {entries body} {
+    set saved $::yards::help::table
+    dict set ::yards::help::table ::helptest::command $entries
+    try {
+        return [uplevel 1 $body]
+    } finally {
+        set ::yards::help::table $saved
+    }
+}
+
+test options-help-9 {an option without a line is named, and shows in the text} -body {
+    with_table {-a {N {a count}}} {
+        list [yards::help::missing ::helptest::command {-a 1 -b 2}] [yards::help::missing ::helptest::command {-a 1}] \
+            [yards::help::text ::helptest::command {-a 1 -b ""}] [yards::help::missing ::helptest::other {-a 1}]
+    }
+} -result [list -b {} "usage: ::helptest::command ?option value ...?\n  -a N  a count (default: 1)\n  -b    (no help line) (default: none)" -a]
+
+test options-help-10 {the column fits the longest name in either order} -body {
+    with_table {-a {N {a count}} -longer {A|B {a choice} {neither}}} {
+        list [yards::help::text ::helptest::command {-a 1 -longer ""}] [yards::help::text ::helptest::command {-longer "" -a 1}]
+    }
+} -result [list \
+    "usage: ::helptest::command ?option value ...?\n  -a N         a count (default: 1)\n  -longer A|B  a choice (default: neither)" \
+    "usage: ::helptest::command ?option value ...?\n  -longer A|B  a choice (default: neither)\n  -a N         a count (default: 1)"]
+
+test options-help-11 {a garbled line or option list fails by name} -body {
+    set messages {}
+    foreach entry {{N} {N {a count} {none} extra} {N {}} "N \{a"} {
+        with_table [list -a $entry] {
+            catch {yards::help::text ::helptest::command {-a 1}} message
+            lappend messages $message
+        }
+    }
+    with_table {-a {N {a count} {none}}} {
+        lappend messages [yards::help::text ::helptest::command {-a ""}]
+        catch {yards::help::missing ::helptest::command {-a}} message
+        lappend messages $message
+        catch {yards::help::text ::helptest::command {-a 1 -b}} message
+        lappend messages $message
+    }
+    set messages
+} -result [list \
+    {yards: help line of ::helptest::command -a is not {values meaning ?unset?}: 'N'} \
+    {yards: help line of ::helptest::command -a is not {values meaning ?unset?}: 'N {a count} {none} extra'} \
+    {yards: help line of ::helptest::command -a is not {values meaning ?unset?}: 'N {}'} \
+    "yards: help line of ::helptest::command -a is not {values meaning ?unset?}: 'N \{a'" \
+    "usage: ::helptest::command ?option value ...?\n  -a N  a count (default: none)" \
+    {yards: option list of ::helptest::command is not option, default pairs: '-a'} \
+    {yards: option list of ::helptest::command is not option, default pairs: '-a 1 -b'}]
+
+# help texts in the output of a child tclsh
+set helpScript "lappend auto_path [list [file join [yards::home] lib]]\npackage require yards\nset result \[yards::load_kit -help\]\nputs \"result <\$result>\"\nyards::load_kit -help\nexit\n"
+
+proc usage_count {output} {
+    regexp -all {usage: ::yards::load_kit } $output
+}
+
+test options-help-12 {with the text on stdin a child tclsh prints the help once a call} -body {
+    set output [exec [info nameofexecutable] << $helpScript 2>@1]
+    list [usage_count $output] [regexp -line {^result <>$} $output]
+} -result {2 1}
+
+test options-help-13 {as a script a child tclsh prints the help once a call} -body {
+    set path [file join $work help_script.tcl]
+    yards::write_file $path $helpScript
+    set output [exec [info nameofexecutable] $path 2>@1]
+    list [usage_count $output] [regexp -line {^result <>$} $output]
+} -result {2 1}
+
+# A pipe is no terminal, so tclsh echoes no result there. script(1) gives the child a terminal,
+# where an interactive tclsh echoes every non-empty result.
+testConstraint script [expr {[auto_execok script] ne ""}]
+
+test options-help-14 {at a terminal an interactive tclsh prints the help once a call} -constraints script -body {
+    set output [exec script -q -e -c [info nameofexecutable] /dev/null << $helpScript 2>@1]
+    list [usage_count $output] [regexp -line {result <>\r*$} $output]
+} -result {2 1}
+
+
 test options-stub-3 {defect_screen without a cell fails before any deck, and -help lists its options} -body {
     catch {yards::defect_screen -open Y} message
-    list $message [regexp {usage: ::yards::defect_screen.*-ohms +default: 1k 3k 10k 30k} [yards::defect_screen -help]]
-} -output * -match glob -result {{yards: defect_screen needs -cell} 1}
+    list $message [regexp {^usage: ::yards::defect_screen .*\n  -ohms LIST +[^\n]*\(default: 1k 3k 10k 30k\)\n} [lindex [printed {yards::defect_screen -help}] 1]]
+} -result {{yards: defect_screen needs -cell} 1}
 
 test options-stub-2 {the row that characterize names for sequential cells stands in signoff/pending} -body {
     set rows [lmap row [yards::lvf::pending [file join [yards::home] signoff pending]] {lindex $row 0}]

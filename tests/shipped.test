@@ -77,6 +77,16 @@ proc write_report {root config label libraries {figure 4.5}} {
     yards::write_file [file join $root build signoff $config report.json] $report
 }
 
+set units "    capacitive_load_unit (1, pf);\n    leakage_power_unit : \"1nW\";\n    voltage_unit : \"1V\";\n    nom_voltage : 1.8;\n"
+
+# the library of a made-up project holds this text, written after the sign-off's report, which hashes it again
+proc library {root text} {
+    set library [file join $root build lib t.lib]
+    yards::write_file $library $text
+    file mtime $library [expr {[clock seconds] - 100}]
+    write_report $root t extracted {build/lib/t.lib build/lib/other.lib}
+}
+
 proc compare {root args} {
     return [yards::compare_shipped -root $root -config signoff/t.toml -run 0 \
         -report [file join $root build qa shipped.txt] {*}$args]
@@ -237,7 +247,7 @@ test shipped-21 {a plain library goes beside, labelled plain} -body {
 test shipped-parts-1 {a merged library is judged while its parts are the ones merged, and a cell file written since is refused} -body {
     set root [project parts]
     set parts [file join $root build lib $::corner]
-    yards::write_file [file join $parts header.lib] "library (t) \{\n"
+    yards::write_file [file join $parts header.lib] "library (t) \{\n$::units"
     yards::write_file [file join $parts cells a.lib] "    cell (a) \{\n    \}\n"
     set library [yards::merge::write $parts cells [file join $root build lib t.lib]]
     file mtime $library [expr {[clock seconds] - 100}]
@@ -344,9 +354,43 @@ test shipped-32 {a missing reference table or an unreadable report fails by name
     lappend result [catch {compare $root} message] $message
 } -match glob -result {1 {yards: cannot read build/signoff/t/models/reference.tt_025C_1v80.csv, the sign-off's reference table for signoff/t.toml} 1 {yards: */build/signoff/t/report.json cannot be read: *}}
 
+test shipped-33 {pin capacitance, leakage and internal power of the judged library against the kit, in the report and picture} -body {
+    # kit inv_1: A capacitance 0.002302 pF, leakage when A 0.0104575 nW; own 0.0023 pF, (2.3 - 2.302) / 2.302 = -0.09 %,
+    # and 0.0027 nW,
+    # (2.7 - 10.4575) / 10.4575 = -74.18 %, the only state beyond 10 % (own !A 0.0001958 against the kit's 0.0001958)
+    set root [project kit]
+    library $root [yards::read_file [file join $cases inv_1.lib]]
+    compare $root
+    set text [yards::read_file [file join $root build qa shipped.txt]]
+    set svg [yards::read_file [file join $root build qa shipped.svg]]
+    set heading "Findings on pin capacitance, leakage and internal power, beyond 10 %, each with the likely cause"
+    set lines [split $text \n]
+    set at [lsearch -exact $lines $heading]
+    list [expr {$at > [lsearch -glob $lines "Findings: tables*"]}] [lindex $lines $at+1] [lindex $lines $at+2] \
+        [regexp {\n  kit        buf_8 A to X, [^\n]*rise_power \+0.49\d \(half C V\^2\), fall_power -0.49\d \(minus half C V\^2\)\n} $text] \
+        [regexp {Median error by cell, pin capacitance, percent\n[^\n]+\n  inv_1\s+1\s+0.09\s+-0.09\n} $text] \
+        [regexp {extracted leakage, 3 entries} $svg]
+} -result {1 {  extracted inv_1 leakage when A: own 2.7 pW, kit 10.46 pW, error -74.18 %}\
+    {      this state alone, the devices that leak only in it: when A is the only state beyond 10 % (-74.18 %), with 1 other within} 1 1 1}
+
+test shipped-34 {a garbled judged library fails by name} -body {
+    set root [project garbled]
+    library $root "library (t) \{\n$units    cell (sky130_fd_sc_hd__inv_1) \{\n"
+    compare $root
+} -returnCodes error -match glob -result {yards: */build/lib/t.lib cannot be read as Liberty: liberty: group not closed*}
+
+test shipped-35 {the picture is the same bytes from the same inputs} -body {
+    set root [project bytes]
+    library $root [yards::read_file [file join $cases inv_1.lib]]
+    compare $root
+    set first [yards::read_file [file join $root build qa shipped.svg]]
+    compare $root
+    string equal $first [yards::read_file [file join $root build qa shipped.svg]]
+} -result 1
+
 test shipped-31 {every option is listed by -help} -body {
     yards::compare_shipped -help
-} -match glob -result {usage: ::yards::compare_shipped*-config*-plain*-corner*-define*-report*-root*-run*-signoff*}
+} -match glob -output {usage: ::yards::compare_shipped*-config*-plain*-corner*-define*-report*-root*-run*-signoff*} -result {}
 
 file delete -force $scratch
 cleanupTests

@@ -13,7 +13,8 @@ namespace eval yards::shipped {
     variable agree_pct 2.5
     variable jump_pct 5.0
 
-    variable classes {cell_rise cell_fall rise_transition fall_transition three_state_enable three_state_disable}
+    variable classes {cell_rise cell_fall rise_transition fall_transition three_state_enable three_state_disable
+        pin_capacitance leakage internal_power}
 }
 
 proc yards::compare_shipped {args} {
@@ -32,6 +33,8 @@ proc yards::compare_shipped {args} {
         set corner [dict get [lindex $sides 0] corner]
         lappend sides [yards::shipped::judge plain ${-plain} $corner "" ${-root} ${-run} ${-signoff}]
     }
+
+    set sides [yards::compare::attach $sides ${-root}]
 
     set command [list yards::compare_shipped {*}$args]
     yards::write_file ${-report} [yards::shipped::report $sides $command [yards::study::commit]]
@@ -123,6 +126,9 @@ proc yards::shipped::short {cell} {
 }
 
 proc yards::shipped::class {entry} {
+    if {[dict exists $entry class]} {
+        return [dict get $entry class]
+    }
     set type [dict get $entry timing_type]
     if {$type in {three_state_enable three_state_disable}} {
         return $type
@@ -668,82 +674,13 @@ proc yards::shipped::report {sides command commit} {
     # medians by cell and by class
     foreach part {cell class} title {"Median error by cell, percent" "Median error by class, percent"} {
         set tables [lmap side $sides {medians [dict get $side entries] $part}]
-        set names {}
-        foreach table $tables {
-            foreach name [dict keys $table] {
-                if {$name ni $names} {
-                    lappend names $name
-                }
-            }
-        }
-        if {$part eq "cell"} {
-            set names [lsort $names]
-        } else {
-            set names [class_order $names]
-        }
-        set row [format "  %-20s" $part]
-        foreach label $labels {
-            set prefix [expr {$label eq "plain" ? "plain " : ""}]
-            append row [format "%16s%16s%16s" "${prefix}entries" "${prefix}|error|" "${prefix}signed"]
-        }
-        lappend lines "" $title $row
-        foreach name $names {
-            set row [format "  %-20s" $name]
-            foreach table $tables {
-                if {[dict exists $table $name]} {
-                    lassign [dict get $table $name] count magnitude middle
-                    append row [format "%16d%16.2f%16s" $count $magnitude [signed $middle]]
-                } else {
-                    append row [format "%16s%16s%16s" - - -]
-                }
-            }
-            lappend lines $row
-        }
+        lappend lines {*}[median_lines $title $part $tables $labels]
     }
 
     # histograms of signed error
     lappend lines "" [format "Signed error by class, bins of %.1f %%, open beyond %.1f %%" $bin_pct $edge_pct]
     set histograms [lmap side $sides {histogram [dict get $side entries]}]
-    foreach class [classes_of $histograms] {
-        set bins {}
-        set most 0
-        foreach histogram $histograms label $labels {
-            if {![dict exists $histogram $class]} {
-                continue
-            }
-            dict for {bin count} [dict get $histogram $class bins] {
-                lappend bins $bin
-                set most [expr {max($most, $count)}]
-            }
-        }
-        set bins [lsort -integer -unique $bins]
-        lappend lines "" $class
-        foreach histogram $histograms label $labels {
-            if {[dict exists $histogram $class]} {
-                set worst [dict get $histogram $class worst]
-                lappend lines "  $label: [dict get $histogram $class count] entries, worst\
-                    [signed [dict get $worst error]] % at [point $worst]"
-            } else {
-                lappend lines "  $label: no entry"
-            }
-        }
-        set row [format "  %16s" "bin, %"]
-        foreach label $labels {
-            append row [format " %6s %-30s" count $label]
-        }
-        lappend lines [string trimright $row]
-        for {set bin [lindex $bins 0]} {$bin <= [lindex $bins end]} {incr bin} {
-            set row [format "  %16s" [bin_label $bin]]
-            foreach histogram $histograms {
-                set count 0
-                if {[dict exists $histogram $class bins $bin]} {
-                    set count [dict get $histogram $class bins $bin]
-                }
-                append row [format " %6d %-30s" $count [bar $count $most]]
-            }
-            lappend lines [string trimright $row]
-        }
-    }
+    lappend lines {*}[histogram_lines $histograms $labels yards::shipped::point]
 
     # findings
     lappend lines "" [format "Findings: tables with entries beyond %.0f %%, each with its worst entry and the likely cause" $finding_pct]
@@ -774,7 +711,95 @@ proc yards::shipped::report {sides command commit} {
         "  no rule fits: none of these holds" \
         "Growth along an axis is the median, over the other axis, of the change from its first to its last point,\
             counted positive when the error moves away from the kit in the direction of the worst entry."
+    if {[dict exists [lindex $sides 0] kit]} {
+        lappend lines {*}[yards::compare::report_lines $sides]
+    }
     return "[join $lines \n]\n"
+}
+
+# a table of medians, one row a name and three columns a library
+proc yards::shipped::median_lines {title part tables labels} {
+    set names {}
+    foreach table $tables {
+        foreach name [dict keys $table] {
+            if {$name ni $names} {
+                lappend names $name
+            }
+        }
+    }
+    if {$part eq "cell"} {
+        set names [lsort $names]
+    } else {
+        set names [class_order $names]
+    }
+    set row [format "  %-20s" $part]
+    foreach label $labels {
+        set prefix [expr {$label eq "plain" ? "plain " : ""}]
+        append row [format "%16s%16s%16s" "${prefix}entries" "${prefix}|error|" "${prefix}signed"]
+    }
+    set lines [list "" $title $row]
+    foreach name $names {
+        set row [format "  %-20s" $name]
+        foreach table $tables {
+            if {[dict exists $table $name]} {
+                lassign [dict get $table $name] count magnitude middle
+                append row [format "%16d%16.2f%16s" $count $magnitude [signed $middle]]
+            } else {
+                append row [format "%16s%16s%16s" - - -]
+            }
+        }
+        lappend lines $row
+    }
+    if {[llength $names] == 0} {
+        lappend lines "  none"
+    }
+    return $lines
+}
+
+# one histogram a class, one column a library
+proc yards::shipped::histogram_lines {histograms labels describe} {
+    set lines {}
+    foreach class [classes_of $histograms] {
+        set bins {}
+        set most 0
+        foreach histogram $histograms label $labels {
+            if {![dict exists $histogram $class]} {
+                continue
+            }
+            dict for {bin count} [dict get $histogram $class bins] {
+                lappend bins $bin
+                set most [expr {max($most, $count)}]
+            }
+        }
+        set bins [lsort -integer -unique $bins]
+        lappend lines "" $class
+        foreach histogram $histograms label $labels {
+            if {[dict exists $histogram $class]} {
+                set worst [dict get $histogram $class worst]
+                lappend lines "  $label: [dict get $histogram $class count] entries, worst\
+                    [signed [dict get $worst error]] % at [{*}$describe $worst]"
+            } else {
+                lappend lines "  $label: no entry"
+            }
+        }
+        set row [format "  %16s" "bin, %"]
+        foreach label $labels {
+            append row [format " %6s %-30s" count $label]
+        }
+        lappend lines [string trimright $row]
+        for {set bin [lindex $bins 0]} {$bin <= [lindex $bins end]} {incr bin} {
+            set row [format "  %16s" [bin_label $bin]]
+            foreach histogram $histograms {
+                set count 0
+                if {[dict exists $histogram $class bins $bin]} {
+                    set count [dict get $histogram $class bins $bin]
+                }
+                append row [format " %6d %-30s" $count [bar $count $most]]
+            }
+            lappend lines [string trimright $row]
+        }
+    }
+    return $lines
 }
 
 # classes of any of the histograms, in report order
@@ -782,40 +807,62 @@ proc yards::shipped::classes_of {histograms} {
     return [class_order [lsort -unique [concat {*}[lmap histogram $histograms {dict keys $histogram}]]]]
 }
 
-# histograms per class, one column a library
+# bins that every panel shows: those of any panel, and at least the ones around the finding lines
+proc yards::shipped::common_bins {histograms} {
+    variable finding_pct
+    set low [bin -$finding_pct]
+    set high [bin [expr {$finding_pct - 1e-9}]]
+    foreach histogram $histograms {
+        dict for {class data} $histogram {
+            foreach bin [dict keys [dict get $data bins]] {
+                set low [expr {min($low, $bin)}]
+                set high [expr {max($high, $bin)}]
+            }
+        }
+    }
+    return [list $low $high]
+}
+
+# histograms per class, one column a library, every panel on one x range
 proc yards::shipped::picture {sides} {
     variable bin_pct
+    variable finding_pct
     set histograms [lmap side $sides {histogram [dict get $side entries]}]
-    set classes [classes_of $histograms]
+    set rows [lmap class [classes_of $histograms] {list $class timing}]
+    if {[dict exists [lindex $sides 0] kit]} {
+        set kitHistograms [lmap side $sides {histogram [dict get $side kit entries]}]
+        lappend rows {*}[lmap class [classes_of $kitHistograms] {list $class kit}]
+    } else {
+        set kitHistograms [lmap side $sides {dict create}]
+    }
+    lassign [common_bins [concat $histograms $kitHistograms]] first last
+    set span [expr {$last - $first + 1}]
     set width 420
-    set height 170
+    set height 185
     set plotWidth 380
     set plotHeight 110
+    set step [expr {double($plotWidth) / $span}]
     set total [expr {$width * [llength $sides]}]
-    set tall [expr {$height * [llength $classes] + 30}]
+    set tall [expr {$height * [llength $rows] + 44}]
     set body [list "<svg xmlns=\"http://www.w3.org/2000/svg\" width=\"$total\" height=\"$tall\" font-family=\"sans-serif\" font-size=\"11\">" \
         "<rect width=\"$total\" height=\"$tall\" fill=\"white\"/>" \
-        "<text x=\"10\" y=\"18\" font-size=\"13\">Signed error (own - kit) / kit, bins of $bin_pct %, [dict get [lindex $sides 0] corner]</text>"]
+        "<text x=\"10\" y=\"16\" font-size=\"13\">Signed error (own - kit) / kit, bins of $bin_pct %, [dict get [lindex $sides 0] corner]</text>" \
+        "<text x=\"10\" y=\"30\">Every panel has one x range. Dashed lines at -[format %g $finding_pct] % and +[format %g $finding_pct] %.</text>"]
     set row 0
-    foreach class $classes {
-        set bins {}
+    foreach pair $rows {
+        lassign $pair class source
         set most 0
-        foreach histogram $histograms {
+        foreach histogram [expr {$source eq "timing" ? $histograms : $kitHistograms}] {
             if {[dict exists $histogram $class]} {
                 dict for {bin count} [dict get $histogram $class bins] {
-                    lappend bins $bin
                     set most [expr {max($most, $count)}]
                 }
             }
         }
-        set bins [lsort -integer -unique $bins]
-        set first [lindex $bins 0]
-        set span [expr {[lindex $bins end] - $first + 1}]
-        set step [expr {double($plotWidth) / $span}]
         set column 0
-        foreach histogram $histograms side $sides {
+        foreach histogram [expr {$source eq "timing" ? $histograms : $kitHistograms}] side $sides {
             set left [expr {$column * $width + 30}]
-            set top [expr {$row * $height + 40}]
+            set top [expr {$row * $height + 54}]
             set base [expr {$top + $plotHeight}]
             set count 0
             if {[dict exists $histogram $class]} {
@@ -824,7 +871,8 @@ proc yards::shipped::picture {sides} {
             lappend body "<text x=\"$left\" y=\"[expr {$top - 6}]\">[dict get $side label] $class, $count entries</text>" \
                 "<line x1=\"$left\" y1=\"$base\" x2=\"[expr {$left + $plotWidth}]\" y2=\"$base\" stroke=\"black\"/>"
             if {$count > 0} {
-                dict for {bin number} [dict get $histogram $class bins] {
+                foreach bin [lsort -integer [dict keys [dict get $histogram $class bins]]] {
+                    set number [dict get $histogram $class bins $bin]
                     set x [expr {$left + ($bin - $first) * $step}]
                     set tallness [expr {double($plotHeight) * $number / $most}]
                     lappend body [format "<rect x=\"%.1f\" y=\"%.1f\" width=\"%.1f\" height=\"%.1f\" fill=\"%s\"><title>%s: %d</title></rect>" \
@@ -832,14 +880,22 @@ proc yards::shipped::picture {sides} {
                         [expr {[dict get $side label] eq "plain" ? "#c0504d" : "#4f81bd"}] [bin_label $bin] $number]
                 }
             }
-            if {$first <= 0 && 0 < $first + $span} {
-                set zero [expr {$left + (0 - $first) * $step}]
-                lappend body [format "<line x1=\"%.1f\" y1=\"%d\" x2=\"%.1f\" y2=\"%d\" stroke=\"gray\" stroke-dasharray=\"3,3\"/>" \
-                    $zero $top $zero $base] \
-                    [format "<text x=\"%.1f\" y=\"%d\" text-anchor=\"middle\">0</text>" $zero [expr {$base + 14}]]
+
+            # zero and the finding lines
+            foreach mark [list 0 -$finding_pct $finding_pct] {
+                set x [expr {$left + ($mark / $bin_pct - $first) * $step}]
+                set dash [expr {$mark == 0 ? "" : " stroke-dasharray=\"4,3\""}]
+                set text [format %+g $mark]
+                if {$mark == 0} {
+                    set text 0
+                }
+                lappend body [format "<line x1=\"%.1f\" y1=\"%d\" x2=\"%.1f\" y2=\"%d\" stroke=\"%s\"%s/>" \
+                    $x $top $x $base [expr {$mark == 0 ? "black" : "gray"}] $dash] \
+                    [format "<text x=\"%.1f\" y=\"%d\" text-anchor=\"middle\">%s</text>" $x [expr {$base + 14}] $text]
             }
-            lappend body "<text x=\"$left\" y=\"[expr {$base + 14}]\">[bin_label $first]</text>" \
-                "<text x=\"[expr {$left + $plotWidth}]\" y=\"[expr {$base + 14}]\" text-anchor=\"end\">[bin_label [lindex $bins end]]</text>"
+            lappend body "<text x=\"$left\" y=\"[expr {$base + 28}]\">[bin_label $first]</text>" \
+                "<text x=\"[expr {$left + $plotWidth / 2}]\" y=\"[expr {$base + 28}]\" text-anchor=\"middle\">signed error, %</text>" \
+                "<text x=\"[expr {$left + $plotWidth}]\" y=\"[expr {$base + 28}]\" text-anchor=\"end\">[bin_label $last]</text>"
             incr column
         }
         incr row

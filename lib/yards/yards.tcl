@@ -26,17 +26,15 @@ proc yards::log {message} {
     flush stdout
 }
 
-# a lone -help makes the calling command return its options and defaults
+# A lone -help prints the calling command's options and returns an empty result from it, so an
+# interactive tclsh, which echoes a result, and a script both show the text once.
 proc yards::options {spec arguments} {
     if {$arguments eq "-help"} {
-        set command [lindex [info level -1] 0]
-        set lines [list "usage: [namespace which -command $command] ?option value ...?"]
-        dict for {key value} $spec {
-            lappend lines [format "  %-12s default: %s" $key [expr {$value eq "" ? "(none)" : $value}]]
-        }
-        set text [join $lines \n]
-        puts stdout $text
-        return -level 2 $text
+        set namespace [uplevel 1 {namespace current}]
+        set command [string trimright $namespace :]::[namespace tail [lindex [info level -1] 0]]
+        puts stdout [yards::help::text $command $spec]
+        flush stdout
+        return -level 2 ""
     }
     set result $spec
     if {[llength $arguments] % 2} {
@@ -113,7 +111,7 @@ proc yards::home {} {
     return $home
 }
 
-foreach part {liberty kit netlist extract plain arcs decks runner grid pins characterize montecarlo sigma lvf merge study shipped paths disable release readback defect screen findings} {
+foreach part {help liberty kit netlist extract plain arcs decks runner grid pins characterize montecarlo sigma lvf merge study shipped compare paths disable release readback defect screen findings} {
     source [file join [file dirname [info script]] $part.tcl]
 }
 unset -nocomplain part path
