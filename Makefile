@@ -20,7 +20,7 @@ DEFECT_CI := -cell mux2i_2 -open Y -ohms '1k 3k 10k 30k' -vdd sweep -mc 40 -seed
 	-refine 0 -require '30k caught control {not caught}'
 
 .PHONY: qa ci test unit lib left-out plain shipped readback paths map map-release paths-release disable \
-	extract release-check release-signoff deps study proof-sigma signoff defect peer findings clean
+	extract release-check release-signoff release-results deps study proof-sigma signoff defect peer findings clean
 
 # flows/qa.tcl merges the library, checks its left-out groups and writes the release with its report;
 # every report names the commit, so the tree must hold no change outside the files that make qa writes
@@ -30,7 +30,7 @@ qa: deps
 	tclsh flows/qa.tcl -jobs $(JOBS)
 	$(MAKE) plain PLAIN_CELLS="$(RELEASE_CELLS)"
 	$(MAKE) shipped SHIPPED="-config signoff/candidates_release.toml -plain signoff/candidates_plain_release.toml -report reports/shipped_$(CORNER).txt"
-	$(MAKE) readback disable map paths map-release paths-release release-signoff
+	$(MAKE) readback disable map paths map-release paths-release release-signoff release-results
 	$(MAKE) defect peer
 	$(MAKE) findings FINDINGS="reports/findings_$(CORNER).txt -shipped reports/shipped_$(CORNER).txt \
 		-defect reports/defect_mux2i_2_Y_$(CORNER).txt"
@@ -106,6 +106,11 @@ release-check:
 release-signoff:
 	tclsh flows/parts.tcl $(RELEASE)
 	signoff run signoff/release_$(CORNER).toml
+
+# the release report's results: the sign-off verdict, the kit median and the second-method ratios
+release-results:
+	tclsh flows/release_results.tcl -report reports/release_$(CORNER).txt \
+		-signoff build/signoff/release_$(CORNER)/report.json -records build/char/$(CORNER)
 
 unit:
 	JOBS=$(JOBS) tclsh tests/all.tcl

@@ -6,7 +6,7 @@ package require yards
 set options $argv
 if {$options eq "-help"} {
     yards::defect_screen -help
-    puts "  -report      default: (none)  summary with its command and commit\n  -require     default: (none)  pairs of a resistance (or control) and caught or {not caught}"
+    puts "  -report PATH       summary with its command and commit (default: none)\n  -require PAIRS     pairs of a resistance (or control) and caught or {not caught} that every dataset's screens must reach (default: none)"
     exit 0
 }
 if {[llength $options] % 2 || ![dict exists $options -cell]} {

@@ -4,16 +4,38 @@ package require yards
 set jobs 0
 set cells {o311a_1 mux2i_2 fa_1 ebufn_4 nor4b_1 buf_8 inv_1 nand2_1}
 set points full
+set notes ""
+set usage "usage: tclsh flows/proof_sigma.tcl ?-jobs N? ?-cells LIST? ?-points full|ci?, or -notes REPORT"
+if {[llength $argv] % 2} {
+    puts stderr $usage
+    exit 2
+}
 foreach {key value} $argv {
     switch -- $key {
         -jobs { set jobs $value }
         -cells { set cells $value }
         -points { set points $value }
+        -notes { set notes $value }
         default {
-            puts stderr "usage: tclsh flows/proof_sigma.tcl ?-jobs N? ?-cells LIST? ?-points full|ci?"
+            puts stderr $usage
             exit 2
         }
     }
+}
+
+# rule and notes added to a report from its own table, with nothing simulated
+if {$notes ne ""} {
+    if {[llength $argv] != 2} {
+        puts stderr $usage
+        exit 2
+    }
+    if {[catch {yards::mc::add_proof_notes $notes "tclsh flows/proof_sigma.tcl -notes $notes" [yards::study::commit]} text]} {
+        puts stderr "proof_sigma: FAIL: [regsub {^yards: } $text {}]"
+        exit 1
+    }
+    yards::write_file $notes $text
+    puts -nonewline $text
+    exit 0
 }
 
 # two independent Monte Carlo runs on the same nominal tables, compared entry by entry

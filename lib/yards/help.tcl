@@ -113,6 +113,13 @@ namespace eval yards::help {
             -jobs {COUNT {worker count named in the report, a positive whole number or 0 for every core}}
             -montecarlo {TEXT {Monte Carlo settings named in the report} {none, required}}
             -cells {CELLS {cells whose netlists enter the digest, at least one}}
+            -models {PATH {full listing of the model files, whose digest the report gives} {build/release/models_CORNER.txt}}
+        }
+        ::yards::release::fill_results {
+            -report {PATH {release report that cut wrote} {none, required}}
+            -signoff {PATH {report.json of the release sign-off} {none, required}}
+            -records {FOLDER {characterisation records of the release} {none, required}}
+            -root {FOLDER {project root that the report's paths are read from} {the project's}}
         }
         ::yards::release::sigma_check {
             -netlists {FOLDER {folder of the session style's CELL.STYLE.spice}}

@@ -1056,5 +1056,116 @@ proc yards::mc::proof_report {comparison cells points commit jobs elapsed {comma
             [expr {abs([dict get $worst difference]) <= 0.0015 ? "pass" : "miss"}] \
             [dict get $figures chi] [dict get $figures probability] [join $plain /]]
     }
+    set chis {}
+    dict for {name figures} $comparison {
+        dict set chis $name [list [dict get $figures entries] [dict get $figures chi]]
+    }
+    lappend lines "" {*}[proof_notes $chis]
+    return "[join $lines \n]\n"
+}
+
+proc yards::mc::wrap {text {width 110}} {
+    set lines {}
+    set line ""
+    foreach word [split $text " "] {
+        if {$line ne "" && [string length "$line $word"] > $width} {
+            lappend lines $line
+            set line $word
+        } elseif {$line eq ""} {
+            set line $word
+        } else {
+            append line " $word"
+        }
+    }
+    lappend lines $line
+    return $lines
+}
+
+# The chi-square of a class over its entries is the square of the factor by which the differences
+# exceed what the two standard errors predict, so it judges the errors, not the sampling.
+proc yards::mc::proof_note {name entries chi} {
+    set shown [format %.1f $chi]
+    if {$chi == 0} {
+        return "$name: the two runs agree in all $entries entries, so the chi-square says nothing of the standard errors."
+    }
+    set factor [expr {sqrt($chi / $entries)}]
+    set text "$name: a chi-square of $shown on $entries entries means that the differences are"
+    if {[format %.2f $factor] eq "1.00"} {
+        return "$text about as large as the two standard errors predict, so the p-value can be read as a test of sampling error."
+    }
+    if {$factor > 1} {
+        return [format "%s about %.2f times larger than the two standard errors predict. The standard errors that the runs\
+            report are understated by that factor, and the p-value is not a test of sampling error until they are corrected." \
+            $text $factor]
+    }
+    return [format "%s about %.2f times the size that the two standard errors predict. The standard errors that the runs\
+        report are overstated by a factor of %.2f, and the p-value is not a test of sampling error until they are corrected." \
+        $text $factor [expr {1.0 / $factor}]]
+}
+
+# pass rule and notes under the class table; CHIS gives entries and chi-square by class
+proc yards::mc::proof_notes {chis} {
+    set lines [list "Pass rule: a class passes when its worst difference between the two runs (worst_ps) is at most 1.5 ps." "" \
+        "What the chi-square says of the standard errors:"]
+    dict for {name values} $chis {
+        lappend lines {*}[wrap [proof_note $name {*}$values]]
+    }
+    return $lines
+}
+
+# The class table of a proof report, which must end the report and hold the four classes. Each
+# row's verdict must follow the 1.5 ps rule from its own worst_ps.
+proc yards::mc::read_proof_table {path} {
+    set text [yards::read_file $path]
+    if {![string match "*\n" $text]} {
+        yards::fail "$path is cut short: its last line has no end"
+    }
+    set lines [split [string range $text 0 end-1] \n]
+    set header [lsearch -regexp $lines {^class\s+worst_ps\s+entries\s+arc\s+slew_ns\s+load_pf\s+verdict\s+chi2\s+p\s+plain/cv$}]
+    if {$header < 0} {
+        yards::fail "$path has no class table"
+    }
+    set names {cell_rise cell_fall rise_transition fall_transition}
+    set classes {}
+    set last $header
+    foreach line [lrange $lines [expr {$header + 1}] end] {
+        if {$line eq ""} {
+            break
+        }
+        if {![regexp {^(\S+)\s+(\d+\.\d{3})\s+(\d+)\s+(\S.*?)\s+(\S+)\s+(\S+)\s+(pass|miss)\s+(\d+\.\d)\s+(\S+)\s+(\S+)$} $line \
+                -> name worst entries arc slew load verdict chi p plain]
+                || ![string is double -strict $slew] || ![string is double -strict $load] || ![string is double -strict $p]
+                || $entries == 0} {
+            yards::fail "$path: table row '$line' is garbled"
+        }
+        if {$name ni $names || [dict exists $classes $name]} {
+            yards::fail "$path: table row '$line' is no class, or a class twice"
+        }
+        if {($worst < 1.5 && $verdict ne "pass") || ($worst > 1.5 && $verdict ne "miss")} {
+            yards::fail "$path: $name gives $verdict at $worst ps, against the 1.5 ps rule"
+        }
+        dict set classes $name [dict create worst $worst entries $entries arc $arc chi $chi verdict $verdict]
+        incr last
+    }
+    set absent [lmap name $names {expr {[dict exists $classes $name] ? [continue] : $name}}]
+    if {[llength $absent]} {
+        yards::fail "$path: its table is cut short, without [join $absent {, }]"
+    }
+    if {[string trim [join [lrange $lines [expr {$last + 1}] end] ""]] ne ""} {
+        yards::fail "$path has lines after its table"
+    }
+    return [dict create classes $classes lines [lrange $lines 0 $last]]
+}
+
+# a committed proof report with the rule and notes added from its own table
+proc yards::mc::add_proof_notes {path command commit} {
+    set table [read_proof_table $path]
+    set chis {}
+    dict for {name figures} [dict get $table classes] {
+        dict set chis $name [list [dict get $figures entries] [dict get $figures chi]]
+    }
+    set lines [dict get $table lines]
+    lappend lines "" "The pass rule and the notes below were added by $command at commit $commit, from the table above. Nothing was simulated again." \
+        "" {*}[proof_notes $chis]
     return "[join $lines \n]\n"
 }

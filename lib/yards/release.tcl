@@ -80,6 +80,35 @@ proc yards::release::listing_line {line} {
     return [regexp {^(template|code|netlist|model) \S+ [0-9a-f]{64}$} $line]
 }
 
+proc yards::release::model_lines {lines} {
+    return [lsearch -all -inline -regexp $lines {^model \S+ [0-9a-f]{64}$}]
+}
+
+proc yards::release::other_lines {lines} {
+    return [lsearch -all -inline -not -regexp $lines {^model \S+ [0-9a-f]{64}$}]
+}
+
+# the one report line that stands for the model files
+proc yards::release::models_line {count digest path} {
+    return "model files $count, SHA-256 of their listing $digest, listed in $path"
+}
+
+proc yards::release::read_models_line {line} {
+    if {![regexp {^model files (\d+), SHA-256 of their listing ([0-9a-f]{64}), listed in (\S+)$} $line -> count digest path]} {
+        return {}
+    }
+    return [dict create count $count digest $digest path $path]
+}
+
+proc yards::release::shown {path} {
+    set home [file normalize [yards::home]]
+    set path [file normalize $path]
+    if {[string first $home/ $path] == 0} {
+        return [string range $path [string length $home/] end]
+    }
+    return $path
+}
+
 # files named differently in two listings
 proc yards::release::changes {before after} {
     set old {}
@@ -106,18 +135,39 @@ proc yards::release::changes {before after} {
     return $result
 }
 
-# the report's digest and listing
+# The model files now against the report's one line. The listing that the line names gives the
+# files by name, but only while it still hashes to the line's digest.
+proc yards::release::model_changes {recorded lines} {
+    set current [model_lines $lines]
+    if {[digest $current] eq [dict get $recorded digest]} {
+        return {}
+    }
+    set result [list "model files changed ([llength $current] now, [dict get $recorded count] in the report)"]
+    set saved [file join [yards::home] [dict get $recorded path]]
+    if {[file isfile $saved] && ![catch {yards::read_file $saved} text]} {
+        set before [lsearch -all -inline -not -exact [split $text \n] ""]
+        if {[digest $before] eq [dict get $recorded digest]} {
+            lappend result {*}[changes $before $current]
+        }
+    }
+    return $result
+}
+
+# the report's digest and listing, with its model line where the model files are folded into one
 proc yards::release::read_report {path} {
     if {![file isfile $path]} {
         yards::fail "release report $path not found"
     }
     set digests {}
     set lines {}
+    set models {}
     foreach line [split [yards::read_file $path] \n] {
         if {[regexp {^Digest:\s*(.*?)\s*$} $line -> value]} {
             lappend digests $value
         } elseif {[listing_line $line]} {
             lappend lines $line
+        } elseif {[llength [set folded [read_models_line $line]]]} {
+            lappend models $folded
         }
     }
     if {[llength $digests] == 0} {
@@ -130,7 +180,17 @@ proc yards::release::read_report {path} {
     if {![regexp {^[0-9a-f]{64}$} $value]} {
         yards::fail "release report $path: digest '$value' is not 64 hexadecimal digits"
     }
-    return [dict create digest $value listing $lines]
+    set result [dict create digest $value listing $lines]
+    if {[llength $models] > 1} {
+        yards::fail "release report $path has [llength $models] model file lines"
+    }
+    if {[llength $models] == 1} {
+        if {[llength [model_lines $lines]]} {
+            yards::fail "release report $path lists its model files both one a line and on one line"
+        }
+        dict set result models [lindex $models 0]
+    }
+    return $result
 }
 
 # pending row that lists a release library as stale
@@ -169,6 +229,8 @@ proc yards::release::judge_digest {recorded current rows key {changes {}}} {
     return "stale and listed by $key: digest $current against the report's $recorded$what"
 }
 
+# The digest is always taken over the full listing, so that a report with its model files on one
+# line and an older one with a line for each give the same digest for the same inputs.
 proc yards::release::check_digest {args} {
     variable cells
     set options [yards::options [dict create -library "" -report "" -pending [file join [yards::home] signoff pending] \
@@ -182,31 +244,62 @@ proc yards::release::check_digest {args} {
     set recorded [read_report ${-report}]
     set lines [listing [inputs ${-cells} ${-root}]]
     set current [digest $lines]
+    if {[dict exists $recorded models]} {
+        set changes [changes [dict get $recorded listing] [other_lines $lines]]
+        lappend changes {*}[model_changes [dict get $recorded models] $lines]
+    } else {
+        set changes [changes [dict get $recorded listing] $lines]
+    }
     set rows [yards::lvf::pending ${-pending}]
-    return [judge_digest [dict get $recorded digest] $current $rows [stale_key ${-library}] \
-        [changes [dict get $recorded listing] $lines]]
+    return [judge_digest [dict get $recorded digest] $current $rows [stale_key ${-library}] $changes]
+}
+
+proc yards::release::result_line {label text} {
+    return [format "  %-20s %s" $label $text]
+}
+
+# what the release step knows itself; flows/release_results.tcl fills in the rest
+proc yards::release::first_results {cells written leftOut} {
+    set lines [list [result_line cells "[llength $cells]: [join $cells {, }]"]]
+    if {[llength $leftOut] == 0} {
+        lappend lines [result_line "timing groups" "$written written, none left out"]
+    } else {
+        lappend lines [result_line "timing groups" "$written written, [llength $leftOut] left out, with the reasons in write_lvf's missing.txt:"]
+        foreach entry $leftOut {
+            lappend lines "    [dict get $entry group]: [dict get $entry reason] (row [expr {[dict get $entry row] eq "" ? "none" : [dict get $entry row]}])"
+        }
+    }
+    foreach label {"sign-off verdict" "kit median" "second method"} {
+        lappend lines [result_line $label "not read yet, flows/release_results.tcl fills it in after make release-signoff"]
+    }
+    return $lines
 }
 
 # release report text
 proc yards::release::report_text {fields} {
     dict with fields {}
-    set lines [list "Release library [file rootname [file tail $library]]" "" \
+    set modelLines [model_lines $listing]
+    set shownListing [lsort [list {*}[other_lines $listing] [models_line [llength $modelLines] [digest $modelLines] [shown $models]]]]
+    set lines [list "Release library [file rootname [file tail $library]]" "" "Results" {*}$results "" \
         "Command: $command" \
         "Commit: $commit" \
         "Monte Carlo: $montecarlo" \
         "Run time: $seconds s with $jobs workers, $cached of $decks decks from the cache" \
-        "Library: $library, copied from $source" \
-        "Cells: [join $cells {, }]"]
-    if {[llength $leftOut] == 0} {
-        lappend lines "Left out: none"
-    } else {
-        lappend lines "Left out, with the reasons in write_lvf's missing.txt:"
-        foreach entry $leftOut {
-            lappend lines "  [dict get $entry group]: [dict get $entry reason] (row [expr {[dict get $entry row] eq "" ? "none" : [dict get $entry row]}])"
+        "Library: $library, copied from $source" "" \
+        "Inputs of the values (role, name, SHA-256 of the contents):" {*}$shownListing "" \
+        "The digest is taken over the listing with a line for each model file, as [shown $models] holds them." \
+        "Digest: $digest"]
+    return "[join $lines \n]\n"
+}
+
+proc yards::release::timing_groups {library} {
+    set count 0
+    foreach cell [yards::liberty::groups $library cell] {
+        foreach pin [yards::liberty::groups $cell pin] {
+            incr count [llength [yards::liberty::groups $pin timing]]
         }
     }
-    lappend lines "" "Inputs of the values (role, name, SHA-256 of the contents):" {*}$listing "" "Digest: $digest"
-    return "[join $lines \n]\n"
+    return $count
 }
 
 # copies the merged library to its committed place and writes its report
@@ -214,7 +307,7 @@ proc yards::release::cut {args} {
     variable cells
     set options [yards::options [dict create -library "" -to "" -report "" -missing "" \
         -pending [file join [yards::home] signoff pending] -command "" -commit "" -started "" -jobs 0 \
-        -montecarlo "" -cells $cells] $args]
+        -montecarlo "" -cells $cells -models ""] $args]
     dict with options {}
     foreach key {-library -to -report -missing -command -commit -started -montecarlo} {
         if {[dict get $options $key] eq ""} {
@@ -223,6 +316,11 @@ proc yards::release::cut {args} {
     }
     if {![string is integer -strict ${-started}]} {
         yards::fail "-started takes clock seconds, not '${-started}'"
+    }
+    if {${-models} eq ""} {
+        set models [yards::build_dir release models_[yards::kit::record corner].txt]
+    } else {
+        set models ${-models}
     }
     yards::merge::check ${-library}
     set library [yards::liberty::read_library ${-library}]
@@ -238,12 +336,15 @@ proc yards::release::cut {args} {
     file copy -force ${-library} $target.part
     file rename -force $target.part $target
     set tally $::yards::runner::tally
+    set modelLines [model_lines $lines]
+    yards::write_file $models [join [lmap line $modelLines {string cat $line \n}] ""]
     set text [report_text [dict create library $target source ${-library} command ${-command} \
         commit ${-commit} montecarlo ${-montecarlo} seconds $seconds jobs [yards::jobs ${-jobs}] \
-        decks [dict get $tally decks] cached [dict get $tally cached] cells $names leftOut $leftOut \
-        listing $lines digest [digest $lines]]]
+        decks [dict get $tally decks] cached [dict get $tally cached] \
+        results [first_results $names [timing_groups $library] $leftOut] \
+        listing $lines models $models digest [digest $lines]]]
     yards::write_file ${-report} $text
-    yards::log "release: $target and ${-report} written, digest [digest $lines]"
+    yards::log "release: $target, ${-report} and $models written, digest [digest $lines]"
     return $text
 }
 
@@ -512,4 +613,244 @@ proc yards::release::sigma_text {result} {
     }
     lappend lines "sigma second method: [llength [dict get $result rows]] entries, $missed outside 0.8 to 1.25, [llength [dict get $result failures]] failed to run"
     return [join $lines \n]
+}
+
+# The Results section of a release report, as entries by label, each with the lines that
+# follow it, and the report's lines around it
+proc yards::release::read_results {path} {
+    if {![file isfile $path]} {
+        yards::fail "release report $path not found"
+    }
+    set lines [split [yards::read_file $path] \n]
+    if {![regexp {^Release library yards_(.+)__([^_]+_[^_]+_[^_]+)$} [lindex $lines 0] -> lib corner]} {
+        yards::fail "release report $path does not open with its title 'Release library yards_LIB__CORNER'"
+    }
+    set start [lsearch -exact $lines Results]
+    if {$start < 0} {
+        yards::fail "release report $path has no Results section"
+    }
+    set end [expr {$start + 1}]
+    while {$end < [llength $lines] && [lindex $lines $end] ne ""} {
+        incr end
+    }
+    set entries {}
+    set label ""
+    foreach line [lrange $lines [expr {$start + 1}] [expr {$end - 1}]] {
+        if {[regexp {^  (\S.{19}) } $line -> name]} {
+            set label [string trim $name]
+            dict set entries $label [list $line]
+        } elseif {$label ne "" && [string match "    ?*" $line]} {
+            dict lappend entries $label $line
+        } else {
+            yards::fail "release report $path: '$line' in its Results section is no entry"
+        }
+    }
+    foreach label {cells "timing groups"} {
+        if {![dict exists $entries $label]} {
+            yards::fail "release report $path has no '$label' line in its Results section"
+        }
+    }
+    set after [lrange $lines $end end]
+    foreach {pattern what} {{^Command: } "Command line" {^Inputs of the values } "Inputs section" {^Digest: } "Digest line"} {
+        if {[lsearch -regexp $after $pattern] < 0} {
+            yards::fail "release report $path has no $what after its Results section"
+        }
+    }
+    if {![regexp {^  cells\s+(\d+): (.+)$} [lindex [dict get $entries cells] 0] -> count names]
+            || [llength [split $names ,]] != $count} {
+        yards::fail "release report $path: its cells line is not 'COUNT: CELL, CELL, ...'"
+    }
+    return [dict create lib $lib corner $corner entries $entries cells [lmap name [split $names ,] {string trim $name}] \
+        before [lrange $lines 0 $start] after $after]
+}
+
+# report.json keeps the verdict but not the line that signoff prints, so the line is put together
+# here in the form of signoff's own
+proc yards::release::verdict_line {data path} {
+    foreach key {name verdict checks} {
+        if {![dict exists $data $key]} {
+            yards::fail "$path has no $key"
+        }
+    }
+    set verdict [dict get $data verdict]
+    if {$verdict ni {PASS OPEN PARTIAL FAIL}} {
+        yards::fail "$path gives the verdict '$verdict'"
+    }
+    set groups [dict create failed {} open {} "not applicable" {} "not run" {}]
+    set passed 0
+    dict for {name check} [dict get $data checks] {
+        if {[catch {dict get $check status} status]} {
+            yards::fail "$path: check $name has no status"
+        }
+        switch -- $status {
+            pass { incr passed }
+            fail - error { dict lappend groups failed $name }
+            open { dict lappend groups open $name }
+            n/a { dict lappend groups "not applicable" $name }
+            default { yards::fail "$path: check $name has the status '$status'" }
+        }
+    }
+    if {[dict exists $data not_run]} {
+        dict set groups "not run" [dict get $data not_run]
+    }
+    set parts [list "$passed passed"]
+    if {$verdict eq "FAIL" && $passed == 0 && [llength [dict get $groups failed]] == 0} {
+        set parts [list "0 passed, and a run that judges nothing fails"]
+    }
+    dict for {words names} $groups {
+        if {[llength $names]} {
+            lappend parts "$words: [join $names {, }]"
+        }
+    }
+    return "SIGNOFF $verdict [dict get $data name][expr {$verdict eq "PASS" ? "" : " (not signed off)"}]: [join $parts {; }]"
+}
+
+# verdict line and kit median of the release sign-off, which must have judged the library as it stands
+proc yards::release::signoff_results {path key library root} {
+    if {![file isfile $path]} {
+        yards::fail "sign-off report $path not found: run make release-signoff first"
+    }
+    if {[catch {json::json2dict [yards::read_file $path]} data]} {
+        yards::fail "sign-off report $path cannot be read: $data"
+    }
+    set line [verdict_line $data $path]
+    if {![dict exists $data figures $key]} {
+        set present [expr {[dict exists $data figures] ? [dict keys [dict get $data figures]] : {}}]
+        yards::fail "$path has no figure $key (figures: [expr {[llength $present] ? [join $present {, }] : {none}}])"
+    }
+    set figure [dict get $data figures $key]
+    if {![string is double -strict $figure]} {
+        yards::fail "$path gives $key as '$figure', not a number"
+    }
+    if {![dict exists $data inputs]} {
+        yards::fail "$path lists no inputs, so the library it judged is unknown"
+    }
+    set hash ""
+    dict for {name value} [dict get $data inputs] {
+        if {[file normalize [file join $root $name]] eq [file normalize [file join $root $library]]} {
+            set hash $value
+        }
+    }
+    if {$hash eq ""} {
+        yards::fail "$path does not list $library among its inputs, so the sign-off judged another library"
+    }
+    if {![file isfile [file join $root $library]]} {
+        yards::fail "release library $library not found"
+    }
+    if {[sha2::sha256 -hex -filename [file join $root $library]] ne $hash} {
+        yards::fail "$library has changed since the sign-off judged it ($path)"
+    }
+    return [dict create line $line figure $figure]
+}
+
+# Second-method ratios of every class over the records of the report's cells. Each record's own
+# summary must count the same entries, so that a record cut short is caught.
+proc yards::release::second_method_results {folder cells corner} {
+    set ratios {}
+    set unjudged {}
+    set paths {}
+    set records {}
+    foreach cell $cells {
+        set path [file join $folder [yards::kit::full_name $cell].json]
+        if {![file isfile $path]} {
+            yards::fail "no characterisation record of $cell at $path"
+        }
+        set record [yards::lvf::read_record $path]
+        lappend paths $path
+        lappend records $record
+        if {[dict get $record corner] ne $corner} {
+            yards::fail "$path is a record of [dict get $record corner], not $corner"
+        }
+        foreach key {judged samples} {
+            if {![dict exists $record checks second_method $key]} {
+                yards::fail "$path has no checks.second_method.$key"
+            }
+        }
+        set summary [dict get $record checks second_method]
+        if {![string is boolean -strict [dict get $summary judged]] || ![string is integer -strict [dict get $summary samples]]} {
+            yards::fail "$path: checks.second_method gives judged '[dict get $summary judged]' and samples '[dict get $summary samples]'"
+        }
+        if {![dict get $summary judged]} {
+            lappend unjudged $cell [dict get $summary samples]
+            continue
+        }
+        set counts {}
+        foreach group [dict get $record groups] {
+            if {[catch {dict get $group missing} missing] || $missing ne "" || ![dict exists $group sigma]} {
+                continue
+            }
+            set arc "[dict get $group related_pin] to [dict get $group pin] ([dict get $group timing_sense], [dict get $group timing_type])"
+            if {![dict exists $group sigma check ratio] || [dict size [dict get $group sigma check ratio]] == 0} {
+                yards::fail "$path: $arc has sigma tables but no sigma.check.ratio"
+            }
+            dict for {name ratio} [dict get $group sigma check ratio] {
+                if {![string is double -strict $ratio] || $ratio <= 0} {
+                    yards::fail "$path: $arc gives the $name ratio '$ratio'"
+                }
+                dict lappend ratios $name $ratio
+                dict incr counts $name
+            }
+        }
+        set classes [expr {[dict exists $summary classes] ? [dict get $summary classes] : {}}]
+        foreach name [lsort -unique [concat [dict keys $classes] [dict keys $counts]]] {
+            set summed [expr {[dict exists $classes $name entries] ? [dict get $classes $name entries] : 0}]
+            set found [expr {[dict exists $counts $name] ? [dict get $counts $name] : 0}]
+            if {$summed != $found} {
+                yards::fail "$path: checks.second_method counts $summed $name entries, its groups hold $found"
+            }
+        }
+    }
+    set classes {}
+    dict for {name list} $ratios {
+        set outside 0
+        foreach ratio $list {
+            if {[yards::mc::judge_ratio $ratio] ne ""} {
+                incr outside
+            }
+        }
+        dict set classes $name [dict create entries [llength $list] median [yards::study::median $list] \
+            least [tcl::mathfunc::min {*}$list] greatest [tcl::mathfunc::max {*}$list] outside $outside]
+    }
+    return [dict create classes $classes unjudged $unjudged kind [yards::lvf::library_kind $paths $records]]
+}
+
+# fills the Results section of the report that the release step wrote
+proc yards::release::fill_results {args} {
+    set options [yards::options [dict create -report "" -signoff "" -records "" -root ""] $args]
+    dict with options {}
+    foreach key {-report -signoff -records} {
+        if {[dict get $options $key] eq ""} {
+            yards::fail "fill_results needs $key"
+        }
+    }
+    set root [expr {${-root} eq "" ? [yards::home] : ${-root}}]
+    set report [read_results ${-report}]
+    set corner [dict get $report corner]
+    set library ""
+    foreach line [dict get $report after] {
+        regexp {^Library: (\S+), copied from } $line -> library
+    }
+    if {$library eq ""} {
+        yards::fail "release report ${-report} has no Library line"
+    }
+    set second [second_method_results ${-records} [dict get $report cells] $corner]
+    set key kit_median_error_${corner}_[dict get $second kind]_pct
+    set signoff [signoff_results ${-signoff} $key $library $root]
+
+    set lines [concat [dict get $report entries cells] [dict get $report entries "timing groups"]]
+    lappend lines [result_line "sign-off verdict" [dict get $signoff line]] \
+        [result_line "kit median" [format "%.2f %% against the shipped tables, the sign-off's %s in %s" \
+            [dict get $signoff figure] $key ${-signoff}]] \
+        [result_line "second method" "committed sigma over the root sum of squares at each group's check point, from ${-records}, 0.8 to 1.25 allowed"] \
+        [format "    %-18s %8s %8s %8s %8s %8s" class entries median least greatest outside]
+    dict for {name figures} [dict get $second classes] {
+        dict with figures {}
+        lappend lines [format "    %-18s %8d %8.3f %8.3f %8.3f %8d" $name $entries $median $least $greatest $outside]
+    }
+    foreach {cell samples} [dict get $second unjudged] {
+        lappend lines [format "    %-18s not judged, %d samples" $cell $samples]
+    }
+    set text "[join [concat [dict get $report before] $lines [dict get $report after]] \n]"
+    yards::write_file ${-report} $text
+    return $lines
 }
