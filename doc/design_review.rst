@@ -31,7 +31,7 @@ The design review of the plan found fourteen faults, R1 to R14. The table gives 
    * - R4
      - A library of the mission cells alone cannot be mapped by Yosys, because ABC needs an inverter and a two-input NAND.
      - medium
-     - ``yards::extract`` always adds inv_1 and nand2_1 (``-support``) and says so in its log. The findings report that is to repeat it is not built yet (``statement:report_findings``).
+     - ``yards::extract`` always adds inv_1 and nand2_1 (``-support``) and says so in its log. ``extract`` writes the cells and the support cells it added to ``build/extract/extract.json``, and ``report_findings`` repeats them (``findings-extraction-1``).
      - ``tests/extract.test``: ``extract-1``, ``extract-3``. ``make map`` in ``make ci`` and ``make qa``, which requires every library cell in the mapped netlist and proves it equivalent to the RTL
    * - R5
      - Judging the independent sigma run by a root mean square per arc class lets single entries of 3 ps pass under the 1.5 ps figure.
@@ -71,7 +71,7 @@ The design review of the plan found fourteen faults, R1 to R14. The table gives 
    * - R12
      - The extraction style decides the kit median. On mux2i_2 A0 to Y style rc gave 11.7 % (kit faster) and style c 9.7 % (kit slower).
      - high
-     - ``make study`` characterises the eight release cells in both styles and writes the kit medians to ``reports/extraction_style.txt``: style c gave 8.00 % and style rc 13.52 % (commit b61dfb7; the four CI cells alone had given 6.73 % and 12.99 %), so style c stays the default (the manual gives the reason). The style and the ``extresist`` tolerance are in the cache key and in every record. The findings rule for the style is not built (``statement:report_findings``).
+     - ``make study`` characterises the eight release cells in both styles and writes the kit medians to ``reports/extraction_style.txt``: style c gave 8.00 % and style rc 13.52 % (commit b61dfb7; the four CI cells alone had given 6.73 % and 12.99 %), so style c stays the default (the manual gives the reason). The style and the ``extresist`` tolerance are in the cache key and in every record. ``report_findings`` gives the style with the kit median of each style and the commit of the study (``findings-extraction-1`` and ``-2``).
      - ``make study``
    * - R13
      - At the chosen operating point opens of 3 kOhm and more are 5 to 8 sigma and caught by any screen, while 1 kOhm sits on the 90 % line by binomial noise, so the finding cannot separate the screens. Unscaled distances are ruled by the low-voltage features, which separate least.
@@ -161,7 +161,7 @@ The plan changed after the first landing (sigma by control variates on recorded 
 Review of the defect screen and findings
 ========================================
 
-A third reading of the plan, with its changes to the decks, the Monte Carlo and sigma, the defect screen, the findings and the budgets, found five cases, R20 to R24. Their operating point is mux2i_2 A0 to Y at 53.1 ps and 7.35 fF (cell_rise 152.7 ps, sigma 1.91 ps), where 1 kOhm on Y adds about 7 ps. Only R20 concerns a part that is built.
+A third reading of the plan, with its changes to the decks, the Monte Carlo and sigma, the defect screen, the findings and the budgets, found five cases, R20 to R24. Their operating point is mux2i_2 A0 to Y at 53.1 ps and 7.35 fF (cell_rise 152.7 ps, sigma 1.91 ps), where 1 kOhm on Y adds about 7 ps.
 
 .. list-table::
    :header-rows: 1
@@ -175,8 +175,8 @@ A third reading of the plan, with its changes to the decks, the Monte Carlo and 
    * - R20
      - ``report_findings`` reads the second method and the estimator check from the records, but the plan ran those checks only in CI, so ``make qa`` on a fresh machine would stop at the statement's last command.
      - high
-     - Every ``characterize`` of at least 50 samples runs the second method and the estimator check and writes both into each record under ``checks``, with the ratios per arc class and the entries that missed. A record of fewer samples says that neither was judged, with its sample count. ``report_findings`` itself is not built.
-     - ``tests/checks.test``: ``checks-1`` (49 samples, not judged), ``checks-2`` (least and greatest ratio in both orders), ``checks-3`` (just past and just inside both bounds), ``checks-4`` (50 samples without either check fails), ``checks-5``. ``make ci`` (50 samples) and ``make qa`` (100) write the checks. Findings: ``statement:report_findings``
+     - Every ``characterize`` of at least 50 samples runs the second method and the estimator check and writes both into each record under ``checks``, with the ratios per arc class and the entries that missed. A record of fewer samples says that neither was judged, with its sample count. ``report_findings`` reads them from the records and reports such a record as not judged, with its count.
+     - ``tests/checks.test``: ``checks-1`` (49 samples, not judged), ``checks-2`` (least and greatest ratio in both orders), ``checks-3`` (just past and just inside both bounds), ``checks-4`` (50 samples without either check fails), ``checks-5``. ``make ci`` (50 samples) and ``make qa`` (100) write the checks. ``tests/findings.test``: ``findings-mc-1`` (a record of 49 samples not judged, ratios just inside and outside 0.9 to 1.11), ``findings-mc-4`` (a record without checks fails). ``make qa`` ends with the findings report
    * - R21
      - The 1 mOhm control twin equals its instance, so every training row has an identical copy with the other label. kNN then labels every row defective, and the defect-free precision is 0/0 in every fold.
      - high

@@ -108,7 +108,7 @@ The draws check catches a sigma read from the wrong kit parameter, which biases 
 
 The threshold sigma of a transistor is the coefficient of the ``AGAUSS`` draw in the ``delvto`` that the model's subcircuit gives its device, read from ``continuous/models_fet.spice`` and ``sw_mm_vth0`` from ``continuous/models_global.spice`` (for nfet_01v8 that includes the geometry factors of its ``swx_vth`` term, for pfet_01v8_hvt it does not). The 1.8 V transistors of these cells carry a threshold offset only, and it is drawn into ``delvto``. A source of the same size in series with the gate is not the same move, because in these models (BSIM4, ``mobMod = 0``) ``delvto`` also enters the mobility degradation term. In a probe deck at commit 79d0226 (one transistor at |Vgs| = 1.8 V, moved by 10 mV), a ``delvto`` step moved the current 1.24 times as much as the equal gate shift for nfet_01v8 (W 0.65, L 0.15) at Vds = 1.8 V and 1.59 times at 0.3 V, and 1.22 and 1.43 times for pfet_01v8_hvt (W 1, L 0.15). The factor depends on bias, so no fixed factor corrects a gate shift, and the second method moves ``delvto`` itself. With the gate shift, the median ratio of Monte Carlo sigma to root sum of squares per class was 1.12 to 1.29 in the release check of the review of commit 10dc17a (issue 17). With ``delvto`` moved, the records of ``make qa`` at commit 5643ee8 (100 samples, 29 arcs) gave per class a median of 1.000 to 1.008 and a range of 0.938 to 1.101 (cell_rise 0.996 to 1.020, cell_fall 0.994 to 1.006, rise_transition 0.985 to 1.024, fall_transition 0.938 to 1.101), and ``make ci`` at commit 79d0226 (50 samples) gave 0.935 to 1.017 on the four CI cells. The bound is 0.8 to 1.25, about twice the widest of these spreads.
 
-``make proof-sigma`` runs seed 23 with 200 samples against seed 11 with 100 samples on the kit's full index, compares every sigma entry and reports for each arc class its worst entry (bound 1.5 ps), with the arc and index point, and a chi-square of the entry differences against the two runs' own standard errors. Its report is ``reports/proof_sigma.txt``. In its run at commit d8d6dde on inv_1, nand2_1, buf_8 and nor4b_1 every class held 1.5 ps over 392 entries each: worst cell_rise 1.113 ps and cell_fall 0.690 ps (both buf_8 A to X at 5 ns and 2.3 fF), rise_transition 0.064 ps, fall_transition 0.054 ps. The mean ratio of plain to control-variate sigma was 0.98 to 1.05 per class and run. The chi-square came out 1.5 to 3.9 times its entry count, so the reported standard errors are about 1.2 to 2 times too small on these cells, and the chi-square figure is not a test of sampling error until they are.
+``make proof-sigma`` runs seed 23 with 200 samples against seed 11 with 100 samples on the kit's full index, compares every sigma entry and reports for each arc class its worst entry (bound 1.5 ps), with the arc and index point, and a chi-square of the entry differences against the two runs' own standard errors. Its report is ``reports/proof_sigma.txt``. In its run at commit d8d6dde on inv_1, nand2_1, buf_8 and nor4b_1 every class held 1.5 ps over 392 entries each: worst cell_rise 1.113 ps and cell_fall 0.690 ps (both buf_8 A to X at 5 ns and 2.3 fF), rise_transition 0.064 ps, fall_transition 0.054 ps. The mean ratio of plain to control-variate sigma was 0.98 to 1.05 per class and run. The chi-square came out 1.5 to 3.9 times its entry count, so the reported standard errors are about 1.2 to 2 times too small on these cells, and the chi-square figure is not a test of sampling error until they are. The report states its pass rule (each class's worst difference at most 1.5 ps) and, per class, the factor by which the differences exceed what the standard errors predict, the square root of the chi-square over the entry count (1.97 for cell_rise, 1514.4 on 392 entries). Those lines were added to the report of d8d6dde by ``tclsh flows/proof_sigma.tcl -notes reports/proof_sigma.txt``, which reads the report's table, fails on a garbled or truncated one and simulates nothing. A new run writes them itself.
 
 Liberty
 -------
@@ -132,7 +132,7 @@ Shipped comparison
 
 ``yards::compare_shipped`` runs ``signoff run CONFIG --only reference`` on the unpruned candidate library, so that a cell or arc left out of a library still has its error reported, and reads the sign-off's ``models/reference.CORNER.csv`` and its kit median figure. The median against the kit is always the sign-off's own. It refuses a reference table older than its library, and a library that the sign-off's report does not list or that has changed since the sign-off hashed it. With ``-plain`` the plain library is compared the same way and reported beside the extracted one, each plain figure labelled plain.
 
-The report gives the sign-off's median and the library it judged, the median error per cell and per class (cell_rise, cell_fall, rise_transition, fall_transition, three-state enable and disable), a histogram of the signed error (own less kit, over kit) per class in bins of 2.5 %, open below -25 % and above 25 %, with the worst entry of each class, and the findings. An SVG of the histograms is written beside it and not committed.
+The report gives the sign-off's median and the library it judged, the median error per cell and per class (cell_rise, cell_fall, rise_transition, fall_transition, three-state enable and disable), a histogram of the signed error (own less kit, over kit) per class in bins of 2.5 %, open below -25 % and above 25 %, with the worst entry of each class, and the findings. An SVG of the histograms is written beside it (``reports/shipped_CORNER.svg`` in ``make qa``, committed with the report). Every panel of the picture shares one x range, so that classes and libraries can be compared by eye, and it marks zero and the lines at −10 % and +10 %.
 
 A finding is a table with an entry whose error is beyond 10 %. Its likely cause comes from the first of these rules that the shape of the error over the table fits.
 
@@ -157,12 +157,37 @@ A finding is a table with an entry whose error is beyond 10 %. Its likely cause 
 
 Growth along an axis is the median, over the other axis, of the change in error from its first to its last point, counted positive when the error moves away from the kit in the direction of the worst entry.
 
+The sign-off's reference group compares delays and slews only. ``compare_shipped`` also compares, with its own count, pin capacitance, leakage per state and internal power of each library that the sign-off judged against the kit's Liberty of that corner. Leakage states and internal power groups are matched by the logic of their ``when`` (the set of input vectors that it allows), not by spelling, and a state or group without a partner is listed. Power tables are compared entry by entry at the index points that both tables hold, with no interpolation. Before the comparison, the report states each library's internal-power convention, measured at buf_8 A to X as the slope of energy against load between the first and last load at the middle slew, over V². The kit's tables hold half of C V² in ``rise_power`` and minus half in ``fall_power`` (slopes of +0.495 and −0.499), and the project's hold no load term, so each library's own load term is taken off every entry before the two are compared. Each quantity gets medians by cell, a histogram and findings beyond 10 %. Their causes come from the first of these rules that fits.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - pattern
+     - likely cause
+   * - the other library (plain or extracted) has the same item beyond 10 % with the same sign, and the two lie within 3 % of each other
+     - model set or characterisation conditions, not the extraction
+   * - the other library lies within 10 % of the kit
+     - the extraction (for a plain finding, the plain netlist)
+   * - every item of the cell or power table has one sign and all lie within 5 points
+     - one factor over the whole cell
+   * - the only leakage state of the cell beyond 10 %
+     - this state alone
+   * - a power entry whose kit value is under 5 % of the largest in its table
+     - a kit value near zero
+   * - growth of at least 5 points with slew, or with load
+     - short-circuit energy at slow slews, or energy that grows with load
+   * - none of the above
+     - the report says that no rule fits
+
+inv_1 leakage with A high is 2.708 pW extracted and 2.725 pW plain against the kit's 10.46 pW. A probe deck run while this comparison was written (the kit's plain inv_1 at tt, 25 C and 1.8 V, a source on each of VPWR, VPB, VGND, VNB and A, not committed) gave 1.8 V × 1.514 pA = 2.72 pW, nearly all of it body current into VPB, so counting every supply does not give the kit's figure. The kit's Liberty does not say how its leakage was taken.
+
 Release library
 ---------------
 
-The release library ``liberty/release/yards_sky130_fd_sc_hd__CORNER.lib`` holds every mission cell (o311a_1, mux2i_2, fa_1, ebufn_4, nor4b_1, buf_8) and the support cells inv_1 and nand2_1, with 100 Monte Carlo samples of seed 11 on the full kit index. Only ``make qa`` writes it. After ``write_lvf``, ``make lib`` and ``make left-out``, ``flows/qa.tcl`` copies the merged library there and writes ``reports/release_CORNER.txt``: the command, the commit, the Monte Carlo settings, the run time and worker count, the decks served from the cache, the cells, every group left out with its reason and pending row, the listing of inputs and their digest.
+The release library ``liberty/release/yards_sky130_fd_sc_hd__CORNER.lib`` holds every mission cell (o311a_1, mux2i_2, fa_1, ebufn_4, nor4b_1, buf_8) and the support cells inv_1 and nand2_1, with 100 Monte Carlo samples of seed 11 on the full kit index. Only ``make qa`` writes it. After ``write_lvf``, ``make lib`` and ``make left-out``, ``flows/qa.tcl`` copies the merged library there and writes ``reports/release_CORNER.txt``. The report opens with its results: the cells, the timing groups written and left out (each with its reason and pending row), the sign-off verdict line of ``signoff/release_CORNER.toml``, the kit median (the sign-off's ``kit_median_error_CORNER_extracted_pct``) and the second-method ratios per arc class (entries, median, least, greatest, and the count outside 0.8 to 1.25) from the characterisation records. ``make release-results`` fills in the verdict, the median and the ratios after ``make release-signoff``, and fails when ``report.json`` is missing, lacks the figure or does not list the release library with its current SHA-256, or when a record cannot be read. Then come the command, the commit, the Monte Carlo settings, the run time and worker count, the decks served from the cache, and the inputs with their digest. The code files are listed one a line, and the model files take one line with their count and the SHA-256 of their listing, which is written in full to ``build/release/models_CORNER.txt``.
 
-The digest is the SHA-256 of a sorted listing of role, name and SHA-256 of each input: every file in ``templates/``, the characterisation and estimator code (``characterize``, ``montecarlo``, ``sigma``, ``decks``, ``grid``, ``pins`` and ``arcs`` in ``lib/yards``), ``build/extract/CELL.c.spice`` of the eight cells, and every model file that the tt and tt_mm sections load. Names are relative to the project and to ``$PDK_ROOT``, so a clone elsewhere gives the same digest.
+The digest is the SHA-256 of a sorted listing of role, name and SHA-256 of each input: every file in ``templates/``, the characterisation and estimator code (``characterize``, ``montecarlo``, ``sigma``, ``decks``, ``grid``, ``pins`` and ``arcs`` in ``lib/yards``), ``build/extract/CELL.c.spice`` of the eight cells, and every model file that the tt and tt_mm sections load. Names are relative to the project and to ``$PDK_ROOT``, so a clone elsewhere gives the same digest. The digest is taken over the full listing, so a report of either form gives the same digest for the same inputs, and a changed model file is named as the model files in the list of changes.
 
 CI judges the release on every landing. ``signoff run signoff/release_CORNER.toml`` re-simulates its delays and slews against the netlists that CI has just extracted. ``make release-check`` recomputes the digest, and a difference fails unless ``signoff/pending`` holds the row ``statement:release_library/yards_sky130_fd_sc_hd__CORNER/stale`` whose reason starts ``report DIGEST inputs DIGEST`` with the report's digest first. The same target runs the second method at one entry per arc class of every timing group, because the sign-off simulates no sigma. The entry is montecarlo's check point on the index of the group's sigma tables, the side state is the slowest of a nominal run of every state at that point, and the committed sigma over the root sum of squares of the one-sigma central differences of ``delvto`` must lie within 0.8 to 1.25. Because the library does not record an arc's accepted step, the check point runs its own step test first, halving the step up to three times as at the extreme corners, and its offset decks run at the step that the point accepts. ``make map-release`` and ``make paths-release`` map a small design with the release library and time its paths against ngspice.
 
@@ -311,6 +336,39 @@ Findings on mux2i_2
 
 Counts are over the 100 defect-free instances and the 100 opens, and F1 is the opens' F1 averaged over the ten folds. At 3 kOhm the threshold's F1 lies between 0.972 and 1.000 and kNN's between 0.995 and 1.000, and at 10 kOhm and 30 kOhm both screens catch every open with no overkill. In CI's run of A0 to Y (40 instances, commit 1f76c72), 1 kOhm moved the mean rise delay by 2.9 ps at 1.28 V and by 3.9 ps at 1.95 V, while the defect-free standard deviation fell from 9.0 ps to 1.3 ps, so the open's shift and the population's spread follow the supply differently. How much of kNN's gain comes from that, and how much from the delays of one instance moving together across the sweep, was not measured.
 
+Findings report
+---------------
+
+``yards::report_findings FILE`` gathers what a library engineer must act on from the records and reports that the steps before it wrote. It simulates nothing and recomputes no figure that a report already gives, and an input that it cannot read, or a report section that it cannot find, fails it without writing the report. Each finding gives its subject (a cell, arc, sense, index point or resistance), the measured figure, the line it is held to, the likely cause and the command that made it. The report counts the findings per source and lists each source worst first.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 28 50
+
+   * - source
+     - read from
+     - findings
+   * - left-out groups and pending rows
+     - ``build/lib/CORNER/missing.txt``, ``signoff/pending``
+     - every group left out with its reason and row, and every pending row with its reason
+   * - shipped comparison
+     - the report of ``compare_shipped``
+     - every cell whose median error is beyond 10 %, and the tables beyond 10 % grouped by library, cell and cause, each group with its worst table
+   * - Monte Carlo checks
+     - ``build/char/CORNER/*.json``
+     - second-method ratios outside 0.9 to 1.11 (inside the check's 0.8 to 1.25, worth a look) with the arc, class and point, the estimator check and the draws check where their figure lies beyond half of its band, and every record of fewer than 50 samples as not judged, with its count
+   * - defect screen
+     - the defect reports (by default every ``build/defect/CELL/NET/screen.txt``)
+     - per arc the smallest open caught by each screen, every undecided verdict, and every arc whose screens differ by more than one resistance step of its list (a screen that catches none counts one step past the last)
+   * - step test and screening
+     - the records
+     - groups whose step was halved more than once, and side states dropped by the screening
+   * - extraction
+     - ``build/extract/extract.json``, ``reports/extraction_style.txt``
+     - the support cells added, and the style with its kit median per style and the commit of the study
+
+``extract`` writes ``extract.json`` (cells, support cells asked for and added, style, tolerance), and every record carries its groups' ``step_level`` and the draws check of the run (the pooled variance of draw over the kit's sigma per model, its value count and half band). ``make qa`` ends with ``make findings`` into ``reports/findings_CORNER.txt``, which is committed, and CI runs it on its own run into ``build/qa/findings.txt``.
+
 Parts not built yet
 -------------------
 
@@ -322,8 +380,6 @@ The code is built for the eight cells of the statement of work at tt_025C_1v80, 
 
    * - part
      - pending row
-   * - ``yards::report_findings``
-     - ``statement:report_findings``
    * - flip-flop arcs of dfxtp_1
      - ``statement:flip_flop_arcs``
    * - ss_n40C_1v44 and ff_100C_1v95
@@ -334,7 +390,7 @@ The code is built for the eight cells of the statement of work at tt_025C_1v80, 
 Commands
 ========
 
-Every option has a default, so each command runs with no argument after ``package require yards``. An unknown option fails with the list of known options, and an option without a value fails too.
+Every option has a default, so each command runs with no argument after ``package require yards``. An unknown option fails with the list of known options, and an option without a value fails too. A lone ``-help`` prints the usage line and one line per option with the form of its values (``-points ci|full``, ``-style c|rc|plain``), its meaning with the limits that the command enforces, and its default, and returns an empty result, so the text appears once in an interactive tclsh and in a script. The lines come from ``lib/yards/help.tcl``, and ``options-help-1`` fails when an option of any command has none.
 
 yards::load_kit
 ---------------
@@ -401,6 +457,7 @@ option         default                      meaning
 ``-pending``   ``signoff/pending``          list of rows that leave cells and arcs out, found from the project's root
 ``-maker``     the running script           command named in the library's header comment
 ``-records``   ``build/char``               folder of the characterisation records
+``-name``      ``yards_LIB__CORNER``        library name, a Liberty identifier (``yards_plain_LIB__CORNER`` for plain records)
 =============  ===========================  ============================================================
 
 It writes ``OUT/CORNER/header.lib``, ``OUT/CORNER/cells/CELL.lib`` and ``OUT/CORNER/candidates/CELL.lib``, and returns ``OUT/CORNER``.
@@ -433,7 +490,7 @@ Later commands
 --------------
 
 - ``yards::compare_shipped`` (see Shipped comparison) takes ``-config`` (``signoff/candidates.toml``), ``-plain`` (none), ``-corner`` (the configuration's only corner), ``-define`` (``name=value`` pairs passed to the sign-off as ``-D``), ``-report`` (``build/qa/shipped.txt``), ``-run`` (1, or 0 to read the sign-off's last reference table without running it) and ``-signoff`` (the command, ``signoff``). It returns the report's path.
-- ``yards::report_findings`` is not built yet (``statement:report_findings``).
+- ``yards::report_findings FILE`` (see Findings report) takes ``-corner`` (the kit's), ``-pending`` (``signoff/pending``), ``-missing`` (``build/lib/CORNER/missing.txt``), ``-records`` (``build/char/CORNER``), ``-shipped`` (``build/qa/shipped.txt``), ``-defect`` (every ``build/defect/CELL/NET/screen.txt``), ``-extract`` (``build/extract``) and ``-style`` (``reports/extraction_style.txt``). It returns the report's path.
 
 Makefile targets
 ================
@@ -447,9 +504,9 @@ Makefile targets
    * - target
      - what it runs
    * - ``qa``
-     - ``deps``, then ``flows/qa.tcl`` (``load_kit``, ``extract``, ``characterize`` with 100 samples of seed 11 on the full kit index, ``write_lvf``, ``lib``, ``left-out`` and the release step), ``plain`` on every mission cell, ``shipped`` on both candidate libraries into ``reports/shipped_CORNER.txt``, ``readback``, ``disable``, ``map``, ``paths``, ``map-release``, ``paths-release``, ``release-signoff``, ``defect`` (``DEFECT``: mux2i_2, open on Y, 100 instances, every arc, two rounds of refinement, into ``reports/defect_mux2i_2_Y_CORNER.txt``) and ``peer``
+     - ``deps``, then ``flows/qa.tcl`` (``load_kit``, ``extract``, ``characterize`` with 100 samples of seed 11 on the full kit index, ``write_lvf``, ``lib``, ``left-out`` and the release step), ``plain`` on every mission cell, ``shipped`` on both candidate libraries into ``reports/shipped_CORNER.txt``, ``readback``, ``disable``, ``map``, ``paths``, ``map-release``, ``paths-release``, ``release-signoff``, ``release-results``, ``defect`` (``DEFECT``: mux2i_2, open on Y, 100 instances, every arc, two rounds of refinement, into ``reports/defect_mux2i_2_Y_CORNER.txt``), ``peer`` and ``findings`` into ``reports/findings_CORNER.txt``. It refuses to start while the tree holds a change outside ``reports/`` and ``liberty/``, so that every report names a clean commit
    * - ``test``
-     - ``deps``, ``unit`` (``tclsh tests/all.tcl``), ``ci``, ``defect`` with ``DEFECT_CI`` (mux2i_2, open on Y, A0 to Y, both edges, 40 instances, the statement's four resistances, no refinement, 30 kOhm required caught and the control not caught) and ``peer``, ``signoff``, then ``extract``, ``release-check``, ``release-signoff``, ``map-release`` and ``paths-release``
+     - ``deps``, ``unit`` (``tclsh tests/all.tcl``), ``ci``, ``defect`` with ``DEFECT_CI`` (mux2i_2, open on Y, A0 to Y, both edges, 40 instances, the statement's four resistances, no refinement, 30 kOhm required caught and the control not caught), ``peer`` and ``findings``, ``signoff``, then ``extract``, ``release-check``, ``release-signoff``, ``map-release`` and ``paths-release``
    * - ``ci``
      - ``deps``, then ``flows/ci.tcl`` (nominal full grids of inv_1, nand2_1, buf_8 and nor4b_1 at tt_025C_1v80, refined, and 50 Monte Carlo samples at the two-by-two corners of every arc and the kit index's middle point), ``lib``, ``left-out``, ``readback``, ``map``, ``paths``, ``plain`` and ``shipped``
    * - ``lib``
@@ -472,6 +529,10 @@ Makefile targets
      - ``flows/release_check.tcl``: the release library's digest and the second method on its sigma
    * - ``release-signoff``
      - ``flows/parts.tcl`` on the release library, then ``signoff run signoff/release_CORNER.toml``
+   * - ``release-results``
+     - ``flows/release_results.tcl``: the sign-off verdict, the kit median and the second-method ratios into the release report
+   * - ``findings``
+     - ``flows/findings.tcl``: ``report_findings`` with the options in ``FINDINGS`` (``build/qa/findings.txt`` and the defaults)
    * - ``map-release``
      - Yosys maps the release design with the release library
    * - ``paths-release``
@@ -573,7 +634,7 @@ A deck is run again once, in the same worker folder, only when ngspice was kille
 Liberty written
 ===============
 
-The header is written from the kit's shipped header of the same corner: units, ``capacitive_load_unit``, ``nom_process``, ``nom_temperature``, ``nom_voltage``, the input, output and slew thresholds, ``slew_derate_from_library``, ``voltage_map``, ``operating_conditions`` and ``default_operating_conditions``. The library is named ``yards_sky130_fd_sc_hd__tt_025C_1v80`` and uses ``delay_model : table_lookup``. One ``lu_table_template`` and one ``power_lut_template`` are written for every table size in use, and every table carries its own index.
+The header is written from the kit's shipped header of the same corner: units, ``capacitive_load_unit``, ``nom_process``, ``nom_temperature``, ``nom_voltage``, the input, output and slew thresholds, ``slew_derate_from_library``, ``voltage_map``, ``operating_conditions`` and ``default_operating_conditions``, and each of ``bus_naming_style``, ``default_cell_leakage_power``, ``default_fanout_load``, ``default_inout_pin_cap``, ``default_input_pin_cap``, ``default_max_transition``, ``default_output_pin_cap`` and ``default_leakage_power_density`` that the kit's header has, with the kit's value. The release library is named ``yards_sky130_fd_sc_hd__tt_025C_1v80``, the CI sample ``yards_ci_sky130_fd_sc_hd__tt_025C_1v80`` (``write_lvf -name``) and the plain library ``yards_plain_sky130_fd_sc_hd__tt_025C_1v80``, so that OpenSTA reads any two of them in one session without an "already exists" warning. The library uses ``delay_model : table_lookup``. A comment before the library group names the command that made it (``-maker``), and one inside the group names the commit and the Monte Carlo sample count and seed read from the records (or says nominal only), listing every pair with its cells when the records disagree. One ``lu_table_template`` and one ``power_lut_template`` are written for every table size in use, and every table carries its own index.
 
 Each cell group holds the following.
 
@@ -586,7 +647,7 @@ group or attribute          contents
 ``leakage_power``           one per input state, with its ``when``
 ``pg_pin``                  ``pg_type`` and ``voltage_name`` from the kit
 input ``pin``               ``direction``, ``related_power_pin``, ``related_ground_pin``, ``capacitance``, ``rise_capacitance``, ``fall_capacitance``, ``max_transition`` (the largest slew of the cell's tables)
-output ``pin``              ``direction``, ``related_power_pin``, ``related_ground_pin``, ``function``, ``max_capacitance`` (the smallest last load of its tables)
+output ``pin``              ``direction``, ``related_power_pin``, ``related_ground_pin``, ``function``, ``max_capacitance`` (the smallest last load of its tables), ``max_transition`` (the smallest last slew of its tables, so that it drives no slew beyond the tables it was characterised on)
 three-state output ``pin``  also ``three_state`` from the kit and ``capacitance``, ``rise_capacitance``, ``fall_capacitance`` with the driver off
 ``timing``                  ``related_pin``, ``timing_sense``, ``timing_type`` (``combinational``, ``three_state_enable`` or ``three_state_disable``), ``cell_rise``, ``rise_transition``, ``cell_fall``, ``fall_transition`` (scalar zero for a disable arc), and ``ocv_sigma_*`` tables with ``sigma_type : "early_and_late"``
 ``internal_power``          ``related_pin``, ``rise_power``, ``fall_power`` on the same index as the timing group, and for a non-unate pin pair a ``when`` (see below)

@@ -9,14 +9,16 @@ yards::load_kit -pdk sky130A -lib sky130_fd_sc_hd -corner tt_025C_1v80
 yards::extract -cells {o311a_1 mux2i_2 fa_1 ebufn_4 nor4b_1 buf_8} -with magic
 yards::characterize -mc 100 -seed 11 -out build/lib
 yards::write_lvf -corner tt_025C_1v80
+yards::compare_shipped -report build/qa/shipped.txt
 yards::defect_screen -cell mux2i_2 -open Y -ohms {1k 3k 10k 30k} -vdd sweep
+yards::report_findings build/qa/findings.txt
 ```
 
 ## First steps
 
-Every default path, such as the build folder (`build/`) with its netlists, records, libraries and reports, and the pending list, is taken from the project's root whatever the current folder, and so is the commit that reports name. A path given as an option is used as given, so a relative one counts from the current folder. `flows/study.tcl` calls `make` and `signoff` and runs from the root only. tclsh finds the package through `lappend auto_path lib` as above, or with `TCLLIBPATH=$PWD/lib` in the environment. The kit is looked up under `$PDK_ROOT`, the folder that holds `sky130A` (`/opt/pdk` when the variable is unset). Every command answers `-help` with its options and their defaults, for example `yards::characterize -help`.
+Every default path, such as the build folder (`build/`) with its netlists, records, libraries and reports, and the pending list, is taken from the project's root whatever the current folder, and so is the commit that reports name. A path given as an option is used as given, so a relative one counts from the current folder. `flows/study.tcl` calls `make` and `signoff` and runs from the root only. tclsh finds the package through `lappend auto_path lib` as above, or with `TCLLIBPATH=$PWD/lib` in the environment. The kit is looked up under `$PDK_ROOT`, the folder that holds `sky130A` (`/opt/pdk` when the variable is unset). Every command answers `-help` with one line per option: the form of its values, its meaning and its default, for example `yards::characterize -help`.
 
-`write_lvf` writes one file per cell under `build/lib/CORNER/`, and `make lib` merges them with the header into the library that OpenSTA, Yosys and the sign-off read, `build/lib/yards_sky130_fd_sc_hd__tt_025C_1v80.lib`. `make qa` copies the library of every mission cell to `liberty/release/` with its report in `reports/release_tt_025C_1v80.txt`.
+`write_lvf` writes one file per cell under `build/lib/CORNER/`, and `make lib` merges them with the header into the library that OpenSTA, Yosys and the sign-off read, `build/lib/yards_sky130_fd_sc_hd__tt_025C_1v80.lib`. `make qa` copies the library of every mission cell to `liberty/release/` with its report in `reports/release_tt_025C_1v80.txt`. The CI sample is named `yards_ci_sky130_fd_sc_hd__tt_025C_1v80` and the release library `yards_sky130_fd_sc_hd__tt_025C_1v80`, so OpenSTA can read both in one session.
 
 | command | state |
 | --- | --- |
@@ -24,9 +26,9 @@ Every default path, such as the build folder (`build/`) with its netlists, recor
 | `yards::extract` | built (Magic and Netgen) |
 | `yards::characterize` | built (nominal tables, Monte Carlo sigma) |
 | `yards::write_lvf` | built |
-| `yards::compare_shipped` | built (the sign-off's reference group on the unpruned libraries, extracted and plain, with medians, histograms and findings) |
+| `yards::compare_shipped` | built (the sign-off's reference group on the unpruned libraries, extracted and plain, and its own comparison of pin capacitance, leakage per state and internal power, with medians, histograms and findings) |
 | `yards::defect_screen` | built (series open, supply sweep, Monte Carlo population, threshold and kNN screens compared, with a scikit-learn peer), with the data in `build/defect/` and the screen of `make qa` in `reports/defect_mux2i_2_Y_tt_025C_1v80.txt` |
-| `yards::report_findings` | not built yet: fails with its row `statement:report_findings` |
+| `yards::report_findings` | built (every finding of the steps before it, read from their records and reports, with `make qa`'s in `reports/findings_tt_025C_1v80.txt`) |
 
 ## Set-up and use
 
