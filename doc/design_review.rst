@@ -31,7 +31,7 @@ The design review of the plan found fourteen faults, R1 to R14. The table gives 
    * - R4
      - A library of the mission cells alone cannot be mapped by Yosys, because ABC needs an inverter and a two-input NAND.
      - medium
-     - ``yards::extract`` always adds inv_1 and nand2_1 (``-support``) and says so in its log. ``extract`` writes the cells and the support cells it added to ``build/extract/extract.json``, and ``report_findings`` repeats them (``findings-extraction-1``).
+     - ``yards::extract`` always adds inv_1 and nand2_1 (``-support``) and says so in its log. ``extract`` writes for every cell whether it was asked for or added as a support cell to ``build/extract/CELL.extract.json``, and ``report_findings`` repeats them (``findings-extraction-1``).
      - ``tests/extract.test``: ``extract-1``, ``extract-3``. ``make map`` in ``make ci`` and ``make qa``, which requires every library cell in the mapped netlist and proves it equivalent to the RTL
    * - R5
      - Judging the independent sigma run by a root mean square per arc class lets single entries of 3 ps pass under the 1.5 ps figure.

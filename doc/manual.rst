@@ -364,10 +364,10 @@ Findings report
      - the records
      - groups whose step was halved more than once, and side states dropped by the screening
    * - extraction
-     - ``build/extract/extract.json``, ``reports/extraction_style.txt``
-     - the support cells added, and the style with its kit median per style and the commit of the study
+     - ``build/extract/CELL.extract.json``, ``reports/extraction_style.txt``
+     - the support cells added, the style with its kit median per style and the commit of the study, and cells of mixed styles or tolerances
 
-``extract`` writes ``extract.json`` (cells, support cells asked for and added, style, tolerance), and every record carries its groups' ``step_level`` and the draws check of the run (the pooled variance of draw over the kit's sigma per model, its value count and half band). ``make qa`` ends with ``make findings`` into ``reports/findings_CORNER.txt``, which is committed, and CI runs it on its own run into ``build/qa/findings.txt``.
+``extract`` writes ``CELL.extract.json`` for every cell (asked for or added as a support cell, the support cells asked for, style, tolerance), so a later extraction of one cell, such as ``make defect``'s, leaves the others' records as they were. Every characterisation record carries its groups' ``step_level`` and the draws check of the run (the pooled variance of draw over the kit's sigma per model, its value count and half band). ``make qa`` ends with ``make findings`` into ``reports/findings_CORNER.txt``, which is committed, and CI runs it on its own run into ``build/qa/findings.txt``.
 
 Parts not built yet
 -------------------

@@ -158,19 +158,51 @@ test findings-defect-3 {a truncated screen, an unread line and an open not in th
 
 # extraction
 
-test findings-extraction-1 {support cells added and the style with the study's figures and commit} -body {
-    set found [yards::findings::extraction [file join $cases extract.json] [file join $cases style.txt]]
-    lmap finding $found {list [dict get $finding subject] [dict get $finding figure]}
-} -result {{{support cells added: inv_1, nand2_1} {3 cells extracted: o311a_1, inv_1, nand2_1}} {{extraction style c, tolerance 10 %} {kit median error style c 8.00 %, style rc 13.52 %}}}
+proc extract_folder {name from to} {
+    set folder [file join $::tmp extract[incr ::variants]]
+    file mkdir $folder
+    foreach path [glob -directory [file join $::cases extract] *.json] {
+        file copy $path $folder
+    }
+    if {$name ne ""} {
+        set path [file join $folder sky130_fd_sc_hd__$name.extract.json]
+        yards::write_file $path [string map [list $from $to] [yards::read_file $path]]
+    }
+    return $folder
+}
 
-test findings-extraction-2 {a style the study lacks, a study without its overall line, and a garbled record fail} -body {
-    set rc [variant extract.json {"style": "c"} {"style": "plain"}]
+test findings-extraction-1 {support cells added and the style with the study's figures and commit} -body {
+    set found [yards::findings::extraction [file join $cases extract] [file join $cases style.txt]]
+    lmap finding $found {list [dict get $finding subject] [dict get $finding figure]}
+} -result {{{support cells added: inv_1, nand2_1} {3 cells extracted: inv_1, nand2_1, o311a_1}} {{extraction style c, tolerance 10 %} {kit median error style c 8.00 %, style rc 13.52 %}}}
+
+test findings-extraction-2 {cells of another style are a finding; no cell added as support says so} -body {
+    set mixed [extract_folder o311a_1 {"style": "c"} {"style": "rc"}]
+    set one [lmap finding [yards::findings::extraction $mixed [file join $cases style.txt]] {dict get $finding subject}]
+    set asked [extract_folder inv_1 {"role": "support"} {"role": "asked"}]
+    set path [file join $asked sky130_fd_sc_hd__nand2_1.extract.json]
+    yards::write_file $path [string map {{"role": "support"} {"role": "asked"}} [yards::read_file $path]]
+    set two [lindex [yards::findings::extraction $asked [file join $cases style.txt]] 0]
+    list $one [dict get $two subject] [dict get $two cause]
+} -result {{{support cells added: inv_1, nand2_1} {the extracted netlists mix styles or tolerances} {extraction style c, tolerance 10 %}} {no support cells added} {the support cells were in the list already}}
+
+test findings-extraction-3 {a style the study lacks, a study without its overall line, a garbled or missing record fail} -body {
+    set plain [extract_folder inv_1 {"style": "c"} {"style": "plain"}]
+    foreach name {nand2_1 o311a_1} {
+        set path [file join $plain sky130_fd_sc_hd__$name.extract.json]
+        yards::write_file $path [string map {{"style": "c"} {"style": "plain"}} [yards::read_file $path]]
+    }
     set noOverall [variant style.txt "overall (sign-off)" "overall"]
-    set garbled [variant extract.json "\"tolerance\": \"10\"\}" "\"tolerance\": "]
-    list [catch {yards::findings::extraction $rc [file join $cases style.txt]} one] $one \
-        [catch {yards::findings::extraction [file join $cases extract.json] $noOverall} two] $two \
-        [catch {yards::findings::extraction $garbled [file join $cases style.txt]} three] [string match "*cannot be read*" $three]
-} -match glob -result {1 {yards: * does not study style plain, which the extraction used} 1 {yards: * has no figure table with its overall line} 1 1}
+    set garbled [extract_folder inv_1 {"tolerance": "10"} {"tolerance": }]
+    set role [extract_folder inv_1 {"role": "support"} {"role": "spare"}]
+    set empty [file join $tmp extract_empty]
+    file mkdir $empty
+    list [catch {yards::findings::extraction $plain [file join $cases style.txt]} one] $one \
+        [catch {yards::findings::extraction [file join $cases extract] $noOverall} two] $two \
+        [catch {yards::findings::extraction $garbled [file join $cases style.txt]} three] [string match "*cannot be read*" $three] \
+        [catch {yards::findings::extraction $role [file join $cases style.txt]} four] $four \
+        [catch {yards::findings::extraction $empty [file join $cases style.txt]} five] $five
+} -match glob -result {1 {yards: * does not study style plain, which the extraction used} 1 {yards: * has no figure table with its overall line} 1 1 1 {yards: extraction record * has the role 'spare'} 1 {yards: no extraction records in *: run yards::extract first}}
 
 # whole report
 
@@ -178,7 +210,7 @@ test findings-report-1 {the report counts findings per source and writes each wi
     set path [file join $tmp findings.txt]
     yards::report_findings $path -pending [file join $cases pending.txt] -missing [file join $cases missing.txt] \
         -records [file join $cases records] -shipped [file join $cases shipped.txt] -defect [file join $cases defect.txt] \
-        -extract $cases -style [file join $cases style.txt]
+        -extract [file join $cases extract] -style [file join $cases style.txt]
     set text [yards::read_file $path]
     list [regexp -all -inline -line {^  [A-Z][A-Za-z -]+ +\d+$} $text] [regexp -all {\n      measured: } $text] \
         [regexp -all {\n      made by: } $text] [string match "*Nothing was simulated*" $text]
@@ -188,7 +220,7 @@ test findings-report-2 {an input that cannot be read fails the report and writes
     set path [file join $tmp none_written.txt]
     list [catch {yards::report_findings $path -pending [file join $cases pending.txt] -missing [file join $cases missing.txt] \
         -records [file join $cases records] -shipped [file join $tmp absent.txt] -defect [file join $cases defect.txt] \
-        -extract $cases -style [file join $cases style.txt]} message] $message [file exists $path]
+        -extract [file join $cases extract] -style [file join $cases style.txt]} message] $message [file exists $path]
 } -match glob -result {1 {yards: cannot read */absent.txt} 0}
 
 file delete -force $tmp

@@ -72,7 +72,6 @@ proc yards::extract {args} {
     # a characterisation in this build folder reads the netlists that extraction rewrites
     yards::runner::claim
     try {
-        file delete -force [file join $out extract.json]
         set result [extract::cells $cells $cdl $out ${-style} ${-tolerance} $jobs]
         extract::write_record $out $cells ${-support} $added ${-style} ${-tolerance}
         return $result
@@ -81,15 +80,17 @@ proc yards::extract {args} {
     }
 }
 
-# what report_findings says of the extraction: cells, support cells added, style
+# one record a cell for report_findings: asked for or added as a support cell, and the style
 proc yards::extract::write_record {out cells support added style tolerance} {
-    set names [lmap cell $cells {json::write string [yards::kit::short_name $cell]}]
-    yards::write_file [file join $out extract.json] [json::write object \
-        cells [json::write array {*}$names] \
-        support [json::write array {*}[lmap cell $support {json::write string $cell}]] \
-        added [json::write array {*}[lmap cell $added {json::write string $cell}]] \
-        style [json::write string $style] \
-        tolerance [json::write string $tolerance]]
+    foreach cell $cells {
+        set short [yards::kit::short_name $cell]
+        yards::write_file [file join $out $cell.extract.json] [json::write object \
+            cell [json::write string $short] \
+            role [json::write string [expr {$short in $added ? "support" : "asked"}]] \
+            support [json::write array {*}[lmap name $support {json::write string $name}]] \
+            style [json::write string $style] \
+            tolerance [json::write string $tolerance]]
+    }
 }
 
 proc yards::extract::cells {cells cdl out simulated tolerance jobs} {
@@ -262,7 +263,7 @@ proc yards::extract::strip_prefix {message} {
 }
 
 proc yards::extract::clear {out cell} {
-    foreach suffix {.lvs.spice .c.spice .rc.spice .spice .lvs.txt .names} {
+    foreach suffix {.lvs.spice .c.spice .rc.spice .spice .lvs.txt .names .extract.json} {
         file delete -force [file join $out $cell$suffix]
     }
 }

@@ -56,13 +56,13 @@ proc yards::report_findings {args} {
         montecarlo [yards::findings::montecarlo $records] \
         defect [concat {*}[lmap report ${-defect} {yards::findings::defect $report}]] \
         step [yards::findings::step $records] \
-        extraction [yards::findings::extraction [file join ${-extract} extract.json] ${-style}]]
+        extraction [yards::findings::extraction ${-extract} ${-style}]]
 
     set inputs [list pending ${-pending} missing ${-missing} records ${-records} shipped ${-shipped}]
     foreach report ${-defect} {
         lappend inputs defect $report
     }
-    lappend inputs extraction [file join ${-extract} extract.json] style ${-style}
+    lappend inputs extraction [file join ${-extract} CELL.extract.json] style ${-style}
     set command [string trim "yards::report_findings $path [lrange $args 1 end]"]
     yards::write_file $path [yards::findings::text $found ${-corner} $command [yards::study::commit] $inputs]
     set counts [lmap {source title} $::yards::findings::sources {llength [dict get $found $source]}]
@@ -417,32 +417,63 @@ proc yards::findings::step {records} {
 }
 
 # support cells and the style with its figures
-proc yards::findings::extraction {recordPath stylePath} {
-    set text [yards::read_file $recordPath]
-    if {[catch {json::json2dict $text} record]} {
-        yards::fail "extraction record $recordPath cannot be read: $record"
+proc yards::findings::extraction {folder stylePath} {
+    set paths [lsort [glob -nocomplain -directory $folder *.extract.json]]
+    if {[llength $paths] == 0} {
+        yards::fail "no extraction records in $folder: run yards::extract first"
     }
-    foreach key {cells support added style tolerance} {
-        if {![dict exists $record $key]} {
-            yards::fail "extraction record $recordPath has no $key"
+    set cells {}
+    set added {}
+    set styles {}
+    set tolerances {}
+    set support {}
+    foreach path $paths {
+        if {[catch {json::json2dict [yards::read_file $path]} record]} {
+            yards::fail "extraction record $path cannot be read: $record"
         }
+        foreach key {cell role support style tolerance} {
+            if {![dict exists $record $key]} {
+                yards::fail "extraction record $path has no $key"
+            }
+        }
+        set cell [dict get $record cell]
+        lappend cells $cell
+        switch -- [dict get $record role] {
+            support { lappend added $cell }
+            asked {}
+            default { yards::fail "extraction record $path has the role '[dict get $record role]'" }
+        }
+        dict lappend styles [dict get $record style] $cell
+        dict lappend tolerances [dict get $record tolerance] $cell
+        set support [lsort -unique [concat $support [dict get $record support]]]
     }
-    set command "yards::extract ([yards::relative_path $recordPath [yards::home]])"
+    set command "yards::extract ([yards::relative_path $folder [yards::home]]/CELL.extract.json)"
     set findings {}
-    set added [dict get $record added]
     if {[llength $added] > 0} {
         lappend findings [finding "support cells added: [join $added {, }]" \
-            "[llength [dict get $record cells]] cells extracted: [join [dict get $record cells] {, }]" \
-            "the cells asked for, plus -support [join [dict get $record support] { }]" \
+            "[llength $cells] cells extracted: [join $cells {, }]" \
+            "the cells asked for, plus the support cells [join $support {, }]" \
             "ABC needs an inverter and a two-input NAND to map a design" $command 1]
     } else {
         lappend findings [finding "no support cells added" \
-            "[llength [dict get $record cells]] cells extracted: [join [dict get $record cells] {, }]" \
-            "-support [expr {[llength [dict get $record support]] ? [join [dict get $record support] { }] : "{}"}]" \
-            [expr {[llength [dict get $record support]] ? "the support cells were in the list already" : "-support was empty"}] $command 1]
+            "[llength $cells] cells extracted: [join $cells {, }]" \
+            "the cells asked for, plus the support cells [expr {[llength $support] ? [join $support {, }] : "(none asked)"}]" \
+            [expr {[llength $support] ? "the support cells were in the list already" : "-support was empty"}] $command 1]
+    }
+    if {[dict size $styles] > 1 || [dict size $tolerances] > 1} {
+        set parts {}
+        dict for {name list} $styles {
+            lappend parts "style $name: [join $list {, }]"
+        }
+        dict for {name list} $tolerances {
+            lappend parts "tolerance $name: [join $list {, }]"
+        }
+        lappend findings [finding "the extracted netlists mix styles or tolerances" [join $parts "; "] \
+            "one style and tolerance for every cell of a library" "cells extracted by different runs" $command 2]
     }
 
-    set style [dict get $record style]
+    set style [lindex [dict keys $styles] 0]
+    set record [dict create tolerance [lindex [dict keys $tolerances] 0]]
     set study [yards::read_file $stylePath]
     if {![regexp -line {^Made by: (.*) at commit (\S+)} $study -> studyCommand studyCommit]} {
         yards::fail "$stylePath has no 'Made by:' line"
@@ -452,9 +483,9 @@ proc yards::findings::extraction {recordPath stylePath} {
     if {[llength $header] == 0 || [llength $overall] == 0} {
         yards::fail "$stylePath has no figure table with its overall line"
     }
-    set styles [regexp -all -inline {style (\S+)} [lindex $header 1]]
+    set studied [regexp -all -inline {style (\S+)} [lindex $header 1]]
     set values [regexp -all -inline {\S+} [lindex $overall 1]]
-    set names [lmap {all name} $styles {set name}]
+    set names [lmap {all name} $studied {set name}]
     if {[llength $names] != [llength $values] || [llength $names] == 0} {
         yards::fail "$stylePath: the overall line does not give one figure per style"
     }
@@ -470,7 +501,7 @@ proc yards::findings::extraction {recordPath stylePath} {
     }
     lappend findings [finding "extraction style $style, tolerance [dict get $record tolerance] %" \
         "kit median error [join $parts {, }]" "10 % against the kit" \
-        "the style sets the parasitics that every table carries; the study comes from commit $studyCommit, not the commit of this report" \
+        "the style sets the parasitics that every table carries (the study was made at commit $studyCommit)" \
         "$studyCommand ([yards::relative_path $stylePath [yards::home]])" 0]
     return $findings
 }
