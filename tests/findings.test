@@ -53,7 +53,7 @@ test findings-left-2 {a garbled or missing missing.txt fails} -body {
 
 test findings-shipped-1 {cells past 10 % and tables grouped by side, cell and cause, each group with its worst table} -body {
     subjects [yards::findings::shipped [file join $cases shipped.txt]]
-} -result {{extracted inv_1, 1 table of one cause, worst leakage when A} {extracted buf_8, 3 tables of one cause, worst A-X fall_transition} {plain inv_1, median over 720 entries} {plain inv_1, 1 table of one cause, worst A-Y cell_rise} {extracted buf_8, median over 728 entries}}
+} -result {{extracted mux2i_2, 1 table of one cause, worst S-Y when A0&!A1 (kit: any state) fall_power} {extracted inv_1, 1 table of one cause, worst leakage when A} {extracted buf_8, 3 tables of one cause, worst A-X fall_transition} {plain inv_1, median over 720 entries} {plain inv_1, 1 table of one cause, worst A-Y cell_rise} {extracted buf_8, median over 728 entries}}
 
 test findings-shipped-2 {the worst table of a group does not hang on the order of its lines} -body {
     set path [variant shipped.txt "worst -17.90 %" "worst -12.60 %"]
@@ -137,7 +137,7 @@ test findings-step-2 {a step level out of range fails} -body {
 test findings-defect-1 {smallest open per screen, screens more than one step apart, undecided verdicts} -body {
     set found [yards::findings::defect [file join $cases defect.txt]]
     lmap finding [yards::findings::worst_first $found] {list [dict get $finding subject] [dict get $finding figure]}
-} -result {{{mux2i_2 Y A0-Y-negative.cell_rise: smallest open caught} {threshold 10 kOhm (0 overkills, 0 escapes), knn 1 kOhm (0 overkills, 0 escapes)}} {{mux2i_2 Y A0-Y-negative.cell_fall: smallest open caught} {threshold 3 kOhm (0 overkills, 0 escapes), knn 10 kOhm (0 overkills, 0 escapes)}} {{mux2i_2 Y A0-Y-negative.cell_rise: the screens differ by 2 resistance steps} {threshold 10 kOhm (0 overkills, 0 escapes), knn 1 kOhm (0 overkills, 0 escapes)}} {{mux2i_2 Y A0-Y-negative.cell_rise 3 kOhm, threshold screen: undecided} {3 overkills and 2 escapes of 40 instances each way}} {{mux2i_2 Y A0-Y-negative.cell_fall 3 kOhm, kNN screen: undecided} {1 overkills and 2 escapes of 40 instances each way}}}
+} -result {{{mux2i_2 Y A0-Y-negative.cell_rise: smallest open caught} {threshold 10 kOhm (0 overkills, 0 escapes), kNN 1 kOhm (0 overkills, 0 escapes)}} {{mux2i_2 Y A0-Y-negative.cell_fall: smallest open caught} {threshold 3 kOhm (0 overkills, 0 escapes), kNN 10 kOhm (0 overkills, 0 escapes)}} {{mux2i_2 Y A0-Y-negative.cell_rise: the screens differ by 2 resistance steps} {threshold 10 kOhm (0 overkills, 0 escapes), kNN 1 kOhm (0 overkills, 0 escapes)}} {{mux2i_2 Y A0-Y-negative.cell_rise 3 kOhm, threshold screen: undecided} {3 overkills and 2 escapes of 40 instances each way}} {{mux2i_2 Y A0-Y-negative.cell_fall 3 kOhm, kNN screen: undecided} {1 overkill and 2 escapes of 40 instances each way}}}
 
 test findings-defect-2 {one step apart is no finding, in either order, and no open caught counts past the last} -body {
     set one [variant defect.txt "threshold 10 kOhm, kNN 1 kOhm" "threshold 3 kOhm, kNN 1 kOhm"]
@@ -214,7 +214,7 @@ test findings-report-1 {the report counts findings per source and writes each wi
     set text [yards::read_file $path]
     list [regexp -all -inline -line {^  [A-Z][A-Za-z -]+ +\d+$} $text] [regexp -all {\n      measured: } $text] \
         [regexp -all {\n      made by: } $text] [string match "*Nothing was simulated*" $text]
-} -output {*} -match glob -result {{{  Left-out groups and pending rows     5} {  Shipped comparison                   5} {  Monte Carlo checks                   5} {  Defect screen                        5} {  Step test and side-state screening   3} {  Extraction                           2}} 25 25 1}
+} -output {*} -match glob -result {{{  Left-out groups and pending rows     5} {  Shipped comparison                   6} {  Monte Carlo checks                   5} {  Defect screen                        5} {  Step test and side-state screening   3} {  Extraction                           2}} 26 26 1}
 
 test findings-report-2 {an input that cannot be read fails the report and writes nothing} -body {
     set path [file join $tmp none_written.txt]

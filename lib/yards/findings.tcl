@@ -70,6 +70,10 @@ proc yards::report_findings {args} {
     return $path
 }
 
+proc yards::findings::count {number noun} {
+    return "$number $noun[expr {$number == 1 ? "" : "s"}]"
+}
+
 proc yards::findings::finding {subject figure line cause command weight} {
     return [dict create subject $subject figure $figure line $line cause $cause command $command weight $weight]
 }
@@ -206,7 +210,7 @@ proc yards::findings::shipped {path} {
             yards::fail "$path: the section '$heading' has a finding without its cause line"
         }
         foreach {first second} $entries {
-            if {![regexp {^  (extracted|plain) (\S+) (.+?): (.*)$} $first -> side cell table measured]} {
+            if {![regexp {^  (extracted|plain) (\S+) (.+): ((?:own |\d+ of \d+ entries).*)$} $first -> side cell table measured]} {
                 yards::fail "$path: cannot read the finding '$first'"
             }
             if {![regexp {^      ([^:]+): (.*)$} $second -> cause detail]} {
@@ -559,10 +563,10 @@ proc yards::findings::defect {path} {
         }
         set positions {}
         set named {}
-        foreach screen {threshold knn} value $least {
+        foreach screen {threshold knn} title {threshold kNN} value $least {
             if {$value eq "none"} {
                 lappend positions [llength $opens]
-                lappend named "$screen none"
+                lappend named "$title none"
                 continue
             }
             set position [lsearch -exact $opens $value]
@@ -571,16 +575,16 @@ proc yards::findings::defect {path} {
             }
             set counts [dict get [lindex [lmap row $rows {expr {[dict get $row open] eq $value ? $row : [continue]}}] 0] $screen]
             lappend positions $position
-            lappend named "$screen $value ([lindex $counts 0] overkills, [lindex $counts 1] escapes)"
+            lappend named "$title $value ([count [lindex $counts 0] overkill], [count [lindex $counts 1] escape])"
         }
         lassign $positions thresholdAt knnAt
         if {$thresholdAt == $knnAt} {
-            set cause [expr {$thresholdAt == [llength $opens] ? "no open of the list shifts the delay enough: larger opens are needed" \
-                : "the delay at the nominal supply separates this open as well as the signature at every voltage"}]
+            set cause [expr {$thresholdAt == [llength $opens] ? "no open of the list shifts the delay far enough beyond the defect-free spread: larger opens are needed" \
+                : "the open's delay shift against the defect-free spread, which the delay at the nominal supply shows as well as the delays at every voltage"}]
         } elseif {$knnAt < $thresholdAt} {
-            set cause "the delays at every voltage separate a smaller open than the nominal delay alone, because mismatch and the open move them differently over the supply"
+            set cause "the open's delay shift against the defect-free spread, which the delays at every voltage separate at a smaller open than the delay at the nominal supply"
         } else {
-            set cause "the nominal delay alone separates a smaller open than the kNN vote, whose scaling spreads the weight over voltages where the open shifts little"
+            set cause "the open's delay shift against the defect-free spread, which the delay at the nominal supply separates at a smaller open than the kNN vote over every voltage"
         }
         # a missed open weighs most, then the larger open
         lappend findings [finding "$cell $net $arc: smallest open caught" [join $named ", "] \
@@ -598,7 +602,7 @@ proc yards::findings::defect {path} {
                     continue
                 }
                 lappend findings [finding "$cell $net $arc [dict get $row open], $title screen: undecided" \
-                    "$overkills overkills and $escapes escapes of $instances instances each way" \
+                    "[count $overkills overkill] and [count $escapes escape] of $instances instances each way" \
                     "the 95 % Wilson interval of recall and of overkill on one side of 90 % and 10 %" \
                     "the interval straddles its line at $instances instances: more instances decide it" $command 0.5]
             }
