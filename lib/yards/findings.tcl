@@ -354,31 +354,29 @@ proc yards::findings::montecarlo {records} {
     }
 
     # estimator and draws are pooled over the run, so every record of one run repeats them
-    if {[dict exists $pooled estimator]} {
-        dict for {entry command} [dict get $pooled estimator] {
-            lassign $entry name figures
-            set mean [figure $figures mean]
-            set half [figure $figures half]
-            if {abs($mean - 1.0) > $band_share * $half} {
-                lappend findings [finding "estimator against the plain deviation, $name" \
-                    [format "mean plain over control-variate sigma %.4f over %s entries" $mean [dict get $figures entries]] \
-                    [format "1 +- %.4f, half of it worth a look" $half] \
-                    [expr {$mean > 1.0 ? "the control variates remove more spread than the plain deviation shows" : "the control variates add spread"}] \
-                    $command [expr {abs($mean - 1.0) / $half}]]
-            }
+    foreach {check key subject describe} {
+        estimator mean "estimator against the plain deviation" "mean plain over control-variate sigma %.4f over %s entries"
+        draws variance "draws check" "pooled variance of draw over the kit's sigma %.4f from %s values"
+    } {
+        if {![dict exists $pooled $check]} {
+            continue
         }
-    }
-    if {[dict exists $pooled draws]} {
-        dict for {entry command} [dict get $pooled draws] {
-            lassign $entry model figures
-            set variance [figure $figures variance]
+        dict for {entry command} [dict get $pooled $check] {
+            lassign $entry name figures
+            set value [figure $figures $key]
             set half [figure $figures half]
-            if {abs($variance - 1.0) > $band_share * $half} {
-                lappend findings [finding "draws check, $model" \
-                    [format "pooled variance of draw over the kit's sigma %.4f from %s values" $variance [dict get $figures values]] \
-                    [format "1 +- %.4f, half of it worth a look" $half] \
-                    "the sampled thresholds do not follow the kit's mismatch sigma" $command [expr {abs($variance - 1.0) / $half}]]
+            if {abs($value - 1.0) <= $band_share * $half} {
+                continue
             }
+            if {$check eq "estimator"} {
+                set cause [expr {$value > 1.0 ? "the control-variate sigma lies below the plain deviation" : "the control-variate sigma lies above the plain deviation"}]
+                set count [dict get $figures entries]
+            } else {
+                set cause "the sampled thresholds do not follow the kit's mismatch sigma"
+                set count [dict get $figures values]
+            }
+            lappend findings [finding "$subject, $name" [format $describe $value $count] \
+                [format "1 +- %.4f, half of it worth a look" $half] $cause $command [expr {abs($value - 1.0) / $half}]]
         }
     }
     return $findings

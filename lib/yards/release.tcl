@@ -714,14 +714,7 @@ proc yards::release::signoff_results {path key library root} {
         yards::fail "sign-off report $path cannot be read: $data"
     }
     set line [verdict_line $data $path]
-    if {![dict exists $data figures $key]} {
-        set present [expr {[dict exists $data figures] ? [dict keys [dict get $data figures]] : {}}]
-        yards::fail "$path has no figure $key (figures: [expr {[llength $present] ? [join $present {, }] : {none}}])"
-    }
-    set figure [dict get $data figures $key]
-    if {![string is double -strict $figure]} {
-        yards::fail "$path gives $key as '$figure', not a number"
-    }
+    set figure [yards::shipped::figure $data $path $key]
     if {![dict exists $data inputs]} {
         yards::fail "$path lists no inputs, so the library it judged is unknown"
     }

@@ -529,12 +529,8 @@ proc yards::shipped::run_signoff {root command config defines folder} {
     return $verdict
 }
 
-# the sign-off's own figure, its reference check and the inputs it hashed
-proc yards::shipped::summary {path label corner} {
-    if {[catch {json::json2dict [yards::read_file $path]} data]} {
-        yards::fail "$path cannot be read: $data"
-    }
-    set key kit_median_error_${corner}_${label}_pct
+# one figure of a sign-off report.json, a number
+proc yards::shipped::figure {data path key} {
     if {![dict exists $data figures $key]} {
         set present [expr {[dict exists $data figures] ? [dict keys [dict get $data figures]] : {}}]
         yards::fail "$path has no figure $key (figures: [expr {[llength $present] ? [join $present {, }] : {none}}])"
@@ -543,6 +539,16 @@ proc yards::shipped::summary {path label corner} {
     if {![string is double -strict $figure]} {
         yards::fail "$path gives $key as '$figure', not a number"
     }
+    return $figure
+}
+
+# the sign-off's own figure, its reference check and the inputs it hashed
+proc yards::shipped::summary {path label corner} {
+    if {[catch {json::json2dict [yards::read_file $path]} data]} {
+        yards::fail "$path cannot be read: $data"
+    }
+    set key kit_median_error_${corner}_${label}_pct
+    set figure [figure $data $path $key]
     if {![dict exists $data checks reference status]} {
         yards::fail "$path has no reference check"
     }
