@@ -53,7 +53,7 @@ test findings-left-2 {a garbled or missing missing.txt fails} -body {
 
 test findings-shipped-1 {cells past 10 % and tables grouped by side, cell and cause, each group with its worst table} -body {
     subjects [yards::findings::shipped [file join $cases shipped.txt]]
-} -result {{extracted mux2i_2, 1 table of one cause, worst S-Y when A0&!A1 (kit: any state) fall_power} {extracted inv_1, 1 table of one cause, worst leakage when A} {extracted buf_8, 3 tables of one cause, worst A-X fall_transition} {plain inv_1, median over 720 entries} {plain inv_1, 1 table of one cause, worst A-Y cell_rise} {extracted buf_8, median over 728 entries}}
+} -result {{extracted mux2i_2, 1 table of one cause, worst S-Y when A0&!A1 (kit: any state) fall_power} {extracted inv_1, 1 table of one cause, worst leakage when A} {extracted buf_8, 3 tables of one cause, worst A-X fall_transition} {plain nor4b_1, median over 700 entries} {plain inv_1, median over 720 entries} {plain inv_1, 1 table of one cause, worst A-Y cell_rise} {extracted buf_8, median over 728 entries}}
 
 test findings-shipped-2 {the worst table of a group does not hang on the order of its lines} -body {
     set path [variant shipped.txt "worst -17.90 %" "worst -12.60 %"]
@@ -76,9 +76,10 @@ test findings-shipped-3 {a missing section, a finding without its cause and an u
     set noPins [variant shipped.txt "Findings on pin capacitance" "Pins"]
     set truncated [variant shipped.txt "\n      model set or characterisation conditions: plain and extracted agree within 2 %" ""]
     set garbled [variant shipped.txt "  plain inv_1 A-Y cell_rise:" "  plain-inv_1"]
+    set median [variant shipped.txt "700           12.00" "700           twelve"]
     list [catch {yards::findings::shipped $noPins} one] $one [catch {yards::findings::shipped $truncated} two] $two \
-        [catch {yards::findings::shipped $garbled} three] $three
-} -match glob -result {1 {yards: * has no section 'Findings on pin capacitance, leakage and internal power, beyond 10 %'} 1 {yards: *: the section 'Findings on pin*' has a finding without its cause line} 1 {yards: *: cannot read the finding '  plain-inv_1*'}}
+        [catch {yards::findings::shipped $garbled} three] $three [catch {yards::findings::shipped $median} four] $four
+} -match glob -result {1 {yards: * has no section 'Findings on pin capacitance, leakage and internal power, beyond 10 %'} 1 {yards: *: the section 'Findings on pin*' has a finding without its cause line} 1 {yards: *: cannot read the finding '  plain-inv_1*'} 1 {yards: *: cannot read the cell median line '  nor4b_1 *'}}
 
 # Monte Carlo checks
 
@@ -214,7 +215,7 @@ test findings-report-1 {the report counts findings per source and writes each wi
     set text [yards::read_file $path]
     list [regexp -all -inline -line {^  [A-Z][A-Za-z -]+ +\d+$} $text] [regexp -all {\n      measured: } $text] \
         [regexp -all {\n      made by: } $text] [string match "*Nothing was simulated*" $text]
-} -output {*} -match glob -result {{{  Left-out groups and pending rows     5} {  Shipped comparison                   6} {  Monte Carlo checks                   5} {  Defect screen                        5} {  Step test and side-state screening   3} {  Extraction                           2}} 26 26 1}
+} -output {*} -match glob -result {{{  Left-out groups and pending rows     5} {  Shipped comparison                   7} {  Monte Carlo checks                   5} {  Defect screen                        5} {  Step test and side-state screening   3} {  Extraction                           2}} 27 27 1}
 
 test findings-report-2 {an input that cannot be read fails the report and writes nothing} -body {
     set path [file join $tmp none_written.txt]

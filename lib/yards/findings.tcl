@@ -178,20 +178,25 @@ proc yards::findings::shipped {path} {
     }
     foreach row [lrange $rows 2 end] {
         set fields [regexp -all -inline {\S+} $row]
-        if {[llength $fields] ni {4 7} || ![string is double -strict [lindex $fields 2]]} {
+        if {$fields eq "none"} {
+            continue
+        }
+        if {[llength $fields] ni {4 7}} {
             yards::fail "$path: cannot read the cell median line '$row'"
         }
         foreach {label offset} {extracted 1 plain 4} {
             if {$offset + 2 >= [llength $fields]} {
                 continue
             }
-            set absolute [lindex $fields [expr {$offset + 1}]]
-            set signed [lindex $fields [expr {$offset + 2}]]
-            if {![string is double -strict $absolute] || ![string is double -strict $signed]} {
+            lassign [lrange $fields $offset [expr {$offset + 2}]] entries absolute signed
+            if {$entries eq "-" && $absolute eq "-" && $signed eq "-"} {
+                continue
+            }
+            if {![string is integer -strict $entries] || ![string is double -strict $absolute] || ![string is double -strict $signed]} {
                 yards::fail "$path: cannot read the cell median line '$row'"
             }
             if {$absolute > $cell_median_pct} {
-                lappend findings [finding "$label [lindex $fields 0], median over [lindex $fields $offset] entries" \
+                lappend findings [finding "$label [lindex $fields 0], median over $entries entries" \
                     "median |error| $absolute %, signed $signed %" "$cell_median_pct % against the kit (the target of the statement of work)" \
                     "the causes of its tables in this section" $source $absolute]
             }
