@@ -174,8 +174,8 @@ proc extract_folder {name from to} {
 
 test findings-extraction-1 {support cells added and the style with the study's figures and commit} -body {
     set found [yards::findings::extraction [file join $cases extract] [file join $cases style.txt]]
-    lmap finding $found {list [dict get $finding subject] [dict get $finding figure]}
-} -result {{{support cells added: inv_1, nand2_1} {3 cells extracted: inv_1, nand2_1, o311a_1}} {{extraction style c, tolerance 10 %} {kit median error style c 8.00 %, style rc 13.52 %}}}
+    list [lmap finding $found {list [dict get $finding subject] [dict get $finding figure]}] [dict get [lindex $found 1] cause]
+} -result {{{{support cells added: inv_1, nand2_1} {3 cells extracted: inv_1, nand2_1, o311a_1}} {{extraction style c, tolerance 10 %} {kit median error style c 8.00 %, style rc 13.52 %}}} {the style sets the parasitics that every table carries (the study was made at commit 0123abc)}}
 
 test findings-extraction-2 {cells of another style are a finding; no cell added as support says so} -body {
     set mixed [extract_folder o311a_1 {"style": "c"} {"style": "rc"}]

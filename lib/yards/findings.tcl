@@ -482,7 +482,7 @@ proc yards::findings::extraction {folder stylePath} {
     set style [lindex [dict keys $styles] 0]
     set record [dict create tolerance [lindex [dict keys $tolerances] 0]]
     set study [yards::read_file $stylePath]
-    if {![regexp -line {^Made by: (.*) at commit (\S+)} $study -> studyCommand studyCommit]} {
+    if {![regexp -line {^Made by: (.*) at commit ([^\s,]+)} $study -> studyCommand studyCommit]} {
         yards::fail "$stylePath has no 'Made by:' line"
     }
     set header [regexp -line -inline {^figure\s+(.*)$} $study]
