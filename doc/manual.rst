@@ -786,6 +786,23 @@ The default style is c. In the run of reports/extraction_style.txt (``tclsh flow
 CI time
 =======
 
+The last run, at commit 1cff778 (issue 21), passed in 4637 s (77.3 min) with two workers, a clean clone, an empty HOME and CI=true, after liberty-parser, scikit-learn, pytest, tcllib, tcl-dev and tk-dev had been uninstalled. For its whole length it shared the machine of eight cores with a cold ``make qa`` on eight workers, so every part took longer than on the machine alone, and the 60 minutes were not met in this run. All three sign-off runs ended in ``SIGNOFF PASS``, and the four planted faults were caught in 300 s.
+
+==================================================================================  =========
+part of ``make test`` at 1cff778, beside ``make qa``                                time
+==================================================================================  =========
+unit tests (898 cases passed, two listed misses)                                    17.9 min
+CI sample, library, read-back, mapping, timed paths, plain library, shipped report  37.7 min
+defect screen of mux2i_2 (A0 to Y, 40 instances), its peer, the findings            5.8 min
+sign-off (``yards.toml`` with four faults, ``yards_plain.toml``)                    5.3 min
+release: extraction of eight cells, digest, sigma, sign-off, mapping, timed paths   9.8 min
+whole ``.ci/run``, with ``make deps``                                               77.3 min
+==================================================================================  =========
+
+The run before it, at commit c02b406 (issue 20), had the machine to itself and passed in 3448 s (57.5 min): unit tests 12.2 min, CI sample 31.6 min, defect part and peer 3.1 min, sign-off 2.1 min, release 7.8 min. The findings report adds seconds to the defect part, and the kit comparison of pin capacitance, leakage and internal power adds seconds to the shipped report, so the run at 1cff778 on a quiet machine is expected near that figure. It was not measured so.
+
+Earlier runs, for comparison:
+
 The figures come from one run of ``bash .ci/run`` on a clean clone of commit 77e1e36, with an empty HOME, CI=true and JOBS=2 (two workers), on a machine of eight cores. liberty-parser, tcllib, tcl-dev and tk-dev had been uninstalled before it, and ``make deps`` installed what it needs again. ``make qa`` was still running its plain library with eight workers for the first 6 minutes of the run, so the unit tests shared the machine. All three sign-off runs ended in ``SIGNOFF PASS``.
 
 ==================================================================================  =========
