@@ -825,6 +825,8 @@ One cell a sample deck made the Monte Carlo of the CI sample cheaper: its 50 sam
 
 No cell has joined the CI sample, because each of the first two candidates would take CI past 45 minutes with two workers. Probes at commit 3f8ee68 with two workers gave, for one cell each: mux2i_2, 502 s to extract and characterise with 50 samples and 453 s for its plain library; ebufn_4, 768 s and 243 s. The extracted runs and mux2i_2's plain run shared the machine with a six-worker run of ``make study``, ebufn_4's plain run had it to itself. Either cell would add 16 to 17 minutes to the 32 of the run at f3da493, before its two sign-off runs.
 
+In issue 21, ``make qa JOBS=8`` was started cold on a fresh clone of commit c02b406 at 17:10 and wrote its release at 20:06 (about 10,560 s for ``flows/qa.tcl``, of which 8052 s for the Monte Carlo of 358,000 points). Nearly all of it shared the machine with other runs of this issue (unit tests, a rebuild of the CI sample and a two-worker ``.ci/run``), so it is no measure of ``make qa`` alone. It was then stopped, and ``make qa JOBS=8`` at commit 8745e46 took ``flows/qa.tcl`` from that cache in 500 s (290 of 290 decks cached). The session stopped that run by mistake during its plain library, and the remaining lines of the ``qa`` recipe (``plain``, ``shipped``, ``readback`` to ``release-results``, ``defect peer``, ``findings``) were run as the same ``make`` commands in the same clone at the same commit. Cache entries of a three-worker ``make defect`` of the same commit in another clone were copied into its cache and not used, because the defect decks are cut by the worker count, so their keys differ. The reports of ``make qa`` in ``reports/`` come from these runs.
+
 ``make qa JOBS=8`` was run once, cold, on a fresh clone of commit 5643ee8 (no build folder, no cache), on the machine of eight cores. It took 8295 s (2.30 hours), within the three hours that ``make qa`` may take, and ended in ``SIGNOFF PASS`` for ``release_tt_025C_1v80``. Its first 6813 s had the machine to itself. The plain library and the parts after it shared the machine with ``.ci/run`` on two workers, whose unit tests started 4 minutes into the plain library.
 
 ==================================================================================================  ============
