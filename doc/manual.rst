@@ -367,7 +367,7 @@ Findings report
      - ``build/extract/CELL.extract.json``, ``reports/extraction_style.txt``
      - the support cells added, the style with its kit median per style and the commit of the study, and cells of mixed styles or tolerances
 
-``extract`` writes ``CELL.extract.json`` for every cell (asked for or added as a support cell, the support cells asked for, style, tolerance), so a later extraction of one cell, such as ``make defect``'s, leaves the others' records as they were. Every characterisation record carries its groups' ``step_level`` and the draws check of the run (the pooled variance of draw over the kit's sigma per model, its value count and half band). ``make qa`` ends with ``make findings`` into ``reports/findings_CORNER.txt``, which is committed, and CI runs it on its own run into ``build/qa/findings.txt``.
+``extract`` writes ``CELL.extract.json`` for every cell (asked for or added as a support cell, the support cells asked for, style, tolerance), so a later extraction of one cell, such as ``make defect``'s, leaves the others' records as they were. Every characterisation record carries its groups' ``step_level`` and the draws check of the run (the pooled variance of draw over the kit's sigma per model, its value count and half band). ``make qa`` ends with ``make findings`` into ``reports/findings_CORNER.txt``, which is committed, and CI runs it on its own run into ``build/qa/findings.txt``. The report of ``make qa`` at 646aa40 (records and reports of the run at 8745e46) holds 4 pending rows, 118 findings of the shipped comparison (timing tables, and pin capacitance, leakage and internal power), no Monte Carlo finding (every second-method ratio of the 29 arcs lies within 0.938 to 1.101, and the estimator and draws checks within half their bands), 25 of the defect screen, none of the step test and 2 of the extraction. Against the kit, the release library's median error is 6.44 % for pin capacitance (signed −6.30 %), 42.55 % for leakage (+20.83 %) and 50.39 % for internal power (+31.12 %), and the plain library's 23.67 %, 41.58 % and 59.20 %.
 
 Parts not built yet
 -------------------
