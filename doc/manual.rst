@@ -786,20 +786,20 @@ The default style is c. In the run of reports/extraction_style.txt (``tclsh flow
 CI time
 =======
 
-The last run, at commit 1cff778 (issue 21), passed in 4637 s (77.3 min) with two workers, a clean clone, an empty HOME and CI=true, after liberty-parser, scikit-learn, pytest, tcllib, tcl-dev and tk-dev had been uninstalled. For its whole length it shared the machine of eight cores with a cold ``make qa`` on eight workers, so every part took longer than on the machine alone, and the 60 minutes were not met in this run. All three sign-off runs ended in ``SIGNOFF PASS``, and the four planted faults were caught in 300 s.
+The last run, at commit cff9615 (issue 21), passed in 2572 s (42.9 min) with two workers, a clean clone, an empty HOME and CI=true, after liberty-parser, scikit-learn, pytest, tcllib, tcl-dev and tk-dev had been uninstalled. Nothing else ran on the machine. All three sign-off runs ended in ``SIGNOFF PASS``, and the four planted faults were caught in 128 s. The parts below are the ``real`` times that ``make test`` prints.
 
 ==================================================================================  =========
-part of ``make test`` at 1cff778, beside ``make qa``                                time
+part of ``make test`` at cff9615, machine alone                                     time
 ==================================================================================  =========
-unit tests (898 cases passed, two listed misses)                                    17.9 min
-CI sample, library, read-back, mapping, timed paths, plain library, shipped report  37.7 min
-defect screen of mux2i_2 (A0 to Y, 40 instances), its peer, the findings            5.8 min
-sign-off (``yards.toml`` with four faults, ``yards_plain.toml``)                    5.3 min
-release: extraction of eight cells, digest, sigma, sign-off, mapping, timed paths   9.8 min
-whole ``.ci/run``, with ``make deps``                                               77.3 min
+unit tests (898 cases passed, two listed misses)                                    8.4 min
+CI sample, library, read-back, mapping, timed paths, plain library, shipped report  22.2 min
+defect screen of mux2i_2 (A0 to Y, 40 instances), its peer, the findings            2.8 min
+sign-off (``yards.toml`` with four faults, ``yards_plain.toml``)                    2.3 min
+release: extraction of eight cells, digest, sigma, sign-off, mapping, timed paths   6.7 min
+whole ``.ci/run``, with ``make deps``                                               42.9 min
 ==================================================================================  =========
 
-The run before it, at commit c02b406 (issue 20), had the machine to itself and passed in 3448 s (57.5 min): unit tests 12.2 min, CI sample 31.6 min, defect part and peer 3.1 min, sign-off 2.1 min, release 7.8 min. The findings report adds seconds to the defect part, and the kit comparison of pin capacitance, leakage and internal power adds seconds to the shipped report, so the run at 1cff778 on a quiet machine is expected near that figure. It was not measured so.
+The run before it, at commit 1cff778, passed in 4637 s (77.3 min) with the same set-up, but for its whole length it shared the machine with a cold ``make qa`` on eight workers: unit tests 17.9 min, CI sample 37.7 min, defect part and findings 5.8 min, sign-off 5.3 min, release 9.8 min. The run at commit c02b406 (issue 20) had the machine to itself and passed in 3448 s (57.5 min). On one host a probe deck took 8.7 s at one hour and 12.1 s three hours later (issue 20), so these figures vary with the host's hour as well as with the code.
 
 Earlier runs, for comparison:
 
