@@ -66,8 +66,8 @@ The design review of the plan found fourteen faults, R1 to R14. The table gives 
    * - R11
      - A step test at one mid-table point passed while the extreme corners were 2 to 7 ps off against a 2 ps bound, and refinement at 1 ps split intervals on step noise.
      - high
-     - The maximum step is the smaller of input ramp and expected output transition over 20, with a rerun when a measured transition asks for less, and the input ramp is written as twenty PWL segments. Every arc is run again at half the step, and forty ramp segments, at its two extreme corners, and the delay may move by 0.2 ps or 0.5 %, whichever is larger. Where it moves more, the arc's step is halved again, at most three times in all, the arc's measured points are simulated again at the first step that holds, and the arc is missing only when the third halving still moves it. The step test runs before grid refinement, and every later deck of the arc (refinement, samples, threshold offsets) keeps the accepted step. Monte Carlo samples, which measure delays and transitions only, place breakpoints across each output transition instead of the fine step over the whole run, spaced closer with each halving.
-     - ``tests/core.test``: ``core-step-1`` to ``core-step-9``, ``core-stepfor-1`` to ``core-stepfor-5``. ``tests/step.test``: ``step-decision-1`` to ``step-decision-7``. ``tests/montecarlo.test``: ``montecarlo-level-1`` and ``montecarlo-level-2`` (sample and offset decks of an arc halved twice). ``tests/samplestep.test``: ``samplestep-fa-1`` and ``samplestep-fa-2``. The halving runs for every arc in ``make ci`` and ``make qa``
+     - The maximum step is the smaller of input ramp and expected output transition over 20, with a rerun when a measured transition asks for less, and the input ramp is written as twenty PWL segments. Every arc is run again at half the step, and forty ramp segments, at its two extreme corners, and the delay may move by 0.2 ps or 0.5 %, whichever is larger. Where it moves more, the arc's step is halved again, at most three times in all, the arc's measured points are simulated again at the first step that holds, and the arc is missing only when the third halving still moves it. The step test runs before grid refinement, and every later deck of the arc (refinement, samples, threshold offsets) keeps the accepted step. A Monte Carlo point whose input ramp is shorter than its output's full swing places breakpoints across the output transition instead of the fine step over the whole run, spaced closer with each halving, and runs a sample edge that falls outside them again at the nominal step. Every other point runs at its nominal step.
+     - ``tests/core.test``: ``core-step-1`` to ``core-step-9``, ``core-stepfor-1`` to ``core-stepfor-5``. ``tests/step.test``: ``step-decision-1`` to ``step-decision-7``. ``tests/montecarlo.test``: ``montecarlo-level-1`` and ``montecarlo-level-2`` (sample and offset decks of an arc halved twice). ``tests/samplestep.test``: ``samplestep-fa-1``, ``samplestep-fa-2``, ``samplestep-slow-1`` and ``samplestep-slow-2``. The halving runs for every arc in ``make ci`` and ``make qa``
    * - R12
      - The extraction style decides the kit median. On mux2i_2 A0 to Y style rc gave 11.7 % (kit faster) and style c 9.7 % (kit slower).
      - high
@@ -197,3 +197,19 @@ A third reading of the plan, with its changes to the decks, the Monte Carlo and 
      - medium
      - At every voltage of the sweep the supply, every input source (the switching pin and the side pins) and every measure level follow that voltage.
      - ``tests/defect.test``: ``defect-level-1`` (at 1.28 V the input's high level is 1.28 V and the measure levels 0.64 V), ``defect-level-2``, ``defect-sweep-1``
+
+Faults found in use
+===================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 40 30 22
+
+   * - issue
+     - failing case
+     - fix
+     - test
+   * - 35
+     - Sample edges outside the breakpoints at slow ramps took the coarse step, so transition sigma read three to five times too high.
+     - Slow-ramp points keep their nominal step, and edges outside the breakpoints run again.
+     - ``samplestep-slow-1``, ``samplestep-slow-2``

@@ -70,7 +70,7 @@ Monte Carlo and sigma
 
 The statistical half follows the cell-based statistical timing model of Statistical Analysis and Optimization of Parametric Delay Test, Section 3: every timing group carries, beside its nominal tables, a sigma table for each of its delay and transition tables. The nominal tables always come from the run without mismatch, never from the Monte Carlo mean. ``tests/nominal.test`` holds that at two entries of inv_1 A to Y where the mean of 24 samples lies off the nominal run by more than its own sampling error (cell_rise at 1.5 ns and 1.3 fF: nominal 330.51 ps, mean 333.87 ps, sampling error 2.87 ps; fall_transition at 1.5 ns and 25.4 fF: 374.42 ps against 373.57 ps, error 0.43 ps), and the planted fault ``tests/faults/mean_as_nominal.patch``, which writes the mean in, fails it.
 
-The kit's mismatch statistics are the ``tt_mm`` model section, in which every transistor instance draws its own threshold offset at parse time (one ``AGAUSS`` draw scaled by ``sw_mm_vth0`` of its model over the square root of its area). Sample k of a run with seed S draws a cell with seed 1000 S + k + 10^6 c, where c is the CRC-32 of the cell's full name modulo 1000 (``yards::mc::cell_stream``), so the samples of a run differ, runs with different seeds share no sample, and two cells of one sample do not share their draws. One ngspice session runs a batch of samples of one cell (``templates/sample.sp``), with about two batches a worker: for each sample its control block sets ``setseed`` and calls ``mc_source``, which draws every instance afresh without loading the model library again, and then runs every measurement of that sample. The session's draws and delays of a sample equal those of a fresh deck with ``.option seed`` at that seed to every printed digit (``montecarlo-session-1``), and a sample deck that carries ``.option seed``, which ``mc_source`` would apply to every sample, is refused. A deck holds one cell, because idle cells in a transient cost several times the time of a lone cell, and the decks run costliest first (points times transistors times samples), so that no worker is left with a long deck at the end. The results of a cell do not depend on the worker count. The points of a cell are ordered by window, longest first. In a sample every point also gets breakpoints (a constant PWL source, ``vmark``) every twentieth of its expected output transition across it, from one transition before the nominal crossing to two after, beside the twenty segments of its input ramp. For an arc whose step was halved (see Time step), the breakpoints and the ramp segments are twice as dense for each halving, so every deck of an arc runs at its accepted step (``montecarlo-level-1`` and ``montecarlo-level-2``). A sample's window is twice the nominal one, because a sample's slow tail may need more. The transient then runs at a twentieth of the slower of input ramp and output transition, and the breakpoints give the fine step where the input or output moves. At every point the side state is the one that the nominal run chose for that edge. Breakpoints are set on combinational points only. A three-state enable or disable point keeps the step rule's step over its whole doubled window, which makes ebufn_4 the costliest cell a sample: in a probe at commit 3f8ee68, one sample of its 31 CI points, run as a deck of its own, took 20.9 s, where its three-state transients ran at steps of 0.3 to 35 ps over windows of 0.9 to 19.5 ns and its combinational ones at up to 125 ps between breakpoints. Its 50 CI samples took 439 s with two workers, against 118 s for mux2i_2's 61 points. Breakpoints around the enable edge and the disable move would need their own check against the step rule before they replace it.
+The kit's mismatch statistics are the ``tt_mm`` model section, in which every transistor instance draws its own threshold offset at parse time (one ``AGAUSS`` draw scaled by ``sw_mm_vth0`` of its model over the square root of its area). Sample k of a run with seed S draws a cell with seed 1000 S + k + 10^6 c, where c is the CRC-32 of the cell's full name modulo 1000 (``yards::mc::cell_stream``), so the samples of a run differ, runs with different seeds share no sample, and two cells of one sample do not share their draws. One ngspice session runs a batch of samples of one cell (``templates/sample.sp``), with about two batches a worker: for each sample its control block sets ``setseed`` and calls ``mc_source``, which draws every instance afresh without loading the model library again, and then runs every measurement of that sample. The session's draws and delays of a sample equal those of a fresh deck with ``.option seed`` at that seed to every printed digit (``montecarlo-session-1``), and a sample deck that carries ``.option seed``, which ``mc_source`` would apply to every sample, is refused. A deck holds one cell, because idle cells in a transient cost several times the time of a lone cell, and the decks run costliest first (points times transistors times samples), so that no worker is left with a long deck at the end. The results of a cell do not depend on the worker count. The points of a cell are ordered by window, longest first. A sample's window is twice the nominal one, because a sample's slow tail may need more. At every point the side state is the one that the nominal run chose for that edge. A sample's delay can move as far as its output's full swing (the nominal transition over the span of the slew thresholds), so its edge may fall anywhere in the window. Where the input ramp lasts at least that full swing, the edge runs at its nominal point's step over the whole window, because the cell's inner nodes also move through the ramp ahead of the output. Where the ramp is the shorter, the transient runs at a twentieth of the output's full swing, with breakpoints (a constant PWL source, ``vmark``) every twentieth of that swing from one swing before the nominal crossing to two after, beside the twenty segments of the input ramp. The control block then measures the sample's two slew-threshold crossings, and when either lies less than half a swing inside the breakpoints, or its measure fails, runs the edge again at its nominal step over the whole window (``montecarlo-edge-1`` to ``montecarlo-edge-3``). The log gives, for every cell, how many edges ran again. For an arc whose step was halved (see Time step), the breakpoints and the ramp segments are twice as dense for each halving, so every deck of an arc runs at its accepted step (``montecarlo-level-1`` and ``montecarlo-level-2``). ``samplestep-slow-1`` and ``samplestep-slow-2`` hold the delay and transition of every edge of 20 samples at the slowest slew and smallest load of fa_1 A to SUM (negative) and of buf_8 A to X within the step test's bound of the same samples run at half the nominal step over the whole window. Breakpoints are set on combinational points only. A three-state enable or disable point keeps the step rule's step over its whole doubled window, which makes ebufn_4 the costliest cell a sample: in a probe at commit 3f8ee68, one sample of its 31 CI points, run as a deck of its own, took 20.9 s, where its three-state transients ran at steps of 0.3 to 35 ps over windows of 0.9 to 19.5 ns and its combinational ones at up to 125 ps between breakpoints. Its 50 CI samples took 439 s with two workers, against 118 s for mux2i_2's 61 points. Breakpoints around the enable edge and the disable move would need their own check against the step rule before they replace it.
 
 Every sample also prints the ``delvto`` of every transistor of every cell (``@m.xc1_.x0.msky130_fd_pr__nfet_01v8[delvto]``), and a nominal deck per cell prints the same without mismatch (``pfet_01v8_hvt`` carries −14.0 mV at tt). Their difference is the sample's draw. Draws are kept in memory for the estimate and are not written to the repository.
 

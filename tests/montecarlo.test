@@ -210,12 +210,18 @@ proc ramp_segments {text node} {
 set halved $work
 dict set halved $full groups [lreplace [dict get $work $full groups] 0 0 [dict replace [lindex [dict get $work $full groups] 0] step_level 2]]
 
+# at 0.0231 ns and 25.4 fF both output edges are slower than the ramp, so the point gets breakpoints
+set markedPlan [dict create $full [yards::mc::items_of [dict get $work $full] 0 [lindex [dict get $work $full groups] 0] 0.0231 0.0254]]
+
+# the points of a halved group are simulated again at their quartered step, which their items carry
+set halvedPlan [dict create $full [lmap item [dict get $markedPlan $full] {lreplace $item 4 4 [expr {[lindex $item 4] / 4.0}]}]]
+
 test montecarlo-level-1 {sample decks of a group halved twice run at a quarter of the step, with four times the ramp segments} -body {
-    set before [dict get [yards::mc::sample_deck $work $plan {1} 11] text]
-    set after [dict get [yards::mc::sample_deck $halved $plan {1} 11] text]
+    set before [dict get [yards::mc::sample_deck $work $markedPlan {1} 11] text]
+    set after [dict get [yards::mc::sample_deck $halved $halvedPlan {1} 11] text]
     list [lmap a [tran_steps $before] b [tran_steps $after] {format %.4f [expr {$a / $b}]}] \
         [ramp_segments $before c1_n_a] [ramp_segments $after c1_n_a]
-} -result {{4.0000 4.0000} 20 80}
+} -result {{4.0000 4.0000 4.0000 4.0000} 20 80}
 
 test montecarlo-level-2 {offset decks of a group halved twice run at the item's step with four times the ramp segments} -body {
     set item [lindex [dict get $plan $full] 0]
@@ -231,6 +237,75 @@ test montecarlo-level-2 {offset decks of a group halved twice run at the item's 
     }
     set result
 } -result {1 20 1 80}
+
+# breakpoints and the edge check
+set inverter [lindex [dict get $work $full groups] 0]
+proc edge_values {cell transition} {
+    # inv_1 is negative, so edge 1 is the output's fall
+    dict create cell_fall $cell fall_transition $transition cell_rise $cell rise_transition $transition
+}
+set ramp [yards::decks::ramp_time 0.0231]
+
+test montecarlo-marks-1 {a point gets breakpoints only where its output's full swing is just longer than the ramp} -body {
+    # full swing is the transition over 0.6
+    list [dict size [yards::mc::marked_step $full $inverter 0.0231 0.0013 2 [edge_values 0.02 [expr {0.6 * $ramp * 1.001}]] 1]] \
+        [dict size [yards::mc::marked_step $full $inverter 0.0231 0.0013 2 [edge_values 0.02 [expr {0.6 * $ramp * 0.999}]] 1]] \
+        [dict size [yards::mc::marked_step $full $inverter 0.0231 0.0013 2 [edge_values 0.02 [expr {0.6 * $ramp}]] 2]]
+} -result {5 0 0}
+
+test montecarlo-marks-2 {breakpoints every twentieth of the full swing from one swing before the crossing to two after, and the check window half a swing inside} -body {
+    # start 0.05 ns, ramp 0.0385 ns, delay 0.1 ns: crossing 0.169250 ns, swing 0.2 ns, and the
+    # breakpoints before 0 dropped
+    set marked [yards::mc::marked_step $full $inverter 0.0231 0.0013 2 [edge_values 0.1 0.12] 1]
+    set times [dict get $marked times]
+    list [llength $times] [format %.6f [lindex $times 0]] [format %.6f [lindex $times end]] [format %.6f [dict get $marked step]] \
+        [format %.6f [dict get $marked from]] [format %.6f [dict get $marked until]] [dict get $marked edge]
+} -result {57 0.009250 0.569250 0.010000 0.069250 0.469250 fall}
+
+test montecarlo-marks-3 {a nominal without the edge's values gets no breakpoints, so the point keeps its nominal step} -body {
+    list [yards::mc::marked_step $full $inverter 0.0231 0.0013 2 {cell_fall 0.1} 1] \
+        [yards::mc::marked_step $full $inverter 0.0231 0.0013 2 {cell_fall 0.1 fall_transition {}} 1]
+} -result {{} {}}
+
+# The edge check in ngspice on a source that stands for the output: a linear edge from t0 to t1,
+# with its 20 % and 80 % crossings at t0 plus a fifth and four fifths of the edge.
+proc edge_run {edge level t0 t1 from until} {
+    # times in ns, as marked_step gives them
+    set marked [dict create edge $edge from $from until $until]
+    set check [yards::mc::edge_check $marked out 1_c1]
+    set v0 [expr {$edge eq "rise" ? 0 : 1.8}]
+    set v1 [expr {$edge eq "rise" ? $level : 1.8 - $level}]
+    set lines [list "* edge check $edge" "vout out 0 pwl(0 $v0 ${t0}n $v0 ${t1}n $v1 5n $v1)" "rout out 0 1e6" \
+        .control "set noaskquit" "tran 0.1n 5n 0 0.1n" {*}[dict get $check lines] "if [dict get $check condition]" \
+        "tran 0.01n 5n 0 0.01n" "let [dict get $check flag] = 1" end \
+        {echo "yards-point p"} "print [dict get $check flag]" {echo "yards-point-end"} {echo "yards-deck-end"} .endc .end]
+    set deck [dict create name edge.[incr ::edgeRuns] text [join $lines \n] includes {}]
+    set results [yards::runner::run [list $deck] -jobs 1 -cache 0 -label "edge check"]
+    return [format %.0f [dict get $results [dict get $deck name] p r1_c1]]
+}
+set edgeRuns 0
+
+test montecarlo-edge-1 {an edge with both crossings just inside the window runs once, one just past either end runs again} -body {
+    # crossings of a 1 to 2 ns rise at 1.2 and 1.8 ns
+    list [edge_run rise 1.8 1 2 1.19 1.81] [edge_run rise 1.8 1 2 1.21 1.81] [edge_run rise 1.8 1 2 1.19 1.79]
+} -result {0 1 1}
+
+test montecarlo-edge-2 {a falling edge: first its 80 % crossing, then its 20 %} -body {
+    list [edge_run fall 1.8 1 2 1.19 1.81] [edge_run fall 1.8 1 2 1.21 1.81] [edge_run fall 1.8 1 2 1.19 1.79]
+} -result {0 1 1}
+
+test montecarlo-edge-3 {an edge whose second crossing fails runs again} -body {
+    # the edge stops at 1 V, short of 80 % of 1.8 V
+    edge_run rise 1.0 1 2 1.19 1.81
+} -result 1
+
+test montecarlo-flags-1 {edges with breakpoints and their flags: counted, run again, missing or garbled} -body {
+    set values [edge_values 0.1 0.12]
+    list [yards::mc::edge_flags $full $inverter 0.0231 0.0013 2 $values {r1 0.0 r2 1.0}] \
+        [yards::mc::edge_flags $full $inverter 0.0231 0.0013 2 $values {r1 1.0}] \
+        [yards::mc::edge_flags $full $inverter 0.0231 0.0013 2 $values {r1 0.5 r2 {}}] \
+        [yards::mc::edge_flags $full $inverter 0.0231 0.0013 2 [edge_values 0.02 0.01] {}]
+} -result {{checked 2 again 1 failed {}} {checked 2 again 1 failed {the edge check of edge 2 printed no flag at slew 0.0231, load 0.0013}} {checked 2 again 0 failed {the edge check of edge 1 printed no flag at slew 0.0231, load 0.0013}} {checked 0 again 0 failed {}}}
 
 test montecarlo-level-3 {the offset blocks move delvto from its nominal and set it back to the nominal, not to zero} -body {
     set group [lindex [dict get $work $full groups] 0]

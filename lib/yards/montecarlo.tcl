@@ -37,9 +37,12 @@ proc yards::mc::items_of {state groupIndex group slew load} {
     return $items
 }
 
-# Breakpoints every twentieth of the output transition, across it, give the fine step where the
-# output moves, so a fast output does not force a fine step over a long window. Each halving of
-# the group's step halves their spacing.
+# Where the input ramp is faster than the output, breakpoints every twentieth of the output's
+# transition, across it, give the fine step where the output moves, so that the ramp's step does
+# not hold over a long window. Each halving of the group's step halves their spacing. Where the
+# ramp is the slower, the cell's inner nodes move through the ramp ahead of the output, where
+# breakpoints around the output leave a coarse step, so such a point gets none and runs at its
+# nominal step over the whole window.
 proc yards::mc::marked_step {full group slew load stretch nominal edge} {
     if {[dict get $group timing_type] ne "combinational"} {
         return {}
@@ -56,6 +59,9 @@ proc yards::mc::marked_step {full group slew load stretch nominal edge} {
         }
     }
     set fullSwing [expr {[dict get $nominal ${outEdge}_transition] * $derate / $span}]
+    if {$ramp >= $fullSwing} {
+        return {}
+    }
     set crossing [expr {[dict get $window start] + $ramp / 2.0 + [dict get $nominal cell_$outEdge]}]
     set divisions [yards::char::divisions $group]
     set times {}
@@ -65,7 +71,54 @@ proc yards::mc::marked_step {full group slew load stretch nominal edge} {
             lappend times $time
         }
     }
-    return [dict create step [expr {max($ramp, $fullSwing) / $divisions}] times [lsort -real -unique $times]]
+    set times [lsort -real -unique $times]
+    # both slew thresholds of a sample must lie half a full swing inside the breakpoints
+    set from [expr {max(0.0, $crossing - $fullSwing / 2.0)}]
+    set until [expr {[lindex $times end] - $fullSwing / 2.0}]
+    return [dict create step [expr {$fullSwing / $divisions}] times $times \
+        edge $outEdge from $from until $until]
+}
+
+# A sample's delay can move as far as its output's swing, so its edge can fall outside the
+# breakpoints, where the coarse step misplaces its threshold crossings. The control block finds
+# both crossings of the sample and, when either lies outside, runs the edge again at the point's
+# nominal step over the whole window. A failed crossing measure keeps its out-of-window default, so
+# that edge runs again too.
+proc yards::mc::edge_check {marked out id} {
+    set vdd [yards::kit::record vdd]
+    set edge [dict get $marked edge]
+    set low [expr {$vdd * [yards::kit::header slew_lower_threshold_pct_$edge] / 100.0}]
+    set high [expr {$vdd * [yards::kit::header slew_upper_threshold_pct_$edge] / 100.0}]
+    set levels [expr {$edge eq "rise" ? [list $low $high] : [list $high $low]}]
+    set lines [list "let e$id = -1" "let f$id = 1" "let r$id = 0"]
+    foreach name [list e$id f$id] level $levels {
+        lappend lines "meas tran $name when v($out)=$level $edge=1"
+    }
+    set from [yards::decks::number [expr {[dict get $marked from] * 1e-9}]]
+    set until [yards::decks::number [expr {[dict get $marked until] * 1e-9}]]
+    return [dict create lines $lines condition "(e$id lt $from) or (f$id gt $until)" flag r$id]
+}
+
+# the edges of a sample point that had breakpoints, and those of them that ran again
+proc yards::mc::edge_flags {full group slew load stretch nominal raw} {
+    set result [dict create checked 0 again 0 failed ""]
+    foreach edge {1 2} {
+        if {[dict size [marked_step $full $group $slew $load $stretch $nominal $edge]] == 0} {
+            continue
+        }
+        dict incr result checked
+        set flag [expr {[dict exists $raw r$edge] ? [dict get $raw r$edge] : ""}]
+        if {![string is double -strict $flag] || ($flag != 0 && $flag != 1)} {
+            if {[dict get $result failed] eq ""} {
+                dict set result failed "the edge check of edge $edge printed no flag at slew $slew, load $load"
+            }
+            continue
+        }
+        if {$flag == 1} {
+            dict incr result again
+        }
+    }
+    return $result
 }
 
 # One ngspice session runs several samples: setseed and mc_source draw every instance afresh
@@ -126,6 +179,10 @@ proc yards::mc::sample_deck {work plan samples seed} {
             set stop 0
             set tmax ""
             set coarse ""
+            set checks {}
+            set conditions {}
+            set flags {}
+            set fine ""
             dict for {cellIndex entry} $parts {
                 lassign $entry full group slew load itemStep stretch nominal phases
                 set phase [lindex $phases $phaseIndex]
@@ -135,6 +192,7 @@ proc yards::mc::sample_deck {work plan samples seed} {
                 }
                 lappend alters {*}[dict get $phase alters]
                 set marked [marked_step $full $group $slew $load $stretch $nominal [expr {$phaseIndex + 1}]]
+                set printed [dict get $phase names]
                 if {[dict size $marked] > 0} {
                     set coarse [expr {$coarse eq "" ? [dict get $marked step] : max($coarse, [dict get $marked step])}]
                     set points {}
@@ -142,12 +200,19 @@ proc yards::mc::sample_deck {work plan samples seed} {
                         lappend points [yards::decks::number [expr {$time * 1e-9}]] 0
                     }
                     lappend alters "alter @vmarkc${cellIndex}_\[pwl\] = \[ 0 0 [join $points { }] \]"
+                    set check [edge_check $marked c${cellIndex}_[yards::char::node [dict get $group pin]] \
+                        [expr {$phaseIndex + 1}]_c$cellIndex]
+                    lappend checks {*}[dict get $check lines]
+                    lappend conditions [dict get $check condition]
+                    lappend flags [dict get $check flag]
+                    lappend printed [dict get $check flag]
+                    set fine [expr {$fine eq "" ? $itemStep : min($fine, $itemStep)}]
                 } else {
                     lappend alters "alter @vmarkc${cellIndex}_\[pwl\] = \[ 0 0 1 0 \]"
                     set tmax [expr {$tmax eq "" ? $itemStep : min($tmax, $itemStep)}]
                 }
                 lappend measures {*}[dict get $phase measures]
-                lappend echoes {*}[yards::char::print_lines c$cellIndex.s$step [dict get $phase names]]
+                lappend echoes {*}[yards::char::print_lines c$cellIndex.s$step $printed]
                 set stop [expr {max($stop, [dict get $phase stop])}]
             }
             if {[llength $measures] == 0} {
@@ -160,10 +225,15 @@ proc yards::mc::sample_deck {work plan samples seed} {
             } elseif {$coarse ne ""} {
                 set tmax [expr {min($tmax, $coarse)}]
             }
+            set stopText [yards::decks::number [expr {$stop * 1e-9}]]
             set stepText [yards::decks::number [expr {$tmax * 1e-9}]]
-            lappend lines {*}$alters \
-                "tran $stepText [yards::decks::number [expr {$stop * 1e-9}]] 0 $stepText" \
-                {*}$measures {*}$echoes
+            lappend lines {*}$alters "tran $stepText $stopText 0 $stepText" {*}$measures
+            if {[llength $checks] > 0} {
+                set fineText [yards::decks::number [expr {min($fine, $tmax) * 1e-9}]]
+                lappend lines {*}$checks "if [join $conditions { or }]" "tran $fineText $stopText 0 $fineText" \
+                    {*}[lmap flag $flags {string cat "let $flag = 1"}] {*}$measures "end"
+            }
+            lappend lines {*}$echoes
         }
         lappend lines "destroy all"
         lappend blocks [join $lines \n]
@@ -459,6 +529,8 @@ proc yards::mc::run {work samples seed mode jobs launcher} {
         set drawRows {}
         set perItem {}
         set failures {}
+        set checked 0
+        set again 0
         for {set sample 1} {$sample <= $samples} {incr sample} {
             set deckResults [dict get $results [dict get $deckOf $full $sample]]
             set row {}
@@ -473,7 +545,7 @@ proc yards::mc::run {work samples seed mode jobs launcher} {
             lset allDraws [expr {$sample - 1}] [concat [lindex $allDraws [expr {$sample - 1}]] $row]
             set step 0
             foreach item $items {
-                lassign $item groupIndex stateIndex slew load itemStep stretch
+                lassign $item groupIndex stateIndex slew load itemStep stretch nominal
                 set group [lindex [dict get $state groups] $groupIndex]
                 set raw {}
                 set id $sample.c1.s$step
@@ -483,6 +555,12 @@ proc yards::mc::run {work samples seed mode jobs launcher} {
                     }
                 }
                 set values [yards::char::convert $full $group $slew $load $stretch $raw timing [yards::char::level_of $group $stateIndex]]
+                set flags [edge_flags $full $group $slew $load $stretch $nominal $raw]
+                incr checked [dict get $flags checked]
+                incr again [dict get $flags again]
+                if {[dict get $flags failed] ne ""} {
+                    dict set values failed [dict get $flags failed]
+                }
                 if {[dict get $values failed] ne ""} {
                     dict set failures $groupIndex "sample $sample: [dict get $values failed]"
                 }
@@ -490,6 +568,8 @@ proc yards::mc::run {work samples seed mode jobs launcher} {
                 incr step
             }
         }
+
+        yards::log "[dict get $state short]: $again of $checked sample edges with breakpoints fell outside them and ran again at the nominal step"
 
         # sigma tables and checks per group
         set groups {}
