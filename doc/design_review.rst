@@ -100,7 +100,7 @@ These cases came from a second reading of the plan and the specification (issue 
    * - 1
      - A sigma estimated from 100 and from 200 samples cannot agree within 1.5 ps where sigma is 30 to 50 ps, because the sampling error alone is 3 to 4 ps.
      - Sigma is estimated with the recorded threshold draws as control variates, a linear term in every transistor and the quadratic form of the strongest few, and the plain sample standard deviation is kept beside it. ``make proof-sigma`` measures the result against an independent run.
-     - ``tests/sigma.test``: ``sigma-estimate-1`` (2 z1 + z2² + 0.1 z3 against the hand variance 6.01) to ``sigma-estimate-6``. ``make proof-sigma`` at commit d8d6dde: every class within 1.5 ps on the full kit index of the four CI cells (worst cell_rise 1.113 ps), reports/proof_sigma.txt
+     - ``tests/sigma.test``: ``sigma-estimate-1`` (2 z1 + z2² + 0.1 z3 against the hand variance 6.01) to ``sigma-estimate-6``. ``make proof-sigma`` at commit 7a9f0e7: every class within 1.5 ps on the full kit index of the four CI cells (worst cell_rise 0.437 ps), reports/proof_sigma.txt
    * - 2
      - With style rc, Netgen compared a different netlist from the one simulated, so a device terminal left off its net's resistor tree could pass LVS and float in simulation.
      - Fixed. ``yards::extract`` merges each simulation netlist (c and rc) through its resistors only and runs Netgen on the result, besides the LVS netlist.

@@ -70,7 +70,7 @@ Monte Carlo and sigma
 
 The statistical half follows the cell-based statistical timing model of Statistical Analysis and Optimization of Parametric Delay Test, Section 3: every timing group carries, beside its nominal tables, a sigma table for each of its delay and transition tables. The nominal tables always come from the run without mismatch, never from the Monte Carlo mean. ``tests/nominal.test`` holds that at two entries of inv_1 A to Y where the mean of 24 samples lies off the nominal run by more than its own sampling error (cell_rise at 1.5 ns and 1.3 fF: nominal 330.51 ps, mean 333.87 ps, sampling error 2.87 ps; fall_transition at 1.5 ns and 25.4 fF: 374.42 ps against 373.57 ps, error 0.43 ps), and the planted fault ``tests/faults/mean_as_nominal.patch``, which writes the mean in, fails it.
 
-The kit's mismatch statistics are the ``tt_mm`` model section, in which every transistor instance draws its own threshold offset at parse time (one ``AGAUSS`` draw scaled by ``sw_mm_vth0`` of its model over the square root of its area). Sample k of a run with seed S draws a cell with seed 1000 S + k + 10^6 c, where c is the CRC-32 of the cell's full name modulo 1000 (``yards::mc::cell_stream``), so the samples of a run differ, runs with different seeds share no sample, and two cells of one sample do not share their draws. One ngspice session runs a batch of samples of one cell (``templates/sample.sp``), with about two batches a worker: for each sample its control block sets ``setseed`` and calls ``mc_source``, which draws every instance afresh without loading the model library again, and then runs every measurement of that sample. The session's draws and delays of a sample equal those of a fresh deck with ``.option seed`` at that seed to every printed digit (``montecarlo-session-1``), and a sample deck that carries ``.option seed``, which ``mc_source`` would apply to every sample, is refused. A deck holds one cell, because idle cells in a transient cost several times the time of a lone cell, and the decks run costliest first (points times transistors times samples), so that no worker is left with a long deck at the end. The results of a cell do not depend on the worker count. The points of a cell are ordered by window, longest first. A sample's window is twice the nominal one, because a sample's slow tail may need more. At every point the side state is the one that the nominal run chose for that edge. A sample's delay can move as far as its output's full swing (the nominal transition over the span of the slew thresholds), so its edge may fall anywhere in the window. Where the input ramp lasts at least that full swing, the edge runs at its nominal point's step over the whole window, because the cell's inner nodes also move through the ramp ahead of the output. Where the ramp is the shorter, the transient runs at a twentieth of the output's full swing, with breakpoints (a constant PWL source, ``vmark``) every twentieth of that swing from one swing before the nominal crossing to two after, beside the twenty segments of the input ramp. The control block then measures the sample's two slew-threshold crossings, and when either lies less than half a swing inside the breakpoints, or its measure fails, runs the edge again at its nominal step over the whole window (``montecarlo-edge-1`` to ``montecarlo-edge-3``). The log gives, for every cell, how many edges ran again. For an arc whose step was halved (see Time step), the breakpoints and the ramp segments are twice as dense for each halving, so every deck of an arc runs at its accepted step (``montecarlo-level-1`` and ``montecarlo-level-2``). ``samplestep-slow-1`` and ``samplestep-slow-2`` hold the delay and transition of every edge of 20 samples at the slowest slew and smallest load of fa_1 A to SUM (negative) and of buf_8 A to X within the step test's bound of the same samples run at half the nominal step over the whole window. Breakpoints are set on combinational points only. A three-state enable or disable point keeps the step rule's step over its whole doubled window, which makes ebufn_4 the costliest cell a sample: in a probe at commit 3f8ee68, one sample of its 31 CI points, run as a deck of its own, took 20.9 s, where its three-state transients ran at steps of 0.3 to 35 ps over windows of 0.9 to 19.5 ns and its combinational ones at up to 125 ps between breakpoints. Its 50 CI samples took 439 s with two workers, against 118 s for mux2i_2's 61 points. Breakpoints around the enable edge and the disable move would need their own check against the step rule before they replace it.
+The kit's mismatch statistics are the ``tt_mm`` model section, in which every transistor instance draws its own threshold offset at parse time (one ``AGAUSS`` draw scaled by ``sw_mm_vth0`` of its model over the square root of its area). Sample k of a run with seed S draws a cell with seed 1000 S + k + 10^6 c, where c is the CRC-32 of the cell's full name modulo 1000 (``yards::mc::cell_stream``), so the samples of a run differ, runs with different seeds share no sample, and two cells of one sample do not share their draws. One ngspice session runs a batch of samples of one cell (``templates/sample.sp``), with about two batches a worker: for each sample its control block sets ``setseed`` and calls ``mc_source``, which draws every instance afresh without loading the model library again, and then runs every measurement of that sample. The session's draws and delays of a sample equal those of a fresh deck with ``.option seed`` at that seed to every printed digit (``montecarlo-session-1``), and a sample deck that carries ``.option seed``, which ``mc_source`` would apply to every sample, is refused. A deck holds one cell, because idle cells in a transient cost several times the time of a lone cell, and the decks run costliest first (points times transistors times samples), so that no worker is left with a long deck at the end. The results of a cell do not depend on the worker count. The points of a cell are ordered by window, longest first. A sample's window is twice the nominal one, because a sample's slow tail may need more. At every point the side state is the one that the nominal run chose for that edge. A sample's delay can move as far as its output's full swing (the nominal transition over the span of the slew thresholds), so its edge may fall anywhere in the window. Where the input ramp lasts at least that full swing, the edge runs at its nominal point's step over the whole window, because the cell's inner nodes also move through the ramp ahead of the output. Where the ramp is the shorter, the transient runs at a twentieth of the output's full swing, with breakpoints (a constant PWL source, ``vmark``) every twentieth of that swing from one swing before the nominal crossing to two after, beside the twenty segments of the input ramp. The control block then measures the sample's two slew-threshold crossings, and when either lies less than half a swing inside the breakpoints, or its measure fails, runs the edge again at its nominal step over the whole window (``montecarlo-edge-1`` to ``montecarlo-edge-3``). The log gives, for every cell, how many edges ran again. In ``make qa`` at commit 6c76e6a, 1418 of fa_1's 71,500 sample edges ran again, 91 of o311a_1's 26,200, and none of the other six cells'. For an arc whose step was halved (see Time step), the breakpoints and the ramp segments are twice as dense for each halving, so every deck of an arc runs at its accepted step (``montecarlo-level-1`` and ``montecarlo-level-2``). ``samplestep-slow-1`` and ``samplestep-slow-2`` hold the delay and transition of every edge of 20 samples at the slowest slew and smallest load of fa_1 A to SUM (negative) and of buf_8 A to X within the step test's bound of the same samples run at half the nominal step over the whole window. Breakpoints are set on combinational points only. A three-state enable or disable point keeps the step rule's step over its whole doubled window, which makes ebufn_4 the costliest cell a sample: in a probe at commit 3f8ee68, one sample of its 31 CI points, run as a deck of its own, took 20.9 s, where its three-state transients ran at steps of 0.3 to 35 ps over windows of 0.9 to 19.5 ns and its combinational ones at up to 125 ps between breakpoints. Its 50 CI samples took 439 s with two workers, against 118 s for mux2i_2's 61 points. Breakpoints around the enable edge and the disable move would need their own check against the step rule before they replace it.
 
 Every sample also prints the ``delvto`` of every transistor of every cell (``@m.xc1_.x0.msky130_fd_pr__nfet_01v8[delvto]``), and a nominal deck per cell prints the same without mismatch (``pfet_01v8_hvt`` carries −14.0 mV at tt). Their difference is the sample's draw. Draws are kept in memory for the estimate and are not written to the repository.
 
@@ -106,9 +106,9 @@ These checks run inside ``characterize``. An arc that fails the population or se
 
 The draws check catches a sigma read from the wrong kit parameter, which biases the fit and the second method alike. It needs about 3000 pooled values of a model to catch a sigma 6.5 % off with certainty: at 22 transistors and 50 samples (N = 1100) a synthetic sigma 6.5 % too large failed in 130 of 300 seeds, and at N = 4400 in 299 of 300 (``sigma-draws-1``, and a count over seeds made while the test was written).
 
-The threshold sigma of a transistor is the coefficient of the ``AGAUSS`` draw in the ``delvto`` that the model's subcircuit gives its device, read from ``continuous/models_fet.spice`` and ``sw_mm_vth0`` from ``continuous/models_global.spice`` (for nfet_01v8 that includes the geometry factors of its ``swx_vth`` term, for pfet_01v8_hvt it does not). The 1.8 V transistors of these cells carry a threshold offset only, and it is drawn into ``delvto``. A source of the same size in series with the gate is not the same move, because in these models (BSIM4, ``mobMod = 0``) ``delvto`` also enters the mobility degradation term. In a probe deck at commit 79d0226 (one transistor at |Vgs| = 1.8 V, moved by 10 mV), a ``delvto`` step moved the current 1.24 times as much as the equal gate shift for nfet_01v8 (W 0.65, L 0.15) at Vds = 1.8 V and 1.59 times at 0.3 V, and 1.22 and 1.43 times for pfet_01v8_hvt (W 1, L 0.15). The factor depends on bias, so no fixed factor corrects a gate shift, and the second method moves ``delvto`` itself. With the gate shift, the median ratio of Monte Carlo sigma to root sum of squares per class was 1.12 to 1.29 in the release check of the review of commit 10dc17a (issue 17). With ``delvto`` moved, the records of ``make qa`` at commit 5643ee8 (100 samples, 29 arcs) gave per class a median of 1.000 to 1.008 and a range of 0.938 to 1.101 (cell_rise 0.996 to 1.020, cell_fall 0.994 to 1.006, rise_transition 0.985 to 1.024, fall_transition 0.938 to 1.101), and ``make ci`` at commit 79d0226 (50 samples) gave 0.935 to 1.017 on the four CI cells. The bound is 0.8 to 1.25, about twice the widest of these spreads.
+The threshold sigma of a transistor is the coefficient of the ``AGAUSS`` draw in the ``delvto`` that the model's subcircuit gives its device, read from ``continuous/models_fet.spice`` and ``sw_mm_vth0`` from ``continuous/models_global.spice`` (for nfet_01v8 that includes the geometry factors of its ``swx_vth`` term, for pfet_01v8_hvt it does not). The 1.8 V transistors of these cells carry a threshold offset only, and it is drawn into ``delvto``. A source of the same size in series with the gate is not the same move, because in these models (BSIM4, ``mobMod = 0``) ``delvto`` also enters the mobility degradation term. In a probe deck at commit 79d0226 (one transistor at |Vgs| = 1.8 V, moved by 10 mV), a ``delvto`` step moved the current 1.24 times as much as the equal gate shift for nfet_01v8 (W 0.65, L 0.15) at Vds = 1.8 V and 1.59 times at 0.3 V, and 1.22 and 1.43 times for pfet_01v8_hvt (W 1, L 0.15). The factor depends on bias, so no fixed factor corrects a gate shift, and the second method moves ``delvto`` itself. With the gate shift, the median ratio of Monte Carlo sigma to root sum of squares per class was 1.12 to 1.29 in the release check of the review of commit 10dc17a (issue 17). With ``delvto`` moved, the records of ``make qa`` at commit 6c76e6a (100 samples, 29 arcs) gave per class a median of 1.000 to 1.008 and a range of 0.936 to 1.101 (cell_rise 0.996 to 1.020, cell_fall 0.994 to 1.005, rise_transition 0.985 to 1.024, fall_transition 0.936 to 1.101), and ``make ci`` at commit 79d0226 (50 samples) gave 0.935 to 1.017 on the four CI cells. The bound is 0.8 to 1.25, about twice the widest of these spreads.
 
-``make proof-sigma`` runs seed 23 with 200 samples against seed 11 with 100 samples on the kit's full index, compares every sigma entry and reports for each arc class its worst entry (bound 1.5 ps), with the arc and index point, and a chi-square of the entry differences against the two runs' own standard errors. Its report is ``reports/proof_sigma.txt``. In its run at commit d8d6dde on inv_1, nand2_1, buf_8 and nor4b_1 every class held 1.5 ps over 392 entries each: worst cell_rise 1.113 ps and cell_fall 0.690 ps (both buf_8 A to X at 5 ns and 2.3 fF), rise_transition 0.064 ps, fall_transition 0.054 ps. The mean ratio of plain to control-variate sigma was 0.98 to 1.05 per class and run. The chi-square came out 1.5 to 3.9 times its entry count, so the reported standard errors are about 1.2 to 2 times too small on these cells, and the chi-square figure is not a test of sampling error until they are. The report states its pass rule (each class's worst difference at most 1.5 ps) and, per class, the factor by which the differences exceed what the standard errors predict, the square root of the chi-square over the entry count (1.97 for cell_rise, 1514.4 on 392 entries). Those lines were added to the report of d8d6dde by ``tclsh flows/proof_sigma.tcl -notes reports/proof_sigma.txt``, which reads the report's table, fails on a garbled or truncated one and simulates nothing. A new run writes them itself.
+``make proof-sigma`` runs seed 23 with 200 samples against seed 11 with 100 samples on the kit's full index, compares every sigma entry and reports for each arc class its worst entry (bound 1.5 ps), with the arc and index point, and a chi-square of the entry differences against the two runs' own standard errors. Its report is ``reports/proof_sigma.txt``. In its run at commit 7a9f0e7 on inv_1, nand2_1, buf_8 and nor4b_1 (``tclsh flows/proof_sigma.tcl -jobs 8 -points full -cells {inv_1 nand2_1 buf_8 nor4b_1}``) every class held 1.5 ps over 392 entries each: worst cell_rise 0.437 ps (buf_8 A to X at 5 ns and 0.5 fF), cell_fall 0.147 ps (buf_8 A to X at 5 ns and 5 pF), rise_transition 0.166 ps (buf_8 A to X at 0.028 ns and 5 pF), fall_transition 0.057 ps (nor4b_1 B to Y). The mean ratio of plain to control-variate sigma was 0.97 to 1.03 per class and run. The chi-square came out 1.7 to 4.1 times its entry count, so the reported standard errors are about 1.3 to 2 times too small on these cells, and the chi-square figure is not a test of sampling error until they are. The report states its pass rule (each class's worst difference at most 1.5 ps) and, per class, the factor by which the differences exceed what the standard errors predict, the square root of the chi-square over the entry count (2.03 for cell_fall, 1622.8 on 392 entries). ``tclsh flows/proof_sigma.tcl -notes REPORT`` adds the rule and those lines to a report that lacks them, from the report's table; it fails on a garbled or truncated table and simulates nothing. Both runs use the same sample decks, so an error of the decks' own step is common to both and does not show here; ``samplestep-slow-1`` and ``samplestep-slow-2`` compare the sample decks with runs at half the step.
 
 Liberty
 -------
@@ -282,7 +282,7 @@ Peer
 Findings on mux2i_2
 ~~~~~~~~~~~~~~~~~~~
 
-``make defect JOBS=8`` at commit a229258 (the defect part of ``make qa``, reports/defect_mux2i_2_Y_tt_025C_1v80.txt) screened an open on Y over 100 instances on every arc of mux2i_2, at 18 voltages, with two rounds of refinement. The kNN screen of the multi-voltage signature caught a smaller open than the single threshold on every one of the eight datasets, and the threshold caught a smaller one on none. 1 kOhm is the least resistance of the list, so where kNN catches it, its smallest open may lie lower still. The peer gave the same labels on every row of every screen (39 tests passed).
+``make defect JOBS=8`` at commit 7a9f0e7 (the defect part of ``make qa``, reports/defect_mux2i_2_Y_tt_025C_1v80.txt) screened an open on Y over 100 instances on every arc of mux2i_2, at 18 voltages, with two rounds of refinement. The kNN screen of the multi-voltage signature caught a smaller open than the single threshold on every one of the eight datasets, and the threshold caught a smaller one on none. 1 kOhm is the least resistance of the list, so where kNN catches it, its smallest open may lie lower still. The peer gave the same labels on every row of every screen (39 tests passed).
 
 .. list-table::
    :header-rows: 1
@@ -367,7 +367,7 @@ Findings report
      - ``build/extract/CELL.extract.json``, ``reports/extraction_style.txt``
      - the support cells added, the style with its kit median per style and the commit of the study, and cells of mixed styles or tolerances
 
-``extract`` writes ``CELL.extract.json`` for every cell (asked for or added as a support cell, the support cells asked for, style, tolerance), so a later extraction of one cell, such as ``make defect``'s, leaves the others' records as they were. Every characterisation record carries its groups' ``step_level`` and the draws check of the run (the pooled variance of draw over the kit's sigma per model, its value count and half band). ``make qa`` ends with ``make findings`` into ``reports/findings_CORNER.txt``, which is committed, and CI runs it on its own run into ``build/qa/findings.txt``. The report of ``make qa`` at 646aa40 (records and reports of the run at 8745e46) holds 4 pending rows, 118 findings of the shipped comparison (timing tables, and pin capacitance, leakage and internal power), no Monte Carlo finding (every second-method ratio of the 29 arcs lies within 0.938 to 1.101, and the estimator and draws checks within half their bands), 25 of the defect screen, none of the step test and 2 of the extraction. Against the kit, the release library's median error is 6.44 % for pin capacitance (signed −6.30 %), 42.55 % for leakage (+20.83 %) and 50.39 % for internal power (+31.12 %), and the plain library's 23.67 %, 41.58 % and 59.20 %.
+``extract`` writes ``CELL.extract.json`` for every cell (asked for or added as a support cell, the support cells asked for, style, tolerance), so a later extraction of one cell, such as ``make defect``'s, leaves the others' records as they were. Every characterisation record carries its groups' ``step_level`` and the draws check of the run (the pooled variance of draw over the kit's sigma per model, its value count and half band). ``make qa`` ends with ``make findings`` into ``reports/findings_CORNER.txt``, which is committed, and CI runs it on its own run into ``build/qa/findings.txt``. The report of ``make qa`` at 6c76e6a holds 4 pending rows, 118 findings of the shipped comparison (timing tables, and pin capacitance, leakage and internal power), no Monte Carlo finding (every second-method ratio of the 29 arcs lies within 0.936 to 1.101), 25 of the defect screen, none of the step test and 2 of the extraction. Against the kit, the release library's median error is 6.44 % for pin capacitance (signed −6.30 %), 42.55 % for leakage (+20.83 %) and 50.39 % for internal power (+31.12 %), and the plain library's 23.67 %, 41.58 % and 59.20 %.
 
 Parts not built yet
 -------------------
@@ -707,7 +707,7 @@ Timed paths and SDF
 
 Each path is then sensitised alone. Vectors of the other inputs are searched by three-valued simulation with the launch input unknown, so that every side pin along the path is known and every gate passes the edge that the path names. The path is played back once for every set of side-pin levels that sensitises it, and the slowest playback is compared with OpenSTA, because every table holds the slowest side state of its arc. A path with no such vector, or with a failed playback, counts as a failure. The paths are played back in ngspice from the extracted subcircuits (``build/extract/CELL.spice``), one deck per job, with the same ramp definition as characterisation and a fixed 2 ps step. The error is (STA − ngspice) / ngspice, and every path must be within the limit. The report is ``build/paths/report.txt``.
 
-A third OpenSTA run times the same paths statistically: ``sta::set_pocv_mode normal`` comes before ``read_liberty``, because OpenSTA reads the ``ocv_sigma_*`` tables only then (given after it, ``report_checks`` crashed OpenSTA 3.1 with exit 139, with the kit's own library as well). OpenSTA prints no path sigma, so every path is reported at quantiles 0, 1 and 3: the mean is the arrival at 0, the sigma the arrival at 1 less the mean, and the run fails unless the arrival at 3 is the mean plus three sigma. The report's sigma section gives for every path OpenSTA's sigma beside the root sum of squares of the stage sigmas that OpenSTA prints and beside a hand value from the library (``yards::paths::hand_sigma``): for each stage the ``ocv_sigma_cell_rise`` or ``ocv_sigma_cell_fall`` table of the output edge, of the timing group whose sense fits the stage's edges, interpolated bilinearly at the stage's input slew and output load from the report at quantile 0 (at other quantiles a driver pin's slew is printed as mean plus quantile times sigma, while the lookup uses the mean), and the stages added as a root sum of squares. A path fails when either differs from OpenSTA's sigma by more than 0.01 ps, and a point outside a table fails the hand value rather than being extrapolated. In ``make qa`` at commit 5643ee8, ``make paths-release`` on the rebuilt release library agreed within 0.0005 ps (stages) and 0.0001 ps (tables) on its 88 paths, and ``make paths`` within 0.0008 and 0.0001 ps on its 88; path 77 of the release design (n rising, mux2i_2 A0 to Y, fa_1 A to SUM, ebufn_4 A to Z) had a sigma of 25.2606 ps in OpenSTA, 25.2607 ps from its stages and 25.2606 ps from the tables. On the release library of commit 10dc17a the same path had given 23.2475 ps in OpenSTA against a hand value of 23.2474 ps, with stage sigmas of 2.220, 22.780 and 4.074 ps. ``paths-pocv-9`` repeats that hand calculation on the committed release library, and fails when a stage is doubled or its other edge's table is read.
+A third OpenSTA run times the same paths statistically: ``sta::set_pocv_mode normal`` comes before ``read_liberty``, because OpenSTA reads the ``ocv_sigma_*`` tables only then (given after it, ``report_checks`` crashed OpenSTA 3.1 with exit 139, with the kit's own library as well). OpenSTA prints no path sigma, so every path is reported at quantiles 0, 1 and 3: the mean is the arrival at 0, the sigma the arrival at 1 less the mean, and the run fails unless the arrival at 3 is the mean plus three sigma. The report's sigma section gives for every path OpenSTA's sigma beside the root sum of squares of the stage sigmas that OpenSTA prints and beside a hand value from the library (``yards::paths::hand_sigma``): for each stage the ``ocv_sigma_cell_rise`` or ``ocv_sigma_cell_fall`` table of the output edge, of the timing group whose sense fits the stage's edges, interpolated bilinearly at the stage's input slew and output load from the report at quantile 0 (at other quantiles a driver pin's slew is printed as mean plus quantile times sigma, while the lookup uses the mean), and the stages added as a root sum of squares. A path fails when either differs from OpenSTA's sigma by more than 0.01 ps, and a point outside a table fails the hand value rather than being extrapolated. In ``make qa`` at commit 6c76e6a, ``make paths-release`` on the rebuilt release library agreed within 0.0005 ps (stages) and 0.0001 ps (tables) on its 88 paths, and ``make paths`` within 0.0005 and 0.0001 ps on its 88; path 77 of the release design (n rising, mux2i_2 A0 to Y, fa_1 A to SUM, ebufn_4 A to Z) had a sigma of 25.2596 ps in OpenSTA, 25.2599 ps from its stages and 25.2596 ps from the tables. On the release library of commit 10dc17a the same path had given 23.2475 ps in OpenSTA against a hand value of 23.2474 ps, with stage sigmas of 2.220, 22.780 and 4.074 ps. ``paths-pocv-9`` repeats that hand calculation on the committed release library, and fails when a stage is doubled or its other edge's table is read.
 
 ``make map-release`` and ``make paths-release`` do the same with the release library (``RELEASE``, by default ``liberty/release/yards_sky130_fd_sc_hd__tt_025C_1v80.lib``) on ``tests/cases/paths_release.v``, which instantiates every release cell directly on one of three chains (nand2_1 and o311a_1, then mux2i_2, fa_1 and ebufn_4, then nor4b_1, inv_1 and buf_8). o311a_1 ends its own chain, because a path through it, the mux and the adder is played back in the product of their side states (28 for B1 and C1). ebufn_4's TE_B is tied low, because a path through it ends at a released output, which the playback cannot measure as a delay, so no timed path tests its enable and disable arcs.
 
@@ -844,4 +844,4 @@ The last two parts are read from the times of the files they wrote. The Monte Ca
 
 The defect part of ``make qa`` (``make defect peer JOBS=8`` at commit a229258, mux2i_2 with an open on Y, 100 instances, eight arc datasets, 18 voltages, two rounds of refinement) took 1145 s: 609 s for the first 72,000 transients, then 189 s and 251 s for the two refinement rounds of 16,200 transients each, whose new resistances run in the longer window of an open without a nominal delay. Its first 11 minutes shared the machine with the release part of a two-worker CI run. The first part alone (no screens, no refinement) took 645 s at commit 1f76c72 with the machine to itself. Both lie within the 30 minutes that the defect screen may take in ``make qa``.
 
-The independent sigma run of ``make proof-sigma`` (reports/proof_sigma.txt, commit d8d6dde) took 9570 s on six workers for the four CI cells, before sample decks held one cell each.
+The independent sigma run of reports/proof_sigma.txt (commit 7a9f0e7, the four CI cells) took 2491 s on eight workers in a clone of its own, whose build cache held a copy of the cache of ``make qa`` at 6c76e6a. The Monte Carlo of seed 11 and its offset decks came from that copy, as did two of eight nominal grid decks; the other nominal decks and the 200 samples of seed 23 (157,600 points) ran. For its whole length it shared the machine with the plain library, timed paths and defect screen of ``make qa`` on eight workers.
