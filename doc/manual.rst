@@ -827,21 +827,24 @@ No cell has joined the CI sample, because each of the first two candidates would
 
 In issue 21, ``make qa JOBS=8`` was started cold on a fresh clone of commit c02b406 at 17:10 and wrote its release at 20:06 (about 10,560 s for ``flows/qa.tcl``, of which 8052 s for the Monte Carlo of 358,000 points). Nearly all of it shared the machine with other runs of this issue (unit tests, a rebuild of the CI sample and a two-worker ``.ci/run``), so it is no measure of ``make qa`` alone. It was then stopped, and ``make qa JOBS=8`` at commit 8745e46 took ``flows/qa.tcl`` from that cache in 500 s (290 of 290 decks cached). The session stopped that run by mistake during its plain library, and the remaining lines of the ``qa`` recipe (``plain``, ``shipped``, ``readback`` to ``release-results``, ``defect peer``, ``findings``) were run as the same ``make`` commands in the same clone at the same commit. Cache entries of a three-worker ``make defect`` of the same commit in another clone were copied into its cache and not used, because the defect decks are cut by the worker count, so their keys differ. The reports of ``make qa`` in ``reports/`` come from these runs.
 
-``make qa JOBS=8`` was run once, cold, on a fresh clone of commit 5643ee8 (no build folder, no cache), on the machine of eight cores. It took 8295 s (2.30 hours), within the three hours that ``make qa`` may take, and ended in ``SIGNOFF PASS`` for ``release_tt_025C_1v80``. Its first 6813 s had the machine to itself. The plain library and the parts after it shared the machine with ``.ci/run`` on two workers, whose unit tests started 4 minutes into the plain library.
+``make qa JOBS=8`` was last run cold at commit 6c76e6a (a new checkout, no build folder, no cache), on the machine of eight cores, with the sample decks of issue 35. It took 11,182 s (3.11 hours) and ended in ``SIGNOFF PASS`` for ``release_tt_025C_1v80``. It did not have the machine to itself, so it does not show whether ``make qa`` alone keeps within the three hours that it may take: its first 19 minutes ran beside ``make ci JOBS=8`` in another clone, and from 3 minutes after the release was written until 9 minutes into the defect screen it ran beside the eight-worker ``proof_sigma.tcl`` run below. ``make qa`` has not been run alone since the sample decks changed.
 
 ==================================================================================================  ============
-part                                                                                                time
+part, ``make qa JOBS=8`` at 6c76e6a                                                                 time
 ==================================================================================================  ============
-``tclsh flows/qa.tcl -jobs 8``: extraction, nominal grids, Monte Carlo, release library and report  6813 s
-of which the Monte Carlo (120 sample decks, 358,000 points)                                         5382 s
-of which the threshold offset decks of the second method (8 decks, one a cell)                      232 s
-plain library of eight cells (``make plain``), beside ``.ci/run``                                   about 1347 s
-shipped report, read-back, disable check, mapping, timed paths, release sign-off                    about 136 s
-whole ``make qa``                                                                                   8295 s
+``tclsh flows/qa.tcl -jobs 8``: extraction, nominal grids, Monte Carlo, release library and report  7877 s
+of which the Monte Carlo (120 sample decks, 358,000 points), machine alone                          5991 s
+of which the threshold offset decks of the second method (8 decks, one a cell)                      198 s
+plain library of eight cells (``make plain``), beside ``proof_sigma.tcl`` after its first 3 min     1896 s
+shipped report, read-back, disable check, mapping, timed paths, release sign-off, beside it         247 s
+defect screen of mux2i_2 (open on Y, 100 instances), its peer and the findings                      1156 s
+whole ``make qa``, with ``make deps``                                                               11,182 s
 ==================================================================================================  ============
 
-The last two parts are read from the times of the files they wrote. The Monte Carlo took 5382 s against 4146 s in the cold run at commit 7cd5232 (the same 358,000 points); the run at 5643ee8 carries the load of every point on a 0 V source and sets every output's load at every point, and the two runs were not compared deck by deck, so the share of each change in the difference is not known. No arc's step was halved in this run, and no group was left out. Its shipped report gives a kit median of 7.99 % for the extracted release library and 14.35 % for the plain one. That report names its commit "with uncommitted changes", because ``make qa`` had just rewritten the release library and its report; reports now leave out those files when they name the commit.
+The parts after ``flows/qa.tcl`` are read from the times of the files they wrote. The Monte Carlo took 5991 s against 5382 s in the cold run at commit 5643ee8, on the same 358,000 points. Since issue 35, a point whose input ramp lasts at least its output's full swing runs at its nominal step over its whole window, and 1509 sample edges ran a second time, so part of the difference is the new decks; the two runs were not compared deck by deck, and the host's hour also moves these times (see CI time).
 
-The defect part of ``make qa`` (``make defect peer JOBS=8`` at commit a229258, mux2i_2 with an open on Y, 100 instances, eight arc datasets, 18 voltages, two rounds of refinement) took 1145 s: 609 s for the first 72,000 transients, then 189 s and 251 s for the two refinement rounds of 16,200 transients each, whose new resistances run in the longer window of an open without a nominal delay. Its first 11 minutes shared the machine with the release part of a two-worker CI run. The first part alone (no screens, no refinement) took 645 s at commit 1f76c72 with the machine to itself. Both lie within the 30 minutes that the defect screen may take in ``make qa``.
+The run before, cold on a fresh clone of commit 5643ee8, took 8295 s (2.30 hours) without the defect screen, which had not yet joined ``make qa``: ``flows/qa.tcl`` 6813 s with the machine to itself, of which 5382 s for the Monte Carlo and 232 s for the offset decks, then about 1347 s for the plain library beside a two-worker ``.ci/run`` and about 136 s for the parts up to the release sign-off. That run carried the load of every point on a 0 V source and set every output's load at every point for the first time, against 4146 s of Monte Carlo in the cold run at commit 7cd5232, and no arc's step was halved in it.
+
+The defect screen in ``make qa`` at 6c76e6a (mux2i_2 with an open on Y, 100 instances, eight arc datasets, 18 voltages, two rounds of refinement) took 1146 s: 690 s for the first 72,200 transients, beside ``proof_sigma.tcl`` for most of them, then 174 s for each of the two refinement rounds of 16,400 transients. At commit a229258, ``make defect peer JOBS=8`` took 1145 s: 609 s for the first 72,000 transients, then 189 s and 251 s for the two refinement rounds of 16,200 transients each, whose new resistances run in the longer window of an open without a nominal delay. Its first 11 minutes shared the machine with the release part of a two-worker CI run. The first part alone (no screens, no refinement) took 645 s at commit 1f76c72 with the machine to itself. Both lie within the 30 minutes that the defect screen may take in ``make qa``.
 
 The independent sigma run of reports/proof_sigma.txt (commit 7a9f0e7, the four CI cells) took 2491 s on eight workers in a clone of its own, whose build cache held a copy of the cache of ``make qa`` at 6c76e6a. The Monte Carlo of seed 11 and its offset decks came from that copy, as did two of eight nominal grid decks; the other nominal decks and the 200 samples of seed 23 (157,600 points) ran. For its whole length it shared the machine with the plain library, timed paths and defect screen of ``make qa`` on eight workers.
