@@ -247,7 +247,7 @@ test release-sigma-entries-1 {one entry per arc class at the check point of a tw
     set entries [yards::release::sigma_entries [write_library entries [small_library]]]
     set first [lindex $entries 0]
     list [llength $entries] [dict get $first arc] [dict get $first slew] [dict get $first load] [dict get $first sigma cell_fall]
-} -result {2 {nand2_1 A to Y (negative_unate, combinational)} 1.5 0.166636 0.05680226}
+} -result {2 {nand2_1 A to Y (negative_unate, combinational)} 1.5 0.166636 0.05679641}
 
 # group A's four sigma tables replaced by five-by-five tables, the first of them on INDEX
 proc five_by_five {text {index "0.001, 0.002, 0.004, 0.008, 0.016"}} {
@@ -282,12 +282,12 @@ test release-sigma-entries-3 {a missing sigma table fails by name} -body {
 test release-sigma-entries-4 {a garbled library, a garbled entry and a library without timing fail} -body {
     set text [small_library]
     set garbled [write_library garbled [string range $text 0 [expr {[string length $text] / 2}]]]
-    set word [write_library word [string map {0.05680226 0.0568x511} $text]]
+    set word [write_library word [string map {0.05679641 0.0567x641} $text]]
     set bare [write_library bare "library (x) \{\n\}\n"]
     list [catch {yards::release::sigma_entries $garbled} one] $one \
         [catch {yards::release::sigma_entries $word} two] $two \
         [catch {yards::release::sigma_entries $bare} three] $three
-} -match glob -result {1 {*cannot be read as a library*} 1 {*ocv_sigma_cell_fall*'0.0568x511' is not a number*} 1 {*holds no timing group}}
+} -match glob -result {1 {*cannot be read as a library*} 1 {*ocv_sigma_cell_fall*'0.0567x641' is not a number*} 1 {*holds no timing group}}
 
 # ngspice: nand2_1 at the check point, four devices each way
 test release-sigma-run-1 {the committed sigma of nand2_1 passes the second method, and an entry made twice too large fails at its class only} -body {
