@@ -786,18 +786,24 @@ The default style is c. In the run of reports/extraction_style.txt (``tclsh flow
 CI time
 =======
 
-The last run, at commit cff9615 (issue 21), passed in 2572 s (42.9 min) with two workers, a clean clone, an empty HOME and CI=true, after liberty-parser, scikit-learn, pytest, tcllib, tcl-dev and tk-dev had been uninstalled. Nothing else ran on the machine. All three sign-off runs ended in ``SIGNOFF PASS``, and the four planted faults were caught in 128 s. The parts below are the ``real`` times that ``make test`` prints.
+The last run, at commit a8bb679 (issue 35), passed in 2939 s (49.0 min) with two workers, a clean clone, an empty HOME and CI=true, after liberty-parser, scikit-learn, pytest, tcllib, tcl-dev and tk-dev had been uninstalled. Nothing else ran on the machine. All three sign-off runs ended in ``SIGNOFF PASS``, and the four planted faults were caught in 151 s. The clone had no ``../shared/lock`` beside it, so the sign-off's lock check was not applicable there. The parts below are the ``real`` times that ``make test`` prints.
 
 ==================================================================================  =========
-part of ``make test`` at cff9615, machine alone                                     time
+part of ``make test`` at a8bb679, machine alone                                     time
 ==================================================================================  =========
-unit tests (898 cases passed, two listed misses)                                    8.4 min
-CI sample, library, read-back, mapping, timed paths, plain library, shipped report  22.2 min
-defect screen of mux2i_2 (A0 to Y, 40 instances), its peer, the findings            2.8 min
-sign-off (``yards.toml`` with four faults, ``yards_plain.toml``)                    2.3 min
-release: extraction of eight cells, digest, sigma, sign-off, mapping, timed paths   6.7 min
-whole ``.ci/run``, with ``make deps``                                               42.9 min
+unit tests (909 cases passed, two listed misses)                                    9.6 min
+CI sample, library, read-back, mapping, timed paths, plain library, shipped report  23.6 min
+defect screen of mux2i_2 (A0 to Y, 40 instances), its peer, the findings            3.5 min
+sign-off (``yards.toml`` with four faults, ``yards_plain.toml``)                    2.7 min
+release: extraction of eight cells, digest, sigma, sign-off, mapping, timed paths   9.1 min
+whole ``.ci/run``, with ``make deps``                                               49.0 min
 ==================================================================================  =========
+
+Against the run at cff9615 below, the unit tests gained ``samplestep-slow-1`` and ``samplestep-slow-2``, and the sample decks run a slow-ramp point at its nominal step over its whole window. The two runs were not compared deck by deck, and these times also vary with the host's hour.
+
+In the run at a8bb679, the release check's second method ran at 114 entries, and none lay outside 0.8 to 1.25 (medians per class 1.000 to 1.008, range 0.936 to 1.101); the check took 366 s with two workers. The earlier run at commit f3da493, on the machine alone, took 31.9 minutes: 4.9 for the unit tests (644 cases), 20.5 for the CI sample, 1.5 for the sign-off and 4.9 for the release. Since then the unit tests gained the energy check at the largest point of every CI cell, the samples of fa_1 at two steps and the cut test of fa_1, and the release check runs a step test at each check point.
+
+The run at commit cff9615 (issue 21) passed in 2572 s (42.9 min) with the same set-up and the machine to itself: unit tests 8.4 min (898 cases passed, two listed misses), CI sample 22.2 min, defect part and findings 2.8 min, sign-off 2.3 min, release 6.7 min. All three sign-off runs ended in ``SIGNOFF PASS``, and the four planted faults were caught in 128 s.
 
 The run before it, at commit 1cff778, passed in 4637 s (77.3 min) with the same set-up, but for its whole length it shared the machine with a cold ``make qa`` on eight workers: unit tests 17.9 min, CI sample 37.7 min, defect part and findings 5.8 min, sign-off 5.3 min, release 9.8 min. The run at commit c02b406 (issue 20) had the machine to itself and passed in 3448 s (57.5 min). On one host a probe deck took 8.7 s at one hour and 12.1 s three hours later (issue 20), so these figures vary with the host's hour as well as with the code.
 
@@ -816,8 +822,6 @@ whole ``.ci/run``, with ``make deps``                                           
 ==================================================================================  =========
 
 A later run at commit 1f76c72, which added the defect screen's open, sweep and population with its CI part, passed the same way in 3534 s (58.9 min). Most of it shared the machine with other runs of up to eight ngspice workers, so each part took longer than on the machine alone: unit tests 10.4 min (769 cases), CI sample 32.8 min, defect screen of mux2i_2 (A0 to Y, 40 instances, 7280 transients) 3.1 min, sign-off with three faults 2.2 min, release 10.1 min. The peer of the defect screens joined CI after that run.
-
-The release check's second method ran at 114 entries, and none lay outside 0.8 to 1.25 (medians per class 1.000 to 1.007, range 0.938 to 1.101). The earlier run at commit f3da493, on the machine alone, took 31.9 minutes: 4.9 for the unit tests (644 cases), 20.5 for the CI sample, 1.5 for the sign-off and 4.9 for the release. Since then the unit tests gained the energy check at the largest point of every CI cell, the samples of fa_1 at two steps and the cut test of fa_1, and the release check runs a step test at each check point.
 
 In the run at f3da493, ``make release-check`` took 189 s (the second method at 114 entries), and the timed paths of the release design played back 88 paths in 216 side states. An earlier run at commit e9e2dfd, with the release design in two chains and six cores busy with ``make qa``, took 46.7 minutes, of which the release timed paths took about 12 minutes in 964 side states.
 

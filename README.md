@@ -37,7 +37,7 @@ Two commands do all set-up on a fresh machine of this kind and run the work:
 | command | what it does |
 | --- | --- |
 | `make qa` | the main job on its defaults: load_kit, extract, characterize (nominal full grids, then 100 Monte Carlo samples of seed 11 on the full kit index) and write_lvf on o311a_1, mux2i_2, fa_1, ebufn_4, nor4b_1 and buf_8, with inv_1 and nand2_1 added for mapping, at tt_025C_1v80. It writes the release library and its report, builds the plain-netlist library of the same cells, compares both with the kit's tables (`reports/shipped_tt_025C_1v80.txt`), maps and times the small designs, runs `signoff run signoff/release_tt_025C_1v80.toml`, runs the defect screen of mux2i_2 with an open on Y over 100 instances, and ends with the findings report (`reports/findings_tt_025C_1v80.txt`). Cold at commit 6c76e6a it took 3.11 hours on eight workers, defect screen included, beside other eight-worker runs for about an hour of it, so its time alone is not measured since the sample decks changed; at commit 5643ee8, mostly alone and before the defect screen joined it, it took 2.3 hours (doc/manual.rst, CI time) |
-| `make test` | the tests: the tcltest files, the fixed CI sample written afresh (nominal full grids of inv_1, nand2_1, buf_8 and nor4b_1, and 50 Monte Carlo samples at the corners of every arc), its plain-netlist library and shipped comparison, the Yosys mapping, the timed paths against ngspice, SDF, the defect screen of mux2i_2 with an open on Y on A0 to Y over 40 instances and its scikit-learn peer, the findings report, `signoff run` of `signoff/yards.toml` and `signoff/yards_plain.toml`, and the checks of the committed release library (its digest, the second method on its sigma, `signoff run signoff/release_tt_025C_1v80.toml`, mapping and timed paths). It took 42.9 minutes with two workers at commit cff9615 on a quiet machine, and 77.3 minutes at commit 1cff778 beside a cold `make qa` on eight workers (doc/manual.rst, CI time) |
+| `make test` | the tests: the tcltest files, the fixed CI sample written afresh (nominal full grids of inv_1, nand2_1, buf_8 and nor4b_1, and 50 Monte Carlo samples at the corners of every arc), its plain-netlist library and shipped comparison, the Yosys mapping, the timed paths against ngspice, SDF, the defect screen of mux2i_2 with an open on Y on A0 to Y over 40 instances and its scikit-learn peer, the findings report, `signoff run` of `signoff/yards.toml` and `signoff/yards_plain.toml`, and the checks of the committed release library (its digest, the second method on its sigma, `signoff run signoff/release_tt_025C_1v80.toml`, mapping and timed paths). It took 49.0 minutes with two workers at commit a8bb679 on a quiet machine, and 77.3 minutes at commit 1cff778 beside a cold `make qa` on eight workers (doc/manual.rst, CI time) |
 
 Both install what they use first (`make deps`: Debian's tcl, tcllib and tcl-dev where missing, liberty-parser from PyPI for the independent Liberty reader, and numpy, scikit-learn and pytest from PyPI for the peer of the defect screens). The EDA tools come with the machine: ngspice, Magic, Netgen, Yosys, OpenSTA and the sky130A kit in `$PDK_ROOT`. Other targets: `make study` (both extraction styles against the kit, reports/extraction_style.txt), `make proof-sigma` (the independent sigma run, reports/proof_sigma.txt) and `make plain` (the plain-netlist library). doc/manual.rst lists every target.
 
