@@ -575,7 +575,7 @@ leakage per state        VPWR current times vdd in an operating-point analysis (
 ``cell_leakage_power``   The mean over all input states.
 enable delay             A three-state output with its driver off is held at the rail opposite the level it will be driven to (by a 1 GOhm resistor, so that the driver does not fight it). The delay runs from the enable pin's threshold crossing to the output's threshold crossing, and the transition is measured as for a combinational arc.
 disable delay            The output is driven to its level, and a pull resistor of 10 kOhm joins it to the opposite rail, in parallel with the load. The delay runs from the enable pin's threshold crossing to the point where the output has moved a tenth of the supply from the level it was driven to just before the edge. Its transitions are written as zero.
-three-state capacitance  Charge over swing of the output pin with its driver off and no load, counted until the pin has settled, because the output stack's floating node keeps drawing charge after the ramp and a bus driver supplies that charge too.
+three-state capacitance  Charge over swing of the output pin with its driver off and no load, counted until the pin has settled, because the output stack's floating node keeps drawing charge after the ramp and a bus driver supplies that charge too. It is measured in the first input state that turns the driver off (``yards::pins::driver_state``), which holds the data input low (A low, TE_B high on ebufn_4). With the data input high the output also charges the pull-up stack's inner node, so a disabled driver whose data input is high draws more charge than the library holds.
 =======================  ================================================================================
 
 Each edge's transient is one energy window, from 10 ps before the input ramp to 1 ps before the end of the window. The window in which the output rises gives the rise energy, and the other the fall energy. The load hangs on a 0 V source (``vloadN``), and its current is integrated over the window on the same time points as the supply's, so the load's charge is measured and not taken as C_load × vdd. Leakage is the settled VPWR current 10 ps before the other edge's ramp, which is the DC solution of the vector that this edge ends in, times the window's length. The VPWR current at the end of the window, used before, still carries the load's charging current where the output has not quite settled: buf_8 A to X rise energy at 5 ns and 5 pF read −1411 fJ that way (the release library of commit 10dc17a), against 73.28 fJ from the check deck, and reads 73.24 fJ now (``energy-large-buf_8-1``, at commit 79d0226). Energy is written in pJ, and the energy of a point comes from the same side state as its delay.
