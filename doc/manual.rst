@@ -801,7 +801,7 @@ whole ``.ci/run``, with ``make deps``                                           
 
 Against the run at cff9615 below, the unit tests gained ``samplestep-slow-1`` and ``samplestep-slow-2``, and the sample decks run a slow-ramp point at its nominal step over its whole window. The two runs were not compared deck by deck, and these times also vary with the host's hour.
 
-In the run at a8bb679, the release check's second method ran at 114 entries, and none lay outside 0.8 to 1.25 (medians per class 1.000 to 1.008, range 0.936 to 1.101); the check took 366 s with two workers. The earlier run at commit f3da493, on the machine alone, took 31.9 minutes: 4.9 for the unit tests (644 cases), 20.5 for the CI sample, 1.5 for the sign-off and 4.9 for the release. Since then the unit tests gained the energy check at the largest point of every CI cell, the samples of fa_1 at two steps and the cut test of fa_1, and the release check runs a step test at each check point.
+In the run at a8bb679, the release check's second method ran at 114 entries, and none lay outside 0.8 to 1.25 (medians per class 1.000 to 1.008, range 0.936 to 1.101); the check took 366 s with two workers.
 
 The run at commit cff9615 (issue 21) passed in 2572 s (42.9 min) with the same set-up and the machine to itself: unit tests 8.4 min (898 cases passed, two listed misses), CI sample 22.2 min, defect part and findings 2.8 min, sign-off 2.3 min, release 6.7 min. All three sign-off runs ended in ``SIGNOFF PASS``, and the four planted faults were caught in 128 s.
 
@@ -822,6 +822,8 @@ whole ``.ci/run``, with ``make deps``                                           
 ==================================================================================  =========
 
 A later run at commit 1f76c72, which added the defect screen's open, sweep and population with its CI part, passed the same way in 3534 s (58.9 min). Most of it shared the machine with other runs of up to eight ngspice workers, so each part took longer than on the machine alone: unit tests 10.4 min (769 cases), CI sample 32.8 min, defect screen of mux2i_2 (A0 to Y, 40 instances, 7280 transients) 3.1 min, sign-off with three faults 2.2 min, release 10.1 min. The peer of the defect screens joined CI after that run.
+
+The earlier run at commit f3da493, on the machine alone, took 31.9 minutes: 4.9 for the unit tests (644 cases), 20.5 for the CI sample, 1.5 for the sign-off and 4.9 for the release. Since then the unit tests gained the energy check at the largest point of every CI cell, the samples of fa_1 at two steps and the cut test of fa_1, and the release check runs a step test at each check point.
 
 In the run at f3da493, ``make release-check`` took 189 s (the second method at 114 entries), and the timed paths of the release design played back 88 paths in 216 side states. An earlier run at commit e9e2dfd, with the release design in two chains and six cores busy with ``make qa``, took 46.7 minutes, of which the release timed paths took about 12 minutes in 964 side states.
 
